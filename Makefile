@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build, test and run the read slice
+# ----------------------------------------------------------------------------
+
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
+BIN      := build/bin
+
+LIB_SRC  := $(wildcard benches/src/lib/*.cpp)
+LIB_OBJ  := $(patsubst benches/src/lib/%.cpp,build/obj/%.o,$(LIB_SRC))
+TOOLS    := $(patsubst benches/src/%.cpp,$(BIN)/%,$(wildcard benches/src/*.cpp))
+TESTS    := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(wildcard tests/unit/*.cpp))
+
+.PHONY: all tools test lane clean
+
+all: tools
+
+tools: $(TOOLS)
+
+# ----------------------------------------------------------------------------
+# C++ tools and unit tests
+# ----------------------------------------------------------------------------
+
+build/obj/%.o: benches/src/lib/%.cpp $(wildcard benches/src/lib/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Ibenches/src/lib -c -o $@ $<
+
+$(BIN)/%: benches/src/%.cpp $(LIB_OBJ) $(wildcard benches/src/lib/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Ibenches/src/lib -o $@ $< $(LIB_OBJ)
+
+$(BIN)/test_%: tests/unit/test_%.cpp $(LIB_OBJ) $(wildcard benches/src/lib/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Ibenches/src/lib -Ibenches/src -o $@ $< $(LIB_OBJ)
+
+# ----------------------------------------------------------------------------
+# Tests and runs
+# ----------------------------------------------------------------------------
+
+test: tools $(TESTS)
+	@tests/run_unit.sh $(TESTS)
+
+lane: tools
+	benches/read_slice.sh lane
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# read_slice.sh   Block and lane benches of the read slice
+# ----------------------------------------------------------------------------
+# usage: benches/read_slice.sh blocks|lane
+# Under signoff the corner, header, netlist and run folder come from the
+# SIGNOFF_* variables. Outside it the corner is KG_CORNER (default tt), the
+# run folder KG_RUN_DIR (default runs/<mode>/<corner>), the codes KG_CODES and
+# the lane's burst count KG_BURSTS. Only figure lines reach standard output.
+set -euo pipefail
+
+mode=${1:?usage: read_slice.sh blocks|lane}
+root=$(cd "$(dirname "$0")/.." && pwd)
+corner=${SIGNOFF_CORNER:-${KG_CORNER:-tt}}
+dir=${SIGNOFF_DIR:-${KG_RUN_DIR:-$root/runs/$mode/$corner}}
+codes=${KG_CODES:-$root/tests/cases/lane_codes.txt}
+blocks="pad_odt dqs_rx dqs_gate strobe_delay sampler capture_latch deser4 word_clock"
+mkdir -p "$dir"
+
+# ----------------------------------------------------------------------------
+# Tools and netlist
+# ----------------------------------------------------------------------------
+
+make -s -C "$root" tools >&2
+
+netlist() {
+    local target=$1
+    if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+        cp "$SIGNOFF_NETLIST" "$target"
+    else
+        : > "$target"
+        for block in $blocks; do
+            cat "$root/cells/$block.sp" >> "$target"
+        done
+    fi
+}
+
+code() {
+    local value
+    value=$(awk -v key="$1" '$1 == key { print $2 }' "$codes")
+    [ -n "$value" ] || { echo "read_slice: no '$1' in $codes" >&2; exit 1; }
+    echo "$value"
+}
+
+# ----------------------------------------------------------------------------
+# Lane: PRBS7 through DRAM model, channel and the transistor slice
+# ----------------------------------------------------------------------------
+# run_lane FOLDER BURSTS EVEN_CODE ODD_CODE prints lane_measure's figures.
+
+run_lane() {
+    local folder=$1 bursts=$2 even=$3 odd=$4
+    mkdir -p "$folder"
+    netlist "$folder/cells.spice"
+
+    "$root/build/bin/kg_stim" --out "$folder" --bursts "$bursts" \
+        --clk-phase-ps "$(code clk_phase_ps)" --req-lead-ps "$(code req_lead_ps)" >&2
+
+    cat > "$folder/params.spice" <<PARAMS
+.param wire_scale = ${KG_WIRE_SCALE:-1}
+.param even_code  = $even
+.param odd_code   = $odd
+.param gate_ph    = $(code gate_ph)
+.param trim_even  = $(code trim_even)
+.param trim_odd   = $(code trim_odd)
+PARAMS
+
+    "$root/benches/ngrun.sh" "$corner" "$root/benches/lane.sp" "$folder" >&2
+    "$root/build/bin/lane_measure" --stim "$folder/lane.stim" --data "$folder/lane.dat" \
+        --vdd "$(awk '/^.param vdd=/ { sub(".param vdd=", ""); print }' "$folder/header.spice")" \
+        --eye-csv "$folder/eye.csv"
+}
+
+case $mode in
+lane)
+    start=$(date +%s)
+    run_lane "$dir/lane" "${KG_BURSTS:-8}" "$(code even_code)" "$(code odd_code)" | tee "$dir/lane.figures"
+    # CPU time of the whole lane, for the datasheet
+    times > "$dir/lane.times"
+    echo "* lane wall seconds $(( $(date +%s) - start ))"
+    ;;
+
+blocks)
+    # Channel loss, bare channel in a 40 ohm system
+    "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" >&2
+    grep -E '^channel_loss_db = ' "$dir/channel/channel_loss.log" \
+        || { echo "read_slice: channel_loss.sp printed no loss" >&2; exit 1; }
+
+    # Delay table of both phases with sixteen sampler loads
+    netlist "$dir/delay_cells.spice"
+    "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay" >&2
+    "$root/build/bin/delay_table" "$dir/delay/delay_table.txt"
+
+    # Strobe insertion at code 0, two bursts through the channel
+    run_lane "$dir/insertion" 2 0 0 > "$dir/insertion.figures"
+    awk '$1 == "strobe_path_even_ps" { print "strobe_insertion_even_ps = " $3 }
+         $1 == "strobe_path_odd_ps"  { print "strobe_insertion_odd_ps = " $3 }' "$dir/insertion.figures"
+    [ "$(grep -c '^strobe_path_' "$dir/insertion.figures")" = 2 ] \
+        || { echo "read_slice: insertion run printed no strobe path delay" >&2; exit 1; }
+    ;;
+
+*)
+    echo "read_slice: unknown mode '$mode'" >&2
+    exit 1
+    ;;
+esac

@@ -1,0 +1,59 @@
+// ----------------------------------------------------------------------------
+// lane_measure.hpp   Figures of the transistor lane
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include "stimulus.hpp"
+#include "waveform.hpp"
+
+#include <string>
+#include <vector>
+
+namespace kg {
+
+// Printed in place of a time that could not be found, so it never passes a min of 0
+constexpr double kNotFoundPs = -1000.0;
+
+struct LaneFigures {
+    int bit_errors = 0;
+    int bits_compared = 0;
+    int words_received = 0;
+    int captures_outside_gate = 0;
+    int captures_missing = 0;
+    double strobe_path_even_ps = kNotFoundPs;
+    double strobe_path_odd_ps = kNotFoundPs;
+    double channel_delay_ps = 0.0;
+    double gate_open_margin_ps = kNotFoundPs;
+    double gate_close_margin_ps = kNotFoundPs;
+    double eye_width_ui = 0.0;
+    int eye_crossings = 0;
+    double energy_pj_per_bit = 0.0;
+    double word_setup_ps = kNotFoundPs;
+    double word_hold_ps = kNotFoundPs;
+    double eye_centre_offset_ps = kNotFoundPs;
+    double sampling_left_ps = kNotFoundPs;
+    double sampling_right_ps = kNotFoundPs;
+};
+
+struct EyeSample {
+    int trace;
+    double time_ps;   // 0..2 UI, crossings at 0.5 and 1.5 UI
+    double value_v;
+};
+
+struct MeasureOptions {
+    std::string stim_path;
+    std::string data_path;
+    std::string eye_csv;
+    double vdd = 0.0;
+};
+
+const std::vector<std::string> &lane_columns();
+
+MeasureOptions parse_measure_options(const std::vector<std::string> &args);
+LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd,
+                         std::vector<EyeSample> *eye = nullptr);
+std::string format_figures(const LaneFigures &figures);
+void write_eye_csv(const std::string &path, const std::vector<EyeSample> &eye);
+
+}  // namespace kg

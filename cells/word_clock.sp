@@ -1,0 +1,137 @@
+* ----------------------------------------------------------------------------
+* word_clock.sp   Word strobe from the count of odd decisions
+* ----------------------------------------------------------------------------
+.subckt word_clock clk_odd done clr word_clk vdd vss
+
+* clk_odd is not connected. Every odd decision gives exactly one done edge,
+* and the count must follow the decisions themselves, so done alone clocks it.
+
+* ----------------------------------------------------------------------------
+* Done buffer and clear
+* ----------------------------------------------------------------------------
+
+Np1  done_b   done     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum load on the capture latch
+Nn1  done_b   done     vss   vss  nmos_slvt l=20n nfin=1  $ minimum load on the capture latch
+Np2  tick     done_b   vdd   vdd  pmos_slvt l=20n nfin=2  $ clocks eight transmission gates
+Nn2  tick     done_b   vss   vss  nmos_slvt l=20n nfin=2  $ clocks eight transmission gates
+Np3  tick_b   tick     vdd   vdd  pmos_slvt l=20n nfin=2  $ clocks eight transmission gates
+Nn3  tick_b   tick     vss   vss  nmos_slvt l=20n nfin=2  $ clocks eight transmission gates
+
+Np4  clr_b    clr      vdd   vdd  pmos_slvt l=20n nfin=1  $ clear is slow, minimum
+Nn4  clr_b    clr      vss   vss  nmos_slvt l=20n nfin=1  $ clear is slow, minimum
+
+* ----------------------------------------------------------------------------
+* Decision counter
+* ----------------------------------------------------------------------------
+* Two-stage Johnson counter (a <= not b, b <= a) stepping on the rising tick.
+* From clear b reads 0, 0, 1, 1, 0 after 0 to 4 decisions, so word_clk is
+* not b. Clear lands with b already 0 after a full burst and leaves it there.
+
+* flop a, master (open while tick is low)
+Nn10 a_m      tick_b   cnt_bn vss nmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np10 a_m      tick     cnt_bn vdd pmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np11 a_mb     a_m      vdd   vdd  pmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Np12 a_mb     clr_b    vdd   vdd  pmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Nn11 a_mb     a_m      a_mx  vss  nmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Nn12 a_mx     clr_b    vss   vss  nmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Np13 a_mf     a_mb     vdd   vdd  pmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn13 a_mf     a_mb     vss   vss  nmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn14 a_m      tick     a_mf  vss  nmos_slvt l=20n nfin=1  $ keeper gate, minimum
+Np14 a_m      tick_b   a_mf  vdd  pmos_slvt l=20n nfin=1  $ keeper gate, minimum
+
+* flop a, slave (open while tick is high)
+Nn15 a_s      tick     a_mb  vss  nmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np15 a_s      tick_b   a_mb  vdd  pmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np16 a_sx     a_s      vdd   vdd  pmos_slvt l=20n nfin=2  $ nor with clr, series pair
+Np17 cnt_a    clr      a_sx  vdd  pmos_slvt l=20n nfin=2  $ nor with clr, series pair
+Nn16 cnt_a    a_s      vss   vss  nmos_slvt l=20n nfin=1  $ nor with clr, minimum
+Nn17 cnt_a    clr      vss   vss  nmos_slvt l=20n nfin=1  $ nor with clr, minimum
+Np18 cnt_an   cnt_a    vdd   vdd  pmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn18 cnt_an   cnt_a    vss   vss  nmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn19 a_s      tick_b   cnt_an vss nmos_slvt l=20n nfin=1  $ keeper gate, minimum
+Np19 a_s      tick     cnt_an vdd pmos_slvt l=20n nfin=1  $ keeper gate, minimum
+
+* flop b, master
+Nn20 b_m      tick_b   cnt_a vss  nmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np20 b_m      tick     cnt_a vdd  pmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np21 b_mb     b_m      vdd   vdd  pmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Np22 b_mb     clr_b    vdd   vdd  pmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Nn21 b_mb     b_m      b_mx  vss  nmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Nn22 b_mx     clr_b    vss   vss  nmos_slvt l=20n nfin=1  $ nand with clr_b, minimum
+Np23 b_mf     b_mb     vdd   vdd  pmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn23 b_mf     b_mb     vss   vss  nmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn24 b_m      tick     b_mf  vss  nmos_slvt l=20n nfin=1  $ keeper gate, minimum
+Np24 b_m      tick_b   b_mf  vdd  pmos_slvt l=20n nfin=1  $ keeper gate, minimum
+
+* flop b, slave
+Nn25 b_s      tick     b_mb  vss  nmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np25 b_s      tick_b   b_mb  vdd  pmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np26 b_sx     b_s      vdd   vdd  pmos_slvt l=20n nfin=2  $ nor with clr, series pair
+Np27 cnt_b    clr      b_sx  vdd  pmos_slvt l=20n nfin=2  $ nor with clr, series pair
+Nn26 cnt_b    b_s      vss   vss  nmos_slvt l=20n nfin=1  $ nor with clr, minimum
+Nn27 cnt_b    clr      vss   vss  nmos_slvt l=20n nfin=1  $ nor with clr, minimum
+Np28 cnt_bn   cnt_b    vdd   vdd  pmos_slvt l=20n nfin=1  $ keeper and flop a input
+Nn28 cnt_bn   cnt_b    vss   vss  nmos_slvt l=20n nfin=1  $ keeper and flop a input
+Nn29 b_s      tick_b   cnt_bn vss nmos_slvt l=20n nfin=1  $ keeper gate, minimum
+Np29 b_s      tick     cnt_bn vdd pmos_slvt l=20n nfin=1  $ keeper gate, minimum
+
+* ----------------------------------------------------------------------------
+* Output delay and driver
+* ----------------------------------------------------------------------------
+* The chain sets done to word_clk near the middle of the window in which the
+* word is stable. Its length is tuned on the capture testbench.
+
+Np30 out1     cnt_b    vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, delay only
+Nn30 out1     cnt_b    vss   vss  nmos_slvt l=20n nfin=1  $ minimum, delay only
+Np31 out2     out1     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, delay only
+Nn31 out2     out1     vss   vss  nmos_slvt l=20n nfin=1  $ minimum, delay only
+Np32 out3     out2     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, delay only
+Nn32 out3     out2     vss   vss  nmos_slvt l=20n nfin=1  $ minimum, delay only
+Np33 out4     out3     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, delay only
+Nn33 out4     out3     vss   vss  nmos_slvt l=20n nfin=1  $ minimum, delay only
+Np34 out5     out4     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, delay only
+Nn34 out5     out4     vss   vss  nmos_slvt l=20n nfin=1  $ minimum, delay only
+Np35 out6     out5     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, delay only
+Nn35 out6     out5     vss   vss  nmos_slvt l=20n nfin=1  $ minimum, delay only
+Np36 out7     out6     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, delay only
+Nn36 out7     out6     vss   vss  nmos_slvt l=20n nfin=1  $ minimum, delay only
+Np37 out8     out7     vdd   vdd  pmos_slvt l=20n nfin=2  $ taper into the driver
+Nn37 out8     out7     vss   vss  nmos_slvt l=20n nfin=2  $ taper into the driver
+Np38 word_clk out8     vdd   vdd  pmos_slvt l=20n nfin=6  $ FIFO clock of a DQ, about 4 fF with its wire
+Nn38 word_clk out8     vss   vss  nmos_slvt l=20n nfin=6  $ FIFO clock of a DQ, about 4 fF with its wire
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Cw1  done_b   vss {0.15f*cscale*wire_scale}
+Cw2  tick     vss {0.15f*cscale*wire_scale}
+Cw3  tick_b   vss {0.15f*cscale*wire_scale}
+Cw4  clr_b    vss {0.15f*cscale*wire_scale}
+Cw10 a_m      vss {0.15f*cscale*wire_scale}
+Cw11 a_mb     vss {0.15f*cscale*wire_scale}
+Cw12 a_mx     vss {0.15f*cscale*wire_scale}
+Cw13 a_mf     vss {0.15f*cscale*wire_scale}
+Cw14 a_s      vss {0.15f*cscale*wire_scale}
+Cw15 a_sx     vss {0.15f*cscale*wire_scale}
+Cw16 cnt_a    vss {0.15f*cscale*wire_scale}
+Cw17 cnt_an   vss {0.15f*cscale*wire_scale}
+Cw20 b_m      vss {0.15f*cscale*wire_scale}
+Cw21 b_mb     vss {0.15f*cscale*wire_scale}
+Cw22 b_mx     vss {0.15f*cscale*wire_scale}
+Cw23 b_mf     vss {0.15f*cscale*wire_scale}
+Cw24 b_s      vss {0.15f*cscale*wire_scale}
+Cw25 b_sx     vss {0.15f*cscale*wire_scale}
+Cw26 cnt_b    vss {0.15f*cscale*wire_scale}
+Cw27 cnt_bn   vss {0.15f*cscale*wire_scale}
+Cw30 out1     vss {0.15f*cscale*wire_scale}
+Cw31 out2     vss {0.15f*cscale*wire_scale}
+Cw32 out3     vss {0.15f*cscale*wire_scale}
+Cw33 out4     vss {0.15f*cscale*wire_scale}
+Cw35 out5     vss {0.15f*cscale*wire_scale}
+Cw36 out6     vss {0.15f*cscale*wire_scale}
+Cw37 out7     vss {0.15f*cscale*wire_scale}
+Cw38 out8     vss {0.15f*cscale*wire_scale}
+Cw34 word_clk vss {0.15f*cscale*wire_scale}
+
+.ends word_clock

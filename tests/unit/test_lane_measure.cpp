@@ -1,0 +1,460 @@
+// ----------------------------------------------------------------------------
+// test_lane_measure.cpp   Known answers of the lane measurement
+// ----------------------------------------------------------------------------
+#include "check.hpp"
+#include "lane_measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Synthetic lane
+// ----------------------------------------------------------------------------
+
+constexpr double kVdd   = 0.7;
+constexpr double kHigh  = 0.25;   // pad level of a one
+constexpr double kNever = NAN;
+
+// Piecewise-linear trace built from steps with ramps centred on their times
+class Trace {
+public:
+    explicit Trace(double initial = 0.0) : initial_(initial) {}
+
+    void step(double at, double value, double ramp) { steps_.push_back({at, value, ramp}); }
+
+    std::vector<double> sample(const std::vector<double> &time) const
+    {
+        std::vector<Step> steps = steps_;
+        std::sort(steps.begin(), steps.end(), [](const Step &a, const Step &b) { return a.at < b.at; });
+        std::vector<double> out(time.size());
+        double level = initial_;
+        std::size_t next = 0;
+        double from = -INFINITY, to = -INFINITY, start = initial_, end = initial_;
+        for (std::size_t i = 0; i < time.size(); ++i) {
+            double t = time[i];
+            while (next < steps.size() && steps[next].at - steps[next].ramp / 2 <= t) {
+                start = level;
+                end = steps[next].value;
+                from = steps[next].at - steps[next].ramp / 2;
+                to = steps[next].at + steps[next].ramp / 2;
+                level = end;
+                ++next;
+            }
+            out[i] = t >= to ? end : start + (end - start) * (t - from) / (to - from);
+        }
+        return out;
+    }
+
+private:
+    struct Step {
+        double at, value, ramp;
+    };
+    double initial_;
+    std::vector<Step> steps_;
+};
+
+struct Lane {
+    kg::LaneStimulus stimulus;
+    double channel = 200.0;
+    double even_path = 50.0;
+    double odd_path = 65.0;
+    double jitter = 10.0;
+    int clock_edges = 16;
+    bool odd_on_rising = false;
+    std::vector<double> open_after;    // from the preamble arrival, NaN for none
+    std::vector<double> close_after;   // from the last sampler clock
+    std::vector<double> spurious_even, spurious_odd;
+    int flip_burst = -1, flip_beat = -1;
+    int extra_word_burst = -1, dropped_word_burst = -1;
+    double p_term = 1.0e-3, p_dq = 0.5e-3, p_strobe = 0.8e-3;
+};
+
+Lane clean_lane(int bursts = 8)
+{
+    kg::StimulusOptions options;
+    options.out_dir = "unused";
+    options.bursts = bursts;
+    Lane lane;
+    lane.stimulus = kg::plan_lane(options);
+    lane.open_after.assign(std::size_t(bursts), 150.0);
+    lane.close_after.assign(std::size_t(bursts), 60.0);
+    return lane;
+}
+
+kg::Waveform build(const Lane &lane)
+{
+    const double ui = lane.stimulus.ui_ps;
+    std::map<std::string, Trace> traces;
+    for (const auto &name : kg::lane_columns())
+        traces[name] = Trace();
+    traces["vref"] = Trace(0.125);
+    traces["word_clk"] = Trace(kVdd);
+    traces["p_term"] = Trace(lane.p_term);
+    traces["p_dq"] = Trace(lane.p_dq);
+    traces["p_strobe"] = Trace(lane.p_strobe);
+
+    const double pattern[5] = {-1.0, 1.0, -0.5, 0.5, 0.0};
+    int transition = 0;
+    for (std::size_t b = 0; b < lane.stimulus.bursts.size(); ++b) {
+        const kg::Burst &burst = lane.stimulus.bursts[b];
+        std::vector<int> bits = burst.bits;
+        double arrival = burst.start_ps + lane.channel;
+        double preamble = arrival - lane.stimulus.preamble_ps();
+
+        // Strobe at the pads
+        traces["dqsc"].step(preamble, kHigh, 40);
+        for (int k = 0; k < kg::kBurstBeats; ++k) {
+            traces["dqst"].step(arrival + k * ui, k % 2 == 0 ? kHigh : 0.0, 40);
+            traces["dqsc"].step(arrival + k * ui, k % 2 == 0 ? 0.0 : kHigh, 40);
+        }
+        traces["dqsc"].step(arrival + 2000 + 375, 0.0, 60);
+
+        // DQ with its crossings moved by the jitter pattern
+        for (int k = 0; k < kg::kBurstBeats; ++k) {
+            double shift = 0.0;
+            if (k > 0 && bits[std::size_t(k)] != bits[std::size_t(k - 1)])
+                shift = lane.jitter * pattern[transition++ % 5];
+            traces["dq"].step(arrival + k * ui + shift, bits[std::size_t(k)] ? kHigh : 0.0, 40);
+        }
+        traces["dq"].step(arrival + 2000, 0.0, 40);
+
+        // Sampler clocks and what they capture
+        std::vector<double> clock(kg::kBurstBeats, kNever);
+        for (int k = 0; k < lane.clock_edges; ++k) {
+            bool even = k % 2 == 0;
+            clock[std::size_t(k)] = arrival + k * ui + (even ? lane.even_path : lane.odd_path);
+            std::string name = even ? "clk_even" : "clk_odd";
+            if (lane.odd_on_rising && !even)
+                continue;
+            double at = clock[std::size_t(k)];
+            traces[name].step(at, kVdd, 10);
+            traces[name].step(at + 62.5, 0.0, 10);
+            if (lane.odd_on_rising && even) {
+                traces["clk_odd"].step(arrival + k * ui + lane.odd_path, kVdd, 10);
+                traces["clk_odd"].step(arrival + k * ui + lane.odd_path + 62.5, 0.0, 10);
+            }
+        }
+        if (int(b) == lane.flip_burst)
+            bits[std::size_t(lane.flip_beat)] ^= 1;
+        for (int k = 0; k < kg::kBurstBeats; ++k) {
+            double decided = arrival + k * ui + (k % 2 == 0 ? lane.even_path : lane.odd_path) + 40;
+            std::string slot = (k % 2 == 0 ? "ev" : "od") + std::to_string((k % 8) / 2);
+            traces[slot].step(decided, bits[std::size_t(k)] ? kVdd : 0.0, 10);
+        }
+        for (int k : {3, 7, 11, 15})
+            if (int(b) != lane.dropped_word_burst || k < 8)
+                traces["word_clk"].step(arrival + k * ui + lane.odd_path + 90, k % 8 == 7 ? kVdd : 0.0, 10);
+        if (int(b) == lane.extra_word_burst) {
+            traces["word_clk"].step(arrival + 2300, 0.0, 10);
+            traces["word_clk"].step(arrival + 2400, kVdd, 10);
+        }
+
+        // Gate
+        if (!std::isnan(lane.open_after[b])) {
+            double last = kNever;
+            for (double at : clock)
+                if (!std::isnan(at))
+                    last = at;
+            traces["gate_open"].step(preamble + lane.open_after[b], kVdd, 10);
+            traces["gate_open"].step(last + lane.close_after[b], 0.0, 10);
+        }
+    }
+    for (double at : lane.spurious_even) {
+        traces["clk_even"].step(at, kVdd, 10);
+        traces["clk_even"].step(at + 30, 0.0, 10);
+    }
+    for (double at : lane.spurious_odd) {
+        traces["clk_odd"].step(at, kVdd, 10);
+        traces["clk_odd"].step(at + 30, 0.0, 10);
+    }
+
+    kg::Waveform wave;
+    for (double t = 0.0; t <= lane.stimulus.tstop_ps; t += 1.0)
+        wave.time_ps.push_back(t);
+    for (const auto &name : kg::lane_columns())
+        if (name != "time")
+            wave.add(name, traces[name].sample(wave.time_ps));
+    return wave;
+}
+
+kg::LaneFigures measure(const Lane &lane, std::vector<kg::EyeSample> *eye = nullptr)
+{
+    return kg::measure_lane(lane.stimulus, build(lane), kVdd, eye);
+}
+
+double preamble_of(const Lane &lane, int b)
+{
+    return lane.stimulus.bursts[std::size_t(b)].start_ps + lane.channel - lane.stimulus.preamble_ps();
+}
+
+// ----------------------------------------------------------------------------
+// Files
+// ----------------------------------------------------------------------------
+
+std::string cases_dir()
+{
+    std::filesystem::path source(__FILE__);
+    return (source.parent_path().parent_path() / "cases" / "lane").string();
+}
+
+std::string wrdata_text(const kg::Waveform &wave)
+{
+    std::string out = "time";
+    for (const auto &name : wave.names)
+        out += "  " + name;
+    out += "\n";
+    char cell[40];
+    for (std::size_t i = 0; i < wave.time_ps.size(); ++i) {
+        std::snprintf(cell, sizeof cell, " %.8e", wave.time_ps[i] * 1e-12);
+        out += cell;
+        for (const auto &column : wave.columns) {
+            std::snprintf(cell, sizeof cell, " %.8e", column[i]);
+            out += cell;
+        }
+        out += "\n";
+    }
+    return out;
+}
+
+// The call must throw, and for the stated reason
+void throws_with(const std::function<void()> &call, const std::string &reason, const std::string &what)
+{
+    std::string message;
+    try {
+        call();
+    } catch (const std::exception &error) {
+        message = error.what();
+    }
+    if (message.find(reason) == std::string::npos)
+        std::printf("  message was '%s'\n", message.c_str());
+    check::expect(message.find(reason) != std::string::npos, what);
+}
+
+}  // namespace
+
+int main()
+{
+    // Clean lane
+    {
+        Lane lane = clean_lane();
+        std::vector<kg::EyeSample> eye;
+        kg::LaneFigures f = measure(lane, &eye);
+        check::expect(f.bit_errors == 0, "clean lane: no bit errors");
+        check::expect(f.bits_compared == 128, "clean lane: 128 bits compared");
+        check::expect(f.words_received == 16, "clean lane: 16 words");
+        check::expect(f.captures_outside_gate == 0, "clean lane: no capture outside the gate");
+        check::expect(f.captures_missing == 0, "clean lane: no capture missing");
+        check::near(f.channel_delay_ps, 200.0, 0.01, "clean lane: channel delay");
+        check::near(f.strobe_path_even_ps, 50.0, 0.01, "clean lane: even path");
+        check::near(f.strobe_path_odd_ps, 65.0, 0.01, "clean lane: odd path");
+        check::near(f.gate_open_margin_ps, 150.0, 0.01, "clean lane: open margin");
+        check::near(f.gate_close_margin_ps, 60.0, 0.01, "clean lane: close margin");
+        check::near(f.word_setup_ps, 50.0, 0.01, "clean lane: word setup");
+        check::near(f.word_hold_ps, 60.0, 0.01, "clean lane: word hold");
+        check::near(f.eye_centre_offset_ps, 50.0 - 62.5, 0.01, "clean lane: even clock early of the eye centre");
+        check::expect(!eye.empty() && eye.front().time_ps >= 0 && eye.back().time_ps < 250,
+                      "clean lane: eye traces within 2 UI");
+    }
+
+    // Sampling margins without jitter
+    {
+        Lane lane = clean_lane();
+        lane.jitter = 0.0;
+        kg::LaneFigures f = measure(lane);
+        check::near(f.eye_width_ui, 1.0, 1e-6, "no jitter: eye of 1 UI");
+        check::near(f.sampling_left_ps, 50.0, 0.01, "no jitter: left margin is the even path");
+        check::near(f.sampling_right_ps, 60.0, 0.01, "no jitter: right margin is UI less the odd path");
+    }
+
+    // Gate opened one slot early into the gap, two spurious clocks
+    {
+        Lane lane = clean_lane();
+        lane.open_after[3] = -125.0;
+        lane.spurious_even.push_back(preamble_of(lane, 3) - 100);
+        lane.spurious_odd.push_back(preamble_of(lane, 3) - 50);
+        kg::LaneFigures f = measure(lane);
+        check::expect(f.captures_outside_gate == 2, "early gate: two captures outside");
+        check::expect(f.captures_missing == 0, "early gate: none missing");
+        check::near(f.gate_open_margin_ps, -125.0, 0.01, "early gate: open margin negative");
+    }
+
+    // Gate closed after 14 edges
+    {
+        Lane lane = clean_lane();
+        lane.clock_edges = 14;
+        kg::LaneFigures f = measure(lane);
+        check::expect(f.captures_missing == 2 * 8, "short gate: two missing a burst");
+        check::expect(f.captures_outside_gate == 0, "short gate: none outside");
+    }
+
+    // One flipped bit, in the second word
+    {
+        Lane lane = clean_lane();
+        lane.flip_burst = 5;
+        lane.flip_beat = 10;
+        kg::LaneFigures f = measure(lane);
+        check::expect(f.bit_errors == 1, "flipped bit: one error");
+        check::expect(f.bits_compared == 128, "flipped bit: 128 compared");
+    }
+
+    // Word count: an extra word is 8 errors, a missing one is not compared
+    {
+        Lane lane = clean_lane();
+        lane.extra_word_burst = 2;
+        kg::LaneFigures f = measure(lane);
+        check::expect(f.words_received == 17 && f.bit_errors == 8 && f.bits_compared == 128,
+                      "extra word: 8 errors");
+        lane = clean_lane();
+        lane.dropped_word_burst = 6;
+        f = measure(lane);
+        check::expect(f.words_received == 15 && f.bit_errors == 0 && f.bits_compared == 120,
+                      "missing word: 120 bits compared");
+    }
+
+    // Sampler clocks during rst are not counted
+    {
+        Lane lane = clean_lane();
+        lane.spurious_even.push_back(700.0);
+        lane.spurious_odd.push_back(1500.0);
+        kg::LaneFigures f = measure(lane);
+        check::expect(f.captures_outside_gate == 1, "clock in rst ignored, clock after rst counted");
+    }
+
+    // Odd clock on the rising strobe edges
+    {
+        Lane lane = clean_lane();
+        lane.odd_on_rising = true;
+        kg::LaneFigures f = measure(lane);
+        check::expect(f.captures_missing == 8 * 8, "swapped edge: every odd edge missing");
+        check::expect(f.captures_outside_gate == 8 * 8, "swapped edge: every odd clock outside");
+        check::near(f.strobe_path_odd_ps, kg::kNotFoundPs, 0.01, "swapped edge: no odd path");
+        check::near(f.strobe_path_even_ps, 50.0, 0.01, "swapped edge: even path unchanged");
+    }
+
+    // Eye width
+    {
+        Lane lane = clean_lane();
+        check::near(measure(lane).eye_width_ui, 0.84, 1e-4, "eye: +-10 ps reads 0.84 UI");
+        lane.jitter = 20.0;
+        kg::LaneFigures wide = measure(lane);
+        check::near(wide.eye_width_ui, 0.68, 1e-4, "eye: +-20 ps reads 0.68 UI");
+        check::expect(std::fabs(wide.eye_width_ui - 0.84) > 0.1, "eye: doubled spread is not 0.84 UI");
+    }
+
+    // Worst gate margin, the worse burst first and last
+    for (std::size_t worse : {std::size_t(0), std::size_t(7)}) {
+        std::string order = worse == 0 ? " (worse first)" : " (worse last)";
+        Lane lane = clean_lane();
+        lane.open_after[worse] = 40.0;
+        lane.close_after[worse] = 30.0;
+        kg::LaneFigures f = measure(lane);
+        check::near(f.gate_open_margin_ps, 40.0, 0.01, "worst open margin" + order);
+        check::near(f.gate_close_margin_ps, 30.0, 0.01, "worst close margin" + order);
+
+        lane = clean_lane();
+        lane.open_after[worse] = 480.0;
+        lane.close_after[worse] = 400.0;
+        f = measure(lane);
+        check::near(f.gate_open_margin_ps, 20.0, 0.01, "late open against the first edge" + order);
+        check::near(f.gate_close_margin_ps, 35.0, 0.01, "late close against the release" + order);
+
+        lane = clean_lane();
+        lane.open_after[worse] = kNever;
+        f = measure(lane);
+        check::near(f.gate_open_margin_ps, kg::kNotFoundPs, 0.01, "no opening reads -1000" + order);
+    }
+
+    // Energy: 2875 ps a burst of 1.0 + 0.5 + 0.8 / 8 mW over 16 bits
+    {
+        Lane lane = clean_lane();
+        check::near(measure(lane).energy_pj_per_bit, 2875 * 1.6e-3 / 16, 1e-5, "energy: known answer");
+        lane.p_term = 2.0e-3;
+        double doubled = measure(lane).energy_pj_per_bit;
+        check::near(doubled, 2875 * 2.6e-3 / 16, 1e-5, "energy: doubled termination power");
+        lane = clean_lane();
+        lane.p_strobe = 1.6e-3;
+        check::near(measure(lane).energy_pj_per_bit, 2875 * 1.7e-3 / 16, 1e-5,
+                    "energy: one eighth of the strobe power");
+        lane = clean_lane();
+        lane.p_dq = -0.5e-3;
+        throws_with([&] { measure(lane); }, "sign is reversed", "energy: reversed power sign throws");
+    }
+
+    // Dead DQ
+    {
+        Lane lane = clean_lane();
+        kg::Waveform wave = build(lane);
+        kg::Waveform dead;
+        dead.time_ps = wave.time_ps;
+        for (std::size_t i = 0; i < wave.names.size(); ++i)
+            dead.add(wave.names[i], wave.names[i] == "dq" ? std::vector<double>(wave.time_ps.size(), 0.0)
+                                                          : wave.columns[i]);
+        throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd); }, "at least 20", "dead DQ: too few crossings");
+    }
+
+    // Round trip through a wrdata file in seconds
+    {
+        Lane lane = clean_lane(3);
+        kg::Waveform wave = build(lane);
+        std::filesystem::path dir = std::filesystem::temp_directory_path() / "kg_test_lane_measure";
+        std::filesystem::create_directories(dir);
+        std::string path = (dir / "lane.dat").string();
+        std::ofstream(path) << wrdata_text(wave);
+        kg::Waveform read = kg::read_wrdata(path, kg::lane_columns(), lane.stimulus.tstop_ps);
+        kg::LaneFigures f = kg::measure_lane(lane.stimulus, read, kVdd);
+        check::expect(f.bits_compared == 48 && f.bit_errors == 0, "file: three bursts read back");
+        check::near(f.channel_delay_ps, 200.0, 0.01, "file: times read in seconds");
+        std::filesystem::remove_all(dir);
+    }
+
+    // Fixture files
+    {
+        std::string dir = cases_dir();
+        check::expect(std::filesystem::exists(dir + "/one_burst.stim"), "fixtures present in " + dir);
+        kg::LaneStimulus stim;
+        bool read = false;
+        try {
+            stim = kg::read_lane_description(dir + "/one_burst.stim");
+            read = true;
+        } catch (const std::exception &error) {
+            std::printf("  %s\n", error.what());
+        }
+        check::expect(read && stim.bursts.size() == 1 && stim.tstop_ps == 6375.0, "fixture: one-burst stimulus");
+
+        auto load = [&](const std::string &name) {
+            return kg::read_wrdata(dir + "/" + name, kg::lane_columns(), 6375.0);
+        };
+        bool good = false;
+        try {
+            good = load("good.dat").time_ps.size() == 3;
+        } catch (const std::exception &error) {
+            std::printf("  %s\n", error.what());
+        }
+        check::expect(good, "fixture: good data file reads three rows");
+        throws_with([&] { load("missing_column.dat"); }, "'p_strobe' is missing", "fixture: missing column throws");
+        throws_with([&] { load("garbled.dat"); }, "line 3: cannot read", "fixture: garbled line throws");
+        throws_with([&] { load("short.dat"); }, "run cut short", "fixture: cut-short run throws");
+        throws_with([&] { load("backwards.dat"); }, "time does not increase", "fixture: time not increasing throws");
+        throws_with([&] { load("nan.dat"); }, "not finite", "fixture: NaN throws");
+        throws_with([&] { load("absent.dat"); }, "cannot open", "fixture: absent file throws");
+        throws_with([&] { kg::read_lane_description(dir + "/garbled.stim"); }, "exactly 16 bits", "fixture: garbled stim throws");
+    }
+
+    // Options
+    check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b"}); }, "options: vdd required");
+    check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7V"}); },
+                  "options: garbled vdd");
+    check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7", "--eye"}); },
+                  "options: unknown option");
+
+    return check::finish();
+}

@@ -11,7 +11,7 @@ LIB_OBJ  := $(patsubst benches/src/lib/%.cpp,build/obj/%.o,$(LIB_SRC))
 TOOLS    := $(patsubst benches/src/%.cpp,$(BIN)/%,$(wildcard benches/src/*.cpp))
 TESTS    := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(wildcard tests/unit/*.cpp))
 
-.PHONY: all tools test lane clean
+.PHONY: all tools test lane plots clean
 
 all: tools
 
@@ -42,6 +42,13 @@ test: tools $(TESTS)
 
 lane: tools
 	benches/read_slice.sh lane
+
+# The plots are committed; matplotlib is needed only here
+plots:
+	benches/ngrun.sh tt benches/channel_loss.sp runs/plots/channel
+	python3 tools/plot_channel.py runs/plots/channel/channel_s21.txt doc/plots/channel_loss.png
+	python3 tools/plot_eye.py runs/lane/tt/lane/eye.csv doc/plots/eye_tt.png \
+	    "DQ eye at the sampler input, transistor lane at tt"
 
 clean:
 	rm -rf build

@@ -1,36 +1,10 @@
 * ----------------------------------------------------------------------------
 * channel.sp   Five-line coupled DRAM channel (bench model, not the IP)
 * ----------------------------------------------------------------------------
-* channel5 a_in dq_in b_in t_in c_in a_out dq_out b_out t_out c_out
-*   Lines across the bus: AGG_A, DQ, AGG_B, DQS_T, DQS_C; ground is node 0.
-*   _in is the DRAM end, _out the controller end.
-*
-* An RLGC line of 40 ohm and about 200 ps, cut into 20 segments. Each segment
-* is one lossy ladder section (4 ps) followed by a lossless coupled block
-* (6 ps) of T lines, so 120 ps of the bulk delay sits in T elements (rel=10).
-*   ladder section  skin effect: Rdc plus R||L branches in series, R rising
-*                   as sqrt(f) from 10 MHz to 100 GHz; dielectric: series R-C
-*                   shunt branches, G rising with f from 100 MHz to 100 GHz;
-*                   K = kL between the section inductors of adjacent lines,
-*                   mutual capacitance kC * C between adjacent lines.
-*   bulk block      the same coupled lossless line (L = L0 (I + kL A),
-*                   C = C0 (I - kC A), A the adjacency of the five lines) as
-*                   five modal T lines. L and C share the eigenvectors of A,
-*                   so the modal transform is exact. Plain T lines would
-*                   leave 60% of the line uncoupled: NEXT 11 dB and FEXT
-*                   7 dB lower at 4 GHz, a quarter of the crosstalk on a
-*                   released strobe (doc/notes/channel-design.md).
-* 40 ohm is |Z0| at 4 GHz: each section's inductor gives up the internal
-* inductance that its skin branches add at 4 GHz, and its capacitor the
-* capacitance that its dielectric branches add there.
-* kC is a share of each line's whole capacitance (to ground and neighbours),
-* so every line has the same self capacitance; the edge lines have more to
-* ground.
-* Loss: rs = 28.3 ohm at 1 GHz (whole line) with tand = 0.02 gives
-* 6.25 dB at 4 GHz for DQ in a 40 ohm system (benches/channel_loss.sp);
-* rdc = 1.2 ohm sets the DC high level, 246 mV at vddq = 0.5 V.
-* R and C stay fixed over corners: the channel is the bench's, not the IP's.
-* Used by benches/channel_loss.sp, channel_pulse.sp and channel_prbs.sp.
+* Bench model, not the IP, so its R and C stay fixed over corners. Each of
+* the 20 segments is a lossy coupled ladder section (4 ps) and a lossless
+* coupled block (6 ps), so the coupling covers the whole line. The
+* derivations are in doc/notes/channel-design.md.
 
 * ----------------------------------------------------------------------------
 * Skin effect of one piece of line: R(f) ~ rdc + rs1g*sqrt(f/1GHz).
@@ -79,44 +53,38 @@ C4 n4 0 {1.2*gd/6.28318530718}
 .ends
 
 * ----------------------------------------------------------------------------
-* Modal transform of five lines. Q(i,k) = sqrt(1/3) sin(pi i k/6) are the
-* eigenvectors of the adjacency A (eigenvalues 2 cos(pi k/6)); Q is
-* symmetric and orthogonal, so line voltages are Q times the mode voltages
-* and mode currents are Q times the line currents (power is kept).
-* l1..l5 line side, m1..m5 mode side; a current entering l_i leaves at m_k.
+* Lossless coupled section of delay td
 * ----------------------------------------------------------------------------
-.subckt ch_modal l1 l2 l3 l4 l5 m1 m2 m3 m4 m5
-.param qa={1/sqrt(12)} qb=0.5 qc={1/sqrt(3)}
-V1 l1 e1 0
-V2 l2 e2 0
-V3 l3 e3 0
-V4 l4 e4 0
-V5 l5 e5 0
-BV1 e1 0 v={qa*v(m1)+qb*v(m2)+qc*v(m3)+qb*v(m4)+qa*v(m5)}
-BV2 e2 0 v={qb*v(m1)+qb*v(m2)-qb*v(m4)-qb*v(m5)}
-BV3 e3 0 v={qc*v(m1)-qc*v(m3)+qc*v(m5)}
-BV4 e4 0 v={qb*v(m1)-qb*v(m2)+qb*v(m4)-qb*v(m5)}
-BV5 e5 0 v={qa*v(m1)-qb*v(m2)+qc*v(m3)-qb*v(m4)+qa*v(m5)}
-BI1 0 m1 i={qa*i(V1)+qb*i(V2)+qc*i(V3)+qb*i(V4)+qa*i(V5)}
-BI2 0 m2 i={qb*i(V1)+qb*i(V2)-qb*i(V4)-qb*i(V5)}
-BI3 0 m3 i={qc*i(V1)-qc*i(V3)+qc*i(V5)}
-BI4 0 m4 i={qb*i(V1)-qb*i(V2)+qb*i(V4)-qb*i(V5)}
-BI5 0 m5 i={qa*i(V1)-qb*i(V2)+qc*i(V3)-qb*i(V4)+qa*i(V5)}
+* The bulk delay is held in lumped coupled LC sections, not T lines. Modal
+* T lines behind B-source transforms stopped the lane with a time step that
+* was too small, and 100 short uncoupled T lines ran 14 times slower. Sections
+* of 2 ps cut off near 160 GHz.
+.subckt ch_lc i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 td=2p z0=40 kl=0.1 kc=0.05
+.param l={z0*td} c={td/z0} cm={kc*c}
+L1 i1 o1 {l}
+L2 i2 o2 {l}
+L3 i3 o3 {l}
+L4 i4 o4 {l}
+L5 i5 o5 {l}
+K12 L1 L2 {kl}
+K23 L2 L3 {kl}
+K34 L3 L4 {kl}
+K45 L4 L5 {kl}
+C1 o1 0 {c-cm}
+C2 o2 0 {c-2*cm}
+C3 o3 0 {c-2*cm}
+C4 o4 0 {c-2*cm}
+C5 o5 0 {c-cm}
+CM12 o1 o2 {cm}
+CM23 o2 o3 {cm}
+CM34 o3 o4 {cm}
+CM45 o4 o5 {cm}
 .ends
 
-* ----------------------------------------------------------------------------
-* Lossless coupled block of delay td: mode k has L0 (1 + kl lam_k) and
-* C0 (1 - kc lam_k), lam = sqrt(3), 1, 0, -1, -sqrt(3). Checked against a
-* 100-section coupled LC ladder: equal within 0.01 dB (channel-design.md).
-* ----------------------------------------------------------------------------
 .subckt ch_bulk i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 td=6p z0=40 kl=0.1 kc=0.05
-XI i1 i2 i3 i4 i5 a1 a2 a3 a4 a5 ch_modal
-XO o1 o2 o3 o4 o5 b1 b2 b3 b4 b5 ch_modal
-T1 a1 0 b1 0 z0={z0*sqrt((1+kl*sqrt(3))/(1-kc*sqrt(3)))} td={td*sqrt((1+kl*sqrt(3))*(1-kc*sqrt(3)))} rel=10
-T2 a2 0 b2 0 z0={z0*sqrt((1+kl)/(1-kc))} td={td*sqrt((1+kl)*(1-kc))} rel=10
-T3 a3 0 b3 0 z0={z0} td={td} rel=10
-T4 a4 0 b4 0 z0={z0*sqrt((1-kl)/(1+kc))} td={td*sqrt((1-kl)*(1+kc))} rel=10
-T5 a5 0 b5 0 z0={z0*sqrt((1-kl*sqrt(3))/(1+kc*sqrt(3)))} td={td*sqrt((1-kl*sqrt(3))*(1+kc*sqrt(3)))} rel=10
+XA i1 i2 i3 i4 i5 a1 a2 a3 a4 a5 ch_lc td={td/3} z0={z0} kl={kl} kc={kc}
+XB a1 a2 a3 a4 a5 b1 b2 b3 b4 b5 ch_lc td={td/3} z0={z0} kl={kl} kc={kc}
+XC b1 b2 b3 b4 b5 o1 o2 o3 o4 o5 ch_lc td={td/3} z0={z0} kl={kl} kc={kc}
 .ends
 
 * ----------------------------------------------------------------------------

@@ -1,17 +1,11 @@
-* channel_loss: insertion loss and AGG_B to DQS_T crosstalk of the bare channel
+Bare channel insertion loss and crosstalk
 * ----------------------------------------------------------------------------
-* AC bench of benches/channel.sp with no pads, in a 40 ohm system.
-* Copy 1 drives DQ from 40 ohm; copy 2 drives AGG_B from 40 ohm. Every other
-* line end has 40 ohm to ground. S21 = 2 V(out)/V(source).
-* Prints one figure, channel_loss_db (positive dB at 4 GHz); everything else
-* is printed as "* name value" so that it is not read as a figure.
-* Writes channel_s21.txt in the run folder: frequency, then real and
-* imaginary parts of s21 (DQ), next and fext (AGG_B to DQS_T at the DRAM and
-* controller ends), 10 MHz to 40 GHz in 10 MHz steps, which
-* build/bin/channel_check and tools/plot_channel.py read.
-* The channel is fixed over corners, so the deck needs no corner header.
-* usage: benches/ngrun.sh tt benches/channel_loss.sp RUNDIR
+* channel_loss.sp   Insertion loss of the bare channel
 * ----------------------------------------------------------------------------
+* Copy 1 drives DQ and copy 2 drives AGG_B, each from 40 ohm into a 40 ohm
+* system, so S21 = 2 V(out)/V(source). Only channel_loss_db is printed as a
+* figure; the S21 data for channel_check and the plot go to channel_s21.txt.
+
 .include channel.sp
 
 * copy 1: DQ driven

@@ -1,28 +1,10 @@
-* channel_prbs: DRAM driver, channel and receiver pads with a short PRBS
+DRAM driver, channel and pads with a short PRBS
 * ----------------------------------------------------------------------------
-* lvstl_driver (benches/dram_driver.sp) on all five lines of channel5
-* (benches/channel.sp); at the controller end each line has a 200 fF pad with
-* a plain 40 ohm to ground, a local stand-in for the IP's pad_odt.
-* DQ, AGG_A and AGG_B carry 40 bits each of one PRBS7 (x^7 + x^6 + 1, seed
-* 1111111, bit = MSB of the register): DQ bits 0..39, AGG_A 40..79, AGG_B
-* 80..119, from 0.5 ns on, 125 ps a bit, driving 0 before and after. The
-* control ramps take 30 ps from the bit boundary. DQS_T and DQS_C stay
-* released (both controls at 0) all through, so what they show is crosstalk.
-* Reports, as "* name value" (not figures):
-*   delay_rise_ps, delay_fall_ps   DRAM pad to receiver pad at vddq/4, for
-*       the first rise (after 0.5 ns low, into 7 ones) and the first fall
-*       (after the 7 ones); delay_min_ps, delay_max_ps over all 14 edges
-*   high_mv     receiver pad at the end of the 7 ones: mean over their last
-*       two UI, ending half a UI before the falling crossing (the line
-*       still creeps up there; at DC it would be vddq*40/81.2)
-*   rise2080_ps, fall8020_ps   first rise and fall at the receiver pad,
-*       between 20% and 80% of high_mv
-*   xt_dqs_t_max_mv ... xt_dqs_c_min_mv   receiver pads of the released
-*       DQS_T and DQS_C from 0.5 ns to the end; also at the DRAM pads
-* Writes channel_prbs.txt (time, then the DRAM and receiver pads of the five
-* lines) in the run folder. vddq comes from the corner header.
-* usage: benches/ngrun.sh tt benches/channel_prbs.sp RUNDIR
+* channel_prbs.sp   Short PRBS through driver, channel and pads
 * ----------------------------------------------------------------------------
+* The receiver pads are a plain 200 fF and 40 ohm stand-in for pad_odt. DQS
+* stays released throughout, so its lines show crosstalk alone.
+
 .include header.spice
 .include channel.sp
 .include dram_driver.sp

@@ -1,13 +1,10 @@
-* channel_pulse: one-UI pulse through the bare channel, for channel_check
+One-UI pulse through the bare channel
 * ----------------------------------------------------------------------------
-* The same bare line as benches/channel_loss.sp (no pads, every line end on
-* 40 ohm): DQ is driven from 40 ohm by one 125 ps UI (50% to 50%) of vddq
-* with 30 ps edges, the DRAM's swing and edges. Writes channel_pulse.txt in
-* the run folder: time, V(source), V(dq_out), which build/bin/channel_check
-* compares with the inverse FFT of channel_s21.txt.
-* The channel is fixed; vddq (from the corner header) only scales the pulse.
-* usage: benches/ngrun.sh tt benches/channel_pulse.sp RUNDIR
+* channel_pulse.sp   Pulse response of the bare channel
 * ----------------------------------------------------------------------------
+* channel_check compares channel_pulse.txt with the inverse FFT of the S21
+* that channel_loss.sp writes.
+
 .include header.spice
 .include channel.sp
 

@@ -2,48 +2,59 @@ strobe_delay code sweep, delay table of both phases
 * ----------------------------------------------------------------------------
 * delay_table.sp   Delay of every code of both strobe_delay phases
 * ----------------------------------------------------------------------------
+* One run covers 64 codes with bit 6 held at first_code/64 (params.spice), so
+* the two halves run side by side. The table counts steps from 0, and
+* benches/read_slice.sh adds the half's first code.
+
 .include header.spice
-.param wire_scale=1
-.include ../cells/strobe_delay.sp
+.include params.spice
+.include cells.spice
 .include stand_in/sampler_clk_load.sp
+
+.param tslot = 750p
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The block has its own supply so that its current is measured alone.
-Vblock    vdd     0  {vdd}
-Vload     vload   0  {vdd}
+* The run starts from zero with the supplies ramping, as the lane does.
+
+Vblock    vdd     0  PWL(0 0 100p {vdd})
+Vload     vload   0  PWL(0 0 100p {vdd})
 Vss       vss     0  0
 
 * ----------------------------------------------------------------------------
-* Strobes
+* Strobes, one 4 GHz period a slot, 25 ps edges through 50 ohm
 * ----------------------------------------------------------------------------
-* 4 GHz with 25 ps edges through 50 ohm. Rising 50 % points of in fall
-* 62.5 ps after each 1 ns code slot starts, those of in_b 125 ps later.
-Vin       in_src   0  PULSE(0 {vdd} 50p  25p 25p 100p 250p)
-Vin_b     in_b_src 0  PULSE(0 {vdd} 175p 25p 25p 100p 250p)
+* The rising 50 % point of in falls 62.5 ps after each code slot starts and
+* that of in_b 125 ps later, so every measured edge sees a settled code. One
+* period a slot keeps each output edge tied to its own input edge, because
+* the longest delay is more than a strobe period.
+
+Vin       in_src   0  PULSE(0 {vdd} 50p  25p 25p 100p {tslot})
+Vin_b     in_b_src 0  PULSE(0 {vdd} 175p 25p 25p 100p {tslot})
 Rin       in_src   in    50
 Rin_b     in_b_src in_b  50
 
 * ----------------------------------------------------------------------------
-* Codes
+* Codes, a binary count of bits 0 to 5 with bit 6 held
 * ----------------------------------------------------------------------------
-* Binary count, one code per 1 ns slot. The odd phase's codes change 125 ps
-* after the even ones, in step with its strobe.
-Ve0 e0_src 0 PULSE(0 {vdd} 1n     20p 20p 0.98n   2n)
-Ve1 e1_src 0 PULSE(0 {vdd} 2n     20p 20p 1.98n   4n)
-Ve2 e2_src 0 PULSE(0 {vdd} 4n     20p 20p 3.98n   8n)
-Ve3 e3_src 0 PULSE(0 {vdd} 8n     20p 20p 7.98n   16n)
-Ve4 e4_src 0 PULSE(0 {vdd} 16n    20p 20p 15.98n  32n)
-Ve5 e5_src 0 PULSE(0 {vdd} 32n    20p 20p 31.98n  64n)
-Ve6 e6_src 0 PULSE(0 {vdd} 64n    20p 20p 63.98n  128n)
-Vo0 o0_src 0 PULSE(0 {vdd} 1.125n 20p 20p 0.98n   2n)
-Vo1 o1_src 0 PULSE(0 {vdd} 2.125n 20p 20p 1.98n   4n)
-Vo2 o2_src 0 PULSE(0 {vdd} 4.125n 20p 20p 3.98n   8n)
-Vo3 o3_src 0 PULSE(0 {vdd} 8.125n 20p 20p 7.98n   16n)
-Vo4 o4_src 0 PULSE(0 {vdd} 16.125n 20p 20p 15.98n 32n)
-Vo5 o5_src 0 PULSE(0 {vdd} 32.125n 20p 20p 31.98n 64n)
-Vo6 o6_src 0 PULSE(0 {vdd} 64.125n 20p 20p 63.98n 128n)
+* The odd phase's codes change 125 ps after the even ones, in step with its
+* strobe.
+
+Ve0 e0_src 0 PULSE(0 {vdd} {1*tslot}  20p 20p {1*tslot-20p}  {2*tslot})
+Ve1 e1_src 0 PULSE(0 {vdd} {2*tslot}  20p 20p {2*tslot-20p}  {4*tslot})
+Ve2 e2_src 0 PULSE(0 {vdd} {4*tslot}  20p 20p {4*tslot-20p}  {8*tslot})
+Ve3 e3_src 0 PULSE(0 {vdd} {8*tslot}  20p 20p {8*tslot-20p}  {16*tslot})
+Ve4 e4_src 0 PULSE(0 {vdd} {16*tslot} 20p 20p {16*tslot-20p} {32*tslot})
+Ve5 e5_src 0 PULSE(0 {vdd} {32*tslot} 20p 20p {32*tslot-20p} {64*tslot})
+Ve6 e6_src 0 PWL(0 0 100p {vdd*first_code/64})
+Vo0 o0_src 0 PULSE(0 {vdd} {1*tslot+125p}  20p 20p {1*tslot-20p}  {2*tslot})
+Vo1 o1_src 0 PULSE(0 {vdd} {2*tslot+125p}  20p 20p {2*tslot-20p}  {4*tslot})
+Vo2 o2_src 0 PULSE(0 {vdd} {4*tslot+125p}  20p 20p {4*tslot-20p}  {8*tslot})
+Vo3 o3_src 0 PULSE(0 {vdd} {8*tslot+125p}  20p 20p {8*tslot-20p}  {16*tslot})
+Vo4 o4_src 0 PULSE(0 {vdd} {16*tslot+125p} 20p 20p {16*tslot-20p} {32*tslot})
+Vo5 o5_src 0 PULSE(0 {vdd} {32*tslot+125p} 20p 20p {32*tslot-20p} {64*tslot})
+Vo6 o6_src 0 PWL(0 0 100p {vdd*first_code/64})
 Re0 e0_src e0 1k
 Re1 e1_src e1 1k
 Re2 e2_src e2 1k
@@ -60,117 +71,77 @@ Ro5 o5_src o5 1k
 Ro6 o6_src o6 1k
 
 * ----------------------------------------------------------------------------
-* Block under test
+* Block with sixteen sampler clock pins and the spine on each phase
 * ----------------------------------------------------------------------------
+
 Xdut in in_b e0 e1 e2 e3 e4 e5 e6 o0 o1 o2 o3 o4 o5 o6 clk_even clk_odd vdd vss
 + strobe_delay
 
-* ----------------------------------------------------------------------------
-* Loads
-* ----------------------------------------------------------------------------
-* 16 sampler clock pins and the byte-wide spine on each phase
 Cspine_e  clk_even vss {12f*cscale*wire_scale}
 Cspine_o  clk_odd  vss {12f*cscale*wire_scale}
-Xle0  clk_even vload vss sampler_clk_load
-Xle1  clk_even vload vss sampler_clk_load
-Xle2  clk_even vload vss sampler_clk_load
-Xle3  clk_even vload vss sampler_clk_load
-Xle4  clk_even vload vss sampler_clk_load
-Xle5  clk_even vload vss sampler_clk_load
-Xle6  clk_even vload vss sampler_clk_load
-Xle7  clk_even vload vss sampler_clk_load
-Xle8  clk_even vload vss sampler_clk_load
-Xle9  clk_even vload vss sampler_clk_load
-Xle10 clk_even vload vss sampler_clk_load
-Xle11 clk_even vload vss sampler_clk_load
-Xle12 clk_even vload vss sampler_clk_load
-Xle13 clk_even vload vss sampler_clk_load
-Xle14 clk_even vload vss sampler_clk_load
-Xle15 clk_even vload vss sampler_clk_load
-Xlo0  clk_odd  vload vss sampler_clk_load
-Xlo1  clk_odd  vload vss sampler_clk_load
-Xlo2  clk_odd  vload vss sampler_clk_load
-Xlo3  clk_odd  vload vss sampler_clk_load
-Xlo4  clk_odd  vload vss sampler_clk_load
-Xlo5  clk_odd  vload vss sampler_clk_load
-Xlo6  clk_odd  vload vss sampler_clk_load
-Xlo7  clk_odd  vload vss sampler_clk_load
-Xlo8  clk_odd  vload vss sampler_clk_load
-Xlo9  clk_odd  vload vss sampler_clk_load
-Xlo10 clk_odd  vload vss sampler_clk_load
-Xlo11 clk_odd  vload vss sampler_clk_load
-Xlo12 clk_odd  vload vss sampler_clk_load
-Xlo13 clk_odd  vload vss sampler_clk_load
-Xlo14 clk_odd  vload vss sampler_clk_load
-Xlo15 clk_odd  vload vss sampler_clk_load
+
+.subckt pins16 clk vdd vss
+X0  clk vdd vss sampler_clk_load
+X1  clk vdd vss sampler_clk_load
+X2  clk vdd vss sampler_clk_load
+X3  clk vdd vss sampler_clk_load
+X4  clk vdd vss sampler_clk_load
+X5  clk vdd vss sampler_clk_load
+X6  clk vdd vss sampler_clk_load
+X7  clk vdd vss sampler_clk_load
+X8  clk vdd vss sampler_clk_load
+X9  clk vdd vss sampler_clk_load
+X10 clk vdd vss sampler_clk_load
+X11 clk vdd vss sampler_clk_load
+X12 clk vdd vss sampler_clk_load
+X13 clk vdd vss sampler_clk_load
+X14 clk vdd vss sampler_clk_load
+X15 clk vdd vss sampler_clk_load
+.ends pins16
+
+Xpins_even clk_even vload vss pins16
+Xpins_odd  clk_odd  vload vss pins16
 
 * ----------------------------------------------------------------------------
-* Sweep
+* Run and table
 * ----------------------------------------------------------------------------
+
+.tran 2p {64*tslot+100p} uic
+.option method=trap minbreak=1e-13
+
 .control
-set num_threads=1
-let ncodes = 128
-let tslot  = 1n
-let tcycle = 250p
-tran 1p 128.1n 0 2p
+run
 let kg_tend = time[length(time)-1]
 print kg_tend
 
-* 50 % level from the block supply
-meas tran vmid avg v(vdd) from=1n to=2n
-let half = vmid/2
-
-* Each code slot skips its first strobe edge, while the code settles, and
-* averages the next two. The output edge is searched from half a cycle
-* before the previous code's delay, so delays past one cycle stay tied to
-* their own input edge.
-let even_prev = 0
-let odd_prev  = 0
-let failures  = 0
-echo "# code even_ps odd_ps" > delay_table.txt
-let code = 0
-while code < ncodes
-  let even_sum = 0
-  let odd_sum  = 0
-  let edge = 1
-  while edge < 3
-    let start_even = code*tslot + edge*tcycle
-    let start_odd  = start_even + tcycle/2
-    let tin_even   = -1
-    let tin_odd    = -1
-    let tout_even  = -1
-    let tout_odd   = -1
-    meas tran tin_even WHEN v(in)=$&half RISE=1 TD=$&start_even
-    meas tran tin_odd  WHEN v(in_b)=$&half RISE=1 TD=$&start_odd
-    let search_even = tin_even + even_prev - tcycle/2
-    let search_odd  = tin_odd  + odd_prev  - tcycle/2
-    if search_even < tin_even
-      let search_even = tin_even
-    end
-    if search_odd < tin_odd
-      let search_odd = tin_odd
-    end
-    meas tran tout_even WHEN v(clk_even)=$&half RISE=1 TD=$&search_even
-    meas tran tout_odd  WHEN v(clk_odd)=$&half RISE=1 TD=$&search_odd
-    if tin_even < 0 or tin_odd < 0 or tout_even < 0 or tout_odd < 0
-      let failures = failures + 1
-    end
-    let even_sum = even_sum + tout_even - tin_even
-    let odd_sum  = odd_sum + tout_odd - tin_odd
-    let edge = edge + 1
+let tslot = 750p
+let half = vdd[length(vdd)-1]/2
+let failures = 0
+echo "# step even_ps odd_ps" > delay_table.txt
+let step = 0
+while step < 64
+  let start_even = step*tslot
+  let start_odd  = start_even + 125p
+  let tin_even  = -1
+  let tin_odd   = -1
+  let tout_even = -1
+  let tout_odd  = -1
+  meas tran tin_even  WHEN v(in)=$&half       RISE=1 TD=$&start_even
+  meas tran tin_odd   WHEN v(in_b)=$&half     RISE=1 TD=$&start_odd
+  meas tran tout_even WHEN v(clk_even)=$&half RISE=1 TD=$&tin_even
+  meas tran tout_odd  WHEN v(clk_odd)=$&half  RISE=1 TD=$&tin_odd
+  if tin_even < 0 or tin_odd < 0 or tout_even < 0 or tout_odd < 0
+    let failures = failures + 1
   end
-  let even_prev = even_sum/2
-  let odd_prev  = odd_sum/2
-  let even_ps = even_prev*1e12
-  let odd_ps  = odd_prev*1e12
-  echo "$&code $&even_ps $&odd_ps" >> delay_table.txt
-  let code = code + 1
+  let even_ps = (tout_even - tin_even)*1e12
+  let odd_ps  = (tout_odd - tin_odd)*1e12
+  echo "$&step $&even_ps $&odd_ps" >> delay_table.txt
+  let step = step + 1
 end
 print failures
 
-* supply current of the block over the whole sweep
-meas tran iblock_avg avg i(vblock) from=1n to=128n
-let iblock_ma = -iblock_avg*1e3
-print iblock_ma
+meas tran iblock_avg avg i(vblock) from=1n to=$&kg_tend
+let iblock_ua = -iblock_avg*1e6
+print iblock_ua
 .endc
 .end

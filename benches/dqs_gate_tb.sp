@@ -7,15 +7,15 @@ dqs_gate block testbench
 .param wire_scale=1
 .include ../cells/dqs_gate.sp
 
-* The trapezoidal rule stops at a clock edge with "timestep too small" on
-* this netlist, so the run uses gear.
-.option method=gear
+* Same solver settings as the transistor lane, which starts from zero with
+* the supplies ramping.
+.option method=trap minbreak=1e-13
 
 * ============================================================================
 * Supplies and clock
 * ============================================================================
 
-Vdd    vdd      0    {vdd}
+Vdd    vdd      0    PWL(0 0 100p {vdd})
 Vss    vss      0    0
 Vclk   clk_drv  vss  PULSE(0 {vdd} 242.5p 15p 15p 110p 250p)
 Rclk   clk_drv  clk4g 100
@@ -30,7 +30,7 @@ Rclk   clk_drv  clk4g 100
 * d_high. Slot reference t_s is 1125 ps into each window.
 
 Vstrobe     strobe_drv    vss PWL(
-+ 0.0p {vdd}  381.2p {vdd}  396.2p 0  563.4p 0  578.4p {vdd}  620.8p {vdd}
++ 0.0p 0  100.0p {vdd}  381.2p {vdd}  396.2p 0  563.4p 0  578.4p {vdd}  620.8p {vdd}
 + 635.8p 0  1375.0p 0  1390.0p {vdd}  1500.0p {vdd}  1515.0p 0  1625.0p 0
 + 1640.0p {vdd}  1750.0p {vdd}  1765.0p 0  1875.0p 0  1890.0p {vdd}  2000.0p {vdd}
 + 2015.0p 0  2125.0p 0  2140.0p {vdd}  2250.0p {vdd}  2265.0p 0  2375.0p 0
@@ -132,7 +132,7 @@ Vstrobe_b   strobe_b_drv  vss PWL(
 + )
 
 Vrst        rst_drv       vss PWL(
-+ 0.0p {vdd}  600.0p {vdd}  615.0p 0  5000.0p 0  5015.0p {vdd}  5600.0p {vdd}
++ 0.0p 0  100.0p {vdd}  600.0p {vdd}  615.0p 0  5000.0p 0  5015.0p {vdd}  5600.0p {vdd}
 + 5615.0p 0  10000.0p 0  10015.0p {vdd}  10600.0p {vdd}  10615.0p 0  15000.0p 0
 + 15015.0p {vdd}  15600.0p {vdd}  15615.0p 0  20000.0p 0  20015.0p {vdd}  20600.0p {vdd}
 + 20615.0p 0  25000.0p 0  25015.0p {vdd}  25600.0p {vdd}  25615.0p 0  30000.0p 0
@@ -208,11 +208,11 @@ Cshort   short_burst  vss  1f
 * ============================================================================
 
 .control
-tran 1p 35n
+tran 2p 35n uic
 let kg_tend = time[length(time)-1]
 print kg_tend
 
-let vsup = v(vdd)[0]
+let vsup = v(vdd)[length(time)-1]
 let half = vsup/2
 * close window of the specification at tt, and a looser bound elsewhere
 if abs(vsup - 0.7) lt 1e-3
@@ -376,7 +376,9 @@ if not (a_ph0_gstrobe_max lt 0.1*vsup)
   echo "check failed: a_ph0 gstrobe not quiet after close"
   let fail_a_ph0 = fail_a_ph0 + 1
 end
-meas tran a_ph0_gstrobe_b_max max v(gstrobe_b) from=3500.0p to=5000.0p
+* gstrobe_b follows strobe_b until the close reaches odd_closed
+let a_ph0_quiet_from = a_ph0_close + 100e-12
+meas tran a_ph0_gstrobe_b_max max v(gstrobe_b) from=$&a_ph0_quiet_from to=5000.0p
 if not (a_ph0_gstrobe_b_max lt 0.1*vsup)
   echo "check failed: a_ph0 gstrobe_b not quiet after close"
   let fail_a_ph0 = fail_a_ph0 + 1
@@ -527,7 +529,9 @@ if not (a_ph5_gstrobe_max lt 0.1*vsup)
   echo "check failed: a_ph5 gstrobe not quiet after close"
   let fail_a_ph5 = fail_a_ph5 + 1
 end
-meas tran a_ph5_gstrobe_b_max max v(gstrobe_b) from=9125.0p to=10000.0p
+* gstrobe_b follows strobe_b until the close reaches odd_closed
+let a_ph5_quiet_from = a_ph5_close + 100e-12
+meas tran a_ph5_gstrobe_b_max max v(gstrobe_b) from=$&a_ph5_quiet_from to=10000.0p
 if not (a_ph5_gstrobe_b_max lt 0.1*vsup)
   echo "check failed: a_ph5 gstrobe_b not quiet after close"
   let fail_a_ph5 = fail_a_ph5 + 1
@@ -828,7 +832,9 @@ if not (e_late_gstrobe_max lt 0.1*vsup)
   echo "check failed: e_late gstrobe not quiet after close"
   let fail_e_late = fail_e_late + 1
 end
-meas tran e_late_gstrobe_b_max max v(gstrobe_b) from=18500.0p to=20000.0p
+* gstrobe_b follows strobe_b until the close reaches odd_closed
+let e_late_quiet_from = e_late_close + 100e-12
+meas tran e_late_gstrobe_b_max max v(gstrobe_b) from=$&e_late_quiet_from to=20000.0p
 if not (e_late_gstrobe_b_max lt 0.1*vsup)
   echo "check failed: e_late gstrobe_b not quiet after close"
   let fail_e_late = fail_e_late + 1

@@ -19,7 +19,7 @@ kissing-gate read lane, one DQ and the strobe on transistors
 * ----------------------------------------------------------------------------
 * vdd_dq feeds the victim's samplers, capture latches, deserialisers and word
 * clock, vdd_strobe the receiver, gate and delay line, vdd_rest the rest. The
-* run starts from zero with the supplies ramping, because KLU cannot find the
+* run starts from zero with the supplies ramping, which costs less than the
 * operating point of the gate's flops.
 
 Vdd_dq      vdd_dq      0 PWL(0 0 100p {vdd})
@@ -211,10 +211,11 @@ Xdq_d5      agga_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
 * Run
 * ----------------------------------------------------------------------------
 
-* The time step follows the truncation error up to 5 ps; a fixed 1 ps step
-* costs three times the CPU time for the same edges.
-.tran 5p {kg_tstop} uic
-.option method=gear klu
+* The time step follows the truncation error up to 2 ps. With 5 ps, KLU or
+* the gear method, lanes stopped at random points with a time step that was
+* too small; a fixed 1 ps step costs twice the CPU time.
+.tran 2p {kg_tstop} uic
+.option method=trap minbreak=1e-13
 
 .control
 run

@@ -80,18 +80,40 @@ lane)
     ;;
 
 blocks)
+    # The four runs are independent, so they go side by side, one thread each
+    mkdir -p "$dir/channel" "$dir/delay0" "$dir/delay64"
+    ( "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" \
+        && "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_pulse.sp" "$dir/channel" ) >&2 &
+    for first in 0 64; do
+        netlist "$dir/delay$first/cells.spice"
+        printf '.param wire_scale = %s\n.param first_code = %s\n' "${KG_WIRE_SCALE:-1}" "$first" \
+            > "$dir/delay$first/params.spice"
+        "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay$first" >&2 &
+    done
+    run_lane "$dir/insertion" 2 0 0 > "$dir/insertion.figures" &
+    for job in $(jobs -p); do
+        wait "$job" || { echo "read_slice: a blocks run failed at $corner" >&2; exit 1; }
+    done
+
     # Channel loss, bare channel in a 40 ohm system
-    "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" >&2
     grep -E '^channel_loss_db = ' "$dir/channel/channel_loss.log" \
         || { echo "read_slice: channel_loss.sp printed no loss" >&2; exit 1; }
 
-    # Delay table of both phases with sixteen sampler loads
-    netlist "$dir/delay_cells.spice"
-    "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay" >&2
-    "$root/build/bin/delay_table" "$dir/delay/delay_table.txt"
+    # Pulse response against the inverse FFT of S21
+    check=$("$root/build/bin/channel_check" "$dir/channel/channel_s21.txt" "$dir/channel/channel_pulse.txt" || true)
+    printf '%s\n' "$check" | awk '$2 == "pulse_diff_pct" { print "channel_pulse_error_pct = " $3; found = 1 }
+        END { exit !found }' \
+        || { echo "read_slice: channel_check gave no pulse difference" >&2; exit 1; }
 
-    # Strobe insertion at code 0, two bursts through the channel
-    run_lane "$dir/insertion" 2 0 0 > "$dir/insertion.figures"
+    # Delay table of both phases with sixteen sampler clock pins
+    {
+        echo "# code even_ps odd_ps"
+        awk '!/^#/ { print $1 + 0, $2, $3 }' "$dir/delay0/delay_table.txt"
+        awk '!/^#/ { print $1 + 64, $2, $3 }' "$dir/delay64/delay_table.txt"
+    } > "$dir/delay_table.txt"
+    "$root/build/bin/delay_table" "$dir/delay_table.txt"
+
+    # Strobe insertion at code 0 with sixteen sampler loads
     awk '$1 == "strobe_path_even_ps" { print "strobe_insertion_even_ps = " $3 }
          $1 == "strobe_path_odd_ps"  { print "strobe_insertion_odd_ps = " $3 }' "$dir/insertion.figures"
     [ "$(grep -c '^strobe_path_' "$dir/insertion.figures")" = 2 ] \

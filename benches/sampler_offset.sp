@@ -4,6 +4,10 @@ sampler input-referred offset against trim code testbench
 * ----------------------------------------------------------------------------
 .include header.spice
 .param wire_scale=1
+
+* The fast corner's operating point fails on the floating search nodes
+* without a shunt to ground.
+.option rshunt=1e12
 .include ../../../cells/sampler.sp
 .include ../../../benches/stand_in/capture_latch_load.sp
 

@@ -188,9 +188,13 @@ Xoo   slot_odd_d  ckr open_odd  vss vdd vss dqs_gate_dff
 
 * gate latch, clear wins
 Xlatb open_even open_odd latch latch_b vdd vss dqs_gate_nor3
-Xlat  close latch_b latch vdd vss dqs_gate_nor2
-Xclsb count_done timed_out rst close_b vdd vss dqs_gate_nor3
-Xcls  close_b close vdd vss dqs_gate_inv
+* latch carries about 16 fins of gate load and its rise is on the opening
+* path, so the PMOS stack gets four fins
+Xlat  close latch_b latch vdd vss dqs_gate_nor2 wn=2 wp=4
+* close drives the 6-fin input of the latch, and the time-out close must
+* track the opening path within a gate delay
+Xclsb count_done timed_out rst close_b vdd vss dqs_gate_nor3 wn=2 wp=2
+Xcls  close_b close vdd vss dqs_gate_inv wn=2 wp=2
 
 * gate state to the outputs
 * gate_closed drives the 4-fin PMOS of both strobe gates, so it gets two fins
@@ -267,7 +271,8 @@ Xbs2  bs1 bs2 vdd vss dqs_gate_slowinv
 Xbs3  bs2 bs3 vdd vss dqs_gate_slowinv
 Xbs4  bs3 bs4 vdd vss dqs_gate_slowinv
 Xbs5  bs4 bs5 vdd vss dqs_gate_slowinv
-Xbs6  bs5 bs6 vdd vss dqs_gate_inv
+* two fins trim the pulse to fit the slow corner
+Xbs6  bs5 bs6 vdd vss dqs_gate_inv wn=2 wp=2
 Xbs7  bs6 bs7 vdd vss dqs_gate_inv
 * two fins to drive the 4-fin output stage
 Xbsn  latch bs7 burst_start_b vdd vss dqs_gate_nand2 wn=2 wp=2

@@ -39,6 +39,9 @@ Cw_xq    xq     vss    {0.15f*cscale*wire_scale}
 Cw_xqb   xqb    vss    {0.15f*cscale*wire_scale}
 
 * regenerative latch
+* The 4-fin PMOS pass the integrated current to the outputs and the 2-fin
+* NMOS pull the losing side down against the capture latch load, which
+* keeps the 10 mV decision near 36 ps at the slow corner.
 Nlpq     q      qb     xq     vdd   pmos_slvt l=20n nfin=4
 Nlpqb    qb     q      xqb    vdd   pmos_slvt l=20n nfin=4
 Nlnq     q      qb     vss    vss   nmos_slvt l=20n nfin=2
@@ -47,6 +50,8 @@ Cw_q     q      vss    {0.15f*cscale*wire_scale}
 Cw_qb    qb     vss    {0.15f*cscale*wire_scale}
 
 * reset to zero while clk is low
+* One fin each clears the nodes within the 125 ps low phase and keeps the
+* load on clkb small.
 Nrq      q      clkb   vss    vss   nmos_slvt l=20n nfin=1
 Nrqb     qb     clkb   vss    vss   nmos_slvt l=20n nfin=1
 Nrxq     xq     clkb   vss    vss   nmos_slvt l=20n nfin=1

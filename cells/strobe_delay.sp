@@ -105,8 +105,8 @@ Csn sn vss {0.15f*cscale*wire_scale}
 * One leg
 * ----------------------------------------------------------------------------
 * Sizes
-*   nchain   1 fin    chain inverters, about 14 ps a tap pair at tt
-*   cmid     0.3 fF   trims the tap to about 11 ps fast and 18 ps slow
+*   nchain   1 fin    chain inverters, one tap is an inverter pair
+*   cmid     0.45 fF  sets the tap to 10.4 ps fast, 14.8 ps tt, 21.4 ps slow
 *   nsel     1 fin    tap select, its slow bus edge keeps the steps even
 *   nslice   1 fin    interpolator slice, eight per bus
 *   ndrv1    4 fins   first driver stage, fan-out 4 into the last stage
@@ -117,7 +117,7 @@ Csn sn vss {0.15f*cscale*wire_scale}
 * tap t+1. On odd taps the step bits are inverted and slice 7 moves to bus b,
 * which keeps the step count rising across every tap boundary.
 .subckt strobe_delay_leg in c0 c1 c2 c3 c4 c5 c6 out vdd vss
-+ nchain=1 cmid=0.3f nsel=1 nslice=1 ndrv1=4 ndrv2=16
++ nchain=1 cmid=0.45f nsel=1 nslice=1 ndrv1=4 ndrv2=16
 * code complements
 Xcb0       c0 cn0 vdd vss strobe_delay_inv
 Ccn0        cn0      vss {0.15f*cscale*wire_scale}

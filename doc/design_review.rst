@@ -188,7 +188,7 @@ The second set of cases (DR17 to DR21) came from a later reading of the plan.
      - Pending (logic, model). The insertion measured at each corner is in
        the datasheet.
 
-The design of the capture path raised one more fault in the plan.
+Building the lane raised two more faults in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +206,14 @@ The design of the capture path raised one more fault in the plan.
      - capture_latch gains a done output (s or r), which the odd latch feeds
        to word_clock.
      - Capture bench and the lane. Runs.
+   * - DR23
+     - The plan puts the channel's bulk delay in lossless T lines. Coupled
+       modal T lines behind B-source transforms stopped the lane with a time
+       step that was too small, and 100 short uncoupled T lines ran 14 times
+       slower.
+     - minor
+     - The bulk delay is held in coupled lossless LC sections of 2 ps, which
+       keep the coupling over the whole line. The loss and crosstalk did not
+       move (6.24 dB, NEXT -29.7 dB, FEXT -30.9 dB).
+     - channel_loss.sp and channel_pulse.sp with channel_check in the blocks
+       bench. Runs.

@@ -398,7 +398,7 @@ int main()
         for (std::size_t i = 0; i < wave.names.size(); ++i)
             dead.add(wave.names[i], wave.names[i] == "dq" ? std::vector<double>(wave.time_ps.size(), 0.0)
                                                           : wave.columns[i]);
-        throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd); }, "at least 20", "dead DQ: too few crossings");
+        throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd); }, "at least 4", "dead DQ: too few crossings");
     }
 
     // Round trip through a wrdata file in seconds

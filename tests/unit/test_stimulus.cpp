@@ -88,7 +88,7 @@ int main()
 
         options.clk_phase_ps = 100;
         check::near(kg::plan_lane(options).bursts[0].open_req_ps, 1380, 1e-9,
-                    "plan: request on the clk4g edge at or before the lead");
+                    "plan: request on the clk4g edge at or before T_b less req_lead");
     }
 
     // One burst, read back from the include

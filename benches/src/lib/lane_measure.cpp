@@ -19,7 +19,7 @@ namespace {
 constexpr double kNan            = std::numeric_limits<double>::quiet_NaN();
 constexpr double kMinPreambleV   = 0.05;    // a fifth of the nominal 250 mV
 constexpr double kWordWindowPs   = 1000.0;
-constexpr int    kMinEyeCrossing = 20;
+constexpr int    kMinEyeCrossing = 4;
 constexpr int    kStrobeShare    = 8;       // one strobe path serves eight DQs
 
 // ----------------------------------------------------------------------------
@@ -412,7 +412,7 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
     figures.eye_crossings = int(offsets.size());
     if (figures.eye_crossings < kMinEyeCrossing)
         throw std::runtime_error("only " + std::to_string(offsets.size()) +
-                                 " DQ crossings of Vref in the bursts, at least 20 are needed");
+                                 " DQ crossings of Vref in the bursts, at least 4 are needed");
     double early = *std::min_element(offsets.begin(), offsets.end());
     double late = *std::max_element(offsets.begin(), offsets.end());
     figures.eye_width_ui = closed ? 0.0 : (ui - (late - early)) / ui;

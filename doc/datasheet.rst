@@ -1,0 +1,107 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   Datasheet of the kissing-gate read slice
+.. ----------------------------------------------------------------------------
+
+==================================
+kissing-gate read slice: datasheet
+==================================
+
+1 Design
+========
+
+The read slice receives one byte of an LPDDR5-style DRAM read at 8 Gb/s per DQ
+(UI = 125 ps). The DRAM forwards a 4 GHz differential strobe that is
+edge-aligned with the data. The strobe is received once per byte by dqs_rx,
+gated by dqs_gate and delayed by strobe_delay, which has one leg for each
+phase with its own 7-bit code. The even clock samples the beats after rising
+strobe edges and the odd clock those after falling edges. Each sampler
+decision is held in a capture latch and steered into one of four slots of its
+phase's deser4, so every DQ delivers an 8-bit word per 1 ns word clock.
+
+The gate opens inside the 2 tCK static preamble, at one of eight 125 ps slots
+of the controller's 4 GHz clock (clk4g), and only if the received strobe is
+low at that slot edge. It passes the rising strobe edges to the even leg at
+once and the falling edges to the odd leg from the first high strobe on, so
+neither leg sees an edge at opening. It counts eight edges of the odd clock at
+the samplers and closes after the last, so the final decision completes
+before the odd clock falls. A burst that brings fewer edges is closed 21 clk4g
+half-cycles after opening, which sets the sticky short_burst flag.
+
+word_clock raises word_clk after the odd decisions of beats 7 and 15, so the
+second word of a gapped burst needs no strobe edge after beat 15. Its rising
+edge falls in the middle of the window in which all eight word bits are
+stable, and the logic's FIFO writes on that edge. The word of a DQ is
+{odd q3, even q3, odd q2, even q2, odd q1, even q1, odd q0, even q0}, with
+even q0 the first beat of a burst.
+
+2 Operating conditions
+======================
+
+The corners below are locked. Every ideal resistor and capacitor of the IP
+scales with rscale and cscale, and every net a block drives carries an
+estimated wire load of 0.15 fF times cscale.
+
+========  =======  =========  =======  ===============  ========
+Corner    Process  VDD        Temp     rscale, cscale   VDDQ
+========  =======  =========  =======  ===============  ========
+tt        tt       0.700 V    25 C     1.00             0.500 V
+slow      ss       0.665 V    110 C    1.15             0.475 V
+fast      ff       0.735 V    -40 C    0.85             0.525 V
+========  =======  =========  =======  ===============  ========
+
+The channel is the project's own bench model: five coupled lines (AGG_A, DQ,
+AGG_B, DQS_T, DQS_C) of 40 ohm and about 200 ps, with skin-effect and
+dielectric loss, kL = 0.10 and kC = 0.05 between neighbours. Its loss is fixed
+over corners. No compliance with a standard is claimed.
+
+3 Blocks
+========
+
+The table lists the ports of each block in netlist order. Every block has vdd
+and vss as its last two ports, and all code inputs are static CMOS levels.
+
+==============  ==========================================================  =========================================
+Block           Ports                                                       Function
+==============  ==========================================================  =========================================
+pad_odt         pad en                                                      200 fF pad, 40 ohm to vss when en is high
+dqs_rx          dqs_t dqs_c strobe strobe_b                                 PMOS-input strobe receiver
+dqs_gate        strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst   receive-enable gate
+                last_odd gstrobe gstrobe_b gate_open burst_start
+                short_burst
+strobe_delay    in in_b e0..e6 o0..o6 clk_even clk_odd                      two-leg delay line, 16 taps, 8-step
+                                                                            interpolators
+sampler         in ref clk cal t0..t5 q qb                                  PMOS-input StrongARM with 6-bit trim
+capture_latch   s r q qb done                                               NOR SR latch, done = s or r
+deser4          d clk clr q0 q1 q2 q3                                       1:4 slot latches of one phase
+word_clock      clk_odd done clr word_clk                                   word strobe from odd decisions 4 and 8
+==============  ==========================================================  =========================================
+
+capture_latch has one port more than the plan, because nothing else could
+drive word_clock's done input (design review, DR22). word_clock does not use
+clk_odd.
+
+3.1 Block figures
+-----------------
+
+The figures below come from each block's own testbench, on transistors. The
+bench and run folder are named in the block's design note in doc/notes.
+
+======================================  ========  ========  ========  ==============================
+Figure                                  tt        slow      fast      Testbench
+======================================  ========  ========  ========  ==============================
+pad_odt on resistance at 250 mV (ohm)   40.1      48.9      33.0      pad_odt_tb.sp
+dqs_rx delay rise / fall (ps)           15.6/16.2 20.6/19.7 12.1/13.4 dqs_rx_tb.sp
+dqs_rx duty-cycle error (ps)            0.5       0.9       1.3       dqs_rx_tb.sp
+dqs_gate opening after slot edge (ps)   67 to 74  90 to 99  not run   dqs_gate_tb.sp
+dqs_gate close after 8th odd edge (ps)  81.6      109.9     not run   dqs_gate_tb.sp
+dqs_gate time-out after opening (ps)    2645      2652      not run   dqs_gate_tb.sp
+sampler decision at 10 mV (ps)          27.1      35.6      20.9      sampler_tb.sp
+sampler trim range (mV)                 -151/+105 -126/+94  -187/+117 sampler_offset.sp
+sampler clock pin (fF)                  0.31      0.27      0.37      sampler_tb.sp
+word setup / hold at word_clk (ps)      43/47     52/37     36/52     capture_tb.sp
+======================================  ========  ========  ========  ==============================
+
+The fast-corner run of the gate bench stops with a time step that is too
+small, so the gate has no figures of its own there (doc/notes,
+dqs_gate-fast-corner.md). The lane at the fast corner exercises the gate in
+place.

@@ -18,6 +18,10 @@ The gate is a NOR latch in which the clear wins. It is cleared by rst, by the co
 | burst_start | latch AND NOT (latch delayed through five stacked and two plain inverters) |
 | counter clear | the latch, inverted through five stages, so a close leaves a clear pulse of about 50 ps |
 
+### 1.1 Known limitation
+
+A burst that is short by two edges can have its count completed by edges on the released strobe before the time-out. The gate then closes by count and short_burst stays low, so a low short_burst is no proof of a full burst. This is not fixed.
+
 ## 2 Problems met
 
 ### 2.1 Trapezoidal rule stops at a clock edge
@@ -46,26 +50,44 @@ The first time-out counter counted the edges of the other polarity from slot + 1
 
 ### 2.7 Fast corner run stops at a clock edge
 
-With gear the fast corner run still stopped at 8.62 ns ("timestep too small" on the vss source, at a clk4g edge), while tt and slow reached their end. After the time-out change the tt run stopped the same way at 11.99 ns, so the stop depends on the netlist and is not cured by gear. It is still open. Every stop has come at a clk4g edge breakpoint.
+With gear the fast corner run still stopped at 8.62 ns ("timestep too small" on the vss source, at a clk4g edge), while tt and slow reached their end. After the time-out change the tt run stopped the same way at 11.99 ns, so the stop depends on the netlist and is not cured by gear. It is still open, and the tests made since are listed in the note on the fast corner transient stop.
 
 ### 2.8 Run time
 
 A 16 ns run with a 1 ps step limit took over three minutes at tt. The cases were packed into seven 5 ns windows, the step limit was dropped and gear was used.
 
+### 2.9 Opening delay
+
+The opening delay was 84 ps from a falling slot edge at tt and 124 to 126 ps from a rising one at slow, past the half-cycle. Most of it was the rise of `latch`, a one-fin PMOS stack driving about 16 fins. The latch NOR2 now has a 4-fin PMOS and a 2-fin NMOS, which cut the opening by 18 ps at tt and 25 ps at slow.
+
+### 2.10 Time-out after a faster opening
+
+With the faster opening the time-out came 2657 to 2661 ps after opening at slow, because the close runs through three more gates (the tick NANDs and the close NOR3) than the opening. The larger latch input also slowed the close inverter. The close NOR3 and inverter now have two fins, which brought the slow time-out to 2648 to 2652 ps.
+
+### 2.11 Solver settings of the lane
+
+The testbench now uses the settings of the transistor lane: `method=gear klu`, a 5 ps step limit, `uic` and supplies ramped from zero over the first 100 ps. The strobe and rst drivers ramp with the supply. The same deck with the sparse solver gives the same figures at tt to the printed precision. The fast corner still stops, as described in the note on the fast corner transient stop.
+
+### 2.12 gstrobe_b check window after the close
+
+At slow the gstrobe_b quiet check began at a fixed 3500 ps, before the close had reached `odd_closed`. gstrobe_b follows strobe_b until then by design, so each check now starts 100 ps after the close of its case.
+
 ## 3 Runs
 
-Each figure below comes from dqs_gate_tb.sp run to its end, before the time-out change of section 2.6 (the time-out figures are from the counter that counted from slot + 125 ps).
+Each figure below comes from dqs_gate_tb.sp, run to its end on the final netlist with KLU (runs tt_v3 and slow_v3). Every case (a_ph0, a_ph5, b_short, e_late, d_high, c_none, f_force) passed at both corners. The tt run repeated with the sparse solver (tt_v3_sparse) passed with the same figures.
 
 | Figure | tt | slow |
 |---|---|---|
-| opening delay from the slot edge, ph = 0 (ps) | 83.7 | 114.5 |
-| opening delay from the slot edge, ph = 5 (ps) | 90.7 | 123.8 |
-| close delay after the 8th last_odd edge (ps) | 83.9 | 115.5 |
-| burst_start width (ps) | 56.8 | 79.2 |
-| time-out after opening, 14 edges (ps) | 2632 | 2884 |
-| time-out after opening, no strobe (ps) | 2623 | 2872 |
-| opening shift, launch 40 ps against 0 ps (ps) | 0.06 | 0.11 |
-| supply current during the burst (uA) | 94.5 | 93.4 |
-| supply current while idle, clk4g running (uA) | 35.9 | 43.6 |
+| opening delay from the slot edge, ph = 0 (ps) | 67.2 | 90.4 |
+| opening delay from the slot edge, ph = 5 (ps) | 74.1 | 99.3 |
+| close delay after the 8th last_odd edge (ps) | 81.6 | 109.9 |
+| burst_start width (ps) | 57.0 to 58.7 | 79.4 to 79.7 |
+| time-out after opening, 14 edges (ps) | 2645 | 2652 |
+| time-out after opening, no strobe (ps) | 2642 | 2648 |
+| opening shift, launch 40 ps against 0 ps (ps) | 0.04 | 0.08 |
+| supply current during the burst (uA) | 97.8 | 97.7 |
+| supply current while idle, clk4g running (uA) | 40.9 | 45.7 |
 
-In those runs cases a, d and e passed at tt and slow. The failures were testbench windows (the gstrobe_b quiet window after the time-out and the forced falling-edge count, both corrected since) and the late time-out at the slow corner. The fast corner has not run to its end. The current netlist has not completed a run at any corner.
+The time-out is 21 half-cycles after opening plus 17 to 27 ps, which is the difference between the close and opening paths. The burst_start width at slow leaves less than 1 ps to the 80 ps bound of the testbench.
+
+The fast corner has not completed a run of the final netlist. Its last run (fast_v3) stopped at 1.90 ns, after an opening 51.9 ps from the slot edge and a burst_start pulse 44.6 ps wide.

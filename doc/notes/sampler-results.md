@@ -18,7 +18,7 @@ Every deck uses a 4 GHz source through 100 ohm and two bench inverters for clk, 
 
 ## 3 Results
 
-The overdrive in sampler_tb.sp is in - ref at code 32, whose offset is below 0.4 mV at tt and slow. Decision time is clk 50 % to q or qb 50 %.
+The overdrive in sampler_tb.sp is in - ref at code 32, whose offset is -0.4 mV at tt and +0.1 mV at slow. Decision time is clk 50 % to q or qb 50 %.
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
@@ -37,15 +37,15 @@ The trim figures come from sampler_offset.sp. The LSB is the code-0 to code-63 s
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| Offset at code 0 (mV) | TT0 | -125.6 | FF0 |
-| Offset at code 32 (mV) | TT32 | +0.1 | FF32 |
-| Offset at code 63 (mV) | TT63 | +93.5 | FF63 |
-| Mean LSB (mV) | TTL | 3.48 | FFL |
-| Smallest and largest step (mV) | TTS | 2.0 / 6.3 | FFS |
-| Monotonic | TTM | yes | FFM |
+| Offset at code 0 (mV) | -150.7 | -125.6 | -187.4 |
+| Offset at code 32 (mV) | -0.4 | +0.1 | -0.4 |
+| Offset at code 63 (mV) | +104.5 | +93.5 | +117.4 |
+| Mean LSB (mV) | 4.05 | 3.48 | 4.84 |
+| Smallest and largest step (mV) | 2.5 / 6.7 | 2.0 / 6.3 | 3.2 / 8.5 |
+| Monotonic | yes | yes | yes |
 
 The steps are largest near code 0, because lowering the in side's threshold needs less capacitance than raising it. Decisions with cal high followed the trim code alone in every checked cycle at all three corners.
 
 ## 4 Limits of these runs
 
-The load is the stand-in capture latch, not the capture latch netlist. ref carries one sampler here, while sixteen share it in the lane, so the kickback there is up to sixteen times the figure above. No mismatch was run, and wire_scale = 2 was not run.
+The load is the stand-in capture latch, not the capture latch netlist. ref carries one sampler here, while sixteen share it in the lane, so the kickback there is up to sixteen times the figure above. No mismatch was run, and wire_scale = 2 was not run. The tt and slow sweeps ran before the deck gained `.option rshunt=1e12`, and only the fast sweep ran with it.

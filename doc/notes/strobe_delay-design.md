@@ -40,8 +40,8 @@ parameters of the leg with these defaults.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| nchain | 1 fin | chain inverters, about 14 ps a tap at tt |
-| cmid | 0.3 fF*cscale | on each chain midpoint, trims the tap |
+| nchain | 1 fin | chain inverters, one tap is an inverter pair |
+| cmid | 0.45 fF*cscale | on each chain midpoint, sets the tap |
 | nsel | 1 fin | tap select, its slow bus edge keeps the steps even |
 | nslice | 1 fin | interpolator slice tri-states |
 | ndrv1 | 4 fins | first driver stage |
@@ -72,12 +72,64 @@ fins, so the stand-in load is heavier than the real one. The bench will move
 to 16 real samplers once the sampler's clock load note exists.
 
 delay_quick is the same bench for codes 0 to 9 only, for design work.
+delay_ends measures codes 0, 126 and 127 in the same way, which gives the
+range and the longest delay in about a minute. The slot leaves 437 ps for
+the second measured edge to reach the output before the code changes, so a
+delay longer than that would be read against the wrong code.
 
 ## 5 Results
 
-RESULTS
+The full sweep was run once at each corner with cmid at 0.3 fF, which was
+the netlist default at the time. The figures below come from delay_table at
+each corner (runs/strobe_delay/tt, slow and fast), each run reaching its stop
+time with no failed measurement. The even and odd columns agree within 1 fs.
+Run times are for the three corners in parallel with other jobs on the same
+machine.
+
+| Corner | Range (ps) | Largest step (ps) | Backward steps | Code 0 even (ps) | Code 0 odd (ps) | Supply (mA) | Run time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 207.8 | 2.14 | 0 | 57.0 | 57.0 | 0.302 | 2303 |
+| slow | 299.9 | 3.10 | 0 | 76.9 | 76.9 | 0.301 | 1925 |
+| fast | 147.7 | 1.48 | 0 | 43.6 | 43.6 | 0.321 | 2402 |
+
+The fast corner missed the 156 ps range, because the tap delay falls by a
+factor of 2.0 from slow to fast against 1.6 for the FO4. cmid was raised to
+0.45 fF, the current default. Only delay_quick has run on that netlist, which
+gives tap 0 and the first step of tap 1 (runs/strobe_delay/quick_slow_r2 and
+quick_fast_r2).
+
+| Corner | Tap 0 (ps) | Largest step, codes 0 to 9 (ps) | Code 0 (ps) |
+|---|---|---|---|
+| slow | 21.8 | 3.57 | 76.9 |
+| fast | 11.3 | 1.78 | 43.6 |
+
+Tap 0 grew by 13 % at both corners. delay_ends then measured the range of
+the current netlist at every corner (runs/strobe_delay/ends2_tt, ends2_slow
+and ends2_fast, each reaching its stop time with no failed measurement).
+
+| Corner | Code 0 (ps) | Code 127 (ps) | Range (ps) | Step 126 to 127 (ps) |
+|---|---|---|---|---|
+| tt | 57.0 | 291.3 | 234.3 | 1.31 |
+| slow | 76.9 | 417.4 | 340.5 | 1.78 |
+| fast | 43.6 | 208.2 | 164.6 | 0.95 |
+
+Both phases read the same to within 1 fs. The largest step at slow scales
+from 3.10 ps to about 3.6 ps, and the longest delay at slow (417 ps) is 20 ps
+short of the slot limit of delay_table. Neither the step count nor
+monotonicity has been measured over all codes on this netlist.
+
+The supply column of the first table is the average current of the block
+supply over the sweep with both phases toggling at 4 GHz (0.302 mA at tt,
+about 0.21 mW).
+
+The code-0 insertion of 57 ps at tt and 77 ps at slow is well above the 40 ps
+target of the strobe path (architecture, section 4). Most of it is the slow
+bus edge that the interpolator needs for even steps (strobe_delay
+interpolator note, section 2).
 
 ## 6 Not run
 
-No run used wire_scale 2, mismatch or the real sampler load. The step limit
-of the transient is 2 ps rather than 1 ps to keep the sweep under an hour.
+The full sweep has not run on the 0.45 fF netlist at any corner, so its
+largest step and backward count rest on the 0.3 fF tables. No run used
+wire_scale 2, mismatch or the real sampler load. The step limit of the
+transient is 2 ps rather than 1 ps to keep the sweep under an hour.

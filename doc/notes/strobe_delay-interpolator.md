@@ -36,3 +36,14 @@ about 1,060 BSIM-CMG devices in all. With a 1 ps step limit, 20 code slots ran
 about 11 minutes, which would put the full sweep past an hour. The table
 bench uses a 2 ps step limit (ngspice still takes about 1 ps steps across
 edges), which brought 10 slots to about 2.3 minutes on an idle machine.
+
+## 5 Range short at the fast corner
+
+The full sweep with 0.3 fF midpoint capacitors gave a range of 147.7 ps at
+the fast corner against the 156 ps limit, with 299.9 ps at slow and 207.8 ps
+at tt (delay_table at each corner). The tap delay moved by a factor of 2.0
+from slow to fast, more than the FO4 ratio of 1.6 that the tap was sized
+with. The midpoint capacitors were raised to 0.45 fF, which lengthened tap 0
+by 13 % at slow and at fast (delay_quick at both corners). delay_ends then
+measured a range of 164.6 ps at fast, 234.3 ps at tt and 340.5 ps at slow.
+The full sweep has not yet run on this netlist.

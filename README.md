@@ -1,0 +1,65 @@
+# kissing-gate
+
+kissing-gate is the read slice of an LPDDR5-style x8 DRAM interface on ASAP7 FinFETs, at 8 Gb/s per DQ for a 0.7 V SoC. The DRAM forwards a 4 GHz differential read strobe (DQS), which is received once per byte, gated and delayed on two paths with their own codes. Its delayed rising edges clock the even sampler of every DQ and its falling edges the odd sampler, and each phase is deserialised 1:4 into an 8-bit word per DQ. Receive-enable gating is what sets the design apart: the gate opens inside the 2 tCK static preamble, at a slot of the controller's 4 GHz clock, counts the burst's sixteen strobe edges and closes inside the postamble, so the edges that crosstalk raises on the released strobe between bursts never reach a sampler.
+
+This is a pre-layout design on the kit's predictive models. Every block of the data path is a hand-written transistor subcircuit, and the lane is simulated in ngspice from a bench DRAM model through a five-line coupled channel into the slice.
+
+## Block diagram
+
+One DQ of eight and the shared strobe path are shown.
+
+```
+ DRAM model         coupled channel, 5 lines          read slice (ASAP7, 0.7 V)
+ +-----------+  AGG_A ======================== pad_odt
+ | LVSTL     |  DQ    ======================== pad_odt --+--> sampler even --> capture_latch --> deser4 --+
+ | 40 ohm    |  AGG_B ======================== pad_odt   +--> sampler odd  --> capture_latch --> deser4 --+--> word[7:0]
+ | VDDQ 0.5 V|  DQS_T ======================== pad_odt --+        ^ clk_even          ^ clk_odd   word_clock --> word_clk
+ | 30 ps     |  DQS_C ======================== pad_odt --+--> dqs_rx --> dqs_gate --> strobe_delay (even leg, odd leg)
+ +-----------+                                                       ^ clk4g, open_req, ph    ^ even code, odd code
+                     Vref 125 mV (bench, through 1 kohm) --> 2 pF on die --> sampler ref inputs
+```
+
+## Results
+
+Each figure below names the run that made it. All come from transistors in ngspice, none from a model (the link model is not built yet). The lane's delay, trim and gate codes come from a recorded code sweep of the lane at tt (tests/cases/lane_code_sweep_gate.txt and lane_code_sweep_delay.txt), not from the logic, which is not built yet.
+
+RESULTS_TABLE
+
+The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
+
+## Requirements
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with OSDI | every bench |
+| ASAP7 PDK under `$PDK_ROOT` (models/osdi/bsimcmg.osdi, models/ngspice) | device models |
+| g++ (C++17), GNU make, gawk, Python 3.11 or newer | stimulus, measurement and unit tests |
+| `signoff` | the project's sign-off command |
+
+`signoff` is the project's sign-off: `signoff run signoff/read_slice.toml` runs every bench at the locked corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Use
+
+Two commands do all the set-up and running:
+
+```
+make test     # builds the tools and passes the unit tests
+make lane     # runs the transistor lane at tt and prints its figures
+```
+
+`KG_CORNER=slow make lane` runs another corner. `benches/read_slice.sh blocks` runs the blocks bench, and `benches/code_sweep.sh gate|delay` repeats the recorded code sweep. CI (.ci/run) installs what it needs, runs `make test` and then `signoff run` on every configuration in signoff/.
+
+## Files
+
+The repository is laid out by what each file is.
+
+| Folder | Contents |
+|---|---|
+| cells/ | one transistor subcircuit per block |
+| benches/ | ngspice decks, the command script that signoff runs, bench models of the DRAM and channel, C++ stimulus and measurement sources |
+| tests/ | unit tests, own test inputs (tests/cases) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes and plots |
+| tools/ | plot generators |

@@ -43,11 +43,14 @@ test: tools $(TESTS)
 lane: tools
 	benches/read_slice.sh lane
 
-# The plots are committed; matplotlib is needed only here
+# The plots are committed; matplotlib is needed only here. EYE is the
+# eye.csv of a lane run at tt, by default the one make lane leaves.
+EYE ?= runs/lane/tt/lane/eye.csv
+
 plots:
 	benches/ngrun.sh tt benches/channel_loss.sp runs/plots/channel
 	python3 tools/plot_channel.py runs/plots/channel/channel_s21.txt doc/plots/channel_loss.png
-	python3 tools/plot_eye.py runs/lane/tt/lane/eye.csv doc/plots/eye_tt.png \
+	python3 tools/plot_eye.py $(EYE) doc/plots/eye_tt.png \
 	    "DQ eye at the sampler input, transistor lane at tt"
 
 clean:

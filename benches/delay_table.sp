@@ -26,7 +26,8 @@ Vss       vss     0  0
 * Strobes, one 4 GHz period a slot, 25 ps edges through 50 ohm
 * ----------------------------------------------------------------------------
 * The rising 50 % point of in falls 62.5 ps after each code slot starts and
-* that of in_b 125 ps later, so every measured edge sees a settled code. One
+* that of in_b 125 ps later, so every measured edge sees a settled code. The
+* first slot covers the supply ramp and is not measured. One
 * period a slot keeps each output edge tied to its own input edge, because
 * the longest delay is more than a strobe period.
 
@@ -41,19 +42,19 @@ Rin_b     in_b_src in_b  50
 * The odd phase's codes change 125 ps after the even ones, in step with its
 * strobe.
 
-Ve0 e0_src 0 PULSE(0 {vdd} {1*tslot}  20p 20p {1*tslot-20p}  {2*tslot})
-Ve1 e1_src 0 PULSE(0 {vdd} {2*tslot}  20p 20p {2*tslot-20p}  {4*tslot})
-Ve2 e2_src 0 PULSE(0 {vdd} {4*tslot}  20p 20p {4*tslot-20p}  {8*tslot})
-Ve3 e3_src 0 PULSE(0 {vdd} {8*tslot}  20p 20p {8*tslot-20p}  {16*tslot})
-Ve4 e4_src 0 PULSE(0 {vdd} {16*tslot} 20p 20p {16*tslot-20p} {32*tslot})
-Ve5 e5_src 0 PULSE(0 {vdd} {32*tslot} 20p 20p {32*tslot-20p} {64*tslot})
+Ve0 e0_src 0 PULSE(0 {vdd} {(1+1)*tslot}  20p 20p {1*tslot-20p}  {2*tslot})
+Ve1 e1_src 0 PULSE(0 {vdd} {(2+1)*tslot}  20p 20p {2*tslot-20p}  {4*tslot})
+Ve2 e2_src 0 PULSE(0 {vdd} {(4+1)*tslot}  20p 20p {4*tslot-20p}  {8*tslot})
+Ve3 e3_src 0 PULSE(0 {vdd} {(8+1)*tslot}  20p 20p {8*tslot-20p}  {16*tslot})
+Ve4 e4_src 0 PULSE(0 {vdd} {(16+1)*tslot} 20p 20p {16*tslot-20p} {32*tslot})
+Ve5 e5_src 0 PULSE(0 {vdd} {(32+1)*tslot} 20p 20p {32*tslot-20p} {64*tslot})
 Ve6 e6_src 0 PWL(0 0 100p {vdd*first_code/64})
-Vo0 o0_src 0 PULSE(0 {vdd} {1*tslot+125p}  20p 20p {1*tslot-20p}  {2*tslot})
-Vo1 o1_src 0 PULSE(0 {vdd} {2*tslot+125p}  20p 20p {2*tslot-20p}  {4*tslot})
-Vo2 o2_src 0 PULSE(0 {vdd} {4*tslot+125p}  20p 20p {4*tslot-20p}  {8*tslot})
-Vo3 o3_src 0 PULSE(0 {vdd} {8*tslot+125p}  20p 20p {8*tslot-20p}  {16*tslot})
-Vo4 o4_src 0 PULSE(0 {vdd} {16*tslot+125p} 20p 20p {16*tslot-20p} {32*tslot})
-Vo5 o5_src 0 PULSE(0 {vdd} {32*tslot+125p} 20p 20p {32*tslot-20p} {64*tslot})
+Vo0 o0_src 0 PULSE(0 {vdd} {(1+1)*tslot+125p}  20p 20p {1*tslot-20p}  {2*tslot})
+Vo1 o1_src 0 PULSE(0 {vdd} {(2+1)*tslot+125p}  20p 20p {2*tslot-20p}  {4*tslot})
+Vo2 o2_src 0 PULSE(0 {vdd} {(4+1)*tslot+125p}  20p 20p {4*tslot-20p}  {8*tslot})
+Vo3 o3_src 0 PULSE(0 {vdd} {(8+1)*tslot+125p}  20p 20p {8*tslot-20p}  {16*tslot})
+Vo4 o4_src 0 PULSE(0 {vdd} {(16+1)*tslot+125p} 20p 20p {16*tslot-20p} {32*tslot})
+Vo5 o5_src 0 PULSE(0 {vdd} {(32+1)*tslot+125p} 20p 20p {32*tslot-20p} {64*tslot})
 Vo6 o6_src 0 PWL(0 0 100p {vdd*first_code/64})
 Re0 e0_src e0 1k
 Re1 e1_src e1 1k
@@ -106,7 +107,7 @@ Xpins_odd  clk_odd  vload vss pins16
 * Run and table
 * ----------------------------------------------------------------------------
 
-.tran 2p {64*tslot+100p} uic
+.tran 2p {65*tslot+100p} uic
 .option method=trap minbreak=1e-13
 
 .control
@@ -120,7 +121,7 @@ let failures = 0
 echo "# step even_ps odd_ps" > delay_table.txt
 let step = 0
 while step < 64
-  let start_even = step*tslot
+  let start_even = (step + 1)*tslot
   let start_odd  = start_even + 125p
   let tin_even  = -1
   let tin_odd   = -1

@@ -91,9 +91,13 @@ blocks)
         "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay$first" >&2 &
     done
     run_lane "$dir/insertion" 2 0 0 > "$dir/insertion.figures" &
+    insertion_job=$!
     for job in $(jobs -p); do
+        [ "$job" = "$insertion_job" ] && continue
         wait "$job" || { echo "read_slice: a blocks run failed at $corner" >&2; exit 1; }
     done
+    insertion_failed=0
+    wait "$insertion_job" || insertion_failed=1
 
     # Channel loss, bare channel in a 40 ohm system
     grep -E '^channel_loss_db = ' "$dir/channel/channel_loss.log" \
@@ -114,10 +118,15 @@ blocks)
     "$root/build/bin/delay_table" "$dir/delay_table.txt"
 
     # Strobe insertion at code 0 with sixteen sampler loads
-    awk '$1 == "strobe_path_even_ps" { print "strobe_insertion_even_ps = " $3 }
-         $1 == "strobe_path_odd_ps"  { print "strobe_insertion_odd_ps = " $3 }' "$dir/insertion.figures"
-    [ "$(grep -c '^strobe_path_' "$dir/insertion.figures")" = 2 ] \
-        || { echo "read_slice: insertion run printed no strobe path delay" >&2; exit 1; }
+    # A failed insertion run is printed as a figure of its own, so the channel
+    # and delay figures of the corner still reach their rows.
+    echo "strobe_insertion_failed_runs = $insertion_failed"
+    if [ $insertion_failed = 0 ]; then
+        awk '$1 == "strobe_path_even_ps" { print "strobe_insertion_even_ps = " $3 }
+             $1 == "strobe_path_odd_ps"  { print "strobe_insertion_odd_ps = " $3 }' "$dir/insertion.figures"
+        [ "$(grep -c '^strobe_path_' "$dir/insertion.figures")" = 2 ] \
+            || { echo "read_slice: insertion run printed no strobe path delay" >&2; exit 1; }
+    fi
     ;;
 
 *)

@@ -92,16 +92,100 @@ Figure                                  tt        slow      fast      Testbench
 pad_odt on resistance at 250 mV (ohm)   40.1      48.9      33.0      pad_odt_tb.sp
 dqs_rx delay rise / fall (ps)           15.6/16.2 20.6/19.7 12.1/13.4 dqs_rx_tb.sp
 dqs_rx duty-cycle error (ps)            0.5       0.9       1.3       dqs_rx_tb.sp
-dqs_gate opening after slot edge (ps)   67 to 74  90 to 99  not run   dqs_gate_tb.sp
-dqs_gate close after 8th odd edge (ps)  81.6      109.9     not run   dqs_gate_tb.sp
-dqs_gate time-out after opening (ps)    2645      2652      not run   dqs_gate_tb.sp
+dqs_gate opening after slot edge (ps)   67 to 74  90 to 99  50 to 55  dqs_gate_tb.sp
+dqs_gate close after 8th odd edge (ps)  81.6      109.9     60.1      dqs_gate_tb.sp
+dqs_gate time-out after opening (ps)    2645      2652      2640      dqs_gate_tb.sp
 sampler decision at 10 mV (ps)          27.1      35.6      20.9      sampler_tb.sp
 sampler trim range (mV)                 -151/+105 -126/+94  -187/+117 sampler_offset.sp
 sampler clock pin (fF)                  0.31      0.27      0.37      sampler_tb.sp
 word setup / hold at word_clk (ps)      43/47     52/37     36/52     capture_tb.sp
 ======================================  ========  ========  ========  ==============================
 
-The fast-corner run of the gate bench stops with a time step that is too
-small, so the gate has no figures of its own there (doc/notes,
-dqs_gate-fast-corner.md). The lane at the fast corner exercises the gate in
-place.
+The gate's tt and slow figures come from its bench with the gear method and
+a 5 ps step (runs tt_v3 and slow_v3 in doc/notes, dqs_gate-design.md), and
+the fast ones from the same bench with the trapezoidal method and a 2 ps
+step, the settings that every bench now uses. With the earlier settings the
+fast-corner bench stopped with a time step that was too small (doc/notes,
+dqs_gate-fast-corner.md and lane-time-step.md).
+
+4 Lane
+======
+
+The transistor lane (benches/lane.sp) drives PRBS7 from the DRAM model through
+the coupled channel and the receiver pads into one DQ and the strobe path. It
+sends 128 bits in eight BL16 bursts, 4 ns apart, each with its 2 tCK static
+preamble, 1.5 tCK static postamble and about 1.1 ns of released strobe before
+the next preamble. Both neighbours carry their own PRBS15 through the gaps.
+Vref and both phase clocks carry all sixteen samplers of the byte, the seven
+other DQs as dummy samplers on the aggressor pads. clk4g, open_req, the reset
+and every code reach the slice through a series resistor with real edges.
+Every bit of both words of every burst is read at its word_clk edge and
+compared with the bit sent. The run uses the trapezoidal method, the sparse
+solver and a step of at most 2 ps (doc/notes, lane-time-step.md).
+
+4.1 Codes
+---------
+
+The logic and the model are not built yet, so the lane's codes come from a
+recorded sweep of one-burst lanes at tt (benches/code_sweep.sh, tables in
+tests/cases). The gate sweep was run at delay code 0 and the delay sweep at
+gate slot 4.
+
+====  ======  ========  ==================  ===========================
+Slot  Errors  Compared  Gate open margin    Note
+====  ======  ========  ==================  ===========================
+0     0       16        -208 ps             opens in the released gap
+1     0       16        -76 ps              opens in the released gap
+2     0       16        42 ps
+3     0       16        174 ps
+4     0       16        215 ps              used
+5     0       16        83 ps
+6     0       16        -35 ps              opens after the first edge
+7     0       0         none                strobe high at the slot
+====  ======  ========  ==================  ===========================
+
+Slots 0 and 1 carry every bit because the released strobe idled low, which is
+the case that the gate-open containment row is there to catch.
+
+The delay sweep gives the offset of the even clock from the centre of the DQ
+eye at the sampler input.
+
+====  ======  ========  ===================
+Code  Errors  Compared  Even clock to centre
+====  ======  ========  ===================
+0     0       16        +11.7 ps
+8     0       16        +26.2 ps
+16    0       16        +40.8 ps
+24    1       16        +55.3 ps
+====  ======  ========  ===================
+
+The clock is late at every code, so code 0 is used for both phases and the
+passing run is clipped at code 0 (design review, DR2 and DR21).
+
+5 Results
+=========
+
+The table below holds the figures of one sign-off run (`signoff run
+signoff/read_slice.toml`, folder build/signoff/read_slice) at each corner. All
+come from transistors in ngspice. The lane ran with the codes of section 4.1
+at every corner, because no corner has codes of its own yet. The blocks bench
+measured the strobe insertion at code 0 with two bursts through the channel
+and all sixteen sampler loads.
+
+RESULTS_TABLE
+
+6 Verification status
+=====================
+
+The benches below run in sign-off at tt, slow and fast: the lane, the blocks
+bench (channel loss and pulse check, the delay table of both phases with
+sixteen sampler clock pins, the strobe insertion), the capture bench and the
+gate bench. The block testbenches of pad_odt, dqs_rx and the sampler ran at
+each corner while the blocks were designed, with the results of section 3.1,
+and are not part of sign-off. The unit tests of the stimulus, the lane
+measurement, the delay table and the channel check run in `make test`.
+
+The following were not run: any mismatch seed (the sampler bench over 32
+seeds and the dqs_rx loop), every doubled-wire run, the logic, the link model
+and the flow, the four planted faults, and the sampler benches with the real
+capture latch as load. signoff/pending lists each of them.

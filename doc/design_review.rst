@@ -160,9 +160,12 @@ The second set of cases (DR17 to DR21) came from a later reading of the plan.
      - serious
      - The gate opens only if the strobe is low at the selected slot edge,
        and otherwise cancels the opening.
-     - Gate block bench case with the strobe high at the slot. The rule that
-       gate.band_ps counts only openings inside the settled preamble is
-       pending (gate-bench).
+     - Gate block bench case with the strobe high at the slot. The recorded
+       lane sweep at tt shows the case: slots 0 and 1 open 208 and 76 ps
+       before the preamble and still carry every bit, because the released
+       strobe idled low, and only the lane's gate-open containment row fails
+       them. The rule that gate.band_ps counts only openings inside the
+       settled preamble is pending (gate-bench).
    * - DR19
      - The word could change on the same word_clk edge that writes it into
        the FIFO.
@@ -178,15 +181,18 @@ The second set of cases (DR17 to DR21) came from a later reading of the plan.
      - serious
      - The gate stage accepts two adjacent passing offsets, and the training
        case spreads the strobe arrival across one slot.
-     - Pending (logic, model).
+     - Pending (logic, model). The lane sweep at tt found four passing
+       slots (2 to 5), so this lane is not the failing case.
    * - DR21
      - A strobe path that meets its insertion target passes at code 0, so
        the centre stage calls the eye clipped and the margin is invalid.
      - serious
      - A run that starts at code 0 passes, counting only the delay the codes
        reach, with the 25 ps requirement kept.
-     - Pending (logic, model). The insertion measured at each corner is in
-       the datasheet.
+     - Pending (logic, model). The lane sweep at tt shows the case in the
+       other direction: the passing run starts at code 0 and the even clock
+       sits 11.7 ps after the eye centre even there, because the insertion
+       is longer than the target (doc/notes/lane-insertion.md).
 
 Building the lane raised two more faults in the plan.
 

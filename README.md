@@ -21,11 +21,11 @@ One DQ of eight and the shared strobe path are shown.
 
 ## Results
 
-Each figure below names the run that made it. All come from transistors in ngspice, none from a model (the link model is not built yet). The lane's delay, trim and gate codes come from a recorded code sweep of the lane at tt (tests/cases/lane_code_sweep_gate.txt and lane_code_sweep_delay.txt), not from the logic, which is not built yet.
+The table holds the figures of one run of `signoff run signoff/read_slice.toml` (folder build/signoff/read_slice), at each locked corner. All come from transistors in ngspice, none from a model, because the link model is not built yet. The lane's delay, trim and gate codes come from a recorded code sweep of the lane at tt (tests/cases/lane_code_sweep_gate.txt and lane_code_sweep_delay.txt), not from the logic, which is not built yet, and the same codes are used at every corner. Each lane compares 128 bits, so no low error rate is claimed.
 
 RESULTS_TABLE
 
-The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
+At the fast corner the lane stops with a time step that is too small, in the gate (doc/notes/lane-time-step.md), so that corner has no lane figures. The strobe insertion is above its 40 ps target at every corner, so the sampler clock sits after the centre of the eye even at code 0 (doc/notes/lane-insertion.md). The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
 
 ## Requirements
 

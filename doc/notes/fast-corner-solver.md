@@ -10,4 +10,4 @@ The inverter fails only with the 7nm_FF card, with the gear method and KLU toget
 
 ## Fix
 
-Every bench that uses KLU runs the trapezoidal method. With it the gate bench passes every case at tt and slow. At the fast corner it still stops, at 1.21 ns with "Timestep too small ... trouble with node clk4g", with either solver, so the gate has no fast-corner figures of its own. That stop is not understood and stays open (signoff/pending, gate_cases at fast).
+Every bench now runs the trapezoidal method with the sparse solver and a step of at most 2 ps (doc/notes/lane-time-step.md). With those settings the gate bench passes every case at the fast corner too, with its 4-fin PMOS unchanged (run folder runs/integrate/gfast/G1, not kept). Before, with the trapezoidal method and a 5 ps step, it stopped at 1.21 ns with "Timestep too small ... trouble with node clk4g" with either solver.

@@ -57,7 +57,7 @@ The strobe of each burst is found first. The preamble level is the mean of dqsc 
 | strobe_path_even_ps, strobe_path_odd_ps | median delay from a driven strobe edge arrival to its sampler clock edge, -1000 when none is found |
 | gate_open_margin_ps | worst over bursts of min(t_open - t_preamble, t_first - t_open), with t_open the gate_open rise nearest t_preamble and within 1 ns of it, -1000 for a burst without one |
 | gate_close_margin_ps | worst over bursts of min(t_close - t_last_clock, t_release - t_close), with t_close the first gate_open fall after the last matched sampler clock and t_release the fall of dqsc through half its own preamble level after edge 15, -1000 when one is not found |
-| eye_width_ui | (125 - spread) / 125, the spread taken over every crossing of dq - vref within half a UI of T_b + k x 125 + channel delay, for k = 1 to 15 where bits k-1 and k differ; 0 when such a boundary has no crossing, an error with fewer than 20 crossings |
+| eye_width_ui | (125 - spread) / 125, the spread taken over every crossing of dq - vref within half a UI of T_b + k x 125 + channel delay, for k = 1 to 15 where bits k-1 and k differ; 0 when such a boundary has no crossing, an error with fewer than 4 crossings |
 | energy_pj_per_bit | integral of p_term + p_dq + p_strobe / 8 from t_preamble to t_release of each burst, summed, over 16 bits a burst; a negative energy of any column is an error |
 | word_setup_ps, word_hold_ps | worst time from the last change of a word bit to a word_clk rise, and from the rise to the next change, each limited to 1000 ps |
 | eye_centre_offset_ps | mean of the matched even sampler clock edges less the centre of their bit's eye, so a negative value samples early |

@@ -7,6 +7,7 @@
 # signoff hands over, and only the named figure lines reach standard output.
 set -euo pipefail
 
+{
 deck=${1:?usage: block_bench.sh DECK FIGURE...}
 shift
 [ $# -gt 0 ] || { echo "block_bench: no figure named" >&2; exit 1; }
@@ -52,3 +53,5 @@ for figure in "$@"; do
     [ -n "$lines" ] || { echo "block_bench: $name printed no $figure" >&2; exit 1; }
     printf '%s\n' "$lines" | awk '{ print $1 " = " $3 }'
 done
+exit
+}

@@ -9,6 +9,9 @@
 # the lane's burst count KG_BURSTS. Only figure lines reach standard output.
 set -euo pipefail
 
+# The whole script is one group, so bash parses it before it runs and an
+# edit during a long run cannot change what runs next.
+{
 mode=${1:?usage: read_slice.sh blocks|lane}
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${SIGNOFF_CORNER:-${KG_CORNER:-tt}}
@@ -134,3 +137,5 @@ blocks)
     exit 1
     ;;
 esac
+exit
+}

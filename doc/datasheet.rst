@@ -165,14 +165,13 @@ passing run is clipped at code 0 (design review, DR2 and DR21).
 5 Results
 =========
 
-The table below holds the figures of one sign-off run (`signoff run
-signoff/read_slice.toml`, folder build/signoff/read_slice) at each corner. All
-come from transistors in ngspice. The lane ran with the codes of section 4.1
-at every corner, because no corner has codes of its own yet. The blocks bench
-measured the strobe insertion at code 0 with two bursts through the channel
-and all sixteen sampler loads.
-
-RESULTS_TABLE
+The results at each corner, with the run that made each figure, are
+tabulated once, in the README. In short, the lane carries all 128 bits with
+no capture outside the gate at tt, and loses 3 bits at slow, where the
+sampler clock sits 39 ps after the eye centre at code 0. At the fast corner
+the lane stops with a time step that is too small inside the gate, so that
+corner has no lane figures yet. The delay line, channel, capture path and
+gate meet their rows at every corner.
 
 6 Verification status
 =====================

@@ -21,9 +21,27 @@ One DQ of eight and the shared strobe path are shown.
 
 ## Results
 
-The table holds the figures of one run of `signoff run signoff/read_slice.toml` (folder build/signoff/read_slice), at each locked corner. All come from transistors in ngspice, none from a model, because the link model is not built yet. The lane's delay, trim and gate codes come from a recorded code sweep of the lane at tt (tests/cases/lane_code_sweep_gate.txt and lane_code_sweep_delay.txt), not from the logic, which is not built yet, and the same codes are used at every corner. Each lane compares 128 bits, so no low error rate is claimed.
+All figures come from transistors in ngspice, none from a model, because the link model is not built yet. The lane's delay, trim and gate codes come from a recorded code sweep of the lane at tt (tests/cases/lane_code_sweep_gate.txt and lane_code_sweep_delay.txt), not from the logic, which is not built yet, and the same codes are used at every corner. Each lane compares 128 bits, so no low error rate is claimed.
 
-RESULTS_TABLE
+The figures of the lane and the strobe insertion come from a sign-off run of this tree (`signoff run signoff/read_slice.toml`, folder build/signoff/read_slice) whose lane and blocks runs finished before the run was stopped. The delay table comes from the corrected table bench run alone at each corner (benches/delay_table.sp, both halves), because the sign-off run still measured code 0 during the supply ramp. The capture and gate figures come from their block testbenches (doc/notes, capture-design.md and dqs_gate-design.md).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Bit errors in 128 bits, PRBS7, aggressors active | 0 | 0 | 3 | lane stops at 8.2 ns |
+| Sampler clocks outside the gate | 0 | 0 | 0 | lane stops |
+| Gate open / close margin (ps) | 0 | 215 / 74 | 196 / 102 | lane stops |
+| Eye width at the sampler input (UI) | 0.45 at slow | 0.675 | 0.726 | lane stops |
+| Energy per bit (pJ) | 0.6 at tt | 0.074 | 0.067 | lane stops |
+| Word setup / hold at word_clk (ps) | 20 (own row) | 34 / 91 | 47 / 79 | lane stops |
+| Sampler clock after the eye centre, code 0 (ps) | none | 12 | 39 | lane stops |
+| Lane CPU time (8 bursts, 34 ns) | none | 39 min | 37 min | lane stops |
+| Channel loss at 4 GHz (dB) | 6.0 to 6.5 | 6.24 | 6.24 | 6.24, fixed channel |
+| Strobe insertion at code 0, even / odd (ps) | target 40 at slow | 76 / 76 | 102 / 101 | lane stops |
+| Strobe delay range (ps) | 156 | 234 | 341 | 165 |
+| Largest strobe delay step (ps) | 4 | 2.41 | 3.45 | 1.73 |
+| Backward delay steps | 0 | 0 | 0 | 0 |
+| Capture bench errors, word setup / hold (ps) | 0, 20 | 0, 43 / 47 | 0, 52 / 37 | 0, 36 / 52 |
+| Gate bench failed cases | 0 | 0 | 0 | 0 |
 
 At the fast corner the lane stops with a time step that is too small, in the gate (doc/notes/lane-time-step.md), so that corner has no lane figures. The strobe insertion is above its 40 ps target at every corner, so the sampler clock sits after the centre of the eye even at code 0 (doc/notes/lane-insertion.md). The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
 

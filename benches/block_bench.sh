@@ -21,15 +21,16 @@ mkdir -p "$dir"
 # Netlist and deck
 # ----------------------------------------------------------------------------
 
+# signoff may leave its netlist at cells.spice in this very folder
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-    cp "$SIGNOFF_NETLIST" "$dir/cells.spice"
+    cp "$SIGNOFF_NETLIST" "$dir/slice_cells.spice"
 else
-    cat "$root"/cells/*.sp > "$dir/cells.spice"
+    cat "$root"/cells/*.sp > "$dir/slice_cells.spice"
 fi
 
 awk -v benches="$root/benches" '
     /^\.include[ \t]+\.\.\/cells\// {
-        if (!done) print ".include cells.spice"
+        if (!done) print ".include slice_cells.spice"
         done = 1
         next
     }
@@ -39,7 +40,7 @@ awk -v benches="$root/benches" '
     }
     { print }
 ' "$root/$deck" > "$dir/$name.sp"
-grep -q '^\.include cells.spice' "$dir/$name.sp" \
+grep -q '^\.include slice_cells.spice' "$dir/$name.sp" \
     || { echo "block_bench: $deck includes no cell of cells/" >&2; exit 1; }
 
 "$root/benches/ngrun.sh" "$corner" "$dir/$name.sp" "$dir" >&2

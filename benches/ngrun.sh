@@ -12,7 +12,7 @@ mkdir -p "$rundir"
 cd "$rundir"
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
-    cp "$SIGNOFF_HEADER" header.spice
+    [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
 else
     "${PYTHON:-/usr/bin/python3}" "$root/benches/header.py" "$corner" > header.spice
 fi

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # read_slice.sh   Block and lane benches of the read slice
 # ----------------------------------------------------------------------------
-# usage: benches/read_slice.sh blocks|lane
+# usage: benches/read_slice.sh blocks|insertion|lane
 # Under signoff the corner, header, netlist and run folder come from the
 # SIGNOFF_* variables. Outside it the corner is KG_CORNER (default tt), the
 # run folder KG_RUN_DIR (default runs/<mode>/<corner>), the codes KG_CODES and
@@ -12,7 +12,7 @@ set -euo pipefail
 # The whole script is one group, so bash parses it before it runs and an
 # edit during a long run cannot change what runs next.
 {
-mode=${1:?usage: read_slice.sh blocks|lane}
+mode=${1:?usage: read_slice.sh blocks|insertion|lane}
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${SIGNOFF_CORNER:-${KG_CORNER:-tt}}
 dir=${SIGNOFF_DIR:-${KG_RUN_DIR:-$root/runs/$mode/$corner}}
@@ -83,7 +83,7 @@ lane)
     ;;
 
 blocks)
-    # The four runs are independent, so they go side by side, one thread each
+    # The three runs are independent, so they go side by side, one thread each
     mkdir -p "$dir/channel" "$dir/delay0" "$dir/delay64"
     ( "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" \
         && "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_pulse.sp" "$dir/channel" ) >&2 &
@@ -93,14 +93,9 @@ blocks)
             > "$dir/delay$first/params.spice"
         "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay$first" >&2 &
     done
-    run_lane "$dir/insertion" 2 0 0 > "$dir/insertion.figures" &
-    insertion_job=$!
     for job in $(jobs -p); do
-        [ "$job" = "$insertion_job" ] && continue
         wait "$job" || { echo "read_slice: a blocks run failed at $corner" >&2; exit 1; }
     done
-    insertion_failed=0
-    wait "$insertion_job" || insertion_failed=1
 
     # Channel loss, bare channel in a 40 ohm system
     grep -E '^channel_loss_db = ' "$dir/channel/channel_loss.log" \
@@ -120,16 +115,15 @@ blocks)
     } > "$dir/delay_table.txt"
     "$root/build/bin/delay_table" "$dir/delay_table.txt"
 
-    # Strobe insertion at code 0 with sixteen sampler loads
-    # A failed insertion run is printed as a figure of its own, so the channel
-    # and delay figures of the corner still reach their rows.
-    echo "strobe_insertion_failed_runs = $insertion_failed"
-    if [ $insertion_failed = 0 ]; then
-        awk '$1 == "strobe_path_even_ps" { print "strobe_insertion_even_ps = " $3 }
-             $1 == "strobe_path_odd_ps"  { print "strobe_insertion_odd_ps = " $3 }' "$dir/insertion.figures"
-        [ "$(grep -c '^strobe_path_' "$dir/insertion.figures")" = 2 ] \
-            || { echo "read_slice: insertion run printed no strobe path delay" >&2; exit 1; }
-    fi
+    ;;
+
+insertion)
+    # Strobe insertion at code 0 with sixteen sampler loads, two bursts
+    run_lane "$dir/insertion" 2 0 0 > "$dir/insertion.figures"
+    awk '$1 == "strobe_path_even_ps" { print "strobe_insertion_even_ps = " $3 }
+         $1 == "strobe_path_odd_ps"  { print "strobe_insertion_odd_ps = " $3 }' "$dir/insertion.figures"
+    [ "$(grep -c '^strobe_path_' "$dir/insertion.figures")" = 2 ] \
+        || { echo "read_slice: insertion run printed no strobe path delay" >&2; exit 1; }
     ;;
 
 *)

@@ -178,8 +178,8 @@ gate meet their rows at every corner.
 
 The benches below run in sign-off at tt, slow and fast: the lane, the blocks
 bench (channel loss and pulse check, the delay table of both phases with
-sixteen sampler clock pins, the strobe insertion), the capture bench and the
-gate bench. The block testbenches of pad_odt, dqs_rx and the sampler ran at
+sixteen sampler clock pins), the insertion bench (a two-burst lane at code
+0), the capture bench and the gate bench. The block testbenches of pad_odt, dqs_rx and the sampler ran at
 each corner while the blocks were designed, with the results of section 3.1,
 and are not part of sign-off. The unit tests of the stimulus, the lane
 measurement, the delay table and the channel check run in `make test`.

@@ -36,7 +36,7 @@ The table lists the findings of the first review (DR1 to DR16).
        and burst_start clears the beat pointers with a pulse, so each word is
        held through the gap.
      - Capture bench (benches/capture_tb.sp, two gapped bursts) and the lane's
-       bits_compared row. Both run.
+       bits_compared row. Both run; the lane compares 128 bits at tt and slow.
    * - DR2
      - The strobe insertion delay cannot meet its 50 ps budget at the slow
        corner, so no code centres beat n.
@@ -44,9 +44,11 @@ The table lists the findings of the first review (DR1 to DR16).
      - 40 ps target and 60 ps ceiling at slow with all sixteen sampler loads,
        SLVT strobe path, gate merged into the receiver output, one
        interpolator on the code-0 path.
-     - The blocks bench prints strobe_insertion_even_ps and
-       strobe_insertion_odd_ps at every corner (datasheet, section 4). The
-       decision between a copied DQ front end and a faster strobe path is
+     - The insertion bench prints strobe_insertion_even_ps and
+       strobe_insertion_odd_ps at every corner, held by own rows to the
+       60 ps ceiling: 76 ps at tt and 101 ps at slow, so both rows are open,
+       and the slow lane loses 3 of 128 bits.
+       The decision between a copied DQ front end and a faster strobe path is
        still open and waits for the lane's review.
    * - DR3
      - dqs_rx offset becomes even/odd skew that one code cannot remove.

@@ -36,7 +36,7 @@ The figures of the lane and the strobe insertion come from a sign-off run of thi
 | Sampler clock after the eye centre, code 0 (ps) | none | 12 | 39 | lane stops |
 | Lane CPU time (8 bursts, 34 ns) | none | 39 min | 37 min | lane stops |
 | Channel loss at 4 GHz (dB) | 6.0 to 6.5 | 6.24 | 6.24 | 6.24, fixed channel |
-| Strobe insertion at code 0, even / odd (ps) | target 40 at slow | 76 / 76 | 102 / 101 | lane stops |
+| Strobe insertion at code 0, even / odd (ps) | 60 (own row) | 76 / 76 | 102 / 101 | lane stops |
 | Strobe delay range (ps) | 156 | 234 | 341 | 165 |
 | Largest strobe delay step (ps) | 4 | 2.41 | 3.45 | 1.73 |
 | Backward delay steps | 0 | 0 | 0 | 0 |
@@ -67,7 +67,7 @@ make test     # builds the tools and passes the unit tests
 make lane     # runs the transistor lane at tt and prints its figures
 ```
 
-`KG_CORNER=slow make lane` runs another corner. `benches/read_slice.sh blocks` runs the blocks bench, and `benches/code_sweep.sh gate|delay` repeats the recorded code sweep. CI (.ci/run) installs what it needs, runs `make test` and then `signoff run` on every configuration in signoff/.
+The lane takes about 40 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, `benches/read_slice.sh insertion` the strobe insertion at code 0, and `benches/code_sweep.sh gate|delay` repeats the recorded code sweep. CI (.ci/run) installs what it needs, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Files
 
@@ -76,7 +76,7 @@ The repository is laid out by what each file is.
 | Folder | Contents |
 |---|---|
 | cells/ | one transistor subcircuit per block |
-| benches/ | ngspice decks, the command script that signoff runs, bench models of the DRAM and channel, C++ stimulus and measurement sources |
+| benches/ | ngspice decks, the command scripts that signoff runs, bench models of the DRAM and channel, C++ stimulus and measurement sources |
 | tests/ | unit tests, own test inputs (tests/cases) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |

@@ -23,3 +23,7 @@ KLU alone also stopped runs that the sparse solver finished, and the gear method
 ## Fix
 
 Every transistor bench now uses the trapezoidal method, the sparse solver and a step ceiling of 2 ps, with breakpoints closer than 0.1 ps merged. A lane costs about 55 CPU seconds per simulated ns on a loaded machine, twice the 5 ps figure.
+
+## Fast corner
+
+With these settings the lane still stops at the fast corner, at 8.207 ns with the trouble at xdqs_gate.latch_b, and a repeated run stopped at the same point (run folder runs/integrate/fl_F1). The gate's own bench passes at fast with the same settings. A 3-fin PMOS in place of every 4-fin one in the gate stopped sooner, at 4.933 ns (fl_F3). A 1 ps step ceiling carried the same fast lane past that point to the end of its 9 ns window (fl_F2, 1,027 CPU seconds, about twice the 2 ps cost). A whole fast lane at 1 ps was not run, and the fast lane rows stay open in signoff/pending.

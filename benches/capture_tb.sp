@@ -77,7 +77,7 @@ Xce  s_even r_even q_even qb_even done_even vdd_dut 0 capture_latch
 Xco  s_odd  r_odd  q_odd  qb_odd  done_odd  vdd_dut 0 capture_latch
 Xde  q_even clk_even clr w0 w2 w4 w6 vdd_dut 0 deser4
 Xdo  q_odd  clk_odd  clr w1 w3 w5 w7 vdd_dut 0 deser4
-Xwc  clk_odd done_odd clr wclk vdd_dut 0 word_clock
+Xwc  done_odd clr wclk vdd_dut 0 word_clock
 
 * FIFO inputs and word clock spine of the logic
 Cl0  w0   0 {0.5f*cscale}

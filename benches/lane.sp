@@ -168,7 +168,7 @@ Xcl_o       so_q so_qb do_d do_db do_done vdd_dq 0 capture_latch
 Xdes_e      de_d clk_even burst_start ev0 ev1 ev2 ev3 vdd_dq 0 deser4
 Xdes_o      do_d clk_odd  burst_start od0 od1 od2 od3 vdd_dq 0 deser4
 
-Xword_clock clk_odd do_done burst_start word_clk vdd_dq 0 word_clock
+Xword_clock do_done burst_start word_clk vdd_dq 0 word_clock
 
 * Word FIFO inputs, one small inverter each as the next stage
 .subckt fifo_load a vdd vss

@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * word_clock.sp   Word strobe from the count of odd decisions
 * ----------------------------------------------------------------------------
-.subckt word_clock clk_odd done clr word_clk vdd vss
+.subckt word_clock done clr word_clk vdd vss
 
-* clk_odd is not connected. Every odd decision gives exactly one done edge,
-* and the count must follow the decisions themselves, so done alone clocks it.
+* Every odd decision gives exactly one done edge, and the count must follow
+* the decisions themselves, so done alone clocks it.
 
 * ----------------------------------------------------------------------------
 * Done buffer and clear

@@ -73,12 +73,11 @@ strobe_delay    in in_b e0..e6 o0..o6 clk_even clk_odd                      two-
 sampler         in ref clk cal t0..t5 q qb                                  PMOS-input StrongARM with 6-bit trim
 capture_latch   s r q qb done                                               NOR SR latch, done = s or r
 deser4          d clk clr q0 q1 q2 q3                                       1:4 slot latches of one phase
-word_clock      clk_odd done clr word_clk                                   word strobe from odd decisions 4 and 8
+word_clock      done clr word_clk                                           word strobe from odd decisions 4 and 8
 ==============  ==========================================================  =========================================
 
 capture_latch has one port more than the plan, because nothing else could
-drive word_clock's done input (design review, DR22). word_clock does not use
-clk_odd.
+drive word_clock's done input (design review, DR22).
 
 3.1 Block figures
 -----------------

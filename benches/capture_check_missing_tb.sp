@@ -77,6 +77,8 @@ Bto  slot_o 0 V = v(so) * v(go)
 .control
 set noaskquit
 tran 0.5p 6n 0 1p
+let kg_tstop = 6n
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 let vh = 0.5

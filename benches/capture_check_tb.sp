@@ -84,6 +84,8 @@ foreach case 1 2 3 4 5 6
   alterparam case=$case
   reset
   tran 0.5p 6n 0 1p
+  let kg_tstop = 6n
+  print kg_tstop
   let kg_tend = time[length(time)-1]
   print kg_tend
 

@@ -99,6 +99,8 @@ foreach delay 25 60
   alterparam td_ps=$delay
   reset
   tran 0.5p 7.8n 0 1p
+  let kg_tstop = 7.8n
+  print kg_tstop
   let kg_tend = time[length(time)-1]
   print kg_tend
 

@@ -53,6 +53,10 @@ XPC c_rx rx_pad_standin
 
 .control
 tran 1p 6.2n 0 2p
+let kg_tstop = 6.2n
+print kg_tstop
+let kg_tend = time[length(time)-1]
+print kg_tend
 let tend = time[length(time)-1]
 if tend < 6.199e-9
   echo "ERROR: channel_prbs: transient stopped at $&tend s"

@@ -23,6 +23,10 @@ RC2 c_out 0 40
 
 .control
 tran 1p 4n 0 1p
+let kg_tstop = 4n
+print kg_tstop
+let kg_tend = time[length(time)-1]
+print kg_tend
 let tend = time[length(time)-1]
 if tend < 3.999e-9
   echo "ERROR: channel_pulse: transient stopped at $&tend s"

@@ -116,6 +116,8 @@ compose guesses values 0 300p 300p
 let tslot  = 1n
 let tcycle = 250p
 tran 1p 3.3n 0 2p
+let kg_tstop = 3.3n
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 

@@ -113,6 +113,8 @@ let ncodes = 10
 let tslot  = 1n
 let tcycle = 250p
 tran 1p 10.1n 0 2p
+let kg_tstop = 10.1n
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 

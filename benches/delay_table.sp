@@ -108,10 +108,12 @@ Xpins_odd  clk_odd  vload vss pins16
 * ----------------------------------------------------------------------------
 
 .tran 2p {65*tslot+100p} uic
+.csparam kg_tstop = {65*tslot+100p}
 .option method=trap minbreak=1e-13
 
 .control
 run
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 

@@ -29,3 +29,16 @@ if [ $status -ne 0 ] || grep -qiE "error:|error on line|timestep too small|simul
     grep -iE "error|timestep|abort|fatal" "$name.log" | head -5 >&2
     exit 1
 fi
+
+# Stop time reached
+# A transient deck prints kg_tstop and then kg_tend after each run, and
+# every run must reach the stop time printed before it.
+if grep -qiE '^[[:space:]]*\.?tran[[:space:]]' "$deck"; then
+    if ! awk '/^kg_tstop = / { stop = $3 + 0; next }
+              /^kg_tend = /  { runs++; if (stop <= 0 || $3 + 0 < stop * (1 - 1e-6)) short++ }
+              END { exit !(runs > 0 && short == 0) }' "$name.log"; then
+        echo "ngrun: $name at $corner did not show every run reaching its stop time (kg_tstop, kg_tend), see $rundir/$name.log" >&2
+        grep -E '^kg_(tstop|tend) = ' "$name.log" | head -6 >&2
+        exit 1
+    fi
+fi

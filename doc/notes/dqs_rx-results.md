@@ -39,4 +39,4 @@ While both legs sit at 0 V, both amplifiers rest at their balance point and the 
 
 ## 5 Not run
 
-No mismatch seeds were run on this bench, so the even and odd skew from the input pair offset (about 5 ps a sigma) is not measured here. The doubled wire load (wire_scale = 2) was not run.
+No mismatch seeds were run on this bench. The even and odd skew over 32 seeds is measured by benches/dqs_rx_mismatch.sh in the blocks bench (doc/notes/dqs_rx-mismatch.md). The doubled wire load (wire_scale = 2) was not run.

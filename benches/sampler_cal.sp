@@ -5,7 +5,7 @@ sampler cal isolation testbench
 .include header.spice
 .param wire_scale=1
 .include ../../../cells/sampler.sp
-.include ../../../benches/stand_in/capture_latch_load.sp
+.include ../../../cells/capture_latch.sp
 
 * ----------------------------------------------------------------------------
 * stimulus
@@ -18,6 +18,7 @@ sampler cal isolation testbench
 * clock: 4 GHz source, 100 ohm, two bench inverters with a delay-line load
 Vck_src  ck0   0     pulse(0 {vdd} 80p 20p 20p 105p {tck})
 Rck_src  ck0   ck1   100
+Cck1     ck1   0     {0.15f*cscale}
 Nb1n     ck2   ck1   0     0     nmos_slvt l=20n nfin=2
 Nb1p     ck2   ck1   vdd   vdd   pmos_slvt l=20n nfin=2
 Nb2n     clk   ck2   0     0     nmos_slvt l=20n nfin=10
@@ -34,7 +35,7 @@ Rref     ref0  ref   1k
 Cref     ref   0     2p
 
 * Segments of 8 cycles: cal high at code 40, cal high at code 24, cal low
-* at code 32. Codes 40 and 24 put the threshold about 25 mV either side of
+* at code 32. Codes 40 and 24 put the threshold 31 to 45 mV either side of
 * ref, so with the input tied to ref every decision is known.
 Vcal     cal   0     pwl(0 {vdd} {tsw2} {vdd} {tsw2+10p} 0)
 Vt0      t0    0     0
@@ -47,14 +48,21 @@ Vt5      t5    0     pwl(0 {vdd} {tsw1} {vdd} {tsw1+10p} 0 {tsw2} 0 {tsw2+10p} {
 * ----------------------------------------------------------------------------
 * device under test and load
 * ----------------------------------------------------------------------------
+* The capture latch as in the slice, its done output loaded by the 1-fin
+* inverter at word_clock's input.
 Vvdd     vdd   0     {vdd}
 
 Xdut     in ref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 sampler
 Xcap     q qb cq cqb done vdd 0 capture_latch
+Nldn     done_b done  0     0     nmos_slvt l=20n nfin=1
+Nldp     done_b done  vdd   vdd   pmos_slvt l=20n nfin=1
+Cld      done_b 0     {0.15f*cscale}
 
 .control
 set num_threads=1
-tran 0.2p 6n 0 1p
+let kg_tstop = 6n
+tran 0.2p $&kg_tstop 0 1p
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 

@@ -5,7 +5,7 @@ sampler decision time, clock pin, energy and kickback testbench
 .include header.spice
 .param wire_scale=1
 .include ../../../cells/sampler.sp
-.include ../../../benches/stand_in/capture_latch_load.sp
+.include ../../../cells/capture_latch.sp
 
 * ----------------------------------------------------------------------------
 * stimulus
@@ -18,6 +18,7 @@ sampler decision time, clock pin, energy and kickback testbench
 * sees that output's edge (about 20 ps).
 Vck_src  ck0   0     pulse(0 {vdd} 80p 20p 20p 105p {tck})
 Rck_src  ck0   ck1   100
+Cck1     ck1   0     {0.15f*cscale}
 Nb1n     ck2   ck1   0     0     nmos_slvt l=20n nfin=2
 Nb1p     ck2   ck1   vdd   vdd   pmos_slvt l=20n nfin=2
 Nb2n     ckd   ck2   0     0     nmos_slvt l=20n nfin=10
@@ -44,6 +45,8 @@ Cref     ref   0     2p
 * ----------------------------------------------------------------------------
 * device under test and load
 * ----------------------------------------------------------------------------
+* The capture latch as in the slice, its done output loaded by the 1-fin
+* inverter at word_clock's input.
 Vvdd     vdd   0     {vdd}
 Vdut     vdd_s 0     {vdd}
 Vcode_hi thi   0     {vdd}
@@ -52,10 +55,15 @@ Vcal     cal   0     0
 
 Xdut     in ref clk cal tlo tlo tlo tlo tlo thi q qb vdd_s 0 sampler
 Xcap     q qb cq cqb done vdd 0 capture_latch
+Nldn     done_b done  0     0     nmos_slvt l=20n nfin=1
+Nldp     done_b done  vdd   vdd   pmos_slvt l=20n nfin=1
+Cld      done_b 0     {0.15f*cscale}
 
 .control
 set num_threads=1
-tran 0.2p 3.3n 0 1p
+let kg_tstop = 3.3n
+tran 0.2p $&kg_tstop 0 1p
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 

@@ -5,101 +5,80 @@
 
 * clock inverter
 * The clock pin sees only this inverter, so the 16 pins on a delay-line
-* output stay light. The NMOS is the wider side because clkb falling starts
-* the evaluation.
-Nckn     clkb   clk    vss    vss   nmos_slvt l=20n nfin=3
-Nckp     clkb   clk    vdd    vdd   pmos_slvt l=20n nfin=2
+* output stay light.
+Nckn     clkb   clk    vss    vss   nmos_slvt l=20n nfin=3   $ wider side, clkb falling starts the evaluation
+Nckp     clkb   clk    vdd    vdd   pmos_slvt l=20n nfin=2   $ reset edge has the low phase to finish
 Cw_clkb  clkb   vss    {0.15f*cscale*wire_scale}
 
 * input switches
-* A small series NMOS passes the 0..250 mV pad level with about 2.5 kohm,
-* under 2 ps against the pair's gate. All four switches are 2 fins, so the
-* in gate sees the same source impedance and kickback whether it is fed
-* from the pad or, during calibration, from ref. The ref gate has an
-* always-on copy and an off copy of the same switches.
-Nsin     inp    calb   in     vss   nmos_slvt l=20n nfin=2
-Nscal    inp    cal    ref    vss   nmos_slvt l=20n nfin=2
-Nsref    refi   vdd    ref    vss   nmos_slvt l=20n nfin=2
-Nsdum    refi   vss    ref    vss   nmos_slvt l=20n nfin=2
-Ncaln    calb   cal    vss    vss   nmos_slvt l=20n nfin=1
-Ncalp    calb   cal    vdd    vdd   pmos_slvt l=20n nfin=1
+* With cal high the in gate is fed from ref. Every switch has the same size,
+* so the in gate sees the same source impedance and kickback in both modes.
+Nsin     inp    calb   in     vss   nmos_slvt l=20n nfin=2   $ about 2.5 kohm at 125 mV, under 2 ps into the gate
+Nscal    inp    cal    ref    vss   nmos_slvt l=20n nfin=2   $ same as Nsin
+Nsref    refi   vdd    ref    vss   nmos_slvt l=20n nfin=2   $ always on, same as Nsin
+Nsdum    refi   vss    ref    vss   nmos_slvt l=20n nfin=2   $ off copy of Nscal
+Ncaln    calb   cal    vss    vss   nmos_slvt l=20n nfin=1   $ static
+Ncalp    calb   cal    vdd    vdd   pmos_slvt l=20n nfin=1   $ static
 Cw_inp   inp    vss    {0.15f*cscale*wire_scale}
 Cw_refi  refi   vss    {0.15f*cscale*wire_scale}
 Cw_calb  calb   vss    {0.15f*cscale*wire_scale}
 
 * tail and input pair
-* The pair sits at the offset budget's minimum of 8 fins a side. The tail is
-* sized so that code 63 still reaches +90 mV at the slow corner, which a
-* weaker tail misses because a raised gate loses current slowly.
-Ntail    tail   clkb   vdd    vdd   pmos_slvt l=20n nfin=12
-Ninp     xqb    inp    tail   vdd   pmos_slvt l=20n nfin=8
-Ninn     xq     refi   tail   vdd   pmos_slvt l=20n nfin=8
+* The trim range at the slow corner scales with the pair's overdrive, which
+* the tail sets. With 12 fins the differential range at slow stopped at
+* -124 / +121 mV.
+Ntail    tail   clkb   vdd    vdd   pmos_slvt l=20n nfin=20  $ trim range at slow, see above
+Ninp     xqb    inp    tail   vdd   pmos_slvt l=20n nfin=8   $ offset budget minimum
+Ninn     xq     refi   tail   vdd   pmos_slvt l=20n nfin=8   $ offset budget minimum
 Cw_tail  tail   vss    {0.15f*cscale*wire_scale}
 Cw_xq    xq     vss    {0.15f*cscale*wire_scale}
 Cw_xqb   xqb    vss    {0.15f*cscale*wire_scale}
 
 * regenerative latch
-* The 4-fin PMOS pass the integrated current to the outputs and the 2-fin
-* NMOS pull the losing side down against the capture latch load, which
-* keeps the 10 mV decision near 36 ps at the slow corner.
-Nlpq     q      qb     xq     vdd   pmos_slvt l=20n nfin=4
-Nlpqb    qb     q      xqb    vdd   pmos_slvt l=20n nfin=4
-Nlnq     q      qb     vss    vss   nmos_slvt l=20n nfin=2
-Nlnqb    qb     q      vss    vss   nmos_slvt l=20n nfin=2
+* The pass devices are RVT, which open later than SLVT and gave 12 mV more
+* trim range at slow.
+Nlpq     q      qb     xq     vdd   pmos_rvt  l=20n nfin=4   $ RVT for trim range, see above
+Nlpqb    qb     q      xqb    vdd   pmos_rvt  l=20n nfin=4   $ same as Nlpq
+Nlnq     q      qb     vss    vss   nmos_slvt l=20n nfin=2   $ pulls the losing side down against the capture latch
+Nlnqb    qb     q      vss    vss   nmos_slvt l=20n nfin=2   $ same as Nlnq
 Cw_q     q      vss    {0.15f*cscale*wire_scale}
 Cw_qb    qb     vss    {0.15f*cscale*wire_scale}
 
 * reset to zero while clk is low
-* One fin each clears the nodes within the 125 ps low phase and keeps the
-* load on clkb small.
-Nrq      q      clkb   vss    vss   nmos_slvt l=20n nfin=1
-Nrqb     qb     clkb   vss    vss   nmos_slvt l=20n nfin=1
-Nrxq     xq     clkb   vss    vss   nmos_slvt l=20n nfin=1
-Nrxqb    xqb    clkb   vss    vss   nmos_slvt l=20n nfin=1
+Nrq      q      clkb   vss    vss   nmos_slvt l=20n nfin=1   $ q and qb carry no trim load
+Nrqb     qb     clkb   vss    vss   nmos_slvt l=20n nfin=1   $ same as Nrq
+Nrxq     xq     clkb   vss    vss   nmos_slvt l=20n nfin=2   $ clears 2 fF of trim load at slow, one fin left 33 mV
+Nrxqb    xqb    clkb   vss    vss   nmos_slvt l=20n nfin=2   $ same as Nrxq
 
 * trim bit drivers
-* The integrating nodes kick the varactor terminals by tens of millivolts,
-* which weakens a bit in proportion to its driver impedance. Every bit has
-* its own decoupling capacitor of 1 fF per varactor fin, and bits 3 to 5
-* have drivers of 1 fin per 4 varactor fins, so the big bits lose the same
-* fraction as the small ones and the carries stay monotonic. The xq and
-* xqb sides use drivers of the same size for the same reason.
-Ntbn0    tb0    t0     vss    vss   nmos_lvt  l=20n nfin=1
-Ntbp0    tb0    t0     vdd    vdd   pmos_lvt  l=20n nfin=1
-Ntan0    ta0    tb0    vss    vss   nmos_lvt  l=20n nfin=1
-Ntap0    ta0    tb0    vdd    vdd   pmos_lvt  l=20n nfin=1
-Ntbn1    tb1    t1     vss    vss   nmos_lvt  l=20n nfin=1
-Ntbp1    tb1    t1     vdd    vdd   pmos_lvt  l=20n nfin=1
-Ntan1    ta1    tb1    vss    vss   nmos_lvt  l=20n nfin=1
-Ntap1    ta1    tb1    vdd    vdd   pmos_lvt  l=20n nfin=1
-Ntbn2    tb2    t2     vss    vss   nmos_lvt  l=20n nfin=1
-Ntbp2    tb2    t2     vdd    vdd   pmos_lvt  l=20n nfin=1
-Ntan2    ta2    tb2    vss    vss   nmos_lvt  l=20n nfin=1
-Ntap2    ta2    tb2    vdd    vdd   pmos_lvt  l=20n nfin=1
-Ntbn3    tb3    t3     vss    vss   nmos_lvt  l=20n nfin=2
-Ntbp3    tb3    t3     vdd    vdd   pmos_lvt  l=20n nfin=2
-Ntan3    ta3    tb3    vss    vss   nmos_lvt  l=20n nfin=2
-Ntap3    ta3    tb3    vdd    vdd   pmos_lvt  l=20n nfin=2
-Ntbn4    tb4    t4     vss    vss   nmos_lvt  l=20n nfin=4
-Ntbp4    tb4    t4     vdd    vdd   pmos_lvt  l=20n nfin=4
-Ntan4    ta4    tb4    vss    vss   nmos_lvt  l=20n nfin=4
-Ntap4    ta4    tb4    vdd    vdd   pmos_lvt  l=20n nfin=4
-Ntbn5    tb5    t5     vss    vss   nmos_lvt  l=20n nfin=8
-Ntbp5    tb5    t5     vdd    vdd   pmos_lvt  l=20n nfin=8
-Ntan5    ta5    tb5    vss    vss   nmos_lvt  l=20n nfin=8
-Ntap5    ta5    tb5    vdd    vdd   pmos_lvt  l=20n nfin=8
-Cdta0    ta0    vss    {1f*cscale}
-Cdtb0    tb0    vss    {1f*cscale}
-Cdta1    ta1    vss    {2f*cscale}
-Cdtb1    tb1    vss    {2f*cscale}
-Cdta2    ta2    vss    {4f*cscale}
-Cdtb2    tb2    vss    {4f*cscale}
-Cdta3    ta3    vss    {8f*cscale}
-Cdtb3    tb3    vss    {8f*cscale}
-Cdta4    ta4    vss    {16f*cscale}
-Cdtb4    tb4    vss    {16f*cscale}
-Cdta5    ta5    vss    {32f*cscale}
-Cdtb5    tb5    vss    {32f*cscale}
+* The integrating nodes kick the varactor terminals on every decision. Each
+* driver is sized in proportion to its varactor (one fin per two varactor
+* fins), so every bit loses the same small fraction and the carries stay
+* monotonic. The bit nodes settle within 20 ps of a code change at slow.
+Ntbn0    tb0    t0     vss    vss   nmos_lvt  l=20n nfin=1   $ minimum
+Ntbp0    tb0    t0     vdd    vdd   pmos_lvt  l=20n nfin=1   $ minimum
+Ntan0    ta0    tb0    vss    vss   nmos_lvt  l=20n nfin=1   $ minimum
+Ntap0    ta0    tb0    vdd    vdd   pmos_lvt  l=20n nfin=1   $ minimum
+Ntbn1    tb1    t1     vss    vss   nmos_lvt  l=20n nfin=1   $ 2 varactor fins
+Ntbp1    tb1    t1     vdd    vdd   pmos_lvt  l=20n nfin=1   $ 2 varactor fins
+Ntan1    ta1    tb1    vss    vss   nmos_lvt  l=20n nfin=1   $ 2 varactor fins
+Ntap1    ta1    tb1    vdd    vdd   pmos_lvt  l=20n nfin=1   $ 2 varactor fins
+Ntbn2    tb2    t2     vss    vss   nmos_lvt  l=20n nfin=2   $ 4 varactor fins
+Ntbp2    tb2    t2     vdd    vdd   pmos_lvt  l=20n nfin=2   $ 4 varactor fins
+Ntan2    ta2    tb2    vss    vss   nmos_lvt  l=20n nfin=2   $ 4 varactor fins
+Ntap2    ta2    tb2    vdd    vdd   pmos_lvt  l=20n nfin=2   $ 4 varactor fins
+Ntbn3    tb3    t3     vss    vss   nmos_lvt  l=20n nfin=4   $ 8 varactor fins
+Ntbp3    tb3    t3     vdd    vdd   pmos_lvt  l=20n nfin=4   $ 8 varactor fins
+Ntan3    ta3    tb3    vss    vss   nmos_lvt  l=20n nfin=4   $ 8 varactor fins
+Ntap3    ta3    tb3    vdd    vdd   pmos_lvt  l=20n nfin=4   $ 8 varactor fins
+Ntbn4    tb4    t4     vss    vss   nmos_lvt  l=20n nfin=8   $ 16 varactor fins
+Ntbp4    tb4    t4     vdd    vdd   pmos_lvt  l=20n nfin=8   $ 16 varactor fins
+Ntan4    ta4    tb4    vss    vss   nmos_lvt  l=20n nfin=8   $ 16 varactor fins
+Ntap4    ta4    tb4    vdd    vdd   pmos_lvt  l=20n nfin=8   $ 16 varactor fins
+Ntbn5    tb5    t5     vss    vss   nmos_lvt  l=20n nfin=16  $ 32 varactor fins
+Ntbp5    tb5    t5     vdd    vdd   pmos_lvt  l=20n nfin=16  $ 32 varactor fins
+Ntan5    ta5    tb5    vss    vss   nmos_lvt  l=20n nfin=16  $ 32 varactor fins
+Ntap5    ta5    tb5    vdd    vdd   pmos_lvt  l=20n nfin=16  $ 32 varactor fins
 Cw_tb0   tb0    vss    {0.15f*cscale*wire_scale}
 Cw_tb1   tb1    vss    {0.15f*cscale*wire_scale}
 Cw_tb2   tb2    vss    {0.15f*cscale*wire_scale}
@@ -120,19 +99,19 @@ Cw_ta5   ta5    vss    {0.15f*cscale*wire_scale}
 * fully. At 0 V the channel is off and only the overlap counts. Weights are
 * fin counts, so the steps are binary by construction and the code is
 * monotonic. The fixed pair makes code 32 balanced (32 fins on each side).
-Nvq0     ta0    xq     ta0    vdd   pmos_slvt l=20n nfin=1
-Nvq1     ta1    xq     ta1    vdd   pmos_slvt l=20n nfin=2
-Nvq2     ta2    xq     ta2    vdd   pmos_slvt l=20n nfin=4
-Nvq3     ta3    xq     ta3    vdd   pmos_slvt l=20n nfin=8
-Nvq4     ta4    xq     ta4    vdd   pmos_slvt l=20n nfin=16
-Nvq5     ta5    xq     ta5    vdd   pmos_slvt l=20n nfin=32
-Nvqf     vss    xq     vss    vdd   pmos_slvt l=20n nfin=1
-Nvqb0    tb0    xqb    tb0    vdd   pmos_slvt l=20n nfin=1
-Nvqb1    tb1    xqb    tb1    vdd   pmos_slvt l=20n nfin=2
-Nvqb2    tb2    xqb    tb2    vdd   pmos_slvt l=20n nfin=4
-Nvqb3    tb3    xqb    tb3    vdd   pmos_slvt l=20n nfin=8
-Nvqb4    tb4    xqb    tb4    vdd   pmos_slvt l=20n nfin=16
-Nvqb5    tb5    xqb    tb5    vdd   pmos_slvt l=20n nfin=32
-Nvqbf    vdd    xqb    vdd    vdd   pmos_slvt l=20n nfin=1
+Nvq0     ta0    xq     ta0    vdd   pmos_slvt l=20n nfin=1   $ LSB
+Nvq1     ta1    xq     ta1    vdd   pmos_slvt l=20n nfin=2   $ binary
+Nvq2     ta2    xq     ta2    vdd   pmos_slvt l=20n nfin=4   $ binary
+Nvq3     ta3    xq     ta3    vdd   pmos_slvt l=20n nfin=8   $ binary
+Nvq4     ta4    xq     ta4    vdd   pmos_slvt l=20n nfin=16  $ binary
+Nvq5     ta5    xq     ta5    vdd   pmos_slvt l=20n nfin=32  $ binary
+Nvqf     vss    xq     vss    vdd   pmos_slvt l=20n nfin=1   $ balances code 32
+Nvqb0    tb0    xqb    tb0    vdd   pmos_slvt l=20n nfin=1   $ LSB
+Nvqb1    tb1    xqb    tb1    vdd   pmos_slvt l=20n nfin=2   $ binary
+Nvqb2    tb2    xqb    tb2    vdd   pmos_slvt l=20n nfin=4   $ binary
+Nvqb3    tb3    xqb    tb3    vdd   pmos_slvt l=20n nfin=8   $ binary
+Nvqb4    tb4    xqb    tb4    vdd   pmos_slvt l=20n nfin=16  $ binary
+Nvqb5    tb5    xqb    tb5    vdd   pmos_slvt l=20n nfin=32  $ binary
+Nvqbf    vdd    xqb    vdd    vdd   pmos_slvt l=20n nfin=1   $ balances code 32
 
 .ends sampler

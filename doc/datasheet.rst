@@ -94,8 +94,8 @@ dqs_rx duty-cycle error (ps)            0.5       0.9       1.3       dqs_rx_tb.
 dqs_gate opening after slot edge (ps)   67 to 74  90 to 99  50 to 55  dqs_gate_tb.sp
 dqs_gate close after 8th odd edge (ps)  81.6      109.9     60.1      dqs_gate_tb.sp
 dqs_gate time-out after opening (ps)    2645      2652      2640      dqs_gate_tb.sp
-sampler decision at 10 mV (ps)          27.1      35.6      20.9      sampler_tb.sp
-sampler trim range (mV)                 -151/+105 -126/+94  -187/+117 sampler_offset.sp
+sampler decision at 10 mV (ps)          31.7      42.3      24.1      sampler_tb.sp
+sampler trim range, differential (mV)   -149/+146 -134/+130 -175/+172 sampler_offset.sp
 sampler clock pin (fF)                  0.31      0.27      0.37      sampler_tb.sp
 word setup / hold at word_clk (ps)      43/47     52/37     36/52     capture_tb.sp
 ======================================  ========  ========  ========  ==============================

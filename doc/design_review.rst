@@ -54,8 +54,13 @@ The table lists the findings of the first review (DR1 to DR16).
      - dqs_rx offset becomes even/odd skew that one code cannot remove.
      - serious
      - Each phase has its own tap select, interpolator and code.
-     - strobe_delay has two legs with their own codes. The dqs_rx mismatch
-       loop over seeds is not built (pending: dqs-rx-mismatch).
+     - strobe_delay has two legs with their own codes. The blocks bench
+       runs dqs_rx over 32 mismatch seeds with the channel's strobe and
+       prints the worst skew against an own row of 10 ps. The receiver
+       misses it (18.4 ps at tt, 21.3 ps at slow, 16.6 ps at fast), because
+       its mirror loads add about as much skew as its input pair
+       (doc/notes/dqs_rx-mismatch.md), so the row is pending until the
+       receiver is redesigned.
    * - DR4
      - Centring cannot tell beat n from beat n+1, and the margin figure added
        several eyes.
@@ -99,9 +104,11 @@ The table lists the findings of the first review (DR1 to DR16).
    * - DR10
      - The raw sampler offset needs more than the planned trim range.
      - minor
-     - 3 mV LSB, +-90 mV range.
-     - Sampler block bench measures the trim table at tt. The 32-seed bench is
-       pending (sampler-bench).
+     - 3 mV LSB, +-90 mV range, widened later to +-130 mV (LR13).
+     - benches/sampler_mismatch.sh trims 32 mismatch seeds at every corner
+       by a binary search and measures the residual (worst 6.25 mV at tt,
+       5.25 mV at slow, 6.25 mV at fast). sampler_offset.sp measures the
+       trim range, -134 to +130 mV differential at slow.
    * - DR11
      - The word FIFO's write side sees no clock before the first burst.
      - minor

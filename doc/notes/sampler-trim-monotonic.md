@@ -11,3 +11,5 @@ The integrating nodes swing from 0 V to the supply on every decision, and the on
 ## 3 Fix
 
 Every bit node now has its own decoupling capacitor of 1 fF per varactor fin (1 to 32 fF*cscale), and bits 3 to 5 have drivers of 1 fin per 4 varactor fins (2, 4 and 8 fins), the same on both sides. The big bits now lose the same fraction as the small ones. With the final 12-fin tail the carries are monotonic at tt and slow. At tt the steps at the 7-to-8, 15-to-16 and 31-to-32 carries are 5.3, 4.0 and 3.3 mV, against 3.7 mV from code 32 to 33. The decoupling capacitors sit on static nets, so they cost area but no energy per decision.
+
+The decoupling capacitors were later removed and every driver made 1 fin per 2 varactor fins, because the capacitors made a code change take about 300 ps to settle at slow (sampler-trim-settling.md). The stronger drivers hold the bit nodes without them, and the full sweeps stay monotonic at every corner (sampler-results.md).

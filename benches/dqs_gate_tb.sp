@@ -209,6 +209,8 @@ Cshort   short_burst  vss  1f
 
 .control
 tran 2p 35n uic
+let kg_tstop = 35n
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 
@@ -1043,7 +1045,7 @@ let idd_idle_ua = -idd_idle*1e6
 print idd_burst_ua idd_idle_ua
 
 * a run cut short fails every case
-if kg_tend lt 34999e-12
+if kg_tend lt kg_tstop*(1 - 1e-6)
   let fail_a_ph0 = fail_a_ph0 + 1
   let fail_a_ph5 = fail_a_ph5 + 1
   let fail_b_short = fail_b_short + 1

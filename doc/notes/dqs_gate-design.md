@@ -74,20 +74,19 @@ At slow the gstrobe_b quiet check began at a fixed 3500 ps, before the close had
 
 ## 3 Runs
 
-Each figure below comes from dqs_gate_tb.sp, run to its end on the final netlist with KLU (runs tt_v3 and slow_v3). Every case (a_ph0, a_ph5, b_short, e_late, d_high, c_none, f_force) passed at both corners. The tt run repeated with the sparse solver (tt_v3_sparse) passed with the same figures.
+Each figure below comes from transistors, dqs_gate_tb.sp run to its end through benches/block_bench.sh on the trapezoidal method, the sparse solver and a 2 ps ceiling (run folders runs/gate/gtb_tt, gtb_slow and gtb_orig_fast, not kept). Every case (a_ph0, a_ph5, b_short, e_late, d_high, c_none, f_force) passed at all three corners.
 
-| Figure | tt | slow |
-|---|---|---|
-| opening delay from the slot edge, ph = 0 (ps) | 67.2 | 90.4 |
-| opening delay from the slot edge, ph = 5 (ps) | 74.1 | 99.3 |
-| close delay after the 8th last_odd edge (ps) | 81.6 | 109.9 |
-| burst_start width (ps) | 57.0 to 58.7 | 79.4 to 79.7 |
-| time-out after opening, 14 edges (ps) | 2645 | 2652 |
-| time-out after opening, no strobe (ps) | 2642 | 2648 |
-| opening shift, launch 40 ps against 0 ps (ps) | 0.04 | 0.08 |
-| supply current during the burst (uA) | 97.8 | 97.7 |
-| supply current while idle, clk4g running (uA) | 40.9 | 45.7 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| opening delay from the slot edge, ph = 0 (ps) | 65.1 | 88.1 | 50.2 |
+| opening delay from the slot edge, ph = 5 (ps) | 71.6 | 96.8 | 55.4 |
+| close delay after the 8th last_odd edge (ps) | 77.9 to 78.6 | 107.2 | 59.5 to 60.1 |
+| burst_start width (ps) | 55.9 to 57.3 | 77.9 to 78.1 | 42.3 to 43.7 |
+| time-out after opening, 14 edges (ps) | 2644 | 2651 | 2640 |
+| time-out after opening, no strobe (ps) | 2641 | 2647 | 2638 |
+| opening shift, launch 40 ps against 0 ps (ps) | 0.03 | 0.09 | 0.04 |
+| supply current during the burst (uA) | 96.2 | 95.7 | 105.8 |
+| supply current while idle, clk4g running (uA) | 41.4 | 46.0 | 41.8 |
+| CPU time of the testbench (s) | 541 | 494 | 503 |
 
-The time-out is 21 half-cycles after opening plus 17 to 27 ps, which is the difference between the close and opening paths. The burst_start width at slow leaves less than 1 ps to the 80 ps bound of the testbench.
-
-The fast corner has not completed a run of the final netlist. Its last run (fast_v3) stopped at 1.90 ns, after an opening 51.9 ps from the slot edge and a burst_start pulse 44.6 ps wide.
+The time-out is 21 half-cycles after opening plus 13 to 26 ps, which is the difference between the close and opening paths. The burst_start width leaves about 2 ps to the 80 ps bound of the testbench at slow and about 2 ps to its 40 ps bound at fast.

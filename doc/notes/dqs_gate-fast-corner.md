@@ -25,4 +25,4 @@ The node values at the last accepted point are ordinary (clk4g within 0.1 mV of 
 
 ## 3 Fix
 
-None yet. The tt and slow corners run to their end with both solvers. The fast corner has not completed a run of the current netlist.
+The testbench now runs the trapezoidal method on the sparse solver with a 2 ps ceiling, and on these settings it passes every case at the fast corner with the netlist unchanged (run folder runs/gate/gtb_orig_fast, 503 CPU seconds, not kept). The cause above was not isolated on this deck. The symptoms in the table, Newton failing at every step size from ordinary node values, match the mechanism found in the lane (note on the fast lane stop at a word_clk edge): once one iterate diverges, ngspice restarts every smaller step from it, because OSDI devices are evaluated at the last iterate.

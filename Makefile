@@ -40,8 +40,10 @@ $(BIN)/test_%: tests/unit/test_%.cpp $(LIB_OBJ) $(wildcard benches/src/lib/*.hpp
 test: tools $(TESTS)
 	@tests/run_unit.sh $(TESTS)
 
+# The lane runs outside signoff, so build/signoff keeps the last sign-off
+# run. KG_CORNER picks the corner, and the figures go to runs/lane/CORNER.
 lane: tools
-	benches/read_slice.sh lane
+	benches/read_slice.sh lane --insertion
 
 # The plots are committed; matplotlib is needed only here. EYE is the
 # eye.csv of a lane run at tt, by default the one make lane leaves.

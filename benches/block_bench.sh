@@ -54,5 +54,8 @@ for figure in "$@"; do
     [ -n "$lines" ] || { echo "block_bench: $name printed no $figure" >&2; exit 1; }
     printf '%s\n' "$lines" | awk '{ print $1 " = " $3 }'
 done
+
+source "$root/benches/cpu_time.sh"
+print_cpu_minutes
 exit
 }

@@ -127,6 +127,10 @@ Vvref_src   vref_src 0 0.125
 Rvref       vref_src vref {1k}
 Cvref       vref     0    {2p*cscale}
 
+* The network settles in 2 ns, so a run from zero reads the first bursts
+* against a low Vref. It starts at its level instead.
+.ic v(vref)=0.125
+
 * ----------------------------------------------------------------------------
 * Pads and termination
 * ----------------------------------------------------------------------------
@@ -174,6 +178,7 @@ Xword_clock do_done burst_start word_clk vdd_dq 0 word_clock
 .subckt fifo_load a vdd vss
 Nn y a vss vss nmos_rvt l=20n nfin=1
 Np y a vdd vdd pmos_rvt l=20n nfin=1
+Cy y vss {0.15f*cscale*wire_scale}
 .ends fifo_load
 Xl_ev0 ev0 vdd_rest 0 fifo_load
 Xl_ev1 ev1 vdd_rest 0 fifo_load
@@ -185,37 +190,43 @@ Xl_od2 od2 vdd_rest 0 fifo_load
 Xl_od3 od3 vdd_rest 0 fifo_load
 Xl_wck word_clk vdd_rest 0 fifo_load
 
-* ----------------------------------------------------------------------------
-* The other fourteen samplers of the byte
-* ----------------------------------------------------------------------------
-* The neighbours' samplers sit on their own pads. Seven more DQs are
-* represented by dummies on the aggressor pads, so Vref and both phase clocks
-* carry all sixteen sampler loads and their kickback.
+* FIFO clock and its wire on word_clk. Nearly unloaded, its fast edge let a
+* Newton iterate leave the rails and stopped the fast lane.
+Cword_clk   word_clk 0 {4f*cscale*wire_scale}
 
-.subckt other_dq pad vref clk_even clk_odd code_lo code_hi vdd vss
-Xse pad vref clk_even code_lo code_lo code_lo code_lo code_lo code_lo code_hi q_even qb_even vdd vss sampler
-Xso pad vref clk_odd  code_lo code_lo code_lo code_lo code_lo code_lo code_hi q_odd  qb_odd vdd vss sampler
-Xce q_even qb_even ed edb edone vdd vss capture_latch
-Xco q_odd  qb_odd od odb odone vdd vss capture_latch
+* ----------------------------------------------------------------------------
+* The other seven DQs of the byte
+* ----------------------------------------------------------------------------
+* Each holds two sampler stand-ins (benches/stand_in/sampler_load.sp) on an
+* aggressor pad, so Vref and both phase clocks carry all sixteen sampler
+* loads and their kickback. The match bench (load_match.sp) holds their clock
+* charge and Vref disturbance to the full cells' within 5%.
+
+.include stand_in/sampler_load.sp
+
+.subckt other_dq pad vref clk_even clk_odd vdd vss
+Xse pad vref clk_even vdd vss sampler_load
+Xso pad vref clk_odd  vdd vss sampler_load
 .ends other_dq
 
-Xdq_a       agga_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
-Xdq_b       aggb_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
-Xdq_d1      agga_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
-Xdq_d2      aggb_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
-Xdq_d3      agga_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
-Xdq_d4      aggb_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
-Xdq_d5      agga_pad vref clk_even clk_odd code_lo code_hi vdd_rest 0 other_dq
+Xdq_a       agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_b       aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_d1      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_d2      aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_d3      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_d4      aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_d5      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-* The time step follows the truncation error up to 2 ps. With 5 ps, KLU or
-* the gear method, lanes stopped at random points with a time step that was
-* too small; a fixed 1 ps step costs twice the CPU time.
+* The time step follows the truncation error up to 2 ps. With 3 ps or more,
+* KLU or the gear method, lanes stopped at random points with a time step
+* that was too small, and a fixed 1 ps step costs twice the CPU time.
 .tran 2p {kg_tstop} uic
 .option method=trap minbreak=1e-13
+.csparam run_tstop = {kg_tstop}
 
 .control
 run
@@ -228,7 +239,10 @@ let dqsc     = v(dqsc_pad)
 set wr_singlescale
 set wr_vecnames
 wrdata lane.dat dq vref dqst dqsc strobe gate_open clk_even clk_odd word_clk ev0 ev1 ev2 ev3 od0 od1 od2 od3 burst_start short_burst p_term p_dq p_strobe
+let kg_tstop = run_tstop
+print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
+rusage totiter traniter tranpoints accept rejected trantime
 .endc
 .end

@@ -133,5 +133,8 @@ echo "seeds = $done_seeds"
     }' "$table"
     echo "sampler_mismatch: table in $table"
 } >&2
+
+source "$root/benches/cpu_time.sh"
+print_cpu_minutes
 exit
 }

@@ -44,12 +44,12 @@ The table lists the findings of the first review (DR1 to DR16).
      - 40 ps target and 60 ps ceiling at slow with all sixteen sampler loads,
        SLVT strobe path, gate merged into the receiver output, one
        interpolator on the code-0 path.
-     - The insertion bench prints strobe_insertion_even_ps and
-       strobe_insertion_odd_ps at every corner, held by own rows to the
+     - The lane prints strobe_insertion_even_ps and strobe_insertion_odd_ps
+       at every corner from its own run at code 0, held by own rows to the
        60 ps ceiling: 76 ps at tt and 101 ps at slow, so both rows are open,
-       and the slow lane loses 3 of 128 bits.
-       The decision between a copied DQ front end and a faster strobe path is
-       still open and waits for the lane's review.
+       and the slow lane loses bits. The lane's review chose both measures,
+       a DQ front end and a faster strobe path (LR1), which are not built
+       yet.
    * - DR3
      - dqs_rx offset becomes even/odd skew that one code cannot remove.
      - serious
@@ -123,7 +123,8 @@ The table lists the findings of the first review (DR1 to DR16).
      - Reads 2 ns apart overlap a close of up to 150 ps.
      - minor
      - Counted gating needs 3 word clocks between reads.
-     - Logic bench (pending: logic). The lane runs reads 4 ns apart.
+     - Logic bench (pending: logic). The lane runs reads 3 ns apart, with
+       two of its eight bursts after a longer released gap.
    * - DR14
      - The Vref stage can move the delay codes away from those valid at
        125 mV.
@@ -140,8 +141,9 @@ The table lists the findings of the first review (DR1 to DR16).
      - A one-DQ lane puts 2 of 16 loads on Vref and the phase clocks.
      - minor
      - All sixteen samplers load Vref and both phase clocks; 2 pF on Vref.
-     - The lane deck carries sixteen samplers and their capture latches.
-       Runs.
+     - The lane deck carries the victim's two samplers and fourteen sampler
+       stand-ins, which the stand-in match bench holds to the full cells
+       within 5% on clock charge and Vref disturbance. Runs.
 
 The second set of cases (DR17 to DR21) came from a later reading of the plan.
 
@@ -232,3 +234,147 @@ Building the lane raised two more faults in the plan.
        move (6.24 dB, NEXT -29.7 dB, FEXT -30.9 dB).
      - channel_loss.sp and channel_pulse.sp with channel_check in the blocks
        bench. Runs.
+
+2 Review of the first lane
+==========================
+
+The first transistor lane was read as a design review: its netlists, its
+benches, its waveforms and a clean-clone CI run. The plan was revised after
+it (the architecture, sections 3 to 6), and the revision was read again in the
+same way. Each finding below names the run that covers it and what exists in
+this tree. Parts that are not built yet stand in signoff/pending under the key
+named.
+
+The table lists the findings LR1 to LR15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - LR1
+     - Code 0 samples after the eye centre at slow (insertion 76 ps at tt and
+       101 ps at slow, 3 of 128 bits lost at slow), so no code can centre
+       beat n.
+     - serious
+     - A DQ front end (dq_rx) whose first stage is built like dqs_rx's, a
+       faster strobe path with a stage budget, and the sampling offset at
+       code 0 as its own row (at most -5 ps at every corner).
+     - Not built (pending: dq_rx, strobe-path, code0-offset-rows). The lane
+       prints the insertion at code 0 at every corner against the old 60 ps
+       ceiling.
+   * - LR2
+     - A released strobe that idles low lets the gate open in the gap, and
+       the receiver's output pair holds its last state.
+     - serious
+     - dqs_rx adds an input offset towards high while gate_open is low.
+     - Not built (pending: idle-high-strobe).
+   * - LR3
+     - The fast lane stops at 8.2 ns with a time step that is too small.
+     - serious
+     - Cause found and fixed in the shortest bench that shows it.
+     - The stop came from a nearly unloaded word_clk edge in the lane bench,
+       not from the gate (doc/notes/dqs_gate-fast-lane-stop.md). word_clk
+       now carries its 4 fF FIFO clock load and the fast lane runs to its
+       end, so every lane row is judged at fast.
+   * - LR4
+     - The lane costs 39 CPU minutes a corner, eight times its budget.
+     - serious
+     - A CPU budget of 15 CPU minutes a lane corner and 180 for CI, trimmed
+       dummies and fewer time points.
+     - The lane went from 3,100 to 2,400 devices (sampler stand-ins) and
+       from 34.4 to 27.1 ns, which moved the eye and the sampling point by
+       under 1 ps (doc/notes/lane-cpu-budget.md). It still costs about 32
+       CPU minutes a corner, so the budget is not met (pending: lane-cpu).
+       The README's CPU table gives every bench.
+   * - LR5
+     - The later phase leaves no margin at slow, because dqs_rx mismatch
+       moves one phase up to 7 ps later.
+     - serious
+     - The budget is set on the worst phase, and blocks.margin_ui takes
+       dqs_rx's worst mismatch seed.
+     - The blocks bench runs dqs_rx over 32 seeds and holds the worst skew
+       to an own row of 10 ps, which is missed (21.3 ps at slow, pending).
+       blocks.margin_ui needs the model (pending: model).
+   * - LR6
+     - Beat 0 of every gapped burst is clocked about 14 ps late, and seamless
+       centring never sees it.
+     - serious
+     - A fine centring stage on gapped bursts that scores beat 0, the margin
+       on gapped traffic, and the lag as a budget line.
+     - Not built (pending: logic, model, code0-offset-rows).
+   * - LR7
+     - The retiming delay between the strobe check and the opening eats the
+       gate band.
+     - serious
+     - The band is measured on continuous opening times with the check time
+       and the open time kept apart, and the check moves towards the last
+       stage of the open path.
+     - Not built (pending: gate-bench, model).
+   * - LR8
+     - A short burst leaves the gate open on a released strobe with the idle
+       offset off.
+     - serious
+     - The gate closes inside the postamble once no strobe edge has come for
+       two clk4g half-cycles after the first counted edge, and gate_open
+       falls only while the strobe is low.
+     - Not built (pending: short-burst-close).
+   * - LR9
+     - Trimmed dummies alone keep the time points, so the lane would still
+       cost about 22 CPU minutes.
+     - serious
+     - The budget is set from a measured run of the trimmed deck, with the
+       device count and the time points both cut.
+     - Measured on the trimmed deck with the lane and its measurement
+       apart (doc/notes/lane-cpu-budget.md). Step ceilings above 2 ps
+       stopped the fast lane or moved the delay table by up to 2.6 ps, so
+       they were not taken (pending: lane-cpu).
+   * - LR10
+     - The noise term read 1.41 mV rms instead of 2 mV.
+     - minor
+     - The term is (2 mV)^2.
+     - Not built (pending: model).
+   * - LR11
+     - The model and the lane's figures assumed the sampler on the pad.
+     - serious
+     - dq_rx's delay and pulse response enter the model, and the eye figures
+       are taken on the zero crossings of outp - outn.
+     - Not built (pending: dq_rx, model).
+   * - LR12
+     - The sampler's own cal switch would leave dq_rx's offset out of the
+       search.
+     - serious
+     - In the slice the sampler's cal is held low and the offset stage
+       drives dq_rx's cal.
+     - Not built (pending: dq_rx).
+   * - LR13
+     - A +-90 mV trim range covers only 3.4 sigma of the combined offset of
+       dq_rx and the sampler.
+     - serious
+     - The range covers 5 sigma of the combined offset, about +-130 mV.
+     - The trim reaches -134 to +130 mV differential at slow
+       (sampler_offset.sp), and the 32-seed bench meets the 12 mV residual
+       row at every corner. The combined loop with dq_rx is not built
+       (pending: dq_rx).
+   * - LR14
+     - A dq_rx that meets a loose row of its own would still fail the margin.
+     - serious
+     - dq_rx's eye at least 0.55 UI and its delay at least 19 ps at slow.
+     - Not built (pending: dq_rx).
+   * - LR15
+     - Smaller slips: a no-edge close armed at opening, reads 3 word clocks
+       apart that never release the strobe, a Vref match by net charge, and
+       a gate stage that wanted three passing slots.
+     - minor
+     - The no-edge close is armed at the first counted edge, the first burst
+       and one more follow a gap of 4 word clocks or more, the load
+       subcircuit matches the Vref disturbance per transition, and two
+       adjacent passing offsets train.
+     - The lane's bursts 0 and 4 follow a released gap of 4 word clocks or
+       more, and the stand-in match bench compares the Vref disturbance per
+       transition (own row stand_in_match). The no-edge close and the gate
+       stage's rule are not built (pending: short-burst-close, logic).

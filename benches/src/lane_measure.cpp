@@ -13,6 +13,11 @@ int main(int argc, char **argv)
     try {
         std::vector<std::string> args(argv + 1, argv + argc);
         kg::MeasureOptions options = kg::parse_measure_options(args);
+        if (!options.match_path.empty()) {
+            kg::Waveform wave = kg::read_wrdata(options.match_path, kg::load_match_columns(), 0.0);
+            std::fputs(kg::format_load_match(kg::measure_load_match(wave, options.vdd, kg::kUiPs)).c_str(), stdout);
+            return 0;
+        }
         kg::LaneStimulus lane = kg::read_lane_description(options.stim_path);
         kg::Waveform wave = kg::read_wrdata(options.data_path, kg::lane_columns(), lane.tstop_ps);
 

@@ -239,10 +239,189 @@ void throws_with(const std::function<void()> &call, const std::string &reason, c
     check::expect(message.find(reason) != std::string::npos, what);
 }
 
+// ----------------------------------------------------------------------------
+// Synthetic stand-in match bench
+// ----------------------------------------------------------------------------
+
+// Triangular pulse of a given area (A ps or V ps) and base, centred on at
+void add_pulse(std::vector<double> &values, const std::vector<double> &time, double at, double area, double base)
+{
+    double peak = 2.0 * area / base;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        double distance = std::fabs(time[i] - at);
+        if (distance < base / 2)
+            values[i] += peak * (1.0 - 2.0 * distance / base);
+    }
+}
+
+struct Match {
+    double charge_rise_fc = 0.2, charge_fall_fc = -0.18;
+    double vref_rise_mv = 0.4, vref_fall_mv = 0.3;
+    std::map<std::string, double> load_scale;   // quantity name to factor
+    bool load_on_wrong_edge = false;
+    bool full_reversed = false;
+    double end_ps = 3200.0;
+    std::vector<int> bits{1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 0};
+};
+
+double scale_of(const Match &match, const std::string &name)
+{
+    auto found = match.load_scale.find(name);
+    return found == match.load_scale.end() ? 1.0 : found->second;
+}
+
+kg::Waveform build_match(const Match &match)
+{
+    kg::Waveform wave;
+    for (double t = 0.0; t <= match.end_ps; t += 1.0)
+        wave.time_ps.push_back(t);
+    const auto &time = wave.time_ps;
+    std::size_t n = time.size();
+    std::map<std::string, std::vector<double>> column;
+    for (const auto &name : kg::load_match_columns())
+        column[name] = std::vector<double>(n, 0.0);
+    column["vref_full"].assign(n, 0.125);
+    column["vref_load"].assign(n, 0.125);
+
+    // DQ bits from 400 ps, transitions half a UI before the clock edges
+    Trace dq;
+    int previous = 0;
+    for (std::size_t k = 0; k < match.bits.size(); ++k) {
+        double at = 400.0 + 4 * 125.0 - 62.5 + double(k) * 125.0;
+        int bit = match.bits[k];
+        if (bit != previous) {
+            dq.step(at, bit ? kHigh : 0.0, 40);
+            std::string name = bit ? "vref_dq_rise_mv" : "vref_dq_fall_mv";
+            double height = 1e-3 * (bit ? match.vref_rise_mv : match.vref_fall_mv);
+            add_pulse(column["vref_full"], time, at + 30.5, height * 20, 40);
+            add_pulse(column["vref_load"], time, at + 30.5, height * 20 * scale_of(match, name), 40);
+        }
+        previous = bit;
+    }
+    column["dq"] = dq.sample(time);
+
+    // Clocks and their pin charges, 1 fC = 1e-3 A ps
+    for (const std::string phase : {"even", "odd"}) {
+        Trace clock;
+        double first = phase == "even" ? 400.0 : 525.0;
+        for (double rise = first; rise + 125 < match.end_ps; rise += 250) {
+            clock.step(rise, kVdd, 20);
+            clock.step(rise + 125, 0.0, 20);
+            double sign = match.full_reversed ? -1.0 : 1.0;
+            add_pulse(column["i_" + phase + "_full"], time, rise + 5, sign * 1e-3 * match.charge_rise_fc, 20);
+            add_pulse(column["i_" + phase + "_full"], time, rise + 130, sign * 1e-3 * match.charge_fall_fc, 20);
+            double rise_scale = scale_of(match, "clk_" + phase + "_rise_fc");
+            double fall_scale = scale_of(match, "clk_" + phase + "_fall_fc");
+            double load_rise = match.load_on_wrong_edge ? rise + 130 : rise + 5;
+            double load_fall = match.load_on_wrong_edge ? rise + 5 : rise + 130;
+            add_pulse(column["i_" + phase + "_load"], time, load_rise, rise_scale * 1e-3 * match.charge_rise_fc, 20);
+            add_pulse(column["i_" + phase + "_load"], time, load_fall, fall_scale * 1e-3 * match.charge_fall_fc, 20);
+        }
+        column["clk_" + phase] = clock.sample(time);
+    }
+
+    for (const auto &name : kg::load_match_columns())
+        if (name != "time")
+            wave.add(name, column[name]);
+    return wave;
+}
+
+kg::LoadMatch measure_match(const Match &match)
+{
+    return kg::measure_load_match(build_match(match), kVdd, 125.0);
+}
+
+const kg::LoadQuantity &quantity_of(const kg::LoadMatch &result, const std::string &name)
+{
+    for (const auto &quantity : result.quantities)
+        if (quantity.name == name)
+            return quantity;
+    throw std::runtime_error("no quantity " + name);
+}
+
 }  // namespace
 
 int main()
 {
+    // Stand-in match: known answers
+    {
+        Match match;
+        match.load_scale["clk_even_rise_fc"] = 1.02;
+        kg::LoadMatch result = measure_match(match);
+        check::expect(result.quantities.size() == 6, "match: six quantities compared");
+        check::near(quantity_of(result, "clk_even_rise_fc").full, 0.2, 1e-4, "match: rising pin charge");
+        check::near(quantity_of(result, "clk_odd_fall_fc").full, -0.18, 1e-4, "match: falling pin charge");
+        check::near(quantity_of(result, "vref_dq_rise_mv").full, 0.4, 1e-3, "match: Vref on rising DQ");
+        check::near(quantity_of(result, "vref_dq_fall_mv").full, 0.3, 1e-3, "match: Vref on falling DQ");
+        check::expect(quantity_of(result, "vref_dq_rise_mv").count == 5 && quantity_of(result, "vref_dq_fall_mv").count == 5,
+                      "match: five transitions each way");
+        check::expect(quantity_of(result, "clk_even_rise_fc").count >= 6, "match: clock edges inside the pattern");
+        check::near(result.worst_error_pct, 2.0, 0.01, "match: 2% on one charge");
+        check::expect(result.worst_name == "clk_even_rise_fc", "match: worst named");
+        check::expect(kg::format_load_match(result).find("load_match_error_pct = 2.00\n") != std::string::npos,
+                      "match: figure line");
+    }
+
+    // Worst of unequal errors, first and last quantity
+    for (bool worst_first : {true, false}) {
+        Match match;
+        match.load_scale["clk_even_rise_fc"] = worst_first ? 0.96 : 0.97;
+        match.load_scale["vref_dq_fall_mv"] = worst_first ? 1.03 : 1.04;
+        kg::LoadMatch result = measure_match(match);
+        std::string order = worst_first ? " (worst first)" : " (worst last)";
+        check::near(result.worst_error_pct, 4.0, 0.05, "match: worst error" + order);
+        check::expect(result.worst_name == (worst_first ? "clk_even_rise_fc" : "vref_dq_fall_mv"),
+                      "match: worst quantity" + order);
+    }
+
+    // Factor 2, swapped sign, swapped edge
+    {
+        Match match;
+        match.load_scale["clk_odd_fall_fc"] = 2.0;
+        check::near(measure_match(match).worst_error_pct, 100.0, 0.1, "match: doubled charge reads 100%");
+        match = Match();
+        match.load_scale["clk_even_rise_fc"] = -1.0;
+        check::near(measure_match(match).worst_error_pct, 200.0, 0.1, "match: reversed sign reads 200%");
+        match = Match();
+        match.load_scale["vref_dq_rise_mv"] = 0.5;
+        check::near(measure_match(match).worst_error_pct, 50.0, 0.5, "match: halved Vref step reads 50%");
+        match = Match();
+        match.load_on_wrong_edge = true;
+        check::expect(measure_match(match).worst_error_pct > 150.0, "match: charge on the wrong edge fails");
+    }
+
+    // Refused inputs
+    {
+        Match match;
+        match.full_reversed = true;
+        throws_with([&] { measure_match(match); }, "ammeter is reversed", "match: reversed full ammeter throws");
+        match = Match();
+        match.bits.assign(16, 0);
+        throws_with([&] { measure_match(match); }, "does not switch", "match: dead DQ throws");
+        match = Match();
+        match.bits = {1, 1, 1, 0, 0, 0, 0, 0};
+        throws_with([&] { measure_match(match); }, "at least 2 rising", "match: one transition each way throws");
+        match = Match();
+        match.end_ps = 2760;
+        throws_with([&] { measure_match(match); }, "ends less than a UI", "match: run cut short throws");
+        match = Match();
+        match.vref_rise_mv = 0.0;
+        throws_with([&] { measure_match(match); }, "Vref does not move", "match: still Vref throws");
+        kg::Waveform wave = build_match(Match());
+        kg::Waveform partial;
+        partial.time_ps = wave.time_ps;
+        for (std::size_t i = 0; i < wave.names.size(); ++i)
+            if (wave.names[i] != "i_odd_load")
+                partial.add(wave.names[i], wave.columns[i]);
+        throws_with([&] { kg::measure_load_match(partial, kVdd, 125.0); }, "no column 'i_odd_load'",
+                    "match: missing column throws");
+        check::throws([] { kg::parse_measure_options({"--match", "m.dat"}); }, "match options: vdd required");
+        check::throws([] { kg::parse_measure_options({"--match", "m.dat", "--vdd", "0.7", "--stim", "a"}); },
+                      "match options: no lane files");
+        check::expect(kg::parse_measure_options({"--match", "m.dat", "--vdd", "0.7"}).match_path == "m.dat",
+                      "match options: read");
+    }
+
     // Clean lane
     {
         Lane lane = clean_lane();

@@ -40,7 +40,17 @@ kg::StimulusOptions one_burst()
     kg::StimulusOptions options;
     options.out_dir = "unused";
     options.bursts = 1;
+    options.first_beat_ps = 3000;
+    options.tail_ps = 1000;
+    options.req_lead_ps = 1500;
     return options;
+}
+
+// Bits of a pattern from 5 UI before beat 0 of a burst to its strobe release
+std::vector<int> slot_bits(const std::vector<int> &pattern, const kg::Burst &burst)
+{
+    std::size_t first = std::size_t(std::llround((burst.start_ps - 625) / 125));
+    return std::vector<int>(pattern.begin() + long(first), pattern.begin() + long(first) + 24);
 }
 
 bool rejects(const std::vector<std::string> &args)
@@ -77,8 +87,16 @@ int main()
         options.out_dir = "unused";
         kg::LaneStimulus lane = kg::plan_lane(options);
         check::expect(lane.bursts.size() == 8, "plan: 8 bursts");
-        check::near(lane.bursts[3].start_ps, 3000 + 3 * 4000, 1e-9, "plan: burst 3 beat 0");
-        check::near(lane.tstop_ps, 31000 + 2375 + 1000, 1e-9, "plan: stop 1 ns after the last release");
+        std::vector<double> starts;
+        for (const auto &burst : lane.bursts)
+            starts.push_back(burst.start_ps);
+        check::expect(starts == std::vector<double>{2250, 5250, 8250, 11250, 15250, 18250, 21250, 24250},
+                      "plan: reads 3 word clocks apart, burst 4 after 4");
+        int long_gaps = lane.bursts[0].start_ps - 500 >= 4000 - 2875 ? 1 : 0;
+        for (std::size_t b = 1; b < lane.bursts.size(); ++b)
+            long_gaps += lane.bursts[b].start_ps - lane.bursts[b - 1].start_ps >= 4000 ? 1 : 0;
+        check::expect(long_gaps == 2, "plan: the first burst and one more follow a released strobe");
+        check::near(lane.tstop_ps, 24250 + 2375 + 500, 1e-9, "plan: stop 500 ps after the last release");
         check::near(lane.bursts[0].open_req_ps, 1530, 1e-9, "plan: request 30 ps after the clk4g edge");
 
         std::vector<int> sent;
@@ -89,6 +107,63 @@ int main()
         options.clk_phase_ps = 100;
         check::near(kg::plan_lane(options).bursts[0].open_req_ps, 1380, 1e-9,
                     "plan: request on the clk4g edge at or before T_b less req_lead");
+    }
+
+    // Spacing list: cut at the burst count, last value repeated
+    {
+        kg::StimulusOptions options;
+        options.out_dir = "unused";
+        options.spacing_ps = {3000, 5000};
+        options.bursts = 4;
+        kg::LaneStimulus lane = kg::plan_lane(options);
+        check::expect(lane.bursts[1].start_ps == 5250 && lane.bursts[2].start_ps == 10250 &&
+                          lane.bursts[3].start_ps == 15250,
+                      "spacing: list in order, last value repeated");
+        options.bursts = 2;
+        check::expect(kg::plan_lane(options).bursts[1].start_ps == 5250, "spacing: list cut at the burst count");
+        options.bursts = 1;
+        check::expect(kg::plan_lane(options).bursts.size() == 1, "spacing: one burst uses none");
+        check::throws([&] { options.spacing(0); }, "spacing: burst 0 has none");
+    }
+
+    // Aggressor slots: the same bits for each burst whatever the spacing
+    {
+        kg::StimulusOptions tight;
+        tight.out_dir = "unused";
+        tight.bursts = 3;
+        tight.spacing_ps = {3000};
+        kg::StimulusOptions loose = tight;
+        loose.first_beat_ps = 3000;
+        loose.spacing_ps = {4000, 5000};
+        loose.req_lead_ps = 1500;
+        kg::LaneStimulus a = kg::plan_lane(tight);
+        kg::LaneStimulus b = kg::plan_lane(loose);
+        for (int index : {0, 1}) {
+            unsigned seed = index == 0 ? 1 : 2;
+            std::string name = index == 0 ? "agga" : "aggb";
+            auto pa = kg::aggressor_pattern(seed, index, a, std::size_t(a.tstop_ps / 125));
+            auto pb = kg::aggressor_pattern(seed, index, b, std::size_t(b.tstop_ps / 125));
+            bool same = true;
+            for (std::size_t k = 0; k < 3; ++k)
+                same = same && slot_bits(pa, a.bursts[k]) == slot_bits(pb, b.bursts[k]);
+            check::expect(same, name + " slots: every burst meets the same bits in both plans");
+            check::expect(slot_bits(pa, a.bursts[0]) != slot_bits(pa, a.bursts[1]), name + " slots: bursts differ");
+
+            // Runs of the plain stream: slot 1 from bit 128 less 5, the lead-in of slot 0 before bit 64
+            std::vector<int> stream = kg::aggressor_bits(seed, index, 400);
+            std::vector<int> run_b1(stream.begin() + 123, stream.begin() + 123 + 32);
+            std::size_t from = std::size_t((b.bursts[1].start_ps - 625) / 125);
+            check::expect(std::vector<int>(pb.begin() + long(from), pb.begin() + long(from) + 32) == run_b1,
+                          name + " slots: a 4 ns spacing continues the slot's own run");
+            check::expect(std::vector<int>(pa.begin(), pa.begin() + 18) == std::vector<int>(stream.begin() + 46, stream.begin() + 64),
+                          name + " slots: time before the first slot leads into it");
+        }
+        kg::LaneStimulus off = a;
+        off.bursts[1].start_ps += 60;
+        check::throws([&] { kg::aggressor_pattern(1, 0, off, 100); }, "slots: a burst off the UI grid throws");
+        kg::LaneStimulus empty = a;
+        empty.bursts.clear();
+        check::throws([&] { kg::aggressor_pattern(1, 0, empty, 100); }, "slots: no burst throws");
     }
 
     // One burst, read back from the include
@@ -145,13 +220,13 @@ int main()
 
         auto agga = kg::find_pwl(include, "Vctl_agga_pu");
         auto aggb = kg::find_pwl(include, "Vctl_aggb_pu");
-        std::vector<int> pattern = kg::aggressor_bits(1, 0, 52);
+        std::vector<int> pattern = kg::aggressor_pattern(1, 0, lane, 52);
         Edges agg = edges_of(agga, 30);
         std::vector<double> agg_rise;
         for (std::size_t n = 1; n < pattern.size(); ++n)
             if (pattern[n] && !pattern[n - 1])
                 agg_rise.push_back(double(n) * 125);
-        check::expect(agga.front().value == pattern[0] && agg_rise == agg.rise, "agga follows its PRBS15 from t = 0");
+        check::expect(agga.front().value == pattern[0] && agg_rise == agg.rise, "agga follows its slotted PRBS15 from t = 0");
         check::expect(!agg.rise.empty() && std::max(agg.rise.back(), agg.fall.back()) > 5375,
                       "agga driven after the strobe release");
         check::expect(agga.size() != aggb.size() || agga.front().value != aggb.front().value ||
@@ -236,9 +311,26 @@ int main()
         check::expect(rejects({"--out", "d", "--nokit", "1"}), "options: unknown option");
         check::expect(rejects({"--out", "d", "--bursts", "0"}), "options: zero bursts");
         check::expect(rejects({"--out", "d", "--bursts", "8x"}), "options: garbled burst count");
-        check::expect(rejects({"--out", "d", "--period-ps", "2500"}), "options: period under the read spacing");
+        check::expect(rejects({"--out", "d", "--spacing-ps", "3000,2875"}), "options: spacing under the read spacing");
+        check::expect(rejects({"--out", "d", "--spacing-ps", "3000,3100"}), "options: spacing off the UI grid");
+        check::expect(rejects({"--out", "d", "--spacing-ps", "3000,x"}), "options: garbled spacing");
+        check::expect(rejects({"--out", "d", "--spacing-ps", ""}), "options: empty spacing");
+        check::expect(kg::parse_stimulus_options({"--out", "d", "--spacing-ps", "4000,3000"}).spacing_ps ==
+                          std::vector<double>{4000, 3000},
+                      "options: spacing list read");
+        check::expect(rejects({"--out", "d", "--first-beat-ps", "2260"}), "options: first beat off the UI grid");
+        check::expect(rejects({"--out", "d", "--first-beat-ps", "8125"}), "options: first beat past 64 UI");
+        check::expect(rejects({"--out", "d", "--tail-ps", "-1"}), "options: negative tail");
+        check::expect(kg::plan_lane(kg::parse_stimulus_options({"--out", "d", "--tail-ps", "1000"})).tstop_ps ==
+                          24250 + 2375 + 1000,
+                      "options: tail read");
         check::expect(rejects({"--out", "d", "--clk-phase-ps", "250"}), "options: clock phase of a full period");
-        check::expect(rejects({"--out", "d", "--first-beat-ps", "1500"}), "options: request before rst falls");
+        check::expect(rejects({"--out", "d", "--first-beat-ps", "2000", "--clk-phase-ps", "100"}),
+                      "options: request before rst falls");
+        check::expect(rejects({"--out", "d", "--first-beat-ps", "1500", "--req-lead-ps", "200"}),
+                      "options: first preamble less than a long spacing's release after t = 0");
+        check::expect(!rejects({"--out", "d", "--first-beat-ps", "2000", "--clk-phase-ps", "60"}),
+                      "options: first beat at 2 ns with the lane's clock phase");
         check::expect(rejects({"--out", "d", "--victim-seed", "128"}), "options: PRBS7 seed out of range");
         check::expect(rejects({"--out", "d", "--victim-seed", "-1"}), "options: negative seed");
         check::expect(rejects({"--out", "d", "--aggressor-seeds", "1,1"}), "options: equal aggressor seeds");

@@ -198,6 +198,8 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
             options.data_path = value;
         } else if (key == "--eye-csv") {
             options.eye_csv = value;
+        } else if (key == "--match") {
+            options.match_path = value;
         } else if (key == "--vdd") {
             char *end = nullptr;
             errno = 0;
@@ -210,8 +212,15 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
             throw std::runtime_error("unknown option " + key);
         }
     }
-    if (options.stim_path.empty() || options.data_path.empty() || !have_vdd)
-        throw std::runtime_error("--stim FILE, --data FILE and --vdd V are required");
+    if (!have_vdd)
+        throw std::runtime_error("--vdd V is required");
+    if (!options.match_path.empty()) {
+        if (!options.stim_path.empty() || !options.data_path.empty() || !options.eye_csv.empty())
+            throw std::runtime_error("--match FILE takes no lane files");
+        return options;
+    }
+    if (options.stim_path.empty() || options.data_path.empty())
+        throw std::runtime_error("--stim FILE and --data FILE are required");
     return options;
 }
 
@@ -515,6 +524,138 @@ std::string format_figures(const LaneFigures &figures)
     real("eye_centre_offset_ps", figures.eye_centre_offset_ps, 2);
     real("sampling_left_ps", figures.sampling_left_ps, 2);
     real("sampling_right_ps", figures.sampling_right_ps, 2);
+    return out;
+}
+
+// ----------------------------------------------------------------------------
+// Stand-in load against the full cells
+// ----------------------------------------------------------------------------
+
+double LoadQuantity::error_pct() const
+{
+    return 100.0 * std::fabs(load - full) / std::fabs(full);
+}
+
+const std::vector<std::string> &load_match_columns()
+{
+    static const std::vector<std::string> names{
+        "time", "dq", "clk_even", "clk_odd", "vref_full", "vref_load",
+        "i_even_full", "i_even_load", "i_odd_full", "i_odd_load"};
+    return names;
+}
+
+namespace {
+
+constexpr double kMinDqSwingV = 0.05;
+constexpr int    kMinEvents   = 2;
+
+double peak_to_peak(const std::vector<double> &time, const std::vector<double> &values, double from, double to)
+{
+    double low = value_at(time, values, from), high = low;
+    double last = value_at(time, values, to);
+    low = std::min(low, last);
+    high = std::max(high, last);
+    auto it = std::upper_bound(time.begin(), time.end(), from);
+    for (; it != time.end() && *it < to; ++it) {
+        double value = values[std::size_t(it - time.begin())];
+        low = std::min(low, value);
+        high = std::max(high, value);
+    }
+    return high - low;
+}
+
+}  // namespace
+
+LoadMatch measure_load_match(const Waveform &wave, double vdd, double ui_ps)
+{
+    if (!(vdd > 0.0) || !(ui_ps > 0.0))
+        throw std::runtime_error("vdd and the UI must be positive");
+    for (const auto &name : load_match_columns())
+        if (name != "time" && !wave.has(name))
+            throw std::runtime_error("match data has no column '" + name + "'");
+    const auto &time = wave.time_ps;
+
+    // DQ transitions set the span
+    const auto &dq = wave.column("dq");
+    auto [dq_low, dq_high] = std::minmax_element(dq.begin(), dq.end());
+    if (*dq_high - *dq_low < kMinDqSwingV)
+        throw std::runtime_error("the DQ input does not switch");
+    double mid = 0.5 * (*dq_low + *dq_high);
+    std::vector<double> rising = crossings(time, dq, mid, Edge::Rising);
+    std::vector<double> falling = crossings(time, dq, mid, Edge::Falling);
+    if (int(rising.size()) < kMinEvents || int(falling.size()) < kMinEvents)
+        throw std::runtime_error("the DQ input needs at least 2 rising and 2 falling transitions");
+    double span_from = std::min(rising.front(), falling.front());
+    double span_to = std::max(rising.back(), falling.back()) + ui_ps;
+    if (span_to > time.back())
+        throw std::runtime_error("the run ends less than a UI after the last DQ transition");
+
+    LoadMatch match;
+
+    // Clock charge per edge, over half a UI either side of the pin crossing
+    for (const char *phase : {"even", "odd"}) {
+        const auto &clock = wave.column(std::string("clk_") + phase);
+        const auto &full = wave.column(std::string("i_") + phase + "_full");
+        const auto &load = wave.column(std::string("i_") + phase + "_load");
+        for (Edge edge : {Edge::Rising, Edge::Falling}) {
+            LoadQuantity quantity;
+            quantity.name = std::string("clk_") + phase + (edge == Edge::Rising ? "_rise_fc" : "_fall_fc");
+            for (double at : crossings(time, clock, vdd / 2, edge)) {
+                double from = at - ui_ps / 2, to = at + ui_ps / 2;
+                if (from < span_from || to > span_to)
+                    continue;
+                quantity.full += 1e3 * integrate(time, full, from, to);
+                quantity.load += 1e3 * integrate(time, load, from, to);
+                ++quantity.count;
+            }
+            if (quantity.count < kMinEvents)
+                throw std::runtime_error(quantity.name + ": fewer than 2 clock edges inside the DQ pattern");
+            quantity.full /= quantity.count;
+            quantity.load /= quantity.count;
+            bool charging = edge == Edge::Rising;
+            if (charging ? !(quantity.full > 0.0) : !(quantity.full < 0.0))
+                throw std::runtime_error(quantity.name + ": the full side's pin charge has the wrong sign, "
+                                         "so its ammeter is reversed");
+            match.quantities.push_back(quantity);
+        }
+    }
+
+    // Vref excursion over the UI after each DQ transition
+    for (const auto *list : {&rising, &falling}) {
+        LoadQuantity quantity;
+        quantity.name = list == &rising ? "vref_dq_rise_mv" : "vref_dq_fall_mv";
+        for (double at : *list) {
+            quantity.full += 1e3 * peak_to_peak(time, wave.column("vref_full"), at, at + ui_ps);
+            quantity.load += 1e3 * peak_to_peak(time, wave.column("vref_load"), at, at + ui_ps);
+            ++quantity.count;
+        }
+        quantity.full /= quantity.count;
+        quantity.load /= quantity.count;
+        if (!(quantity.full > 0.0))
+            throw std::runtime_error(quantity.name + ": the full side's Vref does not move");
+        match.quantities.push_back(quantity);
+    }
+
+    match.worst_error_pct = -1.0;
+    for (const auto &quantity : match.quantities)
+        if (quantity.error_pct() > match.worst_error_pct) {
+            match.worst_error_pct = quantity.error_pct();
+            match.worst_name = quantity.name;
+        }
+    return match;
+}
+
+std::string format_load_match(const LoadMatch &match)
+{
+    std::string out;
+    char line[160];
+    for (const auto &quantity : match.quantities) {
+        std::snprintf(line, sizeof line, "# %-16s  full %10.5f  load %10.5f  error %6.2f %%  (%d)\n",
+                      quantity.name.c_str(), quantity.full, quantity.load, quantity.error_pct(), quantity.count);
+        out += line;
+    }
+    std::snprintf(line, sizeof line, "load_match_error_pct = %.2f\n", match.worst_error_pct);
+    out += line;
     return out;
 }
 

@@ -45,6 +45,7 @@ struct MeasureOptions {
     std::string stim_path;
     std::string data_path;
     std::string eye_csv;
+    std::string match_path;   // stand-in match bench data, in place of a lane
     double vdd = 0.0;
 };
 
@@ -55,5 +56,29 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
                          std::vector<EyeSample> *eye = nullptr);
 std::string format_figures(const LaneFigures &figures);
 void write_eye_csv(const std::string &path, const std::vector<EyeSample> &eye);
+
+// ----------------------------------------------------------------------------
+// Stand-in load against the full cells
+// ----------------------------------------------------------------------------
+
+// Charges in fC, Vref excursions in mV, both sides of the match bench
+struct LoadQuantity {
+    std::string name;
+    double full = 0.0;
+    double load = 0.0;
+    int count = 0;
+
+    double error_pct() const;
+};
+
+struct LoadMatch {
+    std::vector<LoadQuantity> quantities;
+    double worst_error_pct = 0.0;
+    std::string worst_name;
+};
+
+const std::vector<std::string> &load_match_columns();
+LoadMatch measure_load_match(const Waveform &wave, double vdd, double ui_ps);
+std::string format_load_match(const LoadMatch &match);
 
 }  // namespace kg

@@ -157,6 +157,42 @@ std::vector<int> aggressor_bits(unsigned seed, int index, std::size_t count)
     return generator.bits(count);
 }
 
+// Each burst owns a slot of the stream from 5 UI before its beat 0 to the
+// next slot, and slot b reads from bit 64 (b + 1), so a burst meets the
+// same aggressor bits whatever the read spacing or the first beat. A
+// comparison of two plans then changes only the timing. Time before the
+// first slot reads the bits that lead into it.
+std::vector<int> aggressor_pattern(unsigned seed, int index, const LaneStimulus &lane, std::size_t count)
+{
+    if (lane.bursts.empty())
+        throw std::runtime_error("aggressor pattern: the lane holds no bursts");
+    std::vector<long> first_bit(lane.bursts.size());
+    long reach = 0;
+    for (std::size_t b = 0; b < lane.bursts.size(); ++b) {
+        double beats = lane.bursts[b].start_ps / lane.ui_ps;
+        if (std::fabs(beats - std::round(beats)) > 1e-9)
+            throw std::runtime_error("aggressor pattern: burst " + std::to_string(b) + " is off the UI grid");
+        first_bit[b] = long(kSlotBits) * long(b + 1) - long(std::llround(beats));
+    }
+    if (first_bit[0] < 0)
+        throw std::runtime_error("aggressor pattern: the first beat lies more than 64 UI after t = 0");
+
+    std::vector<long> source(count);
+    std::size_t owner = 0;
+    for (std::size_t n = 0; n < count; ++n) {
+        double at = double(n) * lane.ui_ps;
+        while (owner + 1 < lane.bursts.size() && lane.bursts[owner + 1].start_ps - kSlotLeadPs <= at + 1e-9)
+            ++owner;
+        source[n] = first_bit[owner] + long(n);
+        reach = std::max(reach, source[n] + 1);
+    }
+    std::vector<int> stream = aggressor_bits(seed, index, std::size_t(reach));
+    std::vector<int> out(count);
+    for (std::size_t n = 0; n < count; ++n)
+        out[n] = stream[std::size_t(source[n])];
+    return out;
+}
+
 // ----------------------------------------------------------------------------
 // Options
 // ----------------------------------------------------------------------------
@@ -176,10 +212,14 @@ StimulusOptions parse_stimulus_options(const std::vector<std::string> &args)
             have_out = !value.empty();
         } else if (key == "--bursts") {
             options.bursts = int(parse_integer(value, key));
-        } else if (key == "--period-ps") {
-            options.period_ps = parse_number(value, key);
+        } else if (key == "--spacing-ps") {
+            options.spacing_ps.clear();
+            for (const auto &part : split(value, ','))
+                options.spacing_ps.push_back(parse_number(part, key));
         } else if (key == "--first-beat-ps") {
             options.first_beat_ps = parse_number(value, key);
+        } else if (key == "--tail-ps") {
+            options.tail_ps = parse_number(value, key);
         } else if (key == "--clk-phase-ps") {
             options.clk_phase_ps = parse_number(value, key);
         } else if (key == "--req-lead-ps") {
@@ -211,13 +251,44 @@ StimulusOptions parse_stimulus_options(const std::vector<std::string> &args)
 // Burst plan
 // ----------------------------------------------------------------------------
 
+double StimulusOptions::spacing(int burst) const
+{
+    if (spacing_ps.empty())
+        throw std::runtime_error("no read spacing given");
+    if (burst < 1)
+        throw std::runtime_error("burst 0 follows no spacing");
+    return spacing_ps[std::min(std::size_t(burst), spacing_ps.size()) - 1];
+}
+
+namespace {
+
+bool on_grid(double ps)
+{
+    double beats = ps / kUiPs;
+    return std::fabs(beats - std::round(beats)) < 1e-9;
+}
+
+}  // namespace
+
 LaneStimulus plan_lane(const StimulusOptions &options)
 {
     if (options.bursts < 1 || options.bursts > 1000)
         throw std::runtime_error("bursts must be 1..1000, got " + std::to_string(options.bursts));
-    if (options.period_ps < kMinPeriodPs)
-        throw std::runtime_error("period " + format_ps(options.period_ps) + " ps is under the " +
-                                 format_ps(kMinPeriodPs) + " ps read spacing of counted gating");
+    if (options.spacing_ps.empty())
+        throw std::runtime_error("no read spacing given");
+    for (double spacing : options.spacing_ps) {
+        if (!(spacing >= kMinPeriodPs))
+            throw std::runtime_error("spacing " + format_ps(spacing) + " ps is under the " +
+                                     format_ps(kMinPeriodPs) + " ps read spacing of counted gating");
+        if (!on_grid(spacing))
+            throw std::runtime_error("spacing " + format_ps(spacing) + " ps is not a whole number of UI");
+    }
+    if (!on_grid(options.first_beat_ps))
+        throw std::runtime_error("first beat " + format_ps(options.first_beat_ps) + " ps is off the UI grid");
+    if (options.first_beat_ps > kSlotBits * kUiPs)
+        throw std::runtime_error("the first beat must come within 64 UI of t = 0");
+    if (!(options.tail_ps >= 0))
+        throw std::runtime_error("the tail must not be negative");
     if (options.clk_phase_ps < 0 || options.clk_phase_ps >= kClockPeriodPs)
         throw std::runtime_error("clock phase must lie in 0..250 ps, got " + format_ps(options.clk_phase_ps));
     if (options.req_lead_ps < 0)
@@ -238,7 +309,7 @@ LaneStimulus plan_lane(const StimulusOptions &options)
     for (int b = 0; b < options.bursts; ++b) {
         Burst burst;
         burst.index = b;
-        burst.start_ps = options.first_beat_ps + b * options.period_ps;
+        burst.start_ps = b == 0 ? options.first_beat_ps : lane.bursts.back().start_ps + options.spacing(b);
 
         double launch = burst.start_ps - options.req_lead_ps;
         double edges = std::floor((launch - options.clk_phase_ps) / kClockPeriodPs + 1e-9);
@@ -255,9 +326,14 @@ LaneStimulus plan_lane(const StimulusOptions &options)
         lane.bursts.push_back(burst);
     }
 
-    if (lane.bursts.front().start_ps - lane.preamble_ps() - kDriverRampPs / 2 <= 0)
-        throw std::runtime_error("the first preamble starts before t = 0");
-    lane.tstop_ps = lane.release_ps(lane.bursts.back()) + kTailPs;
+    // The first read follows a released strobe as long as after a long spacing
+    double released = lane.bursts.front().start_ps - lane.preamble_ps();
+    double needed = kLongPeriodPs - (lane.release_ps(lane.bursts.front()) - released);
+    if (released < needed)
+        throw std::runtime_error("the first preamble starts " + format_ps(released) + " ps after t = 0, " +
+                                 "less than the " + format_ps(needed) + " ps of released strobe that a " +
+                                 format_ps(kLongPeriodPs) + " ps spacing leaves");
+    lane.tstop_ps = lane.release_ps(lane.bursts.back()) + options.tail_ps;
     return lane;
 }
 
@@ -293,7 +369,7 @@ std::string stimulus_include(const StimulusOptions &options)
     std::vector<LineDrive> aggressors{{"agga", Drive::Released, {}}, {"aggb", Drive::Released, {}}};
     std::size_t beats = std::size_t(std::ceil(lane.tstop_ps / ui));
     for (int a = 0; a < 2; ++a) {
-        std::vector<int> bits = aggressor_bits(options.aggressor_seeds[std::size_t(a)], a, beats);
+        std::vector<int> bits = aggressor_pattern(options.aggressor_seeds[std::size_t(a)], a, lane, beats);
         aggressors[a].initial = level_of(bits[0]);
         for (std::size_t n = 1; n < beats; ++n)
             aggressors[a].changes.push_back({double(n) * ui, level_of(bits[n])});

@@ -23,22 +23,30 @@ constexpr double kClockToOutPs   = 30.0;
 constexpr double kOpenReqWidthPs = 1000.0;
 constexpr double kRstRisePs      = 200.0;
 constexpr double kRstFallPs      = 1200.0;
-constexpr double kTailPs         = 1000.0;
+constexpr double kTailPs         = 500.0;
 constexpr double kMinPeriodPs    = 3000.0;  // 3 word clocks between reads
+constexpr double kLongPeriodPs   = 4000.0;  // reads after a released strobe
+constexpr double kSlotLeadPs     = 625.0;   // aggressor slot starts 5 UI before beat 0
+constexpr int    kSlotBits       = 64;      // aggressor bits set aside for each slot
 
 // ----------------------------------------------------------------------------
 // Options and plan
 // ----------------------------------------------------------------------------
 
+// Spacing b - 1 lies between beat 0 of bursts b - 1 and b; the last value
+// repeats for later bursts, and a longer list is cut at the burst count.
 struct StimulusOptions {
     std::string out_dir;
     int bursts = 8;
-    double period_ps = 4000.0;
-    double first_beat_ps = 3000.0;
+    std::vector<double> spacing_ps{3000.0, 3000.0, 3000.0, 4000.0, 3000.0};
+    double first_beat_ps = 2250.0;
+    double tail_ps = kTailPs;
     double clk_phase_ps = 0.0;
-    double req_lead_ps = 1500.0;
+    double req_lead_ps = 690.0;
     unsigned victim_seed = 127;
     std::vector<unsigned> aggressor_seeds{1, 2};
+
+    double spacing(int burst) const;
 };
 
 struct Burst {
@@ -64,8 +72,10 @@ struct LaneStimulus {
     }
 };
 
-// Aggressor index 0 is AGG_A, 1 is AGG_B
+// Aggressor index 0 is AGG_A, 1 is AGG_B. aggressor_bits is the plain
+// stream, aggressor_pattern its layout in slots, one bit a UI from t = 0.
 std::vector<int> aggressor_bits(unsigned seed, int index, std::size_t count);
+std::vector<int> aggressor_pattern(unsigned seed, int index, const LaneStimulus &lane, std::size_t count);
 
 StimulusOptions parse_stimulus_options(const std::vector<std::string> &args);
 LaneStimulus plan_lane(const StimulusOptions &options);

@@ -10,4 +10,4 @@ The code-0 path of strobe_delay alone takes 57 ps at tt and 77 ps at slow (tap s
 
 ## Status
 
-Not fixed. The blocks bench prints the insertion at code 0 at every corner. Architecture section 4 leaves the choice between a DQ front end that copies dqs_rx's input stage and a faster strobe path to the lane's review, which has the measured figures now. Stronger tap-select devices cut the delay block's code-0 delay to 47 ps at tt but spread its steps from 1.0 to 4.1 ps (doc/notes/strobe_delay-design.md).
+Not fixed. The lane runs at code 0 on both phases, so it prints the insertion (strobe_insertion_even_ps and strobe_insertion_odd_ps) from its own run with `benches/read_slice.sh lane --insertion`, and refuses that option at any other code. The separate two-burst insertion lane is gone. Architecture section 4 leaves the choice between a DQ front end that copies dqs_rx's input stage and a faster strobe path to the lane's review, which has the measured figures now. Stronger tap-select devices cut the delay block's code-0 delay to 47 ps at tt but spread its steps from 1.0 to 4.1 ps (doc/notes/strobe_delay-design.md).

@@ -26,4 +26,19 @@ Every transistor bench now uses the trapezoidal method, the sparse solver and a 
 
 ## Fast corner
 
-With these settings the lane still stops at the fast corner, at 8.207 ns with the trouble at xdqs_gate.latch_b, and a repeated run stopped at the same point (run folder runs/integrate/fl_F1). The gate's own bench passes at fast with the same settings. A 3-fin PMOS in place of every 4-fin one in the gate stopped sooner, at 4.933 ns (fl_F3). A 1 ps step ceiling carried the same fast lane past that point to the end of its 9 ns window (fl_F2, 1,027 CPU seconds, about twice the 2 ps cost). A whole fast lane at 1 ps was not run, and the fast lane rows stay open in signoff/pending.
+With these settings the lane still stopped at the fast corner, at 8.207 ns with the trouble reported at xdqs_gate.latch_b. The cause is not in the gate. A nearly unloaded word_clk edge lets one Newton iterate leave the rails, and ngspice then restarts every smaller step from that iterate, because OSDI devices are evaluated at the last iterate. The lane must load word_clk with the FIFO clock and its wire (4 fF) and give its load inverter's output a wire estimate. A 1 ps ceiling had carried the lane past that point before (run folder runs/integrate/fl_F2, 1,027 CPU seconds for a 9 ns window), but it only hides the stop at twice the cost. With those two loads the two-burst and the eight-burst fast lanes ran to their end at the same 2 ps ceiling. The runs and the figures are in the note on the fast lane stop at a word_clk edge.
+
+## Trimmed lane
+
+The lane with sampler stand-ins was tried again above 2 ps on the three-burst piece of its plan at tt, before word_clk carried its FIFO clock load (run folders runs/lane/E3p, E4p, X3p, X4p and Ebs). Every run used the trapezoidal method and the sparse solver, and the table below gives the result.
+
+| Setting | Result |
+|---|---|
+| 3 ps | stopped at 4.09 ns, trouble at xchannel.d19 |
+| 4 ps | stopped at 4.00 ns, trouble at xchannel.c19 |
+| 3 ps, xmu = 0.45 | stopped at 6.50 ns, trouble at rst |
+| 4 ps, xmu = 0.45 | stopped at 3.34 ns, trouble at xchannel.b18 |
+| 2 ps, every stimulus source as a B-source pwl() without breakpoints | ran to its end with 15% fewer time points and 21% less CPU, but xdqs_gate.short_burst went to -5 V at 1.52 ns and stayed there, vdd_strobe delivered up to 1.46 W and the gate never closed again, with no error from ngspice |
+| 2 ps | ran to its end |
+
+The stimulus keeps its PWL breakpoints. The B-source run shows that a state no circuit can hold can be accepted without an error, so lane_measure's energy (14.5 pJ/bit in that run) and gate margins are the figures that expose it. The node named in a stop is only the last one that failed the convergence test (section on the fast corner).

@@ -13,12 +13,18 @@ The lines are driven as shown in the table below. Released means both weights at
 | Line | Driven | Pattern |
 |---|---|---|
 | DQ | beat 0 to 15 of each burst | one continuous PRBS7 (x^7 + x^6 + 1) from the victim seed, 16 bits a burst |
-| AGG_A, AGG_B | from t = 0 to the stop time | PRBS15 (x^15 + x^14 + 1) from each own seed, on the 125 ps grid |
+| AGG_A, AGG_B | from t = 0 to the stop time | PRBS15 (x^15 + x^14 + 1) from each own seed, on the 125 ps grid, laid out in slots |
 | DQS_T, DQS_C | T_b - 500 ps to T_b + 2375 ps | static preamble (T low, C high), 16 edges at T_b + k x 125 ps, static postamble (T low, C high) |
 
-Burst b starts its beat 0 at T_b = first_beat + b x period. The open request of burst b is a 1 ns pulse that rises 30 ps after the clk4g edge at or before T_b - req_lead. Reset is high from 200 to 1200 ps, and kg_tstop is 1 ns after the last strobe release.
+Burst 0 starts its beat 0 at T_0 = first_beat, and burst b at T_b = T_(b-1) + spacing(b - 1). The spacings are a list whose last value repeats for later bursts. The lane uses a first beat of 2250 ps and the list 3000, 3000, 3000, 4000, 3000 ps, so most reads are 3 word clocks apart and bursts 0 and 4 follow a released strobe (section 2.1). The open request of burst b is a 1 ns pulse that rises 30 ps after the clk4g edge at or before T_b - req_lead. Reset is high from 200 to 1200 ps, and kg_tstop is the tail (500 ps unless given) after the last strobe release.
 
-`kg_stim` refuses a period under 3 ns (the read spacing of counted gating, architecture section 2), a clock phase outside 0 to 250 ps, a first request that does not follow the reset, a preamble before t = 0, seeds outside the range of their polynomial, and two equal aggressor seeds.
+Each aggressor stream is laid out in slots, so that a burst meets the same aggressor bits whatever the spacings and the first beat. Slot b runs from T_b - 625 ps to the start of slot b + 1 and reads the stream from bit 64 (b + 1) - 5 on, and the time before slot 0 reads the bits that lead into it. Two plans of the same bursts then differ only in their timing, which is what a comparison of plans needs. A 3 ns spacing fills a slot exactly up to the strobe release.
+
+`kg_stim` refuses a spacing under 3 ns (the read spacing of counted gating, architecture section 2), a spacing or first beat off the 125 ps grid, a first beat later than 64 UI, a negative tail, a clock phase outside 0 to 250 ps, a first request that does not follow the reset, a first preamble less than 1125 ps after t = 0, seeds outside the range of their polynomial, and two equal aggressor seeds.
+
+### 2.1 Released gaps
+
+A 3 ns spacing leaves 125 ps between one strobe release and the next preamble, while a released DQS_C takes about 700 ps to decay (design review, LR15). A 4 ns spacing leaves 1125 ps, so the strobe settles at the termination first. The first burst must have as much released strobe before its preamble, counted from t = 0.
 
 The description file holds one item a line. Blank lines and lines that begin with # are skipped, and every other line must parse.
 
@@ -65,6 +71,15 @@ The strobe of each burst is found first. The preamble level is the mean of dqsc 
 
 Every rising strobe edge arrival is a zero crossing of dqst - dqsc in the right direction within half a UI of T_b + k x 125 + channel delay. Rising clk_even edges belong to rising strobe edges and rising clk_odd edges to falling ones. The path delay of a phase counts only a clock edge that follows its strobe edge by at most one UI. A longer path would sample the next beat, and without the limit an odd clock placed on the rising strobe edges matches every falling edge 125 ps late, so only the last edge of a burst would show. A sampler clock edge is one of the 16 of a burst when it lies within half a UI of its edge arrival plus the path delay, and each driven edge takes the nearest free one. Every other rising sampler clock edge after rst_fall_ps counts as outside the gate, and every driven edge without one counts as missing.
 
+`benches/read_slice.sh lane` adds the lines below to lane_measure's figures. CPU seconds are those of finished child processes (user and system), read with the shell's `times`.
+
+| Figure | Definition |
+|---|---|
+| lane_spice_cpu_s | ngspice run of lane.sp, with its corner header |
+| lane_measure_cpu_s | lane_measure |
+| lane_setup_cpu_s | everything before ngspice since the script started: tools, netlist, stimulus |
+| strobe_insertion_even_ps, strobe_insertion_odd_ps | with `--insertion` only: strobe_path_even_ps and strobe_path_odd_ps, which are the insertion delays when both delay codes are 0; other codes, or a path that was not found, stop the bench with an error |
+
 ## 5 Tests
 
 The unit tests build the lane from piecewise-linear waveforms with a 200 ps channel, 50 ps even and 65 ps odd strobe paths, and the default eight-burst plan. Their known answers are given in the table below.
@@ -79,4 +94,14 @@ The unit tests build the lane from piecewise-linear waveforms with a 200 ps chan
 | one flipped bit, one extra word, one missing word | 1 error, 8 errors, 120 bits |
 | 1.0, 0.5 and 0.8 mW over 2875 ps a burst | 0.2875 pJ/bit, with a doubled term power reading 0.4672 pJ/bit |
 
-The gate margins are tested with the worse burst first and last. Fixture files in tests/cases/lane/ hold a one-burst description and data files that are short, garbled, unordered, hold a NaN or lack a column.
+The gate margins are tested with the worse burst first and last.
+
+The stand-in match measurement (`lane_measure --match`, doc/notes/lane-stand-in.md) is tested on triangular current pulses of 0.2 fC at each rising and -0.18 fC at each falling clock edge and Vref bumps of 0.4 and 0.3 mV after rising and falling DQ transitions. Its known answers are given in the table below.
+
+| Case | Expected |
+|---|---|
+| stand-in 2% high on the even rising charge | charges and bumps read back, 5 transitions each way, 2.00% named clk_even_rise_fc |
+| 4% and 3% on the first and last quantity, then 3% and 4% | 4% and the right name in both orders |
+| doubled odd falling charge, reversed even rising charge, halved Vref bump | 100%, 200%, 50% |
+| stand-in charge on the wrong clock edge | above 150% |
+| reversed full-side ammeter, dead DQ, one transition each way, run cut short, still Vref, missing column | error | Fixture files in tests/cases/lane/ hold a one-burst description and data files that are short, garbled, unordered, hold a NaN or lack a column.

@@ -91,36 +91,61 @@ Figure                                  tt        slow      fast      Testbench
 pad_odt on resistance at 250 mV (ohm)   40.1      48.9      33.0      pad_odt_tb.sp
 dqs_rx delay rise / fall (ps)           15.6/16.2 20.6/19.7 12.1/13.4 dqs_rx_tb.sp
 dqs_rx duty-cycle error (ps)            0.5       0.9       1.3       dqs_rx_tb.sp
-dqs_gate opening after slot edge (ps)   67 to 74  90 to 99  50 to 55  dqs_gate_tb.sp
-dqs_gate close after 8th odd edge (ps)  81.6      109.9     60.1      dqs_gate_tb.sp
-dqs_gate time-out after opening (ps)    2645      2652      2640      dqs_gate_tb.sp
+dqs_gate opening after slot edge (ps)   65 to 72  88 to 97  50 to 55  dqs_gate_tb.sp
+dqs_gate close after 8th odd edge (ps)  78.6      107.2     60.1      dqs_gate_tb.sp
+dqs_gate time-out after opening (ps)    2644      2651      2640      dqs_gate_tb.sp
 sampler decision at 10 mV (ps)          31.7      42.3      24.1      sampler_tb.sp
 sampler trim range, differential (mV)   -149/+146 -134/+130 -175/+172 sampler_offset.sp
 sampler clock pin (fF)                  0.31      0.27      0.37      sampler_tb.sp
 word setup / hold at word_clk (ps)      43/47     52/37     36/52     capture_tb.sp
 ======================================  ========  ========  ========  ==============================
 
-The gate's tt and slow figures come from its bench with the gear method and
-a 5 ps step (runs tt_v3 and slow_v3 in doc/notes, dqs_gate-design.md), and
-the fast ones from the same bench with the trapezoidal method and a 2 ps
-step, the settings that every bench now uses. With the earlier settings the
-fast-corner bench stopped with a time step that was too small (doc/notes,
-dqs_gate-fast-corner.md and lane-time-step.md).
+The gate's figures come from its bench on the trapezoidal method, the sparse
+solver and a 2 ps step at every corner (doc/notes, dqs_gate-design.md,
+section 3). The sampler's come from its benches with the real capture latch
+as load (doc/notes, sampler-results.md).
+
+3.2 Mismatch
+------------
+
+Threshold mismatch is applied as a seeded offset on every device of a block,
+27 mV for one fin falling as 1/sqrt(fins), by build/bin/kg_mismatch. Two
+benches loop over 32 fixed seeds at every corner. The sampler bench trims each
+seed by a binary search of the trim code with the input tied to Vref, as the
+offset stage does, and then measures the residual input-referred offset. The
+dqs_rx loop drives the receiver with the channel's own strobe and measures
+the skew between the edges that make the even and the odd sampler clocks.
+Their figures are given in the README's results table, from the CI run named
+there.
+
+The sampler's trim is a 6-bit capacitive DAC. Measured with in and ref moved
+in opposite directions, as the DQ front end will drive them, it spans about
++-130 mV at slow with steps of 3.5 to 4.5 mV. With ref held, its positive end
+stops near +111 mV at slow (doc/notes, sampler-trim-range.md).
+
+dqs_rx misses its own skew row of 10 ps on the worst of 32 seeds. Its 6-fin
+mirror loads add about as much skew as its 16-fin input pair, about 8 ps rms
+in all at tt against the 4.8 ps of the plan (doc/notes, dqs_rx-mismatch.md).
 
 4 Lane
 ======
 
 The transistor lane (benches/lane.sp) drives PRBS7 from the DRAM model through
 the coupled channel and the receiver pads into one DQ and the strobe path. It
-sends 128 bits in eight BL16 bursts, 4 ns apart, each with its 2 tCK static
-preamble, 1.5 tCK static postamble and about 1.1 ns of released strobe before
-the next preamble. Both neighbours carry their own PRBS15 through the gaps.
-Vref and both phase clocks carry all sixteen samplers of the byte, the seven
-other DQs as dummy samplers on the aggressor pads. clk4g, open_req, the reset
-and every code reach the slice through a series resistor with real edges.
-Every bit of both words of every burst is read at its word_clk edge and
-compared with the bit sent. The run uses the trapezoidal method, the sparse
-solver and a step of at most 2 ps (doc/notes, lane-time-step.md).
+sends 128 bits in eight BL16 bursts, each with its 2 tCK static preamble and
+1.5 tCK static postamble. Reads are 3 ns apart, except that burst 0 follows
+the strobe released from the start of the run and burst 4 follows a gap of
+4 ns, so two reads start from a strobe settled at the termination. Both
+neighbours carry their own PRBS15 through the gaps. Vref and both phase clocks
+carry all sixteen sampler loads of the byte, the seven other DQs as sampler
+stand-ins on the aggressor pads, which a match bench holds within 5% of the
+full cells on clock charge and Vref disturbance (doc/notes, lane-stand-in.md).
+word_clk drives its FIFO clock load of 4 fF. clk4g, open_req, the reset and
+every code reach the slice through a series resistor with real edges. Every
+bit of both words of every burst is read at its word_clk edge and compared
+with the bit sent. The run uses the trapezoidal method, the sparse solver and
+a step of at most 2 ps, and fails unless it reaches its stop time (doc/notes,
+lane-time-step.md and lane-cpu-budget.md).
 
 4.1 Codes
 ---------
@@ -166,24 +191,28 @@ passing run is clipped at code 0 (design review, DR2 and DR21).
 
 The results at each corner, with the run that made each figure, are
 tabulated once, in the README. In short, the lane carries all 128 bits with
-no capture outside the gate at tt, and loses 3 bits at slow, where the
-sampler clock sits 39 ps after the eye centre at code 0. At the fast corner
-the lane stops with a time step that is too small inside the gate, so that
-corner has no lane figures yet. The delay line, channel, capture path and
-gate meet their rows at every corner.
+no capture outside the gate at tt and fast, and loses bits at slow, where the
+sampler clock sits well after the eye centre at code 0 because the strobe
+insertion is about 100 ps. The delay line, channel, capture path, gate and
+sampler offset meet their rows at every corner. The dqs_rx skew over mismatch
+seeds misses its own row at every corner.
 
 6 Verification status
 =====================
 
-The benches below run in sign-off at tt, slow and fast: the lane, the blocks
-bench (channel loss and pulse check, the delay table of both phases with
-sixteen sampler clock pins), the insertion bench (a two-burst lane at code
-0), the capture bench and the gate bench. The block testbenches of pad_odt, dqs_rx and the sampler ran at
-each corner while the blocks were designed, with the results of section 3.1,
-and are not part of sign-off. The unit tests of the stimulus, the lane
-measurement, the delay table and the channel check run in `make test`.
+The benches below run in sign-off at tt, slow and fast: the lane, which also
+gives the strobe insertion at code 0, the blocks bench (channel loss and pulse
+check, the delay table of both phases with sixteen sampler clock pins, and
+the dqs_rx skew over 32 mismatch seeds), the sampler bench over 32 mismatch
+seeds, the stand-in match bench, the capture bench and the gate bench. The
+planted sampler fault (two trim bits with swapped weights) reruns the sampler
+bench at every corner. The block testbenches of pad_odt and dqs_rx and the
+sampler's trim sweep and decision benches ran at each corner while the blocks
+were designed, with the results of section 3.1, and are not part of
+sign-off. The unit tests of the stimulus, the lane measurement, the delay
+table, the channel check, the mismatch tool, the seed summary and the strobe
+skew measurement run in `make test`.
 
-The following were not run: any mismatch seed (the sampler bench over 32
-seeds and the dqs_rx loop), every doubled-wire run, the logic, the link model
-and the flow, the four planted faults, and the sampler benches with the real
-capture latch as load. signoff/pending lists each of them.
+The following were not run: every doubled-wire run, the logic, the link model
+and the flow, and three of the four planted faults. signoff/pending lists
+each of them.

@@ -21,29 +21,47 @@ One DQ of eight and the shared strobe path are shown.
 
 ## Results
 
-All figures come from transistors in ngspice, none from a model, because the link model is not built yet. The lane's delay, trim and gate codes come from a recorded code sweep of the lane at tt (tests/cases/lane_code_sweep_gate.txt and lane_code_sweep_delay.txt), not from the logic, which is not built yet, and the same codes are used at every corner. Each lane compares 128 bits, so no low error rate is claimed.
-
-The figures of the lane and the strobe insertion come from a sign-off run of this tree (`signoff run signoff/read_slice.toml`, folder build/signoff/read_slice) whose lane and blocks runs finished before the run was stopped. The delay table comes from the corrected table bench run alone at each corner (benches/delay_table.sp, both halves), because the sign-off run still measured code 0 during the supply ramp. The capture and gate figures come from their block testbenches (doc/notes, capture-design.md and dqs_gate-design.md).
+The figures below come from the CI run of commit a99e5ab on a clean clone (`.ci/run`, whose `signoff run signoff/read_slice.toml` wrote build/signoff/read_slice/spec/values.csv), on transistors in ngspice. None comes from a model, because the link model is not built yet. The lane's delay, trim and gate codes come from a recorded code sweep of the lane at tt (tests/cases/lane_code_sweep_gate.txt and lane_code_sweep_delay.txt), not from the logic, and the same codes are used at every corner. Each lane compares 128 bits, so no low error rate is claimed.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Bit errors in 128 bits, PRBS7, aggressors active | 0 | 0 | 3 | lane stops at 8.2 ns |
-| Sampler clocks outside the gate | 0 | 0 | 0 | lane stops |
-| Gate open / close margin (ps) | 0 | 215 / 74 | 196 / 102 | lane stops |
-| Eye width at the sampler input (UI) | 0.45 at slow | 0.675 | 0.726 | lane stops |
-| Energy per bit (pJ) | 0.6 at tt | 0.074 | 0.067 | lane stops |
-| Word setup / hold at word_clk (ps) | 20 (own row) | 34 / 91 | 47 / 79 | lane stops |
-| Sampler clock after the eye centre, code 0 (ps) | none | 12 | 39 | lane stops |
-| Lane CPU time (8 bursts, 34 ns) | none | 39 min | 37 min | lane stops |
-| Channel loss at 4 GHz (dB) | 6.0 to 6.5 | 6.24 | 6.24 | 6.24, fixed channel |
-| Strobe insertion at code 0, even / odd (ps) | 60 (own row) | 76 / 76 | 102 / 101 | lane stops |
+| Bit errors in 128 bits, PRBS7 in gapped BL16 bursts, aggressors active | 0 | 0 | 4 | 0 |
+| Bits compared | 128 | 128 | 128 | 128 |
+| Sampler clocks outside the gate / missing | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 |
+| Gate open / close margin (ps) | 0 | 214 / 74 | 196 / 102 | 225 / 56 |
+| Eye width at the sampler input (UI) | 0.45 at slow | 0.678 | 0.731 | 0.603 |
+| Energy per bit (pJ) | 0.6 at tt | 0.075 | 0.069 | 0.083 |
+| Word setup / hold at word_clk in the lane (ps) | 20 (own) | 44 / 83 | 62 / 67 | 32 / 96 |
+| Strobe insertion at code 0, even / odd (ps) | 60 (own) | 75.9 / 75.2 | 101.2 / 100.2 | 58.7 / 58.2 |
+| Sampler clock after the eye centre at code 0 (ps) | none | 10.4 | 36.7 | -8.6 |
+| Channel loss at 4 GHz (dB) | 6.0 to 6.5 | 6.24 | 6.24 | 6.24 |
+| Channel pulse response against the inverse FFT of S21 (%) | 5 (own) | 0.08 | 0.08 | 0.08 |
 | Strobe delay range (ps) | 156 | 234 | 341 | 165 |
-| Largest strobe delay step (ps) | 4 | 2.41 | 3.45 | 1.73 |
+| Largest strobe delay step (ps) | 4 | 2.41 | 3.45 | 1.70 |
 | Backward delay steps | 0 | 0 | 0 | 0 |
-| Capture bench errors, word setup / hold (ps) | 0, 20 | 0, 43 / 47 | 0, 52 / 37 | 0, 36 / 52 |
-| Gate bench failed cases | 0 | 0 | 0 | 0 |
+| Sampler residual offset after trim, worst of 32 seeds (mV) | 12 | 6.25 | 5.25 | 6.25 |
+| dqs_rx even/odd skew, worst of 32 seeds (ps) | 10 (own) | 18.4 | 21.3 | 16.6 |
+| Sampler stand-in against the full cells (%) | 5 (own) | 2.95 | 1.57 | 3.17 |
+| Capture bench errors, word setup / hold (ps) | 0, 20 (own) | 0, 43 / 47 | 0, 52 / 37 | 0, 36 / 52 |
+| Gate bench failed cases | 0 (own) | 0 | 0 | 0 |
 
-At the fast corner the lane stops with a time step that is too small, in the gate (doc/notes/lane-time-step.md), so that corner has no lane figures. The strobe insertion is above its 40 ps target at every corner, so the sampler clock sits after the centre of the eye even at code 0 (doc/notes/lane-insertion.md). The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
+The run ended SIGNOFF OPEN, every failing item being listed in signoff/pending, and the planted sampler fault was caught (worst residual 15.75 mV at every corner against 12, the end of the bench's search range). The open items, with their reasons and best figures, are in signoff/pending, which CI prints. The slow lane loses 4 bits because the strobe insertion puts the sampler clock well after the eye centre even at code 0 (doc/notes/lane-insertion.md). The DQ front end and the faster strobe path of the revised architecture are the fix, and they are not built yet. dqs_rx misses its skew row over mismatch seeds (doc/notes/dqs_rx-mismatch.md).
+
+## CPU time
+
+The table gives the CPU minutes (user and system, of the bench script and every child it waited for) that each command bench printed as `cpu_minutes` in the same CI run. It is a record of cost, not a timed test. The machine had 8 cores, and signoff ran the benches side by side, so each run shared the machine with the others. The budget of the architecture, section 4, is 15 CPU minutes a corner for the lane bench, and 180 CPU minutes and 30 minutes on 8 cores for the whole CI run.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| lane (eight-burst transient and its measurement) | 35.8 | 34.9 | 36.3 |
+| blocks (channel, delay table of both phases, dqs_rx over 32 seeds) | 44.0 | 41.2 | 49.8 |
+| dqs_gate | 9.5 | 9.7 | 10.2 |
+| capture | 3.4 | 3.4 | 3.6 |
+| sampler (32 seeds) | 3.3 | 3.2 | 3.4 |
+| sampler under the planted trim-swap fault | 3.6 | 3.5 | 3.4 |
+| stand_in | 0.3 | 0.3 | 0.3 |
+
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit a99e5ab) took 56 minutes (3,375 s) and 305 CPU minutes, while two other lane runs shared the machine for most of it. Neither the lane's 15 CPU minutes a corner, nor CI's 180 CPU minutes and 30 minutes, is met, and signoff/pending says so (lane-cpu). The sampler stand-ins and the shorter burst plan cut the lane transient to about 32 CPU minutes a corner on a lightly loaded machine, from an estimated 46 for the first lane's deck (an estimate from a three-burst piece, not a whole run), and step ceilings of 3 and 4 ps stopped the fast lane or moved the delay table by up to 2.6 ps (doc/notes/lane-cpu-budget.md). The strobe path holds 1,600 of the lane's 2,400 devices and the delay table is the largest block cost, so the strobe path's redesign is where the next cut lies. At this cost a 2-core machine would not finish CI within 120 minutes.
 
 ## Requirements
 
@@ -67,7 +85,7 @@ make test     # builds the tools and passes the unit tests
 make lane     # runs the transistor lane at tt and prints its figures
 ```
 
-The lane takes about 40 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, `benches/read_slice.sh insertion` the strobe insertion at code 0, and `benches/code_sweep.sh gate|delay` repeats the recorded code sweep. CI (.ci/run) installs what it needs, runs `make test` and then `signoff run` on every configuration in signoff/.
+The lane takes about 32 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, `benches/read_slice.sh stand_in` the stand-in match bench, `benches/sampler_mismatch.sh` the sampler over 32 mismatch seeds, and `benches/code_sweep.sh gate|delay` repeats the recorded code sweep. CI (.ci/run) installs what it needs, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Files
 

@@ -65,3 +65,16 @@ The lane's own levers are spent. Eight bursts of BL16 at the 3 word clock read s
 - a step ceiling of 4 ps, which stopped in the channel's last segments (doc/notes/lane-time-step.md) and would remove about 40% of the time points if the channel and the gate ran at it,
 - fewer devices in strobe_delay and dqs_gate, whose device counts the lane pays at every time point,
 - the seven other DQs as two stand-ins of four and three times the fins, about 210 devices (9%) fewer, which needs the match bench to cover that scaling.
+
+## 5 Sign-off run and the delay table
+
+The clean-clone CI run of commit a99e5ab printed the CPU minutes of every command bench (README, CPU time). The lane bench took 35 to 36 CPU minutes a corner and the blocks bench 41 to 50, of which the two halves of the delay table take about 33 at slow. The whole run took 305 CPU minutes and 56 minutes on 8 cores, with two other lane runs on the machine for most of it.
+
+The delay table was tried at other settings on one half (codes 64 to 127) at slow, each against the same half at 750 ps a code and a 2 ps ceiling (988 CPU seconds, run folder runs/me/dt750). The results are given in the table below, from transistors.
+
+| Run folder (runs/me) | Setting | CPU s | Largest change of a delay |
+|---|---|---|---|
+| dt500 | 500 ps a code | 692 | 0.43 ps, and the last odd edge fell past the stop time |
+| dt750c4 | 4 ps ceiling | 812 | 2.63 ps |
+
+Neither was taken, because a step of the table is 2 to 4 ps. The lane itself was run once more with a 4 ps ceiling and the word_clk load on a copy of this tree (runs/me/t4). It ran to its end at tt in 1,523 CPU seconds (against 1,928 at 2 ps) with 0 errors, and at slow in 1,466 seconds with 4 errors, and it stopped at 0.22 ns at fast.

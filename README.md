@@ -61,7 +61,7 @@ The table gives the CPU minutes (user and system, of the bench script and every 
 | sampler under the planted trim-swap fault | 3.6 | 3.5 | 3.4 |
 | stand_in | 0.3 | 0.3 | 0.3 |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit a99e5ab) took 56 minutes (3,375 s) and 305 CPU minutes, while two other lane runs shared the machine for most of it. Neither the lane's 15 CPU minutes a corner, nor CI's 180 CPU minutes and 30 minutes, is met, and signoff/pending says so (lane-cpu). The sampler stand-ins and the shorter burst plan cut the lane transient to about 32 CPU minutes a corner on a lightly loaded machine, from an estimated 46 for the first lane's deck (an estimate from a three-burst piece, not a whole run), and step ceilings of 3 and 4 ps stopped the fast lane or moved the delay table by up to 2.6 ps (doc/notes/lane-cpu-budget.md). The strobe path holds 1,600 of the lane's 2,400 devices and the delay table is the largest block cost, so the strobe path's redesign is where the next cut lies. At this cost a 2-core machine would not finish CI within 120 minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit a99e5ab) took 56 minutes (3,375 s) and 305 CPU minutes, while two other lane runs shared the machine for most of it. Neither the lane's 15 CPU minutes a corner, nor CI's 180 CPU minutes and 30 minutes, is met, and signoff/pending says so (lane-cpu). The sampler stand-ins and the shorter burst plan cut the lane transient to about 32 CPU minutes a corner on a lightly loaded machine, from an estimated 46 for the first lane's deck (an estimate from a three-burst piece, not a whole run), and a 4 ps ceiling stopped the fast lane and moved the delay table by up to 2.6 ps. A 3 ps ceiling ran the lane at every corner with about 22% fewer iterations on the cells from before the sampler's trim change, and is not in the deck yet, because this run was made at 2 ps (doc/notes/lane-cpu-budget.md and lane-time-step.md). The strobe path holds 1,600 of the lane's 2,400 devices and the delay table is the largest block cost, so the strobe path's redesign is where the next cut lies. At this cost a 2-core machine would not finish CI within 120 minutes.
 
 ## Requirements
 

@@ -42,3 +42,17 @@ The lane with sampler stand-ins was tried again above 2 ps on the three-burst pi
 | 2 ps | ran to its end |
 
 The stimulus keeps its PWL breakpoints. The B-source run shows that a state no circuit can hold can be accepted without an error, so lane_measure's energy (14.5 pJ/bit in that run) and gate margins are the figures that expose it. The node named in a stop is only the last one that failed the convergence test (section on the fast corner).
+
+Most of those stops fell near a word_clk edge. With word_clk loaded by its FIFO clock and wire, the longer ceilings were tried once more on the cells at the start of this work, with the results in the table below (run folders runs/lane/W2, W4, F4_tt, F4_slow, F4_fast and F3_fast).
+
+| Run | Result |
+|---|---|
+| three bursts, tt, 4 ps against 2 ps | ran to its end, 34% fewer time points and 29% fewer iterations, eye width 0.54 ps and sampling point 0.43 ps or less from the 2 ps run |
+| eight bursts, tt, 4 ps | ran to its end, 0 errors in 128 bits, 31% fewer iterations than at 2 ps, eye width 0.54 ps and sampling point 0.44 ps or less from the 2 ps lane |
+| eight bursts, slow, 4 ps | ran to its end, the same 4 errors, 30% fewer iterations, eye width 0.45 ps and sampling point 0.30 ps or less from the 2 ps lane |
+| eight bursts, fast, 4 ps | stopped at 0.22 ns in the supply ramp, trouble at xchannel.a13 |
+| eight bursts, fast, 3 ps | ran to its end, 0 errors in 128 bits |
+| eight bursts, tt, 3 ps | ran to its end, 0 errors, 23% fewer iterations than at 2 ps, eye width 0.28 ps and sampling point 0.28 ps or less from the 2 ps lane |
+| eight bursts, slow, 3 ps | ran to its end, the same 4 errors, 21% fewer iterations, eye width 0.28 ps and sampling point 0.16 ps or less from the 2 ps lane |
+
+A 3 ps ceiling is therefore the next setting for the lane (run folders F3_tt, F3_slow and F3_fast), and 4 ps is ruled out because it stops the fast lane before its first burst. These runs used the cells from before the sampler's trim change, and the sign-off run of this tree was made at 2 ps, so the deck keeps 2 ps until a sign-off run confirms 3 ps on the current cells. The other benches keep 2 ps.

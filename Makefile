@@ -11,7 +11,7 @@ LIB_OBJ  := $(patsubst benches/src/lib/%.cpp,build/obj/%.o,$(LIB_SRC))
 TOOLS    := $(patsubst benches/src/%.cpp,$(BIN)/%,$(wildcard benches/src/*.cpp))
 TESTS    := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(wildcard tests/unit/*.cpp))
 
-.PHONY: all tools test lane plots clean
+.PHONY: all tools test lane sweep crossed plots clean
 
 all: tools
 
@@ -42,8 +42,25 @@ test: tools $(TESTS)
 
 # The lane runs outside signoff, so build/signoff keeps the last sign-off
 # run. KG_CORNER picks the corner, and the figures go to runs/lane/CORNER.
+KG_CORNER ?= tt
+export KG_CORNER
+
 lane: tools
-	benches/read_slice.sh lane --insertion
+	benches/read_slice.sh lane
+
+# Recorded code sweeps of the lane at one corner, outside signoff. The
+# tables go to tests/cases/lane_code_sweep_CORNER_KIND.txt.
+sweep: tools
+	benches/code_sweep.sh $(KG_CORNER) gate
+	benches/code_sweep.sh $(KG_CORNER) delay
+
+# Block benches at the crossed corners, outside signoff, one run at a time.
+# The figures go to runs/corners/CROSSING/BENCH.
+CROSSED ?= benches/pad_odt_tb.sp benches/sampler_tb.sp \
+           benches/capture_tb.sp:capture_errors,word_setup_ps,word_hold_ps channel
+
+crossed: tools
+	benches/crossed_corners.sh $(CROSSED)
 
 # The plots are committed; matplotlib is needed only here. EYE is the
 # eye.csv of a lane run at tt, by default the one make lane leaves.

@@ -11,7 +11,7 @@ strobe_delay code sweep, delay table of both phases
 .include cells.spice
 .include stand_in/sampler_clk_load.sp
 
-.param tslot = 750p
+.param tslot = 600p
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -23,16 +23,17 @@ Vload     vload   0  PWL(0 0 100p {vdd})
 Vss       vss     0  0
 
 * ----------------------------------------------------------------------------
-* Strobes, one 4 GHz period a slot, 25 ps edges through 50 ohm
+* Strobes, one 4 GHz period a slot, 20 ps edges through 50 ohm
 * ----------------------------------------------------------------------------
-* The rising 50 % point of in falls 62.5 ps after each code slot starts and
-* that of in_b 125 ps later, so every measured edge sees a settled code. The
-* first slot covers the supply ramp and is not measured. One
-* period a slot keeps each output edge tied to its own input edge, because
-* the longest delay is more than a strobe period.
+* Each strobe falls as its code changes and rises 125 ps later, so the
+* measured rise follows a fall by half a period as in a burst. The rising
+* 50 % point of in falls 135 ps after each code slot starts and that of in_b
+* 125 ps later. The first slot covers the supply ramp and is not measured.
+* One period a slot keeps each output edge tied to its own input edge,
+* because the longest delay is more than a strobe period.
 
-Vin       in_src   0  PULSE(0 {vdd} 50p  25p 25p 100p {tslot})
-Vin_b     in_b_src 0  PULSE(0 {vdd} 175p 25p 25p 100p {tslot})
+Vin       in_src   0  PULSE({vdd} 0 0    20p 20p 105p {tslot})
+Vin_b     in_b_src 0  PULSE({vdd} 0 125p 20p 20p 105p {tslot})
 Rin       in_src   in    50
 Rin_b     in_b_src in_b  50
 
@@ -72,43 +73,52 @@ Ro5 o5_src o5 1k
 Ro6 o6_src o6 1k
 
 * ----------------------------------------------------------------------------
-* Block with sixteen sampler clock pins and the spine on each phase
+* Block with the lane's load on each phase
 * ----------------------------------------------------------------------------
+* Eight sampler clock pins, the deser4 clock pin and the byte spine. The
+* deser4 pin copies that cell's first two clock stages and the gates that
+* clk_p drives, so no node of the copy is left without its load.
 
 Xdut in in_b e0 e1 e2 e3 e4 e5 e6 o0 o1 o2 o3 o4 o5 o6 clk_even clk_odd vdd vss
 + strobe_delay
 
-Cspine_e  clk_even vss {12f*cscale*wire_scale}
-Cspine_o  clk_odd  vss {12f*cscale*wire_scale}
+.subckt deser4_clk_pin clk vdd vss
+Np1  clk_n    clk      vdd  vdd  pmos_slvt l=20n nfin=1
+Nn1  clk_n    clk      vss  vss  nmos_slvt l=20n nfin=1
+Np2  clk_p    clk_n    vdd  vdd  pmos_slvt l=20n nfin=2
+Nn2  clk_p    clk_n    vss  vss  nmos_slvt l=20n nfin=2
+Np3  delay1   clk_p    vdd  vdd  pmos_slvt l=20n nfin=1
+Nn3  delay1   clk_p    vss  vss  nmos_slvt l=20n nfin=1
+Np5  window_b clk_p    vdd  vdd  pmos_slvt l=20n nfin=3
+Nn5  window_b clk_p    vss  vss  nmos_slvt l=20n nfin=2
+Cn   clk_n    vss {0.15f*cscale*wire_scale}
+Cp   clk_p    vss {0.15f*cscale*wire_scale}
+Cd   delay1   vss {0.15f*cscale*wire_scale}
+Cw   window_b vss {0.15f*cscale*wire_scale}
+.ends deser4_clk_pin
 
-.subckt pins16 clk vdd vss
-X0  clk vdd vss sampler_clk_load
-X1  clk vdd vss sampler_clk_load
-X2  clk vdd vss sampler_clk_load
-X3  clk vdd vss sampler_clk_load
-X4  clk vdd vss sampler_clk_load
-X5  clk vdd vss sampler_clk_load
-X6  clk vdd vss sampler_clk_load
-X7  clk vdd vss sampler_clk_load
-X8  clk vdd vss sampler_clk_load
-X9  clk vdd vss sampler_clk_load
-X10 clk vdd vss sampler_clk_load
-X11 clk vdd vss sampler_clk_load
-X12 clk vdd vss sampler_clk_load
-X13 clk vdd vss sampler_clk_load
-X14 clk vdd vss sampler_clk_load
-X15 clk vdd vss sampler_clk_load
-.ends pins16
+.subckt phase_load clk vdd vss
+X0      clk vdd vss sampler_clk_load
+X1      clk vdd vss sampler_clk_load
+X2      clk vdd vss sampler_clk_load
+X3      clk vdd vss sampler_clk_load
+X4      clk vdd vss sampler_clk_load
+X5      clk vdd vss sampler_clk_load
+X6      clk vdd vss sampler_clk_load
+X7      clk vdd vss sampler_clk_load
+Xdes    clk vdd vss deser4_clk_pin
+Cspine  clk vss {12f*cscale*wire_scale}
+.ends phase_load
 
-Xpins_even clk_even vload vss pins16
-Xpins_odd  clk_odd  vload vss pins16
+Xl_even  clk_even vload vss phase_load
+Xl_odd   clk_odd  vload vss phase_load
 
 * ----------------------------------------------------------------------------
 * Run and table
 * ----------------------------------------------------------------------------
 
-.tran 2p {65*tslot+100p} uic
-.csparam kg_tstop = {65*tslot+100p}
+.tran 2p {65*tslot+400p} uic
+.csparam kg_tstop = {65*tslot+400p}
 .option method=trap minbreak=1e-13
 
 .control
@@ -117,13 +127,13 @@ print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 
-let tslot = 750p
+let tslot = 600p
 let half = vdd[length(vdd)-1]/2
 let failures = 0
 echo "# step even_ps odd_ps" > delay_table.txt
 let step = 0
 while step < 64
-  let start_even = (step + 1)*tslot
+  let start_even = (step + 1)*tslot + 100p
   let start_odd  = start_even + 125p
   let tin_even  = -1
   let tin_odd   = -1
@@ -142,6 +152,9 @@ while step < 64
   let step = step + 1
 end
 print failures
+if failures > 0
+  echo "delay_table error: $&failures slots without an input or output crossing"
+end
 
 meas tran iblock_avg avg i(vblock) from=1n to=$&kg_tend
 let iblock_ua = -iblock_avg*1e6

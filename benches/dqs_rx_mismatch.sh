@@ -98,6 +98,24 @@ receiver() {
     echo "$line $cell"
 }
 
+# idle K CELL prints the idle copy of receiver K, gate_open held low
+idle() {
+    local k=$1 cell=$2 port line="Xidle_$1"
+    for port in $(ports dqs_rx); do
+        case $port in
+        dqs_t)     line+=" idle_t" ;;
+        dqs_c)     line+=" idle_c" ;;
+        gate_open) line+=" idle_gate" ;;
+        strobe)    line+=" idle_strobe_$k" ;;
+        strobe_b)  line+=" idle_strobe_b_$k" ;;
+        vdd)       line+=" vdd_idle" ;;
+        vss)       line+=" 0" ;;
+        *)         fail "dqs_rx port '$port' has no net in this bench" ;;
+        esac
+    done
+    echo "$line $cell"
+}
+
 gate() {
     local port line="Xgate_0"
     for port in $(ports dqs_gate); do
@@ -116,8 +134,9 @@ gate() {
     echo "$line dqs_gate"
 }
 
-ports dqs_rx | grep -qx strobe   || fail "dqs_rx has no strobe port"
-ports dqs_rx | grep -qx strobe_b || fail "dqs_rx has no strobe_b port"
+for port in strobe strobe_b gate_open; do
+    ports dqs_rx | grep -qx $port || fail "dqs_rx has no $port port"
+done
 for port in gstrobe gstrobe_b; do
     ports dqs_gate | grep -qx $port || fail "dqs_gate has no $port port"
 done
@@ -143,7 +162,19 @@ run() {
         "$bin/strobe_skew" --data "$folder/rx_$k.dat" --vdd "$vdd" --edges "$cycles" \
             --from-ps "$from" --stop-ps "$stop" > "$folder/skew_$k.txt" \
             || fail "$folder: receiver $k not measured"
+        awk -v k="$k" '$1 == "kg_idle_offset" && $2 == k && $3 ~ /^[-+0-9.eE]+$/ { print $3 * 1000; found = 1 }
+                       END { exit !found }' "$folder/dqs_rx_mismatch.log" > "$folder/idle_$k.txt" \
+            || fail "$folder: no idle offset of receiver $k"
     done
+
+    # The receiver's own outputs, on both edges, for the stage delay. The
+    # gate times the even phase on strobe_b's fall and the odd on strobe's.
+    "$bin/strobe_skew" --data "$folder/rx_0.dat" --vdd "$vdd" --edges "$cycles" \
+        --from-ps "$from" --stop-ps "$stop" --even strobe --odd strobe_b > "$folder/rise_0.txt" \
+        || fail "$folder: rising receiver outputs not measured"
+    "$bin/strobe_skew" --data "$folder/rx_0.dat" --vdd "$vdd" --edges "$cycles" \
+        --from-ps "$from" --stop-ps "$stop" --even strobe_b --odd strobe --output-edge falling \
+        > "$folder/fall_0.txt" || fail "$folder: falling receiver outputs not measured"
 }
 
 # value FILE NAME prints one figure of a strobe_skew output
@@ -160,6 +191,7 @@ cp "$netlist" "$dir/nominal/cells.spice"
 {
     echo ".csparam kg_receivers = 1"
     receiver 0 dqs_rx gate_open_0
+    idle 0 dqs_rx
     gate
     echo "Xload_0 gstrobe_0 gstrobe_b_0 vdd_gate 0 delay_line_input"
 } > "$dir/nominal/instances.spice"
@@ -172,6 +204,7 @@ cp "$netlist" "$dir/seeds/cells.spice"
 {
     echo ".csparam kg_receivers = $((seeds + 1))"
     receiver 0 dqs_rx open_tie
+    idle 0 dqs_rx
     echo "Xgin_0 strobe_0 strobe_b_0 gstrobe_0 gstrobe_b_0 vdd_gate 0 open_gate_inputs"
     echo "Xload_0 gstrobe_0 gstrobe_b_0 vdd_gate 0 delay_line_input"
 } > "$dir/seeds/instances.spice"
@@ -184,6 +217,7 @@ for ((seed = 1; seed <= seeds; seed++)); do
     ' "$dir/seeds/dqs_rx_$seed.spice" >> "$dir/seeds/cells.spice"
     {
         receiver "$seed" "dqs_rx_s$seed" open_tie
+        idle "$seed" "dqs_rx_s$seed"
         echo "Xgin_$seed strobe_$seed strobe_b_$seed gstrobe_$seed gstrobe_b_$seed vdd_gate 0 open_gate_inputs"
         echo "Xload_$seed gstrobe_$seed gstrobe_b_$seed vdd_gate 0 delay_line_input"
     } >> "$dir/seeds/instances.spice"
@@ -222,8 +256,26 @@ for ((seed = 0; seed <= seeds; seed++)); do
 done
 
 skew_nominal=$(value "$dir/nominal/skew_0.txt" skew_ps)
-delay=$(value "$dir/nominal/skew_0.txt" delay_ps)
-lag=$(value "$dir/nominal/skew_0.txt" first_edge_lag_ps)
+gated=$(value "$dir/nominal/skew_0.txt" delay_ps)
+rise=$(value "$dir/nominal/rise_0.txt" delay_ps)
+fall=$(value "$dir/nominal/fall_0.txt" delay_ps)
+rise_lag=$(value "$dir/nominal/rise_0.txt" first_edge_lag_ps)
+fall_lag=$(value "$dir/nominal/fall_0.txt" first_edge_lag_ps)
+echo "dqs_rx_mismatch: pad to receiver output, rising $rise ps, falling $fall ps; first-edge lag $rise_lag / $fall_lag ps" >&2
+delay=$(awk -v a="$rise" -v b="$fall" 'BEGIN { print (a > b ? a : b) }')
+lag=$(awk -v a="$rise_lag" -v b="$fall_lag" 'BEGIN { print (a > b ? a : b) }')
+
+# Released-strobe offset, nominal and the smallest over the seeds
+idle_nominal=$(cat "$dir/nominal/idle_0.txt")
+echo "# seed idle_offset_mv" > "$dir/idle_seeds.txt"
+for ((seed = 1; seed <= seeds; seed++)); do
+    echo "$seed $(cat "$dir/seeds/idle_$seed.txt")" >> "$dir/idle_seeds.txt"
+done
+idle_min=$(awk '!/^#/ && (n == 0 || $2 < low) { low = $2; at = $1; n++ }
+                END { if (n == 0) exit 1; printf "%.2f %d\n", low, at }' "$dir/idle_seeds.txt") \
+    || fail "no idle offsets over the seeds"
+echo "dqs_rx_mismatch: smallest idle offset $idle_min (mV, seed)" >&2
+
 worst=$("$bin/seed_summary" "$table" dqs_rx_skew_ps "$seeds" 2> "$dir/skew_summary.txt") \
     || { cat "$dir/skew_summary.txt" >&2; fail "seed summary failed"; }
 cat "$dir/skew_summary.txt" >&2
@@ -232,7 +284,10 @@ echo "$worst"
 echo "dqs_rx_seeds = $seeds"
 echo "dqs_rx_skew_nominal_ps = $skew_nominal"
 echo "dqs_rx_delay_ps = $delay"
+echo "dqs_rx_gated_delay_ps = $gated"
 echo "dqs_rx_first_edge_lag_ps = $lag"
+echo "dqs_rx_idle_offset_mv = $idle_nominal"
+echo "dqs_rx_idle_offset_min_mv = ${idle_min% *}"
 times > "$dir/cpu.txt"
 echo "dqs_rx_mismatch: CPU time of the runs, user and system: $(awk 'NR == 2' "$dir/cpu.txt")" >&2
 exit

@@ -113,8 +113,8 @@ Cw_od     odd_y     vss {0.15f*cscale*wire_scale}
 
 * The seed receivers see these copies of the open gate's strobe inputs in
 * place of a whole dqs_gate, whose flops would cost thirty times the
-* receiver. Sizes and idle levels are those of cells/dqs_gate.sp with
-* force_open high and the clock and slot inputs low. The script holds the
+* receiver. Sizes are those of cells/dqs_gate.sp, with the levels of an open
+* gate between edges. The script holds the
 * copy to the real gate through an unshifted receiver in each run.
 .subckt open_gate_inputs strobe strobe_b gstrobe gstrobe_b vdd vss
 * gstrobe, as Xgs with gate_closed low
@@ -141,25 +141,48 @@ Nos_nb    odd_set   vss      vss   vss  nmos_slvt l=20n nfin=1
 Cos_m     os_m      vss {0.15f*cscale*wire_scale}
 Cos_y     odd_set   vss {0.15f*cscale*wire_scale}
 
-* slot flop inputs, as Xde (ph0 low) and Xdo (ph0b high), mux outputs low
-Nde_pc    de_m2     vss      vdd   vdd  pmos_slvt l=20n nfin=2
-Nde_pb    de_m1     strobe   de_m2 vdd  pmos_slvt l=20n nfin=2
-Nde_pa    de_y      vdd      de_m1 vdd  pmos_slvt l=20n nfin=2
-Nde_na    de_y      vdd      vss   vss  nmos_slvt l=20n nfin=1
-Nde_nb    de_y      strobe   vss   vss  nmos_slvt l=20n nfin=1
-Nde_nc    de_y      vss      vss   vss  nmos_slvt l=20n nfin=1
-Cde_m1    de_m1     vss {0.15f*cscale*wire_scale}
-Cde_m2    de_m2     vss {0.15f*cscale*wire_scale}
-Cde_y     de_y      vss {0.15f*cscale*wire_scale}
-Ndo_pc    do_m2     vdd      vdd   vdd  pmos_slvt l=20n nfin=2
-Ndo_pb    do_m1     strobe   do_m2 vdd  pmos_slvt l=20n nfin=2
-Ndo_pa    do_y      vdd      do_m1 vdd  pmos_slvt l=20n nfin=2
-Ndo_na    do_y      vdd      vss   vss  nmos_slvt l=20n nfin=1
-Ndo_nb    do_y      strobe   vss   vss  nmos_slvt l=20n nfin=1
-Ndo_nc    do_y      vdd      vss   vss  nmos_slvt l=20n nfin=1
-Cdo_m1    do_m1     vss {0.15f*cscale*wire_scale}
-Cdo_m2    do_m2     vss {0.15f*cscale*wire_scale}
-Cdo_y     do_y      vss {0.15f*cscale*wire_scale}
+* strobe checks, as Xse and Xso, strobe at the top of the stack, arm inputs high
+Nse_pd    se_m3     strobe   vdd   vdd  pmos_slvt l=20n nfin=4
+Nse_pc    se_m2     vdd      se_m3 vdd  pmos_slvt l=20n nfin=4
+Nse_nd    se_y      strobe   vss   vss  nmos_slvt l=20n nfin=1
+Nse_nc    se_y      vdd      vss   vss  nmos_slvt l=20n nfin=1
+Cse_m3    se_m3     vss {0.15f*cscale*wire_scale}
+Cse_y     se_y      vss {0.15f*cscale*wire_scale}
+Nso_pd    so_m3     strobe   vdd   vdd  pmos_slvt l=20n nfin=4
+Nso_pc    so_m2     vdd      so_m3 vdd  pmos_slvt l=20n nfin=4
+Nso_nd    so_y      strobe   vss   vss  nmos_slvt l=20n nfin=1
+Nso_nc    so_y      vdd      vss   vss  nmos_slvt l=20n nfin=1
+Cso_m3    so_m3     vss {0.15f*cscale*wire_scale}
+Cso_y     so_y      vss {0.15f*cscale*wire_scale}
+
+* close gate, as Xcls with no close pending and rst_b high
+Ncl_pa    cl_m      vdd      vdd   vdd  pmos_slvt l=20n nfin=4
+Ncl_pc    cl_y      strobe   cl_m  vdd  pmos_slvt l=20n nfin=4
+Ncl_pd    cl_y      vdd      vdd   vdd  pmos_slvt l=20n nfin=4
+Ncl_nc    cl_y      strobe   cl_n  vss  nmos_slvt l=20n nfin=2
+Ncl_nd    cl_n      vdd      vss   vss  nmos_slvt l=20n nfin=2
+Ccl_m     cl_m      vss {0.15f*cscale*wire_scale}
+Ccl_n     cl_n      vss {0.15f*cscale*wire_scale}
+Ccl_y     cl_y      vss {0.15f*cscale*wire_scale}
+
+* quiet detect, as Xsd1, Xsd2 and Xqt with armed_b high
+Nsd1_n    sd1       strobe   vss   vss  nmos_slvt l=20n nfin=1
+Nsd1_p    sd1       strobe   vdd   vdd  pmos_slvt l=20n nfin=1
+Nsd2_n    late      sd1      vss   vss  nmos_slvt l=20n nfin=1
+Nsd2_p    late      sd1      vdd   vdd  pmos_slvt l=20n nfin=1
+Nqt_pd    qt_m3     vss      vdd   vdd  pmos_slvt l=20n nfin=1
+Nqt_pc    qt_m2     vdd      qt_m3 vdd  pmos_slvt l=20n nfin=1
+Nqt_pb    qt_m1     late     qt_m2 vdd  pmos_slvt l=20n nfin=1
+Nqt_pa    qt_y      strobe   qt_m1 vdd  pmos_slvt l=20n nfin=1
+Nqt_na    qt_y      strobe   vss   vss  nmos_slvt l=20n nfin=1
+Nqt_nb    qt_y      late     vss   vss  nmos_slvt l=20n nfin=1
+Nqt_nc    qt_y      vdd      vss   vss  nmos_slvt l=20n nfin=1
+Csd1      sd1       vss {0.15f*cscale*wire_scale}
+Clate     late      vss {0.15f*cscale*wire_scale}
+Cqt_m1    qt_m1     vss {0.15f*cscale*wire_scale}
+Cqt_m2    qt_m2     vss {0.15f*cscale*wire_scale}
+Cqt_m3    qt_m3     vss {0.15f*cscale*wire_scale}
+Cqt_y     qt_y      vss {0.15f*cscale*wire_scale}
 .ends open_gate_inputs
 
 * A receiver with a gate_open input takes the real gate's output in the
@@ -167,10 +190,25 @@ Cdo_y     do_y      vss {0.15f*cscale*wire_scale}
 Ropen_tie   vdd_gate    open_tie 1k
 
 * ----------------------------------------------------------------------------
+* Released-strobe offset
+* ----------------------------------------------------------------------------
+* Each receiver has an idle copy with gate_open low, unpowered during the
+* transient. After it, vdd_idle is raised and DQS_C swept up from 0 V with
+* DQS_T at 0 V, as a released leg decays, through the pads' 40 ohm.
+
+.csparam kg_vdd = {vdd}
+Vdd_idle    vdd_idle    0 0
+Vidle_c     idle_c_src  0 0
+Ridle_c     idle_c_src  idle_c 40
+Ridle_t     idle_t      0 40
+Ridle_gate  idle_gate   0 1k
+
+* ----------------------------------------------------------------------------
 * Receivers
 * ----------------------------------------------------------------------------
 * Written by the script from the subcircuits' own port names. Receiver k
-* drives gstrobe_k and gstrobe_b_k, and kg_receivers counts them.
+* drives gstrobe_k and gstrobe_b_k, its idle copy drives idle_strobe_k, and
+* kg_receivers counts them.
 
 .include instances.spice
 
@@ -190,13 +228,31 @@ let k = 0
 while k < kg_receivers
   let gstrobe   = v(gstrobe_$&k)
   let gstrobe_b = v(gstrobe_b_$&k)
+  let strobe    = v(strobe_$&k)
+  let strobe_b  = v(strobe_b_$&k)
   set file = rx_$&k
-  wrdata {$file}.dat dqs_diff gstrobe gstrobe_b
+  wrdata {$file}.dat dqs_diff gstrobe gstrobe_b strobe strobe_b
   let k = k + 1
 end
 print kg_from
 print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
+
+* idle offset, the DQS_C level at which strobe falls
+alter vdd_idle dc = $&kg_vdd
+dc vidle_c 0 0.2 0.5m
+let half = kg_vdd / 2
+let k = 0
+while k < kg_receivers
+  let idle_level = -1
+  meas dc idle_level when v(idle_strobe_$&k)=$&half fall=1
+  if idle_level < 0
+    echo "kg_idle_offset $&k missing"
+  else
+    echo "kg_idle_offset $&k $&idle_level"
+  end
+  let k = k + 1
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 dqs_rx strobe receiver testbench
 * ----------------------------------------------------------------------------
-* dqs_rx_tb.sp   Strobe receiver delay, duty cycle, skew and current
+* dqs_rx_tb.sp   Strobe receiver delay, idle offset and hysteresis
 * ----------------------------------------------------------------------------
 .include header.spice
 .param wire_scale=1
@@ -47,7 +47,13 @@ Vrx       vdd_rx 0  {vdd}
 
 Xodt_t    dqs_t vdd vdd 0 pad_odt
 Xodt_c    dqs_c vdd vdd 0 pad_odt
-Xrx       dqs_t dqs_c strobe strobe_b vdd_rx 0 dqs_rx
+Xrx       dqs_t dqs_c gate_open strobe strobe_b vdd_rx 0 dqs_rx
+
+* gate_open rises 250 ps into the preamble and falls 150 ps into the
+* postamble, as the gate does, so both switchings meet a driven strobe
+Vgate     gate_drv 0 PWL(0 0 {t_pre + 250p} 0 {t_pre + 270p} {vdd}
++                        {t_rel - 225p} {vdd} {t_rel - 205p} 0)
+Rgate     gate_drv gate_open 1k
 
 .subckt load_nand2 a b y vdd vss
 N1 y  a vdd vdd pmos_slvt l=20n nfin=2
@@ -67,14 +73,38 @@ C1 y  vss {0.15f*cscale*wire_scale}
 C2 m  vss {0.15f*cscale*wire_scale}
 .ends load_nor2
 
-* The output pair holds its state while released. It is started opposite to
-* the preamble so the settling figure is the worst case.
-.ic v(strobe)={vdd} v(strobe_b)=0
-
 Xld_sa    strobe   vdd gs_a   vdd 0 load_nand2
 Xld_sb    strobe   0   gs_b   vdd 0 load_nor2
 Xld_ba    strobe_b vdd gsb_a  vdd 0 load_nand2
 Xld_bb    strobe_b 0   gsb_b  vdd 0 load_nor2
+
+* ----------------------------------------------------------------------------
+* slow ramps for offset and hysteresis
+* ----------------------------------------------------------------------------
+* Two more receivers see ramps of 20 mV/ns through 40 ohm, slow enough that
+* their delay moves a threshold by less than 0.5 mV. The idle one has
+* gate_open low and DQS_T at 0 V while DQS_C rises to 200 mV and falls
+* back, as a released leg does. The open one has gate_open high and a
+* differential ramp of +-60 mV about a 125 mV common mode.
+
+Vid_c     idle_c_src 0 PWL(0 0 5n 0 15n 0.2 25n 0)
+Rid_c     idle_c_src idle_c 40
+Rid_t     idle_t     0      40
+Rid_gate  idle_gate  0      1k
+Xrx_idle  idle_t idle_c idle_gate idle_s idle_sb vdd 0 dqs_rx
+
+Vop_d     open_d 0 PWL(0 -0.06 5n -0.06 11n 0.06 17n -0.06)
+Eop_t     open_t_src 0 VOL='0.125 + v(open_d)/2'
+Eop_c     open_c_src 0 VOL='0.125 - v(open_d)/2'
+Rop_t     open_t_src open_t 40
+Rop_c     open_c_src open_c 40
+Rop_gate  vdd        open_gate 1k
+Xrx_open  open_t open_c open_gate open_s open_sb vdd 0 dqs_rx
+
+Xld_is    idle_s   vdd ri_a vdd 0 load_nand2
+Xld_isb   idle_sb  vdd ri_b vdd 0 load_nand2
+Xld_os    open_s   vdd ro_a vdd 0 load_nand2
+Xld_osb   open_sb  vdd ro_b vdd 0 load_nand2
 
 * ----------------------------------------------------------------------------
 * measurement
@@ -88,6 +118,8 @@ let fails = 0
 foreach shift 0 0.05
   alterparam vshift = $shift
   reset
+  let kg_tstop = 4.3n
+  print kg_tstop
   tran 0.5p 4.3n 0 0.5p
   let kg_tend = time[length(time)-1]
   print kg_tend
@@ -188,8 +220,7 @@ foreach shift 0 0.05
   end
 
 * supply current and released state
-* The output pair latches while released, so the window starts after the
-* operating point has resolved.
+* The window of the first release starts after the supply ramp.
   meas tran i_release avg i(Vrx) from=0.3n to=0.95n
   meas tran i_preamble avg i(Vrx) from=1.1n to=1.45n
   meas tran i_burst avg i(Vrx) from=1.5n to=3.5n
@@ -230,6 +261,50 @@ foreach shift 0 0.05
   echo "kg_released_levels $&s_rel $&sb_rel"
   echo "kg_released_bumps  $&bump_max $&s_rel_min $&s_rel_max"
   echo "kg_after_release   $&s_after $&sb_after"
+end
+
+* ----------------------------------------------------------------------------
+* offset and hysteresis on slow ramps
+* ----------------------------------------------------------------------------
+* Each threshold is the input level at an output crossing, up and down.
+* The offset is their mean and the hysteresis their difference.
+
+let kg_tstop = 26n
+print kg_tstop
+tran 2p 26n 0 2p
+let kg_tend = time[length(time)-1]
+print kg_tend
+let vmid = v(vdd)[0] / 2
+set vmid = "$&vmid"
+let open_diff = v(open_t) - v(open_c)
+
+meas tran t_idle_up when v(idle_s)=$vmid fall=1 from=5n to=15n
+meas tran t_idle_down when v(idle_s)=$vmid rise=1 from=15n to=25n
+meas tran idle_up find v(idle_c) at=$&t_idle_up
+meas tran idle_down find v(idle_c) at=$&t_idle_down
+meas tran t_open_up when v(open_s)=$vmid rise=1 from=5n to=11n
+meas tran t_open_down when v(open_s)=$vmid fall=1 from=11n to=17n
+meas tran open_up find open_diff at=$&t_open_up
+meas tran open_down find open_diff at=$&t_open_down
+
+let idle_offset = 1000 * (idle_up + idle_down) / 2
+let idle_hysteresis = 1000 * (idle_up - idle_down)
+let open_offset = 1000 * (open_up + open_down) / 2
+let open_hysteresis = 1000 * (open_up - open_down)
+echo "dqs_rx_idle_offset_mv = $&idle_offset"
+echo "dqs_rx_hysteresis_mv = $&idle_hysteresis"
+echo "dqs_rx_open_offset_mv = $&open_offset"
+echo "dqs_rx_open_hysteresis_mv = $&open_hysteresis"
+
+* The released strobe must read high beyond the pair's 3 sigma and the
+* crosstalk, about 40 mV, and the 250 mV preamble must still read low.
+if idle_offset < 40 or idle_offset > 150
+  echo FAIL idle offset outside 40..150 mV
+  let fails = fails + 1
+end
+if abs(idle_hysteresis) >= idle_offset or abs(open_hysteresis) >= idle_offset
+  echo FAIL hysteresis not below the idle offset
+  let fails = fails + 1
 end
 
 echo "kg_fails           $&fails"

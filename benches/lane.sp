@@ -147,7 +147,7 @@ Xpad_c      dqsc_pad code_hi vdd_rest 0        pad_odt
 * Strobe path
 * ----------------------------------------------------------------------------
 
-Xdqs_rx     dqst_pad dqsc_pad strobe strobe_b vdd_strobe 0 dqs_rx
+Xdqs_rx     dqst_pad dqsc_pad gate_open strobe strobe_b vdd_strobe 0 dqs_rx
 
 Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 code_lo rst clk_odd
 +           gstrobe gstrobe_b gate_open burst_start short_burst vdd_strobe 0 dqs_gate
@@ -160,11 +160,14 @@ Cspine_even clk_even 0 {12f*cscale*wire_scale}
 Cspine_odd  clk_odd  0 {12f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
-* Victim DQ: samplers, capture latches, deserialisers, word clock
+* Victim DQ: front end, samplers, capture latches, deserialisers, word clock
 * ----------------------------------------------------------------------------
+* Both cal inputs stay low in the lane, which runs on trims found elsewhere.
 
-Xs_dq_e     dq_pad vref clk_even code_lo te0 te1 te2 te3 te4 te5 se_q se_qb vdd_dq 0 sampler
-Xs_dq_o     dq_pad vref clk_odd  code_lo to0 to1 to2 to3 to4 to5 so_q so_qb vdd_dq 0 sampler
+Xdq_rx      dq_pad vref code_lo dq_outp dq_outn vdd_dq 0 dq_rx
+
+Xs_dq_e     dq_outp dq_outn clk_even code_lo te0 te1 te2 te3 te4 te5 se_q se_qb vdd_dq 0 sampler
+Xs_dq_o     dq_outp dq_outn clk_odd  code_lo to0 to1 to2 to3 to4 to5 so_q so_qb vdd_dq 0 sampler
 
 Xcl_e       se_q se_qb de_d de_db de_done vdd_dq 0 capture_latch
 Xcl_o       so_q so_qb do_d do_db do_done vdd_dq 0 capture_latch
@@ -197,16 +200,18 @@ Cword_clk   word_clk 0 {4f*cscale*wire_scale}
 * ----------------------------------------------------------------------------
 * The other seven DQs of the byte
 * ----------------------------------------------------------------------------
-* Each holds two sampler stand-ins (benches/stand_in/sampler_load.sp) on an
-* aggressor pad, so Vref and both phase clocks carry all sixteen sampler
-* loads and their kickback. The match bench (load_match.sp) holds their clock
-* charge and Vref disturbance to the full cells' within 5%.
+* Each holds a full dq_rx on an aggressor pad and two sampler stand-ins
+* (benches/stand_in/sampler_load.sp) on its outputs, so Vref carries all
+* eight dq_rx inputs and both phase clocks all sixteen sampler loads. The
+* match bench (load_match.sp) holds the stand-ins' clock charge and Vref
+* disturbance to the full cells' within 5%.
 
 .include stand_in/sampler_load.sp
 
 .subckt other_dq pad vref clk_even clk_odd vdd vss
-Xse pad vref clk_even vdd vss sampler_load
-Xso pad vref clk_odd  vdd vss sampler_load
+Xrx pad vref vss outp outn vdd vss dq_rx
+Xse outp outn clk_even vdd vss sampler_load
+Xso outp outn clk_odd  vdd vss sampler_load
 .ends other_dq
 
 Xdq_a       agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
@@ -223,7 +228,8 @@ Xdq_d5      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
 
 * The time step follows the truncation error up to 2 ps. With 3 ps or more,
 * KLU or the gear method, lanes stopped at random points with a time step
-* that was too small, and a fixed 1 ps step costs twice the CPU time.
+* that was too small, the last at fast at 18.6 ns, and a fixed 1 ps step
+* costs twice the CPU time.
 .tran 2p {kg_tstop} uic
 .option method=trap minbreak=1e-13
 .csparam run_tstop = {kg_tstop}
@@ -238,7 +244,7 @@ let dqst     = v(dqst_pad)
 let dqsc     = v(dqsc_pad)
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat dq vref dqst dqsc strobe gate_open clk_even clk_odd word_clk ev0 ev1 ev2 ev3 od0 od1 od2 od3 burst_start short_burst p_term p_dq p_strobe
+wrdata lane.dat dq_outp dq_outn dq vref dqst dqsc strobe gate_open clk_even clk_odd word_clk ev0 ev1 ev2 ev3 od0 od1 od2 od3 burst_start short_burst p_term p_dq p_strobe
 let kg_tstop = run_tstop
 print kg_tstop
 let kg_tend = time[length(time)-1]

@@ -3,6 +3,10 @@ sampler decision time, clock pin, energy and kickback testbench
 * sampler_tb.sp   Sampler decision time, clock load, energy, kickback
 * ----------------------------------------------------------------------------
 .include header.spice
+
+* The trim varactors' inner nodes leak too little at ss and -40 C for the
+* operating point, so every node gets a 1 Tohm shunt.
+.option rshunt=1e12
 .param wire_scale=1
 .include ../../../cells/sampler.sp
 .include ../../../cells/capture_latch.sp

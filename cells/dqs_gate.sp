@@ -73,6 +73,57 @@ Cm2 m2 vss {0.15f*cscale*wire_scale}
 Cy  y  vss {0.15f*cscale*wire_scale}
 .ends dqs_gate_nor3
 
+* Input a sits next to the output
+.subckt dqs_gate_nor4 a b c d y vdd vss wn=1 wp=4
+* four-high PMOS stack, so the stack gets four fins
+Npd m3 d vdd vdd pmos_slvt l=20n nfin={wp}
+Npc m2 c m3  vdd pmos_slvt l=20n nfin={wp}
+Npb m1 b m2  vdd pmos_slvt l=20n nfin={wp}
+Npa y  a m1  vdd pmos_slvt l=20n nfin={wp}
+Nna y  a vss vss nmos_slvt l=20n nfin={wn}
+Nnb y  b vss vss nmos_slvt l=20n nfin={wn}
+Nnc y  c vss vss nmos_slvt l=20n nfin={wn}
+Nnd y  d vss vss nmos_slvt l=20n nfin={wn}
+Cm1 m1 vss {0.15f*cscale*wire_scale}
+Cm2 m2 vss {0.15f*cscale*wire_scale}
+Cm3 m3 vss {0.15f*cscale*wire_scale}
+Cy  y  vss {0.15f*cscale*wire_scale}
+.ends dqs_gate_nor4
+
+* y = !((a & b) | (c & d))
+.subckt dqs_gate_aoi22 a b c d y vdd vss wn=1 wp=1
+* sized per instance
+Npa m a vdd vdd pmos_slvt l=20n nfin={wp}
+Npb m b vdd vdd pmos_slvt l=20n nfin={wp}
+Npc y c m   vdd pmos_slvt l=20n nfin={wp}
+Npd y d m   vdd pmos_slvt l=20n nfin={wp}
+Nna y a na  vss nmos_slvt l=20n nfin={wn}
+Nnb na b vss vss nmos_slvt l=20n nfin={wn}
+Nnc y c nc  vss nmos_slvt l=20n nfin={wn}
+Nnd nc d vss vss nmos_slvt l=20n nfin={wn}
+Cm  m  vss {0.15f*cscale*wire_scale}
+Cna na vss {0.15f*cscale*wire_scale}
+Cnc nc vss {0.15f*cscale*wire_scale}
+Cy  y  vss {0.15f*cscale*wire_scale}
+.ends dqs_gate_aoi22
+
+* y = !(((a & b) | c) & d)
+.subckt dqs_gate_a2o1a1i a b c d y vdd vss wn=1 wp=1
+* sized per instance
+Npa m a vdd vdd pmos_slvt l=20n nfin={wp}
+Npb m b vdd vdd pmos_slvt l=20n nfin={wp}
+Npc y c m   vdd pmos_slvt l=20n nfin={wp}
+Npd y d vdd vdd pmos_slvt l=20n nfin={wp}
+Nna y  a nab vss nmos_slvt l=20n nfin={wn}
+Nnb nab b n  vss nmos_slvt l=20n nfin={wn}
+Nnc y  c n   vss nmos_slvt l=20n nfin={wn}
+Nnd n  d vss vss nmos_slvt l=20n nfin={wn}
+Cm   m   vss {0.15f*cscale*wire_scale}
+Cnab nab vss {0.15f*cscale*wire_scale}
+Cn   n   vss {0.15f*cscale*wire_scale}
+Cy   y   vss {0.15f*cscale*wire_scale}
+.ends dqs_gate_a2o1a1i
+
 * ============================================================================
 * Static master-slave flop, rising edge, asynchronous clear
 * ============================================================================
@@ -175,26 +226,39 @@ Nmo2p mux_odd sel2b pipe4 vdd pmos_slvt l=20n nfin=1
 Nmo3n mux_odd sel3 pipe6 vss nmos_slvt l=20n nfin=1
 Nmo3p mux_odd sel3b pipe6 vdd pmos_slvt l=20n nfin=1
 Cmo   mux_odd vss {0.15f*cscale*wire_scale}
-Xmeb  mux_even mux_even_b vdd vss dqs_gate_inv
-Xmob  mux_odd  mux_odd_b  vdd vss dqs_gate_inv
 
-* slot flops
-* The strobe enters the slot flop's D, so a strobe that is high at the slot
-* edge cancels the opening instead of delaying it.
-Xde   mux_even_b strobe ph0  slot_even_d vdd vss dqs_gate_nor3
-Xdo   mux_odd_b  strobe ph0b slot_odd_d  vdd vss dqs_gate_nor3
-Xoe   slot_even_d ckf open_even vss vdd vss dqs_gate_dff
-Xoo   slot_odd_d  ckr open_odd  vss vdd vss dqs_gate_dff
+* slot arming, valid through the slot edge
+* In slot 0 the arm is the request edge itself, so open_req must not rise
+* inside the check window that follows a falling clk4g edge.
+Xae   mux_even ph0b arm_even_b vdd vss dqs_gate_nand2
+Xao   mux_odd  ph0  arm_odd_b  vdd vss dqs_gate_nand2
+
+* check windows
+* Each window is about five inverter delays wide, enough to set the latch and
+* short of a preamble that arrives 60 ps after the slot edge.
+Xcko  clk4g cko  vdd vss dqs_gate_inv
+Xwd3  ckr   wd3  vdd vss dqs_gate_inv
+Xwd4  wd3   wd4  vdd vss dqs_gate_inv
+Xwd5  wd4   wd5  vdd vss dqs_gate_inv
+Xwd6  wd5   wd6  vdd vss dqs_gate_inv
+
+* strobe check, the last clocked stage of the open path
+* The strobe is checked in the gate that sets the latch, so the check is one
+* clock-to-output delay ahead of the opening.
+Xse   clk4g wd5 arm_even_b strobe set_even vdd vss dqs_gate_nor4
+Xso   cko   wd6 arm_odd_b  strobe set_odd  vdd vss dqs_gate_nor4
 
 * gate latch, clear wins
-Xlatb open_even open_odd latch latch_b vdd vss dqs_gate_nor3
+Xlatb set_even set_odd latch latch_b vdd vss dqs_gate_nor3 wn=2
 * latch carries about 16 fins of gate load and its rise is on the opening
 * path, so the PMOS stack gets four fins
 Xlat  close latch_b latch vdd vss dqs_gate_nor2 wn=2 wp=4
-* close drives the 6-fin input of the latch, and the time-out close must
-* track the opening path within a gate delay
-Xclsb count_done timed_out rst close_b vdd vss dqs_gate_nor3 wn=2 wp=2
-Xcls  close_b close vdd vss dqs_gate_inv wn=2 wp=2
+
+* close request, held off while the strobe is high
+Xrstb rst   rst_b vdd vss dqs_gate_inv
+Xany  count_done timed_out close_any_b vdd vss dqs_gate_nor2 wn=2 wp=2
+* close drives the 6-fin input of the latch
+Xcls  close_any_b no_edge_b strobe rst_b close vdd vss dqs_gate_a2o1a1i wn=2 wp=4
 
 * gate state to the outputs
 * gate_closed drives the 4-fin PMOS of both strobe gates, so it gets two fins
@@ -239,6 +303,25 @@ Xc8   seven last_odd eighth count_clear vdd vss dqs_gate_dff
 Xcd1  eighth cd1 vdd vss dqs_gate_slowinv
 Xcd2  cd1    count_done vdd vss dqs_gate_slowinv
 
+* no-edge close, armed by the first counted edge
+* quiet_clear falls about 45 ps after the strobe falls at the slow corner,
+* so two clk4g edges fit only in a gap longer than a strobe half-period plus
+* that delay. The second edge fires through the clock level, not through a
+* flop, to keep a short burst's close inside its postamble. The eighth
+* last_odd edge disarms it, so a full burst closes by count as long as its
+* odd path is shorter than about 140 ps at the slow corner.
+Xarm  vdd last_odd armed count_clear vdd vss dqs_gate_dff
+Xarmb armed armed_b vdd vss dqs_gate_inv
+Xsd1  strobe sd1 vdd vss dqs_gate_inv
+Xsd2  sd1 strobe_late vdd vss dqs_gate_inv
+* single-fin stack, so quiet rises slowly and falls at once
+Xqt   strobe strobe_late armed_b eighth quiet vdd vss dqs_gate_nor4 wp=1
+Xqtb  quiet quiet_clear vdd vss dqs_gate_inv
+Xqr   vdd ckr quiet_r quiet_clear vdd vss dqs_gate_dff
+Xqf   vdd ckf quiet_f quiet_clear vdd vss dqs_gate_dff
+Xneb  quiet_r ckf quiet_f clk4g no_edge_b vdd vss dqs_gate_aoi22 wn=2 wp=2
+Xne   no_edge_b no_edge vdd vss dqs_gate_inv
+
 * time-out, 21 half-cycles
 * Ten edges of the slot polarity are counted, starting one cycle after the
 * slot, so the counter clear has a full cycle to release at every corner. The
@@ -261,7 +344,7 @@ Xta   ten_b ten vdd vss dqs_gate_inv
 Xt11  ten tick_b timed_out count_clear vdd vss dqs_gate_dff
 
 * short_burst, sticky until rst
-Xsbb  timed_out short_burst short_burst_b vdd vss dqs_gate_nor2
+Xsbb  timed_out no_edge short_burst short_burst_b vdd vss dqs_gate_nor3
 * two fins, short_burst is also a port
 Xsb   rst short_burst_b short_burst vdd vss dqs_gate_nor2 wn=2 wp=2
 

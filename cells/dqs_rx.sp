@@ -1,64 +1,89 @@
 * ----------------------------------------------------------------------------
 * dqs_rx.sp   PMOS-input differential strobe receiver
 * ----------------------------------------------------------------------------
-* Two mirror-loaded amplifiers with swapped inputs drive one inverter each,
-* and a cross-coupled pair on the outputs pulls strobe and strobe_b together.
-.subckt dqs_rx dqs_t dqs_c strobe strobe_b vdd vss
+.subckt dqs_rx dqs_t dqs_c gate_open strobe strobe_b vdd vss
 
 * ----------------------------------------------------------------------------
 * bias
 * ----------------------------------------------------------------------------
-* about 12 uA at tt, mirrored 9:1 into each tail
-Rbias     vbp      vss      {30k*rscale}
-Nbias     vbp      vbp      vdd      vdd  pmos_lvt   l=20n nfin=2
+* about 45 uA at tt
+Rbias     vbp      vss      {6k*rscale}
+Nbias     vbp      vbp      vdd      vdd  pmos_lvt   l=20n nfin=4
 Cw_vbp    vbp      vss      {0.15f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
-* amplifier a, out_a high when dqs_c > dqs_t
+* first stage
 * ----------------------------------------------------------------------------
-* tail about 100 uA at tt, sets the slew of out_a into its inverter
-Ntail_a   tail_a   vbp      vdd      vdd  pmos_lvt   l=20n nfin=18
-* 16 fins give about 9.5 mV rms of pair offset, near 5 ps of skew a sigma
-Nin_at    out_a    dqs_t    tail_a   vdd  pmos_slvt  l=20n nfin=16
-Nin_ac    mir_a    dqs_c    tail_a   vdd  pmos_slvt  l=20n nfin=16
-* 6 fins hold the mirror pole above the edge rate at half the tail current
-Nmir_ad   mir_a    mir_a    vss      vss  nmos_slvt  l=20n nfin=6
-Nmir_ao   out_a    mir_a    vss      vss  nmos_slvt  l=20n nfin=6
+* dq_rx carries an exact copy of this stage and its bias, so that the two
+* paths track over corners. Change both or neither.
+
+* tail about 460 uA at tt, 12:1 from the bias
+Ntail     tail     vbp      vdd      vdd  pmos_lvt   l=20n nfin=48
+* 48 fins hold the pair offset near 5.5 mV rms, about 3 ps of skew a sigma
+Nin_t     one_t    dqs_t    tail     vdd  pmos_slvt  l=20n nfin=48
+Nin_c     one_c    dqs_c    tail     vdd  pmos_slvt  l=20n nfin=48
+* resistor loads carry no mismatch, common mode near 0.23 V at tt
+Rload_t   one_t    vss      {1k*rscale}
+Rload_c   one_c    vss      {1k*rscale}
+Cw_tail   tail     vss      {0.15f*cscale*wire_scale}
+Cw_one_t  one_t    vss      {0.15f*cscale*wire_scale}
+Cw_one_c  one_c    vss      {0.15f*cscale*wire_scale}
+
+* ----------------------------------------------------------------------------
+* second stage, amplifier a, two_a low when dqs_t > dqs_c
+* ----------------------------------------------------------------------------
+* Each phase leaves through its own amplifier, so a's offset moves only the
+* odd edges and b's only the even ones.
+* tail 14:1 from the bias, sets the mirror voltage at the inverter threshold
+Ntail_a   tail_a   vbp      vdd      vdd  pmos_lvt   l=20n nfin=56
+* 32 fins, sized on the skew over mismatch seeds at slow
+Nsa_o     two_a    one_c    tail_a   vdd  pmos_slvt  l=20n nfin=32
+Nsa_d     mir_a    one_t    tail_a   vdd  pmos_slvt  l=20n nfin=32
+Nma_d     mir_a    mir_a    vss      vss  nmos_slvt  l=20n nfin=32
+Nma_o     two_a    mir_a    vss      vss  nmos_slvt  l=20n nfin=32
+* The clamp keeps two_a near the mirror voltage. Swinging rail to rail, it
+* made the receiver about 1.5 ps slower at tt.
+Rcl_a     two_a    mir_a    {1.5k*rscale}
 Cw_tla    tail_a   vss      {0.15f*cscale*wire_scale}
 Cw_mra    mir_a    vss      {0.15f*cscale*wire_scale}
-Cw_oa     out_a    vss      {0.15f*cscale*wire_scale}
+Cw_twa    two_a    vss      {0.15f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
-* amplifier b, out_b high when dqs_t > dqs_c
+* second stage, amplifier b, two_b high when dqs_t > dqs_c
 * ----------------------------------------------------------------------------
-* same sizes as amplifier a, so the two paths match
-Ntail_b   tail_b   vbp      vdd      vdd  pmos_lvt   l=20n nfin=18
-Nin_bc    out_b    dqs_c    tail_b   vdd  pmos_slvt  l=20n nfin=16
-Nin_bt    mir_b    dqs_t    tail_b   vdd  pmos_slvt  l=20n nfin=16
-Nmir_bd   mir_b    mir_b    vss      vss  nmos_slvt  l=20n nfin=6
-Nmir_bo   out_b    mir_b    vss      vss  nmos_slvt  l=20n nfin=6
+* same sizes as amplifier a
+Ntail_b   tail_b   vbp      vdd      vdd  pmos_lvt   l=20n nfin=56
+Nsb_o     two_b    one_t    tail_b   vdd  pmos_slvt  l=20n nfin=32
+Nsb_d     mir_b    one_c    tail_b   vdd  pmos_slvt  l=20n nfin=32
+Nmb_d     mir_b    mir_b    vss      vss  nmos_slvt  l=20n nfin=32
+Nmb_o     two_b    mir_b    vss      vss  nmos_slvt  l=20n nfin=32
+Rcl_b     two_b    mir_b    {1.5k*rscale}
 Cw_tlb    tail_b   vss      {0.15f*cscale*wire_scale}
 Cw_mrb    mir_b    vss      {0.15f*cscale*wire_scale}
-Cw_ob     out_b    vss      {0.15f*cscale*wire_scale}
+Cw_twb    two_b    vss      {0.15f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
-* output stage
+* idle offset
 * ----------------------------------------------------------------------------
-* The amplifier output swings only from about 0 to 0.48 V, so the inverter
-* threshold is pulled low with a strong NMOS. The 6:9 ratio balances the
-* rise and fall delays across the corners (tt, slow and fast within 1.3 ps).
-Nout_ap   strobe   out_a    vdd      vdd  pmos_slvt  l=20n nfin=6
-Nout_an   strobe   out_a    vss      vss  nmos_slvt  l=20n nfin=9
-Nout_bp   strobe_b out_b    vdd      vdd  pmos_slvt  l=20n nfin=6
-Nout_bn   strobe_b out_b    vss      vss  nmos_slvt  l=20n nfin=9
+* While gate_open is low, equal currents pull two_a down through its mirror
+* and two_b up, so a released strobe reads high. The sources track the
+* tails, which keeps the offset between about 50 and 80 mV over corners.
+Noff_sa   off_a    vbp      vdd      vdd  pmos_lvt   l=20n nfin=16
+Noff_wa   mir_a    gate_open off_a   vdd  pmos_slvt  l=20n nfin=16
+Noff_sb   off_b    vbp      vdd      vdd  pmos_lvt   l=20n nfin=16
+Noff_wb   two_b    gate_open off_b   vdd  pmos_slvt  l=20n nfin=16
+Cw_ofa    off_a    vss      {0.15f*cscale*wire_scale}
+Cw_ofb    off_b    vss      {0.15f*cscale*wire_scale}
 
-* The pair ties each strobe edge to the opposite edge of strobe_b. Without it
-* the skew and duty-cycle error spread from -3 to +6 ps over the corners.
-* It also holds the last state while the strobe is released.
-Nx_sp     strobe   strobe_b vdd      vdd  pmos_slvt  l=20n nfin=2
-Nx_sn     strobe   strobe_b vss      vss  nmos_slvt  l=20n nfin=2
-Nx_bp     strobe_b strobe   vdd      vdd  pmos_slvt  l=20n nfin=2
-Nx_bn     strobe_b strobe   vss      vss  nmos_slvt  l=20n nfin=2
+* ----------------------------------------------------------------------------
+* output
+* ----------------------------------------------------------------------------
+* 9:15 puts the threshold near the mirror voltage, which holds the rise and
+* fall delays within 2.2 ps of each other at every corner
+Nout_ap   strobe   two_a    vdd      vdd  pmos_slvt  l=20n nfin=9
+Nout_an   strobe   two_a    vss      vss  nmos_slvt  l=20n nfin=15
+Nout_bp   strobe_b two_b    vdd      vdd  pmos_slvt  l=20n nfin=9
+Nout_bn   strobe_b two_b    vss      vss  nmos_slvt  l=20n nfin=15
 Cw_s      strobe   vss      {0.15f*cscale*wire_scale}
 Cw_sb     strobe_b vss      {0.15f*cscale*wire_scale}
 

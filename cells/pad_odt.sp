@@ -12,8 +12,9 @@ Cwire_pad pad     vss  {0.15f*cscale*wire_scale}
 * over corners and Vds adds little.
 Rterm     pad     tail {28*rscale}
 Cwire_tl  tail    vss  {0.15f*cscale*wire_scale}
-* 12 ohm at tt from about 5.1 kohm per fin at 20..80 mV Vds
-Nswitch   tail    en   vss  vss  nmos_slvt l=20n nfin=424
+* RVT keeps the disabled leg above 8 kohm at ff and 110 C, where an SLVT
+* switch leaked 7 uA; 12 ohm at tt
+Nswitch   tail    en   vss  vss  nmos_rvt  l=20n nfin=490
 
 * weak leg, always present
 Rweak     pad     vss  {10k*rscale}

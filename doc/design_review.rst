@@ -44,23 +44,23 @@ The table lists the findings of the first review (DR1 to DR16).
      - 40 ps target and 60 ps ceiling at slow with all sixteen sampler loads,
        SLVT strobe path, gate merged into the receiver output, one
        interpolator on the code-0 path.
-     - The lane prints strobe_insertion_even_ps and strobe_insertion_odd_ps
-       at every corner from its own run at code 0, held by own rows to the
-       60 ps ceiling: 76 ps at tt and 101 ps at slow, so both rows are open,
-       and the slow lane loses bits. The lane's review chose both measures,
-       a DQ front end and a faster strobe path (LR1), which are not built
-       yet.
+     - The 60 ps insertion ceiling stood for the sampling offset at code 0,
+       which now has its own rows (LR1). The first lane measured 76 ps at tt
+       and 101 ps at slow. The faster strobe path takes 38 ps at tt and 49 ps
+       at slow from the pad to the sampler clock pins (datasheet, section
+       3.2).
    * - DR3
      - dqs_rx offset becomes even/odd skew that one code cannot remove.
      - serious
      - Each phase has its own tap select, interpolator and code.
      - strobe_delay has two legs with their own codes. The blocks bench
        runs dqs_rx over 32 mismatch seeds with the channel's strobe and
-       prints the worst skew against an own row of 10 ps. The receiver
-       misses it (18.4 ps at tt, 21.3 ps at slow, 16.6 ps at fast), because
-       its mirror loads add about as much skew as its input pair
-       (doc/notes/dqs_rx-mismatch.md), so the row is pending until the
-       receiver is redesigned.
+       prints the worst skew against an own row of 10 ps. The first receiver
+       missed it (18.4 ps at tt, 21.3 ps at slow, 16.6 ps at fast), because
+       its mirror loads added about as much skew as its input pair. The
+       revised receiver has resistor loads on its first stage and one
+       second-stage amplifier for each phase, and meets the row at every
+       corner (doc/notes/dqs_rx-mismatch.md).
    * - DR4
      - Centring cannot tell beat n from beat n+1, and the margin figure added
        several eyes.
@@ -243,7 +243,8 @@ benches, its waveforms and a clean-clone CI run. The plan was revised after
 it (the architecture, sections 3 to 6), and the revision was read again in the
 same way. Each finding below names the run that covers it and what exists in
 this tree. Parts that are not built yet stand in signoff/pending under the key
-named.
+named. The revised receiver, gate, delay line and DQ front end closed LR1,
+LR2, LR7, LR8 and LR11 to LR14 in the circuits, as the status column says.
 
 The table lists the findings LR1 to LR15.
 
@@ -264,15 +265,24 @@ The table lists the findings LR1 to LR15.
      - A DQ front end (dq_rx) whose first stage is built like dqs_rx's, a
        faster strobe path with a stage budget, and the sampling offset at
        code 0 as its own row (at most -5 ps at every corner).
-     - Not built (pending: dq_rx, strobe-path, code0-offset-rows). The lane
-       prints the insertion at code 0 at every corner against the old 60 ps
-       ceiling.
+     - dq_rx (cells/dq_rx.sp) carries a copy of dqs_rx's first stage, and
+       strobe_delay is a fold-back line whose code 0 passes four gates. The
+       blocks bench prints each stage (strobe_stages.sp, dq_rx_tb.sp,
+       dqs_rx_mismatch.sp), and the lane holds lane.code0_offset_even_ps and
+       lane.code0_offset_odd_ps to -5 ps at every corner (own rows
+       code0_offset_even and code0_offset_odd, datasheet section 4).
    * - LR2
      - A released strobe that idles low lets the gate open in the gap, and
        the receiver's output pair holds its last state.
      - serious
      - dqs_rx adds an input offset towards high while gate_open is low.
-     - Not built (pending: idle-high-strobe).
+     - dqs_rx adds about 65 mV towards high while gate_open is low, and its
+       output stage holds no state. gate_idle_tb.sp feeds the channel's own
+       released strobe with the aggressors active into dqs_rx at +3 and -3
+       sigma and dqs_gate: no opening in the gap, an opening in the
+       preamble, and a force_open copy that shows the spurious edges (own row
+       gate_idle_cases). The lane's gate-slot sweep cancels slots 0 to 2 at
+       every corner (tests/cases/lane_code_sweep_CORNER_gate.txt).
    * - LR3
      - The fast lane stops at 8.2 ns with a time step that is too small.
      - serious
@@ -288,9 +298,10 @@ The table lists the findings LR1 to LR15.
        dummies and fewer time points.
      - The lane went from 3,100 to 2,400 devices (sampler stand-ins) and
        from 34.4 to 27.1 ns, which moved the eye and the sampling point by
-       under 1 ps (doc/notes/lane-cpu-budget.md). It still costs about 32
-       CPU minutes a corner, so the budget is not met (pending: lane-cpu).
-       The README's CPU table gives every bench.
+       under 1 ps (doc/notes/lane-cpu-budget.md), and then to a 3 ps step
+       ceiling. It still costs more than 15 CPU minutes a corner, so the
+       budget is not met (pending: lane-cpu). The README's CPU table gives
+       every bench.
    * - LR5
      - The later phase leaves no margin at slow, because dqs_rx mismatch
        moves one phase up to 7 ps later.
@@ -298,15 +309,18 @@ The table lists the findings LR1 to LR15.
      - The budget is set on the worst phase, and blocks.margin_ui takes
        dqs_rx's worst mismatch seed.
      - The blocks bench runs dqs_rx over 32 seeds and holds the worst skew
-       to an own row of 10 ps, which is missed (21.3 ps at slow, pending).
-       blocks.margin_ui needs the model (pending: model).
+       to an own row of 10 ps, which the revised receiver meets at every
+       corner (README). blocks.margin_ui needs the model (pending: model).
    * - LR6
      - Beat 0 of every gapped burst is clocked about 14 ps late, and seamless
        centring never sees it.
      - serious
      - A fine centring stage on gapped bursts that scores beat 0, the margin
        on gapped traffic, and the lag as a budget line.
-     - Not built (pending: logic, model, code0-offset-rows).
+     - lane.code0_offset_even_ps and lane.code0_offset_odd_ps take the
+       worst beat of the gapped bursts, beat 0 included. The fine centring
+       stage and the margin on gapped traffic need the logic and the model
+       (pending: logic, model).
    * - LR7
      - The retiming delay between the strobe check and the opening eats the
        gate band.
@@ -314,7 +328,11 @@ The table lists the findings LR1 to LR15.
      - The band is measured on continuous opening times with the check time
        and the open time kept apart, and the check moves towards the last
        stage of the open path.
-     - Not built (pending: gate-bench, model).
+     - The strobe check now sits in the gate that sets the latch, and
+       dqs_gate_tb.sp prints the check-to-open delay (40, 54 and 31 ps at
+       tt, slow and fast, against 72 to 97 ps before). The band on
+       continuous opening times needs the model (pending: gate-bench,
+       model).
    * - LR8
      - A short burst leaves the gate open on a released strobe with the idle
        offset off.
@@ -322,7 +340,12 @@ The table lists the findings LR1 to LR15.
      - The gate closes inside the postamble once no strobe edge has come for
        two clk4g half-cycles after the first counted edge, and gate_open
        falls only while the strobe is low.
-     - Not built (pending: short-burst-close).
+     - dqs_gate_tb.sp closes a 14-edge burst inside the postamble with
+       short_burst set, with the released strobe idling low and high with
+       glitches, closes a full burst by count without short_burst, and keeps
+       an opening at the earliest slot open past beat 0, at every corner
+       (own row gate_cases). A full burst is closed early when the odd path
+       exceeds about 140 ps at slow (pending: gate-odd-path).
    * - LR9
      - Trimmed dummies alone keep the time points, so the lane would still
        cost about 22 CPU minutes.
@@ -343,28 +366,35 @@ The table lists the findings LR1 to LR15.
      - serious
      - dq_rx's delay and pulse response enter the model, and the eye figures
        are taken on the zero crossings of outp - outn.
-     - Not built (pending: dq_rx, model).
+     - The lane's eye, code-0 offset and sampling margins are taken on the
+       zero crossings of outp - outn (lane_measure, with known-answer tests).
+       The model part is not built (pending: model).
    * - LR12
      - The sampler's own cal switch would leave dq_rx's offset out of the
        search.
      - serious
      - In the slice the sampler's cal is held low and the offset stage
        drives dq_rx's cal.
-     - Not built (pending: dq_rx).
+     - In the lane and in the combined loop the sampler's cal is held low and
+       dq_rx's cal ties its input to Vref (dq_rx_mismatch.sh, 32 seeds). The
+       logic bench case with a +3 sigma dq_rx offset needs the logic
+       (pending: logic).
    * - LR13
      - A +-90 mV trim range covers only 3.4 sigma of the combined offset of
        dq_rx and the sampler.
      - serious
      - The range covers 5 sigma of the combined offset, about +-130 mV.
-     - The trim reaches -134 to +130 mV differential at slow
-       (sampler_offset.sp), and the 32-seed bench meets the 12 mV residual
-       row at every corner. The combined loop with dq_rx is not built
-       (pending: dq_rx).
+     - The combined loop measures the trim range behind dq_rx and holds it
+       to five times the rms combined offset (own row dq_rx_trim_cover). The
+       sampler got an 8-fin latch PMOS and a doubled trim DAC for it
+       (doc/notes/sampler-trim-coverage.md). The sampler's own 32-seed bench
+       meets the 12 mV residual row at every corner.
    * - LR14
      - A dq_rx that meets a loose row of its own would still fail the margin.
      - serious
      - dq_rx's eye at least 0.55 UI and its delay at least 19 ps at slow.
-     - Not built (pending: dq_rx).
+     - Own rows dq_rx_delay (at least 19 ps) and dq_rx_eye (at least
+       0.55 UI) at slow, from dq_rx_tb.sp in the blocks bench.
    * - LR15
      - Smaller slips: a no-edge close armed at opening, reads 3 word clocks
        apart that never release the strobe, a Vref match by net charge, and
@@ -376,5 +406,6 @@ The table lists the findings LR1 to LR15.
        adjacent passing offsets train.
      - The lane's bursts 0 and 4 follow a released gap of 4 word clocks or
        more, and the stand-in match bench compares the Vref disturbance per
-       transition (own row stand_in_match). The no-edge close and the gate
-       stage's rule are not built (pending: short-burst-close, logic).
+       transition (own row stand_in_match). The no-edge close is armed by the
+       first counted edge (dqs_gate_tb.sp, earliest-slot case). The gate
+       stage's rule needs the logic (pending: logic).

@@ -2,6 +2,7 @@
 // strobe_skew.cpp   Even and odd strobe delays from one receiver run
 // ----------------------------------------------------------------------------
 #include "strobe_skew.hpp"
+#include "text.hpp"
 
 #include <cstdio>
 #include <cstdlib>
@@ -13,23 +14,11 @@ namespace {
 
 [[noreturn]] void usage()
 {
-    std::fprintf(stderr, "usage: strobe_skew --data FILE --vdd V --edges N --from-ps T --stop-ps T\n");
+    std::fprintf(stderr, "usage: strobe_skew --data FILE --vdd V --edges N --from-ps T --stop-ps T\n"
+                         "                   [--even NAME --odd NAME] [--output-edge rising|falling]\n");
     std::exit(1);
 }
 
-double number(const std::string &text, const std::string &key)
-{
-    std::size_t used = 0;
-    double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception &) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size())
-        throw std::runtime_error(key + ": '" + text + "' is not a number");
-    return value;
-}
 
 void print_list(const char *name, const std::vector<double> &values)
 {
@@ -57,19 +46,27 @@ int main(int argc, char **argv)
             if (key == "--data") {
                 data = value;
             } else if (key == "--vdd") {
-                options.vdd = number(value, key);
+                options.vdd = kg::parse_number(value, key);
                 have_vdd = true;
             } else if (key == "--edges") {
-                double edges = number(value, key);
+                double edges = kg::parse_number(value, key);
                 if (edges != double(int(edges)))
                     throw std::runtime_error("--edges: '" + value + "' is not a whole number");
                 options.edges = int(edges);
                 have_edges = true;
             } else if (key == "--from-ps") {
-                options.from_ps = number(value, key);
+                options.from_ps = kg::parse_number(value, key);
                 have_from = true;
             } else if (key == "--stop-ps") {
-                stop_ps = number(value, key);
+                stop_ps = kg::parse_number(value, key);
+            } else if (key == "--even") {
+                options.even_column = value;
+            } else if (key == "--odd") {
+                options.odd_column = value;
+            } else if (key == "--output-edge") {
+                if (value != "rising" && value != "falling")
+                    throw std::runtime_error("--output-edge: '" + value + "' is neither rising nor falling");
+                options.falling_outputs = value == "falling";
             } else {
                 usage();
             }
@@ -77,7 +74,7 @@ int main(int argc, char **argv)
         if (data.empty() || !have_vdd || !have_edges || !have_from || stop_ps <= 0)
             usage();
 
-        kg::Waveform wave = kg::read_wrdata(data, {kg::kStrobeInput, kg::kStrobeEven, kg::kStrobeOdd}, stop_ps);
+        kg::Waveform wave = kg::read_wrdata(data, {kg::kStrobeInput, options.even_column, options.odd_column}, stop_ps);
         kg::StrobeSkew skew = kg::measure_strobe_skew(wave, options);
 
         std::printf("even_delay_ps %.4f\n", skew.even_mean_ps);

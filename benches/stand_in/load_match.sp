@@ -1,4 +1,4 @@
-kissing-gate sampler stand-in against the full sampler and capture latch
+kissing-gate sampler stand-in behind dq_rx against the full sampler and capture latch
 * ----------------------------------------------------------------------------
 * load_match.sp   Stand-in load against the full cells
 * ----------------------------------------------------------------------------
@@ -83,7 +83,8 @@ Cpad_load  pad_load 0 {200f*cscale}
 * ----------------------------------------------------------------------------
 * All eight DQs carry the same data, so each injects the same current into
 * Vref. One DQ on 8 kohm and 0.25 pF moves its node exactly as eight DQs
-* move the 1 kohm and 2 pF of the slice.
+* move the 1 kohm and 2 pF of the slice. Vref reaches only dq_rx's ref
+* input, so the samplers disturb it through dq_rx alone.
 
 Vvref_src  vref_src 0 0.125
 Rvref_full vref_src vref_full {8k}
@@ -93,18 +94,20 @@ Cvref_load vref_load 0 {2p*cscale/8}
 .ic v(vref_full)=0.125 v(vref_load)=0.125
 
 * ----------------------------------------------------------------------------
-* Full cells and stand-in
+* Full cells and stand-in, each side behind its own dq_rx
 * ----------------------------------------------------------------------------
 
-Xse_full pad_full vref_full clk_even_full code_lo code_lo code_lo code_lo code_lo code_lo code_hi
+Xrx_full pad_full vref_full code_lo outp_full outn_full vdd 0 dq_rx
+Xse_full outp_full outn_full clk_even_full code_lo code_lo code_lo code_lo code_lo code_lo code_hi
 +        qe qbe vdd 0 sampler
-Xso_full pad_full vref_full clk_odd_full  code_lo code_lo code_lo code_lo code_lo code_lo code_hi
+Xso_full outp_full outn_full clk_odd_full  code_lo code_lo code_lo code_lo code_lo code_lo code_hi
 +        qo qbo vdd 0 sampler
 Xce_full qe qbe de deb dne vdd 0 capture_latch
 Xco_full qo qbo do dob dno vdd 0 capture_latch
 
-Xse_load pad_load vref_load clk_even_load vdd 0 sampler_load
-Xso_load pad_load vref_load clk_odd_load  vdd 0 sampler_load
+Xrx_load pad_load vref_load code_lo outp_load outn_load vdd 0 dq_rx
+Xse_load outp_load outn_load clk_even_load vdd 0 sampler_load
+Xso_load outp_load outn_load clk_odd_load  vdd 0 sampler_load
 
 * ----------------------------------------------------------------------------
 * Run

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
-* sampler_load.sp   Vref and clock load of one sampler
+* sampler_load.sp   Clock and input load of one sampler
 * ----------------------------------------------------------------------------
 * The sampler's own clock, input and core devices with the trim DAC folded
 * to its lane code and no capture latch behind it. It stands for a sampler
-* of another DQ, whose decision is never read. Any change to these devices
+* of another DQ, whose decision is never read, with in and ref on the outp
+* and outn of that DQ's dq_rx. Any change to these devices
 * in cells/sampler.sp must be copied here and the match bench rerun.
 
 .subckt sampler_load in ref clk vdd vss
@@ -14,7 +15,7 @@ Nckp     clkb   clk    vdd    vdd   pmos_slvt l=20n nfin=2   $ as the sampler
 Cw_clkb  clkb   vss    {0.15f*cscale*wire_scale}
 
 * input switches, cal held low
-Nsin     inp    vdd    in     vss   nmos_slvt l=20n nfin=2   $ pad switch, gate on calb
+Nsin     inp    vdd    in     vss   nmos_slvt l=20n nfin=2   $ in switch, gate on calb
 Nscal    inp    vss    ref    vss   nmos_slvt l=20n nfin=2   $ calibration switch, off
 Nsref    refi   vdd    ref    vss   nmos_slvt l=20n nfin=2   $ ref switch
 Nsdum    refi   vss    ref    vss   nmos_slvt l=20n nfin=2   $ off copy of the ref switch
@@ -30,8 +31,8 @@ Cw_xq    xq     vss    {0.15f*cscale*wire_scale}
 Cw_xqb   xqb    vss    {0.15f*cscale*wire_scale}
 
 * regenerative latch
-Nlpq     q      qb     xq     vdd   pmos_rvt  l=20n nfin=4   $ as the sampler
-Nlpqb    qb     q      xqb    vdd   pmos_rvt  l=20n nfin=4   $ as the sampler
+Nlpq     q      qb     xq     vdd   pmos_rvt  l=20n nfin=8   $ as the sampler
+Nlpqb    qb     q      xqb    vdd   pmos_rvt  l=20n nfin=8   $ as the sampler
 Nlnq     q      qb     vss    vss   nmos_slvt l=20n nfin=2   $ as the sampler
 Nlnqb    qb     q      vss    vss   nmos_slvt l=20n nfin=2   $ as the sampler
 Cw_q     q      vss    {0.15f*cscale*wire_scale}
@@ -44,12 +45,12 @@ Nrxq     xq     clkb   vss    vss   nmos_slvt l=20n nfin=2   $ as the sampler
 Nrxqb    xqb    clkb   vss    vss   nmos_slvt l=20n nfin=2   $ as the sampler
 
 * trim varactors at code 32
-* Each side holds 32 fins with source and drain high and 32 with them low at
+* Each side holds 64 fins with source and drain high and 64 with them low at
 * that code, so the bits of a side are merged into two devices on fixed
 * levels.
-Nvq_hi   vdd    xq     vdd    vdd   pmos_slvt l=20n nfin=32  $ bit 5
-Nvq_lo   vss    xq     vss    vdd   pmos_slvt l=20n nfin=32  $ bits 0 to 4 and the fixed fin
-Nvqb_hi  vdd    xqb    vdd    vdd   pmos_slvt l=20n nfin=32  $ bits 0 to 4 and the fixed fin
-Nvqb_lo  vss    xqb    vss    vdd   pmos_slvt l=20n nfin=32  $ bit 5
+Nvq_hi   vdd    xq     vdd    vdd   pmos_slvt l=20n nfin=64  $ bit 5
+Nvq_lo   vss    xq     vss    vdd   pmos_slvt l=20n nfin=64  $ bits 0 to 4 and the fixed pair
+Nvqb_hi  vdd    xqb    vdd    vdd   pmos_slvt l=20n nfin=64  $ bits 0 to 4 and the fixed pair
+Nvqb_lo  vss    xqb    vss    vdd   pmos_slvt l=20n nfin=64  $ bit 5
 
 .ends sampler_load

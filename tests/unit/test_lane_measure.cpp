@@ -76,6 +76,8 @@ struct Lane {
     int flip_burst = -1, flip_beat = -1;
     int extra_word_burst = -1, dropped_word_burst = -1;
     double p_term = 1.0e-3, p_dq = 0.5e-3, p_strobe = 0.8e-3;
+    int lag_burst = -1;                // beat 0 of this burst clocked late
+    double lag = 0.0;
 };
 
 Lane clean_lane(int bursts = 8)
@@ -96,7 +98,7 @@ kg::Waveform build(const Lane &lane)
     std::map<std::string, Trace> traces;
     for (const auto &name : kg::lane_columns())
         traces[name] = Trace();
-    traces["vref"] = Trace(0.125);
+    traces["dq_outn"] = Trace(0.125);
     traces["word_clk"] = Trace(kVdd);
     traces["p_term"] = Trace(lane.p_term);
     traces["p_dq"] = Trace(lane.p_dq);
@@ -123,15 +125,17 @@ kg::Waveform build(const Lane &lane)
             double shift = 0.0;
             if (k > 0 && bits[std::size_t(k)] != bits[std::size_t(k - 1)])
                 shift = lane.jitter * pattern[transition++ % 5];
-            traces["dq"].step(arrival + k * ui + shift, bits[std::size_t(k)] ? kHigh : 0.0, 40);
+            traces["dq_outp"].step(arrival + k * ui + shift, bits[std::size_t(k)] ? kHigh : 0.0, 40);
         }
-        traces["dq"].step(arrival + 2000, 0.0, 40);
+        traces["dq_outp"].step(arrival + 2000, 0.0, 40);
 
         // Sampler clocks and what they capture
         std::vector<double> clock(kg::kBurstBeats, kNever);
         for (int k = 0; k < lane.clock_edges; ++k) {
             bool even = k % 2 == 0;
             clock[std::size_t(k)] = arrival + k * ui + (even ? lane.even_path : lane.odd_path);
+            if (k == 0 && int(b) == lane.lag_burst)
+                clock[0] += lane.lag;
             std::string name = even ? "clk_even" : "clk_odd";
             if (lane.odd_on_rising && !even)
                 continue;
@@ -439,9 +443,37 @@ int main()
         check::near(f.gate_close_margin_ps, 60.0, 0.01, "clean lane: close margin");
         check::near(f.word_setup_ps, 50.0, 0.01, "clean lane: word setup");
         check::near(f.word_hold_ps, 60.0, 0.01, "clean lane: word hold");
-        check::near(f.eye_centre_offset_ps, 50.0 - 62.5, 0.01, "clean lane: even clock early of the eye centre");
+        check::near(f.code0_offset_even_ps, 50.0 - 62.5, 0.01, "clean lane: even clock early of the eye centre");
+        check::near(f.code0_offset_odd_ps, 65.0 - 62.5, 0.01, "clean lane: odd clock late of the eye centre");
         check::expect(!eye.empty() && eye.front().time_ps >= 0 && eye.back().time_ps < 250,
                       "clean lane: eye traces within 2 UI");
+    }
+
+    // Sampling offset at code 0: worst beat, then the code's delay taken off
+    {
+        Lane lane = clean_lane();
+        lane.lag_burst = 2;
+        lane.lag = 7.0;
+        kg::LaneFigures f = measure(lane);
+        check::near(f.code0_offset_even_ps, 50.0 + 7.0 - 62.5, 0.01, "code 0: a late beat 0 sets the even worst");
+        check::near(f.code0_offset_odd_ps, 65.0 - 62.5, 0.01, "code 0: odd phase unchanged by an even lag");
+        f = kg::measure_lane(lane.stimulus, build(lane), kVdd, nullptr, 20.0, -10.0);
+        check::near(f.code0_offset_even_ps, 50.0 + 7.0 - 62.5 - 20.0, 0.01, "code 0: even code delay subtracted");
+        check::near(f.code0_offset_odd_ps, 65.0 - 62.5 + 10.0, 0.01, "code 0: odd shift with its own sign");
+        check::near(f.centre_offset_even_ps, 50.0 - 62.5 + 7.0 / 64, 0.001, "centre: even mean at the lane's codes");
+        check::near(f.centre_offset_odd_ps, 65.0 - 62.5, 0.01, "centre: odd mean at the lane's codes");
+        lane.lag = -7.0;
+        check::near(measure(lane).code0_offset_even_ps, 50.0 - 62.5, 0.01, "code 0: an early beat 0 is not the worst");
+        Lane odd_late = clean_lane();
+        odd_late.odd_path = 80.0;
+        odd_late.even_path = 40.0;
+        f = measure(odd_late);
+        check::near(f.code0_offset_even_ps, 40.0 - 62.5, 0.01, "code 0: phases kept apart, even");
+        check::near(f.code0_offset_odd_ps, 80.0 - 62.5, 0.01, "code 0: phases kept apart, odd");
+        Lane no_odd = clean_lane();
+        no_odd.odd_on_rising = true;
+        check::near(measure(no_odd).code0_offset_odd_ps, kg::kNotFoundLatePs, 0.01,
+                    "code 0: no odd clock reads as late, never as early");
     }
 
     // Sampling margins without jitter
@@ -575,7 +607,7 @@ int main()
         kg::Waveform dead;
         dead.time_ps = wave.time_ps;
         for (std::size_t i = 0; i < wave.names.size(); ++i)
-            dead.add(wave.names[i], wave.names[i] == "dq" ? std::vector<double>(wave.time_ps.size(), 0.0)
+            dead.add(wave.names[i], wave.names[i] == "dq_outp" ? std::vector<double>(wave.time_ps.size(), 0.0)
                                                           : wave.columns[i]);
         throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd); }, "at least 4", "dead DQ: too few crossings");
     }
@@ -630,6 +662,20 @@ int main()
 
     // Options
     check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b"}); }, "options: vdd required");
+    check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7"}); },
+                  "options: code shifts required");
+    check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7",
+                                                  "--code-shift-even-ps", "3"}); },
+                  "options: both code shifts required");
+    check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7",
+                                                  "--code-shift-even-ps", "3ps", "--code-shift-odd-ps", "0"}); },
+                  "options: garbled code shift");
+    {
+        kg::MeasureOptions options = kg::parse_measure_options(
+            {"--stim", "a", "--data", "b", "--vdd", "0.7", "--code-shift-even-ps", "12.5", "--code-shift-odd-ps", "-3"});
+        check::near(options.code_shift_even_ps, 12.5, 1e-9, "options: even code shift read");
+        check::near(options.code_shift_odd_ps, -3.0, 1e-9, "options: odd code shift read");
+    }
     check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7V"}); },
                   "options: garbled vdd");
     check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7", "--eye"}); },

@@ -135,6 +135,41 @@ int main()
         check::near(skew.even_lag_ps, 30.0, 0.01, "lag of a slow first edge");
     }
 
+    // Receiver outputs by name, timed on their falling edges
+    {
+        kg::Waveform gated = make_wave(Strobe{});
+        kg::Waveform wave;
+        wave.time_ps = gated.time_ps;
+        wave.add(kg::kStrobeInput, gated.column(kg::kStrobeInput));
+        std::vector<double> even_fall, odd_fall;
+        for (double value : gated.column(kg::kStrobeEven))
+            even_fall.push_back(kVdd - value);
+        for (double value : gated.column(kg::kStrobeOdd))
+            odd_fall.push_back(kVdd - value);
+        wave.add("strobe_b", even_fall);
+        wave.add("strobe", odd_fall);
+
+        kg::StrobeSkewOptions falling = options();
+        falling.even_column = "strobe_b";
+        falling.odd_column = "strobe";
+        falling.falling_outputs = true;
+        kg::StrobeSkew skew = kg::measure_strobe_skew(wave, falling);
+        check::near(skew.even_mean_ps, 20.0, 0.01, "even delay on a falling strobe_b");
+        check::near(skew.odd_mean_ps, 25.0, 0.01, "odd delay on a falling strobe");
+        check::near(skew.lag_ps, 10.0, 0.01, "lag on falling outputs");
+
+        kg::StrobeSkewOptions rising = falling;
+        rising.falling_outputs = false;
+        check::throws([&] { kg::measure_strobe_skew(wave, rising); }, "rising edges of falling outputs fail");
+        kg::StrobeSkewOptions swapped = falling;
+        swapped.even_column = "strobe";
+        swapped.odd_column = "strobe_b";
+        check::throws([&] { kg::measure_strobe_skew(wave, swapped); }, "swapped receiver outputs fail");
+        kg::StrobeSkewOptions unknown = falling;
+        unknown.odd_column = "strobe_c";
+        check::throws([&] { kg::measure_strobe_skew(wave, unknown); }, "an unknown output column fails");
+    }
+
     // Crossings count once through ripple inside the band
     {
         std::vector<double> time{0, 1, 2, 3, 4, 5, 6};

@@ -178,7 +178,7 @@ double take_clock(Phase &phase, double arrival, double ui)
 const std::vector<std::string> &lane_columns()
 {
     static const std::vector<std::string> names{
-        "time", "dq", "vref", "dqst", "dqsc", "gate_open", "clk_even", "clk_odd", "word_clk",
+        "time", "dq_outp", "dq_outn", "dqst", "dqsc", "gate_open", "clk_even", "clk_odd", "word_clk",
         "ev0", "ev1", "ev2", "ev3", "od0", "od1", "od2", "od3", "p_term", "p_dq", "p_strobe"};
     return names;
 }
@@ -187,6 +187,7 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
 {
     MeasureOptions options;
     bool have_vdd = false;
+    int shifts_given = 0;
     for (std::size_t i = 0; i < args.size(); ++i) {
         const std::string &key = args[i];
         if (i + 1 >= args.size())
@@ -200,6 +201,15 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
             options.eye_csv = value;
         } else if (key == "--match") {
             options.match_path = value;
+        } else if (key == "--code-shift-even-ps" || key == "--code-shift-odd-ps") {
+            char *end = nullptr;
+            errno = 0;
+            double shift = std::strtod(value.c_str(), &end);
+            if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE ||
+                !(std::fabs(shift) < 1000.0))
+                throw std::runtime_error(key + ": '" + value + "' is not a delay in ps");
+            (key == "--code-shift-even-ps" ? options.code_shift_even_ps : options.code_shift_odd_ps) = shift;
+            shifts_given |= key == "--code-shift-even-ps" ? 1 : 2;
         } else if (key == "--vdd") {
             char *end = nullptr;
             errno = 0;
@@ -215,12 +225,16 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
     if (!have_vdd)
         throw std::runtime_error("--vdd V is required");
     if (!options.match_path.empty()) {
-        if (!options.stim_path.empty() || !options.data_path.empty() || !options.eye_csv.empty())
+        if (!options.stim_path.empty() || !options.data_path.empty() || !options.eye_csv.empty() ||
+            shifts_given != 0)
             throw std::runtime_error("--match FILE takes no lane files");
         return options;
     }
     if (options.stim_path.empty() || options.data_path.empty())
         throw std::runtime_error("--stim FILE and --data FILE are required");
+    if (shifts_given != 3)
+        throw std::runtime_error("--code-shift-even-ps PS and --code-shift-odd-ps PS are required");
+    options.have_code_shift = true;
     return options;
 }
 
@@ -228,7 +242,8 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
 // Measurement
 // ----------------------------------------------------------------------------
 
-LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd, std::vector<EyeSample> *eye)
+LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd, std::vector<EyeSample> *eye,
+                         double code_shift_even_ps, double code_shift_odd_ps)
 {
     if (!(vdd > 0.0))
         throw std::runtime_error("vdd must be positive");
@@ -400,8 +415,8 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
     figures.gate_open_margin_ps = open_worst;
     figures.gate_close_margin_ps = close_worst;
 
-    // Eye at the sampler input, folded on the sent bit grid
-    std::vector<double> dq_diff = difference(wave.column("dq"), wave.column("vref"));
+    // Eye at the sampler input, zero crossings of outp - outn on the sent bit grid
+    std::vector<double> dq_diff = difference(wave.column("dq_outp"), wave.column("dq_outn"));
     std::vector<double> dq_cross = crossings(time, dq_diff, 0.0, Edge::Either);
     std::vector<double> offsets;
     bool closed = false;
@@ -421,22 +436,27 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
     figures.eye_crossings = int(offsets.size());
     if (figures.eye_crossings < kMinEyeCrossing)
         throw std::runtime_error("only " + std::to_string(offsets.size()) +
-                                 " DQ crossings of Vref in the bursts, at least 4 are needed");
+                                 " zero crossings of outp - outn in the bursts, at least 4 are needed");
     double early = *std::min_element(offsets.begin(), offsets.end());
     double late = *std::max_element(offsets.begin(), offsets.end());
     figures.eye_width_ui = closed ? 0.0 : (ui - (late - early)) / ui;
     double centre = (early + late + ui) / 2;
 
-    // Sampling point against the eye and the DQ crossings
-    std::vector<double> centre_offsets;
+    // Sampling point against the eye centre of its own beat, referred to code 0
+    double code0_worst[2] = {-INFINITY, -INFINITY};
+    double centre_sum[2] = {0.0, 0.0};
+    int centre_count[2] = {0, 0};
+    const double code_shift[2] = {code_shift_even_ps, code_shift_odd_ps};
     double left_worst = INFINITY, right_worst = INFINITY;
     for (std::size_t b = 0; b < count; ++b)
         for (int k = 0; k < kBurstBeats; ++k) {
             double clock = strobes[b].clock_ps[k];
             if (std::isnan(clock))
                 continue;
-            if (k % 2 == 0)
-                centre_offsets.push_back(clock - (lane.bursts[b].start_ps + k * ui + channel + centre));
+            double offset = clock - (lane.bursts[b].start_ps + k * ui + channel + centre) - code_shift[k % 2];
+            code0_worst[k % 2] = std::max(code0_worst[k % 2], offset);
+            centre_sum[k % 2] += offset + code_shift[k % 2];
+            ++centre_count[k % 2];
             double before = last_at_or_before(dq_cross, clock);
             double after = first_after(dq_cross, clock);
             if (!std::isnan(before))
@@ -448,12 +468,14 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
         figures.sampling_left_ps = left_worst;
     if (std::isfinite(right_worst))
         figures.sampling_right_ps = right_worst;
-    if (!centre_offsets.empty()) {
-        double sum = 0.0;
-        for (double offset : centre_offsets)
-            sum += offset;
-        figures.eye_centre_offset_ps = sum / double(centre_offsets.size());
-    }
+    if (std::isfinite(code0_worst[0]))
+        figures.code0_offset_even_ps = code0_worst[0];
+    if (std::isfinite(code0_worst[1]))
+        figures.code0_offset_odd_ps = code0_worst[1];
+    if (centre_count[0] > 0)
+        figures.centre_offset_even_ps = centre_sum[0] / centre_count[0];
+    if (centre_count[1] > 0)
+        figures.centre_offset_odd_ps = centre_sum[1] / centre_count[1];
 
     // Eye traces, 2 UI each with the crossings at 0.5 and 1.5 UI
     if (eye) {
@@ -465,7 +487,7 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
                 auto it = std::lower_bound(time.begin(), time.end(), from);
                 for (; it != time.end() && *it < from + 2 * ui; ++it) {
                     std::size_t i = std::size_t(it - time.begin());
-                    eye->push_back({trace, *it - from, wave.column("dq")[i]});
+                    eye->push_back({trace, *it - from, dq_diff[i]});
                 }
             }
     }
@@ -521,7 +543,10 @@ std::string format_figures(const LaneFigures &figures)
     real("energy_pj_per_bit", figures.energy_pj_per_bit, 5);
     real("word_setup_ps", figures.word_setup_ps, 2);
     real("word_hold_ps", figures.word_hold_ps, 2);
-    real("eye_centre_offset_ps", figures.eye_centre_offset_ps, 2);
+    real("code0_offset_even_ps", figures.code0_offset_even_ps, 2);
+    real("code0_offset_odd_ps", figures.code0_offset_odd_ps, 2);
+    real("centre_offset_even_ps", figures.centre_offset_even_ps, 2);
+    real("centre_offset_odd_ps", figures.centre_offset_odd_ps, 2);
     real("sampling_left_ps", figures.sampling_left_ps, 2);
     real("sampling_right_ps", figures.sampling_right_ps, 2);
     return out;

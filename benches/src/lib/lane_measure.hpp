@@ -14,6 +14,9 @@ namespace kg {
 // Printed in place of a time that could not be found, so it never passes a min of 0
 constexpr double kNotFoundPs = -1000.0;
 
+// Printed in place of a sampling offset that could not be found, so it never passes a max
+constexpr double kNotFoundLatePs = 1000.0;
+
 struct LaneFigures {
     int bit_errors = 0;
     int bits_compared = 0;
@@ -30,7 +33,10 @@ struct LaneFigures {
     double energy_pj_per_bit = 0.0;
     double word_setup_ps = kNotFoundPs;
     double word_hold_ps = kNotFoundPs;
-    double eye_centre_offset_ps = kNotFoundPs;
+    double code0_offset_even_ps = kNotFoundLatePs;
+    double code0_offset_odd_ps = kNotFoundLatePs;
+    double centre_offset_even_ps = kNotFoundLatePs;   // mean over beats, at the lane's codes
+    double centre_offset_odd_ps = kNotFoundLatePs;
     double sampling_left_ps = kNotFoundPs;
     double sampling_right_ps = kNotFoundPs;
 };
@@ -47,13 +53,17 @@ struct MeasureOptions {
     std::string eye_csv;
     std::string match_path;   // stand-in match bench data, in place of a lane
     double vdd = 0.0;
+    double code_shift_even_ps = 0.0;   // delay of the lane's code less that of code 0
+    double code_shift_odd_ps = 0.0;
+    bool have_code_shift = false;
 };
 
 const std::vector<std::string> &lane_columns();
 
 MeasureOptions parse_measure_options(const std::vector<std::string> &args);
 LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd,
-                         std::vector<EyeSample> *eye = nullptr);
+                         std::vector<EyeSample> *eye = nullptr, double code_shift_even_ps = 0.0,
+                         double code_shift_odd_ps = 0.0);
 std::string format_figures(const LaneFigures &figures);
 void write_eye_csv(const std::string &path, const std::vector<EyeSample> &eye);
 

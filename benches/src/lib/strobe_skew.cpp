@@ -55,8 +55,8 @@ StrobeSkew measure_strobe_skew(const Waveform &wave, const StrobeSkewOptions &op
 
     const auto &time = wave.time_ps;
     const auto &input = wave.column(kStrobeInput);
-    const auto &even_out = wave.column(kStrobeEven);
-    const auto &odd_out = wave.column(kStrobeOdd);
+    const auto &even_out = wave.column(options.even_column);
+    const auto &odd_out = wave.column(options.odd_column);
 
     // Pad crossings, a rise first because the preamble holds DQS_T low
     auto rises = banded_crossings(time, input, 0.0, options.input_band_v, true, options.from_ps);
@@ -76,17 +76,21 @@ StrobeSkew measure_strobe_skew(const Waveform &wave, const StrobeSkewOptions &op
     std::sort(halves.begin(), halves.end());
     double half_period = halves[halves.size() / 2];
 
-    // Output rises, every one of them paired with a pad crossing
+    // Output edges, every one of them paired with a pad crossing
     double level = options.vdd / 2;
     double band = options.output_band * options.vdd;
-    auto even_rises = banded_crossings(time, even_out, level, band, true, options.from_ps);
-    auto odd_rises = banded_crossings(time, odd_out, level, band, true, options.from_ps);
+    bool rising = !options.falling_outputs;
+    const std::string verb = rising ? " rises " : " falls ";
+    const std::string &even_name = options.even_column;
+    const std::string &odd_name = options.odd_column;
+    auto even_rises = banded_crossings(time, even_out, level, band, rising, options.from_ps);
+    auto odd_rises = banded_crossings(time, odd_out, level, band, rising, options.from_ps);
     if (even_rises.size() != edges)
-        throw std::runtime_error(std::string(kStrobeEven) + " rises " + std::to_string(even_rises.size()) +
-                                 " times for " + std::to_string(edges) + " pad rises");
+        throw std::runtime_error(even_name + verb + std::to_string(even_rises.size()) + " times for " +
+                                 std::to_string(edges) + " pad rises");
     if (odd_rises.size() != edges)
-        throw std::runtime_error(std::string(kStrobeOdd) + " rises " + std::to_string(odd_rises.size()) +
-                                 " times for " + std::to_string(edges) + " pad falls");
+        throw std::runtime_error(odd_name + verb + std::to_string(odd_rises.size()) + " times for " +
+                                 std::to_string(edges) + " pad falls");
 
     // Each output edge must land before the next pad crossing, which
     // catches swapped outputs and a swapped input polarity
@@ -95,10 +99,10 @@ StrobeSkew measure_strobe_skew(const Waveform &wave, const StrobeSkewOptions &op
         double even_limit = falls[k];
         double odd_limit = k + 1 < edges ? rises[k + 1] : falls[k] + half_period;
         if (!(even_rises[k] > rises[k] && even_rises[k] < even_limit))
-            throw std::runtime_error(std::string(kStrobeEven) + " edge " + std::to_string(k + 1) +
+            throw std::runtime_error(even_name + " edge " + std::to_string(k + 1) +
                                      " is not between its pad rise and the next pad crossing");
         if (!(odd_rises[k] > falls[k] && odd_rises[k] < odd_limit))
-            throw std::runtime_error(std::string(kStrobeOdd) + " edge " + std::to_string(k + 1) +
+            throw std::runtime_error(odd_name + " edge " + std::to_string(k + 1) +
                                      " is not between its pad fall and the next pad crossing");
         result.even_ps.push_back(even_rises[k] - rises[k]);
         result.odd_ps.push_back(odd_rises[k] - falls[k]);

@@ -21,11 +21,14 @@ struct StrobeSkewOptions {
     double from_ps = 0.0;          // search starts here, inside the static preamble
     double input_band_v = 0.05;    // pad crossing counts after leaving this band
     double output_band = 0.1;      // share of vdd, the same for the outputs
+    std::string even_column = kStrobeEven;
+    std::string odd_column = kStrobeOdd;
+    bool falling_outputs = false;  // time each phase on its output's fall
 };
 
 struct StrobeSkew {
-    std::vector<double> even_ps;   // pad rising crossing to gstrobe rising, per edge
-    std::vector<double> odd_ps;    // pad falling crossing to gstrobe_b rising
+    std::vector<double> even_ps;   // pad rising crossing to the even output edge, per edge
+    std::vector<double> odd_ps;    // pad falling crossing to the odd output edge
     double even_mean_ps = 0.0;     // edges after the first
     double odd_mean_ps = 0.0;
     double skew_ps = 0.0;          // odd less even

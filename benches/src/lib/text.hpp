@@ -1,0 +1,13 @@
+// ----------------------------------------------------------------------------
+// text.hpp   Number parsing for command lines
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+namespace kg {
+
+// Whole text as a number, or an error naming the option
+double parse_number(const std::string &text, const std::string &key);
+
+}  // namespace kg

@@ -1,6 +1,6 @@
 # kissing-gate
 
-kissing-gate is the read slice of an LPDDR5-style x8 DRAM interface on ASAP7 FinFETs, at 8 Gb/s per DQ for a 0.7 V SoC. The DRAM forwards a 4 GHz differential read strobe (DQS), which is received once per byte, gated and delayed on two paths with their own codes. Its delayed rising edges clock the even sampler of every DQ and its falling edges the odd sampler, and each phase is deserialised 1:4 into an 8-bit word per DQ. Receive-enable gating is what sets the design apart: the gate opens inside the 2 tCK static preamble, at a slot of the controller's 4 GHz clock, counts the burst's sixteen strobe edges and closes inside the postamble, so the edges that crosstalk raises on the released strobe between bursts never reach a sampler.
+kissing-gate is the read slice of an LPDDR5-style x8 DRAM interface on ASAP7 FinFETs, at 8 Gb/s per DQ for a 0.7 V SoC. The DRAM forwards a 4 GHz differential read strobe (DQS), which is received once per byte, gated and delayed on two paths with their own codes. Each DQ passes a front end whose first stage is a copy of the strobe receiver's, so both paths share that delay. The delayed rising edges clock the even sampler of every DQ and the falling edges the odd sampler, and each phase is deserialised 1:4 into an 8-bit word per DQ. Receive-enable gating is what sets the design apart: the gate opens inside the 2 tCK static preamble, at a slot of the controller's 4 GHz clock, counts the burst's sixteen strobe edges and closes inside the postamble, so the edges that crosstalk raises on the released strobe between bursts never reach a sampler.
 
 This is a pre-layout design on the kit's predictive models. Every block of the data path is a hand-written transistor subcircuit, and the lane is simulated in ngspice from a bench DRAM model through a five-line coupled channel into the slice.
 
@@ -11,12 +11,12 @@ One DQ of eight and the shared strobe path are shown.
 ```
  DRAM model         coupled channel, 5 lines          read slice (ASAP7, 0.7 V)
  +-----------+  AGG_A ======================== pad_odt
- | LVSTL     |  DQ    ======================== pad_odt --+--> sampler even --> capture_latch --> deser4 --+
- | 40 ohm    |  AGG_B ======================== pad_odt   +--> sampler odd  --> capture_latch --> deser4 --+--> word[7:0]
- | VDDQ 0.5 V|  DQS_T ======================== pad_odt --+        ^ clk_even          ^ clk_odd   word_clock --> word_clk
+ | LVSTL     |  DQ    ======================== pad_odt --> dq_rx ==+==> sampler even --> capture_latch --> deser4 --+
+ | 40 ohm    |  AGG_B ======================== pad_odt     ^ Vref   +==> sampler odd  --> capture_latch --> deser4 --+--> word[7:0]
+ | VDDQ 0.5 V|  DQS_T ======================== pad_odt --+              ^ clk_even         ^ clk_odd    word_clock --> word_clk
  | 30 ps     |  DQS_C ======================== pad_odt --+--> dqs_rx --> dqs_gate --> strobe_delay (even leg, odd leg)
- +-----------+                                                       ^ clk4g, open_req, ph    ^ even code, odd code
-                     Vref 125 mV (bench, through 1 kohm) --> 2 pF on die --> sampler ref inputs
+ +-----------+                                               ^ gate_open  ^ clk4g, open_req, ph     ^ even code, odd code
+                     Vref 125 mV (bench, through 1 kohm) --> 2 pF on die --> dq_rx reference inputs
 ```
 
 ## Results

@@ -2,41 +2,58 @@
 
 ## 1 Design
 
-The receiver contains two PMOS-input amplifiers with NMOS mirror loads, one for each output, with their inputs swapped. Each has a 16-fin SLVT input pair and an 18-fin LVT tail of about 100 uA at tt, mirrored from a 30 kohm (times rscale) reference. Each amplifier drives a 6P/9N SLVT inverter, and a 2-fin cross-coupled pair on strobe and strobe_b ties the two outputs together. The reasons for the output stage are given in the note on the duty-cycle error over corners.
+The receiver is a two-stage PMOS-input amplifier followed by CMOS inverters. The first stage is a 48-fin SLVT pair with one 48-fin LVT tail of about 460 uA at tt and 1 kohm loads to vss. Its DC gain at a 125 mV input common mode is 1.9 at tt and 1.4 at slow, and its outputs sit near 0.23 V at tt, where a second PMOS-input stage has headroom. Its bias is a 4-fin LVT diode on 6 kohm (times rscale), inside the cell. dq_rx carries an exact copy of the first stage and its bias, so that the two paths share that delay over corners.
 
-## 2 Testbench
+The second stage is two mirror-loaded amplifiers with swapped inputs, one for each output. Each has a 32-fin SLVT pair, a 32-fin SLVT mirror and a 56-fin LVT tail, and a 1.5 kohm resistor from its output to its own mirror node limits the output swing. A 9P/15N SLVT inverter on each amplifier drives strobe and strobe_b. Because each phase leaves through its own amplifier, the gate's even phase (the fall of strobe_b) and odd phase (the fall of strobe) each see one amplifier's offset. The output stage has no positive feedback. The design failures met on the way are in the notes on the output threshold, the mirror swing, the skew at slow and the idle offset.
 
-benches/dqs_rx_tb.sp drives each leg from a 40 ohm source (VDDQ of the corner) through an RC that gives 45 to 46 ps 20-80% edges at the pad. Each pad carries its own pad_odt with en high. Each output is loaded by one NAND2 and one NOR2 input of 2 fins N and P. The pattern is 1 ns released with three 25 mV bumps on dqs_t, a 2 tCK static preamble, 16 edges at 4 GHz, a 1.5 tCK postamble and release. The run is repeated with the driven levels lifted by 50 mV (50 to 300 mV at the pad). Delay is taken from the crossing of dqs_t and dqs_c at the pad to the 50% point of the output. The duty-cycle error is the output high time less the input high time, worst of 8 pulses, and the skew is strobe_b less strobe at each of the 16 crossings, worst case. Every measure is checked, and a deck with dqs_t and dqs_c swapped at the receiver was run once at tt to confirm that the checks fail it (6 failures reported).
+While gate_open is low, two 16-fin LVT sources mirrored from the bias are switched on. One feeds the mirror node of amplifier a, which pulls two_a down, and the other feeds two_b. A released strobe then reads high (strobe high, strobe_b low) until DQS_C rises past the idle offset. The offset is removed as soon as the gate opens, which it does inside the preamble.
+
+## 2 Ports
+
+The ports follow the architecture's block table.
+
+| Port | Direction | Function |
+|---|---|---|
+| dqs_t, dqs_c | in | strobe pads, common mode 0 to 250 mV |
+| gate_open | in | high while the gate is open, low adds the idle offset |
+| strobe | out | high when dqs_t > dqs_c |
+| strobe_b | out | complement of strobe |
+| vdd, vss | supply | 0.7 V |
+
+In the lane the instance is `Xdqs_rx dqst_pad dqsc_pad gate_open strobe strobe_b vdd_strobe 0 dqs_rx`, with gate_open the net that dqs_gate drives.
 
 ## 3 Results
 
-The figures below come from benches/dqs_rx_tb.sp at each corner, with the pad swinging 0 to 250 mV. Every run reached its stop time and reported no failure.
+The figures below come from transistors. The delays, skews and idle offsets are from benches/dqs_rx_mismatch.sh with the channel's own strobe (run folders runs/rx/final2/mismatch/CORNER), and the thresholds, hysteresis and current from benches/dqs_rx_tb.sp (runs/rx/final4/tb/tt and fast, runs/rx/final3/tb/slow, the same deck). The gate in these runs is cells/dqs_gate.sp of the last commit, and pad_odt, the delay line and the samplers are also those of the last commit.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Rise delay | 15.6 ps | 20.6 ps | 12.1 ps |
-| Fall delay | 16.2 ps | 19.7 ps | 13.4 ps |
-| Duty-cycle error, worst pulse | 0.5 ps | 0.9 ps | 1.3 ps |
-| strobe to strobe_b skew, worst edge | 0.5 ps | 0.9 ps | 1.3 ps |
-| Outputs settled, time after the preamble's 50% point | 3 ps | 11 ps | -1 ps |
-| Supply current, preamble | 199 uA | 164 uA | 253 uA |
-| Supply current, burst | 233 uA | 195 uA | 295 uA |
-| Supply current, released | 356 uA | 279 uA | 480 uA |
-| Burst power | 163 uW | 129 uW | 217 uW |
+| Delay, pad crossing to receiver output (ps) | 11.88 | 14.05 | 10.29 |
+| Rising / falling outputs (ps) | 10.43 / 11.88 | 14.05 / 14.00 | 8.11 / 10.29 |
+| Delay, pad crossing to gated strobe (ps) | 17.67 | 22.53 | 14.65 |
+| First-edge lag at the receiver output (ps) | 0.60 | 0.55 | 0.63 |
+| Even/odd skew, worst of 32 seeds (ps) | 7.89 | 8.55 | 8.19 |
+| Even/odd skew, nominal (ps) | 0.01 | 0.32 | -0.14 |
+| Idle offset, slow ramp (mV) | 65.5 | 79.9 | 59.7 |
+| Idle offset, smallest of 32 seeds (mV) | 36.2 | 44.0 | 29.2 |
+| Hysteresis on the idle ramp (mV) | 0.70 | 0.78 | 0.58 |
+| Offset / hysteresis with the gate open (mV) | -3.30 / 0.71 | -1.46 / 0.81 | -4.11 / 0.60 |
+| strobe / strobe_b 60 ps into the preamble (V) | 0.014 / 0.691 | 0.034 / 0.591 | 0.006 / 0.733 |
+| Supply current in a burst (mA) | 1.35 | 1.06 | 1.78 |
+| Own checks of benches/dqs_rx_tb.sp failed | 0 | 1 | 0 |
 
-The same bench with the driven levels lifted by 50 mV gives the figures below.
+The delay is the larger of two means, one taken on the rising outputs and one on the falling outputs that the gate switches on. The stage budget of the architecture, section 4, is 12 ps at tt and 15 ps at slow, and the skew row is 10 ps at every corner. Every figure meets them. One eighth of the burst current at tt is 0.015 pJ/bit.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Rise delay | 14.7 ps | 18.5 ps | 11.9 ps |
-| Fall delay | 15.4 ps | 18.5 ps | 13.1 ps |
-| Duty-cycle error, worst pulse | 0.7 ps | 0.1 ps | 1.2 ps |
-| strobe to strobe_b skew, worst edge | 0.7 ps | 0.1 ps | 1.2 ps |
+The outputs do not reach the rails. The clamped amplifiers keep each inverter's input near its threshold, so the inverter conducts through both devices, and at slow strobe_b settles at 0.59 V (89% of vdd) after the preamble. This fails the bench's own 90% settling check at slow, and it is a weakness that a second inverter would remove at the cost of a few picoseconds. With 3 sigma of pair offset towards high and the gate closed, strobe_b sits at 0.50 V in the preamble at slow (benches/gate_idle_tb.sp), which the gate still reads as high.
 
 ## 4 Released strobe
 
-While both legs sit at 0 V, both amplifiers rest at their balance point and the cross-coupled pair holds the last state. After the postamble strobe stays low (0.08 V at tt) and strobe_b stays at a weak high (0.56 V at tt, 0.48 V at slow). The bench starts the released interval in the opposite state (strobe high) to measure the worst settling, and the three 25 mV bumps on dqs_t moved strobe by less than 20 mV without changing the state. Note that the state held at power-up is set by mismatch, so dqs_gate must not rely on either level before the preamble. The released current is higher than the driven one because both amplifier outputs rest near 0.31 V, where the output inverters conduct.
+With gate_open low and both legs at 0 V, strobe sits high and strobe_b low. As a released DQS_C decays after the postamble, strobe rises once, when DQS_C falls below the idle offset, and then stays high with the crosstalk of both aggressors present (benches/gate_idle_tb.sp, note on gate openings on an idle-high released strobe). The preamble, about -200 mV at the pads after the channel, reads low with more than 100 mV to spare, and gate_open switching inside the preamble leaves strobe below 10% of vdd.
+
+With gate_open high and a released strobe, a nominal receiver rests between the thresholds of its two outputs, so strobe and strobe_b can both sit high. The gate never opens there, because the idle offset is on until it does.
+
+The hysteresis printed by the slow ramps (below 1 mV) is the receiver's delay times the 20 mV/ns ramp, taken twice, and not a latch. The open offset of about -4 mV is the systematic threshold of strobe's own amplifier and inverter, which the even and odd phases share in sign.
 
 ## 5 Not run
 
-No mismatch seeds were run on this bench. The even and odd skew over 32 seeds is measured by benches/dqs_rx_mismatch.sh in the blocks bench (doc/notes/dqs_rx-mismatch.md). The doubled wire load (wire_scale = 2) was not run.
+The doubled wire load (wire_scale = 2) was not run. No lane was run with the new receiver. The receiver was not run with the gate that is being changed, and the stand-in of the gate's inputs in the seed run copies the gate of the last commit. The 250 mV input common mode was run only in benches/dqs_rx_tb.sp (the lifted run), not with the channel.

@@ -49,3 +49,18 @@ The bench tells a poor stand-in from a good one. With the earlier sampler at tt 
 ## 4 Keeping it in step
 
 The stand-in copies sizes from cells/sampler.sp, so any change there (the trim DAC above all, whose varactors set most of the Vref disturbance) must be copied into sampler_load.sp. The match bench then shows whether the copy holds, and it fails above 5%.
+
+## 5 Behind dq_rx
+
+With dq_rx in front of the samplers, Vref reaches only the eight dq_rx ref inputs, and each sampler's in and ref pins hang on its own dq_rx's outp and outn. Each of the seven other DQs is now a dq_rx on its aggressor pad driving two stand-ins, and sampler_load keeps its ports. The match bench puts a dq_rx in front of each side, so the samplers reach Vref only through it, and it still compares the clock pin charge and the Vref disturbance per DQ transition with lane_measure `--match`.
+
+The table below gives the errors from transistors (`load_match.sp` with dq_rx, sampler and capture_latch from cells/, run folders runs/dq/match_CORNER, about 13 CPU seconds each).
+
+| Quantity (error %) | tt | slow | fast |
+|---|---|---|---|
+| Clock pin charge, worst of four | 0.01 | 0.03 | 0.02 |
+| Vref on rising DQ transitions | 0.01 | 0.01 | 0.00 |
+| Vref on falling DQ transitions | 0.01 | 0.01 | 0.00 |
+| load_match_error_pct | 0.01 | 0.03 | 0.02 |
+
+The Vref disturbance with all eight DQs switching is now 0.59 mV peak to peak on a rising transition at tt and 0.51 mV on a falling one, nearly all of it from dq_rx's input pair, which both sides share. The bench therefore no longer tests the stand-in's Vref load, only its clock load and what reaches Vref back through dq_rx.

@@ -56,3 +56,5 @@ Most of those stops fell near a word_clk edge. With word_clk loaded by its FIFO 
 | eight bursts, slow, 3 ps | ran to its end, the same 4 errors, 21% fewer iterations, eye width 0.28 ps and sampling point 0.16 ps or less from the 2 ps lane |
 
 A 3 ps ceiling is therefore the next setting for the lane (run folders F3_tt, F3_slow and F3_fast), and 4 ps is ruled out because it stops the fast lane before its first burst. These runs used the cells from before the sampler's trim change, and the sign-off run of this tree was made at 2 ps, so the deck keeps 2 ps until a sign-off run confirms 3 ps on the current cells. The other benches keep 2 ps.
+
+With the DQ front end, the fold-back delay line and the revised receiver and gate, the lane was tried at a 3 ps ceiling. In the recorded code sweeps (benches/code_sweep.sh, one-burst lanes) every point ran to its end at tt and slow. At fast, gate slot 6 stopped at 2.49 ns with a time step that was too small (trouble at xchannel.d15, runs/me/sweeproot/runs/sweep/fast/gate/6), just as the first strobe edges reach a gate that opens after them, and the same netlist ran to its end at 2 ps (runs/me/sweeproot/runs/slot6_2ps). The eight-burst lanes at 3 ps ran to their ends at tt and slow with 0 errors in 128 bits, about 22 CPU minutes each on a loaded machine, but the fast lane stopped at 18.64 ns (trouble at xchannel.t18, runs/me/int/lane_fast). The deck therefore keeps 2 ps, and the code sweeps recorded at 3 ps stand as they are, because they choose codes to the nearest code and slot, not to a fraction of a picosecond.

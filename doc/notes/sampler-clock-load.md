@@ -6,7 +6,7 @@ The sampler clock pin drives only the gates of a local clock inverter (3 NMOS fi
 
 The capacitance is the charge through the pin over one rising and one falling edge, divided by twice the supply, so it includes the Miller charge of the inverter. It was measured in the sampler testbench (sampler_tb.sp) with the pin driven by a bench inverter that also carries the other 15 pins and a 12 fF spine, which gives a delay-line-like edge at the pin, and with the capture latch as the sampler's load.
 
-The following table gives the measured pin capacitance at each corner (run folders runs/sampler/tb_tt, tb_slow and tb_fast, transistors). The tail grew from 12 to 20 fins and the xq and xqb resets from 1 to 2 fins for the trim range (sampler-trim-range.md), and the pin figures did not move at the resolution shown.
+The following table gives the measured pin capacitance at each corner (run folders runs/sampler/tb_tt, tb_slow and tb_fast, transistors). The tail grew from 12 to 20 fins and the xq and xqb resets from 1 to 2 fins for the trim range (sampler-trim-range.md), and the pin figures did not move at the resolution shown. They did not move either when the latch PMOS went to 8 fins and the varactors were doubled (runs/sampler2/tb_CORNER, sampler-trim-coverage.md).
 
 | Corner | Pin capacitance (fF) | Clock 20-80 % rise at the pin (ps) |
 |--------|----------------------|------------------------------------|

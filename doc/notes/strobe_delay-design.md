@@ -1,23 +1,16 @@
-# strobe_delay: per-phase strobe delay line
+# strobe_delay: fold-back delay line
 
 ## 1 Design
 
-Each phase has its own leg: in drives clk_even and in_b drives clk_odd, both
-non-inverting. A leg contains a chain of 16 inverter pairs, whose input and
-pair outputs are taps 0 to 16, two tap buses, an 8-slice phase interpolator
-and a two-stage output driver. Tap selection is merged into the interpolator
-inputs. Tri-state inverters put the even taps (0, 2 .. 16) on bus a and the
-odd taps (1, 3 .. 15) on bus b, and each of the eight interpolator slices is a
-pair of 1-fin tri-state inverters that drives the mix node from one bus. Code
-0 therefore passes through one select tri-state, one slice and the driver.
+Each phase has its own leg (in drives clk_even, in_b drives clk_odd, both non-inverting). A leg contains an input inverter, a fold-back line of 16 cells, an exit gate with a binary-weighted switched load, and one output inverter. Code bits 3 to 6 select the cell where the strobe turns back, and bits 0 to 2 switch 1, 2 and 4 load units onto the exit node. Code 0 passes the input inverter, the turn gate of cell 0, the exit gate and the driver. No bus or mux is placed in that path.
 
-A code is tap*8 + step. Code t*8 + s mixes tap t and tap t+1 with s of the
-eight slices on tap t+1. On an odd tap the roles of the buses swap, so the
-step bits are inverted and slice 7 moves to bus b. The count of slices on the
-later tap then rises by one at every code, across tap boundaries too.
+A cell holds a forward inverter, a turn gate and a return gate. Even cells use NAND gates and odd cells NOR gates, so an idle turn gate and the idle part of the return chain rest at the non-controlling level of the next return gate. The turn gates take the predecoded code directly (high-true selects for even cells, low-true for odd cells), so no separate one-hot decode is needed.
 
-All devices are SLVT. The code logic is static CMOS with 1-fin devices. Every
-net the block drives carries 0.15 fF*cscale*wire_scale.
+One strobe edge crosses every return gate through its series stack and the other edge through its single device. The return gates are sized so that both edges see the same drive (NAND 3n/2p, NOR 2n/2p), because an imbalance adds up over the chain and narrows one half period of the 4 GHz strobe at the long codes (the note on rise and fall imbalance in the return chain).
+
+The fine load sits on the exit node because every code passes the same series stack there, which keeps the fine step the same on every tap. A unit is an NMOS switch with an explicit capacitor and a small MOS capacitor. The explicit share makes the fine step follow cscale as the wire-loaded tap does.
+
+The block holds 516 devices (258 a leg), against 880 in the interpolator line it replaces. Every local net carries 0.15 fF*cscale*wire_scale.
 
 ## 2 Ports
 
@@ -25,111 +18,59 @@ The ports are listed in the table below.
 
 | Port | Direction | Function |
 |---|---|---|
-| in | input | gated strobe of the even phase (gstrobe), idles low |
-| in_b | input | gated strobe of the odd phase (gstrobe_b), idles low |
+| in | input | gated strobe of the even phase (gstrobe) |
+| in_b | input | gated strobe of the odd phase (gstrobe_b) |
 | e0 to e6 | input | even phase code, e0 is the LSB |
 | o0 to o6 | input | odd phase code, o0 is the LSB |
-| clk_even | output | delayed in, drives 16 sampler clock pins and the spine |
-| clk_odd | output | delayed in_b, same load |
+| clk_even | output | delayed in, drives the even phase clock |
+| clk_odd | output | delayed in_b, drives the odd phase clock |
 | vdd, vss | supply | |
 
-## 3 Sizes
+## 3 Testbenches
 
-The sizes that set the timing are given in the next table. They are
-parameters of the leg with these defaults.
+Every bench loads each phase as the lane does, with eight sampler clock pins (benches/stand_in/sampler_clk_load.sp), one deser4 clock pin and the 12 fF*cscale*wire_scale spine. The deser4 pin is a copy of that cell's first two clock stages and of the gates that its clk_p drives, with the wire estimate on every node. The lane also hangs the gate's last_odd input on clk_odd, which only strobe_stages.sp contains. Delays are taken between 50 % crossings, and every bench starts from zero with the supplies ramping, at the 2 ps step ceiling with the trapezoidal method and the sparse solver.
 
-| Parameter | Value | Reason |
-|---|---|---|
-| nchain | 1 fin | chain inverters, one tap is an inverter pair |
-| cmid | 0.45 fF*cscale | on each chain midpoint, sets the tap |
-| nsel | 1 fin | tap select, its slow bus edge keeps the steps even |
-| nslice | 1 fin | interpolator slice tri-states |
-| ndrv1 | 4 fins | first driver stage |
-| ndrv2 | 16 fins | last driver stage, about 20 fF of load |
+delay_table.sp sweeps 64 codes in one run with bit 6 held, and benches/read_slice.sh blocks runs the two halves side by side. Each 600 ps slot holds one strobe period. The strobe falls as its code changes and rises 125 ps later, so the measured rise follows a fall by half a period as in a burst. The codes reach the block through 1 kohm, and the strobes through 50 ohm with 20 ps edges. The odd phase runs 125 ps behind the even one. A measure that fails is counted and printed as failures, which must be 0, and build/bin/delay_table turns the table into the figures.
 
-## 4 Testbench
+strobe_stages.sp holds dqs_gate with force_open high in front of the block at code 0. Each strobe leg is driven by a copy of the output inverter of dqs_rx (8p/12n fins) from a 15 ps source edge through 50 ohm. It prints the worst of the two phases for the gating stage (strobe_b to gstrobe, strobe to gstrobe_b), the delay path (gstrobe to the driver input r0) and the driver (r0 to the phase clock).
 
-The testbench delay_table drives in and in_b with 4 GHz square waves (25 ps
-edges, 50 ohm source), in_b 125 ps behind in. Both codes count from 0 to 127
-in one transient, one code per 1 ns slot (four strobe cycles), through 1 kohm
-from the bench sources. The odd code changes 125 ps after the even one, in
-step with its strobe. Each output is loaded with 16 stand-in sampler clock
-pins and 12 fF*cscale*wire_scale of spine.
+delay_pair.sp holds two blocks, one at code 0 and one at the codes of params.spice (even_code, odd_code), and measures one strobe pulse a phase. benches/read_slice.sh lane reads its four delays to refer the lane's sampling point to code 0. A failed measure in either deck prints an error line, so benches/ngrun.sh fails the run.
 
-The delay of a code is the time from the input rising through vdd/2 to the
-output rising through vdd/2, averaged over the second and third rising edges
-of the slot. The output edge is searched from half a cycle before the
-previous code's delay, which keeps delays longer than one strobe cycle tied
-to their own input edge. A failed measurement is counted and printed as
-failures, which must be 0. The table (code, even delay, odd delay in ps) is
-written to delay_table.txt in the run folder, and the tool delay_table turns
-it into the figures. The block supply is separate from the bench and load
-supplies, and its average current over the sweep is printed as iblock_ma.
+## 4 Results
 
-The stand-in clock pin is an inverter of 4 fins each side and two 2-fin NMOS
-gates. The sampler netlist has a clock pin of an inverter of 3 NMOS and 2 PMOS
-fins, so the stand-in load is heavier than the real one. The bench will move
-to 16 real samplers once the sampler's clock load note exists.
+Every figure below comes from transistors in ngspice on the netlist in cells/strobe_delay.sp, with wire_scale 1. The run folders are under runs/delay2 and are not kept. CPU times are user plus system seconds of the ngspice runs, on a machine shared with other runs.
 
-delay_quick is the same bench for codes 0 to 9 only, for design work.
-delay_ends measures codes 0, 126 and 127 in the same way, which gives the
-range and the longest delay in about a minute. The slot leaves 437 ps for
-the second measured edge to reach the output before the code changes, so a
-delay longer than that would be read against the wrong code.
+The delay table gave the figures below (delay_table.sp through runs/delay2/table.sh, which runs the halves as benches/read_slice.sh blocks does, run folders table2_tt, table2_slow and table2_fast). Every run reached its stop time with no failed measure, and the even and odd columns agree within 0.1 ps.
 
-## 5 Results
+| Corner | Range (ps) | Largest step (ps) | Backward steps | Code 0 (ps) | CPU s, both halves |
+|---|---|---|---|---|---|
+| tt | 241.1 | 2.33 | 0 | 23.1 | 795 |
+| slow | 354.3 | 3.80 | 0 | 31.0 | 978 |
+| fast | 168.6 | 2.20 | 0 | 17.8 | 1147 |
 
-The full sweep was run once at each corner with cmid at 0.3 fF, which was
-the netlist default at the time. The figures below come from delay_table at
-each corner (runs/strobe_delay/tt, slow and fast), each run reaching its stop
-time with no failed measurement. The even and odd columns agree within 1 fs.
-Run times are for the three corners in parallel with other jobs on the same
-machine.
+At slow the fine steps lie between 2.28 and 3.17 ps. The tap boundary steps alternate, 3.27 to 3.78 ps into an odd cell and 1.84 to 2.69 ps into an even one, so the largest step of the table is a boundary step into an odd cell.
 
-| Corner | Range (ps) | Largest step (ps) | Backward steps | Code 0 even (ps) | Code 0 odd (ps) | Supply (mA) | Run time (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 207.8 | 2.14 | 0 | 57.0 | 57.0 | 0.302 | 2303 |
-| slow | 299.9 | 3.10 | 0 | 76.9 | 76.9 | 0.301 | 1925 |
-| fast | 147.7 | 1.48 | 0 | 43.6 | 43.6 | 0.321 | 2402 |
+The stage bench gave the delays below (strobe_stages.sp through benches/block_bench.sh, run folders stages2_tt, stages2_slow and stages2_fast). Each figure is the worse of the two phases.
 
-The fast corner missed the 156 ps range, because the tap delay falls by a
-factor of 2.0 from slow to fast against 1.6 for the FO4. cmid was raised to
-0.45 fF, the current default. Only delay_quick has run on that netlist, which
-gives tap 0 and the first step of tap 1 (runs/strobe_delay/quick_slow_r2 and
-quick_fast_r2).
-
-| Corner | Tap 0 (ps) | Largest step, codes 0 to 9 (ps) | Code 0 (ps) |
-|---|---|---|---|
-| slow | 21.8 | 3.57 | 76.9 |
-| fast | 11.3 | 1.78 | 43.6 |
-
-Tap 0 grew by 13 % at both corners. delay_ends then measured the range of
-the current netlist at every corner (runs/strobe_delay/ends2_tt, ends2_slow
-and ends2_fast, each reaching its stop time with no failed measurement).
-
-| Corner | Code 0 (ps) | Code 127 (ps) | Range (ps) | Step 126 to 127 (ps) |
+| Corner | Gating (ps) | Delay path (ps) | Driver (ps) | CPU s |
 |---|---|---|---|---|
-| tt | 57.0 | 291.3 | 234.3 | 1.31 |
-| slow | 76.9 | 417.4 | 340.5 | 1.78 |
-| fast | 43.6 | 208.2 | 164.6 | 0.95 |
+| tt | 3.60 | 12.99 | 9.36 | 41.9 |
+| slow | 4.55 | 16.91 | 13.74 | 43.8 |
+| fast | 2.88 | 11.03 | 6.52 | 49.2 |
 
-Both phases read the same to within 1 fs. The largest step at slow scales
-from 3.10 ps to about 3.6 ps, and the longest delay at slow (417 ps) is 20 ps
-short of the slot limit of delay_table. Neither the step count nor
-monotonicity has been measured over all codes on this netlist.
+At tt the odd driver is 0.12 ps slower than the even one, which is the last_odd pin of the gate.
 
-The supply column of the first table is the average current of the block
-supply over the sweep with both phases toggling at 4 GHz (0.302 mA at tt,
-about 0.21 mW).
+delay_pair.sp at tt gave the delays below (run folders pair2_tt_0 and pair2_tt_16).
 
-The code-0 insertion of 57 ps at tt and 77 ps at slow is well above the 40 ps
-target of the strobe path (architecture, section 4). Most of it is the slow
-bus edge that the interpolator needs for even steps (strobe_delay
-interpolator note, section 2).
+| Codes (even, odd) | Even, code 0 (ps) | Even, code (ps) | Odd, code 0 (ps) | Odd, code (ps) | CPU s |
+|---|---|---|---|---|---|
+| 0, 0 | 23.14 | 23.16 | 23.09 | 23.10 | 29.0 |
+| 16, 16 | 23.14 | 53.53 | 23.09 | 53.59 | 27.0 |
 
-## 6 Not run
+The two blocks of the pair deck read the same code 0 within 0.02 ps. Code 16 reads 0.1 ps longer than in the table, which measures a rise that follows a fall by half a period. A copy of the deck that stops at 0.45 ns, before the odd outputs cross, failed in benches/ngrun.sh with the deck's error line (run folder bug_pair).
 
-The full sweep has not run on the 0.45 fF netlist at any corner, so its
-largest step and backward count rest on the 0.3 fF tables. No run used
-wire_scale 2, mismatch or the real sampler load. The step limit of the
-transient is 2 ps rather than 1 ps to keep the sweep under an hour.
+The table costs 13 to 19 CPU minutes a corner, above the 10 minutes aimed at. The slot was cut from 750 to 600 ps, which leaves about 110 ps between the longest output rise at slow and the next strobe fall.
+
+## 5 Not run
+
+No run used wire_scale 2 or mismatch. The table and pair benches leave out the last_odd pin of the gate on clk_odd, which strobe_stages.sp puts at 0.12 ps of driver delay at tt. delay_quick.sp and delay_ends.sp still carry sixteen sampler clock pins a phase and have not run on this netlist.

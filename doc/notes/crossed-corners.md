@@ -1,0 +1,95 @@
+# Crossed corners
+
+## 1 Crossings
+
+The locked corners pair slow process with the hot end and fast process with the cold end, and they move rscale and cscale with the process. The specification's ranges (0.7 V +-5%, -40 to 110 C, ideal R and C +-15%) also allow the four crossings below. Each block's shortest bench is run once at each of them, outside CI. A value that is not crossed comes from the nearest locked corner. The locked corners stay as they are.
+
+The crossings are held in tests/cases/crossed_corners.txt and written into each run as a header of the same form as a locked one.
+
+| Crossing | Process | VDD (V) | Temp (C) | rscale | cscale | VDDQ (V) |
+|---|---|---|---|---|---|---|
+| slow_cold | ss | 0.665 | -40 | 1.15 | 1.15 | 0.475 |
+| fast_hot | ff | 0.665 | 110 | 0.85 | 0.85 | 0.475 |
+| tt_rc_low | tt | 0.700 | 25 | 0.85 | 0.85 | 0.500 |
+| tt_rc_high | tt | 0.700 | 25 | 1.15 | 1.15 | 0.500 |
+
+benches/crossed_corners.sh runs the benches given as arguments at every crossing, one run at a time with one ngspice thread, each in runs/corners/CROSSING/BENCH. A deck named alone runs through benches/ngrun.sh, a deck followed by figure names runs through benches/block_bench.sh, and `channel` runs the two channel decks and channel_check as the blocks bench does. The script prints one line per crossing and bench with its figures, its CPU seconds and its state: `ended`, `ended_checks_failed` when the log reports a failed check of the bench, or `FAILED` when the run stopped or printed no figure. It exits with 1 when any run is not plainly `ended`. block_bench.sh hands back every line that prints a named figure, so each capture figure appears three times in the summary (25 ps, 60 ps and the worst, which is last).
+
+## 2 Results
+
+The benches were judged by the rules below. Only the capture and channel benches carry rows of their own, so the pad and sampler benches are held to their own checks and to the architecture, section 3.
+
+| Bench | Figure | Rule | Source of the rule |
+|---|---|---|---|
+| pad_odt_tb.sp | enabled termination at 125 and 250 mV | 30 to 55 ohm | bench check |
+| pad_odt_tb.sp | disabled termination at 125 and 250 mV | 8 to 12 kohm | bench check |
+| sampler_tb.sp | decisions at +-2, +-10 and +-50 mV | all six right, each within 60 ps | bench check, architecture section 3 |
+| capture_tb.sp | capture_errors | 0 | own row capture_words |
+| capture_tb.sp | word_setup_ps, word_hold_ps | at least 20 ps | own rows capture_word_setup and capture_word_hold |
+| channel | channel_loss_db | 6.0 to 6.5 dB | the specification's row channel_loss |
+| channel | channel_pulse_error_pct | at most 5 % | own row channel_pulse |
+
+The table below gives the figures of the run `benches/crossed_corners.sh benches/pad_odt_tb.sp benches/sampler_tb.sp benches/capture_tb.sp:capture_errors,word_setup_ps,word_hold_ps channel` on commit 3a0d954, with the pad, sampler and capture cells unchanged from that commit (runs/corners, summary in runs/corners/summary.txt). The pad, sampler and capture figures come from transistors. The channel is the bench's own RLGC model with fixed R and C, so only vddq reaches it, and its figures are the same at every crossing. Capture setup and hold are the worst over the 25 and 60 ps decision delays. CPU seconds are user and system time of the run and its children.
+
+| Crossing | Bench | Figures | CPU s | Verdict |
+|---|---|---|---|---|
+| slow_cold | pad_odt_tb | on 45.1 / 45.8 ohm, off 11.49 / 11.49 kohm | 0.1 | pass |
+| slow_cold | sampler_tb | none, the operating point failed (section 3.1) | 0.8 | fail, run stopped |
+| slow_cold | capture_tb | 0 errors, setup 48.0 ps, hold 41.0 ps | 211.4 | pass |
+| slow_cold | channel | 6.24 dB, 0.08 % | 41.4 | pass |
+| fast_hot | pad_odt_tb | on 35.1 / 35.5 ohm, off 5.96 / 6.85 kohm | 0.1 | fail, off below 8 kohm (section 3.2) |
+| fast_hot | sampler_tb | 6 of 6 right, worst 35.4 ps | 9.1 | pass |
+| fast_hot | capture_tb | 0 errors, setup 40.0 ps, hold 50.5 ps | 214.0 | pass |
+| fast_hot | channel | 6.24 dB, 0.08 % | 36.7 | pass |
+| tt_rc_low | pad_odt_tb | on 35.5 / 36.1 ohm, off 8.30 / 8.38 kohm | 0.1 | pass |
+| tt_rc_low | sampler_tb | 6 of 6 right, worst 36.1 ps | 9.5 | pass |
+| tt_rc_low | capture_tb | 0 errors, setup 41.0 ps, hold 48.0 ps | 173.2 | pass |
+| tt_rc_low | channel | 6.24 dB, 0.08 % | 35.3 | pass |
+| tt_rc_high | pad_odt_tb | on 43.8 / 44.2 ohm, off 11.13 / 11.29 kohm | 0.1 | pass |
+| tt_rc_high | sampler_tb | 6 of 6 right, worst 37.5 ps | 9.5 | pass |
+| tt_rc_high | capture_tb | 0 errors, setup 45.0 ps, hold 45.0 ps | 229.1 | pass |
+| tt_rc_high | channel | 6.24 dB, 0.08 % | 36.1 | pass |
+
+The whole run took 1,007 CPU seconds (999 user and 8 system) and 1,024 s of wall time. The done to word_clk delay of the capture path is 85 to 86 ps at slow_cold, 64 to 65 ps at fast_hot, and 75 to 75.5 ps at tt_rc_high. The pad figures at 125 mV and 250 mV are given in that order.
+
+## 3 Failures
+
+### 3.1 Sampler bench at slow_cold
+
+#### Failure
+
+sampler_tb.sp found no operating point at slow_cold. The solver reported a singular matrix, gmin and source stepping failed, and the transient stopped with "Timestep too small" at its first point, so the bench gave no figure.
+
+#### Cause
+
+Every singular pivot named in the log lies at an internal node (drain or thermal) of a trim varactor (Nvqf, Nvq0, Nvq2 and Nvqb1 to Nvqb4), a PMOS device whose source and drain are tied. Those nodes have no DC path but the devices' own leakage, and the likely cause is that this leakage at ss and -40 C is too small for the solver to pivot on. sampler_offset.sp and sampler_mismatch.sp set `.option rshunt=1e12` against an operating-point failure at fast, and sampler_tb.sp does not. The same deck was run once more at slow_cold with only that option added (runs/corners/diagnosis/slow_cold/sampler_tb_rshunt, 9.5 CPU s). It converged by dynamic gmin stepping and passed its checks, so the failure lies in the deck's operating point, not in the sampler's decisions.
+
+The diagnosis run gave the figures below, from transistors.
+
+| Overdrive (mV) | +2 | -2 | +10 | -10 | +50 | -50 |
+|---|---|---|---|---|---|---|
+| Decision (ps) | 44.6 | 42.6 | 37.8 | 37.2 | 33.5 | 32.0 |
+
+The clock pin read 0.27 fF, the energy 3.6 fJ a decision and the kickback on ref 99 uV peak to peak.
+
+#### Fix
+
+Not made here, because the deck belongs to the sampler. sampler_tb.sp needs `.option rshunt=1e12` after its header, as the other sampler decks have. The lane deck holds the same sampler without that option and was not run at slow_cold, so whether its operating point converges there is not known.
+
+### 3.2 Disabled termination at fast_hot
+
+#### Failure
+
+With en low, pad_odt read 5.96 kohm at 125 mV and 6.85 kohm at 250 mV at fast_hot, below the bench's 8 kohm, and the bench printed its failure.
+
+#### Cause
+
+The 10 kohm leg is 8.5 kohm at rscale 0.85, and the 424-fin SLVT switch leaks in parallel with it. Taken from the two figures (V/R less V/8.5 kohm), the leakage is 6.2 uA at 125 mV and 7.1 uA at 250 mV at ff and 110 C. By the same sum from the pad_odt termination note, it is about 2.7 uA at the locked slow corner (ss, 110 C) and under 0.1 uA at the locked fast corner (ff, -40 C), so only the crossing of fast process and heat shows it. Every pad of the lane is enabled, so no lane figure depends on the disabled state.
+
+#### Fix
+
+Not made here, because the cell belongs to its owner. The switch must leak less at ff and 110 C (for example a higher threshold flavour sized for the same 12 ohm), or the disabled leg must be redesigned so that it stays above 8 kohm at every corner.
+
+## 4 Not run
+
+dqs_rx, dqs_gate, strobe_delay and dq_rx were not run at the crossings, because they are being redesigned. They can be run later with the same script. The lane, the blocks bench's delay table, the sampler's mismatch bench (its residual offset row), the stand-in match bench and the doubled-wire case were not run at any crossing.

@@ -57,7 +57,11 @@ sweep: tools
 # Block benches at the crossed corners, outside signoff, one run at a time.
 # The figures go to runs/corners/CROSSING/BENCH.
 CROSSED ?= benches/pad_odt_tb.sp benches/sampler_tb.sp \
-           benches/capture_tb.sp:capture_errors,word_setup_ps,word_hold_ps channel
+           benches/capture_tb.sp:capture_errors,word_setup_ps,word_hold_ps channel \
+           benches/dqs_rx_tb.sp \
+           benches/strobe_stages.sp:stage_gating_ps,stage_delay_path_ps,stage_driver_ps \
+           benches/gate_idle_tb.sp:idle_cases_failed \
+           benches/dqs_gate_tb.sp:gate_cases_failed,gate_check_to_open_ps
 
 crossed: tools
 	benches/crossed_corners.sh $(CROSSED)
@@ -70,7 +74,7 @@ plots:
 	benches/ngrun.sh tt benches/channel_loss.sp runs/plots/channel
 	python3 tools/plot_channel.py runs/plots/channel/channel_s21.txt doc/plots/channel_loss.png
 	python3 tools/plot_eye.py $(EYE) doc/plots/eye_tt.png \
-	    "DQ eye at the sampler input, transistor lane at tt"
+	    "outp - outn at the samplers, lane at tt"
 
 clean:
 	rm -rf build

@@ -97,14 +97,15 @@ drive word_clock's done input (design review, DR22).
 
 The figures below come from each block's own testbench, on transistors, run
 at each corner while the block was designed. The bench and run folder are
-named in the block's design note in doc/notes. The blocks bench of sign-off
-prints the dq_rx, stage and delay-line figures again on every run.
+named in the block's design note in doc/notes. The dqs_rx, dq_rx, stage and
+delay-line figures are those that the blocks bench of sign-off printed in the
+CI run named in the README.
 
 ======================================  =========  =========  =========  ==============================
 Figure                                  tt         slow       fast       Testbench
 ======================================  =========  =========  =========  ==============================
 pad_odt on resistance at 250 mV (ohm)   40.7       50.9       32.8       pad_odt_tb.sp
-dqs_rx pad to strobe, worse edge (ps)   11.9       14.1       10.3       dqs_rx_mismatch.sp
+dqs_rx pad to strobe, worse edge (ps)   12.6       15.2       10.8       dqs_rx_mismatch.sp
 dqs_rx idle offset towards high (mV)    65.5       79.9       59.7       dqs_rx_mismatch.sp
 dq_rx pad to outp - outn (ps)           21.1       26.0       17.3       dq_rx_tb.sp
 dq_rx eye at its output (UI)            0.719      0.768      0.636      dq_rx_tb.sp
@@ -147,16 +148,18 @@ strobe, and dq_rx with the channel's own DQ.
 =============================================  ======  ======  ======  ======
 Stage                                          tt      budget  slow    budget
 =============================================  ======  ======  ======  ======
-dqs_rx                                         11.9    12      14.1    15
+dqs_rx                                         12.6    12      15.2    15
 gating                                         3.6     5       4.6     6
 delay path at code 0                           13.0    15      16.9    19
 driver into the sampler clock pins             9.4     12      13.7    15
-strobe path, pad to clock pins                 37.9    44      49.3    55
+strobe path, pad to clock pins                 38.6    44      50.4    55
 less the DQ path through dq_rx                 -21.1   -20     -26.0   -25
 =============================================  ======  ======  ======  ======
 
-Every strobe stage beats its line, and dq_rx stays slower than its line, as
-the plan asks. The sampling offset at code 0 is measured in the lane
+dqs_rx misses its line by 0.6 ps at tt and 0.2 ps at slow with the gate's
+strobe inputs as its load, and every other strobe stage beats its line, so the
+strobe path stays 5 to 6 ps inside its budget. dq_rx stays slower than its
+line, as the plan asks. The sampling offset at code 0 is measured in the lane
 (section 4).
 
 3.3 Mismatch
@@ -272,12 +275,14 @@ centre. The codes picked are 26 and 28 at tt, 15 and 16 at slow and 41 and
 =========
 
 The results at each corner, with the run that made each figure, are
-tabulated once, in the README. In short, the lane carries all 128 bits with
-no capture outside the gate at tt and fast, and loses bits at slow, where the
-sampler clock sits well after the eye centre at code 0 because the strobe
-insertion is about 100 ps. The delay line, channel, capture path, gate and
-sampler offset meet their rows at every corner. The dqs_rx skew over mismatch
-seeds misses its own row at every corner.
+tabulated once, in the README. In short, the lane carries all 128 bits at
+every corner with no capture outside the gate, at the codes of its recorded
+sweeps. The sampling offset at code 0 is 22 ps or more before the eye centre
+on the worst beat of either phase, beat 0 of the gapped bursts included, so
+every phase can be centred by a delay code. The delay line, channel, capture
+path, gate, dqs_rx skew, dq_rx and the combined offset trim meet their rows
+at every corner. The energy per bit is 0.18 pJ at tt, of which dq_rx takes
+about 0.06 pJ.
 
 6 Verification status
 =====================

@@ -46,7 +46,7 @@ The table lists the findings of the first review (DR1 to DR16).
        interpolator on the code-0 path.
      - The 60 ps insertion ceiling stood for the sampling offset at code 0,
        which now has its own rows (LR1). The first lane measured 76 ps at tt
-       and 101 ps at slow. The faster strobe path takes 38 ps at tt and 49 ps
+       and 101 ps at slow. The faster strobe path takes 39 ps at tt and 50 ps
        at slow from the pad to the sampler clock pins (datasheet, section
        3.2).
    * - DR3

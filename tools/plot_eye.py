@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_eye.py   Eye of the DQ at the sampler input
+# plot_eye.py   Eye of outp - outn at the sampler input
 # ----------------------------------------------------------------------------
-"""Plot the folded DQ traces that lane_measure writes with --eye-csv.
+"""Plot the folded outp - outn traces that lane_measure writes with --eye-csv.
 
 usage: plot_eye.py EYE_CSV PNG_FILE [TITLE]
 """
@@ -33,9 +33,9 @@ def main():
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for times, volts in traces.values():
         axes.plot(times, volts, color="tab:blue", linewidth=0.6, alpha=0.5)
-    axes.axhline(125, color="tab:red", linewidth=0.8, linestyle="--", label="Vref 125 mV")
+    axes.axhline(0, color="tab:red", linewidth=0.8, linestyle="--", label="zero crossing")
     axes.set_xlabel("time in the 2 UI window (ps)")
-    axes.set_ylabel("DQ at the sampler (mV)")
+    axes.set_ylabel("outp - outn (mV)")
     axes.set_title(sys.argv[3] if len(sys.argv) == 4 else "DQ eye at the sampler input")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(True, linewidth=0.3)

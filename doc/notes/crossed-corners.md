@@ -88,8 +88,25 @@ The 10 kohm leg is 8.5 kohm at rscale 0.85, and the 424-fin SLVT switch leaks in
 
 #### Fix
 
-Not made here, because the cell belongs to its owner. The switch must leak less at ff and 110 C (for example a higher threshold flavour sized for the same 12 ohm), or the disabled leg must be redesigned so that it stays above 8 kohm at every corner.
+The switch is now 490 fins of RVT, which gives the same 40 ohm at tt and read 8.41 and 8.45 kohm disabled at fast_hot (doc/notes, pad_odt-termination.md, runs under runs/me/odt).
 
-## 4 Not run
+## 4 Redesigned blocks
 
-dqs_rx, dqs_gate, strobe_delay and dq_rx were not run at the crossings, because they are being redesigned. They can be run later with the same script. The lane, the blocks bench's delay table, the sampler's mismatch bench (its residual offset row), the stand-in match bench and the doubled-wire case were not run at any crossing.
+dqs_rx, dq_rx, dqs_gate and strobe_delay were run at the crossings after their redesign, with the cells of the commit that added dq_rx. Each crossing ran benches/dqs_rx_tb.sp, benches/strobe_stages.sp and benches/gate_idle_tb.sp through this script, and dq_rx_tb.sp with its own run folder as the blocks bench runs it (runs/me/crossed), because that deck takes its cells from its run folder, which this script does not write. `make crossed` runs the first four. dqs_gate_tb.sp ran at slow_cold and fast_hot only. The table gives the figures, on transistors.
+
+| Crossing | dqs_rx delay (ps) | dqs_rx duty-cycle error (ps) | dqs_rx idle offset (mV) | Stages: gating / delay path / driver (ps) | Gate idle cases failed | Gate bench cases failed, check to open (ps) | dq_rx delay (ps), eye (UI) |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 11.5 | 1.3 | 26.0 | 4.0 / 14.5 / 11.8 | 0 | 0, 46.1 | 24.8, 0.729 |
+| fast_hot | 12.0 | 3.7 | 97.1 | 3.5 / 12.9 / 8.1 | 1 | 0, 38.1 | 18.4, 0.555 |
+| tt_rc_low | 9.8 | 0.3 | 55.3 | 3.5 / 12.7 / 8.6 | 0 | not run | 17.7, 0.645 |
+| tt_rc_high | 11.3 | 1.5 | 74.3 | 3.7 / 13.2 / 10.1 | 0 | not run | 24.7, 0.770 |
+
+Three things failed, and none of them was mended here. signoff/pending lists them.
+
+1. At slow_cold dqs_rx's idle offset is 26 mV, below the 40 mV of its bench check (dqs_rx_tb.sp printed one failure). The offset current falls at cold. The gate's idle cases still pass there at +3 and -3 sigma, so the released strobe still reads high, but with less margin than the architecture asks.
+2. At fast_hot dqs_rx misses three checks of its own bench: a duty-cycle error of 3.7 ps and a strobe to strobe_b skew of 3.7 ps against 2 and 3 ps, and outputs settled 63 ps after the preamble against 60 ps, with strobe_b high at 0.597 V of 0.665 V.
+3. At fast_hot the force_open case of gate_idle_tb.sp saw no spurious strobe edge, so the negative control did not show the hazard that the gate removes there. With an idle offset of 97 mV the released strobe stays high even with the gate forced open and the receiver at +3 sigma, so the case cannot fail the design, but it proves nothing at this crossing.
+
+## 5 Not run
+
+The lane, the blocks bench's delay table (range, step and monotonicity), the sampler's mismatch bench (its residual offset row), the dq_rx and sampler offset loop, the stand-in match bench and the doubled-wire case were not run at any crossing. dqs_gate_tb.sp was not run at the two tt crossings.

@@ -79,3 +79,7 @@ The lane's own levers are spent. Eight bursts of BL16 at the 3 word clock read s
 - fewer devices in strobe_delay and dqs_gate, whose device counts the lane pays at every iteration,
 - a 4 ps ceiling, which ran at tt and slow with 30% fewer iterations than 2 ps but stopped the fast lane at 0.22 ns in the supply ramp,
 - the seven other DQs as two stand-ins of four and three times the fins, about 210 devices (9%) fewer, which needs the match bench to cover that scaling.
+
+## 6 After the strobe path redesign
+
+The revised cells changed the device count less than hoped. strobe_delay went from 880 to 516 devices, but dqs_gate grew from 720 to about 800 with its no-edge close, dq_rx added 13 devices to the victim and 13 to each of the seven other DQs, and the lane holds about 2,200 devices. The eight-burst lanes at a 2 ps ceiling cost 26.6, 24.7 and 28.5 CPU minutes at tt, slow and fast (benches/read_slice.sh lane, runs/me/int2, with the machine shared by a blocks run and crossed-corner runs). At 3 ps the tt and slow lanes cost about 22 CPU minutes, but the fast lane stopped at 18.6 ns (doc/notes, lane-time-step.md), so the deck keeps 2 ps. The blocks bench costs 26 to 31 CPU minutes a corner, with the delay table, the dqs_rx loop and the dq_rx loop the largest parts. The budget of 15 CPU minutes a corner is not met, and dqs_gate's 800 devices are now the largest share of the lane.

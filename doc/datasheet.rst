@@ -101,30 +101,30 @@ named in the block's design note in doc/notes. The dqs_rx, dq_rx, stage and
 delay-line figures are those that the blocks bench of sign-off printed in the
 CI run named in the README.
 
-======================================  =========  =========  =========  ==============================
-Figure                                  tt         slow       fast       Testbench
-======================================  =========  =========  =========  ==============================
-pad_odt on resistance at 250 mV (ohm)   40.7       50.9       32.8       pad_odt_tb.sp
-dqs_rx pad to strobe, worse edge (ps)   12.6       15.2       10.8       dqs_rx_mismatch.sp
-dqs_rx idle offset towards high (mV)    65.5       79.9       59.7       dqs_rx_mismatch.sp
-dq_rx pad to outp - outn (ps)           21.1       26.0       17.3       dq_rx_tb.sp
-dq_rx eye at its output (UI)            0.719      0.768      0.636      dq_rx_tb.sp
-dq_rx gain, slope ratio                 1.75       1.06       2.55       dq_rx_tb.sp
-dq_rx supply current (uA)               635        491        837        dq_rx_tb.sp
-dqs_gate strobe check to opening (ps)   39.9       53.5       30.8       dqs_gate_tb.sp
-dqs_gate close after 8th odd edge (ps)  83.9       114.1      64.3       dqs_gate_tb.sp
-dqs_gate close after 14 edges (ps)      278.6      290.5      270.6      dqs_gate_tb.sp
-dqs_gate time-out after slot (ps)       2718       2750       2697       dqs_gate_tb.sp
-gating, strobe to gstrobe (ps)          3.6        4.6        2.9        strobe_stages.sp
-delay path at code 0 (ps)               13.0       16.9       11.0       strobe_stages.sp
-clock driver, 8 pins and spine (ps)     9.4        13.7       6.5        strobe_stages.sp
-delay range (ps)                        241.1      354.3      168.6      delay_table.sp
-largest delay step (ps)                 2.33       3.80       2.20       delay_table.sp
-sampler decision at 10 mV (ps)          40.4       52.0       31.2       sampler_tb.sp
-sampler trim range, differential (mV)   -169/+163  -144/+139  -198/+193 sampler_offset.sp
-sampler clock pin (fF)                  0.31       0.27       0.37       sampler_tb.sp
-word setup / hold at word_clk (ps)      43/47      52/37      36/52      capture_tb.sp
-======================================  =========  =========  =========  ==============================
+======================================  ==========  ==========  ==========  ==============================
+Figure                                  tt          slow        fast        Testbench
+======================================  ==========  ==========  ==========  ==============================
+pad_odt on resistance at 250 mV (ohm)   40.7        50.9        32.8        pad_odt_tb.sp
+dqs_rx pad to strobe, worse edge (ps)   12.6        15.2        10.8        dqs_rx_mismatch.sp
+dqs_rx idle offset towards high (mV)    65.5        79.9        59.7        dqs_rx_mismatch.sp
+dq_rx pad to outp - outn (ps)           21.1        26.0        17.3        dq_rx_tb.sp
+dq_rx eye at its output (UI)            0.719       0.768       0.636       dq_rx_tb.sp
+dq_rx gain, slope ratio                 1.75        1.06        2.55        dq_rx_tb.sp
+dq_rx supply current (uA)               635         491         837         dq_rx_tb.sp
+dqs_gate strobe check to opening (ps)   39.9        53.5        30.8        dqs_gate_tb.sp
+dqs_gate close after 8th odd edge (ps)  83.9        114.1       64.3        dqs_gate_tb.sp
+dqs_gate close after 14 edges (ps)      278.6       290.5       270.6       dqs_gate_tb.sp
+dqs_gate time-out after slot (ps)       2718        2750        2697        dqs_gate_tb.sp
+gating, strobe to gstrobe (ps)          3.6         4.6         2.9         strobe_stages.sp
+delay path at code 0 (ps)               13.0        16.9        11.0        strobe_stages.sp
+clock driver, 8 pins and spine (ps)     9.4         13.7        6.5         strobe_stages.sp
+delay range (ps)                        241.1       354.3       168.6       delay_table.sp
+largest delay step (ps)                 2.33        3.80        2.20        delay_table.sp
+sampler decision at 10 mV (ps)          40.4        52.0        31.2        sampler_tb.sp
+sampler trim range, differential (mV)   -169/+163   -144/+139   -198/+193   sampler_offset.sp
+sampler clock pin (fF)                  0.31        0.27        0.37        sampler_tb.sp
+word setup / hold at word_clk (ps)      43/47       52/37       36/52       capture_tb.sp
+======================================  ==========  ==========  ==========  ==============================
 
 The gate's close after 14 edges is measured from the last strobe edge and
 must end inside the 375 ps postamble. dq_rx's gain and current miss the

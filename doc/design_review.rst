@@ -2,9 +2,9 @@
 .. design_review.rst   Review findings of the read slice plan
 .. ----------------------------------------------------------------------------
 
-=====================================
+======================================
 kissing-gate read slice: design review
-=====================================
+======================================
 
 1 Findings
 ==========

@@ -6,10 +6,10 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 BIN      := build/bin
 
-LIB_SRC  := $(wildcard benches/src/lib/*.cpp)
-LIB_OBJ  := $(patsubst benches/src/lib/%.cpp,build/obj/%.o,$(LIB_SRC))
+LIB_SRC  := $(wildcard model/lib/*.cpp)
+LIB_OBJ  := $(patsubst model/lib/%.cpp,build/obj/%.o,$(LIB_SRC))
 TOOLS    := $(patsubst benches/src/%.cpp,$(BIN)/%,$(wildcard benches/src/*.cpp))
-TESTS    := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(wildcard tests/unit/*.cpp))
+TESTS    := $(patsubst model/tests/%.cpp,$(BIN)/%,$(wildcard model/tests/*.cpp))
 
 .PHONY: all tools test lane sweep crossed plots clean
 
@@ -21,24 +21,24 @@ tools: $(TOOLS)
 # C++ tools and unit tests
 # ----------------------------------------------------------------------------
 
-build/obj/%.o: benches/src/lib/%.cpp $(wildcard benches/src/lib/*.hpp)
+build/obj/%.o: model/lib/%.cpp $(wildcard model/lib/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Ibenches/src/lib -c -o $@ $<
+	$(CXX) $(CXXFLAGS) -Imodel/lib -c -o $@ $<
 
-$(BIN)/%: benches/src/%.cpp $(LIB_OBJ) $(wildcard benches/src/lib/*.hpp)
+$(BIN)/%: benches/src/%.cpp $(LIB_OBJ) $(wildcard model/lib/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Ibenches/src/lib -o $@ $< $(LIB_OBJ)
+	$(CXX) $(CXXFLAGS) -Imodel/lib -o $@ $< $(LIB_OBJ)
 
-$(BIN)/test_%: tests/unit/test_%.cpp $(LIB_OBJ) $(wildcard benches/src/lib/*.hpp)
+$(BIN)/test_%: model/tests/test_%.cpp $(LIB_OBJ) $(wildcard model/lib/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Ibenches/src/lib -Ibenches/src -o $@ $< $(LIB_OBJ)
+	$(CXX) $(CXXFLAGS) -Imodel/lib -Ibenches/src -o $@ $< $(LIB_OBJ)
 
 # ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
 
 test: tools $(TESTS)
-	@tests/run_unit.sh $(TESTS)
+	@model/tests/run_unit.sh $(TESTS)
 
 # The lane runs outside signoff, so build/signoff keeps the last sign-off
 # run. KG_CORNER picks the corner, and the figures go to runs/lane/CORNER.

@@ -21,7 +21,7 @@ const double pi = 3.141592653589793;
 std::string case_path(const std::string &file)
 {
     std::filesystem::path source(__FILE__);
-    return (source.parent_path().parent_path() / "cases" / "channel" / file).string();
+    return (source.parent_path().parent_path().parent_path() / "tests" / "cases" / "channel" / file).string();
 }
 
 std::string temp_path(const std::string &file)

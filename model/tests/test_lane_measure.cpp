@@ -207,7 +207,7 @@ double preamble_of(const Lane &lane, int b)
 std::string cases_dir()
 {
     std::filesystem::path source(__FILE__);
-    return (source.parent_path().parent_path() / "cases" / "lane").string();
+    return (source.parent_path().parent_path().parent_path() / "tests" / "cases" / "lane").string();
 }
 
 std::string wrdata_text(const kg::Waveform &wave)

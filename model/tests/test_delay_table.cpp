@@ -13,7 +13,7 @@ namespace {
 std::string case_path(const std::string &file)
 {
     std::filesystem::path source(__FILE__);
-    return (source.parent_path().parent_path() / "cases" / "delay_table" / file).string();
+    return (source.parent_path().parent_path().parent_path() / "tests" / "cases" / "delay_table" / file).string();
 }
 
 // Straight line of delay against code

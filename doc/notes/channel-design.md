@@ -173,7 +173,7 @@ tt:
 
 ## Tests
 
-tests/unit/test_channel_check.cpp (37 checks):
+model/tests/test_channel_check.cpp (37 checks):
 
 * the FFT against a plain DFT, a round trip and an impulse
 * a pure delay, with a Gaussian pulse and with the bench's trapezoid

@@ -29,7 +29,7 @@ build/bin/strobe_skew (benches/src/strobe_skew.cpp) reads each receiver's wavefo
 
 The stage delay of the receiver itself comes from the nominal run, measured twice on its own outputs. The rising measure takes strobe's rise for the even phase and strobe_b's rise for the odd one. The falling measure takes strobe_b's fall for the even phase and strobe's fall for the odd one, which are the edges that the gate's output NORs switch on. dqs_rx_delay_ps is the larger of the two means, and dqs_rx_first_edge_lag_ps the larger of the two lags. dqs_rx_gated_delay_ps keeps the old measure to gstrobe and gstrobe_b.
 
-A crossing counts again only after the signal has left a band around its threshold (50 mV at the pad, 10% of vdd at the outputs). The tool fails unless it finds exactly one rising and one falling pad crossing a cycle, alternating from a rise, exactly one output edge of the chosen direction a cycle, and every such edge between its own pad crossing and the next one. Its unit tests are in tests/unit/test_strobe_skew.cpp. A copy of the script with dqs_t and dqs_c swapped at the receiver was run once at tt on the previous receiver, and it failed at the first edge (runs/rx/planted). It was not repeated on the new one. build/bin/seed_summary takes the worst skew over the seeds.
+A crossing counts again only after the signal has left a band around its threshold (50 mV at the pad, 10% of vdd at the outputs). The tool fails unless it finds exactly one rising and one falling pad crossing a cycle, alternating from a rise, exactly one output edge of the chosen direction a cycle, and every such edge between its own pad crossing and the next one. Its unit tests are in model/tests/test_strobe_skew.cpp. A copy of the script with dqs_t and dqs_c swapped at the receiver was run once at tt on the previous receiver, and it failed at the first edge (runs/rx/planted). It was not repeated on the new one. build/bin/seed_summary takes the worst skew over the seeds.
 
 ## 4 Results
 

@@ -1,6 +1,6 @@
 # tests/cases/channel
 
-Small inputs of tests/unit/test_channel_check.cpp, written by hand in the
+Small inputs of model/tests/test_channel_check.cpp, written by hand in the
 layout of ngspice's wrdata with `wr_singlescale` and `wr_vecnames` (one
 header line of vector names, then frequency or time and the columns).
 

@@ -70,11 +70,31 @@ crossed: tools
 # eye.csv of a lane run at tt, by default the one make lane leaves.
 EYE ?= runs/lane/tt/lane/eye.csv
 
-plots:
+# The model plots run on the recorded slow parameter file and the codes that
+# the logic trains on it.
+SLOW_PARAMS ?= tests/cases/model/params_slow.txt
+
+plots: tools logic-model
 	benches/ngrun.sh tt benches/channel_loss.sp runs/plots/channel
 	python3 tools/plot_channel.py runs/plots/channel/channel_s21.txt doc/plots/channel_loss.png
 	python3 tools/plot_eye.py $(EYE) doc/plots/eye_tt.png \
 	    "outp - outn at the samplers, lane at tt"
+	build/bin/kg_train --params $(SLOW_PARAMS) --out runs/plots/codes_slow.txt \
+	    --trace runs/plots/training_slow.csv
+	build/bin/kg_model scan --params $(SLOW_PARAMS) \
+	    --even-code $$(awk '$$1 == "even_code" { print $$2 }' runs/plots/codes_slow.txt) \
+	    --odd-code $$(awk '$$1 == "odd_code" { print $$2 }' runs/plots/codes_slow.txt) \
+	    --out runs/plots/scan_slow.csv
+	python3 tools/plot_bathtub.py runs/plots/scan_slow.csv doc/plots/margin_scan_slow.png \
+	    "Model margin scan at slow, trained codes"
+	python3 tools/plot_training.py runs/plots/training_slow.csv doc/plots/training_slow.png \
+	    "Training of the logic on the model at slow"
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Parts with their own rules
+# ----------------------------------------------------------------------------
+
+include model/model.mk model/link.mk rtl/rtl.mk benches/bench.mk

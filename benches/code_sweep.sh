@@ -66,7 +66,7 @@ if [ "$kind" = pick ]; then
 fi
 [[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "code_sweep: JOBS '$jobs' is not a count" >&2; exit 1; }
 mkdir -p "$out"
-make -s -C "$root" tools
+"$root/benches/build.sh" tools
 
 case $kind in
 gate)  points=${*:-2 3 4 5 6} ;;

@@ -22,11 +22,23 @@ def main():
     if name not in corners:
         sys.exit(f"header.py: no corner '{name}' in {limits}")
     corner = corners[name]
+    temp = corner["temp"]
+
+    # KG_TEMP moves a run outside signoff to another temperature
+    override = os.environ.get("KG_TEMP", "")
+    if override:
+        try:
+            temp = float(override)
+        except ValueError:
+            sys.exit(f"header.py: KG_TEMP '{override}' is not a temperature")
+        if not -55 <= temp <= 150:
+            sys.exit(f"header.py: KG_TEMP {temp} C lies outside -55 to 150 C")
+
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     print(f"* {name}")
     print(f".include {pdk}/asap7/models/ngspice/{model_files[corner['process']]}")
     print(".option seed=1")
-    print(f".temp {corner['temp']}")
+    print(f".temp {temp:g}")
     print(f".param vdd={corner['vdd']}")
     for key, value in corner.get("params", {}).items():
         print(f".param {key}={value}")

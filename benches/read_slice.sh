@@ -2,23 +2,27 @@
 # ----------------------------------------------------------------------------
 # read_slice.sh   Block and lane benches of the read slice
 # ----------------------------------------------------------------------------
-# usage: benches/read_slice.sh blocks|lane|stand_in
+# usage: benches/read_slice.sh blocks|lane|gate|stand_in
 # Under signoff the corner, header, netlist and run folder come from the
 # SIGNOFF_* variables. Outside it the corner is KG_CORNER (default tt), the
-# run folder KG_RUN_DIR (default runs/<mode>/<corner>), the codes KG_CODES
-# (default the corner's recorded table) and the lane's burst count KG_BURSTS.
-# Only figure lines reach standard output.
+# run folder KG_RUN_DIR (default runs/<mode>/<corner>), the lane's codes
+# KG_CODES (default the codes kg_train finds on this run's model), the lane's
+# burst count KG_BURSTS and the temperature KG_TEMP (benches/header.py).
+# KG_JOBS caps the ngspice runs at once (default no cap). Only figure lines
+# reach standard output.
 set -euo pipefail
 
 # The whole script is one group, so bash parses it before it runs and an
 # edit during a long run cannot change what runs next.
 {
-mode=${1:?usage: read_slice.sh blocks|lane|stand_in}
+mode=${1:?usage: read_slice.sh blocks|lane|gate|stand_in}
 [ $# -eq 1 ] || { echo "read_slice: mode $mode takes no option, '$*' given" >&2; exit 1; }
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${SIGNOFF_CORNER:-${KG_CORNER:-tt}}
 dir=${SIGNOFF_DIR:-${KG_RUN_DIR:-$root/runs/$mode/$corner}}
-codes=${KG_CODES:-$root/tests/cases/lane_codes_$corner.txt}
+codes=${KG_CODES:-}
+jobs_cap=${KG_JOBS:-0}
+[[ $jobs_cap =~ ^[0-9]+$ ]] || { echo "read_slice: KG_JOBS '$jobs_cap' is not a count" >&2; exit 1; }
 blocks="pad_odt dqs_rx dq_rx dqs_gate strobe_delay sampler capture_latch deser4 word_clock"
 mkdir -p "$dir"
 
@@ -33,11 +37,19 @@ cpu_seconds() {
 }
 cpu_mark "$dir/cpu_start.txt"
 
+# throttle waits while KG_JOBS runs are going, without reaping any of them
+throttle() {
+    [ "$jobs_cap" -gt 0 ] || return 0
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs_cap" ]; do
+        sleep 1
+    done
+}
+
 # ----------------------------------------------------------------------------
 # Tools and netlist
 # ----------------------------------------------------------------------------
 
-make -s -C "$root" tools >&2
+"$root/benches/build.sh" tools logic-model >&2
 
 netlist() {
     local target=$1
@@ -53,6 +65,7 @@ netlist() {
 
 code() {
     local value
+    [ -n "$codes" ] || { echo "read_slice: no codes file" >&2; exit 1; }
     value=$(awk -v key="$1" '$1 == key { print $2 }' "$codes")
     [ -n "$value" ] || { echo "read_slice: no '$1' in $codes" >&2; exit 1; }
     echo "$value"
@@ -60,6 +73,54 @@ code() {
 
 vdd_of() {
     awk '/^.param vdd=/ { sub(".param vdd=", ""); print }' "$1/header.spice"
+}
+
+# ----------------------------------------------------------------------------
+# Model parameter decks
+# ----------------------------------------------------------------------------
+# model_deck NAME runs benches/NAME.sp in $dir/NAME and leaves the CPU
+# seconds of its ngspice run in cpu.txt there. It runs in a subshell when
+# started in the background, so its own times are those of that run.
+
+model_deck() {
+    local name=$1 folder=$dir/$1
+    mkdir -p "$folder"
+    netlist "$folder/cells.spice"
+    echo ".param wire_scale = ${KG_WIRE_SCALE:-1}" > "$folder/params.spice"
+    "$root/benches/ngrun.sh" "$corner" "$root/benches/$name.sp" "$folder" >&2
+    times > "$folder/cpu.txt"
+}
+
+# model_cpu NAME... prints the CPU seconds of each deck run
+model_cpu() {
+    local name
+    for name in "$@"; do
+        printf '%-22s = %s\n' "${name}_cpu_s" "$(cpu_seconds "$dir/$name/cpu.txt")"
+    done
+}
+
+# write_params OUT NOTE [OPTION...] writes the full parameter file
+write_params() {
+    local out=$1 note=$2
+    shift 2
+    "$root/build/bin/kg_params" write --corner "$corner" --header "$dir/model_strobe/header.spice" \
+        --step-data "$dir/model_step/model_step.dat" --step-log "$dir/model_step/model_step.log" \
+        --strobe-data "$dir/model_strobe/model_strobe.dat" --strobe-log "$dir/model_strobe/model_strobe.log" \
+        --sampler-data "$dir/model_sampler/model_sampler.dat" --sampler-log "$dir/model_sampler/model_sampler.log" \
+        --capture-log "$dir/model_capture/model_capture.log" --note "$note" "$@" --out "$out" >&2
+}
+
+# train PARAMS CODES runs kg_train and prints its word clock count. It fails
+# when training fails, which leaves no codes behind.
+train() {
+    local status=0
+    "$root/build/bin/kg_train" --params "$1" --out "$2" > "$dir/train.txt" 2> "$dir/train.err" || status=$?
+    cat "$dir/train.err" >&2
+    grep '^#' "$dir/train.txt" >&2 || true
+    awk '$1 == "training_word_clocks" && $2 == "=" { print "training_word_clocks   = " $3; found = 1 }
+         END { exit !found }' "$dir/train.txt" \
+        || { echo "read_slice: kg_train printed no training_word_clocks" >&2; return 1; }
+    [ "$status" -eq 0 ] && [ -s "$2" ] || { echo "read_slice: training on the model failed, no codes" >&2; return 1; }
 }
 
 # ----------------------------------------------------------------------------
@@ -75,6 +136,7 @@ vdd_of() {
 # termination before two of the reads (architecture, section 4).
 
 lane_spacing_ps=3000,3000,3000,4000,3000
+first_beat=2250
 
 run_lane() {
     local folder=$1 bursts=$2 even=$3 odd=$4 even_shift=$5 odd_shift=$6
@@ -82,7 +144,7 @@ run_lane() {
     netlist "$folder/cells.spice"
 
     "$root/build/bin/kg_stim" --out "$folder" --bursts "$bursts" --spacing-ps "$lane_spacing_ps" \
-        --clk-phase-ps "$(code clk_phase_ps)" --req-lead-ps "$(code req_lead_ps)" >&2
+        --first-beat-ps "$first_beat" --clk-phase-ps "$(code clk_phase_ps)" --req-lead-ps "$(code req_lead_ps)" >&2
 
     cat > "$folder/params.spice" <<PARAMS
 .param wire_scale = ${KG_WIRE_SCALE:-1}
@@ -111,8 +173,48 @@ PARAMS
 
 case $mode in
 lane)
+    # Model parameters of this corner, the delay table at every eighth code
+    for name in model_step model_strobe model_sampler model_capture model_delay; do
+        throttle
+        model_deck "$name" &
+    done
+    for job in $(jobs -p); do
+        wait "$job" || { echo "read_slice: a model deck failed at $corner" >&2; exit 1; }
+    done
+    write_params "$dir/model_params.txt" \
+        "Model parameters at $corner from transistor runs of benches/read_slice.sh lane (model_step.sp, model_strobe.sp, model_sampler.sp, model_capture.sp, model_delay.sp)." \
+        --note "The delay table was measured at codes 0, 8, ..., 120 and 127 and interpolated linearly between them." \
+        --note "dqs_rx_dcd_ps is 0 because the lane runs no mismatch seeds." \
+        --sparse-delay-table "$dir/model_delay/model_delay.txt" --no-seeds \
+        || { echo "read_slice: no parameter file at $corner" >&2; exit 1; }
+
+    # Codes trained by the logic on this model, unless KG_CODES names a file
+    if [ -z "$codes" ]; then
+        codes=$dir/trained_codes.txt
+        train "$dir/model_params.txt" "$codes" || exit 1
+        awk '$1 ~ /^(rl|gate_offset|dram_latency_ps|req_lead_ps|gate_ph|trim_even|trim_odd|trim_even_dq0|trim_odd_dq0)$/ { v[$1] = $2; n++ }
+             END {
+                 if (n != 9) exit 1
+                 if (v["req_lead_ps"] != v["dram_latency_ps"] - 1000 * (v["rl"] + int(v["gate_offset"] / 8))) exit 1
+                 if (v["gate_ph"] != v["gate_offset"] % 8) exit 1
+                 if (v["trim_even"] != v["trim_even_dq0"] || v["trim_odd"] != v["trim_odd_dq0"]) exit 1
+             }' "$codes" \
+            || { echo "read_slice: $codes does not map rl, gate_offset and DQ0's trims as the lane needs" >&2; exit 1; }
+    fi
     even=$(code even_code)
     odd=$(code odd_code)
+
+    # The first request must follow the reset, so a long request lead moves
+    # the first beat later on the UI grid
+    first_beat=$(awk -v lead="$(code req_lead_ps)" -v phase="$(code clk_phase_ps)" 'BEGIN {
+        for (beat = 2250; beat <= 8000; beat += 125) {
+            request = phase + 250 * int((beat - lead - phase) / 250 + 1e-9) + 30
+            if (beat - lead - phase >= 0 && request - 10 > 1210) { print beat; exit 0 }
+        }
+        exit 1
+    }') || { echo "read_slice: no first beat within 64 UI lets the first request follow the reset" >&2; exit 1; }
+    [ "$first_beat" -eq 2250 ] \
+        || echo "read_slice: first beat moved from 2250 to $first_beat ps so that the first open_req follows the reset" >&2
 
     # Delay of the lane's codes against code 0, same corner and loads
     mkdir -p "$dir/delay_pair"
@@ -133,6 +235,34 @@ lane)
     run_lane "$dir/lane" "${KG_BURSTS:-8}" "$even" "$odd" "$even_shift" "$odd_shift" > "$dir/lane.figures"
     cat "$dir/lane.figures"
     printf 'code_shift_even_ps     = %s\ncode_shift_odd_ps      = %s\n' "$even_shift" "$odd_shift"
+    printf 'first_beat_ps          = %s\n' "$first_beat"
+    model_cpu model_step model_strobe model_sampler model_capture model_delay
+
+    # Model against transistors, same stimulus and codes
+    "$root/build/bin/kg_model" eye --params "$dir/model_params.txt" --stim "$dir/lane/lane.stim" \
+        --even-code "$even" --odd-code "$odd" > "$dir/model_eye.figures" \
+        || { echo "read_slice: kg_model eye failed on the lane's stimulus" >&2; exit 1; }
+    grep -v '^#' "$dir/model_eye.figures"
+    "$root/build/bin/kg_params" compare --lane "$dir/lane.figures" --model "$dir/model_eye.figures" \
+        || { echo "read_slice: model and lane figures could not be compared" >&2; exit 1; }
+    ;;
+
+gate)
+    # Strobe and gate timing at the header's temperature, and the model's band
+    model_deck model_strobe &
+    wait $! || { echo "read_slice: model_strobe.sp failed at $corner" >&2; exit 1; }
+    "$root/build/bin/kg_params" gate --corner "$corner" --header "$dir/model_strobe/header.spice" \
+        --strobe-data "$dir/model_strobe/model_strobe.dat" --strobe-log "$dir/model_strobe/model_strobe.log" \
+        --note "Gate keys at $corner and the header's temperature from a transistor run of model_strobe.sp (benches/read_slice.sh gate)." \
+        --out "$dir/model_params.txt" \
+        || { echo "read_slice: no gate parameters at $corner" >&2; exit 1; }
+    "$root/build/bin/kg_model" band --params "$dir/model_params.txt" > "$dir/band.txt" \
+        || { echo "read_slice: kg_model band failed" >&2; exit 1; }
+    grep '^#' "$dir/band.txt" >&2 || true
+    awk '$1 == "band_ps" && $2 == "=" { found = 1 } $2 == "=" { print }
+         END { exit !found }' "$dir/band.txt" \
+        || { echo "read_slice: kg_model band printed no band_ps" >&2; exit 1; }
+    model_cpu model_strobe
     ;;
 
 stand_in)
@@ -150,16 +280,19 @@ stand_in)
 blocks)
     # The three runs are independent, so they go side by side, one thread each
     mkdir -p "$dir/channel" "$dir/delay0" "$dir/delay64"
+    throttle
     ( "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" \
         && "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_pulse.sp" "$dir/channel" ) >&2 &
     for first in 0 64; do
         netlist "$dir/delay$first/cells.spice"
         printf '.param wire_scale = %s\n.param first_code = %s\n' "${KG_WIRE_SCALE:-1}" "$first" \
             > "$dir/delay$first/params.spice"
+        throttle
         "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay$first" >&2 &
     done
 
     # dqs_rx skew over mismatch seeds, its two runs one after the other
+    throttle
     "$root/benches/dqs_rx_mismatch.sh" "$dir/dqs_rx" > "$dir/dqs_rx.figures" &
 
     # Strobe path stages at code 0, gate forced open
@@ -169,14 +302,23 @@ blocks)
         /^\.include[ \t]+\.\.\/cells\// { if (!done) print ".include cells.spice"; done = 1; next }
         /^\.include[ \t]+/ && $2 != "header.spice" && $2 !~ /^\// { print ".include " benches "/" $2; next }
         { print }' "$root/benches/strobe_stages.sp" > "$dir/stages/strobe_stages.sp"
+    throttle
     "$root/benches/ngrun.sh" "$corner" "$dir/stages/strobe_stages.sp" "$dir/stages" >&2 &
 
     # dq_rx with the channel's DQ, and its offset trim together with the sampler
     mkdir -p "$dir/dq_rx"
     netlist "$dir/dq_rx/cells.spice"
     echo ".param wire_scale = ${KG_WIRE_SCALE:-1}" > "$dir/dq_rx/params.spice"
+    throttle
     "$root/benches/ngrun.sh" "$corner" "$root/benches/dq_rx_tb.sp" "$dir/dq_rx" >&2 &
+    throttle
     "$root/benches/dq_rx_mismatch.sh" "$dir/dq_rx_mismatch" > "$dir/dq_rx_mismatch.figures" &
+
+    # Model parameter decks
+    for name in model_step model_strobe model_sampler model_capture; do
+        throttle
+        model_deck "$name" &
+    done
 
     for job in $(jobs -p); do
         wait "$job" || { echo "read_slice: a blocks run failed at $corner" >&2; exit 1; }
@@ -211,10 +353,33 @@ blocks)
     from=$(awk '$1 == "kg_from" && $2 == "=" { print $3 * 1e12 }' "$log")
     stop=$(awk '$1 == "kg_tstop" && $2 == "=" { print $3 * 1e12 }' "$log")
     [ -n "$from" ] && [ -n "$stop" ] || { echo "read_slice: dq_rx_tb.sp printed no kg_from or kg_tstop" >&2; exit 1; }
-    "$root/build/bin/dq_eye" --data "$dir/dq_rx/dq_rx_tb.dat" --from-ps "$from" --stop-ps "$stop"
+    "$root/build/bin/dq_eye" --data "$dir/dq_rx/dq_rx_tb.dat" --from-ps "$from" --stop-ps "$stop" > "$dir/dq_eye.figures"
+    cat "$dir/dq_eye.figures"
     awk '$1 == "dq_rx_current_ua" && $2 == "=" { printf "dq_rx_current_ua = %.1f\n", $3; found = 1 }
          END { exit !found }' "$log" || { echo "read_slice: dq_rx_tb.sp printed no current" >&2; exit 1; }
     cat "$dir/dq_rx_mismatch.figures"
+
+    # Model parameters, training on the model and the margin at its codes
+    dcd=$(awk '$1 == "dqs_rx_skew_ps" && $2 == "=" { print $3; found = 1 } END { exit !found }' "$dir/dqs_rx.figures") \
+        || { echo "read_slice: the dqs_rx seed loop printed no dqs_rx_skew_ps" >&2; exit 1; }
+    seeds=$(awk '$1 == "dqs_rx_seeds" && $2 == "=" { print $3 }' "$dir/dqs_rx.figures")
+    write_params "$dir/model_params.txt" \
+        "Model parameters at $corner from transistor runs of benches/read_slice.sh blocks (model_step.sp, model_strobe.sp, model_sampler.sp, model_capture.sp, delay_table.sp at all 128 codes)." \
+        --note "dq_rx_delay_ps and dq_rx_gain come from dq_eye on dq_rx_tb.sp, dqs_rx_dcd_ps is the worst skew of $seeds dqs_rx mismatch seeds." \
+        --delay-table "$dir/delay_table.txt" --dqs-rx-dcd-ps "$dcd" --dq-eye "$dir/dq_eye.figures" \
+        || { echo "read_slice: no parameter file at $corner" >&2; exit 1; }
+    model_cpu model_step model_strobe model_sampler model_capture
+    if train "$dir/model_params.txt" "$dir/trained_codes.txt"; then
+        codes=$dir/trained_codes.txt
+        "$root/build/bin/kg_model" margin --params "$dir/model_params.txt" \
+            --even-code "$(code even_code)" --odd-code "$(code odd_code)" > "$dir/margin.txt" \
+            || { echo "read_slice: kg_model margin failed" >&2; exit 1; }
+        cat "$dir/margin.txt" >&2
+        awk '$1 == "margin_ui" && $2 == "=" { print "margin_ui              = " $3; found = 1 } END { exit !found }' "$dir/margin.txt" \
+            || { echo "read_slice: kg_model margin printed no margin_ui" >&2; exit 1; }
+    else
+        echo "read_slice: margin_ui not computed, because training on the model found no codes" >&2
+    fi
     ;;
 
 *)

@@ -34,7 +34,7 @@ fail() {
 # Tools and netlist
 # ----------------------------------------------------------------------------
 
-make -s -C "$root" tools >&2
+"$root/benches/build.sh" tools >&2
 for tool in kg_mismatch seed_summary; do
     [ -x "$bin/$tool" ] || fail "no $bin/$tool"
 done

@@ -2,6 +2,7 @@
 // delay_table.cpp   Strobe delay table reader and figures
 // ----------------------------------------------------------------------------
 #include "delay_table.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -21,18 +22,6 @@ namespace {
         message << ":" << line;
     message << ": " << what;
     throw std::runtime_error(message.str());
-}
-
-// The whole token must be a finite number
-bool to_number(const std::string &token, double &value)
-{
-    try {
-        std::size_t used = 0;
-        value = std::stod(token, &used);
-        return used == token.size() && std::isfinite(value);
-    } catch (const std::exception &) {
-        return false;
-    }
 }
 
 struct PhaseFigures {

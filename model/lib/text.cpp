@@ -22,4 +22,15 @@ double parse_number(const std::string &text, const std::string &key)
     return value;
 }
 
+bool to_number(const std::string &token, double &value)
+{
+    try {
+        std::size_t used = 0;
+        value = std::stod(token, &used);
+        return used == token.size() && std::isfinite(value);
+    } catch (const std::exception &) {
+        return false;
+    }
+}
+
 }  // namespace kg

@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# bench.mk   Bench helpers
+# ----------------------------------------------------------------------------
+
+.PHONY: params gate-band
+
+# Parameter file of one corner from a blocks run, recorded as the logic
+# bench's input in tests/cases/model/params_CORNER.txt
+params: tools
+	benches/model_params.sh $(KG_CORNER)
+
+# Gate band outside signoff at one corner and KG_TEMP, in runs/gate/CORNER
+gate-band: tools
+	benches/read_slice.sh gate

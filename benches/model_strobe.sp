@@ -1,0 +1,184 @@
+model strobe, one gapped BL16 burst through channel, dqs_rx, dqs_gate and strobe_delay
+* ----------------------------------------------------------------------------
+* model_strobe.sp   Strobe edges and gate timing for the link model
+* ----------------------------------------------------------------------------
+
+.include header.spice
+.include params.spice
+.include cells.spice
+.include dram_driver.sp
+.include channel.sp
+.include stand_in/sampler_clk_load.sp
+
+* ----------------------------------------------------------------------------
+* Timing at the DRAM and at the gate
+* ----------------------------------------------------------------------------
+* The strobe is released from t = 0. clk4g rises at 60 ps + k 250 ps, as in
+* the lane, and open_req is launched 30 ps after the rise at 1060 ps, so
+* slot 0 is the fall at 1185 ps, 65 ps before beat 0 leaves the DRAM. The
+* run ends 1.5 ns after the release, once DQS_C has decayed.
+
+.param tck         = 250p
+.param ramp        = 30p
+.param t_preamble  = 750p
+.param t_beat0     = {t_preamble + 2*tck}
+.param t_release   = {t_beat0 + 8*tck + 1.5*tck}
+.param t_slot      = 1185p
+.param t_stop      = {t_release + 1500p}
+.csparam kg_tstop    = {t_stop}
+.csparam kg_preamble = {t_preamble}
+.csparam kg_beat0    = {t_beat0}
+.csparam kg_release  = {t_release}
+.csparam kg_slot     = {t_slot}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+Vdd_strobe  vdd_strobe  0 PWL(0 0 100p {vdd})
+Vdd_rest    vdd_rest    0 PWL(0 0 100p {vdd})
+
+* ----------------------------------------------------------------------------
+* DRAM model and channel
+* ----------------------------------------------------------------------------
+* Released until the preamble, both weights at 0. DQS_T's pull-up weight is
+* the burst's pulse train and DQS_C's pull-down the same train, and each
+* other weight is the driven window less that train. The aggressors and the
+* DQ are driven low, so the edges carry no crosstalk pattern.
+
+Vctl_t_pu   ctl_dqst_pu 0      PULSE(0 1 {t_beat0 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 8)
+Vctl_t_pdw  ctl_t_pdw   0      PWL(0 0 {t_preamble - ramp/2} 0 {t_preamble + ramp/2} 1
++                                  {t_release - ramp/2} 1 {t_release + ramp/2} 0)
+Vctl_t_pd   ctl_dqst_pd ctl_t_pdw PULSE(0 -1 {t_beat0 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 8)
+Vctl_c_puw  ctl_c_puw   0      PWL(0 0 {t_preamble - ramp/2} 0 {t_preamble + ramp/2} 1
++                                  {t_release - ramp/2} 1 {t_release + ramp/2} 0)
+Vctl_c_pu   ctl_dqsc_pu ctl_c_puw PULSE(0 -1 {t_beat0 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 8)
+Vctl_c_pd   ctl_dqsc_pd 0      PULSE(0 1 {t_beat0 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 8)
+
+Vctl_low    ctl_low     0 1
+Vctl_off    ctl_off     0 0
+
+Xdrv_a      agga_dram  ctl_off     ctl_low     lvstl_driver
+Xdrv_dq     dq_dram    ctl_off     ctl_low     lvstl_driver
+Xdrv_b      aggb_dram  ctl_off     ctl_low     lvstl_driver
+Xdrv_t      dqst_dram  ctl_dqst_pu ctl_dqst_pd lvstl_driver
+Xdrv_c      dqsc_dram  ctl_dqsc_pu ctl_dqsc_pd lvstl_driver
+
+Xchannel    agga_dram dq_dram aggb_dram dqst_dram dqsc_dram
++           agga_pad  dq_pad  aggb_pad  dqst_pad  dqsc_pad  channel5
+
+* ----------------------------------------------------------------------------
+* Pads, termination on
+* ----------------------------------------------------------------------------
+
+Rterm_en    vdd_rest    term_en 100
+Xpad_a      agga_pad    term_en vdd_rest 0 pad_odt
+Xpad_dq     dq_pad      term_en vdd_rest 0 pad_odt
+Xpad_b      aggb_pad    term_en vdd_rest 0 pad_odt
+Xpad_t      dqst_pad    term_en vdd_rest 0 pad_odt
+Xpad_c      dqsc_pad    term_en vdd_rest 0 pad_odt
+
+* ----------------------------------------------------------------------------
+* Gate controls through source impedance
+* ----------------------------------------------------------------------------
+* Slot 0 (ph = 0), force_open low. rst clears the gate's flops during the
+* supply ramp.
+
+Vclk4g      clk4g_src   0 PULSE(0 {vdd} 52.5p 15p 15p 110p {tck})
+Rclk4g      clk4g_src   clk4g 50
+Vreq        req_src     0 PWL(0 0 1080p 0 1100p {vdd} 2080p {vdd} 2100p 0)
+Rreq        req_src     open_req 200
+Vrst        rst_src     0 PWL(0 0 100p 0 120p {vdd} 600p {vdd} 620p 0)
+Rrst        rst_src     rst 200
+Vlow        low_src     0 0
+Rph0        low_src     ph0 1k
+Rph1        low_src     ph1 1k
+Rph2        low_src     ph2 1k
+Rforce      low_src     force_open 1k
+Rcode       low_src     code_lo 1k
+
+* ----------------------------------------------------------------------------
+* Strobe path as in the lane, delay codes 0
+* ----------------------------------------------------------------------------
+
+Xdqs_rx     dqst_pad dqsc_pad gate_open strobe strobe_b vdd_strobe 0 dqs_rx
+
+Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst clk_odd
++           gstrobe gstrobe_b gate_open burst_start short_burst vdd_strobe 0 dqs_gate
+
+Xdelay      gstrobe gstrobe_b code_lo code_lo code_lo code_lo code_lo code_lo code_lo
++           code_lo code_lo code_lo code_lo code_lo code_lo code_lo
++           clk_even clk_odd vdd_strobe 0 strobe_delay
+
+* burst_start, gate_open and short_burst wires to deser4, word_clock and logic
+Cburst      burst_start 0 {4f*cscale*wire_scale}
+Cgate       gate_open   0 {1f*cscale*wire_scale}
+Cshort      short_burst 0 {1f*cscale*wire_scale}
+
+* ----------------------------------------------------------------------------
+* Phase load as in the lane
+* ----------------------------------------------------------------------------
+* Eight sampler clock pins, the deser4 clock pin and the byte spine.
+
+.subckt deser4_clk_pin clk vdd vss
+Np1  clk_n    clk      vdd  vdd  pmos_slvt l=20n nfin=1
+Nn1  clk_n    clk      vss  vss  nmos_slvt l=20n nfin=1
+Np2  clk_p    clk_n    vdd  vdd  pmos_slvt l=20n nfin=2
+Nn2  clk_p    clk_n    vss  vss  nmos_slvt l=20n nfin=2
+Np3  delay1   clk_p    vdd  vdd  pmos_slvt l=20n nfin=1
+Nn3  delay1   clk_p    vss  vss  nmos_slvt l=20n nfin=1
+Np5  window_b clk_p    vdd  vdd  pmos_slvt l=20n nfin=3
+Nn5  window_b clk_p    vss  vss  nmos_slvt l=20n nfin=2
+Cn   clk_n    vss {0.15f*cscale*wire_scale}
+Cp   clk_p    vss {0.15f*cscale*wire_scale}
+Cd   delay1   vss {0.15f*cscale*wire_scale}
+Cw   window_b vss {0.15f*cscale*wire_scale}
+.ends deser4_clk_pin
+
+.subckt phase_load clk vdd vss
+X0      clk vdd vss sampler_clk_load
+X1      clk vdd vss sampler_clk_load
+X2      clk vdd vss sampler_clk_load
+X3      clk vdd vss sampler_clk_load
+X4      clk vdd vss sampler_clk_load
+X5      clk vdd vss sampler_clk_load
+X6      clk vdd vss sampler_clk_load
+X7      clk vdd vss sampler_clk_load
+Xdes    clk vdd vss deser4_clk_pin
+Cspine  clk vss {12f*cscale*wire_scale}
+.ends phase_load
+
+Xl_even     clk_even vdd_rest 0 phase_load
+Xl_odd      clk_odd  vdd_rest 0 phase_load
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.tran 2p {t_stop} uic
+.option method=trap minbreak=1e-13
+
+.control
+run
+print kg_tstop
+let kg_tend = time[length(time)-1]
+print kg_tend
+print kg_preamble kg_beat0 kg_release kg_slot
+
+let dqs_diff    = v(dqst_pad) - v(dqsc_pad)
+let strobe_rx   = v(strobe)
+let strobe_b_rx = v(strobe_b)
+let gated       = v(gstrobe)
+let gated_b     = v(gstrobe_b)
+let gate_on     = v(gate_open)
+let gate_off    = v(xdqs_gate.gate_closed)
+let check_even  = v(xdqs_gate.set_even)
+let clock       = v(clk4g)
+let odd_clock   = v(clk_odd)
+let supply      = v(vdd_strobe)
+set wr_singlescale
+set wr_vecnames
+wrdata model_strobe.dat dqs_diff strobe_rx strobe_b_rx gated gated_b gate_on gate_off check_even clock odd_clock supply
+rusage totiter tranpoints trantime
+.endc
+.end

@@ -1,0 +1,752 @@
+// ----------------------------------------------------------------------------
+// logic_cases.cpp   Training read-back and the logic bench cases
+// ----------------------------------------------------------------------------
+#include "logic_cases.hpp"
+
+#include "prbs.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace kg::link {
+
+namespace {
+
+constexpr double kSigmaDqRxMv   = 9.5;    // dq_rx offset at the pad, one sigma
+constexpr double kInsertionPs   = 55.0;   // extra strobe insertion of the clipped-eye case
+constexpr int    kWideRunCodes  = 12;
+constexpr int    kIdleCycles    = 8;
+constexpr long   kWckSlack      = 4;       // TRAIN_WCK against train_busy's own length
+constexpr int    kHostDataWait  = 40;
+constexpr long   kSelftestPollLimit = 40000;
+constexpr int    kScanRows      = 11;      // SCAN_CTRL rows, Vref code 10 x row
+constexpr int    kScanNominalRow = 5;
+
+std::string hex(std::uint32_t value)
+{
+    char text[16];
+    std::snprintf(text, sizeof text, "0x%x", value);
+    return text;
+}
+
+std::string join(const std::vector<std::string> &parts, const std::string &separator)
+{
+    std::string out;
+    for (std::size_t i = 0; i < parts.size(); ++i)
+        out += (i ? separator : "") + parts[i];
+    return out;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Trained codes
+// ----------------------------------------------------------------------------
+
+Trained read_back(Harness &harness)
+{
+    Trained trained;
+    trained.status = harness.status();
+    std::uint32_t latency = harness.apb_read(kLatency).data;
+    trained.rl = int(latency & 63u);
+    trained.gate_offset = int((latency >> 8) & 63u);
+    std::uint32_t delay = harness.apb_read(kDelay).data;
+    trained.even_code = int(delay & 127u);
+    trained.odd_code = int((delay >> 8) & 127u);
+    trained.vref_code = int(harness.apb_read(kVref).data & 127u);
+    for (int dq = 0; dq < kDqCount; ++dq) {
+        std::uint32_t trim = harness.apb_read(std::uint8_t(kTrimBase + 4 * dq)).data;
+        trained.trim_even[std::size_t(dq)] = int(trim & 63u);
+        trained.trim_odd[std::size_t(dq)] = int((trim >> 8) & 63u);
+    }
+    trained.train_wck = harness.apb_read(kTrainWck).data;
+    trained.centre = harness.apb_read(kCentre).data;
+    trained.gate_scan = harness.apb_read(kGateScan).data;
+    return trained;
+}
+
+// ----------------------------------------------------------------------------
+// Model expectations
+// ----------------------------------------------------------------------------
+
+namespace {
+
+Params with_insertion(Params params, double extra_ps)
+{
+    for (auto &delay : params.delay_even_ps)
+        delay += extra_ps;
+    for (auto &delay : params.delay_odd_ps)
+        delay += extra_ps;
+    return params;
+}
+
+// Trim code that leaves the smallest offset at a calibrating sampler, taken
+// from the sampler's own input with dq_cal high, so dq_rx's offset passes
+// through the model's front-end curve as it does in training
+int expected_trim(const Params &params, const DqOffsets &offsets, Phase phase)
+{
+    Controls controls;
+    controls.dq_cal = true;
+    controls.offsets = {offsets};
+    controls.trim_even = {kTrimZero};
+    controls.trim_odd = {kTrimZero};
+    Line quiet;
+    quiet.dq_count = 1;
+    auto &trim = phase == Phase::Even ? controls.trim_even[0] : controls.trim_odd[0];
+    int best = -1;
+    double best_size = 1e30;
+    for (int code = 0; code < kTrimCodes; ++code) {
+        trim = code;
+        double size = std::fabs(sampler_input_mv(params, quiet, controls, 0, phase, 0.0));
+        if (size < best_size) {
+            best_size = size;
+            best = code;
+        }
+    }
+    return best;
+}
+
+// Lowest run of codes whose estimated rate meets the target, on gapped traffic
+struct LowestRun {
+    int low = -1;
+    int high = -1;
+};
+
+LowestRun lowest_run(const Params &params, Phase phase, int other_code)
+{
+    Line line = gapped_traffic(8, 1);
+    Controls controls;
+    controls.even_code = other_code;
+    controls.odd_code = other_code;
+    PhaseRun sweep = sweep_phase(params, line, controls, phase);
+    LowestRun run;
+    for (int code = 0; code < int(sweep.rates.size()); ++code) {
+        bool good = sweep.rates[std::size_t(code)] <= kTargetRate;
+        if (good && run.low < 0)
+            run.low = code;
+        if (run.low >= 0) {
+            if (!good)
+                break;
+            run.high = code;
+        }
+    }
+    return run;
+}
+
+// Gate offsets of one gapped burst at the trained codes. Strict offsets open
+// on the preamble and pass exactly its 16 edges. Data offsets give both words
+// right, which also holds when the gate opens just after edge 0 and its runt
+// rise samples beat 0.
+struct GateOffsets {
+    std::vector<int> strict;
+    std::vector<int> data;
+};
+
+GateOffsets model_gate_offsets(const Params &params, double dram_latency_ps, const Trained &trained,
+                               std::uint64_t seed)
+{
+    GateOffsets offsets;
+    double command = clk_rise_ps(8);
+    Line line;
+    line.dq_count = 1;
+    LineBurst burst;
+    burst.beat0_ps = command + dram_latency_ps;
+    burst.bits = {kg::prbs7(1).bits(kBurstBeats)};
+    line.bursts.push_back(burst);
+    add_aggressors(line, burst.beat0_ps + 4000.0);
+    std::uint8_t want[2] = {word_of_beats(burst.bits[0], 0), word_of_beats(burst.bits[0], 8)};
+
+    Controls controls;
+    controls.even_code = trained.even_code;
+    controls.odd_code = trained.odd_code;
+    Noise noise(seed);
+    for (int offset = 0; offset < 64; ++offset) {
+        double slot = slot_edge_ps(launch_ps(command, trained.rl, offset), offset % kSlotsPerClk);
+        GateOutcome gate = gate_slot(params, line, controls, slot);
+        if (gate.opened && gate.how == GateClose::Count && gate.edges_passed == kBurstBeats &&
+            gate.first_edge == 0 && gate.spurious_passed == 0)
+            offsets.strict.push_back(offset);
+        auto words = gate_words(params, line, controls, gate, noise);
+        if (gate.opened && words.size() == 1 && words[0].size() == 2 && words[0][0].value == want[0] &&
+            words[0][1].value == want[1])
+            offsets.data.push_back(offset);
+    }
+    return offsets;
+}
+
+bool holds(const std::vector<int> &values, int value)
+{
+    return std::find(values.begin(), values.end(), value) != values.end();
+}
+
+// strict lies inside low..high, and low..high inside data
+bool band_between(const GateOffsets &model, int low, int high)
+{
+    bool inner = !model.strict.empty() && low <= model.strict.front() && model.strict.back() <= high;
+    bool outer = low <= high;
+    for (int offset = low; offset <= high && outer; ++offset)
+        outer = holds(model.data, offset);
+    return inner && outer;
+}
+
+std::string range_text(const std::vector<int> &values)
+{
+    if (values.empty())
+        return "none";
+    return std::to_string(values.front()) + ".." + std::to_string(values.back()) +
+           (int(values.size()) == values.back() - values.front() + 1 ? "" : " (gaps)");
+}
+
+// ----------------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------------
+
+struct Run {
+    std::unique_ptr<Harness> harness;
+    Trained trained;
+    std::size_t launches_trained = 0;   // gate launches up to the end of training
+    std::string error;
+};
+
+Run train_run(const Params &params, const HarnessOptions &options)
+{
+    Run run;
+    try {
+        run.harness = std::make_unique<Harness>(params, options);
+        run.harness->reset();
+        run.harness->train(kTrainPollLimit);
+        run.trained = read_back(*run.harness);
+        run.launches_trained = run.harness->launches().size();
+    } catch (const std::exception &error) {
+        run.error = error.what();
+    }
+    return run;
+}
+
+bool centre_passed(const Status &status)
+{
+    return (status.done && !status.fail) || (status.fail && status.failed_stage > kStageCentre);
+}
+
+std::string protocol_text(const Harness &harness)
+{
+    auto errors = harness.protocol_errors();
+    if (errors.empty())
+        return "";
+    std::string text = std::to_string(errors.size()) + " loop faults, first: " + errors.front();
+    return text;
+}
+
+CaseResult finish(const std::string &name, bool pass, const std::string &detail, const Run *run = nullptr)
+{
+    CaseResult result{name, pass, detail};
+    if (run && !run->error.empty()) {
+        result.pass = false;
+        result.detail = "run failed: " + run->error;
+    } else if (run && run->harness) {
+        std::string faults = protocol_text(*run->harness);
+        if (!faults.empty()) {
+            result.pass = false;
+            result.detail += "; " + faults;
+        }
+    }
+    return result;
+}
+
+// ----------------------------------------------------------------------------
+// Cases
+// ----------------------------------------------------------------------------
+
+CaseResult nominal_case(const BenchInputs &inputs, Run &run)
+{
+    if (!run.error.empty())
+        return finish("nominal_training", false, "", &run);
+    const Trained &t = run.trained;
+    MarginResult margin = timing_margin(inputs.params, gapped_traffic(8, 1), t.even_code, t.odd_code);
+
+    std::vector<std::string> outside;
+    for (const auto &phase_run : margin.runs) {
+        int code = phase_run.phase == Phase::Even ? t.even_code : t.odd_code;
+        bool inside = phase_run.low >= 0 && phase_run.low <= code && code <= phase_run.high &&
+                      phase_run.rates.size() == std::size_t(kDelayCodes) &&
+                      phase_run.rates[std::size_t(code)] <= kTargetRate;
+        if (!inside)
+            outside.push_back(std::string(phase_run.phase == Phase::Even ? "even" : "odd") + " code " +
+                              std::to_string(code) + " outside run " + std::to_string(phase_run.low) + ".." +
+                              std::to_string(phase_run.high));
+    }
+
+    long busy = run.harness->busy_cycles();
+    bool counted = std::labs(long(t.train_wck) - busy) <= kWckSlack;
+    bool pass = t.status.done && !t.status.fail && outside.empty() && t.train_wck < 2000 && t.train_wck > 0 && counted;
+    std::ostringstream detail;
+    detail << status_text(t.status) << ", TRAIN_WCK " << t.train_wck << " (train_busy high " << busy
+           << " clk cycles), codes " << t.even_code << "/"
+           << t.odd_code << ", gate_offset " << t.gate_offset << ", model margin estimate " << margin.margin_ui
+           << " UI at 1e-12 (1 ps rms jitter, 2 mV rms noise at the pad)";
+    if (!outside.empty())
+        detail << ", " << join(outside, ", ");
+    return finish("nominal_training", pass, detail.str(), &run);
+}
+
+CaseResult trim_out_of_range_case(const BenchInputs &inputs)
+{
+    double largest = 0.0;
+    for (double trim : inputs.params.trim_mv)
+        largest = std::max(largest, std::fabs(trim));
+    HarnessOptions options;
+    options.seed = inputs.seed + 2;
+    options.offsets.resize(kDqCount);
+    options.offsets[3].sampler_even_mv = 1.5 * largest;
+    Run run = train_run(inputs.params, options);
+    if (!run.error.empty())
+        return finish("trim_out_of_range", false, "", &run);
+
+    const Status &s = run.trained.status;
+    const HarnessCounts &counts = run.harness->counts();
+    bool later_ran = counts.launches > 0 || counts.reads_pattern[1] > 0;
+    bool pass = s.fail && !s.done && s.failed_stage == kStageOffset &&
+                (s.result_class == 1 || s.result_class == 2) && !later_ran;
+    std::ostringstream detail;
+    detail << "DQ3 even sampler offset " << 1.5 * largest << " mV against a trim reach of " << largest
+           << " mV: " << status_text(s) << ", " << counts.launches << " gate launches and "
+           << counts.reads_pattern[1] << " aligned reads after it";
+    return finish("trim_out_of_range", pass, detail.str(), &run);
+}
+
+CaseResult dq_rx_offset_case(const BenchInputs &inputs, const Run &zero)
+{
+    if (!zero.error.empty())
+        return finish("dq_rx_offset_3sigma", false, "", &zero);
+    HarnessOptions options;
+    options.seed = inputs.seed + 3;
+    options.offsets.resize(kDqCount);
+    options.offsets[2].dq_rx_pad_mv = 3.0 * kSigmaDqRxMv;
+    Run run = train_run(inputs.params, options);
+    if (!run.error.empty())
+        return finish("dq_rx_offset_3sigma", false, "", &run);
+
+    bool pass = run.trained.status.done && zero.trained.status.done;
+    std::ostringstream detail;
+    detail << "DQ2 dq_rx offset " << 3.0 * kSigmaDqRxMv << " mV at the pad:";
+    for (Phase phase : {Phase::Even, Phase::Odd}) {
+        bool even = phase == Phase::Even;
+        int logic = even ? run.trained.trim_even[2] - zero.trained.trim_even[2]
+                         : run.trained.trim_odd[2] - zero.trained.trim_odd[2];
+        int model = expected_trim(inputs.params, options.offsets[2], phase) -
+                    expected_trim(inputs.params, DqOffsets{}, phase);
+        pass = pass && model != 0 && std::abs(logic - model) <= 1;
+        detail << (even ? " " : ", ") << (even ? "even" : "odd") << " trim moved " << logic << " steps (model "
+               << model << ")";
+    }
+    detail << ", " << status_text(run.trained.status);
+    return finish("dq_rx_offset_3sigma", pass, detail.str(), &run);
+}
+
+CaseResult missing_strobe_case(const BenchInputs &inputs)
+{
+    HarnessOptions options;
+    options.seed = inputs.seed + 4;
+    options.gated_strobe_missing = true;
+    Run run = train_run(inputs.params, options);
+    if (!run.error.empty())
+        return finish("strobe_never_arrives", false, "", &run);
+    const Status &s = run.trained.status;
+    bool pass = s.fail && !s.done && s.failed_stage == kStageGate && (s.result_class == 6 || s.result_class == 8);
+    std::ostringstream detail;
+    detail << "no strobe on gated reads: " << status_text(s) << ", " << run.harness->counts().gates_opened
+           << " of " << run.harness->counts().launches << " slots opened";
+    return finish("strobe_never_arrives", pass, detail.str(), &run);
+}
+
+CaseResult short_burst_case(const BenchInputs &inputs)
+{
+    HarnessOptions options;
+    options.seed = inputs.seed + 5;
+    options.gated_strobe_edges = 14;
+    Run run = train_run(inputs.params, options);
+    if (!run.error.empty())
+        return finish("short_burst_14_edges", false, "", &run);
+    const Status &s = run.trained.status;
+    bool pass = s.short_burst_seen && !s.done &&
+                ((s.fail && s.failed_stage == kStageGate) || s.result_class == 7);
+    std::ostringstream detail;
+    detail << "14 strobe edges on gated reads: " << status_text(s) << ", short_burst_seen "
+           << s.short_burst_seen << ", " << run.harness->counts().short_bursts << " short_burst flags raised";
+    return finish("short_burst_14_edges", pass, detail.str(), &run);
+}
+
+CaseResult early_read_case(const BenchInputs &inputs)
+{
+    Run run;
+    bool refused = false, flagged = false, cleared = false;
+    std::size_t reads = 0;
+    try {
+        HarnessOptions options;
+        options.seed = inputs.seed + 6;
+        run.harness = std::make_unique<Harness>(inputs.params, options);
+        run.harness->reset();
+        refused = run.harness->host_read();
+        run.harness->run(kIdleCycles);
+        flagged = run.harness->status().read_refused;
+        reads = run.harness->dram().bursts().size();
+        run.harness->apb_write(kStatus, 1u << 12);
+        cleared = !run.harness->status().read_refused;
+    } catch (const std::exception &error) {
+        run.error = error.what();
+    }
+    bool pass = refused && flagged && cleared && reads == 0;
+    std::ostringstream detail;
+    detail << "host read after reset: refused " << refused << ", read_refused " << flagged << ", cleared by W1C "
+           << cleared << ", DRAM reads " << reads;
+    return finish("read_before_gate_trained", pass, detail.str(), &run);
+}
+
+CaseResult overlap_case(Run &run)
+{
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish("overlapping_reads", false, "needs the nominal training, " + status_text(run.trained.status),
+                      &run);
+    Harness &h = *run.harness;
+    bool first = true, second = true, third = true, flagged = false;
+    std::size_t reads_before = 0, reads_after = 0;
+    std::vector<std::string> wrong;
+    try {
+        h.apb_write(kStatus, 7u << 12);
+        h.run(kIdleCycles);
+        reads_before = h.dram().bursts().size();
+        std::vector<std::size_t> host_before(kDqCount);
+        for (int dq = 0; dq < kDqCount; ++dq)
+            host_before[std::size_t(dq)] = h.host_words()[std::size_t(dq)].size();
+
+        // Reads at cycles c, c + 2 and c + 3
+        first = h.host_read(1);
+        second = h.host_read(0);
+        third = h.host_read(kHostDataWait);
+        flagged = h.status().read_overlap;
+        reads_after = h.dram().bursts().size();
+
+        // Words handed to the host against the two accepted bursts
+        const auto &bursts = h.dram().bursts();
+        for (int dq = 0; dq < kDqCount && bursts.size() >= 2; ++dq) {
+            const auto &got = h.host_words()[std::size_t(dq)];
+            std::vector<int> want;
+            for (std::size_t b = bursts.size() - 2; b < bursts.size(); ++b)
+                for (int half = 0; half < 2; ++half)
+                    want.push_back(bursts[b].word(dq, half));
+            std::vector<int> tail(got.begin() + long(std::min(host_before[std::size_t(dq)], got.size())), got.end());
+            if (tail != want)
+                wrong.push_back("DQ" + std::to_string(dq) + " got " + std::to_string(tail.size()) + " words");
+        }
+    } catch (const std::exception &error) {
+        return finish("overlapping_reads", false, std::string("run failed: ") + error.what());
+    }
+    bool pass = !first && second && !third && flagged && reads_after - reads_before == 2 && wrong.empty();
+    std::ostringstream detail;
+    detail << "reads 2 then 1 clk after an accepted read: refused " << first << "/" << second << "/" << third
+           << ", read_overlap " << flagged << ", DRAM reads " << reads_after - reads_before;
+    detail << (wrong.empty() ? ", host words match the DRAM" : ", host words wrong: " + join(wrong, ", "));
+    return finish("overlapping_reads", pass, detail.str(), &run);
+}
+
+CaseResult strobe_phase_case(const BenchInputs &inputs)
+{
+    bool pass = true;
+    std::ostringstream detail;
+    for (double shift : {0.0, 31.0, 62.0, 94.0}) {
+        HarnessOptions options;
+        options.seed = inputs.seed + 8;
+        options.dram_latency_ps = kDramLatencyPs + shift;
+        Run run = train_run(inputs.params, options);
+        if (!run.error.empty())
+            return finish("gate_strobe_phases", false, "", &run);
+        const Trained &t = run.trained;
+        int low = int(t.gate_scan & 63u), high = int((t.gate_scan >> 8) & 63u);
+        GateOffsets model = model_gate_offsets(inputs.params, options.dram_latency_ps, t, options.seed);
+        bool in_model = holds(model.data, t.gate_offset) && band_between(model, low, high);
+
+        // Every offset tried more than once must agree, up and down
+        std::map<int, std::set<bool>> verdicts;
+        for (const auto &row : run.harness->trials())
+            if (row.stage == "gate")
+                verdicts[row.value].insert(row.pass);
+        int split = 0;
+        for (const auto &[offset, seen] : verdicts)
+            split += seen.size() > 1;
+
+        std::string faults = protocol_text(*run.harness);
+        bool good = t.status.done && high - low >= 1 && in_model && split == 0 && faults.empty();
+        pass = pass && good;
+        detail << (shift > 0 ? "; " : "") << "+" << shift << " ps: " << (t.status.done ? "done" : status_text(t.status))
+               << ", scan " << low << ".." << high << ", trained " << t.gate_offset << ", model strict "
+               << range_text(model.strict) << " data " << range_text(model.data);
+        if (split)
+            detail << ", " << split << " offsets judged both ways";
+        if (!faults.empty())
+            detail << ", " << faults;
+    }
+    return finish("gate_strobe_phases", pass, detail.str());
+}
+
+// Smallest extra insertion at which code 0 passes on both phases, plus 10 ps
+double code0_shift(const Params &params, std::string &why)
+{
+    for (double shift = 0.0; shift <= 250.0; shift += 5.0) {
+        Params late = with_insertion(params, shift);
+        LowestRun even = lowest_run(late, Phase::Even, 0);
+        LowestRun odd = lowest_run(late, Phase::Odd, 0);
+        if (even.low == 0 && odd.low == 0) {
+            double chosen = shift + 10.0;
+            Params check = with_insertion(params, chosen);
+            LowestRun even_at = lowest_run(check, Phase::Even, 0);
+            LowestRun odd_at = lowest_run(check, Phase::Odd, 0);
+            if (even_at.low == 0 && odd_at.low == 0 && even_at.high + 1 >= kWideRunCodes &&
+                odd_at.high + 1 >= kWideRunCodes)
+                return chosen;
+            why = "at " + std::to_string(chosen) + " ps the runs from code 0 are narrower than " +
+                  std::to_string(kWideRunCodes) + " codes";
+            return -1.0;
+        }
+    }
+    why = "code 0 never passes within 250 ps of extra insertion";
+    return -1.0;
+}
+
+CaseResult code0_case(const BenchInputs &inputs)
+{
+    std::string why;
+    double shift = code0_shift(inputs.params, why);
+    if (shift < 0)
+        return finish("centre_from_code0", false, "no insertion found: " + why);
+    HarnessOptions options;
+    options.seed = inputs.seed + 9;
+    Run run = train_run(with_insertion(inputs.params, shift), options);
+    if (!run.error.empty())
+        return finish("centre_from_code0", false, "", &run);
+    const Trained &t = run.trained;
+    int even_low = int(t.centre & 127u), odd_low = int((t.centre >> 16) & 127u);
+    bool pass = centre_passed(t.status) && t.status.centre_from_code0 && (even_low == 0 || odd_low == 0);
+    std::ostringstream detail;
+    detail << "strobe path " << shift << " ps later (" << shift / kSlotPs << " UI): " << status_text(t.status)
+           << ", centre_from_code0 " << t.status.centre_from_code0 << ", CENTRE " << hex(t.centre) << ", codes "
+           << t.even_code << "/" << t.odd_code;
+    return finish("centre_from_code0", pass, detail.str(), &run);
+}
+
+CaseResult apb_case(const BenchInputs &inputs)
+{
+    std::vector<std::string> faults;
+    Run run;
+    try {
+        HarnessOptions options;
+        options.seed = inputs.seed + 10;
+        run.harness = std::make_unique<Harness>(inputs.params, options);
+        Harness &h = *run.harness;
+        h.reset();
+
+        std::vector<std::uint8_t> kept{kCtrl, kStatus, kLatency, kDelay, kVref, kScanCtrl};
+        for (int dq = 0; dq < kDqCount; ++dq)
+            kept.push_back(std::uint8_t(kTrimBase + 4 * dq));
+        auto snapshot = [&] {
+            std::vector<std::uint32_t> values;
+            for (auto address : kept)
+                values.push_back(h.apb_read(address).data);
+            return values;
+        };
+
+        struct Bad {
+            const char *what;
+            bool write;
+            std::uint8_t address;
+            std::uint32_t data;
+        };
+        const Bad bad[] = {
+            {"write to unmapped 0x30", true, 0x30, 0x1},
+            {"read of unmapped 0x2c", false, 0x2c, 0x0},
+            {"write past the trims at 0x60", true, 0x60, 0x2020},
+            {"train and self-test started together", true, kCtrl, 0x3},
+            {"rl 1", true, kLatency, 0x0801},
+            {"Vref code 101", true, kVref, 101},
+        };
+        for (const Bad &item : bad) {
+            auto before = snapshot();
+            ApbResult result = item.write ? h.apb_write(item.address, item.data) : h.apb_read(item.address);
+            h.run(4);
+            auto after = snapshot();
+            Status status = decode_status(after[1]);
+            if (!result.error)
+                faults.push_back(std::string(item.what) + " gave no PSLVERR");
+            if (before != after || status.busy || status.selftest_busy)
+                faults.push_back(std::string(item.what) + " changed a register");
+        }
+
+        // A legal write in the same places must take, so the checks above can fail
+        ApbResult good = h.apb_write(kLatency, 0x0805);
+        std::uint32_t latency = h.apb_read(kLatency).data;
+        if (good.error || (latency & 0x3f3f) != 0x0805)
+            faults.push_back("legal LATENCY write read back " + hex(latency));
+        ApbResult vref = h.apb_write(kVref, 100);
+        if (vref.error || (h.apb_read(kVref).data & 127u) != 100)
+            faults.push_back("legal Vref code 100 did not take");
+    } catch (const std::exception &error) {
+        run.error = error.what();
+    }
+    std::string detail = faults.empty() ? "six bad accesses answered PSLVERR and changed nothing, legal writes took"
+                                        : join(faults, "; ");
+    return finish("apb_errors", faults.empty(), detail, &run);
+}
+
+// Class 4 only means something when the centre stage passes without the extra insertion
+CaseResult insertion_case(const BenchInputs &inputs, const Run &nominal)
+{
+    if (!nominal.error.empty() || !centre_passed(nominal.trained.status))
+        return finish("insertion_plus_55ps", false,
+                      "needs a nominal centre stage that passes, " + status_text(nominal.trained.status));
+    HarnessOptions options;
+    options.seed = inputs.seed + 11;
+    Run run = train_run(with_insertion(inputs.params, kInsertionPs), options);
+    if (!run.error.empty())
+        return finish("insertion_plus_55ps", false, "", &run);
+    const Status &s = run.trained.status;
+    bool clipped = s.fail && s.failed_stage == kStageCentre && s.result_class == 4;
+    bool from_zero = s.centre_from_code0;
+    std::ostringstream detail;
+    detail << "strobe path 55 ps later: " << status_text(s) << ", centre_from_code0 " << from_zero;
+    detail << (clipped ? ", the logic's rule gave clipped eye"
+                       : from_zero ? ", the logic's rule recorded the run from code 0" : ", neither outcome");
+    return finish("insertion_plus_55ps", clipped || from_zero, detail.str(), &run);
+}
+
+CaseResult slow_table_case(const BenchInputs &inputs)
+{
+    HarnessOptions options;
+    options.seed = inputs.seed + 12;
+    Run run = train_run(inputs.slow, options);
+    if (!run.error.empty())
+        return finish("slow_delay_table", false, "", &run);
+    const Trained &t = run.trained;
+    LowestRun even = lowest_run(inputs.slow, Phase::Even, t.odd_code);
+    LowestRun odd = lowest_run(inputs.slow, Phase::Odd, t.even_code);
+    bool even_in = even.low >= 0 && even.low <= t.even_code && t.even_code <= even.high;
+    bool odd_in = odd.low >= 0 && odd.low <= t.odd_code && t.odd_code <= odd.high;
+    std::ostringstream detail;
+    detail << inputs.slow_source << ": " << status_text(t.status) << ", codes " << t.even_code << "/" << t.odd_code
+           << ", lowest model runs even " << even.low << ".." << even.high << ", odd " << odd.low << ".." << odd.high;
+    return finish("slow_delay_table", centre_passed(t.status) && even_in && odd_in, detail.str(), &run);
+}
+
+CaseResult launch_case(Run &run)
+{
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish("gate_launch_timing", false, "needs the nominal training", &run);
+    const Harness &h = *run.harness;
+    int rl = run.trained.rl, offset = run.trained.gate_offset;
+    double want = kClkPeriodPs * double(rl + offset / kSlotsPerClk);
+    int checked = 0, wrong = 0;
+    for (std::size_t i = run.launches_trained; i < h.launches().size(); ++i) {
+        const LaunchRecord &launch = h.launches()[i];
+        ++checked;
+        if (launch.command_ps < 0.0) {
+            ++wrong;
+            continue;
+        }
+        if (std::fabs(launch.launch_ps - launch.command_ps - want) > 1e-6 || launch.ph != offset % kSlotsPerClk ||
+            !launch.opened)
+            ++wrong;
+    }
+    std::ostringstream detail;
+    detail << checked << " launches after training, " << wrong << " off T_cmd + " << want << " ps with ph "
+           << offset % kSlotsPerClk << " or not opened";
+    return finish("gate_launch_timing", checked >= 2 && wrong == 0, detail.str(), &run);
+}
+
+CaseResult selftest_case(const BenchInputs &inputs, Run &run)
+{
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish("selftest", false, "needs the nominal training", &run);
+    Harness &h = *run.harness;
+    std::vector<std::string> faults;
+    std::ostringstream detail;
+    try {
+        h.apb_write(kCtrl, 2u);
+        long start = h.cycles();
+        Status status = h.status();
+        while (!(status.selftest_done && !status.selftest_busy)) {
+            if (h.cycles() - start > kSelftestPollLimit)
+                throw std::runtime_error("self-test still busy after " + std::to_string(h.cycles() - start) +
+                                         " clk cycles");
+            h.run(64);
+            status = h.status();
+        }
+        long cycles = h.cycles() - start;
+
+        std::uint32_t errors = h.apb_read(kPrbsErr).data;
+        std::uint32_t scan = h.apb_read(kGateScan).data;
+        bool band_valid = (scan >> 31) & 1u;
+        int low = int((scan >> 16) & 63u), high = int((scan >> 24) & 63u);
+        GateOffsets model = model_gate_offsets(inputs.params, kDramLatencyPs, run.trained, inputs.seed);
+
+        // Vref code 0 puts the reference at 0 mV, so every decision is a one and nothing passes
+        std::vector<std::uint32_t> rows;
+        for (int row = 0; row < kScanRows; ++row) {
+            h.apb_write(kScanCtrl, std::uint32_t(row));
+            rows.push_back(h.apb_read(kScanData).data);
+        }
+        bool nominal_passes = (rows[kScanNominalRow] & 0xffffu) != 0 && (rows[kScanNominalRow] >> 16) != 0;
+
+        if (errors != 0)
+            faults.push_back(std::to_string(errors) + " PRBS7 bit errors");
+        if (!band_valid || !band_between(model, low, high))
+            faults.push_back("band outside the model's strict and data offsets");
+        if (rows[0] != 0)
+            faults.push_back("Vref code 0 row passes somewhere");
+        if (!nominal_passes)
+            faults.push_back("Vref code 50 row has no passing code on a phase");
+        detail << cycles << " clk cycles, PRBS_ERR " << errors << ", band " << (band_valid ? "" : "(invalid) ") << low
+               << ".." << high << ", model strict " << range_text(model.strict) << " data "
+               << range_text(model.data) << ", scan row 0 " << hex(rows[0]) << ", row "
+               << kScanNominalRow << " " << hex(rows[kScanNominalRow]);
+    } catch (const std::exception &error) {
+        return finish("selftest", false, std::string("run failed: ") + error.what());
+    }
+    if (!faults.empty())
+        detail << ", " << join(faults, ", ");
+    return finish("selftest", faults.empty(), detail.str(), &run);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+
+std::vector<CaseResult> run_logic_cases(const BenchInputs &inputs)
+{
+    std::vector<CaseResult> results;
+    HarnessOptions nominal_options;
+    nominal_options.seed = inputs.seed;
+    Run nominal = train_run(inputs.params, nominal_options);
+
+    results.push_back(nominal_case(inputs, nominal));
+    results.push_back(trim_out_of_range_case(inputs));
+    results.push_back(dq_rx_offset_case(inputs, nominal));
+    results.push_back(missing_strobe_case(inputs));
+    results.push_back(short_burst_case(inputs));
+    results.push_back(early_read_case(inputs));
+    results.push_back(overlap_case(nominal));
+    results.push_back(strobe_phase_case(inputs));
+    results.push_back(code0_case(inputs));
+    results.push_back(apb_case(inputs));
+    results.push_back(insertion_case(inputs, nominal));
+    results.push_back(slow_table_case(inputs));
+    results.push_back(launch_case(nominal));
+    results.push_back(selftest_case(inputs, nominal));
+    return results;
+}
+
+}  // namespace kg::link

@@ -1,0 +1,259 @@
+// ----------------------------------------------------------------------------
+// test_link_model_gate.cpp   Gate band, gate outcomes and words
+// ----------------------------------------------------------------------------
+#include "check.hpp"
+#include "link_model.hpp"
+
+#include <cmath>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr double kTight = 1e-9;
+constexpr double kBeat0 = 5250.0;   // command at 60 ps plus the 5190 ps latency
+
+std::vector<int> prbs_bits(unsigned seed)
+{
+    std::vector<int> bits;
+    unsigned state = seed;
+    for (int k = 0; k < 16; ++k) {
+        int bit = int(((state >> 6) ^ (state >> 5)) & 1u);
+        state = ((state << 1) | unsigned(bit)) & 0x7fu;
+        bits.push_back(bit);
+    }
+    return bits;
+}
+
+kg::Line two_bursts(int edges_first = 16)
+{
+    kg::Line line;
+    for (int b = 0; b < 2; ++b) {
+        kg::LineBurst burst;
+        burst.beat0_ps = kBeat0 + 4000.0 * b;
+        burst.bits = {prbs_bits(unsigned(3 + b))};
+        line.bursts.push_back(burst);
+    }
+    line.bursts[0].strobe_edges = edges_first;
+    return line;
+}
+
+// The contract's slot: rl 4, gate_offset 8, command at the first clk edge
+double nominal_slot()
+{
+    return kg::slot_edge_ps(kg::gate_launch_ps(60.0, 4, 8), 8 % 8);
+}
+
+kg::Controls trained()
+{
+    kg::Controls controls;
+    controls.even_code = 16;
+    controls.odd_code = 16;
+    return controls;
+}
+
+int word_of(const std::vector<int> &bits, int first)
+{
+    int value = 0;
+    for (int i = 0; i < 8; ++i)
+        value |= bits[std::size_t(first + i)] << i;
+    return value;
+}
+
+// Window of `width` ps for the opening: preamble low at -440 ps, first rise
+// at +40 ps less 40 ps of setup, so 440 ps less the check-to-open delay
+kg::Params window_params(double retime_ps, double phase_ps)
+{
+    kg::Params p = kg::synthetic_params("tt");
+    p.preamble_low_ps = 60.0 + phase_ps;
+    p.strobe_gated_ps.assign(16, 40.0 + phase_ps);
+    p.gate_setup_ps = 40.0;
+    p.gate_check_ps = 0.0;
+    p.gate_open_ps = retime_ps;
+    return p;
+}
+
+}  // namespace
+
+int main()
+{
+    const kg::Params p = kg::synthetic_params("tt");
+
+    // ------------------------------------------------------------------------
+    // Band against synthetic windows at four strobe phases
+    // ------------------------------------------------------------------------
+
+    kg::Line traffic = kg::gapped_traffic();
+    for (double phase : {0.0, 63.0, 126.0, 189.0}) {
+        std::string at = " at strobe phase " + std::to_string(int(phase)) + " ps";
+        kg::BandResult wide = kg::gate_band(window_params(140.0, phase), traffic);
+        check::near(wide.band_ps, 300.0, 5.0, "300 ps window reads 300 ps" + at);
+        check::near(wide.low_ps, -300.0 + phase, 5.0, "300 ps window starts after the check settles" + at);
+        kg::BandResult narrow = kg::gate_band(window_params(200.0, phase), traffic);
+        check::near(narrow.band_ps, 240.0, 5.0, "240 ps window reads 240 ps" + at);
+    }
+    check::expect(kg::gate_band(p, traffic).points >= 400, "the sweep covers at least 2 ns in 5 ps steps");
+    {
+        kg::Line seamless = two_bursts();
+        seamless.bursts[1].seamless = true;
+        seamless.bursts[1].beat0_ps = kBeat0 + 2000.0;
+        check::throws([&] { kg::gate_band(p, seamless); }, "band on a seamless burst throws");
+    }
+
+    // ------------------------------------------------------------------------
+    // Gate outcome of one slot
+    // ------------------------------------------------------------------------
+
+    check::near(nominal_slot(), kBeat0 - 65.0, kTight, "rl 4 and offset 8 put the slot 65 ps before beat 0");
+    check::near(kg::slot_edge_ps(1000.0, 3), 1000.0 + 125.0 + 375.0, kTight, "phase 3 is three half-cycles on");
+
+    kg::Line line = two_bursts();
+    kg::Controls controls = trained();
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot());
+        check::expect(gate.opened && gate.how == kg::GateClose::Count, "nominal slot opens and closes by count");
+        check::expect(gate.first_edge == 0 && gate.edges_passed == 16 && gate.spurious_passed == 0,
+                      "nominal slot passes edges 0 to 15 and nothing else");
+        check::expect(!gate.short_burst, "nominal slot leaves short_burst clear");
+        double last_odd = kg::gated_edge_ps(p, line, 0, 15) + p.delay_odd_ps[16];
+        check::near(gate.close_ps, last_odd + p.gate_close_ps, kTight, "count close follows the 8th last_odd edge");
+        check::near(gate.open_ps - gate.slot_ps, p.gate_open_ps, kTight, "opening follows the slot by gate_open_ps");
+        check::near(gate.check_ps - gate.slot_ps, p.gate_check_ps, kTight, "check follows the slot by gate_check_ps");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() - 1000.0);
+        check::expect(!gate.opened && gate.how == kg::GateClose::Cancelled, "a slot in the released gap cancels");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() + 375.0);
+        check::expect(!gate.opened, "a slot three steps late checks the strobe high after edge 0 and cancels");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() + 250.0);
+        check::expect(gate.opened && gate.first_edge == 1 && gate.edges_passed == 15 && gate.spurious_passed == 1,
+                      "a slot two steps late opens on a high strobe: a runt rise, then edges 1 to 15");
+        check::expect(gate.how == kg::GateClose::Count, "and still counts eight falls");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() + 500.0);
+        check::expect(gate.opened && gate.first_edge == 3 && gate.edges_passed == 13,
+                      "a slot four steps late passes edges 3 to 15");
+        check::expect(gate.how == kg::GateClose::NoEdge && gate.short_burst, "and closes on no edge, short_burst set");
+        kg::Noise noise(1);
+        auto words = kg::gate_words(p, line, controls, gate, noise);
+        check::expect(words[0].size() == 1 && words[0][0].first_beat == -1,
+                      "its one word holds the runt rise, so no beat is aligned");
+    }
+    {
+        kg::Line short_line = two_bursts(14);
+        kg::GateOutcome gate = kg::gate_slot(p, short_line, controls, nominal_slot());
+        double last = kg::gated_edge_ps(p, short_line, 0, 13);
+        check::expect(gate.how == kg::GateClose::NoEdge && gate.short_burst, "14 edges close on no edge");
+        check::expect(gate.close_ps - last > 250.0 && gate.close_ps - last <= 375.0 + kTight,
+                      "no-edge close two to three half-cycles after the last edge");
+        check::expect(gate.close_ps < kg::release_ps(short_line, 0), "no-edge close inside the postamble");
+        check::expect(gate.edges_passed == 14, "14 edges pass");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, two_bursts(0), controls, nominal_slot());
+        check::expect(gate.how == kg::GateClose::Timeout && gate.short_burst, "no strobe edge: time-out");
+        check::near(gate.close_ps - gate.open_ps, 21 * 125.0, kTight, "time-out 21 half-cycles after opening");
+    }
+    {
+        kg::Line released = two_bursts();
+        released.bursts[0].strobe_released = true;
+        kg::GateOutcome gate = kg::gate_slot(p, released, controls, nominal_slot());
+        check::expect(!gate.opened, "a strobe that never arrives reads high and cancels");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_forced(p, line, controls, kBeat0 - 2000.0, kBeat0 + 3500.0);
+        check::expect(gate.edges_passed == 16, "force_open passes the 16 edges");
+        check::expect(gate.spurious_passed == 3, "force_open also passes the opening rise, preamble fall and release");
+        check::expect(gate.edges.back().edge == -1 && gate.edges.back().rising, "the release is a spurious rise");
+    }
+
+    // ------------------------------------------------------------------------
+    // Strobe at the gate between close reads
+    // ------------------------------------------------------------------------
+
+    {
+        kg::Line close_reads = two_bursts();
+        close_reads.bursts[1].beat0_ps = kBeat0 + 3000.0;
+        auto strobe = kg::strobe_at_gate(p, close_reads);
+        double gap_from = kg::release_ps(close_reads, 0);
+        double gap_to = close_reads.bursts[1].beat0_ps;
+        check::expect(!kg::strobe_high_at(strobe, 0.5 * (gap_from + gap_to)),
+                      "reads 3 word clocks apart never release the strobe at the gate");
+        auto spaced = kg::strobe_at_gate(p, line);
+        check::expect(kg::strobe_high_at(spaced, kg::release_ps(line, 0) + p.release_high_ps + 10.0),
+                      "reads 4 word clocks apart let it read high in the gap");
+    }
+
+    // ------------------------------------------------------------------------
+    // Words
+    // ------------------------------------------------------------------------
+
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot());
+        kg::Noise noise(7);
+        auto words = kg::gate_words(p, line, controls, gate, noise);
+        const auto &bits = line.bursts[0].bits[0];
+        check::expect(words.size() == 1 && words[0].size() == 2, "two words a burst");
+        check::expect(words[0][0].value == word_of(bits, 0) && words[0][1].value == word_of(bits, 8),
+                      "words carry beats 0 to 7 and 8 to 15, even0 in bit 0");
+        check::expect(words[0][0].first_beat == 0 && words[0][1].first_beat == 8, "word beats are aligned");
+        double odd_clock = kg::sampler_clock_ps(p, line, controls, 0, 15);
+        check::near(words[0][1].word_clk_ps, odd_clock + p.word_clk_ps, kTight, "word_clk follows beat 15's clock");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot());
+        kg::Controls cal = controls;
+        cal.dq_cal = true;
+        cal.offsets = {{20.0, 0.0, 0.0}};
+        kg::Noise noise(3);
+        auto ones = kg::gate_words(p, line, cal, gate, noise);
+        check::expect(ones[0][0].value == 0xff && ones[0][1].value == 0xff, "dq_cal with +20 mV at the pad reads ones");
+        cal.trim_even = {54};
+        cal.trim_odd = {54};
+        auto zeros = kg::gate_words(p, line, cal, gate, noise);
+        check::expect(zeros[0][0].value == 0 && zeros[0][1].value == 0, "trim code 54 pulls it under zero");
+    }
+
+    // ------------------------------------------------------------------------
+    // Traffic and line checks
+    // ------------------------------------------------------------------------
+
+    {
+        kg::Line two = kg::gapped_traffic(8, 2);
+        kg::StimulusOptions options;
+        options.clk_phase_ps = 60.0;
+        kg::LaneStimulus lane = kg::plan_lane(options);
+        check::expect(two.bursts.size() == 8 && two.bursts[3].beat0_ps == lane.bursts[3].start_ps,
+                      "gapped traffic follows the lane's plan");
+        check::expect(two.bursts[5].bits[0] == lane.bursts[5].bits, "DQ 0 carries the lane's own bits");
+        check::expect(two.bursts[5].bits[1] != two.bursts[5].bits[0], "DQ 1 carries its own bits");
+        check::expect(two.aggressor_a.size() > 200 && two.aggressor_a != two.aggressor_b, "two aggressor streams");
+        check::throws([] { kg::gapped_traffic(7); }, "fewer than 8 bursts throws");
+
+        kg::Line plain = two_bursts();
+        kg::add_aggressors(plain, 10000.0);
+        check::expect(plain.aggressor_a == kg::aggressor_bits(1, 0, plain.aggressor_a.size()) &&
+                          plain.aggressor_b == kg::aggressor_bits(2, 1, plain.aggressor_b.size()),
+                      "plain aggressor streams, seeds 1 and 2");
+    }
+    {
+        kg::Line overlap = two_bursts();
+        overlap.bursts[1].beat0_ps = kBeat0 + 2500.0;
+        check::throws([&] { kg::check_line(overlap); }, "a preamble inside the postamble before throws");
+        kg::Line odd_edges = two_bursts(15);
+        check::throws([&] { kg::check_line(odd_edges); }, "an odd edge count throws");
+        kg::Line short_bits = two_bursts();
+        short_bits.bursts[0].bits[0].pop_back();
+        check::throws([&] { kg::check_line(short_bits); }, "15 bits throw");
+        kg::Line wrong_dq = two_bursts();
+        wrong_dq.dq_count = 2;
+        check::throws([&] { kg::check_line(wrong_dq); }, "a missing DQ pattern throws");
+    }
+
+    return check::finish();
+}

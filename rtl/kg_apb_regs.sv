@@ -1,0 +1,266 @@
+// ----------------------------------------------------------------------------
+// kg_apb_regs.sv   APB register block of the read slice
+// ----------------------------------------------------------------------------
+
+module kg_apb_regs #(
+    parameter int NUM_DQ = 8
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+
+    input  logic                  psel,
+    input  logic                  penable,
+    input  logic                  pwrite,
+    input  logic [7:0]            paddr,
+    input  logic [31:0]           pwdata,
+    output logic [31:0]           prdata,
+    output logic                  pready,
+    output logic                  pslverr,
+
+    // Commands and programmed values
+    output logic                  train_start,
+    output logic                  selftest_start,
+    output logic                  force_open_reg,
+    output logic [5:0]            rl,
+    output logic [5:0]            gate_offset,
+    output logic [6:0]            even_code,
+    output logic [6:0]            odd_code,
+    output logic [6:0]            vref_code,
+    output logic [NUM_DQ*6-1:0]   trim_even,
+    output logic [NUM_DQ*6-1:0]   trim_odd,
+    output logic [3:0]            scan_row,
+
+    // Trained values
+    input  logic                  load_trim,
+    input  logic [NUM_DQ*6-1:0]   load_trim_even,
+    input  logic [NUM_DQ*6-1:0]   load_trim_odd,
+    input  logic                  load_delay,
+    input  logic [6:0]            load_even_code,
+    input  logic [6:0]            load_odd_code,
+    input  logic                  load_gate,
+    input  logic [5:0]            load_gate_offset,
+    input  logic                  load_vref,
+    input  logic [6:0]            load_vref_code,
+
+    // Status
+    input  logic                  train_busy,
+    input  logic                  train_done,
+    input  logic                  train_fail,
+    input  logic [2:0]            fail_stage,
+    input  logic [3:0]            result_class,
+    input  logic [4:0]            stages_passed,
+    input  logic                  centre_from_code0,
+    input  logic                  selftest_busy,
+    input  logic                  selftest_done,
+    input  logic                  read_refused_set,
+    input  logic                  read_overlap_set,
+    input  logic                  short_burst_set,
+    input  logic [15:0]           train_wck,
+    input  logic [31:0]           centre_runs,
+    input  logic                  gate_band_valid,
+    input  logic [5:0]            gate_band_low,
+    input  logic [5:0]            gate_band_high,
+    input  logic                  scan_band_valid,
+    input  logic [5:0]            scan_band_low,
+    input  logic [5:0]            scan_band_high,
+    input  logic [31:0]           scan_data,
+    input  logic [31:0]           prbs_errors
+);
+
+    // ------------------------------------------------------------------------
+    // Address map
+    // ------------------------------------------------------------------------
+
+    localparam logic [7:0] ADDR_CTRL      = 8'h00;
+    localparam logic [7:0] ADDR_STATUS    = 8'h04;
+    localparam logic [7:0] ADDR_LATENCY   = 8'h08;
+    localparam logic [7:0] ADDR_DELAY     = 8'h0C;
+    localparam logic [7:0] ADDR_VREF      = 8'h10;
+    localparam logic [7:0] ADDR_TRAIN_WCK = 8'h14;
+    localparam logic [7:0] ADDR_CENTRE    = 8'h18;
+    localparam logic [7:0] ADDR_GATE_SCAN = 8'h1C;
+    localparam logic [7:0] ADDR_SCAN_CTRL = 8'h20;
+    localparam logic [7:0] ADDR_SCAN_DATA = 8'h24;
+    localparam logic [7:0] ADDR_PRBS_ERR  = 8'h28;
+    localparam logic [7:0] ADDR_TRIM      = 8'h40;
+
+    localparam int SCAN_ROWS = 11;
+
+    // ------------------------------------------------------------------------
+    // Decode
+    // ------------------------------------------------------------------------
+
+    logic        access;
+    logic        write;
+    logic        engine_busy;
+    logic        is_trim;
+    logic [2:0]  trim_index;
+    logic        mapped;
+    logic        write_error;
+    logic        read_sticky_refused;
+    logic        read_sticky_overlap;
+    logic        sticky_short_burst;
+    logic        unused_pwdata;
+
+    assign access      = psel && penable;
+    assign write       = access && pwrite;
+    assign engine_busy = train_busy || selftest_busy;
+    assign is_trim     = (paddr[7:5] == ADDR_TRIM[7:5]) && (paddr[1:0] == 2'b00) &&
+                         (int'(paddr[4:2]) < NUM_DQ);
+    assign trim_index  = paddr[4:2];
+    assign unused_pwdata = ^{pwdata[31:15], pwdata[7]};
+
+    always_comb begin
+        case (paddr)
+            ADDR_CTRL, ADDR_STATUS, ADDR_LATENCY, ADDR_DELAY, ADDR_VREF, ADDR_TRAIN_WCK,
+            ADDR_CENTRE, ADDR_GATE_SCAN, ADDR_SCAN_CTRL, ADDR_SCAN_DATA,
+            ADDR_PRBS_ERR: mapped = 1'b1;
+            default:       mapped = is_trim;
+        endcase
+    end
+
+    // Besides reserved values, writes to read-only registers and writes of
+    // programmed values while training or the self-test runs are refused.
+    always_comb begin
+        write_error = 1'b0;
+        case (paddr)
+            ADDR_CTRL:      write_error = engine_busy || (pwdata[0] && pwdata[1]);
+            ADDR_STATUS:    write_error = 1'b0;
+            ADDR_LATENCY:   write_error = engine_busy || (pwdata[5:0] < 6'd2);
+            ADDR_DELAY:     write_error = engine_busy;
+            ADDR_VREF:      write_error = engine_busy || (pwdata[6:0] > 7'd100);
+            ADDR_SCAN_CTRL: write_error = (int'(pwdata[3:0]) >= SCAN_ROWS);
+            default:        write_error = is_trim ? engine_busy : 1'b1;
+        endcase
+    end
+
+    assign pready  = 1'b1;
+    assign pslverr = access && (!mapped || (pwrite && write_error));
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    logic accept;
+
+    assign accept = write && mapped && !write_error;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            train_start         <= 1'b0;
+            selftest_start      <= 1'b0;
+            force_open_reg      <= 1'b0;
+            rl                  <= 6'd4;
+            gate_offset         <= 6'd8;
+            even_code           <= 7'd0;
+            odd_code            <= 7'd0;
+            vref_code           <= 7'd50;
+            scan_row            <= 4'd0;
+            read_sticky_refused <= 1'b0;
+            read_sticky_overlap <= 1'b0;
+            sticky_short_burst  <= 1'b0;
+            for (int dq = 0; dq < NUM_DQ; dq++) begin
+                trim_even[dq*6 +: 6] <= 6'd32;
+                trim_odd[dq*6 +: 6]  <= 6'd32;
+            end
+        end else begin
+            train_start    <= accept && (paddr == ADDR_CTRL) && pwdata[0];
+            selftest_start <= accept && (paddr == ADDR_CTRL) && pwdata[1];
+
+            // Register writes
+            if (accept) begin
+                case (paddr)
+                    ADDR_CTRL:      force_open_reg <= pwdata[2];
+                    ADDR_LATENCY: begin
+                        rl          <= pwdata[5:0];
+                        gate_offset <= pwdata[13:8];
+                    end
+                    ADDR_DELAY: begin
+                        even_code <= pwdata[6:0];
+                        odd_code  <= pwdata[14:8];
+                    end
+                    ADDR_VREF:      vref_code <= pwdata[6:0];
+                    ADDR_SCAN_CTRL: scan_row  <= pwdata[3:0];
+                    default: begin
+                        if (is_trim) begin
+                            trim_even[trim_index*6 +: 6] <= pwdata[5:0];
+                            trim_odd[trim_index*6 +: 6]  <= pwdata[13:8];
+                        end
+                    end
+                endcase
+            end
+
+            // Trained values
+            if (load_trim) begin
+                trim_even <= load_trim_even;
+                trim_odd  <= load_trim_odd;
+            end
+            if (load_delay) begin
+                even_code <= load_even_code;
+                odd_code  <= load_odd_code;
+            end
+            if (load_gate)
+                gate_offset <= load_gate_offset;
+            if (load_vref)
+                vref_code <= load_vref_code;
+
+            // Sticky status, set wins over clear
+            if (accept && (paddr == ADDR_STATUS)) begin
+                if (pwdata[12]) read_sticky_refused <= 1'b0;
+                if (pwdata[13]) read_sticky_overlap <= 1'b0;
+                if (pwdata[14]) sticky_short_burst  <= 1'b0;
+            end
+            if (read_refused_set) read_sticky_refused <= 1'b1;
+            if (read_overlap_set) read_sticky_overlap <= 1'b1;
+            if (short_burst_set)  sticky_short_burst  <= 1'b1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Read data
+    // ------------------------------------------------------------------------
+
+    logic [31:0] status_word;
+    logic [31:0] read_word;
+
+    always_comb begin
+        status_word        = 32'd0;
+        status_word[0]     = train_busy;
+        status_word[1]     = train_done;
+        status_word[2]     = train_fail;
+        status_word[6:4]   = fail_stage;
+        status_word[11:8]  = result_class;
+        status_word[12]    = read_sticky_refused;
+        status_word[13]    = read_sticky_overlap;
+        status_word[14]    = sticky_short_burst;
+        status_word[15]    = selftest_busy;
+        status_word[16]    = selftest_done;
+        status_word[17]    = centre_from_code0;
+        status_word[22:18] = stages_passed;
+    end
+
+    always_comb begin
+        read_word = 32'd0;
+        case (paddr)
+            ADDR_CTRL:      read_word[2] = force_open_reg;
+            ADDR_STATUS:    read_word = status_word;
+            ADDR_LATENCY:   read_word = {18'd0, gate_offset, 2'd0, rl};
+            ADDR_DELAY:     read_word = {17'd0, odd_code, 1'b0, even_code};
+            ADDR_VREF:      read_word = {25'd0, vref_code};
+            ADDR_TRAIN_WCK: read_word = {16'd0, train_wck};
+            ADDR_CENTRE:    read_word = centre_runs;
+            ADDR_GATE_SCAN: read_word = {scan_band_valid, 1'b0, scan_band_high, 2'd0, scan_band_low,
+                                         gate_band_valid, 1'b0, gate_band_high, 2'd0, gate_band_low};
+            ADDR_SCAN_CTRL: read_word = {28'd0, scan_row};
+            ADDR_SCAN_DATA: read_word = scan_data;
+            ADDR_PRBS_ERR:  read_word = prbs_errors;
+            default: begin
+                if (is_trim)
+                    read_word = {18'd0, trim_odd[trim_index*6 +: 6], 2'd0, trim_even[trim_index*6 +: 6]};
+            end
+        endcase
+    end
+
+    assign prdata = (access && !pwrite && mapped) ? read_word : 32'd0;
+
+endmodule

@@ -1,0 +1,367 @@
+// ----------------------------------------------------------------------------
+// kg_read_engine.sv   Issues reads and checks the returned words
+// ----------------------------------------------------------------------------
+
+module kg_read_engine #(
+    parameter int NUM_DQ = 8
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+
+    // Run request
+    input  logic                  start,
+    input  logic [3:0]            reads,
+    input  logic [1:0]            first_pattern,
+    input  logic [1:0]            later_pattern,
+    input  logic [3:0]            first_spacing,
+    input  logic [3:0]            spacing,
+    input  logic                  gate_trial,
+    input  logic                  lead_in,
+    input  logic                  self_sync,
+    output logic                  busy,
+    output logic                  done,
+
+    // Results of the last run
+    output logic                  words_missing,
+    output logic                  any_word,
+    output logic                  first_word_ok,
+    output logic                  short_burst_seen,
+    output logic [NUM_DQ-1:0]     error_even,
+    output logic [NUM_DQ-1:0]     error_odd,
+    output logic [NUM_DQ*7-1:0]   ones_even,
+    output logic [NUM_DQ*7-1:0]   ones_odd,
+    output logic [15:0]           bit_errors,
+
+    // Slice side
+    output logic                  dram_rd,
+    output logic [1:0]            dram_pattern,
+    output logic                  gate_rst,
+    input  logic                  short_burst,
+    input  logic                  words_ready,
+    input  logic [NUM_DQ*8-1:0]   words,
+    output logic                  pop,
+    output logic                  flush
+);
+
+    // Words of a read arrive about 10 clk cycles after it at a DRAM latency
+    // of 5.2 ns, so 16 cycles covers a latency of up to about 11 ns.
+    localparam int WAIT_LIMIT   = 16;
+    localparam int RESET_SETTLE = 3;
+
+    localparam logic [1:0] PATTERN_USER    = 2'd0;
+    localparam logic [1:0] PATTERN_ALIGNED = 2'd1;
+    localparam logic [1:0] PATTERN_SEEDED  = 2'd2;
+
+    // Lead-in words skipped, then two words to load the history
+    localparam logic [4:0] PRIMED_WORD = 5'd4;
+
+    localparam logic [1:0] ST_IDLE    = 2'd0;
+    localparam logic [1:0] ST_ISSUE   = 2'd1;
+    localparam logic [1:0] ST_COLLECT = 2'd2;
+    localparam logic [1:0] ST_SETTLE  = 2'd3;
+
+    // ------------------------------------------------------------------------
+    // PRBS7 reference, x^7 + x^6 + 1, beat 0 in bit 0
+    // ------------------------------------------------------------------------
+
+    function automatic logic [14:0] prbs7_word(input logic [6:0] state);
+        logic [6:0] next;
+        logic [7:0] bits;
+        next = state;
+        for (int k = 0; k < 8; k++) begin
+            bits[k] = next[6] ^ next[5];
+            next    = {next[5:0], bits[k]};
+        end
+        return {next, bits};
+    endfunction
+
+    function automatic logic [3:0] count_ones(input logic [7:0] value);
+        logic [3:0] total;
+        total = 4'd0;
+        for (int k = 0; k < 8; k++)
+            total = total + {3'd0, value[k]};
+        return total;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    logic [1:0] state;
+    logic [3:0] reads_left;
+    logic [4:0] words_left;
+    logic [4:0] words_expected;
+    logic [4:0] wait_count;
+    logic [3:0] since_read;
+    logic [1:0] settle_count;
+    logic       first_read;
+    logic       first_word;
+    logic [3:0] read_index;
+    logic       word_half;
+    logic [3:0] needed_spacing;
+    logic       all_words;
+    logic       timed_out;
+
+    assign busy           = (state != ST_IDLE);
+    assign needed_spacing = first_read ? first_spacing : spacing;
+    assign pop            = (state == ST_ISSUE || state == ST_COLLECT) && words_ready &&
+                            !flush && (words_left != 5'd0);
+    assign all_words      = (words_left == 5'd0) || (pop && words_left == 5'd1);
+    assign timed_out      = (state == ST_COLLECT) && !all_words && (wait_count == WAIT_LIMIT[4:0]);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= ST_IDLE;
+            reads_left     <= 4'd0;
+            words_left     <= 5'd0;
+            words_expected <= 5'd0;
+            wait_count     <= 5'd0;
+            since_read     <= 4'd15;
+            settle_count   <= 2'd0;
+            first_read     <= 1'b0;
+            dram_rd        <= 1'b0;
+            dram_pattern   <= PATTERN_USER;
+            gate_rst       <= 1'b0;
+            flush          <= 1'b0;
+            done           <= 1'b0;
+        end else begin
+            dram_rd  <= 1'b0;
+            gate_rst <= 1'b0;
+            flush    <= 1'b0;
+            done     <= 1'b0;
+
+            // Cycles since the last read, counted up to 15
+            if (dram_rd)
+                since_read <= 4'd1;
+            else if (since_read != 4'd15)
+                since_read <= since_read + 4'd1;
+
+            case (state)
+                ST_IDLE: begin
+                    if (start) begin
+                        reads_left     <= (reads == 4'd0) ? 4'd1 : reads;
+                        words_left     <= {(reads == 4'd0) ? 4'd1 : reads, 1'b0};
+                        words_expected <= {(reads == 4'd0) ? 4'd1 : reads, 1'b0};
+                        first_read     <= 1'b1;
+                        flush          <= 1'b1;
+                        state          <= ST_ISSUE;
+                    end
+                end
+
+                ST_ISSUE: begin
+                    if (!dram_rd && ({1'b0, since_read} + 5'd1 >= {1'b0, needed_spacing})) begin
+                        dram_rd      <= 1'b1;
+                        dram_pattern <= first_read ? first_pattern : later_pattern;
+                        first_read   <= 1'b0;
+                        reads_left   <= reads_left - 4'd1;
+                        if (reads_left == 4'd1) begin
+                            wait_count <= 5'd0;
+                            state      <= ST_COLLECT;
+                        end
+                    end
+                    if (pop)
+                        words_left <= words_left - 5'd1;
+                end
+
+                // A gate trial ends with a dqs_gate reset, and short_burst
+                // needs a few cycles to clear through its synchroniser.
+                ST_COLLECT: begin
+                    if (pop)
+                        words_left <= words_left - 5'd1;
+                    if (all_words || timed_out) begin
+                        if (gate_trial) begin
+                            gate_rst     <= 1'b1;
+                            settle_count <= RESET_SETTLE[1:0];
+                            state        <= ST_SETTLE;
+                        end else begin
+                            done  <= 1'b1;
+                            state <= ST_IDLE;
+                        end
+                    end else begin
+                        wait_count <= wait_count + 5'd1;
+                    end
+                end
+
+                default: begin
+                    if (settle_count == 2'd0) begin
+                        done  <= 1'b1;
+                        state <= ST_IDLE;
+                    end else begin
+                        settle_count <= settle_count - 2'd1;
+                    end
+                end
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Word checks
+    // ------------------------------------------------------------------------
+
+    // Pattern 2 restarts every DQ's PRBS7 at its seed on each read and
+    // pattern 0 continues it, so the expected words follow the reads in order.
+    logic [1:0]             word_pattern;
+    logic [NUM_DQ*7-1:0]    reference;
+    logic [NUM_DQ*8-1:0]    expected;
+    logic [NUM_DQ*7-1:0]    reference_next;
+    logic [6:0]             word_errors;
+    logic                   row_ok;
+    logic [NUM_DQ-1:0]      wrong_even;
+    logic [NUM_DQ-1:0]      wrong_odd;
+    logic [4:0]             words_popped;
+    logic [15:0]            errors_after_pop;
+    logic                   scored;
+    logic                   checked;
+    logic [NUM_DQ*7-1:0]    history_even;
+    logic [NUM_DQ*7-1:0]    history_odd;
+    logic [NUM_DQ*7-1:0]    history_even_next;
+    logic [NUM_DQ*7-1:0]    history_odd_next;
+
+    assign words_popped = words_expected - words_left;
+    assign read_index   = words_popped[4:1];
+    assign word_half    = words_popped[0];
+    assign word_pattern = (read_index == 4'd0) ? first_pattern : later_pattern;
+    assign first_word   = (words_popped == 5'd0);
+
+    // A lead-in read comes after a released strobe, so its beat 0 carries the
+    // first-edge lag. Its words are checked for arrival only, which keeps the
+    // seamless measurements free of that lag.
+    assign scored = !(lead_in && read_index == 4'd0);
+
+    // With the gate forced open, check each phase on its own decided stream,
+    // because no gated opening clears the deserialiser counts and a released
+    // strobe adds stray even/odd pairs. Every other bit of a PRBS7 is the
+    // same PRBS7, so a check needs only the seven bits before it.
+    assign checked = self_sync ? (words_popped >= (lead_in ? PRIMED_WORD : 5'd2)) : scored;
+
+    assign errors_after_pop = !(pop && checked) ? bit_errors :
+                              (bit_errors > 16'hFFBF) ? 16'hFFFF : bit_errors + {9'd0, word_errors};
+
+    always_comb begin
+        word_errors    = 7'd0;
+        row_ok         = 1'b1;
+        for (int dq = 0; dq < NUM_DQ; dq++) begin
+            logic [6:0]  seed;
+            logic [6:0]  from;
+            logic [14:0] generated;
+            logic [10:0] even_stream;
+            logic [10:0] odd_stream;
+            logic [3:0]  even_fails;
+            logic [3:0]  odd_fails;
+            logic [7:0]  mismatch;
+
+            // Bit-aligned reference
+            seed = 7'(dq + 1);
+            from = (word_pattern == PATTERN_SEEDED && !word_half) ? seed : reference[dq*7 +: 7];
+            generated = prbs7_word(from);
+            expected[dq*8 +: 8]       = (word_pattern == PATTERN_ALIGNED) ? 8'h55 : generated[7:0];
+            reference_next[dq*7 +: 7] = (word_pattern == PATTERN_ALIGNED) ? reference[dq*7 +: 7]
+                                                                          : generated[14:8];
+
+            // Self-synchronised check of each phase
+            even_stream = {words[dq*8 + 6], words[dq*8 + 4], words[dq*8 + 2], words[dq*8],
+                           history_even[dq*7 +: 7]};
+            odd_stream  = {words[dq*8 + 7], words[dq*8 + 5], words[dq*8 + 3], words[dq*8 + 1],
+                           history_odd[dq*7 +: 7]};
+            even_fails  = sync_fails(even_stream);
+            odd_fails   = sync_fails(odd_stream);
+            history_even_next[dq*7 +: 7] = even_stream[10:4];
+            history_odd_next[dq*7 +: 7]  = odd_stream[10:4];
+
+            mismatch = self_sync ? {odd_fails[3], even_fails[3], odd_fails[2], even_fails[2],
+                                    odd_fails[1], even_fails[1], odd_fails[0], even_fails[0]}
+                                 : words[dq*8 +: 8] ^ expected[dq*8 +: 8];
+            word_errors    = word_errors + {3'd0, count_ones(mismatch)};
+            wrong_even[dq] = |(mismatch & 8'h55);
+            wrong_odd[dq]  = |(mismatch & 8'hAA);
+            if (mismatch != 8'd0)
+                row_ok = 1'b0;
+        end
+    end
+
+    // One stream bit per position, oldest in bit 0. Each of the four new
+    // bits must follow x[n] = x[n-7] ^ x[n-6], and seven zeros before it
+    // count as a failure, because a stuck input satisfies the recurrence.
+    function automatic logic [3:0] sync_fails(input logic [10:0] stream);
+        logic [3:0] fails;
+        for (int k = 0; k < 4; k++)
+            fails[k] = (stream[k + 7] != (stream[k] ^ stream[k + 1])) || (stream[k +: 7] == 7'd0);
+        return fails;
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reference        <= '0;
+            history_even     <= '0;
+            history_odd      <= '0;
+            error_even       <= '0;
+            error_odd        <= '0;
+            ones_even        <= '0;
+            ones_odd         <= '0;
+            bit_errors       <= 16'd0;
+            words_missing    <= 1'b0;
+            any_word         <= 1'b0;
+            first_word_ok    <= 1'b0;
+            short_burst_seen <= 1'b0;
+        end else if (state == ST_IDLE && start) begin
+            error_even       <= '0;
+            error_odd        <= '0;
+            ones_even        <= '0;
+            ones_odd         <= '0;
+            bit_errors       <= 16'd0;
+            words_missing    <= 1'b0;
+            any_word         <= 1'b0;
+            first_word_ok    <= 1'b0;
+            short_burst_seen <= 1'b0;
+        end else begin
+            if (state == ST_ISSUE || state == ST_COLLECT)
+                short_burst_seen <= short_burst_seen || short_burst;
+
+            if (pop) begin
+                reference    <= reference_next;
+                history_even <= history_even_next;
+                history_odd  <= history_odd_next;
+                any_word     <= 1'b1;
+            end
+
+            if (pop && scored && first_word)
+                first_word_ok <= row_ok;
+
+            if (pop && checked) begin
+                bit_errors <= errors_after_pop;
+                error_even <= error_even | wrong_even;
+                error_odd  <= error_odd | wrong_odd;
+            end
+
+            if (pop && scored) begin
+                for (int dq = 0; dq < NUM_DQ; dq++) begin
+                    ones_even[dq*7 +: 7] <= sat_add(ones_even[dq*7 +: 7],
+                                                    count_ones(words[dq*8 +: 8] & 8'h55));
+                    ones_odd[dq*7 +: 7]  <= sat_add(ones_odd[dq*7 +: 7],
+                                                    count_ones(words[dq*8 +: 8] & 8'hAA));
+                end
+            end
+
+            // Every missing word counts as wrong in every bit of every DQ
+            if (timed_out) begin
+                words_missing <= 1'b1;
+                error_even    <= '1;
+                error_odd     <= '1;
+                bit_errors    <= sat_missing(errors_after_pop, words_left - {4'd0, pop});
+            end
+        end
+    end
+
+    function automatic logic [6:0] sat_add(input logic [6:0] total, input logic [3:0] more);
+        logic [7:0] sum;
+        sum = {1'b0, total} + {4'd0, more};
+        return sum[7] ? 7'd127 : sum[6:0];
+    endfunction
+
+    function automatic logic [15:0] sat_missing(input logic [15:0] total, input logic [4:0] count);
+        logic [16:0] sum;
+        sum = {1'b0, total} + 17'(count) * 17'(8 * NUM_DQ);
+        return sum[16] ? 16'hFFFF : sum[15:0];
+    endfunction
+
+endmodule

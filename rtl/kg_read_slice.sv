@@ -1,0 +1,496 @@
+// ----------------------------------------------------------------------------
+// kg_read_slice.sv   Read slice logic top
+// ----------------------------------------------------------------------------
+
+module kg_read_slice #(
+    parameter int NUM_DQ = 8
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+
+    // APB
+    input  logic                  psel,
+    input  logic                  penable,
+    input  logic                  pwrite,
+    input  logic [7:0]            paddr,
+    input  logic [31:0]           pwdata,
+    output logic [31:0]           prdata,
+    output logic                  pready,
+    output logic                  pslverr,
+
+    // Controller
+    input  logic                  host_rd,
+    output logic                  host_rd_refused,
+    output logic                  host_data_valid,
+    output logic [NUM_DQ*8-1:0]   host_data,
+
+    // DRAM
+    output logic                  dram_rd,
+    output logic [1:0]            dram_pattern,
+
+    // Gate
+    output logic                  open_req,
+    output logic [2:0]            ph,
+    output logic                  gate_rst,
+    output logic                  force_open,
+    input  logic                  short_burst,
+
+    // Strobe delay, samplers and Vref
+    output logic [6:0]            even_code,
+    output logic [6:0]            odd_code,
+    output logic [NUM_DQ*6-1:0]   trim_even,
+    output logic [NUM_DQ*6-1:0]   trim_odd,
+    output logic                  dq_cal,
+    output logic                  sampler_cal,
+    output logic [6:0]            vref_code,
+
+    // Words
+    input  logic [NUM_DQ-1:0]     word_clk,
+    input  logic [NUM_DQ*8-1:0]   word,
+
+    // Training status
+    output logic                  train_busy,
+    output logic                  train_done,
+    output logic                  train_fail
+);
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    logic                 train_start;
+    logic                 selftest_start;
+    logic                 force_open_reg;
+    logic [5:0]           rl;
+    logic [5:0]           reg_gate_offset;
+    logic [6:0]           reg_even_code;
+    logic [6:0]           reg_odd_code;
+    logic [6:0]           reg_vref_code;
+    logic [NUM_DQ*6-1:0]  reg_trim_even;
+    logic [NUM_DQ*6-1:0]  reg_trim_odd;
+    logic [3:0]           scan_row;
+
+    logic                 read_refused_set;
+    logic                 read_overlap_set;
+    logic                 short_burst_now;
+
+    // Trainer
+    logic                 trainer_force_open;
+    logic                 trainer_dq_cal;
+    logic                 trainer_trim_override;
+    logic [NUM_DQ*6-1:0]  trainer_trim_even;
+    logic [NUM_DQ*6-1:0]  trainer_trim_odd;
+    logic                 trainer_delay_override;
+    logic [6:0]           trainer_even_code;
+    logic [6:0]           trainer_odd_code;
+    logic                 trainer_gate_override;
+    logic [5:0]           trainer_gate_offset;
+    logic                 trainer_vref_override;
+    logic [6:0]           trainer_vref_code;
+    logic                 load_trim;
+    logic                 load_delay;
+    logic                 load_gate;
+    logic                 load_vref;
+    logic [2:0]           fail_stage;
+    logic [3:0]           result_class;
+    logic [4:0]           stages_passed;
+    logic                 centre_from_code0;
+    logic [15:0]          train_wck;
+    logic [31:0]          centre_runs;
+    logic                 gate_band_valid;
+    logic [5:0]           gate_band_low;
+    logic [5:0]           gate_band_high;
+    logic                 gate_trained;
+
+    // Self-test
+    logic                 selftest_busy;
+    logic                 selftest_done;
+    logic                 selftest_delay_override;
+    logic [6:0]           selftest_even_code;
+    logic [6:0]           selftest_odd_code;
+    logic                 selftest_gate_override;
+    logic [5:0]           selftest_gate_offset;
+    logic                 selftest_vref_override;
+    logic [6:0]           selftest_vref_code;
+    logic                 scan_band_valid;
+    logic [5:0]           scan_band_low;
+    logic [5:0]           scan_band_high;
+    logic [31:0]          scan_data;
+    logic [31:0]          prbs_errors;
+
+    kg_apb_regs #(.NUM_DQ(NUM_DQ)) registers (
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .psel              (psel),
+        .penable           (penable),
+        .pwrite            (pwrite),
+        .paddr             (paddr),
+        .pwdata            (pwdata),
+        .prdata            (prdata),
+        .pready            (pready),
+        .pslverr           (pslverr),
+        .train_start       (train_start),
+        .selftest_start    (selftest_start),
+        .force_open_reg    (force_open_reg),
+        .rl                (rl),
+        .gate_offset       (reg_gate_offset),
+        .even_code         (reg_even_code),
+        .odd_code          (reg_odd_code),
+        .vref_code         (reg_vref_code),
+        .trim_even         (reg_trim_even),
+        .trim_odd          (reg_trim_odd),
+        .scan_row          (scan_row),
+        .load_trim         (load_trim),
+        .load_trim_even    (trainer_trim_even),
+        .load_trim_odd     (trainer_trim_odd),
+        .load_delay        (load_delay),
+        .load_even_code    (trainer_even_code),
+        .load_odd_code     (trainer_odd_code),
+        .load_gate         (load_gate),
+        .load_gate_offset  (trainer_gate_offset),
+        .load_vref         (load_vref),
+        .load_vref_code    (trainer_vref_code),
+        .train_busy        (train_busy),
+        .train_done        (train_done),
+        .train_fail        (train_fail),
+        .fail_stage        (fail_stage),
+        .result_class      (result_class),
+        .stages_passed     (stages_passed),
+        .centre_from_code0 (centre_from_code0),
+        .selftest_busy     (selftest_busy),
+        .selftest_done     (selftest_done),
+        .read_refused_set  (read_refused_set),
+        .read_overlap_set  (read_overlap_set),
+        .short_burst_set   (short_burst_now),
+        .train_wck         (train_wck),
+        .centre_runs       (centre_runs),
+        .gate_band_valid   (gate_band_valid),
+        .gate_band_low     (gate_band_low),
+        .gate_band_high    (gate_band_high),
+        .scan_band_valid   (scan_band_valid),
+        .scan_band_low     (scan_band_low),
+        .scan_band_high    (scan_band_high),
+        .scan_data         (scan_data),
+        .prbs_errors       (prbs_errors)
+    );
+
+    // ------------------------------------------------------------------------
+    // Word FIFOs
+    // ------------------------------------------------------------------------
+
+    logic [NUM_DQ-1:0]   fifo_not_empty;
+    logic [NUM_DQ*8-1:0] fifo_head;
+    logic                words_ready;
+    logic                engine_pop;
+    logic                engine_flush;
+    logic                host_pop;
+
+    for (genvar dq = 0; dq < NUM_DQ; dq++) begin : g_fifo
+        kg_word_fifo fifo (
+            .rst_n     (rst_n),
+            .word_clk  (word_clk[dq]),
+            .word      (word[dq*8 +: 8]),
+            .clk       (clk),
+            .pop       (engine_pop || host_pop),
+            .flush     (engine_flush),
+            .not_empty (fifo_not_empty[dq]),
+            .head      (fifo_head[dq*8 +: 8])
+        );
+    end
+
+    assign words_ready = &fifo_not_empty;
+
+    // ------------------------------------------------------------------------
+    // Read engine, shared by training and self-test
+    // ------------------------------------------------------------------------
+
+    logic                 engine_owner_trainer;
+    logic                 engine_start;
+    logic [3:0]           engine_reads;
+    logic [1:0]           engine_first_pattern;
+    logic [1:0]           engine_later_pattern;
+    logic [3:0]           engine_first_spacing;
+    logic [3:0]           engine_spacing;
+    logic                 engine_gate_trial;
+    logic                 engine_lead_in;
+    logic                 engine_self_sync;
+    logic                 engine_busy;
+    logic                 engine_done;
+    logic                 engine_words_missing;
+    logic                 engine_any_word;
+    logic                 engine_first_word_ok;
+    logic                 engine_short_burst_seen;
+    logic [NUM_DQ-1:0]    engine_error_even;
+    logic [NUM_DQ-1:0]    engine_error_odd;
+    logic [NUM_DQ*7-1:0]  engine_ones_even;
+    logic [NUM_DQ*7-1:0]  engine_ones_odd;
+    logic [15:0]          engine_bit_errors;
+    logic                 engine_dram_rd;
+    logic [1:0]           engine_dram_pattern;
+    logic                 engine_gate_rst;
+
+    logic                 trainer_start;
+    logic [3:0]           trainer_reads;
+    logic [1:0]           trainer_first_pattern;
+    logic [1:0]           trainer_later_pattern;
+    logic [3:0]           trainer_first_spacing;
+    logic [3:0]           trainer_spacing;
+    logic                 trainer_gate_trial;
+    logic                 trainer_lead_in;
+    logic                 trainer_self_sync;
+    logic                 selftest_engine_start;
+    logic [3:0]           selftest_reads;
+    logic [1:0]           selftest_first_pattern;
+    logic [1:0]           selftest_later_pattern;
+    logic [3:0]           selftest_first_spacing;
+    logic [3:0]           selftest_spacing;
+    logic                 selftest_gate_trial;
+
+    assign engine_owner_trainer = train_busy;
+    assign engine_start         = engine_owner_trainer ? trainer_start         : selftest_engine_start;
+    assign engine_reads         = engine_owner_trainer ? trainer_reads         : selftest_reads;
+    assign engine_first_pattern = engine_owner_trainer ? trainer_first_pattern : selftest_first_pattern;
+    assign engine_later_pattern = engine_owner_trainer ? trainer_later_pattern : selftest_later_pattern;
+    assign engine_first_spacing = engine_owner_trainer ? trainer_first_spacing : selftest_first_spacing;
+    assign engine_spacing       = engine_owner_trainer ? trainer_spacing       : selftest_spacing;
+    assign engine_gate_trial    = engine_owner_trainer ? trainer_gate_trial    : selftest_gate_trial;
+    assign engine_lead_in       = engine_owner_trainer && trainer_lead_in;
+    assign engine_self_sync     = engine_owner_trainer && trainer_self_sync;
+
+    kg_read_engine #(.NUM_DQ(NUM_DQ)) engine (
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .start            (engine_start),
+        .reads            (engine_reads),
+        .first_pattern    (engine_first_pattern),
+        .later_pattern    (engine_later_pattern),
+        .first_spacing    (engine_first_spacing),
+        .spacing          (engine_spacing),
+        .gate_trial       (engine_gate_trial),
+        .lead_in          (engine_lead_in),
+        .self_sync        (engine_self_sync),
+        .busy             (engine_busy),
+        .done             (engine_done),
+        .words_missing    (engine_words_missing),
+        .any_word         (engine_any_word),
+        .first_word_ok    (engine_first_word_ok),
+        .short_burst_seen (engine_short_burst_seen),
+        .error_even       (engine_error_even),
+        .error_odd        (engine_error_odd),
+        .ones_even        (engine_ones_even),
+        .ones_odd         (engine_ones_odd),
+        .bit_errors       (engine_bit_errors),
+        .dram_rd          (engine_dram_rd),
+        .dram_pattern     (engine_dram_pattern),
+        .gate_rst         (engine_gate_rst),
+        .short_burst      (short_burst_now),
+        .words_ready      (words_ready),
+        .words            (fifo_head),
+        .pop              (engine_pop),
+        .flush            (engine_flush)
+    );
+
+    // ------------------------------------------------------------------------
+    // Training
+    // ------------------------------------------------------------------------
+
+    kg_trainer #(.NUM_DQ(NUM_DQ)) trainer (
+        .clk                (clk),
+        .rst_n              (rst_n),
+        .start              (train_start),
+        .programmed_offset  (reg_gate_offset),
+        .engine_start       (trainer_start),
+        .engine_reads       (trainer_reads),
+        .engine_first_pattern (trainer_first_pattern),
+        .engine_later_pattern (trainer_later_pattern),
+        .engine_first_spacing (trainer_first_spacing),
+        .engine_spacing     (trainer_spacing),
+        .engine_gate_trial  (trainer_gate_trial),
+        .engine_lead_in     (trainer_lead_in),
+        .engine_self_sync   (trainer_self_sync),
+        .engine_done        (engine_done),
+        .words_missing      (engine_words_missing),
+        .any_word           (engine_any_word),
+        .first_word_ok      (engine_first_word_ok),
+        .short_burst_seen   (engine_short_burst_seen),
+        .error_even         (engine_error_even),
+        .error_odd          (engine_error_odd),
+        .ones_even          (engine_ones_even),
+        .ones_odd           (engine_ones_odd),
+        .force_open         (trainer_force_open),
+        .dq_cal             (trainer_dq_cal),
+        .trim_override      (trainer_trim_override),
+        .trim_even          (trainer_trim_even),
+        .trim_odd           (trainer_trim_odd),
+        .delay_override     (trainer_delay_override),
+        .even_code          (trainer_even_code),
+        .odd_code           (trainer_odd_code),
+        .gate_override      (trainer_gate_override),
+        .gate_offset        (trainer_gate_offset),
+        .vref_override      (trainer_vref_override),
+        .vref_code          (trainer_vref_code),
+        .load_trim          (load_trim),
+        .load_delay         (load_delay),
+        .load_gate          (load_gate),
+        .load_vref          (load_vref),
+        .busy               (train_busy),
+        .done               (train_done),
+        .fail               (train_fail),
+        .fail_stage         (fail_stage),
+        .result_class       (result_class),
+        .stages_passed      (stages_passed),
+        .centre_from_code0  (centre_from_code0),
+        .train_wck          (train_wck),
+        .centre_runs        (centre_runs),
+        .gate_band_valid    (gate_band_valid),
+        .gate_band_low      (gate_band_low),
+        .gate_band_high     (gate_band_high),
+        .gate_trained       (gate_trained)
+    );
+
+    // ------------------------------------------------------------------------
+    // Self-test
+    // ------------------------------------------------------------------------
+
+    kg_selftest #(.NUM_DQ(NUM_DQ)) selftest (
+        .clk                  (clk),
+        .rst_n                (rst_n),
+        .start                (selftest_start),
+        .scan_row             (scan_row),
+        .engine_start         (selftest_engine_start),
+        .engine_reads         (selftest_reads),
+        .engine_first_pattern (selftest_first_pattern),
+        .engine_later_pattern (selftest_later_pattern),
+        .engine_first_spacing (selftest_first_spacing),
+        .engine_spacing       (selftest_spacing),
+        .engine_gate_trial    (selftest_gate_trial),
+        .engine_done          (engine_done),
+        .words_missing        (engine_words_missing),
+        .short_burst_seen     (engine_short_burst_seen),
+        .error_even           (engine_error_even),
+        .error_odd            (engine_error_odd),
+        .bit_errors           (engine_bit_errors),
+        .delay_override       (selftest_delay_override),
+        .even_code            (selftest_even_code),
+        .odd_code             (selftest_odd_code),
+        .gate_override        (selftest_gate_override),
+        .gate_offset          (selftest_gate_offset),
+        .vref_override        (selftest_vref_override),
+        .vref_code            (selftest_vref_code),
+        .busy                 (selftest_busy),
+        .done                 (selftest_done),
+        .band_valid           (scan_band_valid),
+        .band_low             (scan_band_low),
+        .band_high            (scan_band_high),
+        .scan_data            (scan_data),
+        .prbs_errors          (prbs_errors)
+    );
+
+    // ------------------------------------------------------------------------
+    // Values driven to the slice
+    // ------------------------------------------------------------------------
+
+    logic [5:0] gate_offset_now;
+    logic       force_open_now;
+    logic       force_open_before;
+    logic       gate_rst_reset;
+
+    assign force_open_now  = force_open_reg || trainer_force_open;
+    assign gate_offset_now = trainer_gate_override  ? trainer_gate_offset  :
+                             selftest_gate_override ? selftest_gate_offset : reg_gate_offset;
+
+    assign force_open  = force_open_now;
+    assign dq_cal      = trainer_dq_cal;
+    assign sampler_cal = 1'b0;
+    assign trim_even   = trainer_trim_override  ? trainer_trim_even  : reg_trim_even;
+    assign trim_odd    = trainer_trim_override  ? trainer_trim_odd   : reg_trim_odd;
+    assign even_code   = trainer_delay_override ? trainer_even_code  :
+                         selftest_delay_override ? selftest_even_code : reg_even_code;
+    assign odd_code    = trainer_delay_override ? trainer_odd_code   :
+                         selftest_delay_override ? selftest_odd_code  : reg_odd_code;
+    assign vref_code   = trainer_vref_override  ? trainer_vref_code  :
+                         selftest_vref_override ? selftest_vref_code : reg_vref_code;
+
+    // dqs_gate is held in reset with the logic, and cleared again whenever
+    // force_open falls, so a count left from the forced window never closes
+    // the next real burst.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            force_open_before <= 1'b0;
+            gate_rst_reset    <= 1'b1;
+            gate_rst          <= 1'b1;
+        end else begin
+            force_open_before <= force_open_now;
+            gate_rst_reset    <= 1'b0;
+            gate_rst          <= gate_rst_reset || engine_gate_rst ||
+                                 (force_open_before && !force_open_now);
+        end
+    end
+
+    kg_sync2 short_burst_sync (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (short_burst),
+        .q     (short_burst_now)
+    );
+
+    // ------------------------------------------------------------------------
+    // Gate launch
+    // ------------------------------------------------------------------------
+
+    kg_gate_ctrl gate_launch (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .dram_rd     (dram_rd),
+        .force_open  (force_open_now),
+        .rl          (rl),
+        .gate_offset (gate_offset_now),
+        .open_req    (open_req),
+        .ph          (ph)
+    );
+
+    // ------------------------------------------------------------------------
+    // Host reads
+    // ------------------------------------------------------------------------
+
+    logic       host_accept;
+    logic       host_overlap;
+    logic       host_blocked;
+    logic [1:0] since_read;
+    logic       host_dram_rd;
+
+    // since_read counts cycles after any read command, up to 3, so a host
+    // read is accepted only if its command lands 3 or more cycles later.
+    assign host_blocked = train_busy || selftest_busy || engine_busy || !gate_trained;
+    assign host_overlap = host_rd && !host_blocked && (dram_rd || since_read < 2'd2);
+    assign host_accept  = host_rd && !host_blocked && !host_overlap;
+    assign host_pop     = !engine_busy && !train_busy && !selftest_busy && words_ready;
+
+    assign read_refused_set = host_rd && !host_accept;
+    assign read_overlap_set = host_overlap;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            since_read      <= 2'd3;
+            host_dram_rd    <= 1'b0;
+            host_rd_refused <= 1'b0;
+            host_data_valid <= 1'b0;
+            host_data       <= '0;
+        end else begin
+            if (dram_rd)
+                since_read <= 2'd1;
+            else if (since_read != 2'd3)
+                since_read <= since_read + 2'd1;
+
+            host_dram_rd    <= host_accept;
+            host_rd_refused <= host_rd && !host_accept;
+            host_data_valid <= host_pop;
+            if (host_pop)
+                host_data <= fifo_head;
+        end
+    end
+
+    assign dram_rd      = host_dram_rd || engine_dram_rd;
+    assign dram_pattern = engine_dram_rd ? engine_dram_pattern : 2'd0;
+
+endmodule

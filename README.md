@@ -80,7 +80,10 @@ The project needs these tools on the machine:
 |---|---|
 | ngspice 45 with OSDI | every bench |
 | ASAP7 PDK under `$PDK_ROOT` (models/osdi/bsimcmg.osdi, models/ngspice) | device models |
-| g++ (C++17), GNU make, gawk, Python 3.11 or newer | stimulus, measurement and unit tests |
+| g++ (C++17), GNU make, gawk, Python 3.11 or newer | stimulus, measurement, link model and unit tests |
+| Verilator 5 | the logic inside the link model (kg_train, kg_logic_bench) |
+| Icarus Verilog 13 | the logic's reset test |
+| flock (util-linux) | one build at a time when benches run side by side |
 | `signoff` | the project's sign-off command |
 
 `signoff` is the project's sign-off: `signoff run signoff/read_slice.toml` runs every bench at the locked corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

@@ -1,0 +1,11 @@
+# Model parameter cases
+
+The gate_*.txt files are hand-written inputs of the model's parameter reader, read by model/tests/test_link_model_params.cpp. Each holds only the keys that the gate band reads.
+
+| File | Content | Expected |
+|---|---|---|
+| gate_only.txt | every gate key, a 429 ps preamble window and 70 ps of retiming | band of 355 ps on the 5 ps grid |
+| gate_garbled.txt | gate_open_ps reads 8O | error naming gate_open_ps |
+| gate_missing.txt | no gate_setup_ps | error naming gate_setup_ps |
+| gate_duplicate.txt | gate_check_ps twice | error naming gate_check_ps |
+| gate_short_list.txt | 15 values of strobe_gated_ps | error naming strobe_gated_ps |

@@ -45,7 +45,7 @@ test: tools $(TESTS)
 KG_CORNER ?= tt
 export KG_CORNER
 
-lane: tools
+lane: tools logic-model
 	benches/read_slice.sh lane
 
 # Recorded code sweeps of the lane at one corner, outside signoff. The

@@ -131,7 +131,7 @@ must end inside the 375 ps postamble. dq_rx's gain and current miss the
 architecture's lines of about 2 and about 400 uA, because its first stage is
 dqs_rx's, which was sized for the strobe receiver's delay and skew (doc/notes,
 dq_rx-energy.md and dq_rx-gain-spread.md). The energy per bit row is met with
-room (section 5).
+room (section 7).
 
 The gate's no-edge close has one limit. When the odd path from gstrobe_b to
 last_odd is longer than about 140 ps at slow (about delay code 20), a full
@@ -206,7 +206,7 @@ resistor with real edges. Every bit of both words of every burst is read at
 its word_clk edge and compared with the bit sent. The eye, the sampling
 margins and the sampling offset are taken on the zero crossings of
 outp - outn at the sampler inputs. The run uses the trapezoidal method, the
-sparse solver and a step of at most 3 ps, and fails unless it reaches its
+sparse solver and a step of at most 2 ps, and fails unless it reaches its
 stop time (doc/notes, lane-time-step.md and lane-cpu-budget.md).
 
 The sampling offset at code 0 of each phase is the sampler clock crossing
@@ -219,88 +219,310 @@ taken off.
 4.1 Codes
 ---------
 
-The logic and the model are not built yet, so the lane's codes at each corner
-come from a recorded sweep of one-burst lanes at that corner
-(benches/code_sweep.sh, `make sweep`, tables in tests/cases). The gate sweep
-was run at delay code 16 and the delay sweep at gate slot 4. `code_sweep.sh
-CORNER pick` writes the corner's code table from the two sweeps: the passing
-slot with the largest opening margin, and for each phase the code at which
-its mean sampling offset from the eye centre crosses zero. The sweeps ran
-with a 3 ps step ceiling, before the fast lane showed that the deck needs
-2 ps (doc/notes, lane-time-step.md).
+The lane runs on the codes that the logic trains on the link model at the
+same corner. The lane bench first runs the model's parameter decks on the
+signed-off netlist (section 6.2, with the delay table measured at every
+eighth code and interpolated between), writes the corner's parameter file
+with no receiver mismatch, and runs kg_train, the Verilated logic inside the
+model. The trained even and odd codes, gate_offset and DQ 0's trims then set
+the transistor lane. The read latency rl and gate_offset map onto the lane's
+request timing as the logic launches it: open_req rises rl + gate_offset / 8
+word clocks after the read command, and ph is gate_offset % 8.
 
-The gate sweep gives the opening margin of each slot (none where the gate
-cancelled the opening, so that no bit was captured).
+The codes trained on the recorded parameter files (tests/cases/model,
+kg_train, model) are given below. The lane bench trains on its own parameter
+file, whose delay table is interpolated, so its codes can differ by a code:
+in the CI run named in the README the lane's odd code at tt was 21, and every
+other code was the one below.
 
-====  ============  ============  ============
-Slot  tt            slow          fast
-====  ============  ============  ============
-0     cancelled     cancelled     cancelled
-1     cancelled     cancelled     cancelled
-2     cancelled     cancelled     cancelled
-3     146 ps        157 ps        139 ps
-4     240 ps        231 ps        245 ps
-5     109 ps        99 ps         115 ps
-6     -11 ps        -19 ps        stopped
-7     cancelled     cancelled     cancelled
-====  ============  ============  ============
+=====================  =====  =====  =====
+Code                   tt     slow   fast
+=====================  =====  =====  =====
+even_code              17     10     28
+odd_code               20     12     35
+gate_offset (rl 4)     9      9      9
+vref_code              45     45     42
+trims, every sampler   32     32     32
+=====================  =====  =====  =====
 
-Slots 0 to 2 fall in the released gap. The idle-high receiver reads the
-released strobe high there, so the gate cancels each of them. Slot 6 opens
-after the first strobe edge, and slot 7 finds the strobe high. At fast the
-one-burst lane of slot 6 stopped at a 3 ps step ceiling and ran at 2 ps
-(doc/notes, lane-time-step.md). Every opening slot carried all 16 bits.
+The parameter files hold no mismatch, so every trim trains to code 32. The
+recorded one-burst sweeps of the previous lane (tests/cases/lane_code_sweep_*
+and lane_codes_*.txt, `make sweep`) are kept as records and are no longer
+read by sign-off.
 
-The delay sweep gives the mean offset of each phase's sampler clock from the
-eye centre (even / odd, ps).
+5 Logic
+=======
 
-====  ============  ============  ============
-Code  tt            slow          fast
-====  ============  ============  ============
-0     -50.3/-52.5   -41.9/-43.1   -56.3/-58.9
-8                   -20.1/-21.2
-16    -20.0/-22.1   +1.7/+0.5     -34.1/-36.7
-24    -4.6/-6.8     +24.6/+23.3
-28    +3.0/+0.9
-32    +10.4/+8.3                  -12.9/-15.5
-40                                -2.0/-4.6
-48                                +8.5/+5.9
-====  ============  ============  ============
+The logic (rtl/, top kg_read_slice, NUM_DQ = 8) is synthesisable
+SystemVerilog on the 1 GHz word clock. It holds the APB registers, the gate
+launch, one word FIFO per DQ, the host read path, a read engine shared by
+training and the self-test, the training sequencer and the self-test. Yosys
+reads it with read_slang and synthesises it with no latch (about 14,300 cells
+and 2,550 flops). The design note is doc/notes/logic-design.md.
 
-Code 0 lost 2 of 16 bits at fast, where it samples about 56 ps before the eye
-centre. The codes picked are 26 and 28 at tt, 15 and 16 at slow and 41 and
-43 at fast (even and odd), with gate slot 4 at every corner.
+5.1 Registers
+-------------
 
-5 Results
+The registers sit on APB with pclk = clk, no wait states and 32-bit data. An
+access to an unmapped address, a write of a reserved value, a write to a
+read-only register and a write of a programmed value while training or the
+self-test runs all answer PSLVERR and change nothing. The map is given below.
+
+=============  ==========  ======  ====================================================================
+Address        Name        Access  Fields
+=============  ==========  ======  ====================================================================
+0x00           CTRL        W, R    bit 0 train_start, bit 1 selftest_start (pulses, read as 0),
+                                   bit 2 force_open; both starts at once are reserved
+0x04           STATUS      R, W1C  bit 0 train_busy, 1 train_done, 2 train_fail, 6:4 failed stage,
+                                   11:8 result class, 12 read_refused, 13 read_overlap,
+                                   14 short_burst_seen, 15 selftest_busy, 16 selftest_done,
+                                   17 centre_from_code0, 22:18 stages passed; writing 1 to bits
+                                   12 to 14 clears them
+0x08           LATENCY     RW      rl[5:0] (reset 4, below 2 reserved), gate_offset[13:8] (reset 8)
+0x0C           DELAY       RW      even_code[6:0], odd_code[14:8]
+0x10           VREF        RW      vref_code[6:0], 2.5 mV a code (reset 50, above 100 reserved)
+0x14           TRAIN_WCK   R       word clocks from train_start to the last trained code
+0x18           CENTRE      R       fine-stage runs: even low[6:0], high[14:8], odd low[22:16],
+                                   high[30:24]
+0x1C           GATE_SCAN   R       gate stage band low[5:0], high[13:8], valid bit 15; self-test
+                                   band low[21:16], high[29:24], valid bit 31
+0x20           SCAN_CTRL   RW      row[3:0] of the margin scan map, 11 to 15 reserved
+0x24           SCAN_DATA   R       the map row selected by SCAN_CTRL
+0x28           PRBS_ERR    R       bit errors of the self-test's PRBS7 check, all DQs
+0x40 + 4 dq    TRIM        RW      trim_even[5:0], trim_odd[13:8] of DQ dq (reset 32)
+=============  ==========  ======  ====================================================================
+
+The result classes are 0 none, 1 no transition, 2 trim at its end, 3 no eye,
+4 clipped eye, 5 wrong beat, 6 no band, 7 short burst and 8 time-out.
+
+5.2 Reads and the word FIFO
+---------------------------
+
+A read command (dram_rd) launches open_req exactly rl + gate_offset / 8 word
+clocks later, for one cycle, with ph = gate_offset % 8, and dqs_gate samples
+it on the next clk4g falling edge. A host read is refused, with
+host_rd_refused and read_refused, while training or the self-test runs and
+before the gate stage has passed. A read less than 3 word clocks after the
+previous one is refused and also sets read_overlap. Each DQ's FIFO holds 8
+words, is written on its own word_clk and has its write side reset
+asynchronously, because word_clk does not run before the first burst. Its
+pointers cross as Gray counts through two-flop synchronisers.
+
+5.3 Training
+------------
+
+Training runs five stages, each only after the ones it needs have passed,
+and each passes only on words that a stopped slice cannot produce. The
+stages and the word clocks they took on the model at each corner are given
+below. The word clocks are the spans between the last trials of consecutive
+stages in the kg_train trace on the recorded parameter files (model), and the
+total is TRAIN_WCK.
+
+=======  =====================================================  ====  ====  ====
+Stage    Method and pass rule                                   tt    slow  fast
+=======  =====================================================  ====  ====  ====
+offset   gate forced open, dq_cal high, 64 decisions per        252   252   252
+         sampler, successive approximation of each trim;
+         a 0-to-1 transition inside the trim range
+centre   gate forced open, seamless reads 2 word clocks apart;  452   325   623
+         burst-aligned pattern (even beats ones, odd beats
+         zeros) for the lowest run, then PRBS7 checked
+         self-synchronised inside it; runs of 6 codes or more,
+         a run from code 0 recorded
+gate     gapped BL16 PRBS7 reads, each trial after 4 word       492   492   492
+         clocks of released strobe, bit-aligned, gate_rst
+         after every trial, swept up and down; 2 or more
+         adjacent passing offsets, the same both ways
+fine     gapped reads through the trained gate, beat 0          242   194   362
+         scored, each phase to the middle of its run
+vref     coarse Vref search at the trained delays, bisected     120   120   120
+         towards code 50 on a failing side; passing codes on
+         both sides of 125 mV
+total    TRAIN_WCK (stretch row 2,000)                          1549  1374  1840
+=======  =====================================================  ====  ====  ====
+
+With the gate forced open the deserialisers' beat counters are never
+cleared and the released strobe before the first read adds spurious edges,
+so the forced-open checks do not depend on word alignment (doc/notes,
+logic-design.md and link-forced-edges.md). The sampler's trim lowers the
+ones count as its code rises, and the offset stage searches that way.
+
+5.4 Self-test
+-------------
+
+The self-test checks PRBS7 on every DQ, scans the margin over delay code and
+Vref code into a map read through SCAN_CTRL and SCAN_DATA, and sweeps the
+gate offset to report the containment band in GATE_SCAN.
+
+5.5 Logic bench
+---------------
+
+The logic bench (benches/logic_bench.sh) runs kg_logic_bench, the Verilated
+logic closed around the link model on the recorded slow parameter file, and
+the Icarus reset test. Its cases are listed below. A failing case stays in as
+a listed miss.
+
+=========================  ==================================================================
+Case                       Check
+=========================  ==================================================================
+nominal_training           every stage passes, TRAIN_WCK below 2,000, codes inside the model's
+                           passing runs
+trim_out_of_range          a 200 mV sampler offset ends in class 2 and nothing runs after it
+dq_rx_offset_3sigma        a +28.5 mV dq_rx offset moves both trims by the steps the model
+                           predicts
+strobe_never_arrives       the gate stage fails (class 8) and no done flag is set
+short_burst_14_edges       short_burst is seen and the gate stage ends in class 7
+read_before_gate_trained   the host read is refused with read_refused
+overlapping_reads          a read 2 word clocks after an accepted one is refused as overlapping
+gate_strobe_phases         strobe arrival moved by 0, 31, 62 and 94 ps: adjacent passing offsets
+                           train every time, the same up and down, as the model predicts
+centre_from_code0          a strobe path 10 ps later: the run is recorded from code 0
+apb_errors                 unmapped and reserved accesses answer PSLVERR and change nothing
+insertion_plus_55ps        55 ps more strobe insertion ends in class 4 (clipped eye)
+slow_delay_table           the slow corner's delay table trains beat n, not beat n + 1
+gate_launch_timing         every launch lands at the command plus rl + gate_offset / 8 word clocks
+selftest                   PRBS_ERR 0 and a band that matches the model
+=========================  ==================================================================
+
+6 Link model
+============
+
+The link model (model/, C++17) is a bit-by-bit simulator around the
+Verilated logic. The logic's outputs set the DRAM commands, the gate's slot
+edges, the codes, trims, Vref and cal, and the model returns each DQ's words
+with their word_clk times and the sticky short_burst. Every figure in this
+section is from the model, and every error rate is an estimate with 1 ps rms
+jitter and 2 mV rms noise referred to the pad. The equations are in
+doc/notes/model-link-equations.md.
+
+6.1 Equations
+-------------
+
+The channel is linear, so the pad voltage of each DQ is the superposition of
+its measured step response over the bit transitions, with the aggressors'
+crosstalk at the pad. dq_rx is a delay followed by a static limiting curve of
+pad - Vref, A tanh(g x / A) on each side, whose slope at zero is dq_rx's
+small-signal gain g and which reaches the measured settled outputs at the
+pad's settled levels. Its offset and Vref act at its input, and the
+sampler's offset and trim at the sampler input. A sampler clock crosses at
+the DRAM's edge plus the measured pad-to-gated-strobe delay of that edge of
+the burst (the first edge after the static preamble lags) plus the phase's
+delay table, and the decision is taken sampler_aperture_ps later. The gate
+checks the strobe at its check time, opens at its open time, cancels on a
+high strobe, and closes by count, by the no-edge rule or by the time-out.
+Each bit's estimated error probability is
+Q(m / sqrt((2 mV x g)^2 + (s x 1 ps)^2)), with m the noiseless sample
+towards the sent bit and s its local slope, and a rate is the mean over the
+pattern.
+
+6.2 Parameters
+--------------
+
+The parameter file of a corner is written by kg_params from block runs at
+that corner (doc/notes/model-parameters.md). model_step.sp gives the victim
+and aggressor step responses through the channel, pads and dq_rx,
+model_strobe.sp the strobe's pad and gated times of every edge of a burst
+after a static preamble, the preamble and release levels at the gate and the
+gate's check, open and close times, model_sampler.sp the sampler's aperture,
+decision time and trim table, and model_capture.sp the word clock timing.
+The blocks bench adds the full delay table, dq_rx's delay and gain from
+dq_rx_tb.sp and the worst dqs_rx skew of its 32 seeds. gate_setup_ps is
+measured negative (the strobe gates enable before gate_open crosses half
+vdd) and is held at 0, and the trim table is measured at 17 codes and
+interpolated.
+
+6.3 Figures
+-----------
+
+The timing margin is the delay spanned by the one run of codes that holds
+the trained code and whose estimated rate is at most 1e-12, on gapped BL16
+PRBS7 traffic with beat 0 scored, worst phase, with dqs_rx's worst seed
+moving each phase later in turn. The gate band is the widest run of gate-open
+times, in 5 ps steps, whose check and opening both fall in the settled
+preamble of every burst. Both figures on the recorded parameter files
+(kg_model margin at the trained codes, kg_model band) are given below. The
+blocks and gate benches of the CI run named in the README printed the same
+figures, and the README gives the band at all three temperatures.
+
+==================================================  ======  ======  ======
+Figure (model)                                      tt      slow    fast
+==================================================  ======  ======  ======
+Timing margin at 1e-12 (UI), limit 0.2              0.436   0.348   0.347
+Gate band at the corner's temperature (ps), 250     480     455     490
+==================================================  ======  ======  ======
+
+The margin scan at slow below shows the estimated rate of each phase over
+the delay above code 0 at Vref code 50, and the even phase's map over delay
+code and Vref, with the 1e-12 contour (`make plots`, kg_model scan on
+tests/cases/model/params_slow.txt at the codes kg_train finds on it).
+
+.. image:: plots/margin_scan_slow.png
+
+The training trace at slow shows each trial of each stage against the word
+clock (kg_train --trace on the same file).
+
+.. image:: plots/training_slow.png
+
+6.4 Model against transistors
+-----------------------------
+
+The lane bench runs kg_model eye on the lane's own stimulus and codes and
+compares the eye width at the sampler input and the left and right margins
+from each sampler clock to the nearest zero crossings of outp - outn. The
+figures below are those of the lane bench in the CI run named in the README,
+whose transistor lanes are the ones of section 4.
+
+==========================================  ==============  ==============  ==============
+Figure                                      tt              slow            fast
+==========================================  ==============  ==============  ==============
+Eye width, transistors / model (UI)         0.667 / 0.682   0.729 / 0.745   0.584 / 0.595
+Eye mismatch (%), limit 20                  2.17            2.11            1.90
+Sampling point error (ps), limit 5          2.94            4.75            2.91
+==========================================  ==============  ==============  ==============
+
+The model's right margin is 3 to 5 ps wider than the transistors' at every
+corner, because its dq_rx has one delay for both directions while the
+transistor front end passes rising crossings earlier than falling ones on
+PRBS traffic (doc/notes, model-link-equations.md, section 9).
+
+The first version of the model superposed dq_rx's large-signal output steps
+and read an eye 25% narrower than the transistors at tt with a sampling
+point 14 ps off, because dq_rx compresses a lone bit's swing. The pad
+superposition with the front-end curve replaced it (doc/notes,
+model-link-equations.md).
+
+7 Results
 =========
 
-The results at each corner, with the run that made each figure, are
-tabulated once, in the README. In short, the lane carries all 128 bits at
-every corner with no capture outside the gate, at the codes of its recorded
-sweeps. The sampling offset at code 0 is 22 ps or more before the eye centre
-on the worst beat of either phase, beat 0 of the gapped bursts included, so
-every phase can be centred by a delay code. The delay line, channel, capture
-path, gate, dqs_rx skew, dq_rx and the combined offset trim meet their rows
-at every corner. The energy per bit is 0.18 pJ at tt, of which dq_rx takes
-about 0.06 pJ.
+The results at each corner, with the run that made each figure and whether
+it comes from the transistors or the model, are tabulated once, in the
+README. In short, the lane carries all 128 bits at every corner with no
+capture outside the gate, at the codes that the logic trained on the model.
+The model's timing margin and gate band meet their rows with room at every
+corner, and the model agrees with the transistor lane on the eye width and
+the sampling point. The sampling offset at code 0 is 24 ps or more before
+the eye centre on the worst beat of either phase, beat 0 of the gapped bursts
+included. The energy per bit is 0.18 pJ at tt.
 
-6 Verification status
+8 Verification status
 =====================
 
 The benches below run in sign-off at tt, slow and fast: the lane, with its
-delay pair for the sampling offset at code 0, the blocks bench (channel loss
-and pulse check, the delay table of both phases with the lane's clock load,
-the strobe path stages, dqs_rx over 32 mismatch seeds, dq_rx with the
-channel's DQ, and dq_rx with the sampler over 32 mismatch seeds), the sampler
-bench over 32 mismatch seeds, the stand-in match bench, the capture bench, the
-gate bench and the idle-high gate bench. The planted sampler fault (two trim
-bits with swapped weights) reruns the sampler bench at every corner. The block
-testbenches of pad_odt and dqs_rx and the sampler's trim sweep and decision
-benches ran at each corner while the blocks were designed, with the results
-of section 3.1, and are not part of sign-off. The unit tests of the stimulus,
-the lane measurement, the dq_rx eye, the delay table, the channel check, the
-mismatch tool, the seed summary and the strobe skew measurement run in
-`make test`.
+model parameter decks, training on the model, delay pair and model
+comparison, the blocks bench (channel loss and pulse check, the delay table
+of both phases with the lane's clock load, the strobe path stages, dqs_rx
+over 32 mismatch seeds, dq_rx with the channel's DQ, dq_rx with the sampler
+over 32 mismatch seeds, the model parameter decks, training and the timing
+margin on the model), the gate band bench at -40, 25 and 110 C, the sampler
+bench over 32 mismatch seeds, the stand-in match bench, the capture bench,
+the gate bench and the idle-high gate bench. The logic bench and the reset
+test run once. Three planted faults run in sign-off: the sampler's swapped
+trim bits (sampler bench at every corner), a 7.5 fF load on strobe_delay's
+exit node (blocks bench at every corner, against the timing margin) and an
+open_req launched one word clock late (logic bench). The unit tests of the
+stimulus, the lane measurement, the dq_rx eye, the delay table, the channel
+check, the mismatch tool, the seed summary, the strobe skew measurement, the
+parameter writer, the link model and the link loop run in `make test`.
 
 Outside sign-off, each block's shortest bench ran once at four crossed
 corners inside the specification's ranges: ss at -40 C, ff at 0.665 V and
@@ -309,6 +531,5 @@ crossed-corners.md). The sampler bench's operating point failed at ss and
 -40 C until the bench got the shunt that its other decks carry, and pad_odt's
 disabled leg read 6 kohm at ff and 110 C, so its switch is now RVT.
 
-The following were not run: every doubled-wire run, the logic, the link model
-and the flow, and three of the four planted faults. signoff/pending lists
-each of them.
+The following were not run: the doubled-wire runs, the OpenROAD flow and its
+planted fault. signoff/pending lists each of them.

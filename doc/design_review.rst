@@ -48,7 +48,8 @@ The table lists the findings of the first review (DR1 to DR16).
        which now has its own rows (LR1). The first lane measured 76 ps at tt
        and 101 ps at slow. The faster strobe path takes 39 ps at tt and 50 ps
        at slow from the pad to the sampler clock pins (datasheet, section
-       3.2).
+       3.2). The logic bench's insertion_plus_55ps case ends the centre stage
+       in class 4 (clipped eye).
    * - DR3
      - dqs_rx offset becomes even/odd skew that one code cannot remove.
      - serious
@@ -67,14 +68,20 @@ The table lists the findings of the first review (DR1 to DR16).
      - serious
      - Burst-aligned centring pattern, lowest passing run, margin of the one
        run that holds the trained code.
-     - Needs the logic and the model (pending: logic, model).
+     - The centre stage keeps the lowest run of the burst-aligned pattern,
+       and the logic bench's slow_delay_table case trains beat n on the slow
+       corner's delay table. The model's unit tests read a 40 ps eye on a
+       3 UI delay table, fail a one-beat shift, flag a run at code 127 and
+       count a run from code 0 from code 0 (test_link_model.cpp).
    * - DR5
      - A gate that closes only by count stays open when fewer than sixteen
        edges arrive.
      - serious
      - Time-out 21 clk4g half-cycles after opening sets a sticky short_burst.
      - Gate block bench (benches/dqs_gate_tb.sp) runs a 14-edge burst and a
-       missing strobe. The logic bench sweeps are pending (logic).
+       missing strobe. The logic bench's strobe_never_arrives and
+       short_burst_14_edges cases end the gate stage in classes 8 and 7, and
+       its gate_strobe_phases case finds the same offsets up and down.
    * - DR6
      - The gate could close before the last delayed edge reached the
        samplers, and the outside-gate count was defined at the wrong place.
@@ -88,19 +95,25 @@ The table lists the findings of the first review (DR1 to DR16).
      - serious
      - The model moves the gate-open time in 5 ps steps; the band row runs at
        -40, 25 and 110 C.
-     - Needs the model (pending: model, gate-bench).
+     - The gate bench (read_slice.sh gate) prints gate.band_ps from the
+       model in 5 ps steps at -40, 25 and 110 C at every corner. The model's
+       unit test reads synthetic 300 and 240 ps windows at four strobe
+       phases within 5 ps (test_link_model_gate.cpp).
    * - DR8
      - Eye widths alone cannot catch a wrong strobe model.
      - serious
      - The receiver is characterised with the channel's own strobe, and a
        locked row compares sampling margins within 5 ps.
-     - The lane prints sampling_left_ps and sampling_right_ps. The model side
-       is pending (model).
+     - model_strobe.sp measures the strobe path with the channel's own
+       strobe, and the lane bench compares the model's left and right
+       sampling margins with its own (lane.sampling_point_error_ps, at most
+       5 ps at every corner).
    * - DR9
      - The noise term used the wrong slope.
      - minor
      - Noise and jitter combined at the sampler's 2 mV/ps slope.
-     - Model (pending).
+     - The model takes each bit's own slope at the sampler input
+       (test_link_model.cpp, noise term with a known answer).
    * - DR10
      - The raw sampler offset needs more than the planned trim range.
      - minor
@@ -113,25 +126,27 @@ The table lists the findings of the first review (DR1 to DR16).
      - The word FIFO's write side sees no clock before the first burst.
      - minor
      - Asynchronous reset on the write side.
-     - Icarus reset test (pending: logic).
+     - Icarus reset test (benches/logic_reset.sh), no unknown output after
+       reset.
    * - DR12
      - Full sweeps in training cost about 200,000 word clocks.
      - minor
      - Coarse-to-fine searches, 2D scan in the self-test only.
-     - blocks.training_word_clocks (pending: model).
+     - blocks.training_word_clocks, printed by the blocks bench from training
+       on the model (stretch row 2,000).
    * - DR13
      - Reads 2 ns apart overlap a close of up to 150 ps.
      - minor
      - Counted gating needs 3 word clocks between reads.
-     - Logic bench (pending: logic). The lane runs reads 3 ns apart, with
-       two of its eight bursts after a longer released gap.
+     - The logic bench's overlapping_reads case. The lane runs reads 3 ns
+       apart, with two of its eight bursts after a longer released gap.
    * - DR14
      - The Vref stage can move the delay codes away from those valid at
        125 mV.
      - minor
      - The lane uses the codes trained at Vref code 50.
-     - Pending (logic, model). Until then the lane's codes come from a
-       recorded sweep of the lane at tt (tests/cases/lane_codes.txt).
+     - The Vref stage runs last and the lane runs on the delay codes that
+       the logic trains on the model at Vref code 50.
    * - DR15
      - The CPU tally was about three times too small.
      - minor
@@ -175,8 +190,8 @@ The second set of cases (DR17 to DR21) came from a later reading of the plan.
        lane sweep at tt shows the case: slots 0 and 1 open 208 and 76 ps
        before the preamble and still carry every bit, because the released
        strobe idled low, and only the lane's gate-open containment row fails
-       them. The rule that gate.band_ps counts only openings inside the
-       settled preamble is pending (gate-bench).
+       them. gate.band_ps counts only openings whose check and opening lie
+       inside the settled preamble.
    * - DR19
      - The word could change on the same word_clk edge that writes it into
        the FIFO.
@@ -192,18 +207,18 @@ The second set of cases (DR17 to DR21) came from a later reading of the plan.
      - serious
      - The gate stage accepts two adjacent passing offsets, and the training
        case spreads the strobe arrival across one slot.
-     - Pending (logic, model). The lane sweep at tt found four passing
-       slots (2 to 5), so this lane is not the failing case.
+     - The gate stage accepts two adjacent passing offsets, and the logic
+       bench's gate_strobe_phases case moves the strobe arrival by 0, 31, 62
+       and 94 ps across one slot.
    * - DR21
      - A strobe path that meets its insertion target passes at code 0, so
        the centre stage calls the eye clipped and the margin is invalid.
      - serious
      - A run that starts at code 0 passes, counting only the delay the codes
        reach, with the 25 ps requirement kept.
-     - Pending (logic, model). The lane sweep at tt shows the case in the
-       other direction: the passing run starts at code 0 and the even clock
-       sits 11.7 ps after the eye centre even there, because the insertion
-       is longer than the target (doc/notes/lane-insertion.md).
+     - The logic bench's centre_from_code0 case records a run from code 0,
+       and the model's margin counts a run from code 0 from code 0. At slow
+       the passing runs of the recorded parameter file start at code 0.
 
 Building the lane raised two more faults in the plan.
 
@@ -310,7 +325,8 @@ The table lists the findings LR1 to LR15.
        dqs_rx's worst mismatch seed.
      - The blocks bench runs dqs_rx over 32 seeds and holds the worst skew
        to an own row of 10 ps, which the revised receiver meets at every
-       corner (README). blocks.margin_ui needs the model (pending: model).
+       corner (README). blocks.margin_ui takes that seed's skew on each phase
+       in turn.
    * - LR6
      - Beat 0 of every gapped burst is clocked about 14 ps late, and seamless
        centring never sees it.
@@ -318,9 +334,9 @@ The table lists the findings LR1 to LR15.
      - A fine centring stage on gapped bursts that scores beat 0, the margin
        on gapped traffic, and the lag as a budget line.
      - lane.code0_offset_even_ps and lane.code0_offset_odd_ps take the
-       worst beat of the gapped bursts, beat 0 included. The fine centring
-       stage and the margin on gapped traffic need the logic and the model
-       (pending: logic, model).
+       worst beat of the gapped bursts, beat 0 included. The fine stage
+       trains on gapped bursts with beat 0 scored, and blocks.margin_ui is
+       taken on gapped traffic.
    * - LR7
      - The retiming delay between the strobe check and the opening eats the
        gate band.
@@ -330,9 +346,9 @@ The table lists the findings LR1 to LR15.
        stage of the open path.
      - The strobe check now sits in the gate that sets the latch, and
        dqs_gate_tb.sp prints the check-to-open delay (40, 54 and 31 ps at
-       tt, slow and fast, against 72 to 97 ps before). The band on
-       continuous opening times needs the model (pending: gate-bench,
-       model).
+       tt, slow and fast, against 72 to 97 ps before). gate.band_ps is
+       taken on continuous opening times with the check and open times
+       apart, at -40, 25 and 110 C.
    * - LR8
      - A short burst leaves the gate open on a released strobe with the idle
        offset off.
@@ -360,15 +376,16 @@ The table lists the findings LR1 to LR15.
      - The noise term read 1.41 mV rms instead of 2 mV.
      - minor
      - The term is (2 mV)^2.
-     - Not built (pending: model).
+     - Model unit test with a known answer (test_link_model.cpp).
    * - LR11
      - The model and the lane's figures assumed the sampler on the pad.
      - serious
      - dq_rx's delay and pulse response enter the model, and the eye figures
        are taken on the zero crossings of outp - outn.
      - The lane's eye, code-0 offset and sampling margins are taken on the
-       zero crossings of outp - outn (lane_measure, with known-answer tests).
-       The model part is not built (pending: model).
+       zero crossings of outp - outn (lane_measure, with known-answer tests),
+       and the model's from dq_rx's delay and curve after the pad
+       (lane.eye_mismatch_pct and lane.sampling_point_error_ps).
    * - LR12
      - The sampler's own cal switch would leave dq_rx's offset out of the
        search.
@@ -377,8 +394,8 @@ The table lists the findings LR1 to LR15.
        drives dq_rx's cal.
      - In the lane and in the combined loop the sampler's cal is held low and
        dq_rx's cal ties its input to Vref (dq_rx_mismatch.sh, 32 seeds). The
-       logic bench case with a +3 sigma dq_rx offset needs the logic
-       (pending: logic).
+       logic bench's dq_rx_offset_3sigma case moves both trims by the steps
+       that the model predicts.
    * - LR13
      - A +-90 mV trim range covers only 3.4 sigma of the combined offset of
        dq_rx and the sampler.
@@ -408,4 +425,4 @@ The table lists the findings LR1 to LR15.
        more, and the stand-in match bench compares the Vref disturbance per
        transition (own row stand_in_match). The no-edge close is armed by the
        first counted edge (dqs_gate_tb.sp, earliest-slot case). The gate
-       stage's rule needs the logic (pending: logic).
+       stage trains on two adjacent passing offsets.

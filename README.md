@@ -2,7 +2,7 @@
 
 kissing-gate is the read slice of an LPDDR5-style x8 DRAM interface on ASAP7 FinFETs, at 8 Gb/s per DQ for a 0.7 V SoC. The DRAM forwards a 4 GHz differential read strobe (DQS), which is received once per byte, gated and delayed on two paths with their own codes. Each DQ passes a front end whose first stage is a copy of the strobe receiver's, so both paths share that delay. The delayed rising edges clock the even sampler of every DQ and the falling edges the odd sampler, and each phase is deserialised 1:4 into an 8-bit word per DQ. Receive-enable gating is what sets the design apart: the gate opens inside the 2 tCK static preamble, at a slot of the controller's 4 GHz clock, counts the burst's sixteen strobe edges and closes inside the postamble, so the edges that crosstalk raises on the released strobe between bursts never reach a sampler.
 
-This is a pre-layout design on the kit's predictive models. Every block of the data path is a hand-written transistor subcircuit, and the lane is simulated in ngspice from a bench DRAM model through a five-line coupled channel into the slice.
+This is a pre-layout design on the kit's predictive models. Every block of the data path is a hand-written transistor subcircuit, and the lane is simulated in ngspice from a bench DRAM model through a five-line coupled channel into the slice. The SystemVerilog logic calibrates the sampler offsets and trains the delay codes, the gate offset and the Vref code. It runs Verilated inside a bit-by-bit C++ link model whose parameters come from block runs at the same corner, and the transistor lane runs on the codes that it trains.
 
 ## Block diagram
 
@@ -21,56 +21,63 @@ One DQ of eight and the shared strobe path are shown.
 
 ## Results
 
-The figures below come from the CI run of commit 600a6f5 on a clean clone (`.ci/run`, whose `signoff run signoff/read_slice.toml` wrote build/signoff/read_slice/spec/values.csv), on transistors in ngspice. None comes from a model, because the link model is not built yet. The lane's delay and gate codes at each corner come from a recorded sweep of one-burst lanes at that corner (tests/cases/lane_code_sweep_CORNER_gate.txt and _delay.txt, picked into lane_codes_CORNER.txt), not from the logic. Each lane compares 128 bits, so no low error rate is claimed.
+The figures below come from the CI run of commit 2f1ab03 on a clean clone (`.ci/run` with an empty HOME, whose `signoff run signoff/read_slice.toml` wrote build/signoff/read_slice/spec/values.csv and each bench's command.log). The source column says whether a figure comes from the transistors in ngspice or from the link model. At each corner the lane bench measured the model's parameters on the signed-off netlist, trained the Verilated logic on the model, and ran the transistor lane on the trained codes (even / odd 17 / 21 at tt, 10 / 12 at slow, 28 / 35 at fast, gate_offset 9 with rl 4 and trims at 32 everywhere). Each lane compares 128 bits, so no low error rate is claimed; the model's error rates are estimates with 1 ps rms jitter and 2 mV rms noise at the pad.
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Bit errors in 128 bits, PRBS7 in gapped BL16 bursts, aggressors active | 0 | 0 | 0 | 0 |
-| Bits compared | 128 | 128 | 128 | 128 |
-| Sampler clocks outside the gate / missing | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 |
-| Gate open / close margin (ps) | 0 | 240 / 83 | 231 / 114 | 245 / 64 |
-| Eye width at the sampler input, outp - outn (UI) | 0.45 at slow | 0.667 | 0.724 | 0.585 |
-| Energy per bit (pJ) | 0.6 at tt | 0.179 | 0.145 | 0.225 |
-| Sampling offset at code 0, even / odd (ps) | -5 (own) | -34.4 / -51.2 | -22.4 / -40.6 | -41.7 / -57.0 |
-| Sampling margin left / right at the lane's codes (ps) | none | 40.9 / 32.6 | 43.4 / 29.7 | 35.5 / 30.0 |
-| Word setup / hold at word_clk in the lane (ps) | 20 (own) | 51 / 73 | 71 / 53 | 38 / 88 |
-| Channel loss at 4 GHz (dB) | 6.0 to 6.5 | 6.24 | 6.24 | 6.24 |
-| Channel pulse response against the inverse FFT of S21 (%) | 5 (own) | 0.08 | 0.08 | 0.08 |
-| Strobe delay range (ps) | 156 | 241.1 | 354.3 | 168.6 |
-| Largest strobe delay step (ps) | 4 | 2.33 | 3.80 | 2.20 |
-| Backward delay steps | 0 | 0 | 0 | 0 |
-| Strobe stages: gating / delay path at code 0 / driver (ps) | none | 3.6 / 13.0 / 9.4 | 4.6 / 16.9 / 13.7 | 2.9 / 11.0 / 6.5 |
-| dqs_rx pad to strobe (ps) | none | 12.6 | 15.2 | 10.8 |
-| dqs_rx even/odd skew, worst of 32 seeds (ps) | 10 (own) | 6.52 | 9.36 | 7.00 |
-| dqs_rx idle offset, nominal / worst of 32 seeds (mV) | none | 65.5 / 36.2 | 79.9 / 44.0 | 59.7 / 29.2 |
-| dq_rx pad to outp - outn (ps) | 19 at slow (own) | 21.1 | 26.0 | 17.3 |
-| dq_rx eye at its output (UI) | 0.55 at slow (own) | 0.719 | 0.768 | 0.636 |
-| dq_rx and sampler residual at the pad, worst of 32 seeds (mV) | 6 (own) | 2.38 | 3.38 | 1.88 |
-| Sampler trim range over the combined rms offset | 5 (own) | 5.59 | 5.01 | 5.81 |
-| Sampler residual offset after trim, worst of 32 seeds (mV) | 12 | 5.75 | 4.75 | 6.75 |
-| Sampler stand-in against the full cells (%) | 5 (own) | 0.02 | 0.02 | 0.00 |
-| Capture bench errors, word setup / hold (ps) | 0, 20 (own) | 0, 43 / 47 | 0, 52 / 37 | 0, 36 / 52 |
-| Gate bench and idle-high gate bench failed cases | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 |
-| Gate strobe check to opening (ps) | none | 39.9 | 53.5 | 30.8 |
+| Figure | Source | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| Bit errors in 128 bits, PRBS7 in gapped BL16 bursts, aggressors active | transistors | 0 | 0 | 0 | 0 |
+| Bits compared | transistors | 128 | 128 | 128 | 128 |
+| Sampler clocks outside the gate / missing | transistors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 |
+| Gate open / close margin (ps) | transistors | 0 | 109 / 83 | 99 / 114 | 116 / 63 |
+| Eye width at the sampler input, outp - outn (UI) | transistors | 0.45 at slow | 0.667 | 0.729 | 0.584 |
+| Eye width on the same stimulus (UI) | model | none | 0.682 | 0.745 | 0.595 |
+| Model against transistor eye width (%) | both | 20 | 2.17 | 2.11 | 1.90 |
+| Sampling margin left / right at the trained codes (ps) | transistors | none | 23.8 / 50.9 | 31.1 / 48.6 | 18.0 / 47.4 |
+| The same margins on the model (ps) | model | none | 24.8 / 53.9 | 30.9 / 53.3 | 19.5 / 50.3 |
+| Sampling point error, model against transistors (ps) | both | 5 | 2.94 | 4.75 | 2.91 |
+| Energy per bit (pJ) | transistors | 0.6 at tt | 0.179 | 0.146 | 0.225 |
+| Sampling offset at code 0, even / odd (ps) | transistors | -5 (own) | -34.6 / -51.2 | -24.6 / -42.5 | -41.6 / -56.8 |
+| Word setup / hold at word_clk in the lane (ps) | transistors | 20 (own) | 51 / 68 | 71 / 50 | 38 / 81 |
+| Timing margin at 1e-12, worst phase, dqs_rx's worst seed (UI) | model | 0.2 | 0.436 | 0.348 | 0.347 |
+| Gate band at -40 / 25 / 110 C (ps) | model | 250 | 495 / 480 / 450 | 490 / 480 / 455 | 490 / 475 / 420 |
+| Training, train_start to the last trained code (word clocks) | model | 2000 (stretch) | 1549 | 1374 | 1840 |
+| Logic bench failures / cases, at tt only | model | 0 / 6 | 0 / 14 | | |
+| Outputs unknown after reset, Icarus, at tt only | logic | 0 | 0 | | |
+| Channel loss at 4 GHz (dB) | transistors | 6.0 to 6.5 | 6.24 | 6.24 | 6.24 |
+| Channel pulse response against the inverse FFT of S21 (%) | transistors | 5 (own) | 0.08 | 0.08 | 0.08 |
+| Strobe delay range (ps) | transistors | 156 | 241.1 | 354.3 | 168.6 |
+| Largest strobe delay step (ps) | transistors | 4 | 2.33 | 3.80 | 2.20 |
+| Backward delay steps | transistors | 0 | 0 | 0 | 0 |
+| dqs_rx even/odd skew, worst of 32 seeds (ps) | transistors | 10 (own) | 6.52 | 9.36 | 7.00 |
+| dq_rx pad to outp - outn (ps) | transistors | 19 at slow (own) | | 26.0 | |
+| dq_rx eye at its output (UI) | transistors | 0.55 at slow (own) | | 0.768 | |
+| dq_rx and sampler residual at the pad, worst of 32 seeds (mV) | transistors | 6 (own) | 2.38 | 3.38 | 1.88 |
+| Sampler trim range over the combined rms offset | transistors | 5 (own) | 5.59 | 5.01 | 5.81 |
+| Sampler residual offset after trim, worst of 32 seeds (mV) | transistors | 12 | 5.75 | 4.75 | 6.75 |
+| Sampler stand-in against the full cells (%) | transistors | 5 (own) | 0.02 | 0.02 | 0.00 |
+| Capture bench errors | transistors | 0 (own) | 0 | 0 | 0 |
+| Gate bench and idle-high gate bench failed cases | transistors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 |
 
-The run ended SIGNOFF OPEN (lock passed, spec 35 of 48 items passed, the 13 failing items all waiting for the model, the logic or the flow and listed in signoff/pending), and the planted sampler fault was caught (worst residual 15.75 mV at every corner against 12, the end of the bench's search range). Every lane row of the specification is met at every corner, and the sampling offset at code 0 lies 17 ps or more inside its own -5 ps row. The open items, with their reasons and best figures, are in signoff/pending, which CI prints: the parts that need the logic, the link model and the flow, the CPU budget, and three known limits of the built blocks (the gate's odd-path limit, dqs_rx's output level at slow and its idle offset at ss and -40 C).
+The run ended SIGNOFF OPEN: the lock passed, 42 of the 48 spec items passed, and the 6 failing items are the flow rows, which signoff/pending lists because the OpenROAD flow is not built yet. All three planted faults were caught. The sampler's swapped trim bits read a worst residual of 15.75 mV at every corner against 12. An open_req launched one word clock late failed 6 of the logic bench's 14 cases. A 7.5 fF load on strobe_delay's exit node cut the model's timing margin to 0.281 UI at tt, -0.0003 UI at slow (the load also broke the delay table there) and 0.349 UI at fast, so it fails the 0.2 UI row at slow. The stretch rows for doubled wires were not measured, because those benches are not built yet. The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
 
 ## CPU time
 
-The table gives the CPU minutes (user and system, of the bench script and every child it waited for) that each command bench printed as `cpu_minutes` in the same CI run. It is a record of cost, not a timed test. The machine had 8 cores, and signoff ran the benches side by side, so each run shared the machine with the others. The budget of the architecture, section 4, is 15 CPU minutes a corner for the lane bench, and 180 CPU minutes and 30 minutes on 8 cores for the whole CI run.
+The table gives the CPU minutes (user and system, of the bench script and every child it waited for) that each command bench printed as `cpu_minutes` in the same CI run. It is a record of cost, not a timed test. The machine had 8 cores, and signoff ran the benches side by side. The budget of the architecture, section 4, is 15 CPU minutes a corner for the lane bench, and 180 CPU minutes and 30 minutes on 8 cores for the whole CI run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| lane (delay pair, eight-burst transient and its measurement) | 28.1 | 25.9 | 28.0 |
-| blocks (channel, delay table, strobe stages, dqs_rx and dq_rx over 32 seeds, dq_rx eye) | 28.4 | 28.9 | 31.4 |
-| dqs_gate | 12.9 | 13.6 | 12.6 |
-| gate_idle | 6.6 | 6.4 | 6.6 |
-| capture | 3.0 | 2.9 | 3.2 |
-| sampler (32 seeds) | 2.7 | 2.7 | 3.2 |
-| sampler under the planted trim-swap fault | 2.3 | 2.3 | 2.3 |
-| stand_in | 0.3 | 0.2 | 0.3 |
+| lane (model decks, training, delay pair, eight-burst transient, model comparison) | 26.2 | 25.7 | 26.7 |
+| blocks (channel, delay table, strobe stages, dqs_rx and dq_rx over 32 seeds, dq_rx eye, model decks, training, margin) | 21.3 | 21.3 | 23.3 |
+| gate band, at -40 / 25 / 110 C | 1.9 / 1.8 / 1.9 | 2.0 / 2.2 / 2.3 | 2.3 / 2.2 / 2.2 |
+| dqs_gate | 8.4 | 9.2 | 8.7 |
+| gate_idle | 4.4 | 4.5 | 5.2 |
+| capture | 1.6 | 1.5 | 1.4 |
+| sampler (32 seeds) | 1.7 | 1.7 | 1.6 |
+| stand_in | 0.1 | 0.1 | 0.2 |
+| blocks under the planted delay-line fault | 20.7 | 20.7 | 20.4 |
+| sampler under the planted trim-swap fault | 1.6 | 1.6 | 1.2 |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 600a6f5) took 42 minutes (2,499 s) and 256 CPU minutes, while crossed-corner runs of one to three ngspice processes shared the machine for most of it. Neither the lane's 15 CPU minutes a corner, nor CI's 180 CPU minutes and 30 minutes, is met, and signoff/pending says so (lane-cpu). The strobe path redesign cut strobe_delay from 880 to 516 devices, but the gate grew to about 800 with its no-edge close and dq_rx added 104 devices to the lane, so the lane holds about 2,200 devices and still needs a 2 ps step ceiling: at 3 ps the eight-burst fast lane stopped at 18.6 ns (doc/notes/lane-time-step.md and lane-cpu-budget.md). At this cost a 2-core machine would not finish CI within 120 minutes.
+The logic bench printed no CPU figure; its run of kg_logic_bench and the reset test took a few seconds once the tools were built. The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 2f1ab03) took 44 minutes (2,663 s) and 282 CPU minutes, counted over every child of the script. Neither the lane's 15 CPU minutes a corner nor CI's 180 CPU minutes and 30 minutes is met, and signoff/pending says so (lane-cpu). Of a lane corner, the eight-burst transient took about 20 CPU minutes (1,158 to 1,203 s), the five model decks about 6 and the rest (delay pair, training, measurement) under 1. At this cost a 2-core machine would not finish CI within 120 minutes.
 
 ## Requirements
 
@@ -90,14 +97,16 @@ The project needs these tools on the machine:
 
 ## Use
 
-Two commands do all the set-up and running:
+These commands do the set-up and running:
 
 ```
-make test     # builds the tools and passes the unit tests
-make lane     # runs the transistor lane at tt and prints its figures
+make test                  # builds the tools and passes the unit tests
+make logic-model           # verilates the logic into kg_train and kg_logic_bench
+make lane                  # trains on the model at tt, then runs the transistor lane
+benches/logic_bench.sh     # logic bench on the model and the Icarus reset test
 ```
 
-The lane takes about 25 to 30 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, `benches/read_slice.sh stand_in` the stand-in match bench, `benches/sampler_mismatch.sh` the sampler over 32 mismatch seeds, `KG_CORNER=slow make sweep` repeats the recorded code sweep of one corner (then `benches/code_sweep.sh slow pick` writes its code table), and `make crossed` runs block benches at the crossed corners. CI (.ci/run) installs what it needs, runs `make test` and then `signoff run` on every configuration in signoff/.
+The lane takes about 20 to 25 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, which also writes the corner's model parameter file and trains on it, `benches/read_slice.sh gate` the gate band bench (`KG_TEMP` sets its temperature outside signoff), `benches/read_slice.sh stand_in` the stand-in match bench and `benches/sampler_mismatch.sh` the sampler over 32 mismatch seeds. `build/bin/kg_train --params tests/cases/model/params_slow.txt --out CODES` trains the logic on a recorded parameter file, and `build/bin/kg_model margin|band|eye|scan` prints the model's figures. `KG_CORNER=slow make sweep` repeats the recorded code sweep of the previous lane (`benches/code_sweep.sh slow pick` writes its code table, which the lane reads only when KG_CODES names it), and `make crossed` runs block benches at the crossed corners. CI (.ci/run) installs what it needs, builds the tools and the Verilated logic, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Files
 
@@ -106,8 +115,10 @@ The repository is laid out by what each file is.
 | Folder | Contents |
 |---|---|
 | cells/ | one transistor subcircuit per block |
-| benches/ | ngspice decks, the command scripts that signoff runs, bench models of the DRAM and channel, C++ stimulus and measurement sources |
-| tests/ | unit tests, own test inputs (tests/cases) |
+| rtl/ | the logic, synthesisable SystemVerilog |
+| benches/ | ngspice decks, the command scripts that signoff runs, bench models of the DRAM and channel, the logic's reset test, C++ tool sources |
+| model/ | the link model, the measurement library it shares with the benches, the Verilated loop (model/link) and every unit test (model/tests) |
+| tests/ | own test inputs (tests/cases), including the recorded model parameter files, and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tools/ | plot generators |

@@ -62,8 +62,14 @@ The figures below come from the model on the synthetic files that `make model-sy
 
 | Corner | margin_ui | band_ps | model_eye_width_ui | left ps | right ps |
 |---|---|---|---|---|---|
-| tt | 0.486 | 355 | 0.933 | 54.0 | 51.6 |
-| slow | 0.384 | 340 | 0.902 | 67.4 | 33.9 |
-| fast | 0.533 | 365 | 0.949 | 46.0 | 61.6 |
+| tt | 0.499 | 355 | 0.965 | 55.4 | 54.2 |
+| slow | 0.432 | 340 | 0.965 | 69.8 | 39.8 |
+| fast | 0.544 | 365 | 0.965 | 46.7 | 62.8 |
+
+These were rerun after the front end became the curve of section 2.
 
 The even phase is the worst at every corner because beat 0 is clocked 12 ps late after the static preamble while its eye does not move.
+
+## 9 Known limits
+
+dq_rx is a single delay and a static curve, so the model has none of dq_rx's own memory. On the slow lane run made while the model was built (runs/char/lane_slow, codes 10 and 12), each transistor zero crossing of outp - outn was matched to the nearest model crossing (runs/me/cmp). The model's rising crossings came 2.5 ps later than the transistors' on average and its falling crossings 1.3 ps earlier, over 32 of each. dq_eye on dq_rx_tb.sp shows the same sign at slow (rise 25.0 ps, fall 27.0 ps on PRBS), while the isolated steps of model_step.sp show the opposite, so the asymmetry depends on the pattern. It is what leaves the model's right sampling margin 3 to 5 ps wider than the transistors' at every corner (datasheet, section 6.4). A delay for each direction, taken from the PRBS run, would be the next step.

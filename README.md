@@ -41,7 +41,7 @@ The figures below come from the CI run of commit 2f1ab03 on a clean clone (`.ci/
 | Timing margin at 1e-12, worst phase, dqs_rx's worst seed (UI) | model | 0.2 | 0.436 | 0.348 | 0.347 |
 | Gate band at -40 / 25 / 110 C (ps) | model | 250 | 495 / 480 / 450 | 490 / 480 / 455 | 490 / 475 / 420 |
 | Training, train_start to the last trained code (word clocks) | model | 2000 (stretch) | 1549 | 1374 | 1840 |
-| Logic bench failures / cases, at tt only | model | 0 / 6 | 0 / 14 | | |
+| Logic bench failures / cases, at tt only | model | 0 / at least 6 | 0 / 14 | | |
 | Outputs unknown after reset, Icarus, at tt only | logic | 0 | 0 | | |
 | Channel loss at 4 GHz (dB) | transistors | 6.0 to 6.5 | 6.24 | 6.24 | 6.24 |
 | Channel pulse response against the inverse FFT of S21 (%) | transistors | 5 (own) | 0.08 | 0.08 | 0.08 |

@@ -187,6 +187,7 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
 {
     MeasureOptions options;
     bool have_vdd = false;
+    bool have_aperture = false;
     int shifts_given = 0;
     for (std::size_t i = 0; i < args.size(); ++i) {
         const std::string &key = args[i];
@@ -210,6 +211,14 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
                 throw std::runtime_error(key + ": '" + value + "' is not a delay in ps");
             (key == "--code-shift-even-ps" ? options.code_shift_even_ps : options.code_shift_odd_ps) = shift;
             shifts_given |= key == "--code-shift-even-ps" ? 1 : 2;
+        } else if (key == "--aperture-ps") {
+            char *end = nullptr;
+            errno = 0;
+            options.aperture_ps = std::strtod(value.c_str(), &end);
+            if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE ||
+                !(options.aperture_ps >= 0.0 && options.aperture_ps < kUiPs))
+                throw std::runtime_error("--aperture-ps: '" + value + "' is not a sampler aperture in ps (0 to 125)");
+            have_aperture = true;
         } else if (key == "--vdd") {
             char *end = nullptr;
             errno = 0;
@@ -226,7 +235,7 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
         throw std::runtime_error("--vdd V is required");
     if (!options.match_path.empty()) {
         if (!options.stim_path.empty() || !options.data_path.empty() || !options.eye_csv.empty() ||
-            shifts_given != 0)
+            shifts_given != 0 || have_aperture)
             throw std::runtime_error("--match FILE takes no lane files");
         return options;
     }
@@ -234,6 +243,9 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
         throw std::runtime_error("--stim FILE and --data FILE are required");
     if (shifts_given != 3)
         throw std::runtime_error("--code-shift-even-ps PS and --code-shift-odd-ps PS are required");
+    if (!have_aperture)
+        throw std::runtime_error("--aperture-ps PS is required (sampler_aperture_ps of the corner's model "
+                                 "parameter file)");
     options.have_code_shift = true;
     return options;
 }
@@ -242,9 +254,11 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
 // Measurement
 // ----------------------------------------------------------------------------
 
-LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd, std::vector<EyeSample> *eye,
-                         double code_shift_even_ps, double code_shift_odd_ps)
+LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd, double aperture_ps,
+                         std::vector<EyeSample> *eye, double code_shift_even_ps, double code_shift_odd_ps)
 {
+    if (!(aperture_ps >= 0.0 && aperture_ps < kUiPs))
+        throw std::runtime_error("sampler aperture of " + std::to_string(aperture_ps) + " ps is outside 0 to 125 ps");
     if (!(vdd > 0.0))
         throw std::runtime_error("vdd must be positive");
     for (const auto &name : lane_columns())
@@ -454,7 +468,7 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
             if (std::isnan(clock))
                 continue;
             double offset = clock - (lane.bursts[b].start_ps + k * ui + channel + centre) - code_shift[k % 2];
-            code0_worst[k % 2] = std::max(code0_worst[k % 2], offset);
+            code0_worst[k % 2] = std::max(code0_worst[k % 2], offset + aperture_ps);
             centre_sum[k % 2] += offset + code_shift[k % 2];
             ++centre_count[k % 2];
             double before = last_at_or_before(dq_cross, clock);

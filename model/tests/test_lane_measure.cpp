@@ -192,7 +192,7 @@ kg::Waveform build(const Lane &lane)
 
 kg::LaneFigures measure(const Lane &lane, std::vector<kg::EyeSample> *eye = nullptr)
 {
-    return kg::measure_lane(lane.stimulus, build(lane), kVdd, eye);
+    return kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, eye);
 }
 
 double preamble_of(const Lane &lane, int b)
@@ -457,7 +457,7 @@ int main()
         kg::LaneFigures f = measure(lane);
         check::near(f.code0_offset_even_ps, 50.0 + 7.0 - 62.5, 0.01, "code 0: a late beat 0 sets the even worst");
         check::near(f.code0_offset_odd_ps, 65.0 - 62.5, 0.01, "code 0: odd phase unchanged by an even lag");
-        f = kg::measure_lane(lane.stimulus, build(lane), kVdd, nullptr, 20.0, -10.0);
+        f = kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, nullptr, 20.0, -10.0);
         check::near(f.code0_offset_even_ps, 50.0 + 7.0 - 62.5 - 20.0, 0.01, "code 0: even code delay subtracted");
         check::near(f.code0_offset_odd_ps, 65.0 - 62.5 + 10.0, 0.01, "code 0: odd shift with its own sign");
         check::near(f.centre_offset_even_ps, 50.0 - 62.5 + 7.0 / 64, 0.001, "centre: even mean at the lane's codes");
@@ -470,6 +470,17 @@ int main()
         f = measure(odd_late);
         check::near(f.code0_offset_even_ps, 40.0 - 62.5, 0.01, "code 0: phases kept apart, even");
         check::near(f.code0_offset_odd_ps, 80.0 - 62.5, 0.01, "code 0: phases kept apart, odd");
+
+        // Aperture: 15 ps on both phases, with the code shifts in place
+        f = kg::measure_lane(odd_late.stimulus, build(odd_late), kVdd, 15.0, nullptr, 20.0, -10.0);
+        check::near(f.code0_offset_even_ps, 40.0 + 15.0 - 20.0 - 62.5, 0.01, "aperture: added to the even offset");
+        check::near(f.code0_offset_odd_ps, 80.0 + 15.0 + 10.0 - 62.5, 0.01, "aperture: added to the odd offset");
+        check::near(f.centre_offset_even_ps, 40.0 - 62.5, 0.01, "aperture: centre offset stays on the clock");
+        check::near(f.sampling_left_ps, measure(odd_late).sampling_left_ps, 1e-9,
+                    "aperture: sampling margins stay on the clock");
+        throws_with([&] { kg::measure_lane(odd_late.stimulus, build(odd_late), kVdd, -15.0); }, "outside 0 to 125",
+                    "aperture: a negative aperture throws");
+
         Lane no_odd = clean_lane();
         no_odd.odd_on_rising = true;
         check::near(measure(no_odd).code0_offset_odd_ps, kg::kNotFoundLatePs, 0.01,
@@ -609,7 +620,7 @@ int main()
         for (std::size_t i = 0; i < wave.names.size(); ++i)
             dead.add(wave.names[i], wave.names[i] == "dq_outp" ? std::vector<double>(wave.time_ps.size(), 0.0)
                                                           : wave.columns[i]);
-        throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd); }, "at least 4", "dead DQ: too few crossings");
+        throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd, 0.0); }, "at least 4", "dead DQ: too few crossings");
     }
 
     // Round trip through a wrdata file in seconds
@@ -621,7 +632,7 @@ int main()
         std::string path = (dir / "lane.dat").string();
         std::ofstream(path) << wrdata_text(wave);
         kg::Waveform read = kg::read_wrdata(path, kg::lane_columns(), lane.stimulus.tstop_ps);
-        kg::LaneFigures f = kg::measure_lane(lane.stimulus, read, kVdd);
+        kg::LaneFigures f = kg::measure_lane(lane.stimulus, read, kVdd, 0.0);
         check::expect(f.bits_compared == 48 && f.bit_errors == 0, "file: three bursts read back");
         check::near(f.channel_delay_ps, 200.0, 0.01, "file: times read in seconds");
         std::filesystem::remove_all(dir);
@@ -661,6 +672,25 @@ int main()
     }
 
     // Options
+    const std::vector<std::string> lane_args{"--stim", "a", "--data", "b", "--vdd", "0.7",
+                                             "--code-shift-even-ps", "0", "--code-shift-odd-ps", "0"};
+    auto with = [&](std::vector<std::string> more) {
+        std::vector<std::string> args = lane_args;
+        args.insert(args.end(), more.begin(), more.end());
+        return args;
+    };
+    throws_with([&] { kg::parse_measure_options(lane_args); }, "--aperture-ps PS is required",
+                "options: aperture required");
+    throws_with([&] { kg::parse_measure_options(with({"--aperture-ps", "19ps"})); }, "--aperture-ps: '19ps'",
+                "options: garbled aperture");
+    throws_with([&] { kg::parse_measure_options(with({"--aperture-ps", "-19.2"})); }, "--aperture-ps: '-19.2'",
+                "options: negative aperture");
+    throws_with([&] { kg::parse_measure_options(with({"--aperture-ps"})); }, "needs a value",
+                "options: aperture without a value");
+    check::near(kg::parse_measure_options(with({"--aperture-ps", "19.169"})).aperture_ps, 19.169, 1e-9,
+                "options: aperture read");
+    throws_with([] { kg::parse_measure_options({"--match", "m.dat", "--vdd", "0.7", "--aperture-ps", "10"}); },
+                "takes no lane files", "match options: no aperture");
     check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b"}); }, "options: vdd required");
     check::throws([] { kg::parse_measure_options({"--stim", "a", "--data", "b", "--vdd", "0.7"}); },
                   "options: code shifts required");
@@ -672,7 +702,8 @@ int main()
                   "options: garbled code shift");
     {
         kg::MeasureOptions options = kg::parse_measure_options(
-            {"--stim", "a", "--data", "b", "--vdd", "0.7", "--code-shift-even-ps", "12.5", "--code-shift-odd-ps", "-3"});
+            {"--stim", "a", "--data", "b", "--vdd", "0.7", "--code-shift-even-ps", "12.5", "--code-shift-odd-ps", "-3",
+             "--aperture-ps", "19"});
         check::near(options.code_shift_even_ps, 12.5, 1e-9, "options: even code shift read");
         check::near(options.code_shift_odd_ps, -3.0, 1e-9, "options: odd code shift read");
     }

@@ -98,6 +98,8 @@ int margin(const std::vector<std::string> &args)
     }
     std::printf("%s, worst of the runs above\n", kEstimateNote);
     figure("margin_ui", result.margin_ui, 4);
+    std::printf("%s, lowest low code of the runs above, -1 when one has none\n", kEstimateNote);
+    figure("margin_low_code", result.low_code, 0);
     return 0;
 }
 

@@ -336,14 +336,9 @@ StrobeTiming measure_strobe(const Waveform &wave, const StrobeTimes &times)
                                      " ps after its pad crossing (phases swapped?)");
     }
 
-    // Close on the eighth odd clock after opening
-    std::vector<double> odd = after(crossings(t, wave.column("odd_clock"), half, Edge::Rising));
-    if (odd.size() < 8)
-        throw std::runtime_error("strobe data: fewer than 8 odd clock edges after the opening");
-    double closed = first_crossing(wave, "gate_on", half, Edge::Falling, odd[7], "gate close");
-    out.gate_close_ps = closed - odd[7];
-    if (odd.size() > 8 && odd[8] < closed)
-        throw std::runtime_error("strobe data: a ninth odd clock edge came before the close");
+    // Close after the eighth rise of gstrobe_b, the gate's own count
+    double closed = first_crossing(wave, "gate_on", half, Edge::Falling, gated_b[7], "gate close");
+    out.gate_close_ps = closed - gated_b[7];
 
     // Receiver output in the preamble and after the release, gate closed
     if (value_at(t, wave.column("strobe_rx"), times.preamble_ps) < half)

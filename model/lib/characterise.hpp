@@ -77,7 +77,7 @@ StepResponses measure_steps(const Waveform &wave, const StepTimes &times, double
 
 inline const std::vector<std::string> kStrobeColumns{"dqs_diff", "strobe_rx", "strobe_b_rx", "gated",
                                                      "gated_b", "gate_on", "gate_off", "check_even",
-                                                     "clock", "odd_clock", "supply"};
+                                                     "clock", "supply"};
 
 // DRAM preamble start, beat 0 and release, and the nominal slot edge, ps
 struct StrobeTimes {

@@ -528,12 +528,12 @@ std::size_t first_change_after(const std::vector<StrobeChange> &strobe, double t
 
 }  // namespace
 
-GateOutcome gate_slot(const Params &params, const Line &line, const Controls &controls, double slot_ps)
+GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps)
 {
-    return gate_slot(params, line, controls, slot_ps, strobe_at_gate(params, line));
+    return gate_slot(params, line, slot_ps, strobe_at_gate(params, line));
 }
 
-GateOutcome gate_slot(const Params &params, const Line &line, const Controls &controls, double slot_ps,
+GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps,
                       const std::vector<StrobeChange> &strobe)
 {
     GateOutcome gate;
@@ -554,12 +554,12 @@ GateOutcome gate_slot(const Params &params, const Line &line, const Controls &co
     if (strobe_high_at(strobe, start))
         gate.edges.push_back({start, true, -1, -1});
 
-    double odd_path = path_delay_ps(params, controls, Phase::Odd);
     double timeout = gate.open_ps + kTimeoutHalfCycles * kHalfCyclePs;
     double count_close = kNever;
     double last_edge = start;
+    double last_fall = kNever;
     bool armed = false;
-    int falls = 0;
+    int counted = 0;
 
     auto candidate = [&](GateClose &how) {
         double close = timeout;
@@ -578,7 +578,8 @@ GateOutcome gate_slot(const Params &params, const Line &line, const Controls &co
         return close;
     };
 
-    // Counted edges until the first close condition
+    // Rising gstrobe_b (a strobe fall) is the counted edge. The first arms
+    // the no-edge close and the eighth disarms it and starts the close.
     GateClose how = GateClose::Timeout;
     for (std::size_t i = first_change_after(strobe, start); i < strobe.size(); ++i) {
         const StrobeChange &change = strobe[i];
@@ -586,11 +587,12 @@ GateOutcome gate_slot(const Params &params, const Line &line, const Controls &co
             break;
         gate.edges.push_back({change.time_ps, change.high, change.burst, change.edge});
         last_edge = change.time_ps;
-        if (!change.high) {
-            armed = true;
-            if (++falls == kStrobeEdges / 2)
-                count_close = change.time_ps + odd_path + params.gate_close_ps;
-        }
+        if (change.high || counted >= kStrobeEdges / 2)
+            continue;
+        last_fall = change.time_ps;
+        armed = ++counted < kStrobeEdges / 2;
+        if (counted == kStrobeEdges / 2)
+            count_close = change.time_ps + params.gate_close_ps;
     }
     gate.close_ps = candidate(how);
     gate.how = how;
@@ -603,10 +605,16 @@ GateOutcome gate_slot(const Params &params, const Line &line, const Controls &co
             const StrobeChange &change = strobe[next];
             gate.edges.push_back({change.time_ps, change.high, change.burst, change.edge});
             gate.close_ps = change.time_ps;
+            last_fall = change.time_ps;
         } else {
             gate.close_ps = kNever;
         }
     }
+
+    // The close ends the last odd clock at the gate, and both of its edges
+    // take the same odd path to the samplers
+    if (std::isfinite(last_fall))
+        gate.last_odd_high_ps = gate.close_ps - last_fall;
     tally(gate);
     return gate;
 }
@@ -691,9 +699,20 @@ std::vector<std::vector<Word>> gate_words(const Params &params, const std::vecto
     std::vector<double> word_times;
     std::vector<int> word_edges;
     int count[2] = {0, 0};
+    std::size_t cut = gate.edges.size();
+    if (gate.last_odd_high_ps < params.sampler_decision_ps)
+        for (std::size_t e = gate.edges.size(); e-- > 0;)
+            if (!gate.edges[e].rising) {
+                cut = e;
+                break;
+            }
     for (std::size_t e = 0; e < gate.edges.size(); ++e) {
         int phase = gate.edges[e].rising ? 0 : 1;
         double clock = gate.edges[e].time_ps + path[phase];
+        if (e == cut) {
+            ++count[phase];
+            continue;
+        }
         writes.push_back({clock + params.sampler_decision_ps, phase, count[phase] % 4, int(e)});
         if (++count[phase] % 4 == 0 && phase == 1) {
             word_times.push_back(clock + params.word_clk_ps);
@@ -891,6 +910,19 @@ PhaseRun sweep_phase(const Params &params, const Line &line, const Controls &tra
     return sweep(params, line, waves_of(params, line), trained, phase);
 }
 
+int margin_low_code(const std::vector<PhaseRun> &runs)
+{
+    if (runs.empty())
+        throw std::runtime_error("margin low code: no runs");
+    int lowest = kDelayCodes;
+    for (const auto &run : runs) {
+        if (run.low < 0)
+            return -1;
+        lowest = std::min(lowest, run.low);
+    }
+    return lowest;
+}
+
 MarginResult timing_margin(const Params &params, const Line &line, int even_code, int odd_code)
 {
     check_code(even_code, "even code");
@@ -914,6 +946,7 @@ MarginResult timing_margin(const Params &params, const Line &line, int even_code
             result.runs.push_back(run);
         }
     result.margin_ui = worst;
+    result.low_code = margin_low_code(result.runs);
     return result;
 }
 

@@ -6,6 +6,7 @@
 #include "stimulus.hpp"
 
 #include <cstdint>
+#include <limits>
 #include <random>
 #include <string>
 #include <vector>
@@ -299,13 +300,15 @@ struct GateOutcome {
     int first_edge = -1;         // driven index of the first edge passed, -1 for none
     int edges_passed = 0;        // driven edges passed
     int spurious_passed = 0;     // preamble falls, release rises and runt rises passed
+    double last_odd_high_ps = std::numeric_limits<double>::infinity();   // last odd clock, until the close
     std::vector<PassedEdge> edges;   // every passed edge in time order
 };
 
-// Outcome of one slot edge on the line. The odd code sets when the 8th
-// counted odd edge reaches last_odd, so it sets the count close.
-GateOutcome gate_slot(const Params &params, const Line &line, const Controls &controls, double slot_ps);
-GateOutcome gate_slot(const Params &params, const Line &line, const Controls &controls, double slot_ps,
+// Outcome of one slot edge on the line. The gate counts strobe falls (rising
+// gstrobe_b) ahead of the delay line and closes gate_close_ps after the 8th,
+// so no delay code moves the close.
+GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps);
+GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps,
                       const std::vector<StrobeChange> &strobe);
 
 // force_open over a time range: every change of the strobe passes
@@ -345,7 +348,9 @@ struct Word {
 
 // Words of every DQ through one gate window, formed as the slice does: the
 // beat counters clear at opening, word_clk rises after every 4th odd edge
-// since the clear, word_clk_ps after that odd sampler clock.
+// since the clear, word_clk_ps after that odd sampler clock. A last odd clock
+// that the close ends sooner than sampler_decision_ps decides nothing, so it
+// writes no bit and raises no word_clk.
 std::vector<std::vector<Word>> gate_words(const Params &params, const Line &line, const Controls &controls,
                                           const GateOutcome &gate, Noise &noise);
 std::vector<std::vector<Word>> gate_words(const Params &params, const std::vector<DqWave> &waves,
@@ -399,9 +404,14 @@ PhaseRun sweep_phase(const Params &params, const Line &line, const Controls &tra
 
 struct MarginResult {
     double margin_ui = 0.0;           // worst run, 0 when any run is invalid
+    int low_code = -1;                // lowest code of the runs, -1 when one has none
     std::vector<PhaseRun> runs;       // both phases with each phase late in turn
     int worst = -1;
 };
+
+// Smallest low code over the runs (blocks.margin_low_code), -1 when a run
+// found no passing code; throws on an empty list
+int margin_low_code(const std::vector<PhaseRun> &runs);
 
 MarginResult timing_margin(const Params &params, const Line &line, int even_code, int odd_code);
 

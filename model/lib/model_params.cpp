@@ -431,7 +431,7 @@ Params synthetic_params(const std::string &corner)
     params.gate_check_ps = 10.0 * scale;
     params.gate_open_ps = 80.0 * scale;
     params.gate_setup_ps = 40.0;
-    params.gate_close_ps = 30.0 * scale;
+    params.gate_close_ps = 66.0 * scale;   // code-0 odd path plus 30 ps
 
     // Delay line, sampler and capture
     for (int code = 0; code < kDelayCodes; ++code) {

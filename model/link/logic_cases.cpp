@@ -167,7 +167,7 @@ GateOffsets model_gate_offsets(const Params &params, double dram_latency_ps, con
     Noise noise(seed);
     for (int offset = 0; offset < 64; ++offset) {
         double slot = slot_edge_ps(launch_ps(command, trained.rl, offset), offset % kSlotsPerClk);
-        GateOutcome gate = gate_slot(params, line, controls, slot);
+        GateOutcome gate = gate_slot(params, line, slot);
         if (gate.opened && gate.how == GateClose::Count && gate.edges_passed == kBurstBeats &&
             gate.first_edge == 0 && gate.spurious_passed == 0)
             offsets.strict.push_back(offset);

@@ -328,7 +328,7 @@ void Harness::open_slot(double launch_ps, int ph)
     }
 
     LineView part = view(slot - kClkPeriodPs, slot + 4 * kClkPeriodPs);
-    GateOutcome outcome = gate_slot(params_, part.line, controls_, slot);
+    GateOutcome outcome = gate_slot(params_, part.line, slot);
     if (!outcome.opened) {
         ++counts_.gates_cancelled;
         return;

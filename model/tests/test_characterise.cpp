@@ -202,7 +202,7 @@ void test_strobe()
     check::near(s.gate_check_ps, 5.0, 0.1, "strobe: check 5 ps after the slot");
     check::near(s.gate_open_ps, 40.0, 0.1, "strobe: opening 40 ps after the slot");
     check::near(s.gate_setup_ps, 3.0, 0.1, "strobe: enable 3 ps after the opening");
-    check::near(s.gate_close_ps, 80.0, 0.1, "strobe: close 80 ps after the eighth odd clock");
+    check::near(s.gate_close_ps, 112.0, 0.1, "strobe: close 112 ps after the eighth rise of gstrobe_b");
     check::near(s.preamble_low_ps, 218.0, 0.1, "strobe: below 20 % 218 ps after the preamble");
     check::near(s.release_high_ps, 300.0, 0.1, "strobe: high 300 ps after the release");
 

@@ -96,9 +96,9 @@ int main()
     // Gate outcome of a slot on the full line and on the view
     kg::Controls controls;
     double slot = line.bursts[9].beat0_ps - 65.0;
-    kg::GateOutcome whole = kg::gate_slot(params, line, controls, slot);
+    kg::GateOutcome whole = kg::gate_slot(params, line, slot);
     LineView around = line_view(line, slot - 1000.0, slot + 4000.0, reach);
-    kg::GateOutcome part = kg::gate_slot(params, around.line, controls, slot);
+    kg::GateOutcome part = kg::gate_slot(params, around.line, slot);
     check::expect(whole.opened && part.opened && whole.edges_passed == part.edges_passed, "same gate opening");
     check::near(part.close_ps, whole.close_ps, 1e-9, "same gate close");
     check::throws([&] { line_view(line, from, from - 1.0, reach); }, "window ending before it starts throws");

@@ -4,6 +4,7 @@
 #include "check.hpp"
 #include "link_model.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <string>
@@ -314,6 +315,28 @@ int main()
         check::expect(result.runs[0].low < result.runs[2].low, "even late moves the even run to lower codes");
         check::expect(result.runs[3].low < result.runs[1].low, "odd late moves the odd run to lower codes");
         check::expect(result.runs[1].low == 21 && result.runs[2].low == 21, "the other phase stays put");
+        int lowest = std::min({result.runs[0].low, result.runs[1].low, result.runs[2].low, result.runs[3].low});
+        check::expect(lowest < 21 && result.low_code == lowest, "low code is the lowest of the four runs");
+    }
+    {
+        kg::MarginResult even_clipped = kg::timing_margin(forty_ps_eye(80.0, kAligned), traffic, 3, 28);
+        check::expect(even_clipped.low_code == 0, "low code 0 from a clipped even run");
+        kg::MarginResult odd_clipped = kg::timing_margin(forty_ps_eye(kAligned, 80.0), traffic, 28, 3);
+        check::expect(odd_clipped.low_code == 0, "low code 0 from a clipped odd run");
+    }
+    {
+        auto runs_of = [](std::vector<int> lows) {
+            std::vector<kg::PhaseRun> runs(lows.size());
+            for (std::size_t i = 0; i < lows.size(); ++i)
+                runs[i].low = lows[i];
+            return runs;
+        };
+        check::expect(kg::margin_low_code(runs_of({5, 9, 3, 7})) == 3, "low code 3 of 5, 9, 3, 7");
+        check::expect(kg::margin_low_code(runs_of({7, 3, 9, 5})) == 3, "low code 3 of 7, 3, 9, 5");
+        check::expect(kg::margin_low_code(runs_of({2, 8, 8, 8})) == 2, "low code 2 first in the list");
+        check::expect(kg::margin_low_code(runs_of({8, 8, 8, 2})) == 2, "low code 2 last in the list");
+        check::expect(kg::margin_low_code(runs_of({4, -1, 6, 5})) == -1, "a run with no passing code gives -1");
+        check::throws([] { kg::margin_low_code({}); }, "no runs throws");
     }
     {
         std::vector<double> rates(128, 1.0);

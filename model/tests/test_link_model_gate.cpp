@@ -110,32 +110,80 @@ int main()
     kg::Line line = two_bursts();
     kg::Controls controls = trained();
     {
-        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot());
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot());
         check::expect(gate.opened && gate.how == kg::GateClose::Count, "nominal slot opens and closes by count");
         check::expect(gate.first_edge == 0 && gate.edges_passed == 16 && gate.spurious_passed == 0,
                       "nominal slot passes edges 0 to 15 and nothing else");
         check::expect(!gate.short_burst, "nominal slot leaves short_burst clear");
-        double last_odd = kg::gated_edge_ps(p, line, 0, 15) + p.delay_odd_ps[16];
-        check::near(gate.close_ps, last_odd + p.gate_close_ps, kTight, "count close follows the 8th last_odd edge");
+        double eighth = kg::gated_edge_ps(p, line, 0, 15);
+        check::near(gate.close_ps, eighth + p.gate_close_ps, kTight,
+                    "count close follows the 8th rising gstrobe_b (edge 15) by gate_close_ps");
+        check::near(gate.last_odd_high_ps, p.gate_close_ps, kTight, "last odd clock high for gate_close_ps");
         check::near(gate.open_ps - gate.slot_ps, p.gate_open_ps, kTight, "opening follows the slot by gate_open_ps");
         check::near(gate.check_ps - gate.slot_ps, p.gate_check_ps, kTight, "check follows the slot by gate_check_ps");
     }
     {
-        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() - 1000.0);
+        // The close is timed at the gate, so no code can move it, and the
+        // last odd decision is made at both ends of the odd range
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot());
+        for (int code : {0, 127}) {
+            kg::Controls at = controls;
+            at.odd_code = code;
+            kg::Noise noise(11);
+            auto words = kg::gate_words(p, line, at, gate, noise);
+            std::string where = " at odd code " + std::to_string(code);
+            check::expect(words[0].size() == 2 && words[0][1].first_beat == 8, "second word aligned" + where);
+        }
+    }
+    {
+        kg::Params short_close = p;
+        short_close.gate_close_ps = p.sampler_decision_ps - 5.0;
+        kg::GateOutcome gate = kg::gate_slot(short_close, line, nominal_slot());
+        check::near(gate.last_odd_high_ps, p.sampler_decision_ps - 5.0, kTight, "a close 5 ps short of the decision");
+        kg::Noise noise(11);
+        auto words = kg::gate_words(short_close, line, controls, gate, noise);
+        check::expect(words[0].size() == 1 && words[0][0].first_beat == 0,
+                      "cuts the last odd decision, so the second word never comes");
+    }
+    {
+        kg::Params slow_close = p;
+        slow_close.gate_close_ps = 400.0;
+        kg::GateOutcome gate = kg::gate_slot(slow_close, line, nominal_slot());
+        check::expect(gate.how == kg::GateClose::Count && !gate.short_burst,
+                      "the 8th count disarms the no-edge close, so a 400 ps close still closes by count");
+        check::near(gate.close_ps, kg::gated_edge_ps(p, line, 0, 15) + 400.0, kTight, "400 ps after edge 15");
+    }
+    {
+        // Open 500 ps ahead of edge 0: a no-edge close armed at the opening
+        // would fire inside the preamble
+        kg::Params long_preamble = p;
+        long_preamble.preamble_low_ps = 0.0;
+        long_preamble.gate_open_ps = 20.0;
+        long_preamble.gate_check_ps = 10.0;
+        double early = nominal_slot() - 250.0;
+        kg::GateOutcome gate = kg::gate_slot(long_preamble, line, early);
+        check::expect(gate.opened && gate.first_edge == 0, "an early slot opens in the preamble");
+        check::expect(kg::gated_edge_ps(p, line, 0, 0) - gate.open_ps > 375.0,
+                      "it opens more than three half-cycles before edge 0");
+        check::expect(gate.how == kg::GateClose::Count && gate.edges_passed == 16 && !gate.short_burst,
+                      "and passes the whole burst, because the first fall arms the no-edge close");
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot() - 1000.0);
         check::expect(!gate.opened && gate.how == kg::GateClose::Cancelled, "a slot in the released gap cancels");
     }
     {
-        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() + 375.0);
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot() + 375.0);
         check::expect(!gate.opened, "a slot three steps late checks the strobe high after edge 0 and cancels");
     }
     {
-        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() + 250.0);
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot() + 250.0);
         check::expect(gate.opened && gate.first_edge == 1 && gate.edges_passed == 15 && gate.spurious_passed == 1,
                       "a slot two steps late opens on a high strobe: a runt rise, then edges 1 to 15");
         check::expect(gate.how == kg::GateClose::Count, "and still counts eight falls");
     }
     {
-        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot() + 500.0);
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot() + 500.0);
         check::expect(gate.opened && gate.first_edge == 3 && gate.edges_passed == 13,
                       "a slot four steps late passes edges 3 to 15");
         check::expect(gate.how == kg::GateClose::NoEdge && gate.short_burst, "and closes on no edge, short_burst set");
@@ -146,23 +194,24 @@ int main()
     }
     {
         kg::Line short_line = two_bursts(14);
-        kg::GateOutcome gate = kg::gate_slot(p, short_line, controls, nominal_slot());
+        kg::GateOutcome gate = kg::gate_slot(p, short_line, nominal_slot());
         double last = kg::gated_edge_ps(p, short_line, 0, 13);
         check::expect(gate.how == kg::GateClose::NoEdge && gate.short_burst, "14 edges close on no edge");
         check::expect(gate.close_ps - last > 250.0 && gate.close_ps - last <= 375.0 + kTight,
                       "no-edge close two to three half-cycles after the last edge");
         check::expect(gate.close_ps < kg::release_ps(short_line, 0), "no-edge close inside the postamble");
         check::expect(gate.edges_passed == 14, "14 edges pass");
+        check::near(gate.last_odd_high_ps, gate.close_ps - last, kTight, "the last odd clock lasts to the close");
     }
     {
-        kg::GateOutcome gate = kg::gate_slot(p, two_bursts(0), controls, nominal_slot());
+        kg::GateOutcome gate = kg::gate_slot(p, two_bursts(0), nominal_slot());
         check::expect(gate.how == kg::GateClose::Timeout && gate.short_burst, "no strobe edge: time-out");
         check::near(gate.close_ps - gate.open_ps, 21 * 125.0, kTight, "time-out 21 half-cycles after opening");
     }
     {
         kg::Line released = two_bursts();
         released.bursts[0].strobe_released = true;
-        kg::GateOutcome gate = kg::gate_slot(p, released, controls, nominal_slot());
+        kg::GateOutcome gate = kg::gate_slot(p, released, nominal_slot());
         check::expect(!gate.opened, "a strobe that never arrives reads high and cancels");
     }
     {
@@ -194,7 +243,7 @@ int main()
     // ------------------------------------------------------------------------
 
     {
-        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot());
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot());
         kg::Noise noise(7);
         auto words = kg::gate_words(p, line, controls, gate, noise);
         const auto &bits = line.bursts[0].bits[0];
@@ -206,7 +255,7 @@ int main()
         check::near(words[0][1].word_clk_ps, odd_clock + p.word_clk_ps, kTight, "word_clk follows beat 15's clock");
     }
     {
-        kg::GateOutcome gate = kg::gate_slot(p, line, controls, nominal_slot());
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot());
         kg::Controls cal = controls;
         cal.dq_cal = true;
         cal.offsets = {{20.0, 0.0, 0.0}};

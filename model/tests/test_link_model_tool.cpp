@@ -4,11 +4,13 @@
 #include "check.hpp"
 #include "link_model.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <regex>
 #include <sstream>
 #include <string>
+#include <vector>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -91,6 +93,20 @@ int main()
                       std::string::npos,
                   "margin states its noise and jitter");
     check::expect(figure_lines(margin.output), "margin prints comments and figures only");
+    {
+        // Synthetic tt at codes 16 and 16: the four runs and their lowest low code
+        std::smatch found;
+        std::vector<int> lows;
+        static const std::regex low_line(R"(\n[a-z]+_[a-z]+_late_low_code += (-?[0-9]+)\n)");
+        for (auto at = margin.output.cbegin();
+             std::regex_search(at, margin.output.cend(), found, low_line); at = found[0].second - 1)
+            lows.push_back(std::stoi(found[1]));
+        std::regex total(R"(\nmargin_low_code += (-?[0-9]+)\n)");
+        bool printed = std::regex_search(margin.output, found, total);
+        int lowest = lows.empty() ? -2 : *std::min_element(lows.begin(), lows.end());
+        check::expect(lows.size() == 4 && printed && std::stoi(found[1]) == lowest,
+                      "margin prints margin_low_code, the smallest of the four low codes");
+    }
 
     // Inputs that must fail
     Run missing = kg_model("margin" + params + " --even-code 16");

@@ -64,6 +64,7 @@ module kg_apb_regs #(
     input  logic [5:0]            scan_band_low,
     input  logic [5:0]            scan_band_high,
     input  logic [31:0]           scan_data,
+    input  logic [15:0]           scan_short,
     input  logic [31:0]           prbs_errors
 );
 
@@ -82,6 +83,7 @@ module kg_apb_regs #(
     localparam logic [7:0] ADDR_SCAN_CTRL = 8'h20;
     localparam logic [7:0] ADDR_SCAN_DATA = 8'h24;
     localparam logic [7:0] ADDR_PRBS_ERR  = 8'h28;
+    localparam logic [7:0] ADDR_SCAN_SB   = 8'h34;
     localparam logic [7:0] ADDR_TRIM      = 8'h40;
 
     localparam int SCAN_ROWS = 11;
@@ -114,7 +116,7 @@ module kg_apb_regs #(
         case (paddr)
             ADDR_CTRL, ADDR_STATUS, ADDR_LATENCY, ADDR_DELAY, ADDR_VREF, ADDR_TRAIN_WCK,
             ADDR_CENTRE, ADDR_GATE_SCAN, ADDR_SCAN_CTRL, ADDR_SCAN_DATA,
-            ADDR_PRBS_ERR: mapped = 1'b1;
+            ADDR_PRBS_ERR, ADDR_SCAN_SB: mapped = 1'b1;
             default:       mapped = is_trim;
         endcase
     end
@@ -254,6 +256,7 @@ module kg_apb_regs #(
             ADDR_SCAN_CTRL: read_word = {28'd0, scan_row};
             ADDR_SCAN_DATA: read_word = scan_data;
             ADDR_PRBS_ERR:  read_word = prbs_errors;
+            ADDR_SCAN_SB:   read_word = {16'd0, scan_short};
             default: begin
                 if (is_trim)
                     read_word = {18'd0, trim_odd[trim_index*6 +: 6], 2'd0, trim_even[trim_index*6 +: 6]};

@@ -31,6 +31,8 @@ module kg_read_engine #(
     output logic [NUM_DQ*7-1:0]   ones_even,
     output logic [NUM_DQ*7-1:0]   ones_odd,
     output logic [15:0]           bit_errors,
+    output logic [15:0]           bit_errors_even,
+    output logic [15:0]           bit_errors_odd,
 
     // Slice side
     output logic                  dram_rd,
@@ -205,11 +207,15 @@ module kg_read_engine #(
     logic [NUM_DQ*8-1:0]    expected;
     logic [NUM_DQ*7-1:0]    reference_next;
     logic [6:0]             word_errors;
+    logic [6:0]             word_errors_even;
+    logic [6:0]             word_errors_odd;
     logic                   row_ok;
     logic [NUM_DQ-1:0]      wrong_even;
     logic [NUM_DQ-1:0]      wrong_odd;
     logic [4:0]             words_popped;
     logic [15:0]            errors_after_pop;
+    logic [15:0]            even_after_pop;
+    logic [15:0]            odd_after_pop;
     logic                   scored;
     logic                   checked;
     logic [NUM_DQ*7-1:0]    history_even;
@@ -234,12 +240,15 @@ module kg_read_engine #(
     // same PRBS7, so a check needs only the seven bits before it.
     assign checked = self_sync ? (words_popped >= (lead_in ? PRIMED_WORD : 5'd2)) : scored;
 
-    assign errors_after_pop = !(pop && checked) ? bit_errors :
-                              (bit_errors > 16'hFFBF) ? 16'hFFFF : bit_errors + {9'd0, word_errors};
+    assign errors_after_pop = !(pop && checked) ? bit_errors : sat_add16(bit_errors, word_errors);
+    assign even_after_pop   = !(pop && checked) ? bit_errors_even : sat_add16(bit_errors_even, word_errors_even);
+    assign odd_after_pop    = !(pop && checked) ? bit_errors_odd : sat_add16(bit_errors_odd, word_errors_odd);
 
     always_comb begin
-        word_errors    = 7'd0;
-        row_ok         = 1'b1;
+        word_errors      = 7'd0;
+        word_errors_even = 7'd0;
+        word_errors_odd  = 7'd0;
+        row_ok           = 1'b1;
         for (int dq = 0; dq < NUM_DQ; dq++) begin
             logic [6:0]  seed;
             logic [6:0]  from;
@@ -271,7 +280,9 @@ module kg_read_engine #(
             mismatch = self_sync ? {odd_fails[3], even_fails[3], odd_fails[2], even_fails[2],
                                     odd_fails[1], even_fails[1], odd_fails[0], even_fails[0]}
                                  : words[dq*8 +: 8] ^ expected[dq*8 +: 8];
-            word_errors    = word_errors + {3'd0, count_ones(mismatch)};
+            word_errors      = word_errors + {3'd0, count_ones(mismatch)};
+            word_errors_even = word_errors_even + {3'd0, count_ones(mismatch & 8'h55)};
+            word_errors_odd  = word_errors_odd + {3'd0, count_ones(mismatch & 8'hAA)};
             wrong_even[dq] = |(mismatch & 8'h55);
             wrong_odd[dq]  = |(mismatch & 8'hAA);
             if (mismatch != 8'd0)
@@ -299,6 +310,8 @@ module kg_read_engine #(
             ones_even        <= '0;
             ones_odd         <= '0;
             bit_errors       <= 16'd0;
+            bit_errors_even  <= 16'd0;
+            bit_errors_odd   <= 16'd0;
             words_missing    <= 1'b0;
             any_word         <= 1'b0;
             first_word_ok    <= 1'b0;
@@ -309,6 +322,8 @@ module kg_read_engine #(
             ones_even        <= '0;
             ones_odd         <= '0;
             bit_errors       <= 16'd0;
+            bit_errors_even  <= 16'd0;
+            bit_errors_odd   <= 16'd0;
             words_missing    <= 1'b0;
             any_word         <= 1'b0;
             first_word_ok    <= 1'b0;
@@ -328,7 +343,9 @@ module kg_read_engine #(
                 first_word_ok <= row_ok;
 
             if (pop && checked) begin
-                bit_errors <= errors_after_pop;
+                bit_errors      <= errors_after_pop;
+                bit_errors_even <= even_after_pop;
+                bit_errors_odd  <= odd_after_pop;
                 error_even <= error_even | wrong_even;
                 error_odd  <= error_odd | wrong_odd;
             end
@@ -344,10 +361,12 @@ module kg_read_engine #(
 
             // Every missing word counts as wrong in every bit of every DQ
             if (timed_out) begin
-                words_missing <= 1'b1;
-                error_even    <= '1;
-                error_odd     <= '1;
-                bit_errors    <= sat_missing(errors_after_pop, words_left - {4'd0, pop});
+                words_missing   <= 1'b1;
+                error_even      <= '1;
+                error_odd       <= '1;
+                bit_errors      <= sat_missing(errors_after_pop, words_left - {4'd0, pop}, 17'(8 * NUM_DQ));
+                bit_errors_even <= sat_missing(even_after_pop, words_left - {4'd0, pop}, 17'(4 * NUM_DQ));
+                bit_errors_odd  <= sat_missing(odd_after_pop, words_left - {4'd0, pop}, 17'(4 * NUM_DQ));
             end
         end
     end
@@ -358,9 +377,16 @@ module kg_read_engine #(
         return sum[7] ? 7'd127 : sum[6:0];
     endfunction
 
-    function automatic logic [15:0] sat_missing(input logic [15:0] total, input logic [4:0] count);
+    function automatic logic [15:0] sat_add16(input logic [15:0] total, input logic [6:0] more);
         logic [16:0] sum;
-        sum = {1'b0, total} + 17'(count) * 17'(8 * NUM_DQ);
+        sum = {1'b0, total} + {10'd0, more};
+        return sum[16] ? 16'hFFFF : sum[15:0];
+    endfunction
+
+    function automatic logic [15:0] sat_missing(input logic [15:0] total, input logic [4:0] count,
+                                                input logic [16:0] bits_per_word);
+        logic [16:0] sum;
+        sum = {1'b0, total} + 17'(count) * bits_per_word;
         return sum[16] ? 16'hFFFF : sum[15:0];
     endfunction
 

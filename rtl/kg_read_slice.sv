@@ -116,6 +116,7 @@ module kg_read_slice #(
     logic [5:0]           scan_band_low;
     logic [5:0]           scan_band_high;
     logic [31:0]          scan_data;
+    logic [15:0]          scan_short;
     logic [31:0]          prbs_errors;
 
     kg_apb_regs #(.NUM_DQ(NUM_DQ)) registers (
@@ -171,6 +172,7 @@ module kg_read_slice #(
         .scan_band_low     (scan_band_low),
         .scan_band_high    (scan_band_high),
         .scan_data         (scan_data),
+        .scan_short        (scan_short),
         .prbs_errors       (prbs_errors)
     );
 
@@ -225,6 +227,8 @@ module kg_read_slice #(
     logic [NUM_DQ*7-1:0]  engine_ones_even;
     logic [NUM_DQ*7-1:0]  engine_ones_odd;
     logic [15:0]          engine_bit_errors;
+    logic [15:0]          engine_bit_errors_even;
+    logic [15:0]          engine_bit_errors_odd;
     logic                 engine_dram_rd;
     logic [1:0]           engine_dram_pattern;
     logic                 engine_gate_rst;
@@ -280,6 +284,8 @@ module kg_read_slice #(
         .ones_even        (engine_ones_even),
         .ones_odd         (engine_ones_odd),
         .bit_errors       (engine_bit_errors),
+        .bit_errors_even  (engine_bit_errors_even),
+        .bit_errors_odd   (engine_bit_errors_odd),
         .dram_rd          (engine_dram_rd),
         .dram_pattern     (engine_dram_pattern),
         .gate_rst         (engine_gate_rst),
@@ -370,6 +376,8 @@ module kg_read_slice #(
         .error_even           (engine_error_even),
         .error_odd            (engine_error_odd),
         .bit_errors           (engine_bit_errors),
+        .bit_errors_even      (engine_bit_errors_even),
+        .bit_errors_odd       (engine_bit_errors_odd),
         .delay_override       (selftest_delay_override),
         .even_code            (selftest_even_code),
         .odd_code             (selftest_odd_code),
@@ -383,6 +391,7 @@ module kg_read_slice #(
         .band_low             (scan_band_low),
         .band_high            (scan_band_high),
         .scan_data            (scan_data),
+        .scan_short           (scan_short),
         .prbs_errors          (prbs_errors)
     );
 

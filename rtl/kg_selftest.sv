@@ -24,6 +24,8 @@ module kg_selftest #(
     input  logic [NUM_DQ-1:0]     error_even,
     input  logic [NUM_DQ-1:0]     error_odd,
     input  logic [15:0]           bit_errors,
+    input  logic [15:0]           bit_errors_even,
+    input  logic [15:0]           bit_errors_odd,
 
     // Values driven while scanning
     output logic                  delay_override,
@@ -41,6 +43,7 @@ module kg_selftest #(
     output logic [5:0]            band_low,
     output logic [5:0]            band_high,
     output logic [31:0]           scan_data,
+    output logic [15:0]           scan_short,
     output logic [31:0]           prbs_errors
 );
 
@@ -64,17 +67,25 @@ module kg_selftest #(
     logic [3:0]  row;
     logic [3:0]  column;
     logic [31:0] scan_map [SCAN_ROWS];
+    logic [15:0] short_map [SCAN_ROWS];
     logic [6:0]  run_length;
     logic [5:0]  run_start;
     logic [6:0]  best_length;
     logic        point_pass;
     logic        pass_even;
     logic        pass_odd;
+    logic        scan_even;
+    logic        scan_odd;
 
     assign busy       = (part != PART_IDLE);
     assign pass_even  = !words_missing && !(|error_even);
     assign pass_odd   = !words_missing && !(|error_odd);
     assign point_pass = pass_even && pass_odd && !short_burst_seen;
+
+    // A scan point is judged on its bit errors alone, missing words counted
+    // in every bit, and short_burst goes to its own map.
+    assign scan_even  = (bit_errors_even == 16'd0);
+    assign scan_odd   = (bit_errors_odd == 16'd0);
 
     assign delay_override = (part == PART_SCAN);
     assign vref_override  = (part == PART_SCAN);
@@ -83,6 +94,7 @@ module kg_selftest #(
     assign odd_code       = {column[3:0], 3'd0};
     assign vref_code      = 7'(row * 10);
     assign scan_data      = (int'(scan_row) < SCAN_ROWS) ? scan_map[scan_row] : 32'd0;
+    assign scan_short     = (int'(scan_row) < SCAN_ROWS) ? short_map[scan_row] : 16'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -106,8 +118,10 @@ module kg_selftest #(
             run_length           <= 7'd0;
             run_start            <= 6'd0;
             best_length          <= 7'd0;
-            for (int r = 0; r < SCAN_ROWS; r++)
-                scan_map[r] <= 32'd0;
+            for (int r = 0; r < SCAN_ROWS; r++) begin
+                scan_map[r]  <= 32'd0;
+                short_map[r] <= 16'd0;
+            end
         end else begin
             engine_start <= 1'b0;
 
@@ -137,14 +151,17 @@ module kg_selftest #(
                         column         <= 4'd0;
                         engine_reads   <= 4'd2;
                         engine_spacing <= GAPPED;
-                        for (int r = 0; r < SCAN_ROWS; r++)
-                            scan_map[r] <= 32'd0;
+                        for (int r = 0; r < SCAN_ROWS; r++) begin
+                            scan_map[r]  <= 32'd0;
+                            short_map[r] <= 16'd0;
+                        end
                     end
 
                     // Margin scan, one row per Vref step
                     PART_SCAN: begin
-                        scan_map[row][{1'b0, column}] <= pass_even;
-                        scan_map[row][{1'b1, column}] <= pass_odd;
+                        scan_map[row][{1'b0, column}] <= scan_even;
+                        scan_map[row][{1'b1, column}] <= scan_odd;
+                        short_map[row][column]        <= short_burst_seen;
                         if (column != LAST_COLUMN) begin
                             column <= column + 4'd1;
                         end else if (row != LAST_ROW) begin

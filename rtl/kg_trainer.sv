@@ -282,9 +282,9 @@ module kg_trainer #(
     assign step_is_vref = (step == STEP_VREF);
     assign busy         = (step != STEP_IDLE);
 
-    // A full burst can set short_burst where the odd path is long, so a
-    // trial is judged on its words and short_burst is only recorded.
-    assign trial_pass   = pass_all;
+    // The gate closes from its own count, so no delay code sets short_burst
+    // on a full burst, and a trial that sees it fails whatever its words.
+    assign trial_pass   = pass_all && !short_burst_seen;
 
     // Every value stays driven for one cycle after the end, while the
     // register block takes the trained values.

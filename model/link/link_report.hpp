@@ -30,6 +30,7 @@ enum Register : std::uint8_t {
     kScanCtrl  = 0x20,
     kScanData  = 0x24,
     kPrbsErr   = 0x28,
+    kScanShort = 0x34,
     kTrimBase  = 0x40,
 };
 

@@ -381,6 +381,30 @@ CaseResult short_burst_case(const BenchInputs &inputs)
     return finish("short_burst_14_edges", pass, detail.str(), &run);
 }
 
+// Whole words with short_burst raised at every close: the gate stage must
+// fail on the flag alone
+CaseResult short_burst_trial_case(const BenchInputs &inputs)
+{
+    HarnessOptions options;
+    options.seed = inputs.seed + 13;
+    options.short_burst_every_close = true;
+    Run run = train_run(inputs.params, options);
+    if (!run.error.empty())
+        return finish("gate_trial_short_burst", false, "", &run);
+    const Status &s = run.trained.status;
+    int whole = 0, trials = 0;
+    for (const auto &row : run.harness->trials())
+        if (row.stage == "gate") {
+            ++trials;
+            whole += row.pass;
+        }
+    bool pass = !s.done && s.fail && s.failed_stage == kStageGate && s.result_class == 7 && whole >= 2;
+    std::ostringstream detail;
+    detail << "short_burst at every close, words untouched: " << status_text(s) << ", " << whole << " of " << trials
+           << " gate trials had every word right";
+    return finish("gate_trial_short_burst", pass, detail.str(), &run);
+}
+
 CaseResult early_read_case(const BenchInputs &inputs)
 {
     Run run;
@@ -719,6 +743,92 @@ CaseResult selftest_case(const BenchInputs &inputs, Run &run)
     return finish("selftest", faults.empty(), detail.str(), &run);
 }
 
+// Self-test on one trained slice, once as it is and once with short_burst
+// raised at every close: the margin scan must not change, the flag must show
+// in its own map at every point, and the gate sweep must find no band
+struct SelftestRead {
+    std::vector<std::uint32_t> scan;
+    std::vector<std::uint32_t> short_rows;
+    std::uint32_t errors = 0;
+    std::uint32_t gate_scan = 0;
+};
+
+SelftestRead run_selftest(Harness &h)
+{
+    h.apb_write(kCtrl, 2u);
+    long start = h.cycles();
+    Status status = h.status();
+    while (!(status.selftest_done && !status.selftest_busy)) {
+        if (h.cycles() - start > kSelftestPollLimit)
+            throw std::runtime_error("self-test still busy after " + std::to_string(h.cycles() - start) +
+                                     " clk cycles");
+        h.run(64);
+        status = h.status();
+    }
+    SelftestRead read;
+    read.errors = h.apb_read(kPrbsErr).data;
+    read.gate_scan = h.apb_read(kGateScan).data;
+    for (int row = 0; row < kScanRows; ++row) {
+        h.apb_write(kScanCtrl, std::uint32_t(row));
+        read.scan.push_back(h.apb_read(kScanData).data);
+        read.short_rows.push_back(h.apb_read(kScanShort).data);
+    }
+    return read;
+}
+
+CaseResult scan_short_burst_case(const BenchInputs &inputs)
+{
+    HarnessOptions options;
+    options.seed = inputs.seed + 14;
+    Run run = train_run(inputs.params, options);
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish("scan_short_burst_alone", false, "training failed, " + status_text(run.trained.status), &run);
+    std::vector<std::string> faults;
+    std::ostringstream detail;
+    try {
+        Harness &h = *run.harness;
+        SelftestRead plain = run_selftest(h);
+        h.set_short_burst_every_close(true);
+        SelftestRead flagged = run_selftest(h);
+
+        int changed = 0, plain_passes = 0;
+        for (int row = 0; row < kScanRows; ++row) {
+            std::uint32_t diff = plain.scan[std::size_t(row)] ^ flagged.scan[std::size_t(row)];
+            for (; diff; diff &= diff - 1)
+                ++changed;
+            for (std::uint32_t bits = plain.scan[std::size_t(row)]; bits; bits &= bits - 1)
+                ++plain_passes;
+        }
+        bool every_point = std::all_of(flagged.short_rows.begin(), flagged.short_rows.end(),
+                                       [](std::uint32_t bits) { return bits == 0xffffu; });
+        bool none_plain = std::all_of(plain.short_rows.begin(), plain.short_rows.end(),
+                                      [](std::uint32_t bits) { return bits == 0u; });
+        bool band_plain = (plain.gate_scan >> 31) & 1u, band_flagged = (flagged.gate_scan >> 31) & 1u;
+
+        if (plain_passes == 0)
+            faults.push_back("the plain scan passes nowhere");
+        if (changed != 0)
+            faults.push_back(std::to_string(changed) + " scan points changed with short_burst");
+        if (!every_point)
+            faults.push_back("short_burst missing from its map");
+        if (!none_plain)
+            faults.push_back("short_burst in the plain scan's map");
+        if (flagged.errors != 0)
+            faults.push_back(std::to_string(flagged.errors) + " PRBS7 bit errors with short_burst");
+        if (!band_plain || band_flagged)
+            faults.push_back("gate sweep band valid " + std::to_string(band_plain) + " plain, " +
+                             std::to_string(band_flagged) + " with short_burst");
+        detail << plain_passes << " passing scan points plain, " << changed << " changed with short_burst at every "
+               << "close, short_burst map row 5 " << hex(flagged.short_rows[kScanNominalRow]) << ", PRBS_ERR "
+               << flagged.errors << ", gate sweep band valid " << band_plain << " then " << band_flagged;
+    } catch (const std::exception &error) {
+        return finish("scan_short_burst_alone", false, std::string("run failed: ") + error.what());
+    }
+    if (!faults.empty())
+        detail << ", " << join(faults, ", ");
+    return finish("scan_short_burst_alone", faults.empty(), detail.str(), &run);
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -737,6 +847,7 @@ std::vector<CaseResult> run_logic_cases(const BenchInputs &inputs)
     results.push_back(dq_rx_offset_case(inputs, nominal));
     results.push_back(missing_strobe_case(inputs));
     results.push_back(short_burst_case(inputs));
+    results.push_back(short_burst_trial_case(inputs));
     results.push_back(early_read_case(inputs));
     results.push_back(overlap_case(nominal));
     results.push_back(strobe_phase_case(inputs));
@@ -746,6 +857,7 @@ std::vector<CaseResult> run_logic_cases(const BenchInputs &inputs)
     results.push_back(slow_table_case(inputs));
     results.push_back(launch_case(nominal));
     results.push_back(selftest_case(inputs, nominal));
+    results.push_back(scan_short_burst_case(inputs));
     return results;
 }
 

@@ -343,7 +343,12 @@ void Harness::open_slot(double launch_ps, int ph)
         if (burst < 0 && edge.edge >= 0)
             burst = edge.burst + part.first;
     drive_words(gate_words(params_, part.line, controls_, outcome, noise_), part.first, window, now_ps_, burst);
-    if (outcome.short_burst && std::isfinite(outcome.close_ps))
+
+    // short_burst belongs to one window: the opening's clear pulse drops it,
+    // and the close latches it
+    schedule(outcome.open_ps, EventKind::ShortBurst, 0, 0, window);
+    bool short_close = outcome.short_burst || options_.short_burst_every_close;
+    if (short_close && std::isfinite(outcome.close_ps))
         schedule(outcome.close_ps, EventKind::ShortBurst, 0, 1, window);
 }
 

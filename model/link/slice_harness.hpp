@@ -39,6 +39,7 @@ struct HarnessOptions {
     std::vector<DqOffsets> offsets;       // per DQ, empty for none
     int gated_strobe_edges = kStrobeEdges; // edges of reads issued with force_open low
     bool gated_strobe_missing = false;     // reads issued with force_open low drive no strobe
+    bool short_burst_every_close = false;  // short_burst raised at every gated close, words untouched
 };
 
 struct LaunchRecord {
@@ -74,6 +75,7 @@ public:
     Harness &operator=(const Harness &) = delete;
 
     void reset(int cycles = 4);
+    void set_short_burst_every_close(bool on) { options_.short_burst_every_close = on; }
     void run(long cycles);
     void cycle();
 

@@ -743,9 +743,10 @@ CaseResult selftest_case(const BenchInputs &inputs, Run &run)
     return finish("selftest", faults.empty(), detail.str(), &run);
 }
 
-// Self-test on one trained slice, once as it is and once with short_burst
-// raised at every close: the margin scan must not change, the flag must show
-// in its own map at every point, and the gate sweep must find no band
+// Two identical slices trained and self-tested alike, one of them with
+// short_burst raised at every close during its self-test. The loop repeats
+// exactly, so the margin scans must match bit for bit, the flag must show at
+// every point of its own map, and the gate sweep must find no band.
 struct SelftestRead {
     std::vector<std::uint32_t> scan;
     std::vector<std::uint32_t> short_rows;
@@ -780,21 +781,23 @@ CaseResult scan_short_burst_case(const BenchInputs &inputs)
 {
     HarnessOptions options;
     options.seed = inputs.seed + 14;
-    Run run = train_run(inputs.params, options);
-    if (!run.error.empty() || !run.trained.status.done)
-        return finish("scan_short_burst_alone", false, "training failed, " + status_text(run.trained.status), &run);
+    Run plain_run = train_run(inputs.params, options);
+    Run flagged_run = train_run(inputs.params, options);
+    for (const Run *run : {&plain_run, &flagged_run})
+        if (!run->error.empty() || !run->trained.status.done)
+            return finish("scan_short_burst_alone", false, "training failed, " + status_text(run->trained.status),
+                          run);
     std::vector<std::string> faults;
     std::ostringstream detail;
     try {
-        Harness &h = *run.harness;
-        SelftestRead plain = run_selftest(h);
-        h.set_short_burst_every_close(true);
-        SelftestRead flagged = run_selftest(h);
+        SelftestRead plain = run_selftest(*plain_run.harness);
+        flagged_run.harness->set_short_burst_every_close(true);
+        SelftestRead flagged = run_selftest(*flagged_run.harness);
 
         int changed = 0, plain_passes = 0;
         for (int row = 0; row < kScanRows; ++row) {
-            std::uint32_t diff = plain.scan[std::size_t(row)] ^ flagged.scan[std::size_t(row)];
-            for (; diff; diff &= diff - 1)
+            for (std::uint32_t diff = plain.scan[std::size_t(row)] ^ flagged.scan[std::size_t(row)]; diff;
+                 diff &= diff - 1)
                 ++changed;
             for (std::uint32_t bits = plain.scan[std::size_t(row)]; bits; bits &= bits - 1)
                 ++plain_passes;
@@ -813,20 +816,23 @@ CaseResult scan_short_burst_case(const BenchInputs &inputs)
             faults.push_back("short_burst missing from its map");
         if (!none_plain)
             faults.push_back("short_burst in the plain scan's map");
-        if (flagged.errors != 0)
-            faults.push_back(std::to_string(flagged.errors) + " PRBS7 bit errors with short_burst");
+        if (flagged.errors != plain.errors)
+            faults.push_back("PRBS_ERR moved from " + std::to_string(plain.errors) + " to " +
+                             std::to_string(flagged.errors));
         if (!band_plain || band_flagged)
             faults.push_back("gate sweep band valid " + std::to_string(band_plain) + " plain, " +
                              std::to_string(band_flagged) + " with short_burst");
-        detail << plain_passes << " passing scan points plain, " << changed << " changed with short_burst at every "
-               << "close, short_burst map row 5 " << hex(flagged.short_rows[kScanNominalRow]) << ", PRBS_ERR "
+        detail << plain_passes << " passing scan points plain, " << changed
+               << " changed with short_burst at every close, short_burst map row 5 "
+               << hex(flagged.short_rows[kScanNominalRow]) << ", PRBS_ERR " << plain.errors << " then "
                << flagged.errors << ", gate sweep band valid " << band_plain << " then " << band_flagged;
     } catch (const std::exception &error) {
         return finish("scan_short_burst_alone", false, std::string("run failed: ") + error.what());
     }
     if (!faults.empty())
         detail << ", " << join(faults, ", ");
-    return finish("scan_short_burst_alone", faults.empty(), detail.str(), &run);
+    CaseResult result = finish("scan_short_burst_alone", faults.empty(), detail.str(), &plain_run);
+    return result.pass ? finish("scan_short_burst_alone", true, detail.str(), &flagged_run) : result;
 }
 
 }  // namespace

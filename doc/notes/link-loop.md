@@ -17,7 +17,7 @@ The timing of the loop is listed below. clk_phase_ps is 60, as in the model and 
 | word of a DQ changes | word_clk_ps less word_setup_ps, and not before the previous word_clk rise plus word_hold_ps |
 | word_clk high | 500 ps from each rise the model gives |
 | short_burst set | at the close of a window that closed by the no-edge rule or the time-out |
-| short_burst cleared | 30 ps after a clk edge with gate_rst high |
+| short_burst cleared | at the opening of the next window, or 30 ps after a clk edge with gate_rst high |
 
 ## 2 DRAM model
 
@@ -33,7 +33,7 @@ A burst whose beat 0 lies 2000 ps after that of the burst before is seamless, an
 
 ## 3 Gate windows
 
-A rising edge of open_req is a launch. Its slot edge goes to the model's gate_slot, and the words of the window come from gate_words with the controls in force at the launch. A launch while force_open is high or a window is still open is ignored and counted. gate_rst ends a window that is still open, drops its later words and its short_burst, and clears short_burst. Each launch is paired with the oldest read issued with force_open low that has no launch yet, which is how the bench checks T_cmd + 1000 (rl + gate_offset / 8).
+A rising edge of open_req is a launch. Its slot edge goes to the model's gate_slot, and the words of the window come from gate_words with the controls in force at the launch. A launch while force_open is high or a window is still open is ignored and counted. gate_rst ends a window that is still open, drops its later words and its short_burst, and clears short_burst. short_burst belongs to one window, as in the revised gate, so each opening clears it and each short close latches it. The option short_burst_every_close raises it at every close of a gated window and leaves the words as the model gives them, which stands for a gate that flags bursts it did not cut. Each launch is paired with the oldest read issued with force_open low that has no launch yet, which is how the bench checks T_cmd + 1000 (rl + gate_offset / 8).
 
 While force_open is high every strobe change passes (gate_forced), the released strobe's return to high and the next preamble fall included. The beat counters of the slice are cleared only by a gated opening, so the harness counts sampler edges from the rise of force_open until it falls. The controls can change in that time, so the strobe changes are handed to gate_words in pieces that end on a word boundary (the 4th odd edge), each with the controls in force when it is cut. A piece covers strobe changes up to 1500 ps after the clk edge that cuts it, so its words always lie in the future. A strobe that is already high when force_open rises passes as one runt rise at the opening, never at the start of a later piece.
 
@@ -54,6 +54,7 @@ kg_logic_bench runs the cases below on one parameter file. Each case prints one 
 | dq_rx_offset_3sigma | 28.5 mV dq_rx offset at DQ2's pad | both DQ2 trims move from the nominal run's by the model's step count within one step (the model's count is the trim that leaves the smallest input at a calibrating sampler, with dq_rx's offset through the model's front-end curve) |
 | strobe_never_arrives | no strobe on gated reads | gate stage fails in class 6 or 8, no done |
 | short_burst_14_edges | 14 strobe edges on gated reads | short_burst_seen and a gate stage failure or class 7, no done |
+| gate_trial_short_burst | short_burst at every gated close, words untouched | gate stage fails in class 7, no done, and at least 2 gate trials delivered every word right |
 | read_before_gate_trained | host read after reset | host_rd_refused, read_refused set and cleared by writing 1, no DRAM read |
 | overlapping_reads | after training, host reads at cycles c, c + 2 and c + 3 | only the second refused, read_overlap set, two DRAM reads, the host words equal the DRAM's |
 | gate_strobe_phases | dram_latency_ps + 0, 31, 62 and 94 ps | done every time, GATE_SCAN two or more wide, containing the model's strict offsets and inside its data offsets, trained offset a data offset, no offset judged both ways in the trace |
@@ -63,6 +64,7 @@ kg_logic_bench runs the cases below on one parameter file. Each case prints one 
 | slow_delay_table | the slow corner's parameter file | centre stage passes and each code lies in the lowest passing run of the model (beat n) |
 | gate_launch_timing | the reads after training | every launch at T_cmd + 1000 (rl + gate_offset / 8) with ph = gate_offset % 8, and opened |
 | selftest | selftest_start after training | done, PRBS_ERR 0, band between the model's strict and data offsets, Vref code 0 row all failing, Vref code 50 row passing on both phases |
+| scan_short_burst_alone | two slices trained alike, then self-tested, one with short_burst at every close | the same SCAN_DATA rows and PRBS_ERR on both, SCAN_SB 0xffff in every row with the flag and 0 without, a gate sweep band only without the flag |
 
 The model's gate offsets come from one gapped burst. Strict offsets open on the preamble and pass exactly the 16 driven edges. Data offsets return both words right, which also holds when the gate opens just after edge 0, because the runt rise at the opening then samples beat 0 late. The logic judges its sweeps on data, so its band may reach one slot past the strict ones.
 
@@ -79,15 +81,15 @@ A missing or garbled parameter file, an unknown option or a hung poll ends eithe
 
 ## 7 Runs
 
-The runs below were made with the logic and the model library as they stood at the end of this work, every figure from the model and none from transistors. The recorded sets are the parameter files from transistor block runs in tests/cases/model, and the synthetic sets come from `kg_model synth`. kg_train used seed 1, and the bench ran its cases at seed 1. The bench took under 1.5 CPU seconds on each set, and `benches/logic_bench.sh` about 20 s with the Verilator build.
+The runs below were made with the logic and the model library as they stood after the gate came to close from its own gstrobe_b count (runs/final), every figure from the model and none from transistors. The recorded sets are the parameter files from transistor block runs in tests/cases/model, whose gate_close_ps is carried over as that folder's notes say, and the synthetic sets come from `kg_model synth`. The bench ran its cases at seed 1. It took about 2.5 CPU seconds on each set, and `benches/logic_bench.sh` about 2 s once the tools were built.
 
 | Parameter set | Cases | Failures | TRAIN_WCK | Codes even/odd | gate_offset |
 |---|---|---|---|---|---|
-| recorded slow | 14 | 0 | 1,374 | 10/12 | 9 |
-| recorded tt | 14 | 0 | 1,549 | 17/20 | 9 |
-| synthetic slow | 14 | 0 | 1,536 | 16/19 | 9 |
-| synthetic tt | 14 | 0 | 1,667 | 23/26 | 9 |
+| recorded slow | 16 | 0 | 1,374 | 10/12 | 9 |
+| recorded tt | 16 | 0 | 1,549 | 17/20 | 9 |
+| synthetic slow | 16 | 0 | 1,536 | 16/19 | 9 |
+| synthetic tt | 16 | 0 | 1,667 | 23/26 | 9 |
 
-On the recorded slow set, the set that `benches/logic_bench.sh` uses, the insertion case ended in class 4 (clipped eye), and the centre_from_code0 case needed 10 ps of extra insertion, because code 0 already samples inside the eye there. On the recorded tt set the insertion case recorded its run from code 0, and centre_from_code0 needed 20 ps. Seeds 2 to 9 on both recorded sets gave no failure either. `benches/logic_bench.sh` printed failures = 0, cases = 14 and reset_unknown_outputs = 0.
+On the recorded slow set, the set that `benches/logic_bench.sh` uses, the insertion case ended in class 4 (clipped eye), and the centre_from_code0 case needed 10 ps of extra insertion, because code 0 already samples inside the eye there. On the recorded tt set the insertion case recorded its run from code 0, and centre_from_code0 needed 20 ps. Seeds 2 to 9 on both recorded sets gave no failure either. `benches/logic_bench.sh` printed failures = 0, cases = 16 and reset_unknown_outputs = 0, and `signoff sim signoff/read_slice.toml logic` met its three rows with the same figures.
 
 Earlier runs of the bench found five faults, all since fixed in the parts they belong to. Two are described in the note on the centre stage against the forced gate's spurious edges and in the note on word capture in the model. The other three were in the centre stage's searches, and the read slice logic design notes give their causes and fixes. The PRBS7 search once walked past the even run up to code 127 at DRAM latencies of 5,252 and 5,284 ps on the synthetic tt set, it once started at the middle of a clipped pattern-1 run and missed the narrower PRBS7 eye (recorded tt set, strobe path 35 ps later), and the insertion case once ended in class 3 at half of the seeds tried on the recorded slow set.

@@ -18,7 +18,7 @@ The modules are listed below.
 | kg_trainer | offset, centre, gate, fine and Vref stages |
 | kg_selftest | PRBS7 check, 2D margin scan, gate-offset sweep |
 
-Training and the self-test share one read engine. A run of the engine flushes the FIFOs, issues a set number of reads with a pattern for the first read and one for the rest, keeps a minimum spacing in clk cycles from the previous read, and pops one word from every DQ per cycle. The engine reports errors per DQ and phase, the ones count of each phase (for the offset stage), the bit error count, whether any word arrived, whether the first word row was right, and whether short_burst was seen. It waits at most 16 clk cycles after its last read. Every word still missing then counts as wrong in all its bits. A run can open with a lead-in read whose words must arrive but are not scored. The first read of a run follows a released strobe, so its beat 0 carries the first-edge lag, and the lead-in keeps that lag out of the seamless measurements.
+Training and the self-test share one read engine. A run of the engine flushes the FIFOs, issues a set number of reads with a pattern for the first read and one for the rest, keeps a minimum spacing in clk cycles from the previous read, and pops one word from every DQ per cycle. The engine reports errors per DQ and phase, the ones count of each phase (for the offset stage), the bit error count of all bits and of each phase, whether any word arrived, whether the first word row was right, and whether short_burst was seen. It waits at most 16 clk cycles after its last read. Every word still missing then counts as wrong in all its bits, in the total and in each phase's count. A run can open with a lead-in read whose words must arrive but are not scored. The first read of a run follows a released strobe, so its beat 0 carries the first-edge lag, and the lead-in keeps that lag out of the seamless measurements.
 
 The engine checks words in one of two ways. Bit-aligned runs compare each word with its expected value: 8'h55 for pattern 1, and for patterns 2 and 0 the next eight bits of a PRBS7 generator per DQ (x^7 + x^6 + 1 as in the model's generator, beat 0 in bit 0), restarted at seed DQ + 1 on every pattern-2 read and continued by pattern 0. Self-synchronised runs check each phase of each DQ on its own stream of decisions, carried across words and reads, as described in section 5.2.
 
@@ -39,6 +39,7 @@ The registers sit on APB with pclk = clk, zero wait states (PREADY is always hig
 | 0x20 | SCAN_CTRL | RW | row[3:0] of the margin scan map, 11 to 15 reserved |
 | 0x24 | SCAN_DATA | R | map row selected by SCAN_CTRL (section 6) |
 | 0x28 | PRBS_ERR | R | bit errors of the self-test's PRBS7 check, all DQs, missing words included |
+| 0x34 | SCAN_SB | R | bits 15:0, short_burst seen at each point of the scan row selected by SCAN_CTRL (section 6) |
 | 0x40 + 4 dq | TRIM | RW | trim_even[5:0], trim_odd[13:8] of DQ dq (reset 32) |
 
 A start written while training or the self-test runs is refused with PSLVERR, because CTRL counts as a programmed value.
@@ -67,7 +68,7 @@ Training starts on train_start and runs the stages in order. Each stage starts o
 | 4 fine | gate | 2 reads 8 cycles apart, pattern 2 then pattern 0, through the trained gate | both edges of the run around the centre stage's code, per phase | The centre code passes. The codes are set to the middle of the gapped run. |
 | 5 vref | fine | as in the fine stage | from code 50 down and up in steps of 10. A side whose first step fails is bisected towards 50 until a code passes or the codes are adjacent. | Passing codes lie below and above 50. vref_code is set to the middle of the lowest and highest passing codes found. |
 
-A trial or measurement passes only when every expected word arrived and matched, so a stopped slice fails every one of them. The gate window spans the programmed gate_offset less 6 to plus 6 (clamped to 0 and 63), so the programmed latency must place the band within 750 ps of its prediction. The search in kg_run_search finds the lowest passing delay code in steps of 4, so it cannot step over a run of 4 codes or more. Each edge of a run is then found in steps of 8 up to the first failure and by bisection between the last pass and that failure, which costs about its distance divided by 8, plus 3 measurements. The two phases are searched side by side, each with its own code limits and its own last pass and first failure. The Vref search keeps its edges coarse. It bisects only a side whose first step of 10 fails, and that bisection stops at its first pass, so a side with no passing code costs 4 measurements (60, 55, 52 and 51 above code 50). train_done is set only in the cycle in which the Vref stage passes.
+A trial or measurement passes only when every expected word arrived and matched, so a stopped slice fails every one of them. A gate trial also fails when short_burst was seen during it (section 5.4). The gate window spans the programmed gate_offset less 6 to plus 6 (clamped to 0 and 63), so the programmed latency must place the band within 750 ps of its prediction. The search in kg_run_search finds the lowest passing delay code in steps of 4, so it cannot step over a run of 4 codes or more. Each edge of a run is then found in steps of 8 up to the first failure and by bisection between the last pass and that failure, which costs about its distance divided by 8, plus 3 measurements. The two phases are searched side by side, each with its own code limits and its own last pass and first failure. The Vref search keeps its edges coarse. It bisects only a side whose first step of 10 fails, and that bisection stops at its first pass, so a side with no passing code costs 4 measurements (60, 55, 52 and 51 above code 50). train_done is set only in the cycle in which the Vref stage passes.
 
 The sampler's trim DAC lowers the ones count as its code rises. On transistors, in the sampler's characterisation bench at the tt corner, the threshold at the sampler input is -161 mV at code 0, +0.25 mV at code 32 and +155.75 mV at code 63. The offset stage therefore expects a high count at code 0 and a low one at code 63, and keeps a successive-approximation bit while the count is still at least 32. A trim that raises the count ends in class 1.
 
@@ -97,7 +98,9 @@ The Vref stage once stepped in tens with no bisection. On the tt parameter set f
 
 ### 5.4 Gate trials and short_burst
 
-A gate trial passes on its words alone, and short_burst is recorded in STATUS bit 14 without failing the trial. The gate's no-edge close can end a full burst with short_burst set when the odd path from the gate is longer than about 140 ps at the slow corner, which the delay line reaches above about odd code 20, while the odd codes trained at slow lie between 11 and 17 (dqs_gate design notes, section 1.1, and section 7). The edges already inside the delay line still reach the samplers in that case, so the words arrive whole. A burst that really is short never completes its second word, because word_clk rises only on the 8th odd edge, and the trial then fails on the missing word. Class 7 is kept for a sweep with no band in which a trial read its first word right and saw short_burst.
+A gate trial fails when short_burst is seen at any time between its first read and the end of its collection, whatever its words. The gate counts the rising edges of its own gstrobe_b ahead of the delay line and closes a fixed time after the eighth, so a full burst closes by count at every delay code and short_burst marks a window that really was cut short, opened late or timed out. short_burst is also recorded in STATUS bit 14. Class 7 is kept for a sweep with no band in which a trial read its first word right and saw short_burst.
+
+The gate of the first trained slice timed both closes from the delayed odd clock, and its no-edge close ended full bursts with short_burst set once the odd path passed about 140 ps at the slow corner. The trainer then judged a trial on its words alone. That exception was removed together with the close it worked around.
 
 ### 5.5 Result classes
 
@@ -135,12 +138,15 @@ The longest training measured took 1,755 cycles (tt parameter set, DRAM latency 
 
 ## 6 Self-test
 
-selftest_start runs three parts at the registered settings and then sets selftest_done. The PRBS7 check issues 8 reads (a gapped pattern-2 read, then pattern 0 reads 3 cycles apart) and stores the bit error count, missing words counted as errors, in PRBS_ERR. The margin scan sets both delay codes to 8c for c = 0 to 15 and the Vref code to 10r for r = 0 to 10, and runs 2 gapped PRBS7 reads at each of the 176 points. The gate sweep runs a gate trial at every offset from 0 to 63 and keeps the widest passing run in GATE_SCAN bits 29:16, with bit 31 set when any offset passed. The registers are not changed. The scan map is read through SCAN_CTRL and SCAN_DATA as shown below.
+selftest_start runs three parts at the registered settings and then sets selftest_done. The PRBS7 check issues 8 reads (a gapped pattern-2 read, then pattern 0 reads 3 cycles apart) and stores the bit error count, missing words counted as errors, in PRBS_ERR. The margin scan sets both delay codes to 8c for c = 0 to 15 and the Vref code to 10r for r = 0 to 10, and runs 2 gapped PRBS7 reads at each of the 176 points. The gate sweep runs a gate trial at every offset from 0 to 63 and keeps the widest passing run in GATE_SCAN bits 29:16, with bit 31 set when any offset passed. A sweep trial fails on short_burst as a training trial does. The registers are not changed.
 
-| SCAN_DATA bits | Contents for row r written to SCAN_CTRL |
+A scan point passes a phase when that phase's bit error count over the point's reads is zero, missing words counted in every bit. short_burst does not fail a scan point, because it says nothing about the eye at that code. It is kept for each point in its own map instead. The scan maps are read through SCAN_CTRL, SCAN_DATA and SCAN_SB as shown below.
+
+| Register bits | Contents for row r written to SCAN_CTRL |
 |---|---|
-| 15:0 | bit c set when the even phase passed at code 8c and Vref code 10r |
-| 31:16 | bit 16 + c set when the odd phase passed at code 8c and Vref code 10r |
+| SCAN_DATA 15:0 | bit c set when the even phase passed at code 8c and Vref code 10r |
+| SCAN_DATA 31:16 | bit 16 + c set when the odd phase passed at code 8c and Vref code 10r |
+| SCAN_SB 15:0 | bit c set when short_burst was seen at code 8c and Vref code 10r |
 
 The whole self-test took 5,678 clk cycles in the logic bench on the model (section 7).
 
@@ -151,34 +157,36 @@ The following checks were run on the logic in rtl/ as it stands.
 | Check | Command | Result |
 |---|---|---|
 | lint | `make logic-lint` (verilator --lint-only -Wall) | no warning |
-| synthesis | `make logic-synth` (Yosys read_slang, synth -top kg_read_slice) | no error, no latch, 14,294 cells and 2,551 flops, log in build/logic/synth.log |
+| synthesis | `make logic-synth` (Yosys read_slang, synth -top kg_read_slice) | no error, no latch, 15,679 cells and 2,759 flops, log in build/logic/synth.log |
 | reset test | `make logic-reset` (benches/logic_reset.sh, Icarus 13, -g2012) | reset_unknown_outputs = 0. Icarus prints "sorry" notes about constant selects in always_comb, which only widen its sensitivity. |
 | Verilator build | `make logic-model` (kg_train and kg_logic_bench built from rtl/*.sv) | builds |
 
-Training was run with kg_train on the link model (model, not transistors). The tt and slow sets are the parameter files from transistor block runs in tests/cases/model, and the synthetic sets come from `kg_model synth` at the same corners. Every stage passed in every run listed below. The Vref column gives the lowest and highest passing codes found and the failing codes measured.
+Training was run with kg_train on the link model (model, not transistors), seed 1, after the gate close and the short_burst rule above (runs/train_table). The tt and slow sets are the parameter files from transistor block runs in tests/cases/model, whose gate_close_ps is carried over from the first gate as that folder's notes describe, and the synthetic sets come from `kg_model synth` at the same corners. Every stage passed in every run listed below. The last column counts the short_burst flags that the loop raised, all of them in gate trials at offsets outside the band.
 
-| Parameter set | DRAM latency (ps) | TRAIN_WCK | even_code, odd_code | gate_offset | Vref codes | vref_code |
+| Parameter set | DRAM latency (ps) | TRAIN_WCK | even_code, odd_code | gate_offset | vref_code | short_burst flags |
 |---|---|---|---|---|---|---|
-| tt | 5,190 | 1,704 | 18, 18 | 9 | 30 to 55, 20 and 60 fail | 42 |
-| tt | 5,221 | 1,706 | 19, 20 | 9 | 30 to 55, 20 and 60 fail | 42 |
-| tt | 5,252 | 1,684 | 20, 22 | 9 | 30 to 60, 20 and 70 fail | 45 |
-| tt | 5,284 | 1,755 | 19, 20 | 9 | 30 to 60, 20 and 70 fail | 45 |
-| slow | 5,190 | 1,392 | 9, 11 | 9 | 30 to 60, 20 and 70 fail | 45 |
-| slow | 5,221 | 1,395 | 10, 11 | 9 | 30 to 60, 20 and 70 fail | 45 |
-| slow | 5,252 | 1,415 | 10, 11 | 9 | 30 to 60, 20 and 70 fail | 45 |
-| slow | 5,284 | 1,448 | 11, 11 | 10 | 30 to 60, 20 and 70 fail | 45 |
-| synthetic tt | 5,190 | 1,619 | 22, 25 | 9 | 20 to 80, 10 and 90 fail | 50 |
-| synthetic tt | 5,221 | 1,622 | 22, 25 | 9 | 20 to 80, 10 and 90 fail | 50 |
-| synthetic tt | 5,252 | 1,607 | 22, 26 | 9 | 20 to 80, 10 and 90 fail | 50 |
-| synthetic tt | 5,284 | 1,655 | 22, 25 | 10 | 20 to 80, 10 and 90 fail | 50 |
-| synthetic slow | 5,190 | 1,488 | 14, 17 | 9 | 20 to 80, 10 and 90 fail | 50 |
-| synthetic slow, gate_close_ps raised from 37.5 to 300 | 5,190 | 1,488 | 14, 17 | 9 | 20 to 80, 10 and 90 fail | 50 |
+| tt | 5,190 | 1,549 | 17, 20 | 9 | 45 | 6 |
+| tt | 5,221 | 1,549 | 17, 20 | 9 | 45 | 8 |
+| tt | 5,252 | 1,551 | 17, 20 | 9 | 45 | 8 |
+| tt | 5,284 | 1,577 | 17, 20 | 9 | 45 | 14 |
+| slow | 5,190 | 1,374 | 10, 12 | 9 | 45 | 6 |
+| slow | 5,221 | 1,376 | 10, 12 | 9 | 45 | 8 |
+| slow | 5,252 | 1,376 | 10, 12 | 9 | 45 | 8 |
+| slow | 5,284 | 1,405 | 10, 12 | 10 | 45 | 10 |
+| synthetic tt | 5,190 | 1,667 | 23, 26 | 9 | 50 | 5 |
+| synthetic tt | 5,221 | 1,670 | 23, 26 | 9 | 50 | 5 |
+| synthetic tt | 5,252 | 1,655 | 23, 26 | 9 | 50 | 5 |
+| synthetic tt | 5,284 | 1,703 | 23, 26 | 10 | 50 | 9 |
+| synthetic slow | 5,190 | 1,536 | 16, 19 | 9 | 50 | 5 |
+| synthetic slow, gate_close_ps raised from 82.5 to 300 | 5,190 | 1,536 | 16, 19 | 9 | 50 | 6 |
+
+With gate_close_ps at 300 ps the full bursts still close by count, because the eighth counted edge disarms the no-edge close. Before this change the same case closed every full burst by the no-edge close and trained only because the trainer ignored short_burst.
 
 The logic without the changes of section 5.3 was built with the same harness and run on the tt, slow and synthetic tt sets at the same latencies. It ended in class 4 at the centre stage on the synthetic tt set at 5,252 and 5,284 ps, and in class 3 at the Vref stage on the tt set at 5,190, 5,221 and 5,284 ps. The other runs passed.
 
-The case with gate_close_ps at 300 ps makes every gated full burst close by the no-edge close. It raised 62 short_burst flags and trained to the same codes as without it. A copy of an earlier version of the logic that failed a gate trial on short_burst ended that case in class 7 at the gate stage.
+The logic bench (kg_logic_bench) passed all 16 cases at seed 1 on the recorded slow and tt sets and on the synthetic slow and tt sets (runs/final), and at seeds 2 to 9 on both recorded sets. On the slow set these include the trim out of range (class 2), the 3-sigma dq_rx offset (both trims moved 8 steps, as the model predicts), the strobe that never arrives (class 8), the 14-edge burst (class 7), whole words with short_burst at every close (class 7, with 4 of 13 gate trials delivering every word right), the strobe path 55 ps later (class 4), the strobe path 10 ps later (recorded as starting at code 0), the self-test (5,678 clk cycles, PRBS_ERR 0, band 7 to 10) and the same self-test with short_burst at every close (24 passing scan points, none changed, every point in SCAN_SB, no gate sweep band). Without the changes of section 5.3 the strobe path 55 ps later ended in class 3 on the slow set, and 7 of the 14 cases of that time failed on the tt set.
 
-The logic bench (kg_logic_bench) passed all 14 cases on the slow set, on the tt set and on the synthetic slow set. On the slow set these include the trim out of range (class 2), the 3-sigma dq_rx offset (both trims moved 8 steps, as the model predicts), the strobe that never arrives (class 8), the 14-edge burst (class 7), the strobe path 55 ps later (class 4), the strobe path 10 ps later (recorded as starting at code 0) and the self-test (5,678 clk cycles, PRBS_ERR 0, band 7 to 10). Without the changes of section 5.3 the strobe path 55 ps later ended in class 3 on the slow set, and 7 of the 14 cases failed on the tt set.
+Copies of the logic were built in the working area (runs/mut) and run through the same bench on the slow set. A trainer that judges gate trials on their words alone trained to done with short_burst at every close, and a scan that also fails a point on short_burst changed 12 scan points, so each fails its own case. The planted fault tests/faults/gate_launch_late.patch, which still applies unchanged, failed 8 of the 16 cases.
 
 The search module was also run alone in a scratch Icarus bench, which is not part of the repository, on seven passing runs of known edges. It found each run that lies within its limits, kept the Vref edges to the rules of section 5.1 (60, 55, 52 and 51 measured above 50 when only code 50 passes) and reported no run when the passing codes lay outside its limits.
 

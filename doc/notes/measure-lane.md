@@ -66,10 +66,13 @@ The strobe of each burst is found first. The preamble level is the mean of dqsc 
 | eye_width_ui | (125 - spread) / 125, the spread taken over every crossing of dq - vref within half a UI of T_b + k x 125 + channel delay, for k = 1 to 15 where bits k-1 and k differ; 0 when such a boundary has no crossing, an error with fewer than 4 crossings |
 | energy_pj_per_bit | integral of p_term + p_dq + p_strobe / 8 from t_preamble to t_release of each burst, summed, over 16 bits a burst; a negative energy of any column is an error |
 | word_setup_ps, word_hold_ps | worst time from the last change of a word bit to a word_clk rise, and from the rise to the next change, each limited to 1000 ps |
-| eye_centre_offset_ps | mean of the matched even sampler clock edges less the centre of their bit's eye, so a negative value samples early |
+| code0_offset_even_ps, code0_offset_odd_ps | worst over every beat of the phase of its sampler clock edge, less the code's delay (--code-shift-PHASE-ps), plus the sampler aperture (--aperture-ps), less the centre of its bit's eye, so a negative value samples early |
+| centre_offset_even_ps, centre_offset_odd_ps | mean over every beat of the phase of its sampler clock edge less the centre of its bit's eye, at the lane's codes and without the aperture |
 | sampling_left_ps, sampling_right_ps | worst time from a matched sampler clock edge back to the preceding dq - vref crossing and forward to the next one |
 
 Every rising strobe edge arrival is a zero crossing of dqst - dqsc in the right direction within half a UI of T_b + k x 125 + channel delay. Rising clk_even edges belong to rising strobe edges and rising clk_odd edges to falling ones. The path delay of a phase counts only a clock edge that follows its strobe edge by at most one UI. A longer path would sample the next beat, and without the limit an odd clock placed on the rising strobe edges matches every falling edge 125 ps late, so only the last edge of a burst would show. A sampler clock edge is one of the 16 of a burst when it lies within half a UI of its edge arrival plus the path delay, and each driven edge takes the nearest free one. Every other rising sampler clock edge after rst_fall_ps counts as outside the gate, and every driven edge without one counts as missing.
+
+The centre of a bit's eye is its grid time plus half of UI + early + late, with early and late the extreme crossing offsets that set eye_width_ui. The code-0 offsets are taken at the sampler's effective sampling instant, so lane_measure needs the aperture of the corner. It takes `--aperture-ps PS`, which must be sampler_aperture_ps of the corner's model parameter file, and stops with an error when the option is missing, garbled or outside 0 to 125 ps. The code shifts are required in the same way.
 
 `benches/read_slice.sh lane` adds the lines below to lane_measure's figures. CPU seconds are those of finished child processes (user and system), read with the shell's `times`.
 
@@ -86,7 +89,9 @@ The unit tests build the lane from piecewise-linear waveforms with a 200 ps chan
 
 | Case | Expected |
 |---|---|
-| clean lane, crossings moved by up to +-10 ps | 0 errors, 128 bits, 0 outside, 0 missing, 0.84 UI, open margin 150 ps, close margin 60 ps, setup 50 ps, hold 60 ps, centre offset -12.5 ps |
+| clean lane, crossings moved by up to +-10 ps | 0 errors, 128 bits, 0 outside, 0 missing, 0.84 UI, open margin 150 ps, close margin 60 ps, setup 50 ps, hold 60 ps, code-0 offsets -12.5 and +2.5 ps |
+| 40 and 80 ps paths, code shifts 20 and -10 ps, aperture 15 ps | code-0 offsets -27.5 and +42.5 ps, centre offset and sampling margins as without the aperture |
+| aperture -15 ps, and options without --aperture-ps, with 19ps, -19.2 or no value | error naming the aperture |
 | crossings moved by up to +-20 ps | 0.68 UI |
 | gate opened 125 ps early with two spurious clocks | 2 outside, open margin -125 ps |
 | gate closed after 14 edges | 16 missing |

@@ -26,27 +26,27 @@ Edge n of a burst clocks the even sampler for even n. Its sampler clock crosses 
 
 The strobe at the gate is built as a list of level changes. It reads high in a released gap, falls preamble_low_ps after the preamble starts, toggles at the gated strobe times and reads high again release_high_ps after the postamble ends. Reads 3 word clocks apart never let it return high, because the next preamble pulls it low first. The gated times stand in for the times at the gate input, so the few ps of the gating stage are carried by gate_setup_ps as the gate bench measures it.
 
-A slot edge checks the strobe at gate_check_ps and cancels on a high. Otherwise the gate opens at gate_open_ps, and the changes that come later than gate_setup_ps after the opening pass. A strobe that is already high at that moment gives one runt rise, counted as spurious, which is how a late slot shows up as a wrong beat. The gate closes at the first of the conditions in the table below.
+A slot edge checks the strobe at gate_check_ps and cancels on a high. Otherwise the gate opens at gate_open_ps, and the changes that come later than gate_setup_ps after the opening pass. A strobe that is already high at that moment gives one runt rise, counted as spurious, which is how a late slot shows up as a wrong beat. The gate counts passed falls of the strobe, which are the rising edges of its own gstrobe_b ahead of the delay line, and closes at the first of the conditions in the table below. No delay code enters any of them.
 
 | Close | Time | short_burst |
 |---|---|---|
-| count | 8th passed fall + odd path delay + gate_close_ps | clear |
-| no edge | 250 ps after the first clk4g edge (either polarity) that follows the last passed edge, armed by the first passed fall | set |
+| count | 8th passed fall + gate_close_ps | clear |
+| no edge | 250 ps after the first clk4g edge (either polarity) that follows the last passed edge, armed by the 1st passed fall and disarmed by the 8th | set |
 | time-out | opening + 21 x 125 ps | set |
 
-A close that falls while the strobe is high waits for the next fall, which passes. force_open passes every change, so each released gap adds the rise at release_high_ps and the preamble fall, and an opening on a high strobe adds a runt rise.
+A close that falls while the strobe is high waits for the next fall, which passes. The close ends the last high pulse of gstrobe_b, and both edges of that pulse take the same odd path, so the last odd sampler clock is high for the close less the last passed fall, at every odd code. force_open passes every change, so each released gap adds the rise at release_high_ps and the preamble fall, and an opening on a high strobe adds a runt rise.
 
 A burst with fewer strobe edges keeps its DRAM timing, so the strobe stays static low from its last edge to the normal end of the postamble at beat 0 + 19 UI. An edge count must be even.
 
 ## 4 Words
 
-The beat counters clear at every opening. Each passed rise writes the next even slot and each fall the next odd slot, modulo 4, sampler_decision_ps after the clock. After every fourth odd edge word_clk rises word_clk_ps after that odd clock, and the word takes the slots written by word_clk less word_setup_ps, ordered {odd3, even3, ..., odd0, even0}. Decisions add Gaussian noise of 2 mV rms at the pad times the gain and 1 ps rms of jitter on the sampling instant, drawn from a std::mt19937_64 with a given seed.
+The beat counters clear at every opening. Each passed rise writes the next even slot and each fall the next odd slot, modulo 4, sampler_decision_ps after the clock. After every fourth odd edge word_clk rises word_clk_ps after that odd clock, and the word takes the slots written by word_clk less word_setup_ps, ordered {odd3, even3, ..., odd0, even0}. When the last odd clock of a window is high for less than sampler_decision_ps, the sampler is reset before it decides, so that edge writes no slot and raises no word_clk, and its word never arrives. Decisions add Gaussian noise of 2 mV rms at the pad times the gain and 1 ps rms of jitter on the sampling instant, drawn from a std::mt19937_64 with a given seed.
 
 ## 5 Error estimate and timing margin
 
 Each bit's probability of error is Q(m / sqrt((2 mV x gain)^2 + (s x 1 ps)^2)), with s the local slope in mV/ps. The margin m is v for a sent one and -v for a sent zero, so a decision on the wrong side counts above one half. Taking |v| would score a code one beat late as error-free on half the bits of PRBS traffic. The rate of a phase is the sum over its bits divided by their number.
 
-blocks.margin_ui runs on gapped BL16 PRBS7 traffic, the lane's default plan of 8 bursts with its aggressor slots, beat 0 included. Each phase is swept over codes 0 to 127 at the other phase's trained code, once with each phase late by dqs_rx_dcd_ps. The run of codes at or below 1e-12 that holds the trained code gives delay[high] - delay[low]. A trained code that fails, or a run that reaches code 127, gives 0 with the reason printed, and the figure is the worst of the four runs.
+blocks.margin_ui runs on gapped BL16 PRBS7 traffic, the lane's default plan of 8 bursts with its aggressor slots, beat 0 included. Each phase is swept over codes 0 to 127 at the other phase's trained code, once with each phase late by dqs_rx_dcd_ps. The run of codes at or below 1e-12 that holds the trained code gives delay[high] - delay[low]. A trained code that fails, or a run that reaches code 127, gives 0 with the reason printed, and the figure is the worst of the four runs. blocks.margin_low_code is the smallest low code of the four runs, and -1 when a run has no passing code at the trained code. `kg_model margin` prints it as margin_low_code. On tests/cases/model/params_slow.txt at codes 10 and 11 every run starts at code 0, so it reads 0 there.
 
 ## 6 Gate band
 

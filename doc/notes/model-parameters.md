@@ -43,7 +43,7 @@ Each key of the parameter file is measured as given in the table below. Digital 
 | gate_check_ps | model_strobe | slot edge (clk4g fall at the gate pin) to the rise of set_even, the strobe-low check that sets the gate latch |
 | gate_open_ps | model_strobe | slot edge to the rise of gate_open |
 | gate_setup_ps | model_strobe | fall of gate_closed through 10 % of the supply less the rise of gate_open, held at 0 when negative |
-| gate_close_ps | model_strobe | eighth rise of clk_odd (last_odd) after the opening to the fall of gate_open |
+| gate_close_ps | model_strobe | eighth rise of gstrobe_b after the opening to the fall of gate_open |
 | delay_even_ps, delay_odd_ps | delay_table.sp in blocks, model_delay in lane | rise of the delay line's input to the rise of each phase clock |
 | sampler_aperture_ps | model_sampler | mean zero-crossing time of the rising and falling ramps found by the searches, less the rise of the sampler clock |
 | sampler_decision_ps | model_sampler | clock rise to the rise of the deciding output at 20 mV, the slower sign |
@@ -70,10 +70,13 @@ The scalar keys of the recorded files (tests/cases/model/params_CORNER.txt, from
 | preamble_low_ps / release_high_ps | 215.8 / 320.3 | 231.4 / 337.0 | 209.7 / 291.7 |
 | gate_check_ps / gate_open_ps | 5.32 / 38.16 | 6.72 / 52.74 | 4.56 / 28.91 |
 | gate_setup_ps (measured) | 0 (-6.29) | 0 (-11.02) | 0 (-3.30) |
-| gate_close_ps | 87.5 | 120.2 | 66.6 |
+| gate_close_ps, from clk_odd as recorded | 87.5 | 120.2 | 66.6 |
+| gate_close_ps in the files, plus delay_odd_ps at code 0 | 110.6 | 151.2 | 84.4 |
 | sampler_aperture_ps / sampler_decision_ps | 16.23 / 38.15 | 19.17 / 49.05 | 12.73 / 29.60 |
 | trim_mv at codes 0 and 63 | 161.5, -155.5 | 133.5, -128.0 | 194.0, -186.5 |
 | word_clk_ps / word_setup_ps / word_hold_ps | 120.2 / 43.0 / 47.0 | 163.6 / 52.0 / 36.5 | 90.6 / 36.0 / 52.0 |
+
+The recorded runs measured gate_close_ps from the eighth rise of clk_odd at code 0, on the gate that counted the delayed odd clock. The key now runs from the eighth rise of gstrobe_b, which the revised gate counts. Each recorded file therefore holds its measured value plus its own delay_odd_ps at code 0 (gstrobe_b to clk_odd, from delay_table.sp rather than from model_strobe.sp), which reproduces the recorded close at code 0. This is carried over from the first gate and is not a figure of the revised one. It stands until the next recorded blocks run, which kg_params will read from gstrobe_b directly.
 
 The lane bench (benches/read_slice.sh lane, outside signoff) compared the model with the transistors as given in the table below, on 8 bursts (128 bits) at the codes that kg_train found on each run's own file. The sampling error at slow lies 0.25 ps inside its 5 ps limit.
 

@@ -587,9 +587,11 @@ GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps,
             break;
         gate.edges.push_back({change.time_ps, change.high, change.burst, change.edge});
         last_edge = change.time_ps;
-        if (change.high || counted >= kStrobeEdges / 2)
+        if (change.high)
             continue;
         last_fall = change.time_ps;
+        if (counted >= kStrobeEdges / 2)
+            continue;
         armed = ++counted < kStrobeEdges / 2;
         if (counted == kStrobeEdges / 2)
             count_close = change.time_ps + params.gate_close_ps;

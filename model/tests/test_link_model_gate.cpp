@@ -154,6 +154,20 @@ int main()
         check::near(gate.close_ps, kg::gated_edge_ps(p, line, 0, 15) + 400.0, kTight, "400 ps after edge 15");
     }
     {
+        // A seamless burst behind it passes a fall after the count, which
+        // becomes the last odd clock
+        kg::Line joined = two_bursts();
+        joined.bursts[1].seamless = true;
+        joined.bursts[1].beat0_ps = kBeat0 + 2000.0;
+        kg::Params late_close = p;
+        late_close.gate_close_ps = 300.0;
+        kg::GateOutcome gate = kg::gate_slot(late_close, joined, nominal_slot());
+        double eighth = kg::gated_edge_ps(p, joined, 0, 15);
+        check::near(gate.close_ps, eighth + 300.0, kTight, "a 300 ps close over a seamless burst");
+        check::near(gate.last_odd_high_ps, eighth + 300.0 - kg::gated_edge_ps(p, joined, 1, 1), kTight,
+                    "the last odd clock starts at the uncounted fall of the next burst");
+    }
+    {
         // Open 500 ps ahead of edge 0: a no-edge close armed at the opening
         // would fire inside the preamble
         kg::Params long_preamble = p;

@@ -9,3 +9,5 @@ The gate_*.txt files are hand-written inputs of the model's parameter reader, re
 | gate_missing.txt | no gate_setup_ps | error naming gate_setup_ps |
 | gate_duplicate.txt | gate_check_ps twice | error naming gate_check_ps |
 | gate_short_list.txt | 15 values of strobe_gated_ps | error naming strobe_gated_ps |
+
+The params_CORNER.txt files are the parameter files that kg_params wrote from transistor block runs at each corner. They are the input of the logic bench (slow) and of the model's figures in the notes. Their gate_close_ps was measured on the first gate from the eighth rise of clk_odd, and the key now runs from the eighth rise of gstrobe_b. Each file therefore carries its measured value plus its own delay_odd_ps at code 0, as its header lines say, until the next recorded blocks run.

@@ -4,6 +4,8 @@ dqs_rx mismatch bench, the channel's strobe through dqs_rx and the open gate
 * ----------------------------------------------------------------------------
 * The run folder holds header.spice, params.spice, cells.spice and
 * instances.spice, written by benches/dqs_rx_mismatch.sh before ngspice starts.
+* The idle offsets come from benches/dqs_rx_idle.sp, a DC run of its own,
+* because unpowered idle copies here more than doubled the transient's cost.
 
 .include header.spice
 .include params.spice
@@ -20,7 +22,7 @@ dqs_rx mismatch bench, the channel's strobe through dqs_rx and the open gate
 
 .param tck         = 250p
 .param ramp        = 30p
-.param t_preamble  = 300p
+.param t_preamble  = 200p
 .param t_first     = {t_preamble + 2*tck}
 .param t_release   = {t_first + burst_cycles*tck + 1.5*tck}
 .param t_flight    = 200p
@@ -114,8 +116,8 @@ Cw_od     odd_y     vss {0.15f*cscale*wire_scale}
 * The seed receivers see these copies of the open gate's strobe inputs in
 * place of a whole dqs_gate, whose flops would cost thirty times the
 * receiver. Sizes are those of cells/dqs_gate.sp, with the levels of an open
-* gate between edges. The script holds the
-* copy to the real gate through an unshifted receiver in each run.
+* gate between edges. The script holds the copy to the real gate through an
+* unshifted receiver in each run.
 .subckt open_gate_inputs strobe strobe_b gstrobe gstrobe_b vdd vss
 * gstrobe, as Xgs with gate_closed low
 Ngs_pb    gs_m      vss      vdd   vdd  pmos_slvt l=20n nfin=4
@@ -190,25 +192,10 @@ Cqt_y     qt_y      vss {0.15f*cscale*wire_scale}
 Ropen_tie   vdd_gate    open_tie 1k
 
 * ----------------------------------------------------------------------------
-* Released-strobe offset
-* ----------------------------------------------------------------------------
-* Each receiver has an idle copy with gate_open low, unpowered during the
-* transient. After it, vdd_idle is raised and DQS_C swept up from 0 V with
-* DQS_T at 0 V, as a released leg decays, through the pads' 40 ohm.
-
-.csparam kg_vdd = {vdd}
-Vdd_idle    vdd_idle    0 0
-Vidle_c     idle_c_src  0 0
-Ridle_c     idle_c_src  idle_c 40
-Ridle_t     idle_t      0 40
-Ridle_gate  idle_gate   0 1k
-
-* ----------------------------------------------------------------------------
 * Receivers
 * ----------------------------------------------------------------------------
 * Written by the script from the subcircuits' own port names. Receiver k
-* drives gstrobe_k and gstrobe_b_k, its idle copy drives idle_strobe_k, and
-* kg_receivers counts them.
+* drives gstrobe_k and gstrobe_b_k, and kg_receivers counts them.
 
 .include instances.spice
 
@@ -239,20 +226,5 @@ print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 
-* idle offset, the DQS_C level at which strobe falls
-alter vdd_idle dc = $&kg_vdd
-dc vidle_c 0 0.2 0.5m
-let half = kg_vdd / 2
-let k = 0
-while k < kg_receivers
-  let idle_level = -1
-  meas dc idle_level when v(idle_strobe_$&k)=$&half fall=1
-  if idle_level < 0
-    echo "kg_idle_offset $&k missing"
-  else
-    echo "kg_idle_offset $&k $&idle_level"
-  end
-  let k = k + 1
-end
 .endc
 .end

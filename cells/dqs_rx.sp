@@ -65,15 +65,18 @@ Cw_twb    two_b    vss      {0.15f*cscale*wire_scale}
 * ----------------------------------------------------------------------------
 * idle offset
 * ----------------------------------------------------------------------------
-* While gate_open is low, equal currents pull two_a down through its mirror
-* and two_b up, so a released strobe reads high. The sources track the
-* tails, which keeps the offset between about 50 and 80 mV over corners.
-Noff_sa   off_a    vbp      vdd      vdd  pmos_lvt   l=20n nfin=16
-Noff_wa   mir_a    gate_open off_a   vdd  pmos_slvt  l=20n nfin=16
-Noff_sb   off_b    vbp      vdd      vdd  pmos_lvt   l=20n nfin=16
-Noff_wb   two_b    gate_open off_b   vdd  pmos_slvt  l=20n nfin=16
-Cw_ofa    off_a    vss      {0.15f*cscale*wire_scale}
-Cw_ofb    off_b    vss      {0.15f*cscale*wire_scale}
+* While gate_open is low, Noff_dn pulls one_t towards vss and Noff_up feeds
+* one_c, so a released strobe reads high. The offset is made at the first
+* stage's loads, where the second stage's spread is referred to the pads by
+* the same gain, and both switches track the pair over temperature. The
+* pull-down also keeps the first stage's output low enough for the second
+* stage's tails at 0.665 V. Resistors with switches gave the same offset but
+* their two extra nets slowed the receiver by 0.15 ps.
+Nidle_p   idle     gate_open vdd      vdd  pmos_slvt  l=20n nfin=2   $ drives one switch gate
+Nidle_n   idle     gate_open vss      vss  nmos_slvt  l=20n nfin=2   $ same
+Noff_dn   one_t    idle     vss      vss  nmos_slvt  l=20n nfin=4   $ about 1.5 kohm on at tt
+Noff_up   one_c    gate_open vdd      vdd  pmos_lvt   l=20n nfin=2   $ about 65 uA at tt
+Cw_idle   idle     vss      {0.15f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
 * output

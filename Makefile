@@ -60,7 +60,7 @@ CROSSED ?= benches/pad_odt_tb.sp benches/sampler_tb.sp \
            benches/capture_tb.sp:capture_errors,word_setup_ps,word_hold_ps channel \
            benches/dqs_rx_tb.sp \
            benches/strobe_stages.sp:stage_gating_ps,stage_delay_path_ps,stage_driver_ps \
-           benches/gate_idle_tb.sp:idle_cases_failed \
+           benches/gate_idle.sh \
            benches/dqs_gate_tb.sp:gate_cases_failed,gate_check_to_open_ps
 
 crossed: tools

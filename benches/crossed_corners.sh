@@ -5,9 +5,12 @@
 # usage: benches/crossed_corners.sh BENCH...
 #   benches/DECK.sp             deck run by ngrun.sh
 #   benches/DECK.sp:FIG,FIG...  deck run by block_bench.sh for those figures
+#   benches/SCRIPT.sh           command bench, run as signoff runs it
 #   channel                     channel_loss.sp, channel_pulse.sp, channel_check
-# KG_CROSSINGS names the crossing table and KG_RUN_DIR the folder above the
-# runs (runs/corners). Runs go one at a time, one ngspice thread each.
+# KG_CROSSINGS names the crossing table, KG_CROSSING picks crossings from it
+# (names separated by commas, all by default) and KG_RUN_DIR is the folder
+# above the runs (runs/corners). Runs go one at a time, one ngspice thread
+# each.
 set -euo pipefail
 
 # Parsed whole before it runs, so an edit during a run changes nothing
@@ -41,12 +44,21 @@ rows=$(awk '
     END { if (bad || !count) exit 1 }' "$table") \
     || fail "bad crossing table $table"
 
+if [ -n "${KG_CROSSING:-}" ]; then
+    for name in ${KG_CROSSING//,/ }; do
+        awk -v name="$name" '$1 == name { found = 1 } END { exit !found }' <<< "$rows" \
+            || fail "no crossing $name in $table"
+    done
+    rows=$(awk -v names=",$KG_CROSSING," 'index(names, "," $1 ",")' <<< "$rows")
+fi
+
 # Bench specs are checked before the first run
 for spec in "$@"; do
     case $spec in
     channel) ;;
     *.sp|*.sp:*) [ -f "$root/${spec%%:*}" ] || fail "no deck ${spec%%:*}" ;;
-    *) fail "'$spec' is neither a deck nor channel" ;;
+    *.sh) [ -x "$root/$spec" ] || fail "no command bench $spec" ;;
+    *) fail "'$spec' is neither a deck, a command bench nor channel" ;;
     esac
 done
 [ -x "$root/build/bin/channel_check" ] || [[ " $* " != *" channel "* ]] \
@@ -153,6 +165,18 @@ run_block() {
     echo "fail_lines = $(grep -cE '(^|[^A-Za-z])FAIL([^A-Za-z]|$)' "$dir/$name.log" || true)"
 }
 
+# A command bench gets every cell, as the blocks bench does, and prints its
+# own figures
+run_script() {
+    local script=$1 dir=$2 figure_lines
+    cat "$root"/cells/*.sp > "$dir/bench_cells.spice"
+    figure_lines=$(SIGNOFF_DIR=$dir SIGNOFF_CORNER=$crossing SIGNOFF_NETLIST=$dir/bench_cells.spice \
+        "$root/$script") || return 1
+    printf '%s\n' "$figure_lines" | grep -E '^[A-Za-z0-9_]+ = ' | grep -v '^cpu_minutes = ' \
+        || { echo "crossed_corners: $script printed no figure" >&2; return 1; }
+    echo "fail_lines = $(find "$dir" -name '*.log' -exec cat {} + | grep -cE '(^|[^A-Za-z])FAIL([^A-Za-z]|$)' || true)"
+}
+
 # The channel as the blocks bench judges it
 run_channel() {
     local dir=$1 check
@@ -194,6 +218,7 @@ while read -r crossing process vdd temp rscale cscale vddq; do
     for spec in "$@"; do
         case $spec in
         channel) bench=channel ;;
+        *.sh) bench=$(basename "$spec" .sh) ;;
         *) bench=$(basename "${spec%%:*}" .sp) ;;
         esac
         dir=$out/$crossing/$bench
@@ -204,6 +229,7 @@ while read -r crossing process vdd temp rscale cscale vddq; do
         status=0
         case $spec in
         channel) run_channel "$dir" ;;
+        *.sh)    run_script "$spec" "$dir" ;;
         *:*)     run_block "$spec" "$dir" ;;
         *)       run_deck "$spec" "$dir" ;;
         esac > "$dir/figures.txt" 2> "$dir/stderr.txt" < /dev/null || status=$?

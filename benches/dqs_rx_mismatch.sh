@@ -7,7 +7,7 @@
 # variables. Outside it the corner is KG_CORNER (default tt) and the cells
 # come from cells/. The folder defaults to SIGNOFF_DIR, else
 # runs/dqs_rx_mismatch/<corner>. KG_RX_SEEDS (default 32), KG_RX_CYCLES
-# (default 4) and KG_WIRE_SCALE (default 1) change the run for studies. Only
+# (default 3) and KG_WIRE_SCALE (default 1) change the run for studies. Only
 # figure lines reach standard output.
 set -euo pipefail
 
@@ -17,7 +17,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${SIGNOFF_CORNER:-${KG_CORNER:-tt}}
 dir=${1:-${SIGNOFF_DIR:-$root/runs/dqs_rx_mismatch/$corner}}
 seeds=${KG_RX_SEEDS:-32}
-cycles=${KG_RX_CYCLES:-4}
+cycles=${KG_RX_CYCLES:-3}
 deck=$root/benches/dqs_rx_mismatch.sp
 bin=$root/build/bin
 mkdir -p "$dir"

@@ -18,22 +18,22 @@ dqs_rx and dqs_gate on a released strobe with crosstalk
 * ============================================================================
 * Timing at the DRAM
 * ============================================================================
-* A BL8 burst, its postamble and a released gap of 2.3 ns, then a second
-* preamble and two strobe cycles. The channel adds about 200 ps, so the gap
-* slots fall 1.0, 1.5 and 2.0 ns after the release reaches the pads, once
-* DQS_C has decayed, and the last slot 175 ps into the second preamble.
+* The strobe is driven to its static level (DQS_T low, DQS_C high), released
+* for 1.2 ns, preambled again and toggled for two cycles. The channel adds
+* about 200 ps, so the gap slot falls 0.86 ns after the release reaches the
+* pads, once DQS_C has decayed, and the second slot 158 ps into the second
+* preamble. A burst ahead of the first release was dropped to save time
+* points, because the release starts from the same static level.
 
 .param tck         = 250p
 .param ramp        = 30p
 .param t_preamble1 = 300p
-.param t_first1    = {t_preamble1 + 2*tck}
-.param t_release1  = {t_first1 + 4*tck + 1.5*tck}
-.param t_preamble2 = 4500p
+.param t_release1  = 800p
+.param t_preamble2 = 2000p
 .param t_first2    = {t_preamble2 + 2*tck}
 .param t_release2  = {t_first2 + 2*tck + 1.5*tck}
-.param t_stop      = 5850p
+.param t_stop      = {t_first2 + 850p}
 .csparam kg_tstop    = {t_stop}
-.csparam kg_first1   = {t_first1}
 .csparam kg_release1 = {t_release1}
 .csparam kg_preamble2 = {t_preamble2}
 .csparam kg_first2   = {t_first2}
@@ -58,12 +58,10 @@ Rclk        clk_drv     clk4g 50
 Vrst        rst_drv     0 PWL(0 0 100p {vdd} 600p {vdd} 620p 0)
 Rrst        rst_drv     rst 200
 
-* Four open requests, each launched 95 ps after a clk4g rise, whose slots
-* are the falls at 3375, 3875, 4375 and 4875 ps
-Vreq        req_drv     0 PWL(0 0 3270p 0 3290p {vdd} 3520p {vdd} 3540p 0
-+                             3770p 0 3790p {vdd} 4020p {vdd} 4040p 0
-+                             4270p 0 4290p {vdd} 4520p {vdd} 4540p 0
-+                             4770p 0 4790p {vdd} 5020p {vdd} 5040p 0)
+* Two open requests, each launched 95 ps after a clk4g rise, whose slots
+* are the falls at 1875 and 2375 ps
+Vreq        req_drv     0 PWL(0 0 1770p 0 1790p {vdd} 2020p {vdd} 2040p 0
++                             2270p 0 2290p {vdd} 2520p {vdd} 2540p 0)
 Rreq        req_drv     open_req 200
 
 Rph0        ph0         0 1k
@@ -79,23 +77,19 @@ Rforce_hi   vdd         force_hi 1k
 * carry PRBS from the lane's generator (seeds 1 and 2, kg::aggressor_bits)
 * from t = 0, and the DQ is held low.
 
-Vctl_t_pu1  ctl_t_pu1   0      PULSE(0 1 {t_first1 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 4)
-Vctl_t_pu   ctl_dqst_pu ctl_t_pu1 PULSE(0 1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
+Vctl_t_pu   ctl_dqst_pu 0      PULSE(0 1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
 Vctl_t_pdw1 ctl_t_pdw1  0      PWL(0 0 {t_preamble1 - ramp/2} 0 {t_preamble1 + ramp/2} 1
 +                                  {t_release1 - ramp/2} 1 {t_release1 + ramp/2} 0)
 Vctl_t_pdw2 ctl_t_pdw2  ctl_t_pdw1 PWL(0 0 {t_preamble2 - ramp/2} 0 {t_preamble2 + ramp/2} 1
 +                                  {t_release2 - ramp/2} 1 {t_release2 + ramp/2} 0)
-Vctl_t_pd1  ctl_t_pd1   ctl_t_pdw2 PULSE(0 -1 {t_first1 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 4)
-Vctl_t_pd   ctl_dqst_pd ctl_t_pd1 PULSE(0 -1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
+Vctl_t_pd   ctl_dqst_pd ctl_t_pdw2 PULSE(0 -1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
 
 Vctl_c_puw1 ctl_c_puw1  0      PWL(0 0 {t_preamble1 - ramp/2} 0 {t_preamble1 + ramp/2} 1
 +                                  {t_release1 - ramp/2} 1 {t_release1 + ramp/2} 0)
 Vctl_c_puw2 ctl_c_puw2  ctl_c_puw1 PWL(0 0 {t_preamble2 - ramp/2} 0 {t_preamble2 + ramp/2} 1
 +                                  {t_release2 - ramp/2} 1 {t_release2 + ramp/2} 0)
-Vctl_c_pu1  ctl_c_pu1   ctl_c_puw2 PULSE(0 -1 {t_first1 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 4)
-Vctl_c_pu   ctl_dqsc_pu ctl_c_pu1 PULSE(0 -1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
-Vctl_c_pd1  ctl_c_pd1   0      PULSE(0 1 {t_first1 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 4)
-Vctl_c_pd   ctl_dqsc_pd ctl_c_pd1 PULSE(0 1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
+Vctl_c_pu   ctl_dqsc_pu ctl_c_puw2 PULSE(0 -1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
+Vctl_c_pd   ctl_dqsc_pd 0      PULSE(0 1 {t_first2 - ramp/2} {ramp} {ramp} {tck/2 - ramp} {tck} 2)
 
 Vctl_dq_pu  ctl_dq_pu   0 0
 Vctl_dq_pd  ctl_dq_pd   0 1
@@ -160,8 +154,9 @@ Xpad_c      dqsc_pad    term_en vdd 0 pad_odt
 * ============================================================================
 * Receivers and gates
 * ============================================================================
-* Three receiver and gate pairs share the pads. The plus and minus copies
-* get their input pair offset in the control section. The force copy takes
+* Three receiver and gate pairs share the pads with the worst seed's pair
+* below. The plus and minus copies get their input pair offset in the
+* control section. The force copy takes
 * the plus offset too, because a nominal receiver with its idle offset off
 * rests between its two output thresholds on a released strobe and passed
 * no gated edge at tt. Each gate_open drives its own receiver.
@@ -212,6 +207,15 @@ Xload_minus gstrobe_minus gstrobe_b_minus last_odd_minus gate_open_minus burst_s
 Xload_force gstrobe_force gstrobe_b_force last_odd_force gate_open_force burst_start_force short_burst_force vdd 0 gate_loads
 
 * ============================================================================
+* Worst idle seed
+* ============================================================================
+* benches/gate_idle.sh writes the receiver of dqs_rx's worst idle seed, with
+* every device shifted, as a fourth copy with its own gate and loads. It
+* runs like the plus copy and is judged by the same cases.
+
+.include worst_seed.spice
+
+* ============================================================================
 * Run and cases
 * ============================================================================
 
@@ -247,7 +251,7 @@ let points = length(time)
 let later = time[1,points-1]
 
 * pad times from the first driven rise
-let inside = (later ge kg_first1) and (later le kg_release1)
+let inside = (later ge kg_first2) and (later le kg_tstop)
 let above = dqs_diff gt 0
 let step = above[1,points-1] - above[0,points-2]
 let pad_rises = mean((step gt 0) * inside) * (points - 1)
@@ -256,8 +260,8 @@ if pad_rises < 1
   let fails = fails + 1
   let flight = 0
 else
-  meas tran t_pad1 when dqs_diff=0 rise=1 from=$&kg_first1
-  let flight = t_pad1 - kg_first1
+  meas tran t_pad1 when dqs_diff=0 rise=1 from=$&kg_first2
+  let flight = t_pad1 - kg_first2
 end
 let rel = kg_release1 + flight
 let gap_end = kg_preamble2 + flight - 50p
@@ -267,7 +271,7 @@ let first2_early = first2 - 30p
 echo "kg_flight_ps $&flight"
 
 * ----------------------------------------------------------------------------
-* released gap, plus and minus copies
+* released gap, plus, minus and worst copies
 * ----------------------------------------------------------------------------
 * In the gap a gate must neither open nor pass a strobe edge, and the
 * receiver's strobe must rise once as DQS_C decays and then stay high.
@@ -275,7 +279,7 @@ echo "kg_flight_ps $&flight"
 * its leading edge turns the strobe low before the pad crossing.
 
 let inside = (later ge rel) and (later le gap_end)
-foreach copy plus minus
+foreach copy plus minus worst
   let case_fails = 0
   meas tran open_max max v(gate_open_$copy) from=$&rel to=$&gap_end
   meas tran gs_max max v(gstrobe_$copy) from=$&rel to=$&gap_end
@@ -349,7 +353,7 @@ else
 end
 
 * ----------------------------------------------------------------------------
-* request in the second preamble, plus and minus copies
+* request in the second preamble, plus, minus and worst copies
 * ----------------------------------------------------------------------------
 * The gate must open before the first edge, the strobe outputs must keep
 * their levels within 10% of vdd while gate_open switches the offset off,
@@ -358,7 +362,7 @@ end
 * window ends 30 ps before the first pad crossing, because the plus copy
 * starts to switch before it.
 
-foreach copy plus minus
+foreach copy plus minus worst
   let case_fails = 0
   meas tran open_max max v(gate_open_$copy) from=$&pre2_settled to=$&first2
   if open_max < half

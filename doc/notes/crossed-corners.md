@@ -107,6 +107,29 @@ Three things failed, and none of them was mended here. signoff/pending lists the
 2. At fast_hot dqs_rx misses three checks of its own bench: a duty-cycle error of 3.7 ps and a strobe to strobe_b skew of 3.7 ps against 2 and 3 ps, and outputs settled 63 ps after the preamble against 60 ps, with strobe_b high at 0.597 V of 0.665 V.
 3. At fast_hot the force_open case of gate_idle_tb.sp saw no spurious strobe edge, so the negative control did not show the hazard that the gate removes there. With an idle offset of 97 mV the released strobe stays high even with the gate forced open and the receiver at +3 sigma, so the case cannot fail the design, but it proves nothing at this crossing.
 
-## 5 Not run
+## 5 dqs_rx at slow_cold after the idle offset moved
+
+dqs_rx's benches and the gate idle bench were run again at slow_cold alone with the receiver of the note on the idle offset and the other cells of commit 88b63ce, by `KG_CROSSING=slow_cold KG_RUN_DIR=runs/corners_rx benches/crossed_corners.sh benches/dqs_rx_tb.sp benches/dqs_rx_mismatch.sh benches/gate_idle.sh` (summary in runs/corners_rx/summary.txt). The script runs a command bench as signoff does, with every cell and the crossing's header. The table gives the figures on transistors, beside those of section 4 for the previous receiver.
+
+| Figure | Previous receiver | This receiver | Rule |
+|---|---|---|---|
+| dqs_rx_tb.sp delay, worst edge (ps) | 11.5 | 11.5 / 11.8 | 25 ps, bench check |
+| dqs_rx_tb.sp duty-cycle error, worst (ps) | 1.3 | 1.3 / 1.5 | 2 ps, bench check |
+| dqs_rx_tb.sp idle offset on strobe, slow ramp (mV) | 26.0 | 64.5 | 40 to 150 mV, bench check |
+| dqs_rx_tb.sp hysteresis, idle / open (mV) | | 0.98 / 0.98 | below the idle offset, bench check |
+| dqs_rx_tb.sp checks failed | 1 | 0 | 0 |
+| dqs_rx_idle_margin_mv over 32 seeds | | 21.2 | at least 0, own row proposed |
+| Idle offset mean / sigma over 32 seeds (mV) | | 62.8 / 7.83 | |
+| Worst idle seed, its offset (mV) | | 23, 48.2 | |
+| dqs_rx_skew_ps, worst of 32 seeds | | 6.39 | 10 ps, own row |
+| Pad to receiver output, nominal (ps) | | 13.95 | |
+| Gate idle cases failed | 0 | 0 | 0, own row |
+| Gated edges in the gap, force copy | | 1 | at least 1 |
+
+The dqs_rx_tb.sp figures are given for the driven levels and for the run lifted by 50 mV, in that order. The CPU seconds were 32 for dqs_rx_tb.sp, 65 for the seed loop and 204 for the gate idle bench. Every run reached its stop time and printed no failed check. The previous receiver's failure at this crossing (item 1 of section 4) is repaired, and the released strobe now reads high by 21 mV more than 4.5 sigma and the crosstalk. The force copy passed one gated edge in the gap, the fewest of any corner, because the decay and the crosstalk cross its threshold least often at cold.
+
+## 6 Not run
 
 The lane, the blocks bench's delay table (range, step and monotonicity), the sampler's mismatch bench (its residual offset row), the dq_rx and sampler offset loop, the stand-in match bench and the doubled-wire case were not run at any crossing. dqs_gate_tb.sp was not run at the two tt crossings.
+
+The receiver of section 5 was run at slow_cold only. fast_hot, tt_rc_low and tt_rc_high were not run with it, so item 2 and item 3 of section 4 were not rechecked.

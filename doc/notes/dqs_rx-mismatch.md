@@ -2,7 +2,7 @@
 
 ## 1 Bench
 
-benches/dqs_rx_mismatch.sh runs benches/dqs_rx_mismatch.sp twice at its corner and prints the figures of section 4. The strobe is the channel's own. The bench DRAM model (40 ohm LVSTL, 30 ps edges) drives DQS_T and DQS_C through the five-line coupled channel into pad_odt with the termination on. At the DRAM the strobe is released for 300 ps (the supplies ramp in the first 100 ps), held in the 2 tCK static preamble, toggled for 4 tCK and then held low for the postamble. The run stops 150 ps after the last falling edge reaches the pad, because nothing later can move a measured edge. AGG_A, AGG_B and the DQ are driven low throughout, so the skew is the receiver's own and carries no crosstalk pattern. The model adds crosstalk from the channel's pulse responses.
+benches/dqs_rx_mismatch.sh runs benches/dqs_rx_mismatch.sp twice at its corner, then the DC deck benches/dqs_rx_idle.sp once, and prints the figures of section 4. The strobe is the channel's own. The bench DRAM model (40 ohm LVSTL, 30 ps edges) drives DQS_T and DQS_C through the five-line coupled channel into pad_odt with the termination on. At the DRAM the strobe is released for 200 ps (the supplies ramp in the first 100 ps), held in the 2 tCK static preamble, toggled for 3 tCK and then held low for the postamble. The run stops 150 ps after the last falling edge reaches the pad, because nothing later can move a measured edge. AGG_A, AGG_B and the DQ are driven low throughout, so the skew is the receiver's own and carries no crosstalk pattern. The model adds crosstalk from the channel's pulse responses.
 
 The two runs differ only in their receivers and loads, as listed below.
 
@@ -11,17 +11,17 @@ The two runs differ only in their receivers and loads, as listed below.
 | nominal | one pair | one, unshifted | cells/dqs_gate.sp held open |
 | seeds | one pair shared by all | one unshifted and one shifted copy per seed | open_gate_inputs, a copy of the gate's strobe inputs |
 
-In the nominal run force_open is tied high through 1 kohm, and clk4g, open_req, ph0 to ph2, rst and last_odd are tied low through 1 kohm each. A whole dqs_gate costs about thirty times a receiver, because of its flops, so the seed run loads each receiver with open_gate_inputs instead. It holds the five gates of dqs_gate that strobe and strobe_b drive (Xgs, Xgsb, Xoset, Xde, Xdo), at their sizes and at the levels they see while the gate is held open, with the slot muxes taken low. In both runs each gated output drives a 4-fin SLVT inverter (delay_line_input), which is the load that the gate's output NOR is sized for. It stands for the first stage of the delay line.
+In the nominal run force_open is tied high through 1 kohm, and clk4g, open_req, ph0 to ph2, rst and last_odd are tied low through 1 kohm each. The gate's outputs that the bench does not use (burst_start, short_burst and window, if the gate has it) are left on nets of their own. A whole dqs_gate costs about thirty times a receiver, because of its flops, so the seed run loads each receiver with open_gate_inputs instead. It holds the five gates of dqs_gate that strobe and strobe_b drive (Xgs, Xgsb, Xoset, Xde, Xdo), at their sizes and at the levels they see while the gate is held open, with the slot muxes taken low. In both runs each gated output drives a 4-fin SLVT inverter (delay_line_input), which is the load that the gate's output NOR is sized for. It stands for the first stage of the delay line.
 
 The unshifted receiver of the seed run must agree with the nominal run within 1 ps in each phase's delay and within 0.5 ps in skew, or the script fails. This holds the stand-in to the real gate, and it also covers the 33 receivers on one pad pair, which slowed the pad's slope by about 3.5% in a trial at tt without the gate (run folder runs/rx/try2, previous receiver). The skew hardly depends on that load. With the previous receiver at tt, seed 1 run alone beside the unshifted receiver (runs/rx/check1) gave -2.30 ps, and -2.31 ps with all 32 seeds on the pads.
 
-Every receiver also has an idle copy with its gate_open held low, on its own supply, which is at 0 V during the transient. After the transient that supply is raised, DQS_T is held at 0 V through 40 ohm, and DQS_C is swept from 0 to 200 mV through 40 ohm, as a released leg decays. The DQS_C level at which the copy's strobe falls is its idle offset.
+The idle offsets come from the DC deck, which holds the unshifted receiver and every seed with gate_open low, DQS_T at 0 V through 40 ohm and DQS_C swept from -100 to 250 mV through 40 ohm, as a released leg decays. The note on the idle offset describes it. The transient decks once carried these copies unpowered, which more than doubled their cost (note on the seed loop's cost).
 
 The instance lines are written from the port names of the dqs_rx and dqs_gate subcircuits, so a reordered port list needs no edit. The receiver's known ports are dqs_t, dqs_c, gate_open, strobe, strobe_b, vdd and vss, and the gate's are those of the architecture's block table. The receiver gets the real gate's gate_open in the nominal run and a 1 kohm tie to vdd in the seed run, so the measured edges never carry the idle offset. A port that the bench does not know, or a receiver without gate_open, fails the run. A dqs_rx that instantiates subcircuits also fails it, because kg_mismatch shifts only the devices of the subcircuit that it is given.
 
 ## 2 Mismatch
 
-Each seed N from 1 to 32 gets a copy of dqs_rx made by `kg_mismatch --seed N --subckt dqs_rx`, at 27 mV for one fin, renamed dqs_rx_sN. Every device of the receiver is shifted: bias, tails, pairs, mirrors, idle offset sources and switches, and output inverters. The draws are the same as kg_mismatch gives on the whole netlist, so a seed can be repeated in the lane with the same command. Each run folder keeps the shifts of every seed in seeds/shifts_N.txt.
+Each seed N from 1 to 32 gets a copy of dqs_rx made by `kg_mismatch --seed N --subckt dqs_rx`, at 27 mV for one fin, renamed dqs_rx_sN (benches/dqs_rx_seeds.sh). Every device of the receiver is shifted, which covers the bias, tails, pairs, mirrors, idle offset switches and their inverter, and the output inverters. The draws are the same as kg_mismatch gives on the whole netlist, so a seed can be repeated in the lane with the same command. Each run folder keeps the shifts of every seed in seeds/shifts_N.txt.
 
 ## 3 Measurement
 
@@ -33,25 +33,25 @@ A crossing counts again only after the signal has left a band around its thresho
 
 ## 4 Results
 
-All figures come from transistors, in the run folders runs/rx/final2/mismatch/tt, slow and fast, made with benches/dqs_rx_mismatch.sh as it stands on the receiver of doc/notes/dqs_rx-results.md. The other cells were those of the last commit. Every run reached its stop time, every measure was found, and the unshifted receiver of the seed run agreed with the nominal run.
+All figures come from transistors, in the run folders runs/rx/final/mismatch/tt, slow and fast, made with benches/dqs_rx_mismatch.sh on the receiver of the note on the idle offset and the other cells of the last commit. Every run reached its stop time, every measure was found, and the unshifted receiver of the seed run agreed with the nominal run within 0.12 ps a phase.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| dqs_rx_skew_ps, worst of 32 seeds | 7.89 | 8.55 | 8.19 |
-| Worst seed | 23 | 5 | 23 |
-| Skew sigma over the seeds (ps) | 3.25 | 4.18 | 3.04 |
-| Skew mean over the seeds (ps) | -0.49 | -0.42 | -0.50 |
-| dqs_rx_skew_nominal_ps | 0.01 | 0.32 | -0.14 |
-| Pad to receiver output, rising outputs (ps) | 10.43 | 14.05 | 8.11 |
-| Pad to receiver output, falling outputs (ps) | 11.88 | 14.00 | 10.29 |
-| dqs_rx_delay_ps, the larger of the two | 11.88 | 14.05 | 10.29 |
-| dqs_rx_gated_delay_ps, pad to gated strobe | 17.67 | 22.53 | 14.65 |
-| dqs_rx_first_edge_lag_ps | 0.60 | 0.55 | 0.63 |
-| dqs_rx_idle_offset_mv, nominal | 65.5 | 79.9 | 59.7 |
-| dqs_rx_idle_offset_min_mv, smallest of 32 seeds | 36.2 | 44.0 | 29.2 |
-| CPU seconds of the whole script | 196 | 181 | 204 |
+| dqs_rx_skew_ps, worst of 32 seeds | 6.56 | 9.41 | 6.94 |
+| Worst seed | 11 | 16 | 23 |
+| Skew sigma over the seeds (ps) | 3.29 | 4.20 | 3.10 |
+| Skew mean over the seeds (ps) | 1.37 | 2.29 | 0.85 |
+| dqs_rx_skew_nominal_ps | 1.86 | 3.02 | 1.23 |
+| Pad to receiver output, rising outputs (ps) | 11.20 | 15.15 | 8.67 |
+| Pad to receiver output, falling outputs (ps) | 12.58 | 15.06 | 10.80 |
+| dqs_rx_delay_ps, the larger of the two | 12.58 | 15.15 | 10.80 |
+| dqs_rx_gated_delay_ps, pad to gated strobe | 18.51 | 23.77 | 15.30 |
+| dqs_rx_first_edge_lag_ps | 0.56 | 0.52 | 0.58 |
+| dqs_rx_idle_offset_mv, unshifted | 88.5 | 96.5 | 83.0 |
+| dqs_rx_idle_margin_mv | 44.5 | 27.9 | 46.4 |
+| CPU seconds of the whole script | 105 | 108 | 95 |
 
-The CPU times were taken with six or more ngspice runs of other work on the machine. The smallest idle offset still lies far above the 6.4 mV of crosstalk on a released leg, so every seed reads a released strobe high.
+The skew row (10 ps at every corner) is met, with 0.59 ps to spare at slow. The stage budget of 12 ps at tt and 15 ps at slow is missed by 0.58 and 0.15 ps, as it was by the previous receiver, which read 12.63, 15.22 and 10.84 ps on the same nominal run with two seeds (runs/rx/x/sp_t0 at tt, sp_t0_slow and sp_t0_fast), against 12.58, 15.15 and 10.80 ps for this one (sp_t17). The CPU times were taken on a shared machine, and the note on the seed loop's cost discusses them.
 
 ## 5 Previous receiver
 
@@ -69,4 +69,4 @@ The redesign answers this with a 48-fin input pair, resistor loads in the first 
 
 ## 6 Not run
 
-The doubled wire load (wire_scale = 2) was not run. The gate's devices carry no mismatch. No lane was run with the worst seed.
+The doubled wire load (wire_scale = 2) was not run. The gate's devices carry no mismatch. No lane was run with the worst seed. The copy of the gate's inputs follows cells/dqs_gate.sp of the last commit, and the seed loop was not run on the gate that is being changed.

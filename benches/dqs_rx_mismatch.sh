@@ -122,9 +122,9 @@ gate() {
         case $port in
         strobe|strobe_b|gstrobe|gstrobe_b|gate_open)
                    line+=" ${port}_0" ;;
-        clk4g|open_req|ph0|ph1|ph2|force_open|rst|last_odd)
+        clk4g|open_req|ph0|ph1|ph2|force_open|rst)
                    line+=" $port" ;;
-        burst_start|short_burst)
+        burst_start|short_burst|window)
                    line+=" ${port}_0" ;;
         vdd)       line+=" vdd_gate" ;;
         vss)       line+=" 0" ;;

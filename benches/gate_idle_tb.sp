@@ -8,6 +8,7 @@ dqs_rx and dqs_gate on a released strobe with crosstalk
 .include ../cells/pad_odt.sp
 .include ../cells/dqs_rx.sp
 .include ../cells/dqs_gate.sp
+.include burst_start_load.sp
 .include dram_driver.sp
 .include channel.sp
 
@@ -170,12 +171,12 @@ Xrx_plus    dqst_pad dqsc_pad gate_open_plus strobe_plus strobe_b_plus vdd 0 dqs
 Xrx_minus   dqst_pad dqsc_pad gate_open_minus strobe_minus strobe_b_minus vdd 0 dqs_rx
 Xrx_force   dqst_pad dqsc_pad gate_open_force strobe_force strobe_b_force vdd 0 dqs_rx
 
-Xgate_plus  strobe_plus strobe_b_plus clk4g open_req ph0 ph1 ph2 force_lo rst last_odd_plus
-+            gstrobe_plus gstrobe_b_plus gate_open_plus burst_start_plus short_burst_plus vdd 0 dqs_gate
-Xgate_minus strobe_minus strobe_b_minus clk4g open_req ph0 ph1 ph2 force_lo rst last_odd_minus
-+            gstrobe_minus gstrobe_b_minus gate_open_minus burst_start_minus short_burst_minus vdd 0 dqs_gate
-Xgate_force strobe_force strobe_b_force clk4g open_req ph0 ph1 ph2 force_hi rst last_odd_force
-+            gstrobe_force gstrobe_b_force gate_open_force burst_start_force short_burst_force vdd 0 dqs_gate
+Xgate_plus  strobe_plus strobe_b_plus clk4g open_req ph0 ph1 ph2 force_lo rst
++            gstrobe_plus gstrobe_b_plus gate_open_plus burst_start_plus short_burst_plus window_plus vdd 0 dqs_gate
+Xgate_minus strobe_minus strobe_b_minus clk4g open_req ph0 ph1 ph2 force_lo rst
++            gstrobe_minus gstrobe_b_minus gate_open_minus burst_start_minus short_burst_minus window_minus vdd 0 dqs_gate
+Xgate_force strobe_force strobe_b_force clk4g open_req ph0 ph1 ph2 force_hi rst
++            gstrobe_force gstrobe_b_force gate_open_force burst_start_force short_burst_force window_force vdd 0 dqs_gate
 
 * ============================================================================
 * Loads
@@ -203,7 +204,7 @@ Cod   odd_y      vss 1f
 Co1   odd1       vss 1f
 Co2   odd2       vss 1f
 Cgo   gate_open  vss 1f
-Cbs   burst_start vss 4f
+Xclr  burst_start vdd vss burst_start_load n=24
 Csb   short_burst vss 1f
 .ends gate_loads
 

@@ -149,8 +149,8 @@ Xpad_c      dqsc_pad code_hi vdd_rest 0        pad_odt
 
 Xdqs_rx     dqst_pad dqsc_pad gate_open strobe strobe_b vdd_strobe 0 dqs_rx
 
-Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 code_lo rst clk_odd
-+           gstrobe gstrobe_b gate_open burst_start short_burst vdd_strobe 0 dqs_gate
+Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 code_lo rst
++           gstrobe gstrobe_b gate_open burst_start short_burst window vdd_strobe 0 dqs_gate
 
 Xdelay      gstrobe gstrobe_b e0 e1 e2 e3 e4 e5 e6 o0 o1 o2 o3 o4 o5 o6
 +           clk_even clk_odd vdd_strobe 0 strobe_delay
@@ -176,6 +176,10 @@ Xdes_e      de_d clk_even burst_start ev0 ev1 ev2 ev3 vdd_dq 0 deser4
 Xdes_o      do_d clk_odd  burst_start od0 od1 od2 od3 vdd_dq 0 deser4
 
 Xword_clock do_done burst_start word_clk vdd_dq 0 word_clock
+
+* clear inputs of the other 21 deser4 and word_clock cells and the spine
+.include burst_start_load.sp
+Xclear      burst_start vdd_rest 0 burst_start_load n=21
 
 * Word FIFO inputs, one small inverter each as the next stage
 .subckt fifo_load a vdd vss

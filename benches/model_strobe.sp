@@ -9,6 +9,7 @@ model strobe, one gapped BL16 burst through channel, dqs_rx, dqs_gate and strobe
 .include dram_driver.sp
 .include channel.sp
 .include stand_in/sampler_clk_load.sp
+.include burst_start_load.sp
 
 * ----------------------------------------------------------------------------
 * Timing at the DRAM and at the gate
@@ -103,17 +104,18 @@ Rcode       low_src     code_lo 1k
 
 Xdqs_rx     dqst_pad dqsc_pad gate_open strobe strobe_b vdd_strobe 0 dqs_rx
 
-Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst clk_odd
-+           gstrobe gstrobe_b gate_open burst_start short_burst vdd_strobe 0 dqs_gate
+Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst
++           gstrobe gstrobe_b gate_open burst_start short_burst window vdd_strobe 0 dqs_gate
 
 Xdelay      gstrobe gstrobe_b code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 +           code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 +           clk_even clk_odd vdd_strobe 0 strobe_delay
 
-* burst_start, gate_open and short_burst wires to deser4, word_clock and logic
-Cburst      burst_start 0 {4f*cscale*wire_scale}
+* every deser4 and word_clock clear input of the byte, and the logic's wires
+Xclear      burst_start vdd_rest 0 burst_start_load n=24
 Cgate       gate_open   0 {1f*cscale*wire_scale}
 Cshort      short_burst 0 {1f*cscale*wire_scale}
+Cwindow     window      0 {1f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
 * Phase load as in the lane

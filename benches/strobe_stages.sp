@@ -8,6 +8,7 @@ strobe path stages, dqs_gate held open into strobe_delay at code 0
 .include ../cells/dqs_gate.sp
 .include ../cells/strobe_delay.sp
 .include stand_in/sampler_clk_load.sp
+.include burst_start_load.sp
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -58,15 +59,15 @@ Rcode     low_src     code_lo     1k
 * Strobe path as in the lane
 * ----------------------------------------------------------------------------
 
-Xdqs_gate  strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst clk_odd
-+          gstrobe gstrobe_b gate_open burst_start short_burst vdd vss dqs_gate
+Xdqs_gate  strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst
++          gstrobe gstrobe_b gate_open burst_start short_burst window vdd vss dqs_gate
 
 Xdelay     gstrobe gstrobe_b code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 +          code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 +          clk_even clk_odd vdd vss strobe_delay
 
-* burst_start and gate_open wires
-Cburst     burst_start vss {4f*cscale*wire_scale}
+* every clear input of the byte, and the gate_open wire
+Xclear     burst_start vdd vss burst_start_load n=24
 Cgate      gate_open   vss {1f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------

@@ -304,7 +304,7 @@ Xgsb  strobe   odd_closed  gstrobe_b vdd vss dqs_gate_nor2 wn=2 wp=4
 * count taps, one per leg so that both legs carry the same load
 Xtpe  gstrobe   tap_even   vdd vss dqs_gate_inv
 Xtpo  gstrobe_b count_cb   vdd vss dqs_gate_inv
-* count_cp clocks four flops
+* count_cp and count_cb clock two flops
 Xtpc  count_cb  count_cp   vdd vss dqs_gate_inv wn=2 wp=2
 
 * ----------------------------------------------------------------------------

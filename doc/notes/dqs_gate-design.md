@@ -2,13 +2,13 @@
 
 ## 1 Design
 
-The gate is static CMOS on SLVT devices. Every flop is a static master-slave flop with transmission gates and clocked feedback inverters, clocked on its rising input. Flops that act on the falling clk4g edge take the inverted clock `ckf`, and the others take `ckr`.
+The gate is static CMOS on SLVT devices. Its storage runs on shared clock buffers: `ckf` and `ckr` (4 fins each) give the true and complement clock of every element on clk4g, and each element takes its clock and any clear as a pair, so no flop carries clock or clear inverters of its own. A flop with a clear is a static master-slave pair with transmission gates, clocked feedback inverters, a NAND in the master and a NOR at the output (20 devices). A flop without a clear uses inverters there (16 devices), and a latch is one such half (8 devices). The cell holds 575 devices, 320 of them in 12 flops with a clear, 2 without and 6 latches.
 
-A request is sampled on the clk4g falling edge that follows its launch. The request flop and the first chain stage share that edge, and the first stage captures `open_req AND NOT req_seen`, so one request makes one 250 ps pulse. Seven more half-cycle stages carry the pulse, and stage k captures it at t_s + k*125 ps. For phase ph a 4:1 pass-gate mux on {ph2,ph1} selects the chain signal that stage ph would capture, with one mux for each clk4g edge, and ph0 picks the mux. The selected signal arms the slot. It is valid from one half-cycle before the slot edge to one half-cycle after it.
+A request is sampled on the clk4g falling edge that follows its launch. The request flop and the first chain flop share that edge, and the first flop captures `open_req AND NOT req_seen`, so one request makes one 250 ps pulse. Six latches of alternate phase carry the pulse, and stage k changes at t_s + k*125 ps, as a chain of half-cycle flops would. Every latch inverts, so the even taps (edge_b, pipe1, pipe3, pipe5) carry inverted levels and the odd taps true ones. For phase ph a two-level transmission-gate tree on ph1 and ph2 selects the signal that stage ph would take, with one tree for each clk4g edge, and ph0 picks the tree. The selected signal arms the slot. It is valid from one half-cycle before the slot edge to one half-cycle after it.
 
 The strobe-low check sits in the last clocked stage of the open path. For each clk4g edge a NOR4 of the clock, a copy of the clock delayed by five inverters, the inverted arm and the strobe gives a set pulse about five inverter delays wide after the slot edge, and only while the strobe is low. The pulse sets the gate latch directly, so the check is one clock-to-output delay ahead of the opening. A strobe that is still high in the window cancels the opening, and a strobe that falls inside the window opens the gate late. In slot 0 the arm is the request edge itself, so open_req must not rise inside the window that follows a falling clk4g edge.
 
-The gate is a NOR latch in which the clear wins. It is cleared by rst at once, and by the count of last_odd edges, the no-edge close and the time-out only while the strobe is low, so gate_open falls only with the strobe low. The circuits behind each function are listed below.
+The gate is a NOR latch in which the clear wins. It is cleared by rst at once, and by the count close, the no-edge close and the time-out only while the strobe is low, so gate_open falls only with the strobe low. The count and time-out counters are held clear while the gate is closed, through a slow chain from the latch. The circuits behind each function are listed below.
 
 | Function | Circuit |
 |---|---|
@@ -16,21 +16,22 @@ The gate is a NOR latch in which the clear wins. It is cleared by rst at once, a
 | gstrobe | NOR2 of strobe_b and gate_closed (4-fin PMOS, 2-fin NMOS) |
 | gstrobe_b | NOR2 of strobe and odd_closed (same size) |
 | odd_open | NOR latch set by strobe high while the gate is open, cleared by gate_closed |
-| close by count | 3-bit ripple counter on last_odd, then a flop that captures count 7 on the 8th edge, then two stacked inverters |
-| no-edge close | armed by the first last_odd edge, disarmed by the 8th, two flops with D high on opposite clk4g edges, held clear while the strobe is high and for about 45 ps after it falls (slow corner), the second edge firing through an AOI22 of flop and clock level |
+| count taps | 1-fin inverter on gstrobe_b, and a matching one on gstrobe |
+| close by count | 3-bit ripple counter on the rises of gstrobe_b, then a flop that captures count 7 on the eighth rise and drives the close gate |
+| no-edge close | armed while any count bit is set, disarmed by the eighth rise, two flops with D high on opposite clk4g edges, held clear while the strobe is high and for about 45 ps after it falls (slow corner), the second edge firing through an AOI22 of flop and clock level |
 | time-out | 4-bit ripple counter on clk4g edges of the slot polarity from slot + 250 ps, then a flop on the other edge that captures count 10 half a cycle later (21 half-cycles) |
 | close gate | A2O1A1I of the count and time-out requests, the no-edge request, the strobe and rst |
-| short_burst | NOR latch set by the time-out or the no-edge close, cleared by rst |
-| burst_start | latch AND NOT (latch delayed through five stacked and two plain inverters) |
-| counter clear | the latch, inverted through five stages, so the counters stay clear while the gate is closed |
+| short_burst | NOR latch set by the time-out or the no-edge close, cleared by rst or burst_start |
+| window | flop clocked by the latch rise, toggling, cleared by rst |
+| burst_start | NOR2 of latch_b and latch_b delayed through 110 kohm into a 4-fin MOS capacitor and an inverter, then a 4-fin and a 12-fin inverter |
 
-The no-edge close needs two clk4g edges after its clear is released, so a 125 ps strobe half-period can never fire it unless its low time stretches by more than the clear delay less the clock-to-fire delay (about 40 ps at the slow corner by estimate, and stretches of 20 and 30 ps were run). After the last edge of a short burst it fires between 125 and 250 ps after the clear is released, and gate_open falls 48 to 60 ps after the firing edge at the slow corner.
+The count runs on the gate's own gstrobe_b, ahead of strobe_delay, so the close comes a fixed time after the eighth rise at every delay code (note on the close counted at the gate). short_burst and window belong to one window each. short_burst is set at a close by the no-edge rule or the time-out and cleared by the next opening's burst_start, and window flips at every opening, so the logic samples both with that window's words and rst is needed only for training and reset.
+
+The no-edge close needs two clk4g edges after its clear is released, so a 125 ps strobe half-period can never fire it unless its low time stretches by more than the clear delay less the clock-to-fire delay (about 40 ps at the slow corner by estimate, and stretches of 20 and 30 ps were run on the earlier cell). After the last edge of a short burst it fires between 125 and 250 ps after the clear is released.
 
 ### 1.1 Known limitations
 
-The eighth last_odd edge must disarm the no-edge close before its second clk4g edge, which comes at least 125 ps plus the clear delay after the last strobe edge. A full burst therefore closes by count only while the odd path from gstrobe_b to last_odd is shorter than about 140 ps at the slow corner (an estimate from the clear delay and the count flop, not a run). With a longer odd path, which the present delay line reaches above about code 20 at the slow corner (an estimate from its delay table), a full burst is closed by the no-edge close before its last odd edge reaches the samplers and short_burst is set. The edges already in the delay line should still reach the samplers, because the close only ends the last high pulse of gstrobe_b, but this was not run. A second edge counter on gstrobe_b, which counts at the gate and not after the delay line, would remove this limit. A variant that also held the no-edge close off until last_odd had been high for a delay of its own closed a full burst by count with a 348 ps odd path at the slow corner. By estimate it would move the short burst's close in this testbench past the postamble at some strobe phases at the slow corner, so it was not kept and was not run on the testbench (note on the short-burst close).
-
-The time-out is clocked. After the faster opening it closes 2678 ps after gate_open rises at tt, so the testbench checks it against the slot edge instead. The close must come 40 to 150 ps after the 21st half-cycle edge, which tells that edge from the 20th and the 22nd at every corner.
+A 14-edge burst followed by a spurious strobe edge while the gate is still open is closed by the count without short_burst, as in problem 2.5. The time-out is clocked, so the testbench checks it against the slot edge, and the close must come 40 to 150 ps after the 21st half-cycle edge, which tells that edge from the 20th and the 22nd at every corner. The burst_start width rests on an ideal 110 kohm resistor with the passive spread of the corners (rscale).
 
 ## 2 Problems met
 
@@ -98,24 +99,46 @@ The opening path lost four gates and the time-out path none, so close less openi
 
 The first slow run of the final cell failed b_short, g_high and i_early on the check that last_odd stays low from 100 ps after the close (runs/gate/v2/slow_first_checks.log). last_odd follows the fall of gstrobe_b through the odd stand-in, about 75 ps at slow, so it was still falling at that point and no edge was involved. The last_odd check now starts 250 ps after the close, and gstrobe_b, which would carry any late edge first, is still checked from 100 ps.
 
+### 2.17 Close timed after the delay line
+
+Both closes were timed from last_odd, after strobe_delay, so a long odd path let the no-edge close cut a full burst and would have moved the count close past the postamble (design review, TR2). The close now counts the rises of gstrobe_b at the gate, which the note on the close counted at the gate describes.
+
+### 2.18 burst_start width over the corners
+
+With the byte's full clear load a gate chain could not keep the pulse 10 ps inside both bounds at every corner, and its rise came 30.4 ps after gate_open at tt. The pulse is now timed by a resistor into a MOS capacitor from latch_b, as the note on the burst_start width describes.
+
+### 2.19 Phase clock pulse at a code change
+
+In the testbench the delay code moves from 0 to 127 while the gated strobes rest low, and strobe_delay then put a full-swing pulse of about 200 ps on clk_even and on clk_odd at the slow corner (runs/tb2/slow, transistors). The gate is not involved. The testbench changes the code after the close of one burst and before the preamble of the next, and keeps its clock checks clear of that pulse. In the slice such a pulse would clock every sampler and move the deser4 and word_clock counters, which the next burst_start clears. It is reported for strobe_delay.
+
 ## 3 Runs
 
-Each figure below comes from transistors, dqs_gate_tb.sp run to its end through benches/ngrun.sh on the trapezoidal method, the sparse solver and a 2 ps ceiling, with the gate netlist included on its own (run folders runs/gate/v2/final_tt, final_slow and final_fast). Every case (a_ph0, a_ph5, b_short, e_late, d_high, c_none, f_force, g_high, i_early) passed at all three corners. The CPU times were taken on a machine shared with other runs.
+Each figure below comes from transistors, dqs_gate_tb.sp run through `signoff sim signoff/read_slice.toml dqs_gate` at each corner on the trapezoidal method, the sparse solver and a 2 ps ceiling, with cells/dqs_gate.sp and cells/strobe_delay.sp of this tree (run folder build/signoff/read_slice.sim.dqs_gate/spec, whose logs are kept in runs/so_logs). Every case (a_ph0, i_early, full_code0, b_short, short_code0, a_ph5, sb_clear, full_code127, d_high, f_force, e_late, g_high, short_code127, c_none, window) passed at all three corners. The decision time is the sampler's at 2 mV of the worse sign at that corner (44.7, 58.4 and 34.7 ps, note on the sampler results). The CPU times were taken on a machine shared with other runs.
+
+The table below gives the figures of the three runs.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| gate_check_to_open_ps, worst over the opening cases (ps) | 39.9 | 53.5 | 30.8 |
-| opening after a falling slot edge, ph = 0, 4, 6 (ps) | 34.2 | 45.6 to 45.7 | 26.6 to 26.7 |
-| opening after a rising slot edge, ph = 1, 3, 5 (ps) | 39.9 | 53.2 to 53.5 | 30.8 |
-| close after the 8th last_odd edge (ps) | 83.2 to 83.9 | 114.1 | 63.7 to 64.3 |
-| close after the last strobe edge, 14 edges (ps) | 278.6 | 290.5 | 270.6 |
-| close after the 7th last_odd edge, 14 edges (ps) | 224.7 | 215.4 | 231.0 |
-| time-out close after the slot edge, no strobe (ps) | 2718 | 2750 | 2697 |
-| time-out close after opening, no strobe (ps) | 2678 | 2697 | 2667 |
-| burst_start width (ps) | 56.1 to 57.3 | 78.0 to 78.2 | 42.4 to 43.7 |
-| opening shift, launch 40 ps against 0 ps (ps) | 0.03 | 0.10 | 0.05 |
-| supply current during the burst (uA) | 117.8 | 116.0 | 129.2 |
-| supply current while idle, clk4g running (uA) | 50.1 | 55.2 | 51.2 |
-| CPU time of the testbench (s) | 683 | 806 | 787 |
+| gate_cases_failed | 0 | 0 | 0 |
+| gate_check_to_open_ps, latest opening after its slot edge (ps) | 41.1 | 56.0 | 31.2 |
+| opening after a falling slot edge, slots 0 and 2 (ps) | 35.4 | 48.3 | 27.1 |
+| opening after a rising slot edge, slots 3 and 5 (ps) | 41.1 | 56.0 | 31.2 |
+| gate_close_ps, eighth gstrobe_b rise to gate_open fall (ps) | 61.9 | 84.0 | 47.7 |
+| last odd clock high at the sampler pins, code 0 / code 127 (ps) | 100.5 / 94.7 | 136.2 / 126.4 | 77.9 / 74.7 |
+| odd_high_margin_ps, shortest last odd clock high less the decision (ps) | 50.0 | 68.0 | 40.0 |
+| no-edge close after the last strobe edge, 14 edges, r2 (code 0) / r5 (code 127) (ps) | 277.7 / 287.7 | 290.4 / 302.9 | 269.4 / 277.7 |
+| postamble_margin_ps, release less the latest close (ps) | 87.1 | 72.0 | 97.2 |
+| time-out close after the slot edge (ps) | 2712 | 2742 | 2693 |
+| burst_start width, range over the five openings (ps) | 59.9 to 61.1 | 63.3 to 65.1 | 55.9 to 56.8 |
+| burst_start_margin_ps, nearest bound (ps) | 18.9 | 14.9 | 15.9 |
+| opening shift, launch 40 ps late against on time (ps) | -0.24 | -0.42 | -0.12 |
+| supply current, full burst with the delay line and loads (uA) | 261.8 | 266.6 | 269.8 |
+| supply current while idle, clk4g running (uA) | 46.0 | 53.0 | 49.3 |
+| time points | 9625 | 9625 | 9625 |
+| ngspice transient CPU time (s) | 302 | 340 | 318 |
 
-The opening from a rising slot edge is slower by the inverter that makes the odd window. A strobe that falls 67 ps after the slot edge (d_high) cancels the opening at every corner. The 14-edge cases close at one strobe phase only, and the latest phase at the slow corner is covered in the note on the short-burst close. The burst_start width leaves about 2 ps to the 80 ps bound of the testbench at slow and about 2 ps to its 40 ps bound at fast, as before.
+The last odd clock is 3 to 10 ps shorter at code 127 than at code 0 because of the duty-cycle distortion of strobe_delay, and both codes keep it high well past the decision time. Slots 0, 2, 3 and 5 open and slot 4 is cancelled, while slots 1, 6 and 7 were not run (the previous testbench opened slot 1 as well). The two 14-edge reads close at different times because their strobes sit at different phases of clk4g, not because of the code. The testbench printed 5.04, 5.68 and 5.30 CPU minutes (cpu_minutes of block_bench.sh) at tt, slow and fast, against the 4 CPU minutes a corner that the architecture, section 4, allows, for the reasons in section 4 below. A first slow run of the same circuit printed 6.37 on a busier machine.
+
+## 4 Testbench cost
+
+The testbench holds 1,127 devices, of which strobe_delay holds 516, the gate 575 and the loads 36, and every window runs with the delay line in place. At the 2 ps ceiling its 16.5 ns take about 9,600 time points at 3.5 Newton iterations each. The four reads that need the delay line (full and 14-edge bursts at codes 0 and 127) take about 11 ns of the run, which alone costs about 3.5 CPU minutes at tt. The 4-minute line is therefore not met. It would need the cases without the delay line in a second deck of their own, which block_bench.sh does not run, or a coarser step ceiling, which the lane stopped on at the fast corner (note on the lane time step). The old testbench cost 8.4 to 9.2 CPU minutes a corner in the CI run named in the README.

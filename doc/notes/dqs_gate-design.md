@@ -122,7 +122,7 @@ The table below gives the figures of the three runs.
 | gate_cases_failed | 0 | 0 | 0 |
 | gate_check_to_open_ps, latest opening after its slot edge (ps) | 41.1 | 56.0 | 31.2 |
 | opening after a falling slot edge, slots 0 and 2 (ps) | 35.4 | 48.3 | 27.1 |
-| opening after a rising slot edge, slots 3 and 5 (ps) | 41.1 | 56.0 | 31.2 |
+| opening after a rising slot edge, slots 1, 3 and 5 (ps) | 41.1 | 56.0 | 31.2 |
 | gate_close_ps, eighth gstrobe_b rise to gate_open fall (ps) | 61.9 | 84.0 | 47.7 |
 | last odd clock high at the sampler pins, code 0 / code 127 (ps) | 100.5 / 94.7 | 136.2 / 126.4 | 77.9 / 74.7 |
 | odd_high_margin_ps, shortest last odd clock high less the decision (ps) | 50.0 | 68.0 | 40.0 |
@@ -134,11 +134,11 @@ The table below gives the figures of the three runs.
 | opening shift, launch 40 ps late against on time (ps) | -0.24 | -0.42 | -0.12 |
 | supply current, full burst with the delay line and loads (uA) | 261.8 | 266.6 | 269.8 |
 | supply current while idle, clk4g running (uA) | 46.0 | 53.0 | 49.3 |
-| time points | 9625 | 9625 | 9625 |
-| ngspice transient CPU time (s) | 302 | 340 | 318 |
+| time points | 9624 | 9624 | 9624 |
+| ngspice transient CPU time (s) | 358 | 318 | 280 |
 
-The last odd clock is 3 to 10 ps shorter at code 127 than at code 0 because of the duty-cycle distortion of strobe_delay, and both codes keep it high well past the decision time. Slots 0, 2, 3 and 5 open and slot 4 is cancelled, while slots 1, 6 and 7 were not run (the previous testbench opened slot 1 as well). The two 14-edge reads close at different times because their strobes sit at different phases of clk4g, not because of the code. The testbench printed 5.04, 5.68 and 5.30 CPU minutes (cpu_minutes of block_bench.sh) at tt, slow and fast, against the 4 CPU minutes a corner that the architecture, section 4, allows, for the reasons in section 4 below. A first slow run of the same circuit printed 6.37 on a busier machine.
+The last odd clock is 3 to 10 ps shorter at code 127 than at code 0 because of the duty-cycle distortion of strobe_delay, and both codes keep it high well past the decision time. Slots 0, 1, 2, 3 and 5 open and slot 4 is cancelled, while slots 6 and 7 were not run. The late launch (r5, slot 1) is compared with r3 (slot 5), because slots 3 and 5 launched on time gave the same opening delay within 0.01 ps. The two 14-edge reads close at different times because their strobes sit at different phases of clk4g, not because of the code. The testbench printed 5.98, 5.30 and 4.68 CPU minutes (cpu_minutes of block_bench.sh) at tt, slow and fast, against the 4 CPU minutes a corner that the architecture, section 4, allows, for the reasons in section 4 below. Earlier runs of the same circuit with slot 5 in place of slot 1 for r5 printed 5.04 at tt, 5.68 and 6.37 at slow and 5.30 at fast, so the figure moves by about 20% with the load on the machine.
 
 ## 4 Testbench cost
 
-The testbench holds 1,127 devices, of which strobe_delay holds 516, the gate 575 and the loads 36, and every window runs with the delay line in place. At the 2 ps ceiling its 16.5 ns take about 9,600 time points at 3.5 Newton iterations each. The four reads that need the delay line (full and 14-edge bursts at codes 0 and 127) take about 11 ns of the run, which alone costs about 3.5 CPU minutes at tt. The 4-minute line is therefore not met. It would need the cases without the delay line in a second deck of their own, which block_bench.sh does not run, or a coarser step ceiling, which the lane stopped on at the fast corner (note on the lane time step). The old testbench cost 8.4 to 9.2 CPU minutes a corner in the CI run named in the README.
+The testbench holds 1,127 devices, of which strobe_delay holds 516, the gate 575 and the loads 36, and every window runs with the delay line in place. At the 2 ps ceiling its 16.5 ns take about 9,600 time points at 3.5 Newton iterations each. The four reads that need the delay line (full and 14-edge bursts at codes 0 and 127) take about 11 of its 16.5 ns and so about two thirds of its CPU time, 3.1 to 4.0 CPU minutes a corner in the runs above. The 4-minute line is therefore not met. It would need the cases without the delay line in a second deck of their own, which block_bench.sh does not run, or a coarser step ceiling, which the lane stopped on at the fast corner (note on the lane time step). The old testbench cost 8.4 to 9.2 CPU minutes a corner in the CI run named in the README.

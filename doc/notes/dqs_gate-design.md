@@ -137,7 +137,7 @@ The table below gives the figures of the three runs.
 | time points | 9624 | 9624 | 9624 |
 | ngspice transient CPU time (s) | 358 | 318 | 280 |
 
-The last odd clock is 3 to 10 ps shorter at code 127 than at code 0 because of the duty-cycle distortion of strobe_delay, and both codes keep it high well past the decision time. Slots 0, 1, 2, 3 and 5 open and slot 4 is cancelled, while slots 6 and 7 were not run. The late launch (r5, slot 1) is compared with r3 (slot 5), because slots 3 and 5 launched on time gave the same opening delay within 0.01 ps. The two 14-edge reads close at different times because their strobes sit at different phases of clk4g, not because of the code. The testbench printed 5.98, 5.30 and 4.68 CPU minutes (cpu_minutes of block_bench.sh) at tt, slow and fast, against the 4 CPU minutes a corner that the architecture, section 4, allows, for the reasons in section 4 below. Earlier runs of the same circuit with slot 5 in place of slot 1 for r5 printed 5.04 at tt, 5.68 and 6.37 at slow and 5.30 at fast, so the figure moves by about 20% with the load on the machine.
+The last odd clock is 3 to 10 ps shorter at code 127 than at code 0 because of the duty-cycle distortion of strobe_delay, and both codes keep it high well past the decision time. Slots 0, 1, 2, 3 and 5 open and slot 4 is cancelled, while slots 6 and 7 were not run. The late launch (r5, slot 1) is compared with r3 (slot 5), because slots 3 and 5 launched on time gave the same opening delay within 0.01 ps. The two 14-edge reads close at different times because their strobes sit at different phases of clk4g, not because of the code. The testbench printed 5.98, 5.30 and 4.68 CPU minutes (cpu_minutes of block_bench.sh) at tt, slow and fast, and 5.39 at tt with the same figures once five unused measurement lines were taken out of the deck, against the 4 CPU minutes a corner that the architecture, section 4, allows, for the reasons in section 4 below. Earlier runs of the same circuit with slot 5 in place of slot 1 for r5 printed 5.04 at tt, 5.68 and 6.37 at slow and 5.30 at fast, so the figure moves by about 20% with the load on the machine.
 
 ## 4 Testbench cost
 

@@ -81,7 +81,7 @@ gate() {
         case $port in
         strobe|strobe_b|gstrobe|gstrobe_b|gate_open)
                    line+=" ${port}_$k" ;;
-        clk4g|open_req|ph0|ph1|ph2|force_open|rst|last_odd)
+        clk4g|open_req|ph0|ph1|ph2|force_open|rst)
                    line+=" $port" ;;
         burst_start|short_burst|window)
                    line+=" ${port}_gate" ;;

@@ -2,7 +2,7 @@
 # bench.mk   Bench helpers
 # ----------------------------------------------------------------------------
 
-.PHONY: params gate-band
+.PHONY: params gate-band gate-bench
 
 # Parameter file of one corner from a blocks run, recorded as the logic
 # bench's input in tests/cases/model/params_CORNER.txt
@@ -12,3 +12,7 @@ params: tools
 # Gate band outside signoff at one corner and KG_TEMP, in runs/gate/CORNER
 gate-band: tools
 	benches/read_slice.sh gate
+
+# The gate testbench is generated, and make test fails if the two differ
+gate-bench:
+	python3 tools/dqs_gate_tb.py benches/dqs_gate_tb.sp

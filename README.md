@@ -106,7 +106,7 @@ make lane                  # trains on the model at tt, then runs the transistor
 benches/logic_bench.sh     # logic bench on the model and the Icarus reset test
 ```
 
-The lane takes about 20 to 25 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, which also writes the corner's model parameter file and trains on it, `benches/read_slice.sh gate` the gate band bench (`KG_TEMP` sets its temperature outside signoff), `benches/read_slice.sh stand_in` the stand-in match bench and `benches/sampler_mismatch.sh` the sampler over 32 mismatch seeds. `build/bin/kg_train --params tests/cases/model/params_slow.txt --out CODES` trains the logic on a recorded parameter file, and `build/bin/kg_model margin|band|eye|scan` prints the model's figures. `KG_CORNER=slow make sweep` repeats the recorded code sweep of the previous lane (`benches/code_sweep.sh slow pick` writes its code table, which the lane reads only when KG_CODES names it), and `make crossed` runs block benches at the crossed corners. CI (.ci/run) installs what it needs, builds the tools and the Verilated logic, runs `make test` and then `signoff run` on every configuration in signoff/.
+The lane takes about 20 to 25 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, which also writes the corner's model parameter file and trains on it, `benches/read_slice.sh gate` the gate band bench (`KG_TEMP` sets its temperature outside signoff), `benches/read_slice.sh stand_in` the stand-in match bench and `benches/sampler_mismatch.sh` the sampler over 32 mismatch seeds. `build/bin/kg_train --params tests/cases/model/params_slow.txt --out CODES` trains the logic on a recorded parameter file, and `build/bin/kg_model margin|band|eye|scan` prints the model's figures. `KG_CORNER=slow make sweep` repeats the recorded code sweep of the previous lane (`benches/code_sweep.sh slow pick` writes its code table, which the lane reads only when KG_CODES names it), and `make crossed` runs block benches at the crossed corners. The gate testbench (benches/dqs_gate_tb.sp) is written by tools/dqs_gate_tb.py. It is changed in the generator and rewritten with `make gate-bench`, and `make test` fails if the committed deck differs from what the generator writes. CI (.ci/run) installs what it needs, builds the tools and the Verilated logic, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Files
 
@@ -121,4 +121,4 @@ The repository is laid out by what each file is.
 | tests/ | own test inputs (tests/cases), including the recorded model parameter files, and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
-| tools/ | plot generators |
+| tools/ | plot generators and the generator of the gate testbench |

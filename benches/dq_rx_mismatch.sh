@@ -77,7 +77,7 @@ run_seed() {
     "$bin/kg_mismatch" --seed "$seed" --sigma-mv "$sigma_mv" --list "$run/shifts.txt" \
         --subckt dq_rx --subckt sampler "$dir/slice_cells.spice" "$run/slice_cells.spice" > "$run/mismatch.out" 2>&1 \
         || { echo "seed $seed: no mismatched netlist" > "$run/failed"; return; }
-    cat "$dir/dq_rx_nominal.spice" >> "$run/slice_cells.spice"
+    echo "* no gain copies in a seed run" > "$run/gain_copies.spice"
     echo ".param seed=$seed fixed_code=-1" > "$run/seed.spice"
     cp "$deck" "$run/dq_rx_mismatch.sp"
     "$root/benches/ngrun.sh" "$corner" "$run/dq_rx_mismatch.sp" "$run" > "$run/ngrun.out" 2>&1 \
@@ -92,6 +92,12 @@ run_range() {
     rm -rf "$run"
     mkdir -p "$run"
     cat "$dir/slice_cells.spice" "$dir/dq_rx_nominal.spice" > "$run/slice_cells.spice"
+    cat > "$run/gain_copies.spice" <<'COPIES'
+Vg_hi    g_hi   ref0   10m
+Vg_lo    g_lo   ref0   -10m
+Xg_hi    g_hi ref0 0 gp_hi gn_hi vdd 0 dq_rx_nominal
+Xg_lo    g_lo ref0 0 gp_lo gn_lo vdd 0 dq_rx_nominal
+COPIES
     echo ".param seed=$range_seed fixed_code=$code" > "$run/seed.spice"
     cp "$deck" "$run/dq_rx_mismatch.sp"
     "$root/benches/ngrun.sh" "$corner" "$run/dq_rx_mismatch.sp" "$run" > "$run/ngrun.out" 2>&1 \
@@ -115,7 +121,7 @@ wait
 table=$dir/seeds.txt
 residuals=$dir/residual.txt
 raws=$dir/raw_sampler.txt
-printf '# seed code raw_mv residual_mv gain (%s, %s mV for one fin, offsets at the pad)\n' \
+printf '# seed code raw_mv residual_mv (%s, %s mV for one fin, offsets at the pad)\n' \
     "$corner" "$sigma_mv" > "$table"
 echo "# seed residual_mv" > "$residuals"
 echo "# seed raw_at_sampler_mv" > "$raws"
@@ -137,9 +143,12 @@ for code in $range_codes; do
     grep -qx 'mismatch PASS' "$log" || fail "trim range at code $code failed its checks, see $log"
     result=$(grep -E '^mismatch_result ' "$log" || true)
     line=$(grep -E '^mismatch_range ' "$log" || true)
-    [[ $result =~ ^mismatch_result\ code\ $code\ raw_mv\ $number\ residual_mv\ $number\ gain\ ($number)$ ]] \
+    gain_line=$(grep -E '^mismatch_gain ' "$log" || true)
+    [[ $result =~ ^mismatch_result\ code\ $code\ raw_mv\ $number\ residual_mv\ $number$ ]] \
         || fail "trim range at code $code: unreadable result line in $log"
-    gain=${BASH_REMATCH[5]}
+    [[ $gain_line =~ ^mismatch_gain\ ($number)$ ]] \
+        || fail "trim range at code $code: unreadable gain line in $log"
+    gain=${BASH_REMATCH[1]}
     [[ $line =~ ^mismatch_range\ code\ $code\ pad_mv\ ($number)\ sampler_mv\ ($number)$ ]] \
         || fail "trim range at code $code: unreadable range line in $log"
     pad=${BASH_REMATCH[1]} out=${BASH_REMATCH[4]}
@@ -158,6 +167,14 @@ range_line=$(awk '!/^#/ { pad[$1] = $2; out[$1] = $3; gain = $4 }
         printf "%.4f %.4f %.2f %.2f %.2f %.2f\n", low, low * gain, pad[0], pad[63], out[0], out[63]
     }' "$ranges") || fail "trim range ends in $ranges are missing or on the wrong side of Vref"
 read -r range_pad_mv trim_range_mv pad_low pad_high out_low out_high <<< "$range_line"
+
+# Both range runs hold the same unshifted copies, so their gains must agree
+gain=$(awk '!/^#/ { g[++n] = $4 }
+    END {
+        if (n != 2 || g[1] <= 0 || g[2] <= 0) exit 1
+        if (g[1] > 1.001 * g[2] || g[2] > 1.001 * g[1]) exit 1
+        printf "%.5f\n", (g[1] + g[2]) / 2
+    }' "$ranges") || fail "the gains of the two trim range runs in $ranges are missing or disagree"
 for seed in $(seq 1 $seeds); do
     run=$dir/seed_$(printf '%02d' "$seed")
     log=$run/dq_rx_mismatch.log
@@ -174,16 +191,16 @@ for seed in $(seq 1 $seeds); do
     fi
     result=$(grep -E '^mismatch_result ' "$log" || true)
     if [ "$(printf '%s\n' "$result" | grep -c .)" -ne 1 ] \
-        || ! [[ $result =~ ^mismatch_result\ code\ ([0-9]+)\ raw_mv\ ($number)\ residual_mv\ ($number)\ gain\ ($number)$ ]]; then
+        || ! [[ $result =~ ^mismatch_result\ code\ ([0-9]+)\ raw_mv\ ($number)\ residual_mv\ ($number)$ ]]; then
         echo "dq_rx_mismatch: seed $seed: unreadable result line in $log" >&2
         failed=$((failed + 1))
         continue
     fi
-    code=${BASH_REMATCH[1]} raw=${BASH_REMATCH[2]} residual=${BASH_REMATCH[5]} gain=${BASH_REMATCH[8]}
+    code=${BASH_REMATCH[1]} raw=${BASH_REMATCH[2]} residual=${BASH_REMATCH[5]}
     grep -E '^mismatch (raw|residual) .* end of its search range' "$log" \
         | sed "s/^mismatch/dq_rx_mismatch: seed $seed:/" >&2 || true
 
-    echo "$seed $code $raw $residual $gain" >> "$table"
+    echo "$seed $code $raw $residual" >> "$table"
     echo "$seed $residual" >> "$residuals"
     awk -v s="$seed" -v r="$raw" -v g="$gain" 'BEGIN { printf "%s %.4f\n", s, r * g }' >> "$raws"
     done_seeds=$((done_seeds + 1))
@@ -215,11 +232,11 @@ cat "$dir/raw_summary.txt" >&2
 sigma=$(sed -nE 's/.* sigma ([-+0-9.eE]+),.*/\1/p' "$dir/raw_summary.txt")
 [[ $sigma =~ ^$number$ ]] || fail "no sigma in $dir/raw_summary.txt"
 
-awk -v sigma="$sigma" -v range="$trim_range_mv" '!/^#/ {
+awk -v sigma="$sigma" -v range="$trim_range_mv" -v gain="$gain" '!/^#/ {
         if (n == 0 || $2 < low) low = $2
         if (n == 0 || $2 > high) high = $2
         if ($2 == 0 || $2 == 63) ends++
-        gain += $5; n++
+        n++
     }
     END {
         if (n == 0 || sigma <= 0) exit 1
@@ -229,7 +246,7 @@ awk -v sigma="$sigma" -v range="$trim_range_mv" '!/^#/ {
         printf "dq_rx_offset_sigma_mv = %.2f\n", sigma
         printf "dq_rx_trim_range_mv = %.2f\n", range
         printf "dq_rx_trim_ratio = %.2f\n", range / sigma
-        printf "dq_rx_gain_dc = %.3f\n", gain / n
+        printf "dq_rx_gain_dc = %.3f\n", gain
     }' "$table" || fail "no trim codes or offset sigma to report"
 
 {

@@ -215,12 +215,11 @@ Cld      done_b 0      {0.15f*cscale}
 * Gain of the unshifted dq_rx
 * ----------------------------------------------------------------------------
 * Two unshifted copies at 10 mV above and below Vref give the small-signal
-* gain that refers the raw offset to the sampler input. Their outputs carry
-* no DC load in the slice, so they are left open.
-Vg_hi    g_hi   ref0   10m
-Vg_lo    g_lo   ref0   -10m
-Xg_hi    g_hi ref0 0 gp_hi gn_hi vdd 0 dq_rx_nominal
-Xg_lo    g_lo ref0 0 gp_lo gn_lo vdd 0 dq_rx_nominal
+* gain that refers the raw offset to the sampler input. Only the trim range
+* runs place them, because the gain is the same in every seed, and the seed
+* runs get an empty gain_copies.spice. Their outputs carry no DC load in the
+* slice, so they are left open.
+.include gain_copies.spice
 
 .control
 set num_threads=1
@@ -384,18 +383,23 @@ end
 let kraw_mv = kraw/1m
 let kresidual_mv = kresidual/1m
 echo mismatch known code $&kcode_got raw_mv $&kraw_mv residual_mv $&kresidual_mv
-let ghi = 0
-let glo = 0
-let gdh = v(gp_hi) - v(gn_hi)
-meas tran ghi find gdh at=$&tres
-let gdl = v(gp_lo) - v(gn_lo)
-meas tran glo find gdl at=$&tres
-let gain = (ghi - glo)/20m
-if gain < 0.2
-  echo mismatch FAIL gain of the unshifted dq_rx reads $&gain
-  let fails = fails + 1
+echo mismatch_result code $&code raw_mv $&raw_mv residual_mv $&residual_mv
+
+* gain of the unshifted copies, trim range runs only
+if search_c = 0
+  let ghi = 0
+  let glo = 0
+  let gdh = v(gp_hi) - v(gn_hi)
+  meas tran ghi find gdh at=$&tres
+  let gdl = v(gp_lo) - v(gn_lo)
+  meas tran glo find gdl at=$&tres
+  let gain = (ghi - glo)/20m
+  if gain < 0.2
+    echo mismatch FAIL gain of the unshifted dq_rx reads $&gain
+    let fails = fails + 1
+  end
+  echo mismatch_gain $&gain
 end
-echo mismatch_result code $&code raw_mv $&raw_mv residual_mv $&residual_mv gain $&gain
 
 * offset at the sampler input, outp - outn over the cycle after the search
 if search_c = 0

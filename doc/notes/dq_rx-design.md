@@ -35,7 +35,7 @@ The slope ratio reads below the DC gain because the stages' time constants round
 
 ## 3 Offset trim with the sampler
 
-benches/dq_rx_mismatch.sh runs 32 fixed seeds at one corner with 27 mV of threshold mismatch for one fin on every device of dq_rx and of the sampler. Each seed searches the raw offset at the pad with dq_rx's cal low (from 64 mV down to 2 mV), then the sampler's 6-bit trim with dq_rx's cal high, then the residual offset at the pad at the code found (from 4 mV down to 0.125 mV), one decision a cycle on the capture latch. An ideal comparator with a known offset runs the same search logic in every seed. The offset at the sampler input is the raw pad offset times the DC gain of an unshifted dq_rx in the same deck, and its spread is compared with the trim range that the same bench measures at that corner, with the unshifted cells held at codes 0 and 63 (sampler-trim-coverage.md). The figures below come from transistors, with the sampler's doubled trim and 8-fin latch PMOS and the 800 ohm first-stage loads (run folders runs/sampler2/mm/CORNER). The blocks bench prints the same figures on every run.
+benches/dq_rx_mismatch.sh runs 32 fixed seeds at one corner with 27 mV of threshold mismatch for one fin on every device of dq_rx and of the sampler. Each seed searches the raw offset at the pad with dq_rx's cal low (from 64 mV down to 2 mV), then the sampler's 6-bit trim with dq_rx's cal high, then the residual offset at the pad at the code found (from 4 mV down to 0.125 mV), one decision a cycle on the capture latch. An ideal comparator with a known offset runs the same search logic in every seed. The offset at the sampler input is the raw pad offset times the DC gain of an unshifted dq_rx, which the two trim range runs measure on their own copies (both must agree within 0.1%), and its spread is compared with the trim range that the same bench measures at that corner, with the unshifted cells held at codes 0 and 63 (sampler-trim-coverage.md). The figures below come from transistors, with the sampler's doubled trim and 8-fin latch PMOS and the 800 ohm first-stage loads (run folders runs/sampler2/mm/CORNER). The blocks bench prints the same figures on every run.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|

@@ -37,9 +37,10 @@ Each candidate was first run in a step deck (run folder runs/design, the recorde
 | G1, one stage between the first and second on a constant-gm bias, 64-fin pair, 6 kohm sources, 8 kohm loads, 4 fF removed | 20.0 / 20.9 | | 1.077 / 3.078 | delay short, gain low at slow |
 | G2, as G1 with 7 kohm sources, 12 kohm loads and two thirds of the bias current | 31.7 / 33.0 | | 1.084 / 3.897 | gain low at slow, high at fast |
 | G3, as G1 with a bias transistor ratio of 2, 8.5 kohm sources and 12 kohm loads | 32.6 / 35.1 | | 1.141 / 3.320 | -106 mV at slow with the pad 250 mV below Vref |
+| F12, one stage between the first and second, 64-fin pair, 6.5 kohm sources, 10 kohm loads, 4-fin tail, 4 fF removed | 25.9 / 28.1 | | 1.259 / 3.475 | -119 mV at slow with the pad 250 mV below Vref |
 | D1 to D3, two stages with NMOS diode loads | 15.4 to 27.8 | | 0.72 to 0.85 / 2.05 to 3.73 | gain too low at slow |
 
-In the trim range runs the cells are held at codes 0 and 63 and the pad is searched until the sampler balances. The sampler's trim reaches about -131 / +126 mV at its input at slow, so dq_rx must drive outp - outn that far. B6n stopped at -64 / +84 mV with the pad 260 mV either side of Vref (runs/new/mm_slow), B9n at -77 / +99 mV (runs/new/mm9_slow) and F1 at -114 / +125 mV (runs/new/mmF1_slow), so the loop failed. G3 was not run in the loop, but the step deck's copy with the pad 250 mV below Vref gives -106 mV at slow, so it would fail the same way.
+In the trim range runs the cells are held at codes 0 and 63 and the pad is searched until the sampler balances. The sampler's trim reaches about -131 / +126 mV at its input at slow, so dq_rx must drive outp - outn that far. B6n stopped at -64 / +84 mV with the pad 260 mV either side of Vref (runs/new/mm_slow), B9n at -77 / +99 mV (runs/new/mm9_slow) and F1 at -114 / +125 mV (runs/new/mmF1_slow), so the loop failed. G3 and F12 were not run in the loop, but the step deck's copy with the pad 250 mV below Vref gives -106 and -119 mV at slow, so they would fail the same way. F12 keeps the first stage's delay (9.1 ps at slow) and the slice's gain within 1.2 times at every corner, and it still loses 11% in its own stage and 12% in the second stage at that swing (operating point in runs/design/op, transistors).
 
 ## 4 Cause
 
@@ -49,6 +50,8 @@ A degenerated PMOS pair with resistor loads has a gain of RL / (RS + 1/gm), and 
 
 The shared first stage limits the negative swing. With the pad 250 mV below Vref its differential output reaches 153 mV at slow, against 303 mV on the positive side (operating point in runs/design/op, transistors). The base second stage turns that into -136 mV, just past the -131 mV that code 0 needs. Every added stage compressed it further, so the trim range at slow cannot be measured and the combined offset loop fails. F1 also loads the first stage with 256 fins, which moves its delay from 9.1 to 13.5 ps at slow, so that stage no longer sees the load of dqs_rx's first stage.
 
+At slow the two limits meet. The trim ratio there is 5.01 (124.18 mV over 24.78 mV rms, runs/final/mm_slow). Of the 24.78 mV, dq_rx's part is estimated at 8.7 mV (5.5 mV rms for each 48-fin pair, referred through the measured stage gains of 1.36 and 0.94), so the sampler's own is about 23 mV, and any added stage offset must be paid for by a lower gain. With the offset of F12's 64-fin pair and the base gain of 1.275, the ratio is estimated at about 4.92. A lower gain at slow in turn moves code 0's end of the trim range out of reach, because the base already reaches only -136 mV against -131 mV. By these estimates an added resistor-loaded stage cannot meet both at slow. Note that the seeds draw new shifts once devices are added, and a 32-seed sigma carries about 13% of sampling error.
+
 ## 5 Next step
 
-An added stage needs a gain that does not move with temperature and bias current, and a linear range above the first stage's 153 mV at slow. The constant-gm bias of G1 and G2 came closest (G1 moved the gain by 0.85, 1.02 and 1.06 times at slow, tt and fast), but its output common mode rises with temperature (0.21 V at tt, 0.22 to 0.25 V at slow), which starves the second stage's tail at 0.665 V. A common mode held near 0.14 V at every corner, and more delay than G1's 20 ps, are still needed. The other route in the plan, a sampler trim widened by the added gain, belongs to the sampler and was not tried. No candidate was run in the blocks bench or the lane.
+An added stage needs a gain that does not move with temperature and bias current, and a linear range above the first stage's 153 mV at slow. The constant-gm bias of G1 and G2 came closest (G1 moved the gain by 0.85, 1.02 and 1.06 times at slow, tt and fast), but its output common mode rises with temperature (0.21 V at tt, 0.22 to 0.25 V at slow), which starves the second stage's tail at 0.665 V. A common mode held near 0.14 V at every corner, and more delay than G1's 20 ps, are still needed. The other routes lie outside dq_rx and were not tried: a sampler trim widened for the added stage, or a shared first stage with a larger negative swing, which dqs_rx would have to take as well. No candidate was run in the blocks bench or the lane.

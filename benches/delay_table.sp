@@ -2,14 +2,15 @@ strobe_delay code sweep, delay table of both phases
 * ----------------------------------------------------------------------------
 * delay_table.sp   Delay of every code of both strobe_delay phases
 * ----------------------------------------------------------------------------
-* One run covers 64 codes with bit 6 held at first_code/64 (params.spice), so
-* the two halves run side by side. The table counts steps from 0, and
-* benches/read_slice.sh adds the half's first code.
+* The two legs are the same subcircuit with the same load, so each code is
+* measured once: in every slot the even leg takes a code of 0 to 63 and the
+* odd leg that code plus 64. Each row of the table gives the one leg's
+* delay for both phases.
 
 .include header.spice
 .include params.spice
 .include cells.spice
-.include stand_in/sampler_clk_load.sp
+.include stand_in/phase_load.sp
 
 .param tslot = 600p
 
@@ -38,7 +39,8 @@ Rin       in_src   in    50
 Rin_b     in_b_src in_b  50
 
 * ----------------------------------------------------------------------------
-* Codes, a binary count of bits 0 to 5 with bit 6 held
+* Codes, a binary count of bits 0 to 5, bit 6 low on the even leg and high
+* on the odd leg
 * ----------------------------------------------------------------------------
 * The odd phase's codes change 125 ps after the even ones, in step with its
 * strobe.
@@ -49,14 +51,14 @@ Ve2 e2_src 0 PULSE(0 {vdd} {(4+1)*tslot}  20p 20p {4*tslot-20p}  {8*tslot})
 Ve3 e3_src 0 PULSE(0 {vdd} {(8+1)*tslot}  20p 20p {8*tslot-20p}  {16*tslot})
 Ve4 e4_src 0 PULSE(0 {vdd} {(16+1)*tslot} 20p 20p {16*tslot-20p} {32*tslot})
 Ve5 e5_src 0 PULSE(0 {vdd} {(32+1)*tslot} 20p 20p {32*tslot-20p} {64*tslot})
-Ve6 e6_src 0 PWL(0 0 100p {vdd*first_code/64})
+Ve6 e6_src 0 0
 Vo0 o0_src 0 PULSE(0 {vdd} {(1+1)*tslot+125p}  20p 20p {1*tslot-20p}  {2*tslot})
 Vo1 o1_src 0 PULSE(0 {vdd} {(2+1)*tslot+125p}  20p 20p {2*tslot-20p}  {4*tslot})
 Vo2 o2_src 0 PULSE(0 {vdd} {(4+1)*tslot+125p}  20p 20p {4*tslot-20p}  {8*tslot})
 Vo3 o3_src 0 PULSE(0 {vdd} {(8+1)*tslot+125p}  20p 20p {8*tslot-20p}  {16*tslot})
 Vo4 o4_src 0 PULSE(0 {vdd} {(16+1)*tslot+125p} 20p 20p {16*tslot-20p} {32*tslot})
 Vo5 o5_src 0 PULSE(0 {vdd} {(32+1)*tslot+125p} 20p 20p {32*tslot-20p} {64*tslot})
-Vo6 o6_src 0 PWL(0 0 100p {vdd*first_code/64})
+Vo6 o6_src 0 PWL(0 0 100p {vdd})
 Re0 e0_src e0 1k
 Re1 e1_src e1 1k
 Re2 e2_src e2 1k
@@ -75,40 +77,9 @@ Ro6 o6_src o6 1k
 * ----------------------------------------------------------------------------
 * Block with the lane's load on each phase
 * ----------------------------------------------------------------------------
-* Eight sampler clock pins, the deser4 clock pin and the byte spine. The
-* deser4 pin copies that cell's first two clock stages and the gates that
-* clk_p drives, so no node of the copy is left without its load.
 
 Xdut in in_b e0 e1 e2 e3 e4 e5 e6 o0 o1 o2 o3 o4 o5 o6 clk_even clk_odd vdd vss
 + strobe_delay
-
-.subckt deser4_clk_pin clk vdd vss
-Np1  clk_n    clk      vdd  vdd  pmos_slvt l=20n nfin=1
-Nn1  clk_n    clk      vss  vss  nmos_slvt l=20n nfin=1
-Np2  clk_p    clk_n    vdd  vdd  pmos_slvt l=20n nfin=2
-Nn2  clk_p    clk_n    vss  vss  nmos_slvt l=20n nfin=2
-Np3  delay1   clk_p    vdd  vdd  pmos_slvt l=20n nfin=1
-Nn3  delay1   clk_p    vss  vss  nmos_slvt l=20n nfin=1
-Np5  window_b clk_p    vdd  vdd  pmos_slvt l=20n nfin=3
-Nn5  window_b clk_p    vss  vss  nmos_slvt l=20n nfin=2
-Cn   clk_n    vss {0.15f*cscale*wire_scale}
-Cp   clk_p    vss {0.15f*cscale*wire_scale}
-Cd   delay1   vss {0.15f*cscale*wire_scale}
-Cw   window_b vss {0.15f*cscale*wire_scale}
-.ends deser4_clk_pin
-
-.subckt phase_load clk vdd vss
-X0      clk vdd vss sampler_clk_load
-X1      clk vdd vss sampler_clk_load
-X2      clk vdd vss sampler_clk_load
-X3      clk vdd vss sampler_clk_load
-X4      clk vdd vss sampler_clk_load
-X5      clk vdd vss sampler_clk_load
-X6      clk vdd vss sampler_clk_load
-X7      clk vdd vss sampler_clk_load
-Xdes    clk vdd vss deser4_clk_pin
-Cspine  clk vss {12f*cscale*wire_scale}
-.ends phase_load
 
 Xl_even  clk_even vload vss phase_load
 Xl_odd   clk_odd  vload vss phase_load
@@ -130,10 +101,10 @@ print kg_tend
 let tslot = 600p
 let half = vdd[length(vdd)-1]/2
 let failures = 0
-echo "# step even_ps odd_ps" > delay_table.txt
-let step = 0
-while step < 64
-  let start_even = (step + 1)*tslot + 100p
+let delay_ps = vector(128)
+let slot = 0
+while slot < 64
+  let start_even = (slot + 1)*tslot + 100p
   let start_odd  = start_even + 125p
   let tin_even  = -1
   let tin_odd   = -1
@@ -146,10 +117,17 @@ while step < 64
   if tin_even < 0 or tin_odd < 0 or tout_even < 0 or tout_odd < 0
     let failures = failures + 1
   end
-  let even_ps = (tout_even - tin_even)*1e12
-  let odd_ps  = (tout_odd - tin_odd)*1e12
-  echo "$&step $&even_ps $&odd_ps" >> delay_table.txt
-  let step = step + 1
+  let delay_ps[slot]      = (tout_even - tin_even)*1e12
+  let delay_ps[slot + 64] = (tout_odd - tin_odd)*1e12
+  let slot = slot + 1
+end
+
+echo "# code even_ps odd_ps" > delay_table.txt
+let code = 0
+while code < 128
+  let leg_ps = delay_ps[code]
+  echo "$&code $&leg_ps $&leg_ps" >> delay_table.txt
+  let code = code + 1
 end
 print failures
 if failures > 0
@@ -159,5 +137,6 @@ end
 meas tran iblock_avg avg i(vblock) from=1n to=$&kg_tend
 let iblock_ua = -iblock_avg*1e6
 print iblock_ua
+rusage totiter tranpoints trantime
 .endc
 .end

@@ -2,19 +2,21 @@ model capture timing, two gapped BL16 bursts into capture latches, deser4 and wo
 * ----------------------------------------------------------------------------
 * model_capture.sp   Word clock delay, setup and hold for the model
 * ----------------------------------------------------------------------------
-* The sources, loads and checks are those of capture_tb.sp. The word clock
-* delay is printed less the emulated decision delay, so the model can add
-* the real sampler's decision time to it. Setup and hold are the worse of
-* the two runs.
+* The sources, loads and checks are those of capture_tb.sp, in one run
+* whose first burst decides 60 ps and whose second 25 ps after each phase
+* edge. The word clock delay is printed less the emulated decision delay,
+* so the model can add the real sampler's decision time to it. Setup and
+* hold are the worse of the two bursts.
 
 .include header.spice
 .include params.spice
 .include cells.spice
 
-* decision delay of the emulated sampler, gate close after the last odd rise
-.param td_ps=25
-.param td={td_ps*1p}
-.param tclose={td+40p}
+* decision delays of the emulated sampler, gate close after the last odd rise
+.param td_a=60p
+.param td_b=25p
+.param tclose_a={td_a+40p}
+.param tclose_b={td_b+40p}
 
 * ----------------------------------------------------------------------------
 * Strobe phases
@@ -25,8 +27,8 @@ model capture timing, two gapped BL16 bursts into capture latches, deser4 and wo
 Vpe  pe  0 PULSE(0 {vdd} 0.690n 20p 20p 105p 250p)
 Vpo  po  0 PULSE(0 {vdd} 0.815n 20p 20p 105p 250p)
 Vge  ge  0 PWL(0 0 0.60n 0 0.62n {vdd} 2.60n {vdd} 2.62n 0 4.60n 0 4.62n {vdd} 6.60n {vdd} 6.62n 0)
-Vgo  go  0 PWL(0 0 0.74n 0 0.76n {vdd} {2.565n+tclose} {vdd} {2.585n+tclose} 0
-+              4.74n 0 4.76n {vdd} {6.565n+tclose} {vdd} {6.585n+tclose} 0)
+Vgo  go  0 PWL(0 0 0.74n 0 0.76n {vdd} {2.565n+tclose_a} {vdd} {2.585n+tclose_a} 0
++              4.74n 0 4.76n {vdd} {6.565n+tclose_b} {vdd} {6.585n+tclose_b} 0)
 
 Bce  ce_src  0 V = v(pe)*v(ge)/vdd
 Bco  co_src  0 V = v(po)*v(go)/vdd
@@ -37,12 +39,18 @@ Rco  co_src  clk_odd  200
 * Emulated samplers
 * ----------------------------------------------------------------------------
 * q or qb rises td after the phase rises and returns to zero with it. Data
-* levels change only while the decision windows are low.
+* levels change only while the decision windows are low. The windows of the
+* two bursts switch over in the gap, where the burst gates hold every
+* decision at zero.
 * burst A beats 0..15: 1 0 1 1 0 0 0 1  0 1 1 0 1 0 1 1
 * burst B beats 0..15: 0 1 1 0 1 1 1 0  1 0 0 1 0 1 0 0
 
-Vwe  we  0 PULSE(0 {vdd} {0.690n+td} 20p 20p {105p-td} 250p)
-Vwo  wo  0 PULSE(0 {vdd} {0.815n+td} 20p 20p {105p-td} 250p)
+Vwe_a we_a 0 PULSE(0 {vdd} {0.690n+td_a} 20p 20p {105p-td_a} 250p)
+Vwo_a wo_a 0 PULSE(0 {vdd} {0.815n+td_a} 20p 20p {105p-td_a} 250p)
+Vwe_b we_b 0 PULSE(0 {vdd} {0.690n+td_b} 20p 20p {105p-td_b} 250p)
+Vwo_b wo_b 0 PULSE(0 {vdd} {0.815n+td_b} 20p 20p {105p-td_b} 250p)
+Bwe   we   0 V = time < 3.5n ? v(we_a) : v(we_b)
+Bwo   wo   0 V = time < 3.5n ? v(wo_a) : v(wo_b)
 
 Vde  de  0 PWL(0 0 0.630n 0 0.640n {vdd} 0.880n {vdd} 0.890n {vdd} 1.130n {vdd} 1.140n 0
 +              1.380n 0 1.390n 0 1.630n 0 1.640n 0 1.880n 0 1.890n {vdd} 2.130n {vdd}
@@ -93,82 +101,72 @@ Cl7  w7   0 {0.5f*cscale}
 Clw  wclk 0 {4f*cscale}
 
 .control
-set noaskquit
-let worst_errors = 0
-let worst_setup = 1e6
-let worst_hold = 1e6
-let worst_word_clk = -1
-foreach delay 25 60
-  alterparam td_ps=$delay
-  reset
-  tran 0.5p 7.8n 0 1p
-  let kg_tstop = 7.8n
-  print kg_tstop
-  let kg_tend = time[length(time)-1]
-  print kg_tend
+tran 0.5p 7.8n 0 1p
+let kg_tstop = 7.8n
+print kg_tstop
+let kg_tend = time[length(time)-1]
+print kg_tend
 
-  * check inputs
-  let vh = 0.5 * v(vdd_dut)[0]
-  compose expect values 1 0 1 1 0 0 0 1  0 1 1 0 1 0 1 1  0 1 1 0 1 1 1 0  1 0 0 1 0 1 0 0
-  compose bstart values 0.3n 4.3n
-  compose bedge values 0.7n 4.7n
-  let tstop_req = 7.8n
-  let slot_even = v(xde.en0) + v(xde.en1) + v(xde.en2) + v(xde.en3)
-  let slot_odd = v(xdo.en0) + v(xdo.en1) + v(xdo.en2) + v(xdo.en3)
+* check inputs
+let vh = 0.5 * v(vdd_dut)[0]
+compose expect values 1 0 1 1 0 0 0 1  0 1 1 0 1 0 1 1  0 1 1 0 1 1 1 0  1 0 0 1 0 1 0 0
+compose bstart values 0.3n 4.3n
+compose bedge values 0.7n 4.7n
+let tstop_req = 7.8n
+let slot_even = v(xde.en0) + v(xde.en1) + v(xde.en2) + v(xde.en3)
+let slot_odd = v(xdo.en0) + v(xdo.en1) + v(xdo.en2) + v(xdo.en3)
 .include capture_check.sp
 
-  * done to word_clk, from the last odd decision before each rise
-  let dn = v(done_odd) gt vh
-  let dn_up = dn[1,cc_n-1] gt dn[0,cc_n-2]
-  let delay_min = 1
-  let delay_max = 0
-  let k = 0
-  while k lt cc_nr
-    let mask = dn_up * (cc_tc lt cc_rise[k])
-    let delay = cc_rise[k] - vecmax(mask * cc_tc)
-    let delay_min = 0.5 * (delay_min + delay - abs(delay_min - delay))
-    let delay_max = 0.5 * (delay_max + delay + abs(delay_max - delay))
-    let k = k + 1
-  end
-  * odd clock of beats 7 and 15 to word_clk, less the decision
-  let td_ps = $delay
-  let ck = v(clk_odd) gt vh
-  let ck_up = ck[1,cc_n-1] gt ck[0,cc_n-2]
-  let k = 0
-  while k lt cc_nr
-    let mask = ck_up * (cc_tc lt cc_rise[k])
-    let delay = cc_rise[k] - vecmax(mask * cc_tc) - td_ps*1e-12
-    if delay gt worst_word_clk
-      let worst_word_clk = delay
-    end
-    let k = k + 1
-  end
-
-  let done_to_word_clk_min_ps = delay_min * 1e12
-  let done_to_word_clk_max_ps = delay_max * 1e12
-
-  * supply current of the capture path, over a burst and over the gap
-  meas tran idd_burst avg i(vdut) from=0.6n to=2.8n
-  meas tran idd_gap avg i(vdut) from=3.0n to=4.2n
-  let idd_burst_ua = -1e6 * idd_burst
-  let idd_gap_ua = -1e6 * idd_gap
-
-  echo "decision delay $delay ps"
-  echo "run errors $&capture_errors setup $&word_setup_ps hold $&word_hold_ps held $&word_held_ps ps"
-  echo "run done to word_clk $&done_to_word_clk_min_ps to $&done_to_word_clk_max_ps ps"
-  let worst_errors = worst_errors + capture_errors
-  let worst_setup = 0.5 * (worst_setup + word_setup_ps - abs(worst_setup - word_setup_ps))
-  let worst_hold = 0.5 * (worst_hold + word_hold_ps - abs(worst_hold - word_hold_ps))
+* done to word_clk, from the last odd decision before each rise
+let dn = v(done_odd) gt vh
+let dn_up = dn[1,cc_n-1] gt dn[0,cc_n-2]
+let delay_min = 1
+let delay_max = 0
+let k = 0
+while k lt cc_nr
+  let mask = dn_up * (cc_tc lt cc_rise[k])
+  let delay = cc_rise[k] - vecmax(mask * cc_tc)
+  let delay_min = 0.5 * (delay_min + delay - abs(delay_min - delay))
+  let delay_max = 0.5 * (delay_max + delay + abs(delay_max - delay))
+  let k = k + 1
 end
+
+* odd clock of beats 7 and 15 to word_clk, less the decision of its burst
+compose td_burst values 60p 25p
+let worst_word_clk = -1
+let ck = v(clk_odd) gt vh
+let ck_up = ck[1,cc_n-1] gt ck[0,cc_n-2]
+let k = 0
+while k lt cc_nr
+  let mask = ck_up * (cc_tc lt cc_rise[k])
+  let td = td_burst[floor(k / 2)]
+  let delay = cc_rise[k] - vecmax(mask * cc_tc) - td
+  if delay gt worst_word_clk
+    let worst_word_clk = delay
+  end
+  let k = k + 1
+end
+
+let done_to_word_clk_min_ps = delay_min * 1e12
+let done_to_word_clk_max_ps = delay_max * 1e12
+
+* supply current of the capture path, over a burst and over the gap
+meas tran idd_burst avg i(vdut) from=0.6n to=2.8n
+meas tran idd_gap avg i(vdut) from=3.0n to=4.2n
+let idd_burst_ua = -1e6 * idd_burst
+let idd_gap_ua = -1e6 * idd_gap
+
+echo "run errors $&capture_errors setup $&word_setup_ps hold $&word_hold_ps held $&word_held_ps ps"
+echo "run done to word_clk $&done_to_word_clk_min_ps to $&done_to_word_clk_max_ps ps"
 
 * A run with a wrong word gives no timing for the model
 let word_clk_after_decision_ps = worst_word_clk * 1e12
-if worst_errors gt 0 or worst_word_clk le 0 or worst_word_clk gt 250e-12
-  echo "model_capture error: $&worst_errors capture errors, word clock $&word_clk_after_decision_ps ps after the decision"
+if capture_errors gt 0 or worst_word_clk le 0 or worst_word_clk gt 250e-12
+  echo "model_capture error: $&capture_errors capture errors, word clock $&word_clk_after_decision_ps ps after the decision"
 else
   echo "word_clk_after_decision_ps = $&word_clk_after_decision_ps"
-  echo "word_setup_ps = $&worst_setup"
-  echo "word_hold_ps = $&worst_hold"
+  echo "word_setup_ps = $&word_setup_ps"
+  echo "word_hold_ps = $&word_hold_ps"
 end
 .endc
 

@@ -8,7 +8,6 @@ model steps, victim, aggressor and strobe legs through channel, pads and dq_rx
 .include cells.spice
 .include dram_driver.sp
 .include channel.sp
-.include stand_in/sampler_load.sp
 
 * ----------------------------------------------------------------------------
 * Timing at the DRAM
@@ -119,21 +118,21 @@ Xcl_odd     so_q so_qb do_d do_db do_done vdd_rest 0 capture_latch
 * The other seven DQs of the byte
 * ----------------------------------------------------------------------------
 * As in the lane, four on AGG_A and three on AGG_B, so Vref and the
-* aggressor pads carry their dq_rx inputs.
+* aggressor pads carry their dq_rx inputs. Their samplers are left out,
+* because with the clocks at rest they load only those dq_rx outputs, which
+* no response of the victim reads.
 
-.subckt other_dq pad vref clk vdd vss
+.subckt other_dq pad vref vdd vss
 Xrx pad vref vss outp outn vdd vss dq_rx
-Xse outp outn clk vdd vss sampler_load
-Xso outp outn clk vdd vss sampler_load
 .ends other_dq
 
-Xdq_a       agga_pad vref clk_lo vdd_rest 0 other_dq
-Xdq_b       aggb_pad vref clk_lo vdd_rest 0 other_dq
-Xdq_d1      agga_pad vref clk_lo vdd_rest 0 other_dq
-Xdq_d2      aggb_pad vref clk_lo vdd_rest 0 other_dq
-Xdq_d3      agga_pad vref clk_lo vdd_rest 0 other_dq
-Xdq_d4      aggb_pad vref clk_lo vdd_rest 0 other_dq
-Xdq_d5      agga_pad vref clk_lo vdd_rest 0 other_dq
+Xdq_a       agga_pad vref vdd_rest 0 other_dq
+Xdq_b       aggb_pad vref vdd_rest 0 other_dq
+Xdq_d1      agga_pad vref vdd_rest 0 other_dq
+Xdq_d2      aggb_pad vref vdd_rest 0 other_dq
+Xdq_d3      agga_pad vref vdd_rest 0 other_dq
+Xdq_d4      aggb_pad vref vdd_rest 0 other_dq
+Xdq_d5      agga_pad vref vdd_rest 0 other_dq
 
 * ----------------------------------------------------------------------------
 * Run

@@ -1,4 +1,4 @@
-model strobe, one gapped BL16 burst through channel, dqs_rx, dqs_gate and strobe_delay
+model strobe, one gapped BL16 burst through channel, dqs_rx and dqs_gate
 * ----------------------------------------------------------------------------
 * model_strobe.sp   Strobe edges and gate timing for the link model
 * ----------------------------------------------------------------------------
@@ -8,7 +8,7 @@ model strobe, one gapped BL16 burst through channel, dqs_rx, dqs_gate and strobe
 .include cells.spice
 .include dram_driver.sp
 .include channel.sp
-.include stand_in/sampler_clk_load.sp
+.include stand_in/delay_line_pin.sp
 
 * ----------------------------------------------------------------------------
 * Timing at the DRAM and at the gate
@@ -16,7 +16,8 @@ model strobe, one gapped BL16 burst through channel, dqs_rx, dqs_gate and strobe
 * The strobe is released from t = 0. clk4g rises at 60 ps + k 250 ps, as in
 * the lane, and open_req is launched 30 ps after the rise at 1060 ps, so
 * slot 0 is the fall at 1185 ps, 65 ps before beat 0 leaves the DRAM. The
-* run ends 1.5 ns after the release, once DQS_C has decayed.
+* run ends 800 ps after the release, well after the released strobe reads
+* high at the receiver (under 350 ps at every corner).
 
 .param tck         = 250p
 .param ramp        = 30p
@@ -24,7 +25,7 @@ model strobe, one gapped BL16 burst through channel, dqs_rx, dqs_gate and strobe
 .param t_beat0     = {t_preamble + 2*tck}
 .param t_release   = {t_beat0 + 8*tck + 1.5*tck}
 .param t_slot      = 1185p
-.param t_stop      = {t_release + 1500p}
+.param t_stop      = {t_release + 800p}
 .csparam kg_tstop    = {t_stop}
 .csparam kg_preamble = {t_preamble}
 .csparam kg_beat0    = {t_beat0}
@@ -95,10 +96,9 @@ Rph0        low_src     ph0 1k
 Rph1        low_src     ph1 1k
 Rph2        low_src     ph2 1k
 Rforce      low_src     force_open 1k
-Rcode       low_src     code_lo 1k
 
 * ----------------------------------------------------------------------------
-* Strobe path as in the lane, delay codes 0
+* Strobe path as in the lane
 * ----------------------------------------------------------------------------
 
 Xdqs_rx     dqst_pad dqsc_pad gate_open strobe strobe_b vdd_strobe 0 dqs_rx
@@ -106,50 +106,17 @@ Xdqs_rx     dqst_pad dqsc_pad gate_open strobe strobe_b vdd_strobe 0 dqs_rx
 Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst clk_odd
 +           gstrobe gstrobe_b gate_open burst_start short_burst vdd_strobe 0 dqs_gate
 
-Xdelay      gstrobe gstrobe_b code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+           code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+           clk_even clk_odd vdd_strobe 0 strobe_delay
+* The delay line is left out, and its two input pins load the gated strobes.
+* The gate's last_odd pin takes gstrobe_b, the edges that it counts for its
+* close, so no delay leg is needed behind it.
+Xpin_even   gstrobe   vdd_strobe 0 delay_line_pin
+Xpin_odd    gstrobe_b vdd_strobe 0 delay_line_pin
+Rlast_odd   gstrobe_b clk_odd {1*rscale}
 
 * burst_start, gate_open and short_burst wires to deser4, word_clock and logic
 Cburst      burst_start 0 {4f*cscale*wire_scale}
 Cgate       gate_open   0 {1f*cscale*wire_scale}
 Cshort      short_burst 0 {1f*cscale*wire_scale}
-
-* ----------------------------------------------------------------------------
-* Phase load as in the lane
-* ----------------------------------------------------------------------------
-* Eight sampler clock pins, the deser4 clock pin and the byte spine.
-
-.subckt deser4_clk_pin clk vdd vss
-Np1  clk_n    clk      vdd  vdd  pmos_slvt l=20n nfin=1
-Nn1  clk_n    clk      vss  vss  nmos_slvt l=20n nfin=1
-Np2  clk_p    clk_n    vdd  vdd  pmos_slvt l=20n nfin=2
-Nn2  clk_p    clk_n    vss  vss  nmos_slvt l=20n nfin=2
-Np3  delay1   clk_p    vdd  vdd  pmos_slvt l=20n nfin=1
-Nn3  delay1   clk_p    vss  vss  nmos_slvt l=20n nfin=1
-Np5  window_b clk_p    vdd  vdd  pmos_slvt l=20n nfin=3
-Nn5  window_b clk_p    vss  vss  nmos_slvt l=20n nfin=2
-Cn   clk_n    vss {0.15f*cscale*wire_scale}
-Cp   clk_p    vss {0.15f*cscale*wire_scale}
-Cd   delay1   vss {0.15f*cscale*wire_scale}
-Cw   window_b vss {0.15f*cscale*wire_scale}
-.ends deser4_clk_pin
-
-.subckt phase_load clk vdd vss
-X0      clk vdd vss sampler_clk_load
-X1      clk vdd vss sampler_clk_load
-X2      clk vdd vss sampler_clk_load
-X3      clk vdd vss sampler_clk_load
-X4      clk vdd vss sampler_clk_load
-X5      clk vdd vss sampler_clk_load
-X6      clk vdd vss sampler_clk_load
-X7      clk vdd vss sampler_clk_load
-Xdes    clk vdd vss deser4_clk_pin
-Cspine  clk vss {12f*cscale*wire_scale}
-.ends phase_load
-
-Xl_even     clk_even vdd_rest 0 phase_load
-Xl_odd      clk_odd  vdd_rest 0 phase_load
 
 * ----------------------------------------------------------------------------
 * Run
@@ -174,7 +141,8 @@ let gate_on     = v(gate_open)
 let gate_off    = v(xdqs_gate.gate_closed)
 let check_even  = v(xdqs_gate.set_even)
 let clock       = v(clk4g)
-let odd_clock   = v(clk_odd)
+* The close is timed from the eighth rise of gstrobe_b, the edge the gate counts
+let odd_clock   = v(gstrobe_b)
 let supply      = v(vdd_strobe)
 set wr_singlescale
 set wr_vecnames

@@ -8,8 +8,9 @@
 # run folder KG_RUN_DIR (default runs/<mode>/<corner>), the lane's codes
 # KG_CODES (default the codes kg_train finds on this run's model), the lane's
 # burst count KG_BURSTS and the temperature KG_TEMP (benches/header.py).
-# KG_JOBS caps the ngspice runs at once (default no cap). Only figure lines
-# reach standard output.
+# KG_JOBS caps the ngspice runs at once. It defaults to OMP_NUM_THREADS,
+# the cores that signoff gives the bench, else 1. Only figure lines reach
+# standard output.
 set -euo pipefail
 
 # The whole script is one group, so bash parses it before it runs and an
@@ -21,8 +22,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${SIGNOFF_CORNER:-${KG_CORNER:-tt}}
 dir=${SIGNOFF_DIR:-${KG_RUN_DIR:-$root/runs/$mode/$corner}}
 codes=${KG_CODES:-}
-jobs_cap=${KG_JOBS:-0}
-[[ $jobs_cap =~ ^[0-9]+$ ]] || { echo "read_slice: KG_JOBS '$jobs_cap' is not a count" >&2; exit 1; }
+jobs_cap=${KG_JOBS:-${OMP_NUM_THREADS:-1}}
+[[ $jobs_cap =~ ^[1-9][0-9]*$ ]] || { echo "read_slice: KG_JOBS '$jobs_cap' is not a positive count" >&2; exit 1; }
 blocks="pad_odt dqs_rx dq_rx dqs_gate strobe_delay sampler capture_latch deser4 word_clock"
 mkdir -p "$dir"
 
@@ -39,7 +40,6 @@ cpu_mark "$dir/cpu_start.txt"
 
 # throttle waits while KG_JOBS runs are going, without reaping any of them
 throttle() {
-    [ "$jobs_cap" -gt 0 ] || return 0
     while [ "$(jobs -rp | wc -l)" -ge "$jobs_cap" ]; do
         sleep 1
     done
@@ -97,6 +97,16 @@ model_cpu() {
     for name in "$@"; do
         printf '%-22s = %s\n' "${name}_cpu_s" "$(cpu_seconds "$dir/$name/cpu.txt")"
     done
+}
+
+# timed RECORD COMMAND... runs COMMAND and leaves the CPU seconds of its
+# runs in RECORD. It runs in a subshell when started in the background, so
+# its own times are those of COMMAND.
+timed() {
+    local record=$1
+    shift
+    "$@"
+    times > "$record"
 }
 
 # write_params OUT NOTE [OPTION...] writes the full parameter file
@@ -278,22 +288,22 @@ stand_in)
     ;;
 
 blocks)
-    # The three runs are independent, so they go side by side, one thread each
-    mkdir -p "$dir/channel" "$dir/delay0" "$dir/delay64"
+    # Channel, and the delay table of all 128 codes in one run
+    mkdir -p "$dir/channel" "$dir/delay"
+    channel_runs() {
+        "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" \
+            && "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_pulse.sp" "$dir/channel"
+    }
     throttle
-    ( "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" \
-        && "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_pulse.sp" "$dir/channel" ) >&2 &
-    for first in 0 64; do
-        netlist "$dir/delay$first/cells.spice"
-        printf '.param wire_scale = %s\n.param first_code = %s\n' "${KG_WIRE_SCALE:-1}" "$first" \
-            > "$dir/delay$first/params.spice"
-        throttle
-        "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay$first" >&2 &
-    done
+    timed "$dir/channel/cpu.txt" channel_runs >&2 &
+    netlist "$dir/delay/cells.spice"
+    echo ".param wire_scale = ${KG_WIRE_SCALE:-1}" > "$dir/delay/params.spice"
+    throttle
+    timed "$dir/delay/cpu.txt" "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay" >&2 &
 
     # dqs_rx skew over mismatch seeds, its two runs one after the other
     throttle
-    "$root/benches/dqs_rx_mismatch.sh" "$dir/dqs_rx" > "$dir/dqs_rx.figures" &
+    timed "$dir/dqs_rx.cpu" "$root/benches/dqs_rx_mismatch.sh" "$dir/dqs_rx" > "$dir/dqs_rx.figures" &
 
     # Strobe path stages at code 0, gate forced open
     mkdir -p "$dir/stages"
@@ -303,16 +313,17 @@ blocks)
         /^\.include[ \t]+/ && $2 != "header.spice" && $2 !~ /^\// { print ".include " benches "/" $2; next }
         { print }' "$root/benches/strobe_stages.sp" > "$dir/stages/strobe_stages.sp"
     throttle
-    "$root/benches/ngrun.sh" "$corner" "$dir/stages/strobe_stages.sp" "$dir/stages" >&2 &
+    timed "$dir/stages/cpu.txt" "$root/benches/ngrun.sh" "$corner" "$dir/stages/strobe_stages.sp" "$dir/stages" >&2 &
 
     # dq_rx with the channel's DQ, and its offset trim together with the sampler
     mkdir -p "$dir/dq_rx"
     netlist "$dir/dq_rx/cells.spice"
     echo ".param wire_scale = ${KG_WIRE_SCALE:-1}" > "$dir/dq_rx/params.spice"
     throttle
-    "$root/benches/ngrun.sh" "$corner" "$root/benches/dq_rx_tb.sp" "$dir/dq_rx" >&2 &
+    timed "$dir/dq_rx/cpu.txt" "$root/benches/ngrun.sh" "$corner" "$root/benches/dq_rx_tb.sp" "$dir/dq_rx" >&2 &
     throttle
-    "$root/benches/dq_rx_mismatch.sh" "$dir/dq_rx_mismatch" > "$dir/dq_rx_mismatch.figures" &
+    timed "$dir/dq_rx_mismatch.cpu" "$root/benches/dq_rx_mismatch.sh" "$dir/dq_rx_mismatch" \
+        > "$dir/dq_rx_mismatch.figures" &
 
     # Model parameter decks
     for name in model_step model_strobe model_sampler model_capture; do
@@ -335,12 +346,7 @@ blocks)
         || { echo "read_slice: channel_check gave no pulse difference" >&2; exit 1; }
 
     # Delay table of both phases with the lane's clock load
-    {
-        echo "# code even_ps odd_ps"
-        awk '!/^#/ { print $1 + 0, $2, $3 }' "$dir/delay0/delay_table.txt"
-        awk '!/^#/ { print $1 + 64, $2, $3 }' "$dir/delay64/delay_table.txt"
-    } > "$dir/delay_table.txt"
-    "$root/build/bin/delay_table" "$dir/delay_table.txt"
+    "$root/build/bin/delay_table" "$dir/delay/delay_table.txt"
     cat "$dir/dqs_rx.figures"
 
     # Strobe path stages
@@ -366,9 +372,15 @@ blocks)
     write_params "$dir/model_params.txt" \
         "Model parameters at $corner from transistor runs of benches/read_slice.sh blocks (model_step.sp, model_strobe.sp, model_sampler.sp, model_capture.sp, delay_table.sp at all 128 codes)." \
         --note "dq_rx_delay_ps and dq_rx_gain come from dq_eye on dq_rx_tb.sp, dqs_rx_dcd_ps is the worst skew of $seeds dqs_rx mismatch seeds." \
-        --delay-table "$dir/delay_table.txt" --dqs-rx-dcd-ps "$dcd" --dq-eye "$dir/dq_eye.figures" \
+        --delay-table "$dir/delay/delay_table.txt" --dqs-rx-dcd-ps "$dcd" --dq-eye "$dir/dq_eye.figures" \
         || { echo "read_slice: no parameter file at $corner" >&2; exit 1; }
     model_cpu model_step model_strobe model_sampler model_capture
+    printf '%-22s = %s\n' channel_cpu_s "$(cpu_seconds "$dir/channel/cpu.txt")" \
+        delay_table_cpu_s "$(cpu_seconds "$dir/delay/cpu.txt")" \
+        stages_cpu_s "$(cpu_seconds "$dir/stages/cpu.txt")" \
+        dq_rx_tb_cpu_s "$(cpu_seconds "$dir/dq_rx/cpu.txt")" \
+        dqs_rx_seeds_cpu_s "$(cpu_seconds "$dir/dqs_rx.cpu")" \
+        dq_rx_seeds_cpu_s "$(cpu_seconds "$dir/dq_rx_mismatch.cpu")"
     if train "$dir/model_params.txt" "$dir/trained_codes.txt"; then
         codes=$dir/trained_codes.txt
         "$root/build/bin/kg_model" margin --params "$dir/model_params.txt" \

@@ -7,7 +7,7 @@ strobe path stages, dqs_gate held open into strobe_delay at code 0
 .param wire_scale=1
 .include ../cells/dqs_gate.sp
 .include ../cells/strobe_delay.sp
-.include stand_in/sampler_clk_load.sp
+.include stand_in/phase_load.sp
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -72,37 +72,6 @@ Cgate      gate_open   vss {1f*cscale*wire_scale}
 * ----------------------------------------------------------------------------
 * Phase load as in the lane
 * ----------------------------------------------------------------------------
-* Eight sampler clock pins, the deser4 clock pin and the byte spine. The
-* deser4 pin copies that cell's first two clock stages and the gates that
-* clk_p drives, so no node of the copy is left without its load.
-
-.subckt deser4_clk_pin clk vdd vss
-Np1  clk_n    clk      vdd  vdd  pmos_slvt l=20n nfin=1
-Nn1  clk_n    clk      vss  vss  nmos_slvt l=20n nfin=1
-Np2  clk_p    clk_n    vdd  vdd  pmos_slvt l=20n nfin=2
-Nn2  clk_p    clk_n    vss  vss  nmos_slvt l=20n nfin=2
-Np3  delay1   clk_p    vdd  vdd  pmos_slvt l=20n nfin=1
-Nn3  delay1   clk_p    vss  vss  nmos_slvt l=20n nfin=1
-Np5  window_b clk_p    vdd  vdd  pmos_slvt l=20n nfin=3
-Nn5  window_b clk_p    vss  vss  nmos_slvt l=20n nfin=2
-Cn   clk_n    vss {0.15f*cscale*wire_scale}
-Cp   clk_p    vss {0.15f*cscale*wire_scale}
-Cd   delay1   vss {0.15f*cscale*wire_scale}
-Cw   window_b vss {0.15f*cscale*wire_scale}
-.ends deser4_clk_pin
-
-.subckt phase_load clk vdd vss
-X0      clk vdd vss sampler_clk_load
-X1      clk vdd vss sampler_clk_load
-X2      clk vdd vss sampler_clk_load
-X3      clk vdd vss sampler_clk_load
-X4      clk vdd vss sampler_clk_load
-X5      clk vdd vss sampler_clk_load
-X6      clk vdd vss sampler_clk_load
-X7      clk vdd vss sampler_clk_load
-Xdes    clk vdd vss deser4_clk_pin
-Cspine  clk vss {12f*cscale*wire_scale}
-.ends phase_load
 
 Xl_even   clk_even  vload vss phase_load
 Xl_odd    clk_odd   vload vss phase_load

@@ -2,23 +2,23 @@
 
 ## 1 Design
 
-The link model reads one parameter file for each corner, and every value in it comes from transistor runs at that corner. Five decks measure what the blocks bench does not already give. `kg_params` (benches/src/kg_params.cpp on model/lib/characterise.cpp) reads their `wrdata` files and logs, writes the file in the format of architecture section 3, and stops with the name of the deck and quantity on anything missing, short, garbled or out of order. Every deck loads its blocks as the lane does, with the channel and DRAM driver of channel.sp and dram_driver.sp, pad_odt on all five pads, the seven other DQs' dq_rx on the aggressor pads and Vref, and eight sampler clock pins, the deser4 pin and the 12 fF spine on each phase.
+The link model reads one parameter file for each corner, and every value in it comes from transistor runs at that corner. Five decks measure what the blocks bench does not already give. `kg_params` (benches/src/kg_params.cpp on model/lib/characterise.cpp) reads their `wrdata` files and logs, writes the file in the format of architecture section 3, and stops with the name of the deck and quantity on anything missing, short, garbled or out of order. Every deck loads its blocks as the lane does, with the channel and DRAM driver of channel.sp and dram_driver.sp, pad_odt on all five pads, the seven other DQs' dq_rx on the aggressor pads and Vref, and eight sampler clock pins, the deser4 pin and the 12 fF spine on each phase (benches/stand_in/phase_load.sp). model_strobe.sp holds no delay line, and the input pins of its two legs (benches/stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b.
 
 Responses are sampled every 1 ps (dt_ps 1) for 2000 samples, from the 50 % point of the DRAM driver's weight ramp. The simulator's points come at most 2 ps apart, and `kg_params` interpolates them linearly onto that grid.
 
 ## 2 Decks
 
-The five decks are listed in the table below with the CPU seconds of their ngspice runs on this machine. The figures come from the blocks bench at each corner and, for model_delay.sp, from a single run at tt. A run on a loaded machine can take up to half as long again. Each deck is run through benches/ngrun.sh, prints kg_tstop and kg_tend, and writes one data file.
+The five decks are listed in the table below with the CPU seconds of their ngspice runs. The figures come from the blocks bench at each corner and, for model_delay.sp, from a run of the deck alone (runs/final), on this machine shared with other sessions, so they read up to half as long again as on a quiet one. Each deck is run through benches/ngrun.sh, prints kg_tstop and kg_tend, and writes one data file. The cuts behind these decks and their effect are recorded in blocks-cpu-budget.md.
 
 | Deck | Content | Run | CPU s, tt | CPU s, slow | CPU s, fast |
 |---|---|---|---|---|---|
-| model_step.sp | After 1.5 ns of settling, AGG_A rises, then AGG_B, then the victim with DQS_T, then the victim falls with DQS_C rising, 2 ns apart. The victim's dq_rx drives both samplers, whose clocks rest low. | 9.5 ns | 52.6 | 36.8 | 42.4 |
-| model_strobe.sp | One BL16 burst follows a released strobe and a static preamble. open_req opens the gate in slot 0, 65 ps before beat 0 leaves the DRAM. dqs_rx, dqs_gate and strobe_delay at code 0 carry the lane's phase loads, and the aggressors and DQ stay low. | 5.1 ns | 99.4 | 106.9 | 104.3 |
-| model_sampler.sp | One sampler and capture latch, with in and ref each moved by half the drive through 40 ohm. It holds 17 trim searches, a rising and a falling 2 mV/ps ramp at code 32, and 12 cycles of +20 and -20 mV. | 60 ns | 33.1 | 42.5 | 38.0 |
-| model_capture.sp | The two gapped bursts of capture_tb.sp, with decisions 25 and 60 ps after each phase edge | 2 x 7.8 ns | 66.6 | 68.7 | 96.7 |
-| model_delay.sp | The slots and loads of delay_table.sp at codes 0, 8, ..., 120 and 127 | 10.8 ns | 66.5 | | |
+| model_step.sp | After 1.5 ns of settling, AGG_A rises, then AGG_B, then the victim with DQS_T, then the victim falls with DQS_C rising, 2 ns apart. The victim's dq_rx drives both samplers, whose clocks rest low. | 9.5 ns | 30.4 | 25.4 | 24.6 |
+| model_strobe.sp | One BL16 burst follows a released strobe and a static preamble. open_req opens the gate in slot 0, 65 ps before beat 0 leaves the DRAM. dqs_rx and dqs_gate carry the input pins of the delay line, and the aggressors and DQ stay low. | 4.4 ns | 68.3 | 75.5 | 82.1 |
+| model_sampler.sp | One sampler and capture latch, with in and ref each moved by half the drive through 40 ohm. It holds 17 trim searches, a rising and a falling 2 mV/ps ramp at code 32, and 12 cycles of +20 and -20 mV. | 60 ns | 50.7 | 56.0 | 53.6 |
+| model_capture.sp | The two gapped bursts of capture_tb.sp in one run, with decisions 60 ps after each phase edge in the first and 25 ps in the second | 7.8 ns | 58.6 | 51.8 | 60.2 |
+| model_delay.sp | The slots and loads of delay_table.sp at codes 0, 8, ..., 120 and 127 | 6.0 ns | 47.3 | 41.0 | 56.0 |
 
-The blocks bench runs the first four beside its own runs, about 4.3 CPU minutes a corner, and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all five. The gate bench runs model_strobe.sp alone, which with kg_model band took 1.98 to 2.26 CPU minutes a run at tt 25 C, slow -40 C and fast 110 C.
+The blocks bench runs the first four with its own runs and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all five. The gate bench runs model_strobe.sp alone, which with kg_model band took 1.40, 1.15 and 1.09 CPU minutes a run at tt 25 C, slow 110 C and fast -40 C.
 
 ## 3 Keys
 
@@ -43,13 +43,13 @@ Each key of the parameter file is measured as given in the table below. Digital 
 | gate_check_ps | model_strobe | slot edge (clk4g fall at the gate pin) to the rise of set_even, the strobe-low check that sets the gate latch |
 | gate_open_ps | model_strobe | slot edge to the rise of gate_open |
 | gate_setup_ps | model_strobe | fall of gate_closed through 10 % of the supply less the rise of gate_open, held at 0 when negative |
-| gate_close_ps | model_strobe | eighth rise of clk_odd (last_odd) after the opening to the fall of gate_open |
-| delay_even_ps, delay_odd_ps | delay_table.sp in blocks, model_delay in lane | rise of the delay line's input to the rise of each phase clock |
+| gate_close_ps | model_strobe | eighth rise of gstrobe_b after the opening to the fall of gate_open, both at half the supply (the deck writes gstrobe_b in the odd_clock column) |
+| delay_even_ps, delay_odd_ps | delay_table.sp in blocks, model_delay in lane | rise of the delay line's input to the rise of the phase clock, each code measured on one leg and given for both phases |
 | sampler_aperture_ps | model_sampler | mean zero-crossing time of the rising and falling ramps found by the searches, less the rise of the sampler clock |
 | sampler_decision_ps | model_sampler | clock rise to the rise of the deciding output at 20 mV, the slower sign |
 | trim_mv | model_sampler | threshold at code 32 less the threshold at each code, with the codes between those measured interpolated linearly |
 | word_clk_ps | model_capture, model_sampler | sampler_decision_ps plus the worst time from the clk_odd rise of beat 7 or 15 to the word_clk rise, less the emulated decision delay |
-| word_setup_ps, word_hold_ps | model_capture | worst word setup and hold of capture_tb.sp's checks over both decision delays |
+| word_setup_ps, word_hold_ps | model_capture | worst word setup and hold of capture_tb.sp's checks over both bursts, the first deciding 60 ps and the second 25 ps after each phase edge |
 
 The sampler searches are 11-step successive approximations in the reset phase, as in sampler_offset.sp. A trim search starts 512 mV wide and ends within 0.25 mV. A ramp search moves the ramp's zero crossing by 1 ps per mV of search and starts 64 ps wide. A trim search that ends beyond 500 mV, or a ramp search beyond 60 ps, fails the run. The two ramp results differ by twice the sampler's offset over the 2 mV/ps slope, so their mean leaves the offset out.
 
@@ -92,11 +92,11 @@ The lane bench (benches/read_slice.sh lane, outside signoff) compared the model 
 
 | Mode | File | Figures added |
 |---|---|---|
-| blocks | model_params.txt with the full delay table, dq_eye's dq_rx figures and dqs_rx_dcd_ps of the seed loop | training_word_clocks from kg_train, margin_ui from kg_model margin at the trained codes, model_*_cpu_s |
+| blocks | model_params.txt with the full delay table, dq_eye's dq_rx figures and dqs_rx_dcd_ps of the seed loop | training_word_clocks from kg_train, margin_ui from kg_model margin at the trained codes, the CPU seconds of every run (model_*_cpu_s, channel_cpu_s, delay_table_cpu_s, stages_cpu_s, dq_rx_tb_cpu_s, dqs_rx_seeds_cpu_s, dq_rx_seeds_cpu_s) |
 | lane | model_params.txt with the delay table at every eighth code and dqs_rx_dcd_ps 0 | training_word_clocks, the lane's figures at the trained codes, kg_model eye's figures on the lane's lane.stim, eye_mismatch_pct and sampling_point_error_ps from kg_params compare, first_beat_ps, model_*_cpu_s |
 | gate | model_params.txt with the corner and gate keys only, at the header's temperature | band_low_ps, band_high_ps and band_ps from kg_model band, model_strobe_cpu_s |
 
-In the lane mode the trained codes map as req_lead_ps = dram_latency_ps - 1000 (rl + gate_offset / 8) and gate_ph = gate_offset % 8, with DQ0's trims, and the bench stops when kg_train's codes file does not agree. When the first open_req would come before the reset falls at 1200 ps, the first beat moves later in steps of 125 ps, and the bench says so on standard error and in first_beat_ps. When training fails, the blocks bench prints no margin_ui and the lane bench stops. KG_CODES names a codes file in place of training for runs outside signoff, KG_JOBS caps the runs at once, and KG_TEMP sets the header's temperature (benches/header.py).
+In the lane mode the trained codes map as req_lead_ps = dram_latency_ps - 1000 (rl + gate_offset / 8) and gate_ph = gate_offset % 8, with DQ0's trims, and the bench stops when kg_train's codes file does not agree. When the first open_req would come before the reset falls at 1200 ps, the first beat moves later in steps of 125 ps, and the bench says so on standard error and in first_beat_ps. When training fails, the blocks bench prints no margin_ui and the lane bench stops. KG_CODES names a codes file in place of training for runs outside signoff, KG_JOBS caps the runs at once (OMP_NUM_THREADS, else 1, by default), and KG_TEMP sets the header's temperature (benches/header.py).
 
 `make params KG_CORNER=slow` runs benches/model_params.sh, which records the blocks bench's file as tests/cases/model/params_CORNER.txt, the logic bench's input.
 
@@ -111,6 +111,10 @@ The sampler clocks rest low in model_step.sp, so the responses carry no sampler 
 Each strobe leg steps in a window with a victim step, two and three lines away. Each line of coupling scales an edge by about 6.4/250, so the leg adds well under 1 mV there.
 
 The gate is measured in slot 0, a falling clk4g edge. An odd slot checks through one more inverter, and the file holds one value for both.
+
+model_strobe.sp holds no delay line, so the gate's last_odd pin counts gstrobe_b through a buffer of single fins. The close is timed from the eighth rise of gstrobe_b, as architecture section 3 plans for the gate, and gate_close_ps includes the buffer's delay in place of the odd path at code 0. The buffer keeps the counter's clock pins off gstrobe_b, as in the lane. Tied straight to gstrobe_b, those pins made the odd gated edges 1.4 to 1.5 ps later at tt (runs/new/tt/model_strobe), and kg_train then found odd code 20 in place of 21 on the lane's parameter file.
+
+The other seven DQs of model_step.sp carry no samplers. With the clocks at rest those samplers load only the other dq_rx outputs, and leaving them out moved outp - outn of the victim by 0.011 mV at most and the pad and Vref waveforms by 0.001 mV at most at tt (runs/base/tt/model_step against runs/exp/tt/step_nosl).
 
 gate_setup_ps reads negative at every corner, because the strobe gates see gate_closed fall before gate_open, its inverted copy, crosses half the supply. The file holds 0, which asks for more setup than the gate needs, and says so in a comment line. At fast and 110 C the idle offset holds dqs_rx's strobe near 11 % of the supply in the preamble until the gate opens, which is why preamble_low_ps is read at 20 %.
 

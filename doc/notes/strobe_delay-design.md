@@ -28,9 +28,9 @@ The ports are listed in the table below.
 
 ## 3 Testbenches
 
-Every bench loads each phase as the lane does, with eight sampler clock pins (benches/stand_in/sampler_clk_load.sp), one deser4 clock pin and the 12 fF*cscale*wire_scale spine. The deser4 pin is a copy of that cell's first two clock stages and of the gates that its clk_p drives, with the wire estimate on every node. The lane also hangs the gate's last_odd input on clk_odd, which only strobe_stages.sp contains. Delays are taken between 50 % crossings, and every bench starts from zero with the supplies ramping, at the 2 ps step ceiling with the trapezoidal method and the sparse solver.
+Every bench loads each phase as the lane does, with eight sampler clock pins, one deser4 clock pin and the 12 fF*cscale*wire_scale spine (benches/stand_in/phase_load.sp). The eight pins share one node, so they are simulated as one copy of the sampler's clock network with eight times the fins and wire. The deser4 pin is a copy of that cell's first two clock stages and of the gates that its clk_p drives, with the wire estimate on every node. The lane also hangs the gate's last_odd input on clk_odd, which only strobe_stages.sp contains. Delays are taken between 50 % crossings, and every bench starts from zero with the supplies ramping, at the 2 ps step ceiling with the trapezoidal method and the sparse solver.
 
-delay_table.sp sweeps 64 codes in one run with bit 6 held, and benches/read_slice.sh blocks runs the two halves side by side. Each 600 ps slot holds one strobe period. The strobe falls as its code changes and rises 125 ps later, so the measured rise follows a fall by half a period as in a burst. The codes reach the block through 1 kohm, and the strobes through 50 ohm with 20 ps edges. The odd phase runs 125 ps behind the even one. A measure that fails is counted and printed as failures, which must be 0, and build/bin/delay_table turns the table into the figures.
+delay_table.sp measures all 128 codes in one run of 64 slots. The two legs are the same subcircuit with the same load, so each code is measured once: the even leg counts codes 0 to 63 and the odd leg codes 64 to 127, and each row of the table gives that leg's delay for both phases. Each 600 ps slot holds one strobe period. The strobe falls as its code changes and rises 125 ps later, so the measured rise follows a fall by half a period as in a burst. The codes reach the block through 1 kohm, and the strobes through 50 ohm with 20 ps edges. The odd phase runs 125 ps behind the even one. A measure that fails is counted and printed as failures, which must be 0, and build/bin/delay_table turns the table into the figures.
 
 strobe_stages.sp holds dqs_gate with force_open high in front of the block at code 0. Each strobe leg is driven by a copy of the output inverter of dqs_rx (8p/12n fins) from a 15 ps source edge through 50 ohm. It prints the worst of the two phases for the gating stage (strobe_b to gstrobe, strobe to gstrobe_b), the delay path (gstrobe to the driver input r0) and the driver (r0 to the phase clock).
 

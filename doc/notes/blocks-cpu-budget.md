@@ -1,0 +1,102 @@
+# Blocks bench and model deck CPU time
+
+## 1 Design
+
+The blocks bench, the lane bench's model decks and the gate band bench were cut towards their budget lines of architecture section 4, on the device count and the simulated time of each deck. The step ceiling stays at 2 ps in every deck, because device evaluation sets the cost and every coarser ceiling that was tried either moved the figures or stopped the run (section 4). Every bench script starts at most KG_JOBS ngspice runs at once, and KG_JOBS defaults to OMP_NUM_THREADS, the cores that signoff gives a command bench, else 1.
+
+The cuts are listed in the table below.
+
+| Deck | Cut |
+|---|---|
+| delay_table.sp | All 128 codes in one run of 64 slots. The two legs are the same subcircuit with the same load, so each code is measured once, the even leg at codes 0 to 63 and the odd leg at codes 64 to 127, and the row gives that value for both phases. |
+| model_delay.sp | The same scheme at codes 0, 8, ..., 120 and 127 in 9 slots. Code 64 is measured on both legs. |
+| stand_in/phase_load.sp | The eight sampler clock pins of a phase share one node, so they are one copy of the sampler's clock network with eight times the fins and wire. delay_table.sp, model_delay.sp, delay_pair.sp and strobe_stages.sp include it. |
+| model_strobe.sp | No delay line. The input pins of both legs (stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b, the gate's last_odd pin counts gstrobe_b through a buffer of single fins, and the run stops 800 ps after the release instead of 1.5 ns. |
+| model_capture.sp | One run of the two bursts of capture_tb.sp, the first deciding 60 ps and the second 25 ps after each phase edge, in place of one run for each decision time. |
+| model_step.sp | The other seven DQs keep their dq_rx on the aggressor pads and Vref, without their samplers. |
+
+## 2 Measurements
+
+Each cut was measured on its own deck at tt against the deck before the cut, one ngspice run at a time with one thread. The CPU seconds are user plus system time of ngspice on this machine, which five other sessions shared at a load of about 5 on 8 cores, so they read about 1.4 to 1.7 times the figures of the earlier notes. Every figure comes from transistors. The run folders are under runs/ and are not kept.
+
+The table below gives the CPU seconds and the largest change of any figure that the model or a row reads. The delay tables are compared entry by entry with tests/cases/model/params_tt.txt, whose delay table equals a run of today's deck at codes 0 to 63 within 0.0003 ps (runs/base/tt/delay0).
+
+| Deck | Before, CPU s (run folder) | After, CPU s (run folder) | Largest change |
+|---|---|---|---|
+| delay_table.sp | 349 for codes 0 to 63, about 940 for both halves (runs/base/tt/delay0) | 270 (runs/new/tt/delay) | 0.12 ps at code 80 |
+| delay_table.sp, eight pins as one, 128 slots | | 587 (runs/new/tt/delay_2p) | 0.035 ps at codes 0 to 63 |
+| model_delay.sp | 91.0 (runs/base/tt/model_delay) | 45.3 (runs/new/tt/model_delay) | 0.08 ps at code 104 |
+| model_strobe.sp | 164.5 (runs/base/tt/model_strobe) | 81.1 (runs/new/tt/model_strobe) | see below |
+| model_capture.sp | 101.4 (runs/base/tt/model_capture) | 55.7 (runs/new/tt/model_capture2) | none: 82, 43.0 and 47.0 ps |
+| model_step.sp | 50.5 (runs/base/tt/model_step) | 28.6 (runs/exp/tt/step_nosl) | 0.011 mV on outp - outn |
+| model_sampler.sp | 50.5 (runs/base/tt/model_sampler) | unchanged | |
+| delay_pair.sp, codes 17 and 21 | 22.7 (runs/base/tt/delay_pair) | 15.2 (runs/new/tt/delay_pair) | none at the printed 0.1 fs |
+| strobe_stages.sp | 27.1 (runs/base/tt/stages) | 28.0 (runs/final/blocks_tt/stages) | none at the printed 0.01 ps |
+
+The delay figures of the new table are a range of 241.068 ps against 241.058 ps, a largest step of 2.330 ps against 2.330 ps, no backward step, and 23.102 ps at code 0 on both phases. The slow and fast corners are compared in section 3.
+
+Without the delay line, model_strobe.sp gives the same pad edges, check and opening times, the preamble and the even gated edges within 0.01 ps, and the release within 0.05 ps. The odd gated edges come 1.4 to 1.5 ps later, because gstrobe_b also carries the clock pins of the gate's counter, which architecture section 3 puts on gstrobe_b. gate_close_ps is now taken from the eighth rise of gstrobe_b and reads 86.9 ps against 87.5 ps from the eighth rise of the delayed odd clock, and the band is 480 ps in both runs.
+
+## 3 Benches at each corner
+
+The benches were run outside signoff with OMP_NUM_THREADS=1, so every ngspice run went one at a time (runs/final). The table below gives the CPU seconds that the blocks bench prints for each of its runs, and the bench's own cpu_minutes.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| channel_loss.sp and channel_pulse.sp | 17.25 | 14.64 | 12.59 |
+| delay_table.sp | 261.24 | 317.42 | 228.03 |
+| strobe_stages.sp | 28.03 | 28.35 | 26.84 |
+| dq_rx_tb.sp | 143.80 | 172.44 | 174.56 |
+| model_step.sp | 30.42 | 25.44 | 24.58 |
+| model_strobe.sp | 68.27 | 75.51 | 82.06 |
+| model_sampler.sp | 50.67 | 55.98 | 53.55 |
+| model_capture.sp | 58.59 | 51.84 | 60.20 |
+| dqs_rx seed loop | 146.80 | 170.42 | 145.43 |
+| dq_rx seed loop | 230.34 | 250.62 | 213.85 |
+| blocks bench, cpu_minutes | 17.41 | 19.55 | 17.17 |
+| blocks bench less the seed loops, CPU minutes | 11.12 | 12.53 | 11.18 |
+| lane model decks with model_delay.sp, CPU minutes | 4.25 | 4.16 | 4.61 |
+| gate band bench at the corner temperature, cpu_minutes | 1.40 | 1.15 | 1.09 |
+
+The delay figures and the model's figures of these runs are given in the table below, with today's figure in parentheses (the recorded parameter files and the datasheet). The slow and fast runs used model_strobe.sp with the buffer on last_odd, and the tt run an earlier copy with last_odd tied to gstrobe_b (section 2), so the odd gated edges moved 0.7 ps at slow, 0.4 ps at fast and 1.5 ps at tt.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| delay range (ps) | 241.068 (241.058) | 354.338 (354.328) | 168.674 (168.564) |
+| largest delay step (ps) | 2.330 (2.330) | 3.780 (3.800) | 2.210 (2.200) |
+| backward steps | 0 (0) | 0 (0) | 0 (0) |
+| largest change of a delay-table entry (ps) | 0.12 | 0.07 | 0.45 |
+| largest change of a model_delay.sp entry (ps) | 0.08 | | |
+| margin_ui on the model | 0.4360 (0.436) | 0.3482 (0.348) | 0.3472 (0.347) |
+| training_word_clocks | 1549 (1549) | 1351 (1374) | 1840 (1840) |
+| gate band at the corner temperature (ps) | 480 (480) | 455 (455) | 490 (490) |
+
+At fast the largest change, 0.45 ps at code 123, is the spread of today's deck itself, whose two legs read 181.08 and 181.48 ps there. The new value is 181.53 ps. At slow the training took 23 word clocks less and found the same codes (10 and 12). kg_train on the recorded slow file with only strobe_gated_ps replaced by the new one gives the same 1351 word clocks, and with only gate_close_ps replaced (133.5 ps, now from gstrobe_b) still 1374. The lane bench's five model decks cost 7.6 CPU minutes at tt before the cuts (section 2), and the gate band bench 1.98 to 2.26 CPU minutes a run in the earlier notes.
+
+## 4 Cuts that failed
+
+A coarser step ceiling was tried on the two largest decks, and every try was dropped.
+
+| Deck and ceiling | Run folder | Result |
+|---|---|---|
+| delay_table.sp, 5 ps | runs/exp/tt/d5p | 305 CPU s against 587, but the entries moved by up to 8.4 ps (code 120) and the range read 248.2 ps, so the ceiling sets the accuracy of the table |
+| delay_table.sp, 10 ps | runs/exp/tt/d10p | stopped after 45 time points with the time step too small |
+| model_strobe.sp, 3 ps | runs/exp/tt/ms3p, runs/exp/fast/ms3p | 51.4 CPU s at tt, but the fast corner stopped at 1.97 ns in a branch of the channel (xchannel.x15.xb.b2) |
+| model_strobe.sp, 4 ps | runs/exp/tt/ms4p, runs/exp/fast/ms4p | 54.1 CPU s at tt with the gate close 1.2 ps and the opening 0.5 ps away, and the fast corner stopped |
+| model_strobe.sp, 6 ps | runs/exp/tt/ms6p | stopped at 1.50 ns in the channel at tt |
+
+Two other shortcuts do not work in this setup. A subcircuit multiplier (m=4 on an instance) did not scale the kit's OSDI devices with the instance's capacitors, and an inverter so multiplied switched 4 ps slower than four inverters in parallel, so scaled loads are written out with their fins. The checks of capture_check.sp index each burst in a vector, and ngspice refuses to index a vector of one element, so the capture deck keeps both bursts and puts the two decision times into one run instead.
+
+## 5 Budget
+
+The lines and the figures measured here are given in the table below, as the largest of the three corners.
+
+| Bench | Line (CPU minutes) | Measured here (CPU minutes) |
+|---|---|---|
+| blocks, less the dqs_rx and dq_rx seed loops | 9 a corner | 11.1 to 12.5 |
+| dqs_rx and dq_rx seed loops | 3 a corner | 6.0 to 7.0 |
+| lane model decks | about 2.5 a corner | 4.2 to 4.6 |
+| gate band | 1 a run | 1.1 to 1.4 |
+
+None of these lines is met on this machine. The largest parts left are the delay table (228 to 317 CPU seconds), whose runs are set by the 2 ps ceiling and the 39 ns of its 64 slots, dq_rx_tb.sp (144 to 175 CPU seconds), which belongs to the dq_rx work and was not changed here, and model_strobe.sp (65 to 84 CPU seconds), whose cost is the gate's 800 devices. The earlier notes measured 0.6 to 1.0 times the figures of section 2 for the same decks before the cuts, so the lines may hold on a quieter machine. That was not run.
+

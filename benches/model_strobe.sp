@@ -107,17 +107,11 @@ Xdqs_gate   strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst clk_odd
 +           gstrobe gstrobe_b gate_open burst_start short_burst vdd_strobe 0 dqs_gate
 
 * The delay line is left out, and its two input pins load the gated strobes.
-* The gate's last_odd pin counts gstrobe_b through a buffer of single fins,
+* The gate's last_odd pin counts gstrobe_b at the odd pin's forward chain,
 * which keeps the counter's clock pins off gstrobe_b as in the lane, where
 * last_odd hangs on the odd clock.
-Xpin_even   gstrobe   vdd_strobe 0 delay_line_pin
-Xpin_odd    gstrobe_b vdd_strobe 0 delay_line_pin
-Nodd1_n     odd_b     gstrobe_b  0          0          nmos_slvt l=20n nfin=1  $ light load on gstrobe_b
-Nodd1_p     odd_b     gstrobe_b  vdd_strobe vdd_strobe pmos_slvt l=20n nfin=1
-Nodd2_n     clk_odd   odd_b      0          0          nmos_slvt l=20n nfin=1  $ drives the counter's clock pins
-Nodd2_p     clk_odd   odd_b      vdd_strobe vdd_strobe pmos_slvt l=20n nfin=1
-Codd_b      odd_b     0 {0.15f*cscale*wire_scale}
-Codd        clk_odd   0 {0.15f*cscale*wire_scale}
+Xpin_even   gstrobe   even_x1 vdd_strobe 0 delay_line_pin
+Xpin_odd    gstrobe_b clk_odd vdd_strobe 0 delay_line_pin
 
 * burst_start, gate_open and short_burst wires to deser4, word_clock and logic
 Cburst      burst_start 0 {4f*cscale*wire_scale}

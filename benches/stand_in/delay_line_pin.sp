@@ -4,9 +4,9 @@
 * The leg's input inverter and the two gates on its output, as in
 * cells/strobe_delay.sp, so a deck without the delay line still loads
 * gstrobe and gstrobe_b with the real pins. Any change to those devices must
-* be copied here.
+* be copied here. x1 is the forward chain after cell 0, in phase with in.
 
-.subckt delay_line_pin in vdd vss
+.subckt delay_line_pin in x1 vdd vss
 
 * input inverter (fn, fp)
 Nin_n   x0   in   vss  vss  nmos_slvt l=20n nfin=3

@@ -11,7 +11,7 @@ The cuts are listed in the table below.
 | delay_table.sp | All 128 codes in one run of 64 slots. The two legs are the same subcircuit with the same load, so each code is measured once, the even leg at codes 0 to 63 and the odd leg at codes 64 to 127, and the row gives that value for both phases. |
 | model_delay.sp | The same scheme at codes 0, 8, ..., 120 and 127 in 9 slots. Code 64 is measured on both legs. |
 | stand_in/phase_load.sp | The eight sampler clock pins of a phase share one node, so they are one copy of the sampler's clock network with eight times the fins and wire. delay_table.sp, model_delay.sp, delay_pair.sp and strobe_stages.sp include it. |
-| model_strobe.sp | No delay line. The input pins of both legs (stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b, the gate's last_odd pin counts gstrobe_b through a buffer of single fins, and the run stops 800 ps after the release instead of 1.5 ns. |
+| model_strobe.sp | No delay line. The input pins of both legs (stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b, the gate's last_odd pin counts gstrobe_b at the forward chain of the odd pin, and the run stops 800 ps after the release instead of 1.5 ns. |
 | model_capture.sp | One run of the two bursts of capture_tb.sp, the first deciding 60 ps and the second 25 ps after each phase edge, in place of one run for each decision time. |
 | model_step.sp | The other seven DQs keep their dq_rx on the aggressor pads and Vref, without their samplers. |
 
@@ -26,7 +26,7 @@ The table below gives the CPU seconds and the largest change of any figure that 
 | delay_table.sp | 349 for codes 0 to 63, about 940 for both halves (runs/base/tt/delay0) | 270 (runs/new/tt/delay) | 0.12 ps at code 80 |
 | delay_table.sp, eight pins as one, 128 slots | | 587 (runs/new/tt/delay_2p) | 0.035 ps at codes 0 to 63 |
 | model_delay.sp | 91.0 (runs/base/tt/model_delay) | 45.3 (runs/new/tt/model_delay) | 0.08 ps at code 104 |
-| model_strobe.sp | 164.5 (runs/base/tt/model_strobe) | 81.1 (runs/new/tt/model_strobe) | see below |
+| model_strobe.sp | 164.5 (runs/base/tt/model_strobe) | 55.1 (runs/new/tt/model_strobe_tap) | see below |
 | model_capture.sp | 101.4 (runs/base/tt/model_capture) | 55.7 (runs/new/tt/model_capture2) | none: 82, 43.0 and 47.0 ps |
 | model_step.sp | 50.5 (runs/base/tt/model_step) | 28.6 (runs/exp/tt/step_nosl) | 0.011 mV on outp - outn |
 | model_sampler.sp | 50.5 (runs/base/tt/model_sampler) | unchanged | |
@@ -35,7 +35,7 @@ The table below gives the CPU seconds and the largest change of any figure that 
 
 The delay figures of the new table are a range of 241.068 ps against 241.058 ps, a largest step of 2.330 ps against 2.330 ps, no backward step, and 23.102 ps at code 0 on both phases. The slow and fast corners are compared in section 3.
 
-Without the delay line, model_strobe.sp gives the same pad edges, check and opening times, the preamble and the even gated edges within 0.01 ps, and the release within 0.05 ps. The odd gated edges come 1.4 to 1.5 ps later, because gstrobe_b also carries the clock pins of the gate's counter, which architecture section 3 puts on gstrobe_b. gate_close_ps is now taken from the eighth rise of gstrobe_b and reads 86.9 ps against 87.5 ps from the eighth rise of the delayed odd clock, and the band is 480 ps in both runs.
+Without the delay line, model_strobe.sp gives the same pad edges, check and opening times and gated edges within 0.01 ps, and the release within 0.05 ps (runs/new/tt/model_strobe_tap, 55.1 CPU s). gate_close_ps is now taken from the eighth rise of gstrobe_b and reads 99.3 ps against 87.5 ps from the eighth rise of the delayed odd clock, and the band is 480 ps in both runs. Two earlier copies fed last_odd from gstrobe_b straight (runs/new/tt/model_strobe, 81.1 CPU s) and through a buffer of single fins (runs/new/tt/model_strobe_buf, 61.2 CPU s), and their extra load on gstrobe_b made the odd gated edges 1.5 and 0.5 ps later.
 
 ## 3 Benches at each corner
 
@@ -56,9 +56,9 @@ The benches were run outside signoff with OMP_NUM_THREADS=1, so every ngspice ru
 | blocks bench, cpu_minutes | 17.41 | 19.55 | 17.17 |
 | blocks bench less the seed loops, CPU minutes | 11.12 | 12.53 | 11.18 |
 | lane model decks with model_delay.sp, CPU minutes | 4.25 | 4.16 | 4.61 |
-| gate band bench at the corner temperature, cpu_minutes | 1.40 | 1.15 | 1.09 |
+| gate band bench at the corner temperature, cpu_minutes | 1.00 | 1.05 | 1.09 |
 
-The delay figures and the model's figures of these runs are given in the table below, with today's figure in parentheses (the recorded parameter files and the datasheet). The slow and fast runs used model_strobe.sp with the buffer on last_odd, and the tt run an earlier copy with last_odd tied to gstrobe_b (section 2), so the odd gated edges moved 0.7 ps at slow, 0.4 ps at fast and 1.5 ps at tt.
+The delay figures and the model's figures of these runs are given in the table below, with today's figure in parentheses (the recorded parameter files and the datasheet). These runs used the two earlier copies of model_strobe.sp (section 2), the tied one at tt and the buffered one at slow and fast, so the odd gated edges moved 1.5 ps at tt, 0.7 ps at slow and 0.4 ps at fast. The deck as it stands was run through the gate band bench at each corner (runs/final/gate_CORNER_tap), where its gated edges lie within 0.002 ps of today's parameter files and the band is unchanged. The gate band row of the table above comes from those runs.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -89,14 +89,14 @@ Two other shortcuts do not work in this setup. A subcircuit multiplier (m=4 on a
 
 ## 5 Budget
 
-The lines and the figures measured here are given in the table below, as the largest of the three corners.
+The lines and the range of the figures measured here over the three corners are given in the table below.
 
 | Bench | Line (CPU minutes) | Measured here (CPU minutes) |
 |---|---|---|
 | blocks, less the dqs_rx and dq_rx seed loops | 9 a corner | 11.1 to 12.5 |
 | dqs_rx and dq_rx seed loops | 3 a corner | 6.0 to 7.0 |
 | lane model decks | about 2.5 a corner | 4.2 to 4.6 |
-| gate band | 1 a run | 1.1 to 1.4 |
+| gate band | 1 a run | 1.00 to 1.09 |
 
-None of these lines is met on this machine. The largest parts left are the delay table (228 to 317 CPU seconds), whose runs are set by the 2 ps ceiling and the 39 ns of its 64 slots, dq_rx_tb.sp (144 to 175 CPU seconds), which belongs to the dq_rx work and was not changed here, and model_strobe.sp (65 to 84 CPU seconds), whose cost is the gate's 800 devices. The earlier notes measured 0.6 to 1.0 times the figures of section 2 for the same decks before the cuts, so the lines may hold on a quieter machine. That was not run.
+Only the gate band bench at tt meets its line on this machine. The largest parts left are the delay table (228 to 317 CPU seconds), whose runs are set by the 2 ps ceiling and the 39 ns of its 64 slots, dq_rx_tb.sp (144 to 175 CPU seconds), which belongs to the dq_rx work and was not changed here, and model_strobe.sp (60 to 82 CPU seconds), whose cost is the gate's 800 devices. The earlier notes measured 0.6 to 1.0 times the figures of section 2 for the same decks before the cuts, so the lines may hold on a quieter machine. That was not run.
 

@@ -20,15 +20,17 @@ A slip in the pad or in dqs_rx moves the preamble end, because the first gated e
 
 ## 3 Slips tried
 
-Each slip was run on model_strobe.sp at tt, then through kg_params gate and kg_model band (runs/fault, transistors and model).
+Each slip was run on the deck without the delay line at tt unless the folder names another corner, then through kg_params gate and kg_model band (runs/fault, transistors and model).
 
 | Run folder | Slip | Result |
 |---|---|---|
-| c1 | dqs_rx strobe output NMOS at 1 fin instead of 15 | the strobe never reads low at the check, the gate does not open and kg_params stops |
+| c1 | dqs_rx strobe output NMOS at 1 fin instead of 15 | the gate does not open after the slot and kg_params stops |
 | c2 | 15 fF in place of the 0.15 fF wire on dqs_rx's strobe output | band 435 ps against 480 ps |
 | c3 | pad weak leg at 10 ohm instead of 10 kohm | kg_params finds fewer than eight rising and eight falling pad crossings after beat 0 and stops |
 | g1 | 30 fF on gate_closed inside dqs_gate | band 225 ps, with the opening 179 ps after the slot and the setup 115 ps, close to the deck's own limit |
+| g1_fast | the same | band 325 ps, not caught |
+| g1_slow | the same | the gate does not open within 250 ps of the slot and kg_params stops |
 
 ## 4 Status
 
-No planted fault on the gate band bench was added, and the delay-line exit load fault stays on the blocks bench. A pad or receiver slip can be caught on the band once the gate keys no longer depend on one opening in the deck, for example with the preamble and gated edges taken from a run with the gate forced open and the check, opening and setup from a separate opening.
+No planted fault on the gate band bench was added, and the delay-line exit load fault stays on the blocks bench. The bound of section 2 would not hold if the gate keys did not all depend on one opening in the deck, for example with the preamble and gated edges taken from a run with the gate forced open, and the check, opening and setup from a separate opening. That needs a change to kg_params as well as to the deck.

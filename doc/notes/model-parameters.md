@@ -18,7 +18,7 @@ The five decks are listed in the table below with the CPU seconds of their ngspi
 | model_capture.sp | The two gapped bursts of capture_tb.sp in one run, with decisions 60 ps after each phase edge in the first and 25 ps in the second | 7.8 ns | 58.6 | 51.8 | 60.2 |
 | model_delay.sp | The slots and loads of delay_table.sp at codes 0, 8, ..., 120 and 127 | 6.0 ns | 47.3 | 41.0 | 56.0 |
 
-The blocks bench runs the first four with its own runs and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all five. The gate bench runs model_strobe.sp alone, which with kg_model band took 1.40, 1.15 and 1.09 CPU minutes a run at tt 25 C, slow 110 C and fast -40 C.
+The blocks bench runs the first four with its own runs and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all five. The gate bench runs model_strobe.sp alone, which with kg_model band took 1.00, 1.05 and 1.09 CPU minutes a run at tt 25 C, slow 110 C and fast -40 C (runs/final/gate_CORNER_tap).
 
 ## 3 Keys
 
@@ -112,7 +112,7 @@ Each strobe leg steps in a window with a victim step, two and three lines away. 
 
 The gate is measured in slot 0, a falling clk4g edge. An odd slot checks through one more inverter, and the file holds one value for both.
 
-model_strobe.sp holds no delay line, so the gate's last_odd pin counts gstrobe_b through a buffer of single fins. The close is timed from the eighth rise of gstrobe_b, as architecture section 3 plans for the gate, and gate_close_ps includes the buffer's delay in place of the odd path at code 0. The buffer keeps the counter's clock pins off gstrobe_b, as in the lane. Tied straight to gstrobe_b, those pins made the odd gated edges 1.4 to 1.5 ps later at tt (runs/new/tt/model_strobe), and kg_train then found odd code 20 in place of 21 on the lane's parameter file.
+model_strobe.sp holds no delay line, so the gate's last_odd pin counts gstrobe_b at the forward chain of the odd leg's input pin (x1 of benches/stand_in/delay_line_pin.sp). The close is timed from the eighth rise of gstrobe_b, as architecture section 3 plans for the gate, and gate_close_ps includes the pin's two stages (99.3 ps at tt against 87.5 ps from the delayed odd clock) in place of the odd path at code 0. This keeps the counter's clock pins off gstrobe_b, as in the lane, and the gated edges match the deck with the delay line within 0.001 ps at tt (runs/new/tt/model_strobe_tap). Tied straight to gstrobe_b, those pins made the odd gated edges 1.4 to 1.5 ps later (runs/new/tt/model_strobe), and a buffer of single fins 0.5 ps later (runs/new/tt/model_strobe_buf). With either, kg_train found odd code 20 in place of 21 on the lane's parameter file at tt.
 
 The other seven DQs of model_step.sp carry no samplers. With the clocks at rest those samplers load only the other dq_rx outputs, and leaving them out moved outp - outn of the victim by 0.011 mV at most and the pad and Vref waveforms by 0.001 mV at most at tt (runs/base/tt/model_step against runs/exp/tt/step_nosl).
 

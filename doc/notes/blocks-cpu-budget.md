@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The blocks bench, the lane bench's model decks and the gate band bench were cut towards their budget lines of architecture section 4, on the device count and the simulated time of each deck. The step ceiling stays at 2 ps in every deck, because device evaluation sets the cost and every coarser ceiling that was tried either moved the figures or stopped the run (section 4). Every bench script starts at most KG_JOBS ngspice runs at once, and KG_JOBS defaults to OMP_NUM_THREADS, the cores that signoff gives a command bench, else 1.
+The blocks bench, the lane bench's model decks and the gate band bench were cut towards their budget lines of architecture section 4, on the device count and the simulated time of each deck. The step ceiling stays at 2 ps in every deck, because device evaluation sets the cost and every coarser ceiling that was tried either moved the figures or stopped the run (section 4). benches/read_slice.sh starts at most KG_JOBS ngspice runs at once, and KG_JOBS defaults to OMP_NUM_THREADS, the cores that signoff gives a command bench, else 1. block_bench.sh and sampler_mismatch.sh start one run at a time.
 
 The cuts are listed in the table below.
 
@@ -17,13 +17,13 @@ The cuts are listed in the table below.
 
 ## 2 Measurements
 
-Each cut was measured on its own deck at tt against the deck before the cut, one ngspice run at a time with one thread. The CPU seconds are user plus system time of ngspice on this machine, which five other sessions shared at a load of about 5 on 8 cores, so they read about 1.4 to 1.7 times the figures of the earlier notes. Every figure comes from transistors. The run folders are under runs/ and are not kept.
+Each cut was measured on its own deck at tt against the deck before the cut, one ngspice run at a time with one thread. The CPU seconds are user plus system time of ngspice on this machine, which five other sessions shared at a load of about 5 on 8 cores, so the same decks read up to 1.7 times the figures of the earlier notes. Every figure comes from transistors. The run folders are under runs/ and are not kept.
 
 The table below gives the CPU seconds and the largest change of any figure that the model or a row reads. The delay tables are compared entry by entry with tests/cases/model/params_tt.txt, whose delay table equals a run of today's deck at codes 0 to 63 within 0.0003 ps (runs/base/tt/delay0).
 
 | Deck | Before, CPU s (run folder) | After, CPU s (run folder) | Largest change |
 |---|---|---|---|
-| delay_table.sp | 349 for codes 0 to 63, about 940 for both halves (runs/base/tt/delay0) | 270 (runs/new/tt/delay) | 0.12 ps at code 80 |
+| delay_table.sp | 349 for codes 0 to 63 (runs/base/tt/delay0), the other half stopped before its end | 270 (runs/new/tt/delay) | 0.12 ps at code 80 |
 | delay_table.sp, eight pins as one, 128 slots | | 587 (runs/new/tt/delay_2p) | 0.035 ps at codes 0 to 63 |
 | model_delay.sp | 91.0 (runs/base/tt/model_delay) | 45.3 (runs/new/tt/model_delay) | 0.08 ps at code 104 |
 | model_strobe.sp | 164.5 (runs/base/tt/model_strobe) | 55.1 (runs/new/tt/model_strobe_tap) | see below |

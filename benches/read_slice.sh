@@ -288,18 +288,22 @@ stand_in)
     ;;
 
 blocks)
-    # Channel, and the delay table of all 128 codes in one run
-    mkdir -p "$dir/channel" "$dir/delay"
+    # Channel, and the delay table of all 128 codes of both legs in two runs
+    mkdir -p "$dir/channel" "$dir/delay0" "$dir/delay1"
     channel_runs() {
         "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_loss.sp" "$dir/channel" \
             && "$root/benches/ngrun.sh" "$corner" "$root/benches/channel_pulse.sp" "$dir/channel"
     }
     throttle
     timed "$dir/channel/cpu.txt" channel_runs >&2 &
-    netlist "$dir/delay/cells.spice"
-    echo ".param wire_scale = ${KG_WIRE_SCALE:-1}" > "$dir/delay/params.spice"
-    throttle
-    timed "$dir/delay/cpu.txt" "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" "$dir/delay" >&2 &
+    for half in 0 1; do
+        netlist "$dir/delay$half/cells.spice"
+        printf '.param wire_scale = %s\n.param even_high = %s\n' "${KG_WIRE_SCALE:-1}" "$half" \
+            > "$dir/delay$half/params.spice"
+        throttle
+        timed "$dir/delay$half/cpu.txt" "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" \
+            "$dir/delay$half" >&2 &
+    done
 
     # dqs_rx skew over mismatch seeds, its two runs one after the other
     throttle
@@ -345,7 +349,17 @@ blocks)
         END { exit !found }' \
         || { echo "read_slice: channel_check gave no pulse difference" >&2; exit 1; }
 
-    # Delay table of both phases with the lane's clock load
+    # Delay table of both phases with the lane's clock load, one row a code
+    mkdir -p "$dir/delay"
+    awk '!/^#/ { if (NF != 3 || ($1 != "even" && $1 != "odd")) exit 1; ps[$1, $2] = $3; seen[$1, $2]++ }
+         END {
+             print "# code even_ps odd_ps"
+             for (code = 0; code < 128; code++) {
+                 if (seen["even", code] != 1 || seen["odd", code] != 1) exit 1
+                 print code, ps["even", code], ps["odd", code]
+             }
+         }' "$dir/delay0/delay_table.txt" "$dir/delay1/delay_table.txt" > "$dir/delay/delay_table.txt" \
+        || { echo "read_slice: the two delay_table.sp runs do not give every code of both legs once" >&2; exit 1; }
     "$root/build/bin/delay_table" "$dir/delay/delay_table.txt"
     cat "$dir/dqs_rx.figures"
 
@@ -376,7 +390,8 @@ blocks)
         || { echo "read_slice: no parameter file at $corner" >&2; exit 1; }
     model_cpu model_step model_strobe model_sampler model_capture
     printf '%-22s = %s\n' channel_cpu_s "$(cpu_seconds "$dir/channel/cpu.txt")" \
-        delay_table_cpu_s "$(cpu_seconds "$dir/delay/cpu.txt")" \
+        delay_table_cpu_s "$(awk -v lo="$(cpu_seconds "$dir/delay0/cpu.txt")" \
+            -v hi="$(cpu_seconds "$dir/delay1/cpu.txt")" 'BEGIN { printf "%.2f", lo + hi }')" \
         stages_cpu_s "$(cpu_seconds "$dir/stages/cpu.txt")" \
         dq_rx_tb_cpu_s "$(cpu_seconds "$dir/dq_rx/cpu.txt")" \
         dqs_rx_seeds_cpu_s "$(cpu_seconds "$dir/dqs_rx.cpu")" \
@@ -389,6 +404,8 @@ blocks)
         cat "$dir/margin.txt" >&2
         awk '$1 == "margin_ui" && $2 == "=" { print "margin_ui              = " $3; found = 1 } END { exit !found }' "$dir/margin.txt" \
             || { echo "read_slice: kg_model margin printed no margin_ui" >&2; exit 1; }
+        awk '$1 == "margin_low_code" && $2 == "=" { print "margin_low_code        = " $3; found = 1 } END { exit !found }' "$dir/margin.txt" \
+            || { echo "read_slice: kg_model margin printed no margin_low_code" >&2; exit 1; }
     else
         echo "read_slice: margin_ui not computed, because training on the model found no codes" >&2
     fi

@@ -115,7 +115,12 @@ int band(const std::vector<std::string> &args)
     std::printf("# open times relative to beat 0 leaving the DRAM\n");
     figure("band_low_ps", result.low_ps, 1);
     figure("band_high_ps", result.high_ps, 1);
-    std::printf("# model, widest run of open times whose check and opening lie in the settled preamble\n");
+    if (std::isinf(result.close_margin_ps))
+        std::printf("# model, the gate never closes, so no open time is kept\n");
+    else
+        std::printf("# model, count close %.1f ps before the strobe release, worst burst\n", result.close_margin_ps);
+    std::printf("# model, widest run of open times whose check and opening lie in the settled preamble\n"
+                "# and whose gate closes by the strobe release\n");
     figure("band_ps", result.band_ps, 1);
     return 0;
 }

@@ -4,6 +4,7 @@
 #include "characterise.hpp"
 #include "text.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <exception>
 #include <fstream>
@@ -111,6 +112,15 @@ kg::ParamSet common(const Options &options)
         set.notes.push_back(note);
         set.strobe.gate_setup_ps = 0.0;
     }
+
+    // Gate still open at the end of the run
+    if (std::isinf(set.strobe.gate_close_ps))
+        set.notes.push_back("gate_close_ps never: gate_open had not fallen after the eighth rise of gstrobe_b "
+                            "when the run ended");
+    if (std::isinf(set.strobe.release_high_ps))
+        set.notes.push_back("release_high_ps never: the released strobe did not read high with the gate still open");
+    else if (std::isinf(set.strobe.gate_close_ps))
+        set.notes.push_back("release_high_ps taken with the gate still open");
     return set;
 }
 

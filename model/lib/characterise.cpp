@@ -11,6 +11,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iterator>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -336,8 +337,18 @@ StrobeTiming measure_strobe(const Waveform &wave, const StrobeTimes &times)
                                      " ps after its pad crossing (phases swapped?)");
     }
 
-    // Close after the eighth rise of gstrobe_b, the gate's own count
-    double closed = first_crossing(wave, "gate_on", half, Edge::Falling, gated_b[7], "gate close");
+    // Close after the eighth rise of gstrobe_b, the gate's own count. A gate
+    // still open when the run ends is recorded as a close that never came,
+    // because the band must see it rather than lose the run.
+    const double never = std::numeric_limits<double>::infinity();
+    double closed = never;
+    for (double edge : crossings(t, wave.column("gate_on"), half, Edge::Falling))
+        if (edge >= gated_b[7]) {
+            closed = edge;
+            break;
+        }
+    if (closed == never && !(wave.column("gate_on").back() > half))
+        throw std::runtime_error("strobe data: gate_on neither falls after the eighth rise of gstrobe_b nor ends high");
     out.gate_close_ps = closed - gated_b[7];
 
     // Receiver output in the preamble and after the release, gate closed
@@ -349,6 +360,16 @@ StrobeTiming measure_strobe(const Waveform &wave, const StrobeTimes &times)
     out.preamble_low_ps = low - times.preamble_ps;
     if (!(low < opened))
         throw std::runtime_error("strobe data: the strobe settled low only after the gate opened");
+    if (closed == never) {
+        // Idle offset off, so the released strobe may never read high
+        out.release_high_ps = never;
+        for (double edge : crossings(t, wave.column("strobe_rx"), half, Edge::Rising))
+            if (edge >= times.release_ps) {
+                out.release_high_ps = edge - times.release_ps;
+                break;
+            }
+        return out;
+    }
     double high = first_crossing(wave, "strobe_rx", half, Edge::Rising, times.release_ps, "release");
     if (!(closed < high) || value_at(t, wave.column("gate_on"), high) > 0.1 * vdd)
         throw std::runtime_error("strobe data: the gate was not closed when the released strobe read high");
@@ -569,6 +590,14 @@ std::string format_params(const ParamSet &set, bool gate_only)
         std::snprintf(text, sizeof text, "%-22s %.*f\n", key, decimals, value);
         out += text;
     };
+    auto time_or_never = [&](const char *key, double value) {
+        if (std::isinf(value) && value > 0) {
+            std::snprintf(text, sizeof text, "%-22s never\n", key);
+            out += text;
+        } else {
+            scalar(key, value, 3);
+        }
+    };
     auto list = [&](const char *key, const std::vector<double> &values, int decimals) {
         std::snprintf(text, sizeof text, "%-22s", key);
         out += text + format_list(values, decimals) + "\n";
@@ -597,11 +626,11 @@ std::string format_params(const ParamSet &set, bool gate_only)
     if (!gate_only)
         scalar("dqs_rx_dcd_ps", set.dqs_rx_dcd_ps, 3);
     scalar("preamble_low_ps", set.strobe.preamble_low_ps, 3);
-    scalar("release_high_ps", set.strobe.release_high_ps, 3);
+    time_or_never("release_high_ps", set.strobe.release_high_ps);
     scalar("gate_check_ps", set.strobe.gate_check_ps, 3);
     scalar("gate_open_ps", set.strobe.gate_open_ps, 3);
     scalar("gate_setup_ps", set.strobe.gate_setup_ps, 3);
-    scalar("gate_close_ps", set.strobe.gate_close_ps, 3);
+    time_or_never("gate_close_ps", set.strobe.gate_close_ps);
     if (!gate_only) {
         list("delay_even_ps", set.delay.even, 3);
         list("delay_odd_ps", set.delay.odd, 3);

@@ -965,6 +965,7 @@ BandResult gate_band(const Params &params, const Line &line)
         throw std::runtime_error("gate band: strobe_gated_ps needs 16 values");
 
     // Settled preamble of each burst, relative to its beat 0
+    BandResult band;
     double from = -kNever, to = kNever;
     for (std::size_t b = 0; b < line.bursts.size(); ++b) {
         const LineBurst &burst = line.bursts[b];
@@ -975,11 +976,18 @@ BandResult gate_band(const Params &params, const Line &line)
         double first_rise = gated_delay_ps(params, burst, 0);
         from = std::max(from, low);
         to = std::min(to, first_rise - params.gate_setup_ps);
+
+        // Close by count, gate_close_ps after edge 15 (the eighth rise of gstrobe_b)
+        double close = gated_edge_ps(params, line, b, kStrobeEdges - 1) + params.gate_close_ps;
+        band.close_margin_ps = std::min(band.close_margin_ps, release_ps(line, b) - close);
     }
     double retime = params.gate_open_ps - params.gate_check_ps;
 
+    // Any open time inside the preamble counts all eight rises, so the close
+    // does not depend on it. A close after the release drops every open time.
+    bool closes = band.close_margin_ps >= 0.0;
+
     // Open times on a 5 ps grid tied to clk4g
-    BandResult band;
     double beat0 = line.bursts.front().beat0_ps;
     double origin = line.clk_phase_ps + kBandStepPs * std::ceil((beat0 - kBandSpanPs - line.clk_phase_ps) / kBandStepPs);
     int best = 0, run = 0;
@@ -988,7 +996,7 @@ BandResult gate_band(const Params &params, const Line &line)
         ++band.points;
         double x = open - beat0;
         double check = x - retime;
-        bool inside = x >= from && x <= to && check >= from && check <= to;
+        bool inside = closes && x >= from && x <= to && check >= from && check <= to;
         if (!inside) {
             run = 0;
             continue;

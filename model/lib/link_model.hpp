@@ -35,6 +35,10 @@ constexpr double kTargetRate        = 1e-12;
 constexpr double kBandStepPs        = 5.0;
 constexpr double kBandSpanPs        = 2500.0;    // sweep reach either side of beat 0
 
+// gate_close_ps and release_high_ps read "never" in the parameter file when
+// the transistor run ended before the gate closed or the strobe read high
+constexpr double kNeverPs           = std::numeric_limits<double>::infinity();
+
 // ----------------------------------------------------------------------------
 // Parameter file
 // ----------------------------------------------------------------------------
@@ -424,11 +428,13 @@ struct BandResult {
     double low_ps = 0.0;              // open time less beat 0, first of the widest run
     double high_ps = 0.0;
     int points = 0;                   // open times tried
+    double close_margin_ps = kNeverPs; // release less the close, worst burst
 };
 
 // Open time x after beat 0 is kept when, for every burst, the check and the
 // opening both lie in [preamble start + preamble_low_ps, first rise at the
-// gate - gate_setup_ps]. Needs only the gate keys.
+// gate - gate_setup_ps] and the count close (gate_close_ps after edge 15)
+// comes no later than the strobe release. Needs only the gate keys.
 BandResult gate_band(const Params &params, const Line &line);
 
 // ----------------------------------------------------------------------------

@@ -144,6 +144,12 @@ double number(const std::string &text, const std::string &where)
     return value;
 }
 
+// A close or release rise that never came is written as the word never
+bool may_be_never(const std::string &name)
+{
+    return name == "gate_close_ps" || name == "release_high_ps";
+}
+
 bool known_corner(const std::string &corner)
 {
     return corner == "tt" || corner == "slow" || corner == "fast";
@@ -231,7 +237,10 @@ Params parse_params(const std::string &text, const std::string &source, const st
         case Kind::Scalar:
             if (values.size() != 1)
                 throw std::runtime_error(where + ": one value expected, got " + std::to_string(values.size()));
-            *scalar_of(params, name) = number(values[0], where);
+            if (values[0] == "never" && may_be_never(name))
+                *scalar_of(params, name) = kNeverPs;
+            else
+                *scalar_of(params, name) = number(values[0], where);
             break;
         case Kind::List:
         case Kind::Fixed: {
@@ -330,7 +339,8 @@ std::string format_params(const Params &params, const std::string &header)
         if (key.kind == Kind::Text) {
             out += params.corner;
         } else if (key.kind == Kind::Scalar) {
-            out += value(*scalar_of(params, key.name));
+            double x = *scalar_of(params, key.name);
+            out += x == kNeverPs && may_be_never(key.name) ? std::string("never") : value(x);
         } else {
             const auto &list = *list_of(params, key.name);
             for (std::size_t i = 0; i < list.size(); ++i)

@@ -25,7 +25,7 @@ double view_reach_ps(const Params &params)
     std::size_t longest = std::max({params.dq_rise_mv.size(), params.dq_fall_mv.size(),
                                     params.xtalk_a_pad_mv.size(), params.xtalk_b_pad_mv.size()});
     return double(longest) * params.dt_ps + std::max(0.0, params.dq_rx_delay_ps) +
-           std::max(0.0, params.release_high_ps) + kViewMarginPs;
+           (std::isfinite(params.release_high_ps) ? std::max(0.0, params.release_high_ps) : 0.0) + kViewMarginPs;
 }
 
 LineView line_view(const Line &line, double from_ps, double to_ps, double reach_ps)

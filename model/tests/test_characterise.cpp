@@ -45,6 +45,14 @@ Signal levels(double initial, std::vector<std::pair<double, double>> changes, do
     return corners(points);
 }
 
+void replace(kg::Waveform &wave, const std::string &name, const Signal &signal)
+{
+    for (std::size_t i = 0; i < wave.names.size(); ++i)
+        if (wave.names[i] == name)
+            for (std::size_t k = 0; k < wave.time_ps.size(); ++k)
+                wave.columns[i][k] = signal(wave.time_ps[k]);
+}
+
 kg::Waveform build(double stop_ps, double dt_ps, const std::vector<std::pair<std::string, Signal>> &signals)
 {
     kg::Waveform wave;
@@ -213,6 +221,28 @@ void test_strobe()
     kg::StrobeTimes late = strobe_plan();
     late.slot_ps = 1310;
     check::throws([&] { kg::measure_strobe(strobe_wave(false, false), late); }, "strobe: no slot edge fails");
+
+    // Gate left open on the released strobe
+    const double vdd = 0.7;
+    kg::Waveform open = strobe_wave(false, false);
+    replace(open, "gate_on", levels(0.0, {{1225, vdd}}));
+    kg::StrobeTiming stuck = kg::measure_strobe(open, strobe_plan());
+    check::expect(std::isinf(stuck.gate_close_ps) && stuck.gate_close_ps > 0, "strobe: a gate still open never closes");
+    check::near(stuck.release_high_ps, 300.0, 0.1, "strobe: high 300 ps after the release, gate open");
+    check::near(stuck.gate_open_ps, 40.0, 0.1, "strobe: opening unchanged when the gate stays open");
+    replace(open, "strobe_rx", levels(vdd, {{962, 0.0}, {3925, 0.45 * vdd}}));
+    check::expect(std::isinf(kg::measure_strobe(open, strobe_plan()).release_high_ps),
+                  "strobe: a released strobe held below half supply never reads high");
+
+    // Gate that fell before the eighth rise and ends low
+    kg::Waveform early = strobe_wave(false, false);
+    replace(early, "gate_on", levels(0.0, {{1225, vdd}, {3300, 0.0}}));
+    check::throws([&] { kg::measure_strobe(early, strobe_plan()); }, "strobe: a close before the eighth rise fails");
+
+    // Closed gate with the released strobe never reading high still fails
+    kg::Waveform flat = strobe_wave(false, false);
+    replace(flat, "strobe_rx", levels(vdd, {{962, 0.0}, {3925, 0.45 * vdd}}));
+    check::throws([&] { kg::measure_strobe(flat, strobe_plan()); }, "strobe: no release high with the gate closed fails");
 }
 
 // ----------------------------------------------------------------------------

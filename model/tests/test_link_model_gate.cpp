@@ -93,6 +93,33 @@ int main()
         check::near(narrow.band_ps, 240.0, 5.0, "240 ps window reads 240 ps" + at);
     }
     check::expect(kg::gate_band(p, traffic).points >= 400, "the sweep covers at least 2 ns in 5 ps steps");
+
+    // Close against the release: edge 15 reaches the gate 1915 ps after beat
+    // 0 and the strobe is released at 2375 ps, which leaves 460 ps
+    {
+        kg::Params early = window_params(140.0, 0.0);
+        early.gate_close_ps = 450.0;
+        kg::BandResult kept = kg::gate_band(early, traffic);
+        check::near(kept.band_ps, 300.0, 5.0, "close 10 ps before the release leaves the band");
+        check::near(kept.close_margin_ps, 10.0, kTight, "close margin 10 ps");
+        kg::Params late = early;
+        late.gate_close_ps = 470.0;
+        kg::BandResult dropped = kg::gate_band(late, traffic);
+        check::near(dropped.band_ps, 0.0, kTight, "close 10 ps after the release empties the band");
+        check::near(dropped.close_margin_ps, -10.0, kTight, "close margin -10 ps");
+        kg::Params stuck = early;
+        stuck.gate_close_ps = kg::kNeverPs;
+        check::near(kg::gate_band(stuck, traffic).band_ps, 0.0, kTight, "a gate that never closes has no band");
+        for (double phase : {0.0, 63.0, 126.0, 189.0}) {
+            kg::Params shifted = window_params(140.0, phase);
+            shifted.gate_close_ps = 450.0 - phase;
+            check::near(kg::gate_band(shifted, traffic).band_ps, 300.0, 5.0,
+                        "close just inside the release at strobe phase " + std::to_string(int(phase)) + " ps");
+            shifted.gate_close_ps = 470.0 - phase;
+            check::near(kg::gate_band(shifted, traffic).band_ps, 0.0, kTight,
+                        "close just after the release at strobe phase " + std::to_string(int(phase)) + " ps");
+        }
+    }
     {
         kg::Line seamless = two_bursts();
         seamless.bursts[1].seamless = true;

@@ -4,9 +4,11 @@
 #include "check.hpp"
 #include "link_model.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <functional>
+#include <sstream>
 #include <string>
 
 namespace {
@@ -113,6 +115,31 @@ int main()
                  {"gate_check_ps", "twice"}, "repeated gate key is named");
     fails_naming([] { kg::read_params(case_path("gate_short_list.txt"), kg::gate_param_keys()); },
                  {"strobe_gated_ps", "15"}, "short strobe list is named");
+
+    // A close that never came
+    kg::Params never = kg::read_params(case_path("gate_never.txt"), kg::gate_param_keys());
+    check::expect(std::isinf(never.gate_close_ps) && never.gate_close_ps > 0, "never reads as a close that never comes");
+    check::expect(std::isinf(never.release_high_ps) && never.release_high_ps > 0, "never reads as a release that never reads high");
+    check::near(never.gate_open_ps - never.gate_check_ps, 70.0, 1e-9, "other keys of the never file read");
+    check::near(kg::gate_band(never, kg::gapped_traffic()).band_ps, 0.0, 1e-9, "a gate that never closes has no band");
+    fails_naming([] { kg::read_params(case_path("gate_never_garbled.txt"), kg::gate_param_keys()); },
+                 {"gate_close_ps", "nevr", "line"}, "garbled never is named");
+    fails_naming([] { kg::read_params(case_path("gate_never_open.txt"), kg::gate_param_keys()); },
+                 {"gate_open_ps", "never"}, "never on a key that must be measured is named");
+    {
+        kg::Params full = kg::synthetic_params("tt");
+        full.gate_close_ps = kg::kNeverPs;
+        std::string text = kg::format_params(full);
+        std::istringstream lines(text);
+        std::string written;
+        for (std::string line, key, value; std::getline(lines, line);) {
+            std::istringstream words(line);
+            if (words >> key >> value && key == "gate_close_ps")
+                written = value;
+        }
+        check::expect(written == "never", "a close that never came is written as never");
+        check::expect(std::isinf(kg::parse_params(text, "written").gate_close_ps), "never survives a write and read");
+    }
 
     // Synthetic corners
     for (const char *corner : {"tt", "slow", "fast"})

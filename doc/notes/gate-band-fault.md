@@ -18,7 +18,7 @@ The distances are given in the table below, from the recorded parameter files (t
 
 A slip in the pad or in dqs_rx moves the preamble end, because the first gated edge cannot come earlier than the strobe itself. Such a fault stops the deck before the band falls below the second column, which exceeds 250 ps at every corner, so no such slip can be caught cleanly on this deck. A slip inside the gate that delays its opening or the enable of its strobe gates narrows the band towards the first column, and it reads below 250 ps only inside a window of 20 to 40 ps of added delay. That window is a narrow target for a slip that must hold at three corners and three temperatures.
 
-The close plays no part in the band. gate_band in the link model takes only the settled preamble, the check, the opening, the setup and the first gated edge, and unlike gate_slot it never asks whether the gate closes before the released strobe reads high. kg_params gate measures the close but stops when the gate has not closed by the time the released strobe reads high, or when the gate passes other than eight even and eight odd edges. A slip in the close logic therefore either leaves the band where it was or stops the bench.
+Until the change in section 4 the close played no part in the band. gate_band in the link model took only the settled preamble, the check, the opening, the setup and the first gated edge, and unlike gate_slot it never asked whether the gate closes before the strobe release. kg_params gate stopped when the gate had not closed by the time the released strobe read high, or when the gate passed other than eight even and eight odd edges. A slip in the close logic therefore either left the band where it was or stopped the bench.
 
 ## 3 Slips tried
 
@@ -46,14 +46,32 @@ Slips in the close logic of dqs_gate were then run on a copy of the tree with th
 | leg_slow | slow, 110 C | Xtpo counts on gstrobe in place of gstrobe_b | band 455 ps, not caught | 69.0 |
 | decode_slow | slow, 110 C | Xc7b takes count1 in place of count2 | four even and four odd gated edges, and kg_params stops | 61.7 |
 
-With the polarity slip in Xcls the close is held off while the strobe is low, so after the eighth count the gate waits for the released strobe to read high. dqs_rx applies its idle offset only while gate_open is low, so with the gate still open the released strobe sits near the middle of the supply on both outputs (0.61 V on strobe and 0.52 V on strobe_b of 0.735 V at fast, 660 ps after the release). At slow and tt the strobe output had not reached half the supply when the run ended, 800 ps after the release, and at fast strobe_b stayed near 0.52 V, so the close was never let through. This is a real failure that leaves the gate open on the idle strobe, but the gate band bench reports it as a stop.
+With the polarity slip in Xcls the close is held off while the strobe is low, so after the eighth count the gate waits for the released strobe to read high. dqs_rx applies its idle offset only while gate_open is low, so with the gate still open the released strobe sits near the middle of the supply on both outputs (0.61 V on strobe and 0.52 V on strobe_b of 0.735 V at fast, 660 ps after the release). When the run ended, 800 ps after the release, strobe_b still read above half the supply at every corner (0.43 V of 0.665 V at slow, 0.47 V of 0.70 V at tt and 0.51 V of 0.735 V at fast), so the close was not let through. This is a real failure that leaves the gate open on the idle strobe, but the gate band bench reports it as a stop.
 
 With the count taken from the wrong leg, the eighth rise of gstrobe comes on edge 14 while the strobe is high, and the close is held off until the strobe falls on edge 15. The deck measured eight even and eight odd edges and a close 30 ps after the last odd edge (86 ps without the slip), so the band did not move. The decode on the wrong bit fires at a count of 3, and the close after the fourth odd edge cuts the burst in half.
 
 A slip that delays the opening cannot close the band either, for the reason given in section 2. The deck's own open time must lie within 250 ps of the slot, and the band falls below 250 ps only when the measured enable comes later than about 266 ps (slow) to 273 ps (fast) after the slot, while the opening itself stays earlier than 250 ps. These figures are estimated from the recorded parameter files and were not run. A slip that only loads or slows the gate moves this by a factor of about 1.8 between fast and slow, A slip of one clk4g half-cycle (125 ps) would leave a band near 340 ps at slow, and a full cycle puts the opening beyond 250 ps. Neither was run.
 
-## 4 Status
+## 4 Close in the band
 
-No planted fault on the gate band bench was added, and the delay-line exit load fault stays on the blocks bench. The slips were run through the bench script at the header temperature of each corner, not through signoff over three temperatures, because every slip either stopped the bench or left the band unchanged at the first corner run.
+The architecture defines the band by its opening and requires the gate to close inside the postamble, so the model now applies both. kg_params gate records the fall of gate_open after the eighth rise of gstrobe_b as before. When gate_open is still high at the end of the run, it writes gate_close_ps as never, with a note line, instead of stopping. release_high_ps is then taken with the gate open, and it is also written as never when the released strobe does not read high before the end of the run. Every other failure to measure still stops kg_params, and a gate_on that falls before the eighth rise and ends low is one of them. The parameter reader accepts never on these two keys only.
 
-Two changes would give the gate band bench a clean catch. The first takes the preamble and the gated edges from a run with the gate forced open, and the check, opening and setup from a separate opening. The second lets kg_params record a close that comes after the released strobe reads high as a key instead of stopping, and makes gate_band drop every open time whose close falls after the release, so that the polarity slip in Xcls would give a band of 0 ps. Both are changes to kg_params and the link model, and neither was made here.
+gate_band times the close as gate_slot does, gate_close_ps after gated edge 15, and keeps no open time when that close comes after the strobe release of any burst (beat 0 plus 2375 ps). Every open time inside the preamble window counts the same eight rises, so the close either leaves the band unchanged or empties it. A close that never came gives a band of 0 ps. The unit tests hold a known answer on each side of the release at four strobe phases, a parameter file with never read back, and a garbled never that fails.
+
+## 5 Planted fault
+
+tests/faults/gate_close_polarity.patch plants the Xcls slip of section 3 and is listed in the sign-off configuration with fails = "spec:gate_band", in place of the delay-line exit load fault. It was applied to a copy of the tracked files (runs/fault/tree_pol) and run through benches/read_slice.sh gate one corner at a time. The results are listed in the table below (transistors for the deck, model for the band). The CPU minutes are those that the script prints for the whole run, and model_strobe_cpu_s is the ngspice run alone.
+
+| Run folder | Corner | Tree | gate_close_ps | release_high_ps | band_ps | model_strobe_cpu_s | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| pol_slow | slow, 110 C | patched | never | 783.9 | 0.0 | 54.80 | 0.91 |
+| pol_tt | tt, 25 C | patched | never | 566.8 | 0.0 | 54.07 | 0.90 |
+| pol_fast | fast, -40 C | patched | never | 441.5 | 0.0 | 59.03 | 0.98 |
+| pol_slow_m40 | slow, -40 C | patched | never | never | 0.0 | 63.10 | 1.05 |
+| fix_slow | slow, 110 C | unpatched | 85.8 | 301.3 | 455.0 | 63.22 | 1.05 |
+
+In every patched run the gate stayed open on the idle strobe, and release_high_ps was taken with the gate open. Where the strobe read high it came at 441 to 784 ps, against 292 to 337 ps with the gate closed in the recorded parameter files, and at slow and -40 C it did not read high before the run ended. The unpatched deck at slow and 110 C reads the same 455 ps as before the change (base_slow), with the count close 186.1 ps ahead of the release in the worst burst.
+
+## 6 Status
+
+The fault was run through the bench script, not through signoff, at each corner's header temperature and at slow and -40 C. It was not run at the other temperatures that signoff covers. The delay-line exit load patch was removed with its entry.

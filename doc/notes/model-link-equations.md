@@ -52,6 +52,8 @@ blocks.margin_ui runs on gapped BL16 PRBS7 traffic, the lane's default plan of 8
 
 gate.band_ps moves the open time in 5 ps steps, on a grid tied to clk4g, over 2.5 ns either side of beat 0. An open time x after beat 0 is kept when, for every burst, both x and x - (gate_open_ps - gate_check_ps) lie between the settled preamble (-500 ps + preamble_low_ps) and the first rising edge at the gate less gate_setup_ps. The band is the span of the widest run, first to last kept time, so it reads at most 5 ps under the true window.
 
+The gate must also close inside the postamble. Every open time in the preamble window counts all eight rises of gstrobe_b, so the close of each burst is the same for all of them (gate_close_ps after gated edge 15). When that close comes after the strobe release of any burst (beat 0 plus 2375 ps), no open time is kept and the band reads 0 ps. A gate_close_ps of never, which kg_params writes when the gate is still open at the end of its run, therefore gives a band of 0 ps. kg_model band prints the close's margin to the release of the worst burst as a comment line.
+
 ## 7 Eye against the lane
 
 kg_model eye uses the lane's own lane.stim and the lane's definitions in model/lib/lane_measure.cpp. The zero crossings of the noiseless v(t) inside bursts are folded on the sent bit grid, which starts at beat 0 plus strobe_pad_ps[0] (the lane's strobe arrival at the pad), and the eye is a UI less their spread. The sampling margins run from each driven edge's sampler clock crossing, without the aperture, to the last crossing at or before it and the first after it, worst over all bursts.

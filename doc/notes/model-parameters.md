@@ -39,11 +39,11 @@ Each key of the parameter file is measured as given in the table below. Digital 
 | strobe_gated_ps | model_strobe | DRAM edge n to the rise of gstrobe (even n) or gstrobe_b (odd n) after the opening |
 | dqs_rx_dcd_ps | dqs_rx_mismatch.sh in blocks | worst even/odd skew over the dqs_rx seeds (dqs_rx_skew_ps), and 0 in the lane, which runs no seeds and says so in the file |
 | preamble_low_ps | model_strobe | DRAM preamble start to the fall of dqs_rx's strobe through 20 % of the supply |
-| release_high_ps | model_strobe | end of the DRAM postamble to the rise of strobe through half the supply, with the gate closed |
+| release_high_ps | model_strobe | end of the DRAM postamble to the rise of strobe through half the supply, with the gate closed, or with the gate open when it never closed (never when strobe stays below half) |
 | gate_check_ps | model_strobe | slot edge (clk4g fall at the gate pin) to the rise of set_even, the strobe-low check that sets the gate latch |
 | gate_open_ps | model_strobe | slot edge to the rise of gate_open |
 | gate_setup_ps | model_strobe | fall of gate_closed through 10 % of the supply less the rise of gate_open, held at 0 when negative |
-| gate_close_ps | model_strobe | eighth rise of gstrobe_b after the opening to the fall of gate_open, both at half the supply |
+| gate_close_ps | model_strobe | eighth rise of gstrobe_b after the opening to the fall of gate_open, both at half the supply, or never when gate_open is still high at the end of the run |
 | delay_even_ps, delay_odd_ps | delay_table.sp in blocks, model_delay in lane | rise of the delay line's input to the rise of each phase clock |
 | sampler_aperture_ps | model_sampler | mean zero-crossing time of the rising and falling ramps found by the searches, less the rise of the sampler clock |
 | sampler_decision_ps | model_sampler | clock rise to the rise of the deciding output at 20 mV, the slower sign |

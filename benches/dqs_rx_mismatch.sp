@@ -84,8 +84,8 @@ Xpad_c      dqsc_pad    term_en vdd_gate 0 pad_odt
 * ----------------------------------------------------------------------------
 * Gate inputs, held open
 * ----------------------------------------------------------------------------
-* force_open rises with the supply. The clock and the slot inputs stay low,
-* and last_odd is held low so that the close counter never moves.
+* force_open rises with the supply, and the clock and the slot inputs stay
+* low. The gate's close cannot end a forced opening.
 
 Rforce      vdd_gate    force_open 1k
 Rclk4g      clk4g       0 1k
@@ -94,7 +94,6 @@ Rph0        ph0         0 1k
 Rph1        ph1         0 1k
 Rph2        ph2         0 1k
 Rrst        rst         0 1k
-Rlast_odd   last_odd    0 1k
 
 * ----------------------------------------------------------------------------
 * Loads

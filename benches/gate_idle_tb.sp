@@ -178,7 +178,7 @@ Xgate_force strobe_force strobe_b_force clk4g open_req ph0 ph1 ph2 force_hi rst
 * ============================================================================
 * Each gated strobe drives a 4-fin inverter, the delay line's first stage,
 * and the odd one goes on through three inverters (about 40 ps at tt) to
-* last_odd, as the odd path does in the slice.
+* odd_end, the first cells of the odd leg.
 
 .subckt idle_inv a y vdd vss wn=1 wp=1
 Np  y a vdd vdd pmos_slvt l=20n nfin={wp}
@@ -186,12 +186,12 @@ Nn  y a vss vss nmos_slvt l=20n nfin={wn}
 Cy  y vss {0.15f*cscale*wire_scale}
 .ends idle_inv
 
-.subckt gate_loads gstrobe gstrobe_b last_odd gate_open burst_start short_burst vdd vss
+.subckt gate_loads gstrobe gstrobe_b odd_end gate_open burst_start short_burst vdd vss
 Xev   gstrobe    even_y   vdd vss idle_inv wn=4 wp=4
 Xod   gstrobe_b  odd_y    vdd vss idle_inv wn=4 wp=4
 Xo1   odd_y      odd1     vdd vss idle_inv
 Xo2   odd1       odd2     vdd vss idle_inv
-Xo3   odd2       last_odd vdd vss idle_inv
+Xo3   odd2       odd_end vdd vss idle_inv
 Cgs   gstrobe    vss 1f
 Cgsb  gstrobe_b  vss 1f
 Cev   even_y     vss 1f
@@ -203,9 +203,9 @@ Xclr  burst_start vdd vss burst_start_load n=24
 Csb   short_burst vss 1f
 .ends gate_loads
 
-Xload_plus  gstrobe_plus gstrobe_b_plus last_odd_plus gate_open_plus burst_start_plus short_burst_plus vdd 0 gate_loads
-Xload_minus gstrobe_minus gstrobe_b_minus last_odd_minus gate_open_minus burst_start_minus short_burst_minus vdd 0 gate_loads
-Xload_force gstrobe_force gstrobe_b_force last_odd_force gate_open_force burst_start_force short_burst_force vdd 0 gate_loads
+Xload_plus  gstrobe_plus gstrobe_b_plus odd_end_plus gate_open_plus burst_start_plus short_burst_plus vdd 0 gate_loads
+Xload_minus gstrobe_minus gstrobe_b_minus odd_end_minus gate_open_minus burst_start_minus short_burst_minus vdd 0 gate_loads
+Xload_force gstrobe_force gstrobe_b_force odd_end_force gate_open_force burst_start_force short_burst_force vdd 0 gate_loads
 
 * ============================================================================
 * Worst idle seed

@@ -200,27 +200,17 @@ Cword_clk   word_clk 0 {4f*cscale*wire_scale}
 * ----------------------------------------------------------------------------
 * The other seven DQs of the byte
 * ----------------------------------------------------------------------------
-* Each holds a full dq_rx on an aggressor pad and two sampler stand-ins
-* (benches/stand_in/sampler_load.sp) on its outputs, so Vref carries all
-* eight dq_rx inputs and both phase clocks all sixteen sampler loads. The
-* match bench (load_match.sp) holds the stand-ins' clock charge and Vref
-* disturbance to the full cells' within 5%.
+* Four DQs on AGG_A and three on AGG_B, each group one scaled stand-in of
+* dq_rx and two samplers (benches/stand_in/other_dqs.sp), so Vref carries
+* all eight dq_rx inputs and both phase clocks all sixteen sampler loads.
+* The match bench (load_match.sp) holds their clock charge and Vref
+* disturbance per DQ to the full cells' within 5%.
 
 .include stand_in/sampler_load.sp
+.include stand_in/other_dqs.sp
 
-.subckt other_dq pad vref clk_even clk_odd vdd vss
-Xrx pad vref vss outp outn vdd vss dq_rx
-Xse outp outn clk_even vdd vss sampler_load
-Xso outp outn clk_odd  vdd vss sampler_load
-.ends other_dq
-
-Xdq_a       agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_b       aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d1      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d2      aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d3      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d4      aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d5      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_a       agga_pad vref clk_even clk_odd vdd_rest 0 other_dqs count=4
+Xdq_b       aggb_pad vref clk_even clk_odd vdd_rest 0 other_dqs count=3
 
 * ----------------------------------------------------------------------------
 * Run

@@ -48,7 +48,7 @@ The bench tells a poor stand-in from a good one. With the earlier sampler at tt 
 
 ## 4 Keeping it in step
 
-The stand-in copies sizes from cells/sampler.sp, so any change there (the trim DAC above all, whose varactors set most of the Vref disturbance) must be copied into sampler_load.sp. The match bench then shows whether the copy holds, and it fails above 5%.
+The stand-in copies sizes from cells/sampler.sp, so any change there (the trim DAC above all, whose varactors set most of the Vref disturbance) must be copied into sampler_load.sp. Since the scaled stand-ins of section 6, a change to cells/dq_rx.sp must also be copied into dq_rx_load in other_dqs.sp. The match bench then shows whether the copies hold, and it fails above 5%.
 
 ## 5 Behind dq_rx
 
@@ -64,3 +64,22 @@ The table below gives the errors from transistors (`load_match.sp` with dq_rx, s
 | load_match_error_pct | 0.01 | 0.03 | 0.02 |
 
 The Vref disturbance with all eight DQs switching is now 0.59 mV peak to peak on a rising transition at tt and 0.51 mV on a falling one, nearly all of it from dq_rx's input pair, which both sides share. The bench therefore no longer tests the stand-in's Vref load, only its clock load and what reaches Vref back through dq_rx.
+
+## 6 Scaled stand-ins
+
+The seven other DQs are now two stand-ins, one for the four DQs on AGG_A and one for the three on AGG_B (other_dqs in benches/stand_in/other_dqs.sp). Each holds a copy of dq_rx with cal held low and the two sampler stand-ins behind it, with every fin count and wire load multiplied by the number of DQs it stands for and every resistor divided by it. The seven other DQs fall from 385 devices to 110, and the lane from 2,221 to 1,946.
+
+The scaling is done on the fin counts because ngspice's instance multiplier does not scale the OSDI devices. An inverter instance with m=3 drew 20% too little supply charge per cycle and 89% too little input charge against three copies, while tripled fin counts matched the three copies within 0.01% (runs/probe/mtest, tt).
+
+The match bench now compares one DQ of full cells (dq_rx, two samplers at code 32 and two capture latches) with both stand-ins as the lane uses them. The stand-ins share one pad of 20/7 ohm and 7 x 200 fF and sit on seven eighths of the Vref network (8/7 kohm and 1.75 pF), so with all eight DQs carrying the same data both sides move Vref as the whole byte does. Their clock driver carries the spine and one pin estimate, and their pin current is divided by seven. The full side keeps its own dq_rx from cells/, so the bench also tests the dq_rx copy.
+
+The results from transistors are given in the table below (`load_match.sp` through the stand_in bench's steps, run folders runs/match/CORNER, 12 to 19 CPU seconds each).
+
+| Quantity (error %) | tt | slow | fast |
+|---|---|---|---|
+| Clock pin charge, worst of four | 0.00 | 0.26 | 0.07 |
+| Vref on rising DQ transitions | 0.00 | 0.01 | 0.00 |
+| Vref on falling DQ transitions | 0.02 | 0.01 | 0.00 |
+| load_match_error_pct | 0.02 | 0.26 | 0.07 |
+
+Two deliberately wrong copies show that the bench sees the scaling (runs/probe/bad_sampler and bad_pair, tt). With the sampler stand-ins left at a count of one, the clock pin charge read 71% low. With dq_rx's input pair left at 48 fins, the Vref disturbance read 84% low.

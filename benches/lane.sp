@@ -217,12 +217,21 @@ Xdq_b       aggb_pad vref clk_even clk_odd vdd_rest 0 other_dqs count=3
 * ----------------------------------------------------------------------------
 
 * The time step follows the truncation error up to 2 ps. With 3 ps or more,
-* KLU or the gear method, lanes stopped at random points with a time step
-* that was too small, the last at fast at 18.6 ns, and a fixed 1 ps step
-* costs twice the CPU time.
+* or the gear method, lanes stopped at random points with a time step that
+* was too small, the last at fast at 18.6 ns, and a fixed 1 ps step costs
+* twice the CPU time. KLU takes the same steps as the sparse solver here at
+* three quarters of the CPU time.
 .tran 2p {kg_tstop} uic
-.option method=trap minbreak=1e-13
+.option method=trap minbreak=1e-13 klu
 .csparam run_tstop = {kg_tstop}
+
+* Only what lane.dat needs is kept, because storing every node at every
+* point cost a tenth of the run.
+.save v(dq_outp) v(dq_outn) v(dq_pad) v(vref) v(dqst_pad) v(dqsc_pad)
++     v(strobe) v(gate_open) v(clk_even) v(clk_odd) v(word_clk)
++     v(ev0) v(ev1) v(ev2) v(ev3) v(od0) v(od1) v(od2) v(od3)
++     v(burst_start) v(short_burst) v(vdd_dq) v(vdd_strobe)
++     i(vterm_ret) i(vdd_dq) i(vdd_strobe)
 
 .control
 run

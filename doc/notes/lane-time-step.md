@@ -58,3 +58,7 @@ Most of those stops fell near a word_clk edge. With word_clk loaded by its FIFO 
 A 3 ps ceiling is therefore the next setting for the lane (run folders F3_tt, F3_slow and F3_fast), and 4 ps is ruled out because it stops the fast lane before its first burst. These runs used the cells from before the sampler's trim change, and the sign-off run of this tree was made at 2 ps, so the deck keeps 2 ps until a sign-off run confirms 3 ps on the current cells. The other benches keep 2 ps.
 
 With the DQ front end, the fold-back delay line and the revised receiver and gate, the lane was tried at a 3 ps ceiling. In the recorded code sweeps (benches/code_sweep.sh, one-burst lanes) every point ran to its end at tt and slow. At fast, gate slot 6 stopped at 2.49 ns with a time step that was too small (trouble at xchannel.d15, runs/me/sweeproot/runs/sweep/fast/gate/6), just as the first strobe edges reach a gate that opens after them, and the same netlist ran to its end at 2 ps (runs/me/sweeproot/runs/slot6_2ps). The eight-burst lanes at 3 ps ran to their ends at tt and slow with 0 errors in 128 bits, about 22 CPU minutes each on a loaded machine, but the fast lane stopped at 18.64 ns (trouble at xchannel.t18, runs/me/int/lane_fast). The deck therefore keeps 2 ps, and the code sweeps recorded at 3 ps stand as they are, because they choose codes to the nearest code and slot, not to a fraction of a picosecond.
+
+## Scaled stand-ins
+
+The 3 ps ceiling was tried again on the deck with the scaled stand-ins (doc/notes/lane-stand-in.md, section 6) and the recorded codes of tests/cases/lane_codes_CORNER.txt. At tt the eight-burst lane ran to its end with 0 errors in 128 bits, and against the 2 ps lane on the full deck it moved the eye width by 0.1 ps and the sampling point by 0.5 ps or less (run folders runs/lane/C_tt and A_tt). At fast it stopped at 18.642 ns with a time step that was too small, trouble at xchannel.x20.s4 (runs/lane/C_fast), the same point at which the lane with seven full dq_rx copies had stopped. At that time the odd leg carries the first falling strobe edge of burst 5 towards the samplers and the gate counts it. The step that failed was a 2.4 ps step growing back towards the ceiling after the DQS breakpoint at 18.640 ns, and every smaller retry failed as well, as with the earlier stops. The deck therefore keeps 2 ps until the 3 ps fast lane runs to its end on the revised gate.

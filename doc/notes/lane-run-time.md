@@ -11,3 +11,7 @@ The lane holds about 2,300 BSIM-CMG devices, most of them in the sixteen sampler
 ## Fix
 
 The lane now starts from zero with `uic` and supplies that ramp from 0 to vdd in the first 100 ps, and lets the truncation error set the step. With KLU and a 5 ps ceiling the 0.6 ns window fell from 209 s to 34 s, but those settings stopped lanes at random points (doc/notes/lane-time-step.md), so the lane runs the sparse solver with a 2 ps ceiling at about 55 CPU seconds per simulated ns.
+
+## Solver on the trimmed lane
+
+With the scaled stand-ins the lane runs KLU at the same 2 ps ceiling. On the first 6 ns of the tt lane it took the same time points and iterations as the sparse solver at 24% less CPU, and the eight-burst lanes ran to their end at every corner (doc/notes/lane-cpu-budget.md, section 7).

@@ -83,3 +83,63 @@ The lane's own levers are spent. Eight bursts of BL16 at the 3 word clock read s
 ## 6 After the strobe path redesign
 
 The revised cells changed the device count less than hoped. strobe_delay went from 880 to 516 devices, but dqs_gate grew from 720 to about 800 with its no-edge close, dq_rx added 13 devices to the victim and 13 to each of the seven other DQs, and the lane holds about 2,200 devices. The eight-burst lanes at a 2 ps ceiling cost 26.6, 24.7 and 28.5 CPU minutes at tt, slow and fast (benches/read_slice.sh lane, runs/me/int2, with the machine shared by a blocks run and crossed-corner runs). At 3 ps the tt and slow lanes cost about 22 CPU minutes, but the fast lane stopped at 18.6 ns (doc/notes, lane-time-step.md), so the deck keeps 2 ps. The blocks bench costs 26 to 31 CPU minutes a corner, with the delay table, the dqs_rx loop and the dq_rx loop the largest parts. The budget of 15 CPU minutes a corner is not met, and dqs_gate's 800 devices are now the largest share of the lane.
+
+## 7 Scaled stand-ins, KLU and the save list
+
+The transient was cut again without a change to what the lane tests: the same eight gapped BL16 bursts of PRBS7 with active aggressors, bursts 0 and 4 after a released gap, and every block of the data path on transistors with its whole fan-out. Each run below is the transient alone on the corner's recorded codes (tests/cases/lane_codes_CORNER.txt), prepared as benches/read_slice.sh lane prepares it and measured with lane_measure at the code shifts of the same corner's delay_pair run. The runs went one at a time on a machine that other runs shared, and the CPU seconds are the user and system time of ngspice.
+
+Three cuts were made. The seven other DQs became two scaled stand-ins (doc/notes/lane-stand-in.md, section 6). The solver became KLU. A save list keeps only the 26 vectors that lane.dat needs, where ngspice had stored every node at every time point. The device count by block is given in the table below, from the expanded netlists.
+
+| Block | Before | After |
+|---|---|---|
+| dqs_gate | 798 | 798 |
+| strobe_delay | 516 | 516 |
+| deser4, two | 256 | 256 |
+| Victim samplers and capture latches | 142 | 142 |
+| word_clock | 66 | 66 |
+| dqs_rx, dq_rx, pads, FIFO loads | 58 | 58 |
+| Other seven DQs | 385 | 110 |
+| Total | 2,221 | 1,946 |
+
+Each cut was first measured on the first 6 ns of the tt lane at a 2 ps ceiling, and the table below gives the result. Every run took 3,527 time points and 12,087 or 12,088 iterations. A6_tt and F6_tt ran back to back at the end of this work, W_tt, Wsave_tt and Wklu_tt back to back earlier.
+
+| Run folder (runs/lane) | Deck | CPU s |
+|---|---|---|
+| A6_tt | before | 290.7 |
+| W_tt | stand-ins | 259.8 |
+| Wsave_tt | stand-ins and save list | 230.5 |
+| Wklu_tt | stand-ins and KLU | 196.3 |
+| F6_tt | after (stand-ins, save list and KLU) | 208.5 |
+
+The save list wrote a lane.dat identical to the last digit, and KLU one within 2 uV of the sparse solver's on every column. KLU saved 24% here, against the 10% that the kit notes give for the untrimmed lane.
+
+The full eight-burst lanes are given in the table below. The A runs are the deck as it was (seven dq_rx copies, sparse solver, every vector stored), the F runs the deck as it now stands, both at 2 ps.
+
+| Run folder (runs/lane) | Corner | Deck | Time points | Iterations | CPU s | ms an iteration |
+|---|---|---|---|---|---|---|
+| A_tt | tt | before | 15,874 | 57,009 | 1,380 | 24.2 |
+| F_tt | tt | after | 15,874 | 57,007 | 965 | 16.9 |
+| A_slow | slow | before | 15,874 | 55,027 | 1,283 | 23.3 |
+| F_slow | slow | after | 15,874 | 55,025 | 848 | 15.4 |
+| A_fast | fast | before | 15,874 | 59,837 | 1,210 | 20.2 |
+| F_fast | fast | after | 15,874 | 59,839 | 1,101 | 18.4 |
+
+The cost of an iteration moved by up to a fifth with the load that other runs put on the machine (the A lanes took 20.2 to 24.2 ms an iteration, and KLU alone took 196.3 s in one window where all three cuts took 208.5 s in another), so the paired 6 ns windows are the better measure of the cut: F6_tt took 28% less CPU than A6_tt. The F lanes ran to their end at every corner with 0 bit errors in 128, no capture outside the gate and no missing capture. Every figure that lane_measure prints, the eye width, the sampling margins, the code-0 offsets, the gate margins and the word setup and hold among them, came out the same as on the A lane of its corner to the last printed digit, and the iterations differed by at most 2 in 57,000. The figures are given in the table below, from transistors.
+
+| Figure | tt, A / F | slow, A / F | fast, A / F |
+|---|---|---|---|
+| Bit errors in 128 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Captures outside the gate | 0 / 0 | 0 / 0 | 0 / 0 |
+| Eye width (UI) | 0.6669 / 0.6669 | 0.7235 / 0.7235 | 0.5845 / 0.5845 |
+| Sampling margin left (ps) | 40.94 / 40.94 | 43.37 / 43.37 | 35.49 / 35.49 |
+| Sampling margin right (ps) | 32.57 / 32.57 | 29.72 / 29.72 | 29.99 / 29.99 |
+| Code-0 offset, even (ps) | -34.41 / -34.41 | -22.37 / -22.37 | -41.69 / -41.69 |
+| Code-0 offset, odd (ps) | -51.16 / -51.16 | -40.59 / -40.59 | -56.97 / -56.97 |
+| Gate open margin (ps) | 240.11 / 240.11 | 231.46 / 231.46 | 244.97 / 244.97 |
+| Gate close margin (ps) | 83.23 / 83.23 | 113.73 / 113.73 | 63.52 / 63.52 |
+| Word setup (ps) | 51.33 / 51.33 | 71.41 / 71.41 | 38.00 / 38.00 |
+| Word hold (ps) | 72.64 / 72.64 | 52.61 / 52.61 | 87.85 / 87.85 |
+
+A 3 ps ceiling on the stand-in deck ran the tt lane to its end at 39% less CPU than A_tt, with 21% fewer iterations, and moved the eye width by 0.1 ps and the sampling point by 0.5 ps or less (runs/lane/C_tt, sparse solver). It stopped the fast lane at 18.642 ns (doc/notes/lane-time-step.md, section on the scaled stand-ins), so the deck keeps 2 ps.
+
+The budget is not met. The lane bench's line leaves about 9 CPU minutes a corner for the transient, and the F lanes took 848 to 1,101 CPU seconds (14 to 18 minutes) on this shared machine. Two levers remain outside this deck's own settings: the gate's device count, which the revised gate's leaner flops will cut, and the 3 ps ceiling, which needs the fast lane to run to its end on the revised gate first.

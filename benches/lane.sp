@@ -204,39 +204,38 @@ Cword_clk   word_clk 0 {4f*cscale*wire_scale}
 * ----------------------------------------------------------------------------
 * The other seven DQs of the byte
 * ----------------------------------------------------------------------------
-* Each holds a full dq_rx on an aggressor pad and two sampler stand-ins
-* (benches/stand_in/sampler_load.sp) on its outputs, so Vref carries all
-* eight dq_rx inputs and both phase clocks all sixteen sampler loads. The
-* match bench (load_match.sp) holds the stand-ins' clock charge and Vref
-* disturbance to the full cells' within 5%.
+* Four DQs on AGG_A and three on AGG_B, each group one scaled stand-in of
+* dq_rx and two samplers (benches/stand_in/other_dqs.sp), so Vref carries
+* all eight dq_rx inputs and both phase clocks all sixteen sampler loads.
+* The match bench (load_match.sp) holds their clock charge and Vref
+* disturbance per DQ to the full cells' within 5%.
 
 .include stand_in/sampler_load.sp
+.include stand_in/other_dqs.sp
 
-.subckt other_dq pad vref clk_even clk_odd vdd vss
-Xrx pad vref vss outp outn vdd vss dq_rx
-Xse outp outn clk_even vdd vss sampler_load
-Xso outp outn clk_odd  vdd vss sampler_load
-.ends other_dq
-
-Xdq_a       agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_b       aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d1      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d2      aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d3      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d4      aggb_pad vref clk_even clk_odd vdd_rest 0 other_dq
-Xdq_d5      agga_pad vref clk_even clk_odd vdd_rest 0 other_dq
+Xdq_a       agga_pad vref clk_even clk_odd vdd_rest 0 other_dqs count=4
+Xdq_b       aggb_pad vref clk_even clk_odd vdd_rest 0 other_dqs count=3
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
 * The time step follows the truncation error up to 2 ps. With 3 ps or more,
-* KLU or the gear method, lanes stopped at random points with a time step
-* that was too small, the last at fast at 18.6 ns, and a fixed 1 ps step
-* costs twice the CPU time.
+* or the gear method, lanes stopped at random points with a time step that
+* was too small, the last at fast at 18.6 ns, and a fixed 1 ps step costs
+* twice the CPU time. KLU takes the same steps as the sparse solver here at
+* three quarters of the CPU time.
 .tran 2p {kg_tstop} uic
-.option method=trap minbreak=1e-13
+.option method=trap minbreak=1e-13 klu
 .csparam run_tstop = {kg_tstop}
+
+* Only what lane.dat needs is kept, because storing every node at every
+* point cost a tenth of the run.
+.save v(dq_outp) v(dq_outn) v(dq_pad) v(vref) v(dqst_pad) v(dqsc_pad)
++     v(strobe) v(gate_open) v(clk_even) v(clk_odd) v(word_clk)
++     v(ev0) v(ev1) v(ev2) v(ev3) v(od0) v(od1) v(od2) v(od3)
++     v(burst_start) v(short_burst) v(vdd_dq) v(vdd_strobe)
++     i(vterm_ret) i(vdd_dq) i(vdd_strobe)
 
 .control
 run

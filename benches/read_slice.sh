@@ -170,7 +170,7 @@ PARAMS
     cpu_mark "$folder/cpu_measure.txt"
     "$root/build/bin/lane_measure" --stim "$folder/lane.stim" --data "$folder/lane.dat" \
         --vdd "$(vdd_of "$folder")" --eye-csv "$folder/eye.csv" \
-        --code-shift-even-ps "$even_shift" --code-shift-odd-ps "$odd_shift"
+        --code-shift-even-ps "$even_shift" --code-shift-odd-ps "$odd_shift" --aperture-ps "$aperture"
     cpu_mark "$folder/cpu_end.txt"
     awk -v start="$(cpu_seconds "$dir/cpu_start.txt")" -v spice="$(cpu_seconds "$folder/cpu_spice.txt")" \
         -v measure="$(cpu_seconds "$folder/cpu_measure.txt")" -v end="$(cpu_seconds "$folder/cpu_end.txt")" '
@@ -197,6 +197,10 @@ lane)
         --note "dqs_rx_dcd_ps is 0 because the lane runs no mismatch seeds." \
         --sparse-delay-table "$dir/model_delay/model_delay.txt" --no-seeds \
         || { echo "read_slice: no parameter file at $corner" >&2; exit 1; }
+
+    # The code-0 offsets are taken at the sampler's effective instant
+    aperture=$(awk '$1 == "sampler_aperture_ps" && NF == 2 { print $2; n++ } END { exit n != 1 }' "$dir/model_params.txt") \
+        || { echo "read_slice: no sampler_aperture_ps in $dir/model_params.txt" >&2; exit 1; }
 
     # Codes trained by the logic on this model, unless KG_CODES names a file
     if [ -z "$codes" ]; then

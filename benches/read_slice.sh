@@ -170,7 +170,8 @@ PARAMS
     cpu_mark "$folder/cpu_measure.txt"
     "$root/build/bin/lane_measure" --stim "$folder/lane.stim" --data "$folder/lane.dat" \
         --vdd "$(vdd_of "$folder")" --eye-csv "$folder/eye.csv" \
-        --code-shift-even-ps "$even_shift" --code-shift-odd-ps "$odd_shift" --aperture-ps "$aperture"
+        --code-shift-even-ps "$even_shift" --code-shift-odd-ps "$odd_shift" --aperture-ps "$aperture" \
+        --decision-ps "$decision"
     cpu_mark "$folder/cpu_end.txt"
     awk -v start="$(cpu_seconds "$dir/cpu_start.txt")" -v spice="$(cpu_seconds "$folder/cpu_spice.txt")" \
         -v measure="$(cpu_seconds "$folder/cpu_measure.txt")" -v end="$(cpu_seconds "$folder/cpu_end.txt")" '
@@ -198,9 +199,11 @@ lane)
         --sparse-delay-table "$dir/model_delay/model_delay.txt" --no-seeds \
         || { echo "read_slice: no parameter file at $corner" >&2; exit 1; }
 
-    # The code-0 offsets are taken at the sampler's effective instant
+    # Sampler aperture for the code-0 offsets, decision time for the close
     aperture=$(awk '$1 == "sampler_aperture_ps" && NF == 2 { print $2; n++ } END { exit n != 1 }' "$dir/model_params.txt") \
         || { echo "read_slice: no sampler_aperture_ps in $dir/model_params.txt" >&2; exit 1; }
+    decision=$(awk '$1 == "sampler_decision_ps" && NF == 2 { print $2; n++ } END { exit n != 1 }' "$dir/model_params.txt") \
+        || { echo "read_slice: no sampler_decision_ps in $dir/model_params.txt" >&2; exit 1; }
 
     # Codes trained by the logic on this model, unless KG_CODES names a file
     if [ -z "$codes" ]; then

@@ -23,7 +23,8 @@ int main(int argc, char **argv)
 
         std::vector<kg::EyeSample> eye;
         kg::LaneFigures figures =
-            kg::measure_lane(lane, wave, options.vdd, options.aperture_ps, options.eye_csv.empty() ? nullptr : &eye,
+            kg::measure_lane(lane, wave, options.vdd, options.aperture_ps, options.decision_ps,
+                             options.eye_csv.empty() ? nullptr : &eye,
                              options.code_shift_even_ps, options.code_shift_odd_ps);
         if (!options.eye_csv.empty())
             kg::write_eye_csv(options.eye_csv, eye);

@@ -188,6 +188,7 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
     MeasureOptions options;
     bool have_vdd = false;
     bool have_aperture = false;
+    bool have_decision = false;
     int shifts_given = 0;
     for (std::size_t i = 0; i < args.size(); ++i) {
         const std::string &key = args[i];
@@ -219,6 +220,14 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
                 !(options.aperture_ps >= 0.0 && options.aperture_ps < kUiPs))
                 throw std::runtime_error("--aperture-ps: '" + value + "' is not a sampler aperture in ps (0 to 125)");
             have_aperture = true;
+        } else if (key == "--decision-ps") {
+            char *end = nullptr;
+            errno = 0;
+            options.decision_ps = std::strtod(value.c_str(), &end);
+            if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE ||
+                !(options.decision_ps > 0.0 && options.decision_ps < kUiPs))
+                throw std::runtime_error("--decision-ps: '" + value + "' is not a sampler decision time in ps (0 to 125)");
+            have_decision = true;
         } else if (key == "--vdd") {
             char *end = nullptr;
             errno = 0;
@@ -235,7 +244,7 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
         throw std::runtime_error("--vdd V is required");
     if (!options.match_path.empty()) {
         if (!options.stim_path.empty() || !options.data_path.empty() || !options.eye_csv.empty() ||
-            shifts_given != 0 || have_aperture)
+            shifts_given != 0 || have_aperture || have_decision)
             throw std::runtime_error("--match FILE takes no lane files");
         return options;
     }
@@ -246,6 +255,9 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
     if (!have_aperture)
         throw std::runtime_error("--aperture-ps PS is required (sampler_aperture_ps of the corner's model "
                                  "parameter file)");
+    if (!have_decision)
+        throw std::runtime_error("--decision-ps PS is required (sampler_decision_ps of the corner's model "
+                                 "parameter file)");
     options.have_code_shift = true;
     return options;
 }
@@ -255,10 +267,14 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args)
 // ----------------------------------------------------------------------------
 
 LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd, double aperture_ps,
-                         std::vector<EyeSample> *eye, double code_shift_even_ps, double code_shift_odd_ps)
+                         double decision_ps, std::vector<EyeSample> *eye, double code_shift_even_ps,
+                         double code_shift_odd_ps)
 {
     if (!(aperture_ps >= 0.0 && aperture_ps < kUiPs))
         throw std::runtime_error("sampler aperture of " + std::to_string(aperture_ps) + " ps is outside 0 to 125 ps");
+    if (!(decision_ps > 0.0 && decision_ps < kUiPs))
+        throw std::runtime_error("sampler decision time of " + std::to_string(decision_ps) +
+                                 " ps is outside 0 to 125 ps");
     if (!(vdd > 0.0))
         throw std::runtime_error("vdd must be positive");
     for (const auto &name : lane_columns())
@@ -396,6 +412,7 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
     // Gate containment, worst burst
     std::vector<double> gate_rise = crossings(time, wave.column("gate_open"), threshold, Edge::Rising);
     std::vector<double> gate_fall = crossings(time, wave.column("gate_open"), threshold, Edge::Falling);
+    std::vector<double> odd_fall = crossings(time, wave.column("clk_odd"), threshold, Edge::Falling);
     double open_worst = INFINITY, close_worst = INFINITY;
     for (std::size_t b = 0; b < count; ++b) {
         BurstStrobe &strobe = strobes[b];
@@ -413,14 +430,15 @@ LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double 
             auto release_edges = crossings(time, wave.column("dqsc"), strobe.level_c_v / 2, Edge::Falling);
             strobe.release_ps = first_after(release_edges, last_edge, span_end);
 
-            double last_clock = -INFINITY;
-            for (double clock : strobe.clock_ps)
-                if (!std::isnan(clock))
-                    last_clock = std::max(last_clock, clock);
-            if (std::isfinite(last_clock) && !std::isnan(strobe.release_ps)) {
-                double closing = first_after(gate_fall, last_clock, span_end);
-                if (!std::isnan(closing))
-                    close_margin = std::min(closing - last_clock, strobe.release_ps - closing);
+            // The gate closes after its own eighth count, ahead of the delay line, so the
+            // close is looked for after the last strobe edge and the last odd clock is
+            // judged by its own high time
+            double last_clock = strobe.clock_ps[kBurstBeats - 1];
+            if (!std::isnan(last_clock) && !std::isnan(strobe.release_ps)) {
+                double closing = first_after(gate_fall, last_edge, span_end);
+                double clock_fall = first_after(odd_fall, last_clock, span_end);
+                if (!std::isnan(closing) && !std::isnan(clock_fall))
+                    close_margin = std::min(clock_fall - last_clock - decision_ps, strobe.release_ps - closing);
             }
         }
         open_worst = std::min(open_worst, open_margin);

@@ -57,6 +57,7 @@ struct MeasureOptions {
     double code_shift_odd_ps = 0.0;
     bool have_code_shift = false;
     double aperture_ps = 0.0;          // sampler clock crossing to its effective sampling instant
+    double decision_ps = 0.0;          // sampler clock crossing to its decision
 };
 
 const std::vector<std::string> &lane_columns();
@@ -65,8 +66,8 @@ MeasureOptions parse_measure_options(const std::vector<std::string> &args);
 // The code-0 offsets take the sampling instant (clock crossing plus
 // aperture_ps); every other figure takes the clock crossing itself
 LaneFigures measure_lane(const LaneStimulus &lane, const Waveform &wave, double vdd, double aperture_ps,
-                         std::vector<EyeSample> *eye = nullptr, double code_shift_even_ps = 0.0,
-                         double code_shift_odd_ps = 0.0);
+                         double decision_ps, std::vector<EyeSample> *eye = nullptr,
+                         double code_shift_even_ps = 0.0, double code_shift_odd_ps = 0.0);
 std::string format_figures(const LaneFigures &figures);
 void write_eye_csv(const std::string &path, const std::vector<EyeSample> &eye);
 

@@ -23,6 +23,7 @@ namespace {
 constexpr double kVdd   = 0.7;
 constexpr double kHigh  = 0.25;   // pad level of a one
 constexpr double kNever = NAN;
+constexpr double kDecision = 20.0;   // sampler decision time of the synthetic lanes
 
 // Piecewise-linear trace built from steps with ramps centred on their times
 class Trace {
@@ -72,6 +73,7 @@ struct Lane {
     bool odd_on_rising = false;
     std::vector<double> open_after;    // from the preamble arrival, NaN for none
     std::vector<double> close_after;   // from the last sampler clock
+    std::vector<double> last_high;     // high time of the last odd clock
     std::vector<double> spurious_even, spurious_odd;
     int flip_burst = -1, flip_beat = -1;
     int extra_word_burst = -1, dropped_word_burst = -1;
@@ -89,6 +91,7 @@ Lane clean_lane(int bursts = 8)
     lane.stimulus = kg::plan_lane(options);
     lane.open_after.assign(std::size_t(bursts), 150.0);
     lane.close_after.assign(std::size_t(bursts), 60.0);
+    lane.last_high.assign(std::size_t(bursts), 62.5);
     return lane;
 }
 
@@ -141,7 +144,7 @@ kg::Waveform build(const Lane &lane)
                 continue;
             double at = clock[std::size_t(k)];
             traces[name].step(at, kVdd, 10);
-            traces[name].step(at + 62.5, 0.0, 10);
+            traces[name].step(at + (k == kg::kBurstBeats - 1 ? lane.last_high[b] : 62.5), 0.0, 10);
             if (lane.odd_on_rising && even) {
                 traces["clk_odd"].step(arrival + k * ui + lane.odd_path, kVdd, 10);
                 traces["clk_odd"].step(arrival + k * ui + lane.odd_path + 62.5, 0.0, 10);
@@ -192,7 +195,7 @@ kg::Waveform build(const Lane &lane)
 
 kg::LaneFigures measure(const Lane &lane, std::vector<kg::EyeSample> *eye = nullptr)
 {
-    return kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, eye);
+    return kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, kDecision, eye);
 }
 
 double preamble_of(const Lane &lane, int b)
@@ -440,7 +443,7 @@ int main()
         check::near(f.strobe_path_even_ps, 50.0, 0.01, "clean lane: even path");
         check::near(f.strobe_path_odd_ps, 65.0, 0.01, "clean lane: odd path");
         check::near(f.gate_open_margin_ps, 150.0, 0.01, "clean lane: open margin");
-        check::near(f.gate_close_margin_ps, 60.0, 0.01, "clean lane: close margin");
+        check::near(f.gate_close_margin_ps, 62.5 - kDecision, 0.01, "clean lane: close margin, last odd high time");
         check::near(f.word_setup_ps, 50.0, 0.01, "clean lane: word setup");
         check::near(f.word_hold_ps, 60.0, 0.01, "clean lane: word hold");
         check::near(f.code0_offset_even_ps, 50.0 - 62.5, 0.01, "clean lane: even clock early of the eye centre");
@@ -457,7 +460,7 @@ int main()
         kg::LaneFigures f = measure(lane);
         check::near(f.code0_offset_even_ps, 50.0 + 7.0 - 62.5, 0.01, "code 0: a late beat 0 sets the even worst");
         check::near(f.code0_offset_odd_ps, 65.0 - 62.5, 0.01, "code 0: odd phase unchanged by an even lag");
-        f = kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, nullptr, 20.0, -10.0);
+        f = kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, kDecision, nullptr, 20.0, -10.0);
         check::near(f.code0_offset_even_ps, 50.0 + 7.0 - 62.5 - 20.0, 0.01, "code 0: even code delay subtracted");
         check::near(f.code0_offset_odd_ps, 65.0 - 62.5 + 10.0, 0.01, "code 0: odd shift with its own sign");
         check::near(f.centre_offset_even_ps, 50.0 - 62.5 + 7.0 / 64, 0.001, "centre: even mean at the lane's codes");
@@ -472,13 +475,13 @@ int main()
         check::near(f.code0_offset_odd_ps, 80.0 - 62.5, 0.01, "code 0: phases kept apart, odd");
 
         // Aperture: 15 ps on both phases, with the code shifts in place
-        f = kg::measure_lane(odd_late.stimulus, build(odd_late), kVdd, 15.0, nullptr, 20.0, -10.0);
+        f = kg::measure_lane(odd_late.stimulus, build(odd_late), kVdd, 15.0, kDecision, nullptr, 20.0, -10.0);
         check::near(f.code0_offset_even_ps, 40.0 + 15.0 - 20.0 - 62.5, 0.01, "aperture: added to the even offset");
         check::near(f.code0_offset_odd_ps, 80.0 + 15.0 + 10.0 - 62.5, 0.01, "aperture: added to the odd offset");
         check::near(f.centre_offset_even_ps, 40.0 - 62.5, 0.01, "aperture: centre offset stays on the clock");
         check::near(f.sampling_left_ps, measure(odd_late).sampling_left_ps, 1e-9,
                     "aperture: sampling margins stay on the clock");
-        throws_with([&] { kg::measure_lane(odd_late.stimulus, build(odd_late), kVdd, -15.0); }, "outside 0 to 125",
+        throws_with([&] { kg::measure_lane(odd_late.stimulus, build(odd_late), kVdd, -15.0, kDecision); }, "outside 0 to 125",
                     "aperture: a negative aperture throws");
 
         Lane no_odd = clean_lane();
@@ -577,10 +580,10 @@ int main()
         std::string order = worse == 0 ? " (worse first)" : " (worse last)";
         Lane lane = clean_lane();
         lane.open_after[worse] = 40.0;
-        lane.close_after[worse] = 30.0;
+        lane.last_high[worse] = 50.0;
         kg::LaneFigures f = measure(lane);
         check::near(f.gate_open_margin_ps, 40.0, 0.01, "worst open margin" + order);
-        check::near(f.gate_close_margin_ps, 30.0, 0.01, "worst close margin" + order);
+        check::near(f.gate_close_margin_ps, 50.0 - kDecision, 0.01, "worst close margin" + order);
 
         lane = clean_lane();
         lane.open_after[worse] = 480.0;
@@ -593,6 +596,18 @@ int main()
         lane.open_after[worse] = kNever;
         f = measure(lane);
         check::near(f.gate_open_margin_ps, kg::kNotFoundPs, 0.01, "no opening reads -1000" + order);
+    }
+
+    // Gate close ahead of the last sampler clock, as the gate's own count makes it
+    {
+        Lane lane = clean_lane();
+        lane.close_after.assign(lane.close_after.size(), -20.0);
+        kg::LaneFigures f = measure(lane);
+        check::near(f.gate_close_margin_ps, 62.5 - kDecision, 0.01, "close before the last clock is still found");
+        f = kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, 2 * kDecision);
+        check::near(f.gate_close_margin_ps, 62.5 - 2 * kDecision, 0.01, "doubled decision time halves the margin");
+        throws_with([&] { kg::measure_lane(lane.stimulus, build(lane), kVdd, 0.0, -kDecision); }, "outside 0 to 125",
+                    "a negative decision time throws");
     }
 
     // Energy: 2875 ps a burst of 1.0 + 0.5 + 0.8 / 8 mW over 16 bits
@@ -620,7 +635,7 @@ int main()
         for (std::size_t i = 0; i < wave.names.size(); ++i)
             dead.add(wave.names[i], wave.names[i] == "dq_outp" ? std::vector<double>(wave.time_ps.size(), 0.0)
                                                           : wave.columns[i]);
-        throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd, 0.0); }, "at least 4", "dead DQ: too few crossings");
+        throws_with([&] { kg::measure_lane(lane.stimulus, dead, kVdd, 0.0, kDecision); }, "at least 4", "dead DQ: too few crossings");
     }
 
     // Round trip through a wrdata file in seconds
@@ -632,7 +647,7 @@ int main()
         std::string path = (dir / "lane.dat").string();
         std::ofstream(path) << wrdata_text(wave);
         kg::Waveform read = kg::read_wrdata(path, kg::lane_columns(), lane.stimulus.tstop_ps);
-        kg::LaneFigures f = kg::measure_lane(lane.stimulus, read, kVdd, 0.0);
+        kg::LaneFigures f = kg::measure_lane(lane.stimulus, read, kVdd, 0.0, kDecision);
         check::expect(f.bits_compared == 48 && f.bit_errors == 0, "file: three bursts read back");
         check::near(f.channel_delay_ps, 200.0, 0.01, "file: times read in seconds");
         std::filesystem::remove_all(dir);
@@ -679,15 +694,23 @@ int main()
         args.insert(args.end(), more.begin(), more.end());
         return args;
     };
-    throws_with([&] { kg::parse_measure_options(lane_args); }, "--aperture-ps PS is required",
+    throws_with([&] { kg::parse_measure_options(with({"--decision-ps", "40"})); }, "--aperture-ps PS is required",
                 "options: aperture required");
+    throws_with([&] { kg::parse_measure_options(with({"--aperture-ps", "19"})); }, "--decision-ps PS is required",
+                "options: decision time required");
+    throws_with([&] { kg::parse_measure_options(with({"--aperture-ps", "19", "--decision-ps", "40ps"})); },
+                "--decision-ps: '40ps'", "options: garbled decision time");
+    throws_with([&] { kg::parse_measure_options(with({"--aperture-ps", "19", "--decision-ps", "-40"})); },
+                "--decision-ps: '-40'", "options: negative decision time");
+    check::near(kg::parse_measure_options(with({"--aperture-ps", "19", "--decision-ps", "42.3"})).decision_ps, 42.3,
+                1e-9, "options: decision time read");
     throws_with([&] { kg::parse_measure_options(with({"--aperture-ps", "19ps"})); }, "--aperture-ps: '19ps'",
                 "options: garbled aperture");
     throws_with([&] { kg::parse_measure_options(with({"--aperture-ps", "-19.2"})); }, "--aperture-ps: '-19.2'",
                 "options: negative aperture");
     throws_with([&] { kg::parse_measure_options(with({"--aperture-ps"})); }, "needs a value",
                 "options: aperture without a value");
-    check::near(kg::parse_measure_options(with({"--aperture-ps", "19.169"})).aperture_ps, 19.169, 1e-9,
+    check::near(kg::parse_measure_options(with({"--aperture-ps", "19.169", "--decision-ps", "40"})).aperture_ps, 19.169, 1e-9,
                 "options: aperture read");
     throws_with([] { kg::parse_measure_options({"--match", "m.dat", "--vdd", "0.7", "--aperture-ps", "10"}); },
                 "takes no lane files", "match options: no aperture");
@@ -703,7 +726,7 @@ int main()
     {
         kg::MeasureOptions options = kg::parse_measure_options(
             {"--stim", "a", "--data", "b", "--vdd", "0.7", "--code-shift-even-ps", "12.5", "--code-shift-odd-ps", "-3",
-             "--aperture-ps", "19"});
+             "--aperture-ps", "19", "--decision-ps", "40"});
         check::near(options.code_shift_even_ps, 12.5, 1e-9, "options: even code shift read");
         check::near(options.code_shift_odd_ps, -3.0, 1e-9, "options: odd code shift read");
     }

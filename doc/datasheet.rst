@@ -21,21 +21,28 @@ after falling edges. Each sampler decision is held in a capture latch and
 steered into one of four slots of its phase's deser4, so every DQ delivers an
 8-bit word per 1 ns word clock.
 
-While the gate is closed, dqs_rx adds an offset of about 65 mV towards high
-at its input, so a released strobe reads high. The gate opens inside the
+While the gate is closed, dqs_rx adds an offset of about 85 mV towards high
+at its input, made in its first stage from a bias that holds over
+temperature, so a released strobe reads high. The gate opens inside the
 2 tCK static preamble, at one of eight 125 ps slots of the controller's 4 GHz
 clock (clk4g), and only if the received strobe is low just after that slot
 edge, so a request whose slot falls in the released gap is cancelled. The
 strobe check sits in the last stage of the open path. Opening switches the
 idle offset off. The gate passes the rising strobe edges to the even leg at
 once and the falling edges to the odd leg from the first high strobe on, so
-neither leg sees an edge at opening. It counts eight edges of the odd clock at
-the samplers and closes after the last, so the final decision completes
-before the odd clock falls. When the strobe stops early, the gate closes
-inside the postamble once no strobe edge has come for two clk4g half-cycles
-after the first counted edge, and sets the sticky short_burst flag. A
-time-out 21 clk4g half-cycles after opening stays as a backstop and also sets
-short_burst. Every close waits for the strobe to be low.
+neither leg sees an edge at opening. It counts the eight rising edges of its
+own gated odd strobe (gstrobe_b), ahead of the delay line, and closes a fixed
+time after the eighth. The falling edge that the close puts on the odd leg
+reaches the samplers one odd path later, so the last odd clock stays high for
+the same time at every delay code and the final decision completes before it
+falls. When the strobe stops early, the gate closes inside the postamble once
+no strobe edge has come for two clk4g half-cycles after the first counted
+edge, and sets short_burst. A time-out 21 clk4g half-cycles after opening
+stays as a backstop and also sets short_burst. Every close waits for the
+strobe to be low. short_burst belongs to one window: it is latched at the
+close and cleared by the next opening, and the window output flips at each
+opening, so the logic can tell reads apart that are only 520 to 800 ps apart
+at the gate. rst is needed only for training and reset.
 
 word_clock raises word_clk after the odd decisions of beats 7 and 15, so the
 second word of a gapped burst needs no strobe edge after beat 15. Its rising
@@ -79,8 +86,8 @@ dqs_rx          dqs_t dqs_c gate_open strobe strobe_b                       PMOS
 dq_rx           dq ref cal outp outn                                        two-stage PMOS-input DQ front end, cal
                                                                             ties dq to ref
 dqs_gate        strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst   receive-enable gate
-                last_odd gstrobe gstrobe_b gate_open burst_start
-                short_burst
+                gstrobe gstrobe_b gate_open burst_start short_burst
+                window
 strobe_delay    in in_b e0..e6 o0..o6 clk_even clk_odd                      two-leg fold-back delay line, 16
                                                                             coarse cells, 8 switched-load steps
 sampler         in ref clk cal t0..t5 q qb                                  PMOS-input StrongARM with 6-bit trim
@@ -106,15 +113,17 @@ Figure                                  tt          slow        fast        Test
 ======================================  ==========  ==========  ==========  ==============================
 pad_odt on resistance at 250 mV (ohm)   40.7        50.9        32.8        pad_odt_tb.sp
 dqs_rx pad to strobe, worse edge (ps)   12.6        15.2        10.8        dqs_rx_mismatch.sp
-dqs_rx idle offset towards high (mV)    65.5        79.9        59.7        dqs_rx_mismatch.sp
+dqs_rx idle offset towards high (mV)    88.5        96.5        83.0        dqs_rx_mismatch.sp
 dq_rx pad to outp - outn (ps)           21.1        26.0        17.3        dq_rx_tb.sp
 dq_rx eye at its output (UI)            0.719       0.768       0.636       dq_rx_tb.sp
 dq_rx gain, slope ratio                 1.75        1.06        2.55        dq_rx_tb.sp
 dq_rx supply current (uA)               635         491         837         dq_rx_tb.sp
-dqs_gate strobe check to opening (ps)   39.9        53.5        30.8        dqs_gate_tb.sp
-dqs_gate close after 8th odd edge (ps)  83.9        114.1       64.3        dqs_gate_tb.sp
-dqs_gate close after 14 edges (ps)      278.6       290.5       270.6       dqs_gate_tb.sp
-dqs_gate time-out after slot (ps)       2718        2750        2697        dqs_gate_tb.sp
+dqs_gate strobe check to opening (ps)   41.1        56.0        31.2        dqs_gate_tb.sp
+dqs_gate close after 8th rise (ps)      61.9        84.0        47.7        dqs_gate_tb.sp
+last odd clock high less decision (ps)  50.0        68.0        40.0        dqs_gate_tb.sp
+burst_start margin to its bounds (ps)   18.9        14.9        15.9        dqs_gate_tb.sp
+dqs_gate close after 14 edges (ps)      277.7       290.4       269.4       dqs_gate_tb.sp
+dqs_gate time-out after slot (ps)       2712        2742        2693        dqs_gate_tb.sp
 gating, strobe to gstrobe (ps)          3.6         4.6         2.9         strobe_stages.sp
 delay path at code 0 (ps)               13.0        16.9        11.0        strobe_stages.sp
 clock driver, 8 pins and spine (ps)     9.4         13.7        6.5         strobe_stages.sp
@@ -126,17 +135,19 @@ sampler clock pin (fF)                  0.31        0.27        0.37        samp
 word setup / hold at word_clk (ps)      43/47       52/37       36/52       capture_tb.sp
 ======================================  ==========  ==========  ==========  ==============================
 
-The gate's close after 14 edges is measured from the last strobe edge and
-must end inside the 375 ps postamble. dq_rx's gain and current miss the
+The gate's close after 14 edges is measured from the last strobe edge at
+code 0 (at code 127 it is 10 to 12 ps later) and must end inside the 375 ps
+postamble. The last odd clock's high time is taken at the sampler pins at
+codes 0 and 127, worse code, less the sampler's decision time at 2 mV. dq_rx's gain and current miss the
 architecture's lines of about 2 and about 400 uA, because its first stage is
 dqs_rx's, which was sized for the strobe receiver's delay and skew (doc/notes,
 dq_rx-energy.md and dq_rx-gain-spread.md). The energy per bit row is met with
 room (section 7).
 
-The gate's no-edge close has one limit. When the odd path from gstrobe_b to
-last_odd is longer than about 140 ps at slow (about delay code 20), a full
-burst is closed before its eighth odd edge is counted and short_burst is set
-(doc/notes, dqs_gate-short-burst-close.md). signoff/pending lists it.
+The gate's close no longer depends on the delay code. The gate bench runs
+the real strobe_delay with its phase loads at codes 0 and 127 on both legs,
+and a full burst closes by count and a 14-edge burst by the no-edge rule at
+both codes and every corner (doc/notes, dqs_gate-count-close.md).
 
 3.2 Strobe path budget
 ----------------------

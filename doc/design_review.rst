@@ -426,3 +426,163 @@ The table lists the findings LR1 to LR15.
        transition (own row stand_in_match). The no-edge close is armed by the
        first counted edge (dqs_gate_tb.sp, earliest-slot case). The gate
        stage trains on two adjacent passing offsets.
+
+3 Review of the trained slice
+=============================
+
+The slice that trains itself on the model was read as a design review: its
+cells, its benches, the logic, the link model, the recorded parameter files
+and a clean-clone CI run. The plan was revised after it (the architecture,
+sections 3 to 6), and no limit was eased. The receiver, gate, DQ front end
+and bench repairs below close TR1 to TR4, TR9 and TR11 to TR13 where the
+status column says so. The logic and model repairs of TR5 to TR8, TR10, TR14
+and TR15 are not built yet and stand in signoff/pending under the key named.
+
+The table lists the findings TR1 to TR15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - TR1
+     - A released strobe no longer reads high at ss, 0.665 V and -40 C: over
+       48 seeds of full-device mismatch the idle offset was 23.5 mV mean and
+       12.6 mV rms, 0.4 mV at its smallest, and the idle bench shifted only
+       the input pair.
+     - serious
+     - The idle offset is made in the first stage from a bias that holds
+       over temperature, sized so that its mean less 4.5 sigma exceeds the
+       6.4 mV of released-leg crosstalk at every corner and at ss -40 C.
+     - dqs_rx pulls one first-stage output down and feeds the other while
+       gate_open is low (doc/notes/dqs_rx-idle-offset.md). The blocks bench's
+       seed loop measures the idle offset of 32 seeds with every device
+       shifted (own row dqs_rx_idle_margin, at least 0 mV), and gate_idle.sh
+       finds the worst idle seed itself and runs it beside the +3 and -3
+       sigma cases. The crossed run at ss, 0.665 V and -40 C gave a margin of
+       21.2 mV and no failed idle case (doc/notes/crossed-corners.md).
+   * - TR2
+     - The gate's close moves with the delay code: timed from the delayed
+       odd clock, the no-edge close cut a full burst once the odd path passed
+       about 140 ps at slow.
+     - serious
+     - The gate counts the rising edges of its own gstrobe_b ahead of the
+       delay line and closes a fixed time after the eighth, and the no-edge
+       close is armed by the first count and disarmed by the eighth.
+     - dqs_gate.sp counts gstrobe_b (doc/notes/dqs_gate-count-close.md). The
+       gate bench runs the real strobe_delay with its phase loads at codes 0
+       and 127 on both legs, for full and 14-edge bursts (own rows
+       gate_cases, gate_odd_high, gate_postamble). The link model times the
+       close from the same count, the trainer fails a trial that sets
+       short_burst, and the self-test's scan is judged on bit errors alone.
+   * - TR3
+     - burst_start drives 3 of the byte's 24 clear inputs in the lane, so its
+       pulse, tuned close to both bounds, would move at the full load.
+     - serious
+     - Every bench loads burst_start with the byte's 24 clear inputs and
+       spine, with 10 ps kept to either bound.
+     - benches/burst_start_load.sp is built from the clear pins of deser4 and
+       word_clock and loads burst_start in the lane, the gate benches and
+       model_strobe.sp. The pulse width is now set by a resistor into a MOS
+       capacitor (doc/notes/dqs_gate-burst-start-width.md), and the gate
+       bench prints its margin (own row gate_burst_start, at least 10 ps).
+   * - TR4
+     - The delay line cannot reach the eye's left edge at slow: code 0
+       already passes at 1e-12 once the sampler's aperture is counted.
+     - serious
+     - dq_rx adds delay at slow with a stage of gain near 1 or a per-DQ
+       deskew delay, so codes 0 and 1 fail at every corner, and the code-0
+       offsets add the aperture.
+     - Own row margin_low_code (at least 2) from kg_model margin in the
+       blocks bench, and lane_measure adds the sampler aperture to the
+       code-0 offsets. Not met: about twenty added-stage candidates failed
+       the trim coverage or the trim's reach at slow, where the model asks
+       for 25 to 30 ps more delay (doc/notes/dq_rx-added-delay.md). Listed
+       in signoff/pending under read_slice:spec:margin_low_code.
+   * - TR5
+     - A late gate window loses host reads silently or hands shifted words to
+       the host as data.
+     - serious
+     - The logic accounts for every read (one window and two words per DQ),
+       raises a sticky lost-read status and times out a read whose words
+       never come.
+     - Not built. The gate gives the window toggle and the per-window
+       short_burst that the accounting needs. Listed in signoff/pending
+       under host-reads.
+   * - TR6
+     - short_burst cannot be cleared in use.
+     - serious
+     - short_burst belongs to one window, and the status bit is set once per
+       window and cleared by a write of 1.
+     - The gate latches short_burst at each close and clears it at the next
+       opening (gate bench case sb_clear). The status logic is not built and
+       is listed under host-reads.
+   * - TR7
+     - A read latency of 12 or more cannot train.
+     - serious
+     - The wait follows rl and gate_offset, or an rl outside the range
+       returns PSLVERR.
+     - Not built, listed under host-reads.
+   * - TR8
+     - The band counts openings that come after the first strobe edge,
+       because gate_setup_ps is held at 0.
+     - serious
+     - The gate bench measures the setup by timing and the model fails a
+       trial that opens later.
+     - Not built, listed under gate-setup.
+   * - TR9
+     - CI cannot land on a 2-core machine: 44 minutes and 270 to 282 CPU
+       minutes on 8 cores.
+     - serious
+     - No bench runs more ngspice processes at once than its cores, no fault
+       reruns more than 20 CPU minutes, and device count and time points
+       carry the cut, each measured on its deck.
+     - Every bench script runs one ngspice at a time under signoff. The
+       delay-line fault is replaced by a gate fault on the short gate-band
+       bench (doc/notes/gate-band-fault.md). The lane's seven other DQs are
+       two scaled stand-ins, the lane runs KLU with a save list, the gate
+       lost 223 devices and the model decks were made lean
+       (doc/notes/lane-cpu-budget.md, blocks-cpu-budget.md). The README's
+       CPU table gives the CI run against the per-bench lines.
+   * - TR10
+     - gate_offset written while a read waits moves its window, and the
+       README named the wrong parameter file for the logic bench.
+     - minor
+     - Launch fields are captured with the command.
+     - Not built, listed under host-reads.
+   * - TR11
+     - A close after the eighth falling edge of gstrobe_b never fires,
+       because the eighth fall is the one the close makes.
+     - serious
+     - The gate counts the rising edges of gstrobe_b.
+     - dqs_gate.sp counts rises. The gate bench's full bursts at codes 0
+       and 127 read eight counts and no short_burst.
+   * - TR12
+     - More gain in dq_rx would cut the trim coverage.
+     - serious
+     - Added delay from a stage of gain near 1, or a wider trim.
+     - Own row dq_rx_trim_cover (at least 5). dq_rx is unchanged, so the
+       row holds as before (TR4 records the candidates that broke it).
+   * - TR13
+     - The named cuts could not close the CPU budget.
+     - serious
+     - A per-bench budget that sums to 178 CPU minutes.
+     - The README's CPU table gives each bench against its line.
+   * - TR14
+     - Reads 3 word clocks apart leave too little gap for the logic to see
+       two windows.
+     - serious
+     - Per-window events from the gate: a window toggle and a short_burst
+       latched at the close.
+     - The gate's window output flips at each opening (gate bench case
+       window). The logic's use of it is listed under host-reads.
+   * - TR15
+     - A setup judged by pulse width would pass openings far after edge 0.
+     - serious
+     - The setup is the latest enable at which edge 0's gstrobe crossing
+       moves by less than 1 ps.
+     - Not built, listed under gate-setup.

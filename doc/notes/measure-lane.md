@@ -110,3 +110,7 @@ The stand-in match measurement (`lane_measure --match`, doc/notes/lane-stand-in.
 | doubled odd falling charge, reversed even rising charge, halved Vref bump | 100%, 200%, 50% |
 | stand-in charge on the wrong clock edge | above 150% |
 | reversed full-side ammeter, dead DQ, one transition each way, run cut short, still Vref, missing column | error | Fixture files in tests/cases/lane/ hold a one-burst description and data files that are short, garbled, unordered, hold a NaN or lack a column.
+
+## 6 Close margin after the gate's own count
+
+The first lane on the revised gate read a close margin of -1000 ps (not found) at fast, with every bit right and no capture outside the gate (build/signoff/read_slice.sim.lane, fast, transistors). The gate now closes a fixed time after the eighth rise of its own gstrobe_b, ahead of the delay line, so gate_open falls before the last odd clock reaches the samplers, and lane_measure looked for the close only after that clock. The close is now looked for after the last strobe edge, and the margin is the smaller of the last odd clock's high time at the sampler pins less the sampler's decision time (sampler_decision_ps of the corner's parameter file, passed as --decision-ps) and the strobe release less the close. The same lane.dat then reads 49.15 ps. The unit tests add a close 20 ps ahead of the last clock, which the old search could not find, and a doubled decision time, which must cut the margin by the decision time.

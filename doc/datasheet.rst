@@ -211,17 +211,21 @@ dq_rx into its two samplers. Vref carries all eight dq_rx inputs of the byte
 and both phase clocks all sixteen sampler loads, the seven other DQs being a
 dq_rx on an aggressor pad with two sampler stand-ins each, which a match
 bench holds within 5% of the full cells on clock charge and Vref disturbance
-(doc/notes, lane-stand-in.md). word_clk drives its FIFO clock load of 4 fF.
+(doc/notes, lane-stand-in.md). The seven are carried by two stand-ins with
+their fins and wire loads scaled by four and three. burst_start carries the
+byte's 24 clear inputs and their spine. word_clk drives its FIFO clock load of 4 fF.
 clk4g, open_req, the reset and every code reach the slice through a series
 resistor with real edges. Every bit of both words of every burst is read at
 its word_clk edge and compared with the bit sent. The eye, the sampling
 margins and the sampling offset are taken on the zero crossings of
 outp - outn at the sampler inputs. The run uses the trapezoidal method, the
-sparse solver and a step of at most 2 ps, and fails unless it reaches its
-stop time (doc/notes, lane-time-step.md and lane-cpu-budget.md).
+KLU solver, a save list of the vectors the measurement reads and a step of at
+most 2 ps, and fails unless it reaches its stop time (doc/notes, lane-time-step.md and lane-cpu-budget.md).
 
 The sampling offset at code 0 of each phase is the sampler clock crossing
-less the centre of the outp - outn eye of its own beat, worst over every beat
+plus the sampler's aperture (sampler_aperture_ps of the corner's parameter
+file, its effective sampling instant) less the centre of the outp - outn eye
+of its own beat, worst over every beat
 of the gapped bursts, beat 0 included. The lane runs at its own codes, so
 benches/delay_pair.sp measures, at the same corner and with the lane's
 loads, how much later each phase's code clocks than code 0, and that delay is
@@ -243,7 +247,7 @@ word clocks after the read command, and ph is gate_offset % 8.
 The codes trained on the recorded parameter files (tests/cases/model,
 kg_train, model) are given below. The lane bench trains on its own parameter
 file, whose delay table is interpolated, so its codes can differ by a code:
-in the CI run named in the README the lane's odd code at tt was 21, and every
+in the CI run named in the README the lane's odd code at tt was 19, and every
 other code was the one below.
 
 =====================  =====  =====  =====
@@ -450,16 +454,19 @@ the trained code and whose estimated rate is at most 1e-12, on gapped BL16
 PRBS7 traffic with beat 0 scored, worst phase, with dqs_rx's worst seed
 moving each phase later in turn. The gate band is the widest run of gate-open
 times, in 5 ps steps, whose check and opening both fall in the settled
-preamble of every burst. Both figures on the recorded parameter files
-(kg_model margin at the trained codes, kg_model band) are given below. The
-blocks and gate benches of the CI run named in the README printed the same
-figures, and the README gives the band at all three temperatures.
+preamble of every burst and whose count close comes before the strobe
+release. The figures below were printed by the blocks bench (kg_model margin
+at the codes trained on its own parameter file) and the gate band bench
+(kg_model band) in the CI run named in the README, which also gives the band
+at all three temperatures. The lowest passing code is the smallest low end
+of the four runs behind the margin.
 
 ==================================================  ======  ======  ======
 Figure (model)                                      tt      slow    fast
 ==================================================  ======  ======  ======
-Timing margin at 1e-12 (UI), limit 0.2              0.436   0.348   0.347
-Gate band at the corner's temperature (ps), 250     480     455     490
+Timing margin at 1e-12 (UI), limit 0.2              0.426   0.327   0.350
+Lowest passing code of that margin, own limit 2     0       0       11
+Gate band at the corner's temperature (ps), 250     465     455     475
 ==================================================  ======  ======  ======
 
 The margin scan at slow below shows the estimated rate of each phase over
@@ -486,9 +493,9 @@ whose transistor lanes are the ones of section 4.
 ==========================================  ==============  ==============  ==============
 Figure                                      tt              slow            fast
 ==========================================  ==============  ==============  ==============
-Eye width, transistors / model (UI)         0.667 / 0.682   0.729 / 0.745   0.584 / 0.595
-Eye mismatch (%), limit 20                  2.17            2.11            1.90
-Sampling point error (ps), limit 5          2.94            4.75            2.91
+Eye width, transistors / model (UI)         0.668 / 0.682   0.729 / 0.745   0.584 / 0.595
+Eye mismatch (%), limit 20                  2.13            2.11            1.90
+Sampling point error (ps), limit 5          3.08            4.94            2.86
 ==========================================  ==============  ==============  ==============
 
 The model's right margin is 3 to 5 ps wider than the transistors' at every
@@ -511,9 +518,15 @@ README. In short, the lane carries all 128 bits at every corner with no
 capture outside the gate, at the codes that the logic trained on the model.
 The model's timing margin and gate band meet their rows with room at every
 corner, and the model agrees with the transistor lane on the eye width and
-the sampling point. The sampling offset at code 0 is 24 ps or more before
+the sampling point. The sampling offset at code 0 is 23.8 ps or more before
 the eye centre on the worst beat of either phase, beat 0 of the gapped bursts
-included. The energy per bit is 0.18 pJ at tt.
+included, on the clock crossing. Taken at the sampler's effective instant
+(clock crossing plus aperture) it is 4.7 ps before the centre on the even
+phase at slow, short of the 5 ps that its own row asks, and the model finds
+codes 0 and 1 inside the passing run at tt and slow, so the delay line does
+not reach the left edge of the eye there. Both rows stand in signoff/pending
+with the attempts on dq_rx (doc/notes, dq_rx-added-delay.md). The energy
+per bit is 0.18 pJ at tt.
 
 8 Verification status
 =====================
@@ -528,19 +541,24 @@ margin on the model), the gate band bench at -40, 25 and 110 C, the sampler
 bench over 32 mismatch seeds, the stand-in match bench, the capture bench,
 the gate bench and the idle-high gate bench. The logic bench and the reset
 test run once. Three planted faults run in sign-off: the sampler's swapped
-trim bits (sampler bench at every corner), a 7.5 fF load on strobe_delay's
-exit node (blocks bench at every corner, against the timing margin) and an
-open_req launched one word clock late (logic bench). The unit tests of the
-stimulus, the lane measurement, the dq_rx eye, the delay table, the channel
-check, the mismatch tool, the seed summary, the strobe skew measurement, the
-parameter writer, the link model and the link loop run in `make test`.
+trim bits (sampler bench at every corner), the gate's close request taking
+strobe_b in place of strobe (gate band bench at every corner and temperature,
+against the model's gate band) and an open_req launched one word clock late
+(logic bench). The unit tests of the stimulus, the lane measurement, the
+dq_rx eye, the delay table, the channel check, the mismatch tool, the seed
+summary, the strobe skew measurement, the idle margin, the parameter writer,
+the link model and the link loop run in `make test`, with a check that the
+gate testbench equals what its generator (tools/dqs_gate_tb.py) writes.
 
 Outside sign-off, each block's shortest bench ran once at four crossed
 corners inside the specification's ranges: ss at -40 C, ff at 0.665 V and
 110 C, and tt with R and C at 0.85 and at 1.15 (`make crossed`, doc/notes,
 crossed-corners.md). The sampler bench's operating point failed at ss and
 -40 C until the bench got the shunt that its other decks carry, and pad_odt's
-disabled leg read 6 kohm at ff and 110 C, so its switch is now RVT.
+disabled leg read 6 kohm at ff and 110 C, so its switch is now RVT. After the receiver's idle offset moved into its first stage, dqs_rx's own
+benches and the gate idle bench were run again at ss, 0.665 V and -40 C with
+no failed check, an idle margin of 21.2 mV over the 32 seeds and the worst
+seed's idle cases passing. The other crossings were not run again.
 
 The following were not run: the doubled-wire runs, the OpenROAD flow and its
 planted fault. signoff/pending lists each of them.

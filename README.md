@@ -21,63 +21,68 @@ One DQ of eight and the shared strobe path are shown.
 
 ## Results
 
-The figures below come from the CI run of commit 2f1ab03 on a clean clone (`.ci/run` with an empty HOME, whose `signoff run signoff/read_slice.toml` wrote build/signoff/read_slice/spec/values.csv and each bench's command.log). The source column says whether a figure comes from the transistors in ngspice or from the link model. At each corner the lane bench measured the model's parameters on the signed-off netlist, trained the Verilated logic on the model, and ran the transistor lane on the trained codes (even / odd 17 / 21 at tt, 10 / 12 at slow, 28 / 35 at fast, gate_offset 9 with rl 4 and trims at 32 everywhere). Each lane compares 128 bits, so no low error rate is claimed; the model's error rates are estimates with 1 ps rms jitter and 2 mV rms noise at the pad.
+The figures below come from the CI run of commit 81b15c8 on a clean clone (`.ci/run` with an empty HOME and shared/ copied beside the clone, whose `signoff run signoff/read_slice.toml` wrote build/signoff/read_slice/spec/values.csv and each bench's command.log). The source column says whether a figure comes from the transistors in ngspice or from the link model. At each corner the lane bench measured the model's parameters on the signed-off netlist, trained the Verilated logic on the model, and ran the transistor lane on the trained codes (even / odd 17 / 19 at tt, 10 / 12 at slow, 28 / 35 at fast, gate_offset 9 with rl 4 and trims at 32 everywhere). Each lane compares 128 bits, so no low error rate is claimed; the model's error rates are estimates with 1 ps rms jitter and 2 mV rms noise at the pad.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | Bit errors in 128 bits, PRBS7 in gapped BL16 bursts, aggressors active | transistors | 0 | 0 | 0 | 0 |
 | Bits compared | transistors | 128 | 128 | 128 | 128 |
 | Sampler clocks outside the gate / missing | transistors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 |
-| Gate open / close margin (ps) | transistors | 0 | 109 / 83 | 99 / 114 | 116 / 63 |
-| Eye width at the sampler input, outp - outn (UI) | transistors | 0.45 at slow | 0.667 | 0.729 | 0.584 |
+| Gate open / close margin (ps) | transistors | 0 | 111.1 / 64.8 | 101.9 / 91.3 | 116.7 / 49.2 |
+| Eye width at the sampler input, outp - outn (UI) | transistors | 0.45 at slow | 0.668 | 0.729 | 0.584 |
 | Eye width on the same stimulus (UI) | model | none | 0.682 | 0.745 | 0.595 |
-| Model against transistor eye width (%) | both | 20 | 2.17 | 2.11 | 1.90 |
-| Sampling margin left / right at the trained codes (ps) | transistors | none | 23.8 / 50.9 | 31.1 / 48.6 | 18.0 / 47.4 |
-| The same margins on the model (ps) | model | none | 24.8 / 53.9 | 30.9 / 53.3 | 19.5 / 50.3 |
-| Sampling point error, model against transistors (ps) | both | 5 | 2.94 | 4.75 | 2.91 |
-| Energy per bit (pJ) | transistors | 0.6 at tt | 0.179 | 0.146 | 0.225 |
-| Sampling offset at code 0, even / odd (ps) | transistors | -5 (own) | -34.6 / -51.2 | -24.6 / -42.5 | -41.6 / -56.8 |
-| Word setup / hold at word_clk in the lane (ps) | transistors | 20 (own) | 51 / 68 | 71 / 50 | 38 / 81 |
-| Timing margin at 1e-12, worst phase, dqs_rx's worst seed (UI) | model | 0.2 | 0.436 | 0.348 | 0.347 |
-| Gate band at -40 / 25 / 110 C (ps) | model | 250 | 495 / 480 / 450 | 490 / 480 / 455 | 490 / 475 / 420 |
-| Training, train_start to the last trained code (word clocks) | model | 2000 (stretch) | 1549 | 1374 | 1840 |
-| Logic bench failures / cases, at tt only | model | 0 / at least 6 | 0 / 14 | | |
+| Model against transistor eye width (%) | both | 20 | 2.13 | 2.11 | 1.90 |
+| Sampling margin left / right at the trained codes (ps) | transistors | none | 24.3 / 50.4 | 31.8 / 47.7 | 18.3 / 47.1 |
+| The same margins on the model (ps) | model | none | 25.1 / 53.5 | 31.5 / 52.7 | 19.8 / 50.0 |
+| Sampling point error, model against transistors (ps) | both | 5 | 3.08 | 4.94 | 2.86 |
+| Energy per bit (pJ) | transistors | 0.6 at tt | 0.178 | 0.145 | 0.224 |
+| Sampling offset at code 0 plus the sampler aperture, even / odd (ps) | transistors | -5 (own) | -17.8 / -34.1 | **-4.7** / -22.7 | -28.5 / -43.8 |
+| Word setup / hold at word_clk in the lane (ps) | transistors | 20 (own) | 51.5 / 72.4 | 71.2 / 50.0 | 38.2 / 81.6 |
+| Timing margin at 1e-12, worst phase, dqs_rx's worst seed (UI) | model | 0.2 | 0.426 | 0.327 | 0.350 |
+| Lowest passing code of that margin | model | 2 (own) | **0** | **0** | 11 |
+| Gate band at -40 / 25 / 110 C (ps) | model | 250 | 480 / 465 / 435 | 475 / 470 / 455 | 475 / 460 / 385 |
+| Training, train_start to the last trained code (word clocks) | model | 2000 (stretch) | 1549 | 1351 | 1840 |
+| Logic bench failures / cases, at tt only | model | 0 / at least 6 | 0 / 16 | | |
 | Outputs unknown after reset, Icarus, at tt only | logic | 0 | 0 | | |
 | Channel loss at 4 GHz (dB) | transistors | 6.0 to 6.5 | 6.24 | 6.24 | 6.24 |
 | Channel pulse response against the inverse FFT of S21 (%) | transistors | 5 (own) | 0.08 | 0.08 | 0.08 |
-| Strobe delay range (ps) | transistors | 156 | 241.1 | 354.3 | 168.6 |
-| Largest strobe delay step (ps) | transistors | 4 | 2.33 | 3.80 | 2.20 |
+| Strobe delay range (ps) | transistors | 156 | 241.1 | 354.3 | 168.5 |
+| Largest strobe delay step (ps) | transistors | 4 | 2.33 | 3.80 | 2.21 |
 | Backward delay steps | transistors | 0 | 0 | 0 | 0 |
-| dqs_rx even/odd skew, worst of 32 seeds (ps) | transistors | 10 (own) | 6.52 | 9.36 | 7.00 |
+| dqs_rx even/odd skew, worst of 32 seeds (ps) | transistors | 10 (own) | 6.56 | 9.41 | 6.94 |
+| dqs_rx idle offset, mean less 4.5 sigma less 6.4 mV, 32 seeds (mV) | transistors | 0 (own) | 44.5 | 27.9 | 46.4 |
 | dq_rx pad to outp - outn (ps) | transistors | 19 at slow (own) | | 26.0 | |
 | dq_rx eye at its output (UI) | transistors | 0.55 at slow (own) | | 0.768 | |
 | dq_rx and sampler residual at the pad, worst of 32 seeds (mV) | transistors | 6 (own) | 2.38 | 3.38 | 1.88 |
 | Sampler trim range over the combined rms offset | transistors | 5 (own) | 5.59 | 5.01 | 5.81 |
 | Sampler residual offset after trim, worst of 32 seeds (mV) | transistors | 12 | 5.75 | 4.75 | 6.75 |
-| Sampler stand-in against the full cells (%) | transistors | 5 (own) | 0.02 | 0.02 | 0.00 |
+| Sampler stand-in against the full cells (%) | transistors | 5 (own) | 0.02 | 0.26 | 0.07 |
 | Capture bench errors | transistors | 0 (own) | 0 | 0 | 0 |
 | Gate bench and idle-high gate bench failed cases | transistors | 0 / 0 (own) | 0 / 0 | 0 / 0 | 0 / 0 |
+| Last odd clock high less the decision, codes 0 and 127 (ps) | transistors | 0 (own) | 50.0 | 68.0 | 40.0 |
+| Strobe release less gate close, codes 0 and 127 (ps) | transistors | 0 (own) | 87.1 | 72.0 | 97.2 |
+| burst_start pulse to either bound of its window (ps) | transistors | 10 (own) | 18.9 | 14.9 | 15.9 |
 
-The run ended SIGNOFF OPEN: the lock passed, 42 of the 48 spec items passed, and the 6 failing items are the flow rows, which signoff/pending lists because the OpenROAD flow is not built yet. All three planted faults were caught. The sampler's swapped trim bits read a worst residual of 15.75 mV at every corner against 12. An open_req launched one word clock late failed 6 of the logic bench's 14 cases. A 7.5 fF load on strobe_delay's exit node cut the model's timing margin to 0.281 UI at tt, -0.0003 UI at slow (the load also broke the delay table there) and 0.349 UI at fast, so it fails the 0.2 UI row at slow. The stretch rows for doubled wires were not measured, because those benches are not built yet. The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
+The run ended SIGNOFF OPEN: the lock passed, 45 of the 53 spec items passed, and the 8 failing items are all in signoff/pending. Six are the flow rows, because the OpenROAD flow is not built yet. The other two (bold above) have one cause. The delay line cannot reach the left edge of the eye at tt and slow, so codes 0 and 1 still pass the 1e-12 estimate there (margin_low_code), and at slow the even phase's code 0, once the sampler's 19 ps aperture is added to its clock crossing as the architecture now defines it, lies 4.7 ps before the eye centre against 5 (code0_offset_even). dq_rx needs 25 to 30 ps more delay at slow for both, and about twenty candidate stages failed the trim coverage or the trim's reach at slow (doc/notes/dq_rx-added-delay.md). All three planted faults were caught. The sampler's swapped trim bits read a worst residual of 15.75 mV at every corner against 12. An open_req launched one word clock late failed 8 of the logic bench's 16 cases. The gate's close request taking strobe_b in place of strobe kept the gate open on the released strobe, and the model's gate band read 0 ps at all nine corner and temperature points against 250. The stretch rows for doubled wires were not measured, because those benches are not built yet. The open items, with their reasons and best figures, are in signoff/pending, which CI prints.
 
 ## CPU time
 
-The table gives the CPU minutes (user and system, of the bench script and every child it waited for) that each command bench printed as `cpu_minutes` in the same CI run. It is a record of cost, not a timed test. The machine had 8 cores, and signoff ran the benches side by side. The budget of the architecture, section 4, is 15 CPU minutes a corner for the lane bench, and 180 CPU minutes and 30 minutes on 8 cores for the whole CI run.
+The table gives the CPU minutes (user and system, of the bench script and every child it waited for) that each command bench printed as `cpu_minutes` in the same CI run, against its line in the architecture, section 4. It is a record of cost, not a timed test. The machine had 8 cores, signoff ran the benches side by side, and every bench ran one ngspice process at a time on the one core that signoff gave it.
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| lane (model decks, training, delay pair, eight-burst transient, model comparison) | 26.2 | 25.7 | 26.7 |
-| blocks (channel, delay table, strobe stages, dqs_rx and dq_rx over 32 seeds, dq_rx eye, model decks, training, margin) | 21.3 | 21.3 | 23.3 |
-| gate band, at -40 / 25 / 110 C | 1.9 / 1.8 / 1.9 | 2.0 / 2.2 / 2.3 | 2.3 / 2.2 / 2.2 |
-| dqs_gate | 8.4 | 9.2 | 8.7 |
-| gate_idle | 4.4 | 4.5 | 5.2 |
-| capture | 1.6 | 1.5 | 1.4 |
-| sampler (32 seeds) | 1.7 | 1.7 | 1.6 |
-| stand_in | 0.1 | 0.1 | 0.2 |
-| blocks under the planted delay-line fault | 20.7 | 20.7 | 20.4 |
-| sampler under the planted trim-swap fault | 1.6 | 1.6 | 1.2 |
+| Bench | tt | slow | fast | All | Line |
+|---|---|---|---|---|---|
+| lane (model decks, training, delay pair, eight-burst transient, model comparison) | 17.1 | 16.5 | 17.3 | 50.9 | 36 |
+| blocks (channel, delay table, strobe stages, dqs_rx and dq_rx over 32 seeds, dq_rx eye, model decks, training, margin) | 17.6 | 17.9 | 18.1 | 53.5 | 36 (27 and 9 for the seed loops) |
+| gate band, at -40 / 25 / 110 C | 0.8 / 0.9 / 0.9 | 0.8 / 1.0 / 0.9 | 1.0 / 1.0 / 0.9 | 8.2 | 9 |
+| dqs_gate, with the code-127 cases | 4.5 | 4.4 | 4.3 | 13.2 | 12 |
+| gate_idle | 2.3 | 1.9 | 1.9 | 6.1 | 13 with the next three |
+| capture | 1.6 | 1.5 | 1.5 | 4.5 | |
+| sampler (32 seeds) | 1.9 | 2.0 | 1.9 | 5.8 | |
+| stand_in | 0.1 | 0.1 | 0.1 | 0.4 | |
+| sampler under the planted trim-swap fault | 1.3 | 1.3 | 1.5 | 4.1 | 30 for the faults |
+| gate band under the planted close-polarity fault, nine runs | | | | 4.6 | |
 
-The logic bench printed no CPU figure; its run of kg_logic_bench and the reset test took a few seconds once the tools were built. The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 2f1ab03) took 44 minutes (2,663 s) and 282 CPU minutes, counted over every child of the script. Neither the lane's 15 CPU minutes a corner nor CI's 180 CPU minutes and 30 minutes is met, and signoff/pending says so (lane-cpu). Of a lane corner, the eight-burst transient took about 20 CPU minutes (1,158 to 1,203 s), the five model decks about 6 and the rest (delay pair, training, measurement) under 1. At this cost a 2-core machine would not finish CI within 120 minutes.
+The logic bench and the logic fault printed no CPU figure; each run of kg_logic_bench and the reset test takes a few seconds once the tools are built. The whole CI run took 23.4 minutes (1,406 s) and 154 CPU minutes, counted over every child of the script, against 30 minutes and 180 CPU minutes. The lane bench's transient took 12.2 to 13.0 CPU minutes a corner (733 to 782 s) and its five model decks about 4. At 154 CPU minutes a 2-core machine would need about 80 minutes, inside CI's 120. The lane, blocks, dqs_gate and the small benches still miss their own lines, and signoff/pending says so (cpu-budget).
 
 ## Requirements
 
@@ -106,7 +111,7 @@ make lane                  # trains on the model at tt, then runs the transistor
 benches/logic_bench.sh     # logic bench on the model and the Icarus reset test
 ```
 
-The lane takes about 20 to 25 CPU minutes on one thread. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, which also writes the corner's model parameter file and trains on it, `benches/read_slice.sh gate` the gate band bench (`KG_TEMP` sets its temperature outside signoff), `benches/read_slice.sh stand_in` the stand-in match bench and `benches/sampler_mismatch.sh` the sampler over 32 mismatch seeds. `build/bin/kg_train --params tests/cases/model/params_slow.txt --out CODES` trains the logic on a recorded parameter file, and `build/bin/kg_model margin|band|eye|scan` prints the model's figures. `KG_CORNER=slow make sweep` repeats the recorded code sweep of the previous lane (`benches/code_sweep.sh slow pick` writes its code table, which the lane reads only when KG_CODES names it), and `make crossed` runs block benches at the crossed corners. The gate testbench (benches/dqs_gate_tb.sp) is written by tools/dqs_gate_tb.py. It is changed in the generator and rewritten with `make gate-bench`, and `make test` fails if the committed deck differs from what the generator writes. CI (.ci/run) installs what it needs, builds the tools and the Verilated logic, runs `make test` and then `signoff run` on every configuration in signoff/.
+The lane takes about 19 CPU minutes on one thread, of which about 14 are the transient. `KG_CORNER=slow make lane` runs another corner, and `make plots` redraws the plots in doc/plots (it needs matplotlib). `benches/read_slice.sh blocks` runs the blocks bench, which also writes the corner's model parameter file and trains on it, `benches/read_slice.sh gate` the gate band bench (`KG_TEMP` sets its temperature outside signoff), `benches/read_slice.sh stand_in` the stand-in match bench, `benches/gate_idle.sh` the released-strobe bench on dqs_rx's worst idle seed and `benches/sampler_mismatch.sh` the sampler over 32 mismatch seeds. Every bench script starts at most KG_JOBS ngspice runs at once, which defaults to OMP_NUM_THREADS or 1, so under signoff each bench runs one at a time on the one core that signoff gives it. `build/bin/kg_train --params tests/cases/model/params_slow.txt --out CODES` trains the logic on a recorded parameter file, and `build/bin/kg_model margin|band|eye|scan` prints the model's figures. `KG_CORNER=slow make sweep` repeats the recorded code sweep of the previous lane (`benches/code_sweep.sh slow pick` writes its code table, which the lane reads only when KG_CODES names it), and `make crossed` runs block benches at the crossed corners. The gate testbench (benches/dqs_gate_tb.sp) is written by tools/dqs_gate_tb.py. It is changed in the generator and rewritten with `make gate-bench`, and `make test` fails if the committed deck differs from what the generator writes. CI (.ci/run) installs what it needs, builds the tools and the Verilated logic, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Files
 

@@ -546,8 +546,11 @@ The table lists the findings TR1 to TR15.
        bench (doc/notes/gate-band-fault.md). The lane's seven other DQs are
        two scaled stand-ins, the lane runs KLU with a save list, the gate
        lost 223 devices and the model decks were made lean
-       (doc/notes/lane-cpu-budget.md, blocks-cpu-budget.md). The README's
-       CPU table gives the CI run against the per-bench lines.
+       (doc/notes/lane-cpu-budget.md, blocks-cpu-budget.md). The clean-clone
+       CI run of 81b15c8 took 154 CPU minutes and 23.4 minutes on 8 cores.
+       The lane, blocks and dqs_gate benches and the small benches still
+       miss their own lines (README, CPU table; signoff/pending,
+       cpu-budget).
    * - TR10
      - gate_offset written while a read waits moves its window, and the
        README named the wrong parameter file for the logic bench.
@@ -571,7 +574,8 @@ The table lists the findings TR1 to TR15.
      - The named cuts could not close the CPU budget.
      - serious
      - A per-bench budget that sums to 178 CPU minutes.
-     - The README's CPU table gives each bench against its line.
+     - The README's CPU table gives each bench of the CI run against its
+       line. Four miss it, and signoff/pending lists them (cpu-budget).
    * - TR14
      - Reads 3 word clocks apart leave too little gap for the logic to see
        two windows.

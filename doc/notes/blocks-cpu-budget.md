@@ -8,7 +8,7 @@ The cuts are listed in the table below.
 
 | Deck | Cut |
 |---|---|
-| delay_table.sp | All 128 codes in one run of 64 slots. The two legs are the same subcircuit with the same load, so each code is measured once, the even leg at codes 0 to 63 and the odd leg at codes 64 to 127, and the row gives that value for both phases. |
+| delay_table.sp | Two runs of 64 slots. In each run one leg takes codes 0 to 63 and the other 64 to 127, and the parameter even_high swaps the halves, so both legs are measured at every code. |
 | model_delay.sp | The same scheme at codes 0, 8, ..., 120 and 127 in 9 slots. Code 64 is measured on both legs. |
 | stand_in/phase_load.sp | The eight sampler clock pins of a phase share one node, so they are one copy of the sampler's clock network with eight times the fins and wire. delay_table.sp, model_delay.sp, delay_pair.sp and strobe_stages.sp include it. |
 | model_strobe.sp | No delay line. The input pins of both legs (stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b, the gate's last_odd pin counts gstrobe_b at the forward chain of the odd pin, and the run stops 800 ps after the release instead of 1.5 ns. |
@@ -100,3 +100,6 @@ The lines and the range of the figures measured here over the three corners are 
 
 Only the gate band bench at tt meets its line on this machine. The largest parts left are the delay table (228 to 317 CPU seconds), whose runs are set by the 2 ps ceiling and the 39 ns of its 64 slots, dq_rx_tb.sp (144 to 175 CPU seconds), which belongs to the dq_rx work and was not changed here, and model_strobe.sp (60 to 82 CPU seconds), whose cost is the gate's 800 devices. The earlier notes measured 0.6 to 1.0 times the figures of section 2 for the same decks before the cuts, so the lines may hold on a quieter machine. That was not run.
 
+## Both legs at every code
+
+The first cut measured each code on one leg only, on the grounds that both legs are the same subcircuit with the same load. Neither leg was then run at both ends of its range, so a slip on one leg's upper or lower codes (a swapped code bit on one leg, for example) could not show in the delay rows. The deck now takes even_high, and the blocks bench runs it twice with the halves swapped and joins the runs into one row a code, failing unless every code of both legs appears exactly once. The cost is the second run: the delay table took 510 to 555 CPU seconds a corner in the CI run named in the README, against 228 to 317 for the single run. model_delay.sp, whose sparse table only feeds the lane's model parameters, keeps the single run, and the lane measures its own codes on both legs with delay_pair.sp.

@@ -11,7 +11,7 @@ The cuts are listed in the table below.
 | delay_table.sp | Two runs of 64 slots. In each run one leg takes codes 0 to 63 and the other 64 to 127, and the parameter even_high swaps the halves, so both legs are measured at every code. |
 | model_delay.sp | The same scheme at codes 0, 8, ..., 120 and 127 in 9 slots. Code 64 is measured on both legs. |
 | stand_in/phase_load.sp | The eight sampler clock pins of a phase share one node, so they are one copy of the sampler's clock network with eight times the fins and wire. delay_table.sp, model_delay.sp, delay_pair.sp and strobe_stages.sp include it. |
-| model_strobe.sp | No delay line. The input pins of both legs (stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b, the gate's last_odd pin counts gstrobe_b at the forward chain of the odd pin, and the run stops 800 ps after the release instead of 1.5 ns. |
+| model_strobe.sp | No delay line. The input pins of both legs (stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b, the gate counts its own gstrobe_b, and the run stops 800 ps after the release instead of 1.5 ns. |
 | model_capture.sp | One run of the two bursts of capture_tb.sp, the first deciding 60 ps and the second 25 ps after each phase edge, in place of one run for each decision time. |
 | model_step.sp | The other seven DQs keep their dq_rx on the aggressor pads and Vref, without their samplers. |
 

@@ -15,7 +15,7 @@ Four receiver and gate pairs share the pads, each gate_open driving its own rece
 | worst | dqs_rx's worst idle seed, every device shifted | low | the same |
 | force | 3 sigma of the pair towards high | high | the same, ignored |
 
-clk4g falls at 375 ps + k x 250 ps, and ph0 to ph2 are tied low, so each request is checked at the falling edge after its launch. The first slot falls 0.86 ns after the release reaches the pads, once DQS_C has decayed, and the second 158 ps into the second preamble. Each gated strobe drives a 4-fin inverter, and the odd one continues through three inverters to last_odd. rst clears every gate in the first 600 ps.
+clk4g falls at 375 ps + k x 250 ps, and ph0 to ph2 are tied low, so each request is checked at the falling edge after its launch. The first slot falls 0.86 ns after the release reaches the pads, once DQS_C has decayed, and the second 158 ps into the second preamble. Each gated strobe drives a 4-fin inverter, and the odd one continues through three inverters to odd_end, the first cells of the odd leg. rst clears every gate in the first 600 ps.
 
 ## 2 Cases
 
@@ -56,4 +56,4 @@ Every case passed at every corner. The bench costs 3.5 to 3.8 CPU minutes a corn
 
 ## 4 Not run
 
-The doubled wire load was not run. The gate's devices carry no mismatch. The bench was run on the gate of the last commit (cells/dqs_gate.sp at HEAD), not on the gate that is being changed, whose port list drops last_odd and adds window. The worst copy's instance lines follow the port names, but the deck's own gate and load lines must be changed with the gate.
+The doubled wire load was not run. The gate's devices carry no mismatch. The figures above were taken on the gate before its count close. The bench now runs on the revised gate (ports without last_odd and with window), and in the CI run named in the README it failed no case at tt, slow and fast.

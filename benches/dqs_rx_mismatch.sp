@@ -184,6 +184,14 @@ Cqt_m1    qt_m1     vss {0.15f*cscale*wire_scale}
 Cqt_m2    qt_m2     vss {0.15f*cscale*wire_scale}
 Cqt_m3    qt_m3     vss {0.15f*cscale*wire_scale}
 Cqt_y     qt_y      vss {0.15f*cscale*wire_scale}
+
+* count taps, as Xtpe and Xtpo
+Ntpe_n    tap_even  gstrobe   vss   vss  nmos_slvt l=20n nfin=1
+Ntpe_p    tap_even  gstrobe   vdd   vdd  pmos_slvt l=20n nfin=1
+Ntpo_n    count_cb  gstrobe_b vss   vss  nmos_slvt l=20n nfin=1
+Ntpo_p    count_cb  gstrobe_b vdd   vdd  pmos_slvt l=20n nfin=1
+Ctpe      tap_even  vss {0.15f*cscale*wire_scale}
+Ctpo      count_cb  vss {0.15f*cscale*wire_scale}
 .ends open_gate_inputs
 
 * A receiver with a gate_open input takes the real gate's output in the

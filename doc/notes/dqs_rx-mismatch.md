@@ -11,7 +11,7 @@ The two runs differ only in their receivers and loads, as listed below.
 | nominal | one pair | one, unshifted | cells/dqs_gate.sp held open |
 | seeds | one pair shared by all | one unshifted and one shifted copy per seed | open_gate_inputs, a copy of the gate's strobe inputs |
 
-In the nominal run force_open is tied high through 1 kohm, and clk4g, open_req, ph0 to ph2, rst and last_odd are tied low through 1 kohm each. The gate's outputs that the bench does not use (burst_start, short_burst and window, if the gate has it) are left on nets of their own. A whole dqs_gate costs about thirty times a receiver, because of its flops, so the seed run loads each receiver with open_gate_inputs instead. It holds the five gates of dqs_gate that strobe and strobe_b drive (Xgs, Xgsb, Xoset, Xde, Xdo), at their sizes and at the levels they see while the gate is held open, with the slot muxes taken low. In both runs each gated output drives a 4-fin SLVT inverter (delay_line_input), which is the load that the gate's output NOR is sized for. It stands for the first stage of the delay line.
+In the nominal run force_open is tied high through 1 kohm, and clk4g, open_req, ph0 to ph2, rst and last_odd are tied low through 1 kohm each. The gate's outputs that the bench does not use (burst_start, short_burst and window, if the gate has it) are left on nets of their own. A whole dqs_gate costs about thirty times a receiver, because of its flops, so the seed run loads each receiver with open_gate_inputs instead. It holds the gates of dqs_gate that strobe and strobe_b drive (Xgs, Xgsb, Xoset, the checks Xse and Xso, the close gate Xcls and the quiet detect Xsd1, Xsd2 and Xqt) and the two count taps on gstrobe and gstrobe_b (Xtpe, Xtpo), at their sizes and at the levels they see while the gate is held open, with the slot muxes taken low. The taps were missing until the final CI run of the revised gate and were added after it. In both runs each gated output drives a 4-fin SLVT inverter (delay_line_input), which is the load that the gate's output NOR is sized for. It stands for the first stage of the delay line.
 
 The unshifted receiver of the seed run must agree with the nominal run within 1 ps in each phase's delay and within 0.5 ps in skew, or the script fails. This holds the stand-in to the real gate, and it also covers the 33 receivers on one pad pair, which slowed the pad's slope by about 3.5% in a trial at tt without the gate (run folder runs/rx/try2, previous receiver). The skew hardly depends on that load. With the previous receiver at tt, seed 1 run alone beside the unshifted receiver (runs/rx/check1) gave -2.30 ps, and -2.31 ps with all 32 seeds on the pads.
 

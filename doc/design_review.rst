@@ -547,10 +547,10 @@ The table lists the findings TR1 to TR15.
        two scaled stand-ins, the lane runs KLU with a save list, the gate
        lost 223 devices and the model decks were made lean
        (doc/notes/lane-cpu-budget.md, blocks-cpu-budget.md). The clean-clone
-       CI run of 81b15c8 took 154 CPU minutes and 23.4 minutes on 8 cores.
-       The lane, blocks and dqs_gate benches and the small benches still
-       miss their own lines (README, CPU table; signoff/pending,
-       cpu-budget).
+       CI run of 50cc661 took 107 CPU minutes and 16.9 minutes on 8 cores,
+       every bench inside its line, but a run of nearly the same tree an
+       hour earlier cost 1.45 times as much, so the lines hold with no
+       margin (README, CPU table; signoff/pending, cpu-budget).
    * - TR10
      - gate_offset written while a read waits moves its window, and the
        README named the wrong parameter file for the logic bench.
@@ -575,7 +575,8 @@ The table lists the findings TR1 to TR15.
      - serious
      - A per-bench budget that sums to 178 CPU minutes.
      - The README's CPU table gives each bench of the CI run against its
-       line. Four miss it, and signoff/pending lists them (cpu-budget).
+       line, and signoff/pending keeps the spread between two runs
+       (cpu-budget).
    * - TR14
      - Reads 3 word clocks apart leave too little gap for the logic to see
        two windows.

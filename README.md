@@ -21,7 +21,7 @@ One DQ of eight and the shared strobe path are shown.
 
 ## Results
 
-The figures below come from the CI run of commit 81b15c8 on a clean clone (`.ci/run` with an empty HOME and shared/ copied beside the clone, whose `signoff run signoff/read_slice.toml` wrote build/signoff/read_slice/spec/values.csv and each bench's command.log). The source column says whether a figure comes from the transistors in ngspice or from the link model. At each corner the lane bench measured the model's parameters on the signed-off netlist, trained the Verilated logic on the model, and ran the transistor lane on the trained codes (even / odd 17 / 19 at tt, 10 / 12 at slow, 28 / 35 at fast, gate_offset 9 with rl 4 and trims at 32 everywhere). Each lane compares 128 bits, so no low error rate is claimed; the model's error rates are estimates with 1 ps rms jitter and 2 mV rms noise at the pad.
+The figures below come from the CI run of commit 50cc661 on a clean clone (`.ci/run` with an empty HOME and shared/ copied beside the clone, whose `signoff run signoff/read_slice.toml` wrote build/signoff/read_slice/spec/values.csv and each bench's command.log). The source column says whether a figure comes from the transistors in ngspice or from the link model. At each corner the lane bench measured the model's parameters on the signed-off netlist, trained the Verilated logic on the model, and ran the transistor lane on the trained codes (even / odd 17 / 19 at tt, 10 / 12 at slow, 28 / 35 at fast, gate_offset 9 with rl 4 and trims at 32 everywhere). Each lane compares 128 bits, so no low error rate is claimed; the model's error rates are estimates with 1 ps rms jitter and 2 mV rms noise at the pad.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below come from the CI run of commit 81b15c8 on a clean clone (`.ci/
 | Strobe delay range (ps) | transistors | 156 | 241.1 | 354.3 | 168.5 |
 | Largest strobe delay step (ps) | transistors | 4 | 2.33 | 3.80 | 2.21 |
 | Backward delay steps | transistors | 0 | 0 | 0 | 0 |
-| dqs_rx even/odd skew, worst of 32 seeds (ps) | transistors | 10 (own) | 6.56 | 9.41 | 6.94 |
+| dqs_rx even/odd skew, worst of 32 seeds (ps) | transistors | 10 (own) | 6.61 | 9.43 | 6.88 |
 | dqs_rx idle offset, mean less 4.5 sigma less 6.4 mV, 32 seeds (mV) | transistors | 0 (own) | 44.5 | 27.9 | 46.4 |
 | dq_rx pad to outp - outn (ps) | transistors | 19 at slow (own) | | 26.0 | |
 | dq_rx eye at its output (UI) | transistors | 0.55 at slow (own) | | 0.768 | |
@@ -71,18 +71,17 @@ The table gives the CPU minutes (user and system, of the bench script and every 
 
 | Bench | tt | slow | fast | All | Line |
 |---|---|---|---|---|---|
-| lane (model decks, training, delay pair, eight-burst transient, model comparison) | 17.1 | 16.5 | 17.3 | 50.9 | 36 |
-| blocks (channel, delay table, strobe stages, dqs_rx and dq_rx over 32 seeds, dq_rx eye, model decks, training, margin) | 17.6 | 17.9 | 18.1 | 53.5 | 36 (27 and 9 for the seed loops) |
-| gate band, at -40 / 25 / 110 C | 0.8 / 0.9 / 0.9 | 0.8 / 1.0 / 0.9 | 1.0 / 1.0 / 0.9 | 8.2 | 9 |
-| dqs_gate, with the code-127 cases | 4.5 | 4.4 | 4.3 | 13.2 | 12 |
-| gate_idle | 2.3 | 1.9 | 1.9 | 6.1 | 13 with the next three |
-| capture | 1.6 | 1.5 | 1.5 | 4.5 | |
-| sampler (32 seeds) | 1.9 | 2.0 | 1.9 | 5.8 | |
-| stand_in | 0.1 | 0.1 | 0.1 | 0.4 | |
-| sampler under the planted trim-swap fault | 1.3 | 1.3 | 1.5 | 4.1 | 30 for the faults |
-| gate band under the planted close-polarity fault, nine runs | | | | 4.6 | |
+| lane (model decks, training, delay pair, eight-burst transient, model comparison) | 11.0 | 10.9 | 11.4 | 33.3 | 36 |
+| blocks (channel, delay table, strobe stages, dqs_rx and dq_rx over 32 seeds, dq_rx eye, model decks, training, margin) | 11.8 | 11.9 | 12.0 | 35.6 | 36 (27 and 9 for the seed loops) |
+| gate band, at -40 / 25 / 110 C | 0.5 / 0.5 / 0.5 | 0.5 / 0.5 / 0.5 | 0.5 / 0.6 / 0.5 | 4.7 | 9 |
+| dqs_gate, with the code-127 cases | 3.0 | 2.9 | 3.4 | 9.4 | 12 |
+| gate_idle | 1.7 | 1.6 | 1.8 | 5.1 | 13 with the next three |
+| capture | 1.1 | 1.1 | 1.2 | 3.4 | |
+| sampler (32 seeds) | 1.3 | 1.3 | 1.3 | 3.9 | |
+| stand_in | 0.2 | 0.1 | 0.1 | 0.4 | |
+| sampler under the planted trim-swap fault, and gate band under the planted close-polarity fault (nine runs) | | | | 8.7 | 30 for the faults |
 
-The logic bench and the logic fault printed no CPU figure; each run of kg_logic_bench and the reset test takes a few seconds once the tools are built. The whole CI run took 23.4 minutes (1,406 s) and 154 CPU minutes, counted over every child of the script, against 30 minutes and 180 CPU minutes. The lane bench's transient took 12.2 to 13.0 CPU minutes a corner (733 to 782 s) and its five model decks about 4. At 154 CPU minutes a 2-core machine would need about 80 minutes, inside CI's 120. The lane, blocks, dqs_gate and the small benches still miss their own lines, and signoff/pending says so (cpu-budget).
+The logic bench and the logic fault printed no CPU figure; each run of kg_logic_bench and the reset test takes a few seconds once the tools are built. The whole CI run took 16.9 minutes (1,016 s) and 107 CPU minutes, counted over every child of the script, against 30 minutes and 180 CPU minutes, so a 2-core machine would need about 55 minutes of CPU-bound work, inside CI's 120. The lane bench's transient took 8.2 to 8.7 CPU minutes a corner (493 to 524 s). Every bench met its line in this run. The CI run of 81b15c8 on the same machine an hour earlier, whose benches differ from these only in two 1-fin inverters of the dqs_rx seed loop, cost 1.45 times as much (154 CPU minutes and 23.4 minutes, lane 16.5 to 17.3 and blocks 17.6 to 18.1 CPU minutes a corner), and its lane, blocks, dqs_gate and small benches missed their lines. The cause of the difference was not found, so the lines are met with no margin against that spread, and signoff/pending keeps the item (cpu-budget).
 
 ## Requirements
 

@@ -102,4 +102,4 @@ Only the gate band bench at tt meets its line on this machine. The largest parts
 
 ## Both legs at every code
 
-The first cut measured each code on one leg only, on the grounds that both legs are the same subcircuit with the same load. Neither leg was then run at both ends of its range, so a slip on one leg's upper or lower codes (a swapped code bit on one leg, for example) could not show in the delay rows. The deck now takes even_high, and the blocks bench runs it twice with the halves swapped and joins the runs into one row a code, failing unless every code of both legs appears exactly once. The cost is the second run: the delay table took 510 to 555 CPU seconds a corner in the CI run named in the README, against 228 to 317 for the single run. model_delay.sp, whose sparse table only feeds the lane's model parameters, keeps the single run, and the lane measures its own codes on both legs with delay_pair.sp.
+The first cut measured each code on one leg only, on the grounds that both legs are the same subcircuit with the same load. Neither leg was then run at both ends of its range, so a slip on one leg's upper or lower codes (a swapped code bit on one leg, for example) could not show in the delay rows. The deck now takes even_high, and the blocks bench runs it twice with the halves swapped and joins the runs into one row a code, failing unless every code of both legs appears exactly once. The cost is the second run: the delay table took 315 to 318 CPU seconds a corner for both runs in the CI run of 50cc661 (510 to 555 in the run of 81b15c8 an hour earlier on the same machine), against 228 to 317 for the single run on the shared machine. model_delay.sp, whose sparse table only feeds the lane's model parameters, keeps the single run, and the lane measures its own codes on both legs with delay_pair.sp.

@@ -128,8 +128,28 @@ dqs_rx's benches and the gate idle bench were run again at slow_cold alone with 
 
 The dqs_rx_tb.sp figures are given for the driven levels and for the run lifted by 50 mV, in that order. The CPU seconds were 32 for dqs_rx_tb.sp, 65 for the seed loop and 204 for the gate idle bench. Every run reached its stop time and printed no failed check. The previous receiver's failure at this crossing (item 1 of section 4) is repaired, and the released strobe now reads high by 21 mV more than 4.5 sigma and the crosstalk. The force copy passed one gated edge in the gap, the fewest of any corner, because the decay and the crosstalk cross its threshold least often at cold.
 
-## 6 Not run
+## 6 dqs_rx at fast_hot after the idle offset moved
+
+The receiver of section 5 and the gate idle bench were then run at fast_hot and slow_cold with the cells of commit 07e51ef, by `KG_CROSSING=fast_hot,slow_cold KG_RUN_DIR=runs/corners17 benches/crossed_corners.sh benches/dqs_rx_tb.sp benches/gate_idle.sh` (summary in runs/corners17/summary.txt). The figures are on transistors, for the driven levels and for the run lifted by 50 mV, in that order.
+
+| Figure | fast_hot | slow_cold | Rule |
+|---|---|---|---|
+| dqs_rx_tb.sp delay, worst edge (ps) | 12.0 / 11.4 | 11.5 / 11.8 | 25 ps, bench check |
+| dqs_rx_tb.sp duty-cycle error, worst (ps) | 3.6 / 2.5 | 1.3 / 1.5 | 2 ps, bench check |
+| dqs_rx_tb.sp strobe to strobe_b skew, worst (ps) | 3.6 / 2.5 | 1.3 / 1.5 | 3 ps, bench check |
+| dqs_rx_tb.sp settling after the preamble, worst leg (ps) | 37.8 / 28.8 | 4.1 / 3.4 | 60 ps, bench check |
+| dqs_rx_tb.sp checks failed | 3 | 0 | 0 |
+| Idle offset mean / sigma over 32 seeds (mV) | 89.9 / 10.8 | 62.8 / 7.83 | |
+| dqs_rx_idle_margin_mv over 32 seeds | 34.9 | 21.2 | at least 0 |
+| Worst idle seed, its offset (mV) | 31, 68.1 | 23, 48.2 | |
+| Gate idle cases failed | 1 (force_open) | 0 | 0 |
+
+The CPU seconds were 28 for dqs_rx_tb.sp and 103 for the gate idle bench at each crossing. At slow_cold the figures repeat those of section 5.
+
+At fast_hot the settling that failed in section 4 now passes, but the duty-cycle error and the strobe to strobe_b skew still miss their bench checks by 1.6 and 0.6 ps at the driven levels (item 2 of section 4). The force_open case again passed no gated edge in the gap, because the idle offset of 68 mV at the worst seed holds a released strobe high even with the gate forced open. The negative control therefore cannot show the hazard at this crossing, as in item 3 of section 4, and the bench counts it as a failed case. Neither was mended here, and signoff/pending keeps both under crossed-dqs_rx.
+
+## 7 Not run
 
 The lane, the blocks bench's delay table (range, step and monotonicity), the sampler's mismatch bench (its residual offset row), the dq_rx and sampler offset loop, the stand-in match bench and the doubled-wire case were not run at any crossing. dqs_gate_tb.sp was not run at the two tt crossings.
 
-The receiver of section 5 was run at slow_cold only. fast_hot, tt_rc_low and tt_rc_high were not run with it, so item 2 and item 3 of section 4 were not rechecked.
+The receiver of section 5 was not run at tt_rc_low and tt_rc_high.

@@ -17,6 +17,7 @@ module logic_reset_tb;
     logic [31:0]          pwdata = 32'd0;
     logic                 host_rd = 1'b0;
     logic                 short_burst = 1'b0;
+    logic                 window = 1'b0;
     logic [NUM_DQ-1:0]    word_clk = '0;
     logic [NUM_DQ*8-1:0]  word = '0;
 

@@ -3,7 +3,8 @@
 // ----------------------------------------------------------------------------
 
 module kg_apb_regs #(
-    parameter int NUM_DQ = 8
+    parameter int NUM_DQ = 8,
+    parameter int RL_MAX = 31
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -55,6 +56,7 @@ module kg_apb_regs #(
     input  logic                  read_refused_set,
     input  logic                  read_overlap_set,
     input  logic                  short_burst_set,
+    input  logic [1:0]            read_lost_add,
     input  logic [15:0]           train_wck,
     input  logic [31:0]           centre_runs,
     input  logic                  gate_band_valid,
@@ -84,6 +86,7 @@ module kg_apb_regs #(
     localparam logic [7:0] ADDR_SCAN_DATA = 8'h24;
     localparam logic [7:0] ADDR_PRBS_ERR  = 8'h28;
     localparam logic [7:0] ADDR_SCAN_SB   = 8'h34;
+    localparam logic [7:0] ADDR_READ_LOST = 8'h38;
     localparam logic [7:0] ADDR_TRIM      = 8'h40;
 
     localparam int SCAN_ROWS = 11;
@@ -102,6 +105,9 @@ module kg_apb_regs #(
     logic        read_sticky_refused;
     logic        read_sticky_overlap;
     logic        sticky_short_burst;
+    logic        sticky_read_lost;
+    logic [7:0]  reads_lost;
+    logic [8:0]  reads_lost_sum;
     logic        unused_pwdata;
 
     assign access      = psel && penable;
@@ -110,13 +116,13 @@ module kg_apb_regs #(
     assign is_trim     = (paddr[7:5] == ADDR_TRIM[7:5]) && (paddr[1:0] == 2'b00) &&
                          (int'(paddr[4:2]) < NUM_DQ);
     assign trim_index  = paddr[4:2];
-    assign unused_pwdata = ^{pwdata[31:15], pwdata[7]};
+    assign unused_pwdata = ^{pwdata[31:24], pwdata[22:15], pwdata[7]};
 
     always_comb begin
         case (paddr)
             ADDR_CTRL, ADDR_STATUS, ADDR_LATENCY, ADDR_DELAY, ADDR_VREF, ADDR_TRAIN_WCK,
             ADDR_CENTRE, ADDR_GATE_SCAN, ADDR_SCAN_CTRL, ADDR_SCAN_DATA,
-            ADDR_PRBS_ERR, ADDR_SCAN_SB: mapped = 1'b1;
+            ADDR_PRBS_ERR, ADDR_SCAN_SB, ADDR_READ_LOST: mapped = 1'b1;
             default:       mapped = is_trim;
         endcase
     end
@@ -128,7 +134,8 @@ module kg_apb_regs #(
         case (paddr)
             ADDR_CTRL:      write_error = engine_busy || (pwdata[0] && pwdata[1]);
             ADDR_STATUS:    write_error = 1'b0;
-            ADDR_LATENCY:   write_error = engine_busy || (pwdata[5:0] < 6'd2);
+            ADDR_LATENCY:   write_error = engine_busy || (pwdata[5:0] < 6'd2) ||
+                                          (pwdata[5:0] > 6'(RL_MAX));
             ADDR_DELAY:     write_error = engine_busy;
             ADDR_VREF:      write_error = engine_busy || (pwdata[6:0] > 7'd100);
             ADDR_SCAN_CTRL: write_error = (int'(pwdata[3:0]) >= SCAN_ROWS);
@@ -161,6 +168,8 @@ module kg_apb_regs #(
             read_sticky_refused <= 1'b0;
             read_sticky_overlap <= 1'b0;
             sticky_short_burst  <= 1'b0;
+            sticky_read_lost    <= 1'b0;
+            reads_lost          <= 8'd0;
             for (int dq = 0; dq < NUM_DQ; dq++) begin
                 trim_even[dq*6 +: 6] <= 6'd32;
                 trim_odd[dq*6 +: 6]  <= 6'd32;
@@ -211,10 +220,21 @@ module kg_apb_regs #(
                 if (pwdata[12]) read_sticky_refused <= 1'b0;
                 if (pwdata[13]) read_sticky_overlap <= 1'b0;
                 if (pwdata[14]) sticky_short_burst  <= 1'b0;
+                if (pwdata[23]) sticky_read_lost    <= 1'b0;
+                if (pwdata[23]) reads_lost          <= 8'd0;
             end
             if (read_refused_set) read_sticky_refused <= 1'b1;
             if (read_overlap_set) read_sticky_overlap <= 1'b1;
             if (short_burst_set)  sticky_short_burst  <= 1'b1;
+
+            // Lost reads counted from the clear, held at 255
+            if (read_lost_add != 2'd0) begin
+                sticky_read_lost <= 1'b1;
+                if (accept && (paddr == ADDR_STATUS) && pwdata[23])
+                    reads_lost <= {6'd0, read_lost_add};
+                else
+                    reads_lost <= reads_lost_sum[8] ? 8'hFF : reads_lost_sum[7:0];
+            end
         end
     end
 
@@ -223,6 +243,8 @@ module kg_apb_regs #(
     // ------------------------------------------------------------------------
 
     logic [31:0] status_word;
+
+    assign reads_lost_sum = {1'b0, reads_lost} + {7'd0, read_lost_add};
     logic [31:0] read_word;
 
     always_comb begin
@@ -239,6 +261,7 @@ module kg_apb_regs #(
         status_word[16]    = selftest_done;
         status_word[17]    = centre_from_code0;
         status_word[22:18] = stages_passed;
+        status_word[23]    = sticky_read_lost;
     end
 
     always_comb begin
@@ -257,6 +280,7 @@ module kg_apb_regs #(
             ADDR_SCAN_DATA: read_word = scan_data;
             ADDR_PRBS_ERR:  read_word = prbs_errors;
             ADDR_SCAN_SB:   read_word = {16'd0, scan_short};
+            ADDR_READ_LOST: read_word = {24'd0, reads_lost};
             default: begin
                 if (is_trim)
                     read_word = {18'd0, trim_odd[trim_index*6 +: 6], 2'd0, trim_even[trim_index*6 +: 6]};

@@ -2,38 +2,78 @@
 // kg_gate_ctrl.sv   Receive-enable launch from the read command
 // ----------------------------------------------------------------------------
 
-module kg_gate_ctrl (
+module kg_gate_ctrl #(
+    parameter int RL_MAX = 31
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dram_rd,
+    input  logic       host_read,
     input  logic       force_open,
     input  logic [5:0] rl,
     input  logic [5:0] gate_offset,
     output logic       open_req,
-    output logic [2:0] ph
+    output logic [2:0] ph,
+    output logic       host_launch
 );
 
-    // Longest lead is rl 63 plus 7 whole clocks of gate_offset
-    localparam int HISTORY = 70;
+    // Longest lead is RL_MAX plus 7 whole clocks of gate_offset
+    localparam int SLOTS = RL_MAX + 7 - 1;
 
-    logic [HISTORY-1:0] history;
-    logic [6:0]         lead;
-    logic               launch;
+    // ------------------------------------------------------------------------
+    // Pending launches
+    // ------------------------------------------------------------------------
 
-    // history[j] holds dram_rd from j + 1 cycles back, so the flop below
-    // rises exactly lead cycles after the command.
-    assign lead   = {1'b0, rl} + {4'd0, gate_offset[5:3]};
-    assign launch = (lead >= 7'd2) && history[lead - 7'd2];
+    // Each read drops a token at the place its own lead gives, and the token
+    // carries its phase and owner. A LATENCY write therefore moves only the
+    // reads issued after it.
+    logic [SLOTS-1:0] pending;
+    logic [SLOTS-1:0] pending_host;
+    logic [2:0]       pending_ph [SLOTS];
+    logic [6:0]       lead;
+    logic [6:0]       place;
+
+    assign lead  = {1'b0, rl} + {4'd0, gate_offset[5:3]};
+    assign place = lead - 7'd2;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history  <= '0;
-            open_req <= 1'b0;
-            ph       <= 3'd0;
+            pending      <= '0;
+            pending_host <= '0;
+            for (int slot = 0; slot < SLOTS; slot++)
+                pending_ph[slot] <= 3'd0;
         end else begin
-            history  <= {history[HISTORY-2:0], dram_rd};
-            open_req <= launch && !force_open;
-            ph       <= gate_offset[2:0];
+            for (int slot = 0; slot < SLOTS; slot++) begin
+                if (dram_rd && !force_open && lead >= 7'd2 && int'(place) == slot) begin
+                    pending[slot]      <= 1'b1;
+                    pending_host[slot] <= host_read;
+                    pending_ph[slot]   <= gate_offset[2:0];
+                end else if (slot == SLOTS - 1) begin
+                    pending[slot]      <= 1'b0;
+                    pending_host[slot] <= 1'b0;
+                end else begin
+                    pending[slot]      <= pending[slot + 1];
+                    pending_host[slot] <= pending_host[slot + 1];
+                    pending_ph[slot]   <= pending_ph[slot + 1];
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Launch
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            open_req    <= 1'b0;
+            ph          <= 3'd0;
+            host_launch <= 1'b0;
+        end else begin
+            open_req    <= pending[0] && !force_open;
+            host_launch <= pending[0] && pending_host[0];
+            if (pending[0])
+                ph <= pending_ph[0];
         end
     end
 

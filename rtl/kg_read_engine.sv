@@ -38,6 +38,7 @@ module kg_read_engine #(
     output logic                  dram_rd,
     output logic [1:0]            dram_pattern,
     output logic                  gate_rst,
+    input  logic [5:0]            lead,
     input  logic                  short_burst,
     input  logic                  words_ready,
     input  logic [NUM_DQ*8-1:0]   words,
@@ -45,9 +46,9 @@ module kg_read_engine #(
     output logic                  flush
 );
 
-    // Words of a read arrive about 10 clk cycles after it at a DRAM latency
-    // of 5.2 ns, so 16 cycles covers a latency of up to about 11 ns.
-    localparam int WAIT_LIMIT   = 16;
+    // The last read's words arrive about 5 clk cycles after its open_req,
+    // and the wait allows 11, so it follows rl and gate_offset.
+    localparam logic [5:0] WORD_ALLOWANCE = 6'd11;
     localparam int RESET_SETTLE = 3;
 
     localparam logic [1:0] PATTERN_USER    = 2'd0;
@@ -93,7 +94,8 @@ module kg_read_engine #(
     logic [3:0] reads_left;
     logic [4:0] words_left;
     logic [4:0] words_expected;
-    logic [4:0] wait_count;
+    logic [5:0] wait_count;
+    logic [5:0] wait_limit;
     logic [3:0] since_read;
     logic [1:0] settle_count;
     logic       first_read;
@@ -109,7 +111,7 @@ module kg_read_engine #(
     assign pop            = (state == ST_ISSUE || state == ST_COLLECT) && words_ready &&
                             !flush && (words_left != 5'd0);
     assign all_words      = (words_left == 5'd0) || (pop && words_left == 5'd1);
-    assign timed_out      = (state == ST_COLLECT) && !all_words && (wait_count == WAIT_LIMIT[4:0]);
+    assign timed_out      = (state == ST_COLLECT) && !all_words && (wait_count == wait_limit);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -117,7 +119,8 @@ module kg_read_engine #(
             reads_left     <= 4'd0;
             words_left     <= 5'd0;
             words_expected <= 5'd0;
-            wait_count     <= 5'd0;
+            wait_count     <= 6'd0;
+            wait_limit     <= 6'd0;
             since_read     <= 4'd15;
             settle_count   <= 2'd0;
             first_read     <= 1'b0;
@@ -156,8 +159,9 @@ module kg_read_engine #(
                         dram_pattern <= first_read ? first_pattern : later_pattern;
                         first_read   <= 1'b0;
                         reads_left   <= reads_left - 4'd1;
+                        wait_limit   <= lead + WORD_ALLOWANCE;
                         if (reads_left == 4'd1) begin
-                            wait_count <= 5'd0;
+                            wait_count <= 6'd0;
                             state      <= ST_COLLECT;
                         end
                     end
@@ -180,7 +184,7 @@ module kg_read_engine #(
                             state <= ST_IDLE;
                         end
                     end else begin
-                        wait_count <= wait_count + 5'd1;
+                        wait_count <= wait_count + 6'd1;
                     end
                 end
 
@@ -329,7 +333,7 @@ module kg_read_engine #(
             first_word_ok    <= 1'b0;
             short_burst_seen <= 1'b0;
         end else begin
-            if (state == ST_ISSUE || state == ST_COLLECT)
+            if (state != ST_IDLE)
                 short_burst_seen <= short_burst_seen || short_burst;
 
             if (pop) begin

@@ -3,7 +3,8 @@
 // ----------------------------------------------------------------------------
 
 module kg_read_slice #(
-    parameter int NUM_DQ = 8
+    parameter int NUM_DQ = 8,
+    parameter int RL_MAX = 31
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -34,6 +35,7 @@ module kg_read_slice #(
     output logic                  gate_rst,
     output logic                  force_open,
     input  logic                  short_burst,
+    input  logic                  window,
 
     // Strobe delay, samplers and Vref
     output logic [6:0]            even_code,
@@ -72,7 +74,8 @@ module kg_read_slice #(
 
     logic                 read_refused_set;
     logic                 read_overlap_set;
-    logic                 short_burst_now;
+    logic [1:0]           read_lost_add;
+    logic                 short_event;
 
     // Trainer
     logic                 trainer_force_open;
@@ -119,7 +122,7 @@ module kg_read_slice #(
     logic [15:0]          scan_short;
     logic [31:0]          prbs_errors;
 
-    kg_apb_regs #(.NUM_DQ(NUM_DQ)) registers (
+    kg_apb_regs #(.NUM_DQ(NUM_DQ), .RL_MAX(RL_MAX)) registers (
         .clk               (clk),
         .rst_n             (rst_n),
         .psel              (psel),
@@ -162,7 +165,8 @@ module kg_read_slice #(
         .selftest_done     (selftest_done),
         .read_refused_set  (read_refused_set),
         .read_overlap_set  (read_overlap_set),
-        .short_burst_set   (short_burst_now),
+        .short_burst_set   (short_event),
+        .read_lost_add     (read_lost_add),
         .train_wck         (train_wck),
         .centre_runs       (centre_runs),
         .gate_band_valid   (gate_band_valid),
@@ -181,22 +185,31 @@ module kg_read_slice #(
     // ------------------------------------------------------------------------
 
     logic [NUM_DQ-1:0]   fifo_not_empty;
+    logic [NUM_DQ-1:0]   fifo_two_ready;
     logic [NUM_DQ*8-1:0] fifo_head;
+    logic [NUM_DQ-1:0]   fifo_head_window;
+    logic [NUM_DQ-1:0]   fifo_next_window;
     logic                words_ready;
     logic                engine_pop;
     logic                engine_flush;
     logic                host_pop;
+    logic [NUM_DQ-1:0]   host_drop;
+    logic                host_flush;
 
     for (genvar dq = 0; dq < NUM_DQ; dq++) begin : g_fifo
         kg_word_fifo fifo (
             .rst_n     (rst_n),
             .word_clk  (word_clk[dq]),
-            .word      (word[dq*8 +: 8]),
-            .clk       (clk),
-            .pop       (engine_pop || host_pop),
-            .flush     (engine_flush),
-            .not_empty (fifo_not_empty[dq]),
-            .head      (fifo_head[dq*8 +: 8])
+            .word        (word[dq*8 +: 8]),
+            .window      (window),
+            .clk         (clk),
+            .pop         (engine_pop || host_pop || host_drop[dq]),
+            .flush       (engine_flush || host_flush),
+            .not_empty   (fifo_not_empty[dq]),
+            .two_ready   (fifo_two_ready[dq]),
+            .head        (fifo_head[dq*8 +: 8]),
+            .head_window (fifo_head_window[dq]),
+            .next_window (fifo_next_window[dq])
         );
     end
 
@@ -232,6 +245,7 @@ module kg_read_slice #(
     logic                 engine_dram_rd;
     logic [1:0]           engine_dram_pattern;
     logic                 engine_gate_rst;
+    logic [5:0]           lead_now;
 
     logic                 trainer_start;
     logic [3:0]           trainer_reads;
@@ -289,7 +303,8 @@ module kg_read_slice #(
         .dram_rd          (engine_dram_rd),
         .dram_pattern     (engine_dram_pattern),
         .gate_rst         (engine_gate_rst),
-        .short_burst      (short_burst_now),
+        .lead             (lead_now),
+        .short_burst      (short_event),
         .words_ready      (words_ready),
         .words            (fifo_head),
         .pop              (engine_pop),
@@ -401,12 +416,15 @@ module kg_read_slice #(
 
     logic [5:0] gate_offset_now;
     logic       force_open_now;
+    logic       host_launch;
+    logic       host_dram_rd;
     logic       force_open_before;
     logic       gate_rst_reset;
 
     assign force_open_now  = force_open_reg || trainer_force_open;
     assign gate_offset_now = trainer_gate_override  ? trainer_gate_offset  :
                              selftest_gate_override ? selftest_gate_offset : reg_gate_offset;
+    assign lead_now        = rl + {3'd0, gate_offset_now[5:3]};
 
     assign force_open  = force_open_now;
     assign dq_cal      = trainer_dq_cal;
@@ -436,26 +454,77 @@ module kg_read_slice #(
         end
     end
 
-    kg_sync2 short_burst_sync (
+    // ------------------------------------------------------------------------
+    // Window events
+    // ------------------------------------------------------------------------
+
+    logic       window_now;
+    logic       window_before;
+    logic [1:0] window_settle;
+    logic       window_event;
+    logic       short_flip;
+    logic       short_now;
+    logic       short_before;
+
+    kg_sync2 window_sync (
         .clk   (clk),
         .rst_n (rst_n),
-        .d     (short_burst),
-        .q     (short_burst_now)
+        .d     (window),
+        .q     (window_now)
     );
+
+    // gate_rst returns the toggle to 0, which is no opening
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_before <= 1'b0;
+            window_settle <= 2'd3;
+            short_before  <= 1'b0;
+        end else begin
+            window_before <= window_now;
+            short_before  <= short_now;
+            if (gate_rst)
+                window_settle <= 2'd3;
+            else if (window_settle != 2'd0)
+                window_settle <= window_settle - 2'd1;
+        end
+    end
+
+    assign window_event = (window_now != window_before) && window_settle == 2'd0 && !gate_rst;
+
+    // A short window can be followed by the next opening 520 ps later, which
+    // clears short_burst before a clk edge may sample it. Its rise is kept
+    // as a toggle instead, so the flow must treat short_burst as a clock.
+    always_ff @(posedge short_burst or negedge rst_n) begin
+        if (!rst_n)
+            short_flip <= 1'b0;
+        else
+            short_flip <= !short_flip;
+    end
+
+    kg_sync2 short_sync (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (short_flip),
+        .q     (short_now)
+    );
+
+    assign short_event = short_now != short_before;
 
     // ------------------------------------------------------------------------
     // Gate launch
     // ------------------------------------------------------------------------
 
-    kg_gate_ctrl gate_launch (
+    kg_gate_ctrl #(.RL_MAX(RL_MAX)) gate_launch (
         .clk         (clk),
         .rst_n       (rst_n),
         .dram_rd     (dram_rd),
+        .host_read   (host_dram_rd),
         .force_open  (force_open_now),
         .rl          (rl),
         .gate_offset (gate_offset_now),
         .open_req    (open_req),
-        .ph          (ph)
+        .ph          (ph),
+        .host_launch (host_launch)
     );
 
     // ------------------------------------------------------------------------
@@ -465,15 +534,33 @@ module kg_read_slice #(
     logic       host_accept;
     logic       host_overlap;
     logic       host_blocked;
+    logic       host_active;
     logic [1:0] since_read;
-    logic       host_dram_rd;
 
     // since_read counts cycles after any read command, up to 3, so a host
     // read is accepted only if its command lands 3 or more cycles later.
-    assign host_blocked = train_busy || selftest_busy || engine_busy || !gate_trained;
+    assign host_active  = !train_busy && !selftest_busy && !engine_busy && !force_open_now;
+    assign host_blocked = !host_active || !gate_trained;
     assign host_overlap = host_rd && !host_blocked && (dram_rd || since_read < 2'd2);
     assign host_accept  = host_rd && !host_blocked && !host_overlap;
-    assign host_pop     = !engine_busy && !train_busy && !selftest_busy && words_ready;
+
+    kg_read_account #(.NUM_DQ(NUM_DQ)) accounting (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .active       (host_active),
+        .host_launch  (host_launch),
+        .window_event (window_event),
+        .window_level (window_now),
+        .short_event  (short_event),
+        .not_empty    (fifo_not_empty),
+        .two_ready    (fifo_two_ready),
+        .head_window  (fifo_head_window),
+        .next_window  (fifo_next_window),
+        .deliver      (host_pop),
+        .drop         (host_drop),
+        .flush        (host_flush),
+        .lost         (read_lost_add)
+    );
 
     assign read_refused_set = host_rd && !host_accept;
     assign read_overlap_set = host_overlap;

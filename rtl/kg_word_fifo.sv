@@ -7,16 +7,22 @@ module kg_word_fifo (
 
     input  logic       word_clk,
     input  logic [7:0] word,
+    input  logic       window,
 
     input  logic       clk,
     input  logic       pop,
     input  logic       flush,
     output logic       not_empty,
-    output logic [7:0] head
+    output logic       two_ready,
+    output logic [7:0] head,
+    output logic       head_window,
+    output logic       next_window
 );
 
     localparam int ADDR_BITS = 3;
     localparam int DEPTH     = 1 << ADDR_BITS;
+
+    localparam logic [ADDR_BITS:0] TWO_WORDS = 2;
 
     function automatic logic [ADDR_BITS:0] to_gray(input logic [ADDR_BITS:0] value);
         return value ^ (value >> 1);
@@ -31,6 +37,7 @@ module kg_word_fifo (
     endfunction
 
     logic [7:0]           storage [DEPTH];
+    logic [DEPTH-1:0]     storage_window;
     logic [ADDR_BITS:0]   write_bin;
     logic [ADDR_BITS:0]   write_gray;
     logic [ADDR_BITS:0]   read_bin;
@@ -46,6 +53,12 @@ module kg_word_fifo (
     // The write side is reset asynchronously because word_clk does not run
     // before the first burst. The read pointer seen here is stale between
     // bursts, which only makes the FIFO look fuller than it is.
+    //
+    // Each word is tagged with the gate's window toggle, taken directly on
+    // word_clk. The toggle flips at the opening, at least one strobe period
+    // before the burst's first word_clk, and the next opening comes about
+    // 400 ps after its last one at the slow corner, so the flow must hold the
+    // window path to the FIFOs well inside that.
     kg_sync2 #(.WIDTH(ADDR_BITS + 1)) read_pointer_sync (
         .clk   (word_clk),
         .rst_n (rst_n),
@@ -60,10 +73,12 @@ module kg_word_fifo (
         if (!rst_n) begin
             write_bin  <= '0;
             write_gray <= '0;
+            storage_window <= '0;
             for (int i = 0; i < DEPTH; i++)
                 storage[i] <= 8'd0;
         end else if (!full) begin
-            storage[write_bin[ADDR_BITS-1:0]] <= word;
+            storage[write_bin[ADDR_BITS-1:0]]        <= word;
+            storage_window[write_bin[ADDR_BITS-1:0]] <= window;
             write_bin  <= write_bin + 1'b1;
             write_gray <= to_gray(write_bin + 1'b1);
         end
@@ -80,15 +95,26 @@ module kg_word_fifo (
         .q     (write_gray_at_read)
     );
 
-    assign not_empty = (read_gray != write_gray_at_read);
-    assign head      = storage[read_bin[ADDR_BITS-1:0]];
+    logic [ADDR_BITS:0] write_bin_at_read;
+    logic [ADDR_BITS:0] filled;
+    logic [ADDR_BITS-1:0] next_bin;
+
+    assign write_bin_at_read = from_gray(write_gray_at_read);
+    assign filled            = write_bin_at_read - read_bin;
+    assign next_bin          = read_bin[ADDR_BITS-1:0] + 1'b1;
+
+    assign not_empty   = (read_gray != write_gray_at_read);
+    assign two_ready   = (filled >= TWO_WORDS);
+    assign head        = storage[read_bin[ADDR_BITS-1:0]];
+    assign head_window = storage_window[read_bin[ADDR_BITS-1:0]];
+    assign next_window = storage_window[next_bin];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             read_bin  <= '0;
             read_gray <= '0;
         end else if (flush) begin
-            read_bin  <= from_gray(write_gray_at_read);
+            read_bin  <= write_bin_at_read;
             read_gray <= write_gray_at_read;
         end else if (pop && not_empty) begin
             read_bin  <= read_bin + 1'b1;

@@ -42,6 +42,7 @@ Status decode_status(std::uint32_t value)
     status.selftest_busy = (value >> 15) & 1u;
     status.selftest_done = (value >> 16) & 1u;
     status.centre_from_code0 = (value >> 17) & 1u;
+    status.read_lost = (value >> 23) & 1u;
     return status;
 }
 

@@ -31,6 +31,7 @@ enum Register : std::uint8_t {
     kScanData  = 0x24,
     kPrbsErr   = 0x28,
     kScanShort = 0x34,
+    kReadLost  = 0x38,
     kTrimBase  = 0x40,
 };
 
@@ -51,6 +52,7 @@ struct Status {
     bool selftest_busy = false;
     bool selftest_done = false;
     bool centre_from_code0 = false;
+    bool read_lost = false;
 };
 
 Status decode_status(std::uint32_t value);

@@ -835,6 +835,347 @@ CaseResult scan_short_burst_case(const BenchInputs &inputs)
     return result.pass ? finish("scan_short_burst_alone", true, detail.str(), &flagged_run) : result;
 }
 
+// ----------------------------------------------------------------------------
+// Host read accounting
+// ----------------------------------------------------------------------------
+
+constexpr int kAccountWait    = 60;     // clk cycles for a read at rl 31 to be decided
+constexpr int kLongRunReads   = 64;
+constexpr int kPhaseRunReads  = 12;
+constexpr int kFlaggedRead    = 5;
+constexpr int kCutRead        = 8;
+constexpr int kCutEdges       = 14;
+constexpr int kLargestRl      = 31;
+constexpr std::uint32_t kClearAll = 7u << 12 | 1u << 23;
+
+struct HostMark {
+    std::size_t bursts = 0;
+    std::size_t words = 0;
+};
+
+HostMark mark(const Harness &h) { return {h.dram().bursts().size(), h.host_words()[0].size()}; }
+
+std::size_t host_words_since(const Harness &h, const HostMark &from) { return h.host_words()[0].size() - from.words; }
+
+std::uint32_t reads_lost(Harness &h) { return h.apb_read(kReadLost).data; }
+
+std::uint32_t latency_word(int rl, int gate_offset) { return std::uint32_t(rl) | std::uint32_t(gate_offset) << 8; }
+
+// Host words since `from` against the bursts since `from`, less the reads
+// in `lost` (counted from `from`); empty when they match
+std::string host_words_check(const Harness &h, const HostMark &from, const std::set<std::size_t> &lost)
+{
+    const auto &bursts = h.dram().bursts();
+    for (int dq = 0; dq < kDqCount; ++dq) {
+        std::vector<int> want;
+        for (std::size_t b = from.bursts; b < bursts.size(); ++b)
+            if (!lost.count(b - from.bursts))
+                for (int half = 0; half < 2; ++half)
+                    want.push_back(bursts[b].word(dq, half));
+        const auto &all = h.host_words()[std::size_t(dq)];
+        std::vector<int> got(all.begin() + long(std::min(from.words, all.size())), all.end());
+        if (got != want)
+            return "DQ" + std::to_string(dq) + " got " + std::to_string(got.size()) + " words against " +
+                   std::to_string(want.size()) + (got.size() == want.size() ? " with other values" : "");
+    }
+    return "";
+}
+
+// Reset, LATENCY written when `latency` is not zero, then trained
+Run host_run(const BenchInputs &inputs, std::uint64_t seed_offset, double dram_latency_ps, std::uint32_t latency)
+{
+    Run run;
+    try {
+        HarnessOptions options;
+        options.seed = inputs.seed + seed_offset;
+        options.dram_latency_ps = dram_latency_ps;
+        run.harness = std::make_unique<Harness>(inputs.params, options);
+        run.harness->reset();
+        if (latency != 0 && run.harness->apb_write(kLatency, latency).error)
+            throw std::runtime_error("LATENCY " + hex(latency) + " refused");
+        run.harness->train(kTrainPollLimit);
+        run.trained = read_back(*run.harness);
+        run.launches_trained = run.harness->launches().size();
+    } catch (const std::exception &error) {
+        run.error = error.what();
+    }
+    return run;
+}
+
+std::string gate_text(const HarnessCounts &before, const HarnessCounts &after)
+{
+    std::ostringstream text;
+    text << after.gates_opened - before.gates_opened << " opened, " << after.gates_cancelled - before.gates_cancelled
+         << " cancelled, " << after.short_bursts - before.short_bursts << " short_burst, "
+         << (after.words_driven - before.words_driven) / kDqCount << " words a DQ";
+    return text.str();
+}
+
+// One host read with the window moved, then one at the trained offset. The
+// late moves count from the trained offset and the early one from the
+// trained band's early edge, because the trained offset sits inside the band.
+CaseResult window_moved_case(const BenchInputs &inputs, const std::string &name, int shift, bool from_band_edge,
+                             std::uint64_t seed_offset)
+{
+    Run run = host_run(inputs, seed_offset, kDramLatencyPs, 0);
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish(name, false, "training failed, " + status_text(run.trained.status), &run);
+    Harness &h = *run.harness;
+    int rl = run.trained.rl, trained = run.trained.gate_offset;
+    int band_low = int(run.trained.gate_scan & 63u);
+    int moved = (from_band_edge ? band_low : trained) + shift;
+    std::ostringstream detail;
+    bool pass = false;
+    try {
+        bool quiet = !h.status().read_lost && reads_lost(h) == 0;
+        h.apb_write(kStatus, kClearAll);
+        h.apb_write(kLatency, latency_word(rl, moved));
+        HarnessCounts before = h.counts();
+        HostMark bad = mark(h);
+        h.host_read(kAccountWait);
+        HarnessCounts after = h.counts();
+        Status flagged = h.status();
+        std::uint32_t lost_bad = reads_lost(h);
+        std::size_t words_bad = host_words_since(h, bad);
+
+        h.apb_write(kLatency, latency_word(rl, trained));
+        HostMark good = mark(h);
+        h.host_read(kAccountWait);
+        std::string check = host_words_check(h, good, {});
+        std::uint32_t lost_after = reads_lost(h);
+
+        pass = quiet && flagged.read_lost && lost_bad == 1 && words_bad == 0 && check.empty() && lost_after == 1 &&
+               h.dram().bursts().size() - good.bursts == 1;
+        detail << "gate_offset " << trained << " moved to " << moved << " (band " << band_low << ".."
+               << int((run.trained.gate_scan >> 8) & 63u) << "): " << gate_text(before, after) << ", read_lost "
+               << flagged.read_lost << ", READ_LOST " << lost_bad << ", " << words_bad
+               << " host words; next read at " << trained << " "
+               << (check.empty() ? "whole" : check) << ", READ_LOST " << lost_after;
+        if (!quiet)
+            detail << ", training raised read_lost";
+    } catch (const std::exception &error) {
+        return finish(name, false, std::string("run failed: ") + error.what());
+    }
+    return finish(name, pass, detail.str(), &run);
+}
+
+CaseResult legal_run_case(const BenchInputs &inputs)
+{
+    const std::string name = "reads_3_apart_long_run";
+    Run run = host_run(inputs, 21, kDramLatencyPs, 0);
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish(name, false, "training failed, " + status_text(run.trained.status), &run);
+    Harness &h = *run.harness;
+    std::ostringstream detail;
+    bool pass = false;
+    try {
+        bool trained_quiet = !h.status().read_lost && reads_lost(h) == 0;
+        h.apb_write(kStatus, kClearAll);
+        HostMark start = mark(h);
+        bool refused = false;
+        for (int read = 0; read < kLongRunReads; ++read)
+            refused = h.host_read(2) || refused;
+        h.run(kAccountWait);
+        Status after_reads = h.status();
+        std::uint32_t lost = reads_lost(h);
+        std::string check = host_words_check(h, start, {});
+        std::size_t bursts = h.dram().bursts().size() - start.bursts;
+
+        SelftestRead selftest = run_selftest(h);
+        Status after_selftest = h.status();
+        std::uint32_t lost_selftest = reads_lost(h);
+
+        pass = trained_quiet && !refused && bursts == std::size_t(kLongRunReads) && check.empty() && lost == 0 &&
+               !after_reads.read_lost && !after_reads.short_burst_seen && !after_reads.read_overlap &&
+               !after_selftest.read_lost && lost_selftest == 0 && selftest.errors == 0;
+        detail << kLongRunReads << " host reads 3 clk apart: " << bursts << " bursts, refused " << refused << ", "
+               << (check.empty() ? "host words match the DRAM" : check) << ", read_lost " << after_reads.read_lost
+               << ", READ_LOST " << lost << ", short_burst_seen " << after_reads.short_burst_seen
+               << "; training raised read_lost " << !trained_quiet << ", self-test after it raised read_lost "
+               << after_selftest.read_lost << " (PRBS_ERR " << selftest.errors << ")";
+    } catch (const std::exception &error) {
+        return finish(name, false, std::string("run failed: ") + error.what());
+    }
+    return finish(name, pass, detail.str(), &run);
+}
+
+CaseResult short_clear_case(const BenchInputs &inputs)
+{
+    const std::string name = "short_burst_clear";
+    Run run = host_run(inputs, 22, kDramLatencyPs, 0);
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish(name, false, "training failed, " + status_text(run.trained.status), &run);
+    Harness &h = *run.harness;
+    std::ostringstream detail;
+    bool pass = false;
+    try {
+        h.apb_write(kStatus, kClearAll);
+        HostMark bad = mark(h);
+        h.set_short_opening(h.counts().gates_opened + 1);
+        h.host_read(kAccountWait);
+        Status flagged = h.status();
+        std::uint32_t lost_bad = reads_lost(h);
+        std::size_t words_bad = host_words_since(h, bad);
+
+        h.apb_write(kStatus, 1u << 14 | 1u << 23);
+        Status cleared = h.status();
+        std::uint32_t lost_cleared = reads_lost(h);
+
+        HostMark good = mark(h);
+        h.host_read(kAccountWait);
+        Status after = h.status();
+        std::string check = host_words_check(h, good, {});
+
+        pass = flagged.short_burst_seen && flagged.read_lost && lost_bad == 1 && words_bad == 0 &&
+               !cleared.short_burst_seen && !cleared.read_lost && lost_cleared == 0 && !after.short_burst_seen &&
+               !after.read_lost && check.empty();
+        detail << "short_burst at the close of one host read, words untouched: short_burst_seen "
+               << flagged.short_burst_seen << ", read_lost " << flagged.read_lost << ", READ_LOST " << lost_bad << ", "
+               << words_bad << " host words; after the clear " << cleared.short_burst_seen << "/" << cleared.read_lost
+               << "/" << lost_cleared << "; next read " << (check.empty() ? "whole" : check) << " with "
+               << after.short_burst_seen << "/" << after.read_lost;
+    } catch (const std::exception &error) {
+        return finish(name, false, std::string("run failed: ") + error.what());
+    }
+    return finish(name, pass, detail.str(), &run);
+}
+
+// The DRAM latency moves the strobe by whole slots, so the trained phase
+// and the window's place against clk take all eight values
+CaseResult phases_case(const BenchInputs &inputs)
+{
+    const std::string name = "reads_3_apart_eight_phases";
+    bool pass = true;
+    std::ostringstream detail;
+    for (int step = 0; step < kSlotsPerClk; ++step) {
+        Run run = host_run(inputs, 23, kDramLatencyPs + kSlotPs * step, latency_word(4, 8 + step));
+        if (!run.error.empty() || !run.trained.status.done)
+            return finish(name, false, "step " + std::to_string(step) + ": training failed, " +
+                                           status_text(run.trained.status), &run);
+        Harness &h = *run.harness;
+        try {
+            h.apb_write(kStatus, kClearAll);
+            HostMark flagged_from = mark(h);
+            h.set_short_opening(h.counts().gates_opened + 1 + kFlaggedRead);
+            bool refused = false;
+            for (int read = 0; read < kPhaseRunReads; ++read)
+                refused = h.host_read(2) || refused;
+            h.run(kAccountWait);
+            std::uint32_t lost_flagged = reads_lost(h);
+            std::string check_flagged = host_words_check(h, flagged_from, {std::size_t(kFlaggedRead)});
+
+            h.apb_write(kStatus, kClearAll);
+            HostMark cut_from = mark(h);
+            HarnessCounts before = h.counts();
+            for (int read = 0; read < kPhaseRunReads; ++read) {
+                if (read == kCutRead)
+                    h.set_next_read_edges(kCutEdges);
+                refused = h.host_read(2) || refused;
+            }
+            h.run(kAccountWait);
+            Status cut = h.status();
+            std::uint32_t lost_cut = reads_lost(h);
+            std::string check_cut = host_words_check(h, cut_from, {std::size_t(kCutRead)});
+
+            std::string faults = protocol_text(h);
+            bool good = !refused && lost_flagged == 1 && check_flagged.empty() && lost_cut == 1 &&
+                        check_cut.empty() && cut.short_burst_seen && faults.empty();
+            pass = pass && good;
+            detail << (step ? "; " : "") << "ph " << run.trained.gate_offset % kSlotsPerClk << " (offset "
+                   << run.trained.gate_offset << "): flagged read " << lost_flagged << " lost, "
+                   << (check_flagged.empty() ? "rest whole" : check_flagged) << ", 14-edge read " << lost_cut
+                   << " lost, " << (check_cut.empty() ? "rest whole" : check_cut);
+            if (!good)
+                detail << " (" << gate_text(before, h.counts()) << ", refused " << refused << ")";
+            if (!faults.empty())
+                detail << ", " << faults;
+        } catch (const std::exception &error) {
+            return finish(name, false, "step " + std::to_string(step) + ": run failed: " + error.what());
+        }
+    }
+    return finish(name, pass, detail.str());
+}
+
+CaseResult rl_range_case(const BenchInputs &inputs)
+{
+    const std::string name = "rl_largest_and_beyond";
+    double dram_latency = kDramLatencyPs + kClkPeriodPs * (kLargestRl - 4);
+    Run run = host_run(inputs, 24, dram_latency, latency_word(kLargestRl, 8));
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish(name, false, "rl 31: " + (run.error.empty() ? status_text(run.trained.status) : run.error),
+                      &run);
+    Harness &h = *run.harness;
+    std::ostringstream detail;
+    bool pass = false;
+    try {
+        h.apb_write(kStatus, kClearAll);
+        HostMark start = mark(h);
+        for (int read = 0; read < 4; ++read)
+            h.host_read(2);
+        h.run(kAccountWait);
+        std::string check = host_words_check(h, start, {});
+        std::uint32_t lost = reads_lost(h);
+
+        std::uint32_t before = h.apb_read(kLatency).data;
+        ApbResult beyond = h.apb_write(kLatency, latency_word(kLargestRl + 1, run.trained.gate_offset));
+        std::uint32_t after = h.apb_read(kLatency).data;
+
+        pass = run.trained.rl == kLargestRl && check.empty() && lost == 0 && beyond.error && before == after;
+        detail << "rl " << run.trained.rl << " at a DRAM latency of " << dram_latency << " ps: "
+               << status_text(run.trained.status) << ", gate_offset " << run.trained.gate_offset << ", TRAIN_WCK "
+               << run.trained.train_wck << ", 4 host reads " << (check.empty() ? "whole" : check) << ", READ_LOST "
+               << lost << "; rl 32 PSLVERR " << beyond.error << ", LATENCY " << hex(before) << " then " << hex(after);
+    } catch (const std::exception &error) {
+        return finish(name, false, std::string("run failed: ") + error.what());
+    }
+    return finish(name, pass, detail.str(), &run);
+}
+
+CaseResult offset_write_case(const BenchInputs &inputs)
+{
+    const std::string name = "gate_offset_written_while_read_waits";
+    Run run = host_run(inputs, 25, kDramLatencyPs, 0);
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish(name, false, "training failed, " + status_text(run.trained.status), &run);
+    Harness &h = *run.harness;
+    int rl = run.trained.rl, trained = run.trained.gate_offset, moved = trained + 3;
+    std::ostringstream detail;
+    bool pass = false;
+    try {
+        h.apb_write(kStatus, kClearAll);
+        HostMark start = mark(h);
+        std::size_t launches = h.launches().size();
+        long command = h.cycles();
+        h.host_read(0);
+        ApbResult write = h.apb_write(kLatency, latency_word(rl, moved));
+        long written = h.cycles() - command;
+        h.run(kAccountWait);
+        std::string check = host_words_check(h, start, {});
+        std::uint32_t lost = reads_lost(h);
+        bool recorded = h.launches().size() == launches + 1;
+        LaunchRecord first = recorded ? h.launches()[launches] : LaunchRecord{};
+        double lead = first.launch_ps - first.command_ps;
+        double want = kClkPeriodPs * double(rl + trained / kSlotsPerClk);
+
+        h.host_read(kAccountWait);
+        std::uint32_t lost_next = reads_lost(h);
+        bool next_recorded = h.launches().size() == launches + 2;
+        int next_ph = next_recorded ? h.launches().back().ph : -1;
+        h.apb_write(kLatency, latency_word(rl, trained));
+
+        pass = !write.error && recorded && first.command_ps >= 0.0 && std::fabs(lead - want) < 1e-6 &&
+               first.ph == trained % kSlotsPerClk && first.opened && check.empty() && lost == 0 && lost_next == 1 &&
+               next_ph == moved % kSlotsPerClk;
+        detail << "gate_offset " << trained << " rewritten to " << moved << " " << written
+               << " clk after the read command: launch " << lead << " ps after it (want " << want << "), ph "
+               << first.ph << ", " << (check.empty() ? "read whole" : check) << ", READ_LOST " << lost
+               << "; next read at ph " << next_ph << ", READ_LOST " << lost_next;
+    } catch (const std::exception &error) {
+        return finish(name, false, std::string("run failed: ") + error.what());
+    }
+    return finish(name, pass, detail.str(), &run);
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -864,6 +1205,14 @@ std::vector<CaseResult> run_logic_cases(const BenchInputs &inputs)
     results.push_back(launch_case(nominal));
     results.push_back(selftest_case(inputs, nominal));
     results.push_back(scan_short_burst_case(inputs));
+    results.push_back(window_moved_case(inputs, "host_window_2_late", 2, false, 26));
+    results.push_back(window_moved_case(inputs, "host_window_3_late", 3, false, 27));
+    results.push_back(window_moved_case(inputs, "host_window_2_early", -2, true, 28));
+    results.push_back(legal_run_case(inputs));
+    results.push_back(short_clear_case(inputs));
+    results.push_back(phases_case(inputs));
+    results.push_back(rl_range_case(inputs));
+    results.push_back(offset_write_case(inputs));
     return results;
 }
 

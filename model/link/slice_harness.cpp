@@ -56,6 +56,7 @@ Harness::Harness(const Params &params, const HarnessOptions &options)
     top_->pwdata = 0;
     top_->host_rd = 0;
     top_->short_burst = 0;
+    top_->window = 0;
     top_->word_clk = 0;
     top_->word = 0;
     top_->eval();
@@ -172,6 +173,12 @@ void Harness::run_events(double until_ps)
             if (short_burst_)
                 ++counts_.short_bursts;
             break;
+        case EventKind::Window:
+            if (dropped)
+                continue;
+            window_toggle_ = event.value < 0 ? !window_toggle_ : event.value != 0;
+            top_->window = window_toggle_;
+            break;
         }
         top_->eval();
     }
@@ -203,9 +210,11 @@ void Harness::observe(double rise_ps)
     bool open_req = top_->open_req;
     bool gate_rst = top_->gate_rst;
 
-    // Gate reset clears short_burst and ends any window still open
+    // Gate reset clears short_burst and the window toggle and ends any
+    // window still open
     if (gate_rst) {
         schedule(rise_ps + kClockToOutPs, EventKind::ShortBurst, 0, 0, -1);
+        schedule(rise_ps + kClockToOutPs, EventKind::Window, 0, 0, -1);
         if (gate_busy_until_ps_ > rise_ps)
             cancelled_.insert(gate_reset_window_);
         gate_busy_until_ps_ = -1e30;
@@ -282,7 +291,12 @@ LineView Harness::view(double from_ps, double to_ps)
 void Harness::start_burst(double command_ps, int pattern)
 {
     bool gated = !controls_.force_open;
-    dram_.set_strobe_edges(gated ? options_.gated_strobe_edges : kStrobeEdges);
+    int edges = gated ? options_.gated_strobe_edges : kStrobeEdges;
+    if (gated && next_read_edges_ >= 0) {
+        edges = next_read_edges_;
+        next_read_edges_ = -1;
+    }
+    dram_.set_strobe_edges(edges);
     auto burst = dram_.command(command_ps, pattern);
     if (!burst) {
         protocol_errors_.push_back(dram_.last_conflict());
@@ -345,9 +359,11 @@ void Harness::open_slot(double launch_ps, int ph)
     drive_words(gate_words(params_, part.line, controls_, outcome, noise_), part.first, window, now_ps_, burst);
 
     // short_burst belongs to one window: the opening's clear pulse drops it,
-    // and the close latches it
+    // and the close latches it. The window toggle flips at the opening.
     schedule(outcome.open_ps, EventKind::ShortBurst, 0, 0, window);
-    bool short_close = outcome.short_burst || options_.short_burst_every_close;
+    schedule(outcome.open_ps, EventKind::Window, 0, -1, window);
+    bool short_close = outcome.short_burst || options_.short_burst_every_close ||
+                       counts_.gates_opened == short_opening_;
     if (short_close && std::isfinite(outcome.close_ps))
         schedule(outcome.close_ps, EventKind::ShortBurst, 0, 1, window);
 }
@@ -527,6 +543,8 @@ ApbResult Harness::apb_write(std::uint8_t address, std::uint32_t data)
     if (!ready)
         throw std::runtime_error("apb: no pready in " + std::to_string(kApbWaitCycles) + " cycles writing 0x" +
                                  std::to_string(address));
+    if (address == kLatency && !result.error)
+        rl_ = int(data & 63u);
     return result;
 }
 

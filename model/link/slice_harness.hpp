@@ -76,6 +76,13 @@ public:
 
     void reset(int cycles = 4);
     void set_short_burst_every_close(bool on) { options_.short_burst_every_close = on; }
+
+    // Raises short_burst at the close of the gated opening with this count,
+    // words untouched (counts().gates_opened + 1 is the next opening)
+    void set_short_opening(long opening) { short_opening_ = opening; }
+
+    // Strobe edges of the next gated read command only
+    void set_next_read_edges(int edges) { next_read_edges_ = edges; }
     void run(long cycles);
     void cycle();
 
@@ -101,6 +108,7 @@ public:
     Controls controls() const { return controls_; }
     int rl() const { return rl_; }
     bool short_burst_level() const { return short_burst_; }
+    bool window_level() const { return window_toggle_; }
 
     // clk cycles that train_busy stayed high in its latest run
     long busy_cycles() const { return busy_cycles_; }
@@ -110,7 +118,7 @@ public:
     const std::vector<std::vector<int>> &host_words() const { return host_words_; }
 
 private:
-    enum class EventKind { Word, WordClkRise, WordClkFall, ShortBurst };
+    enum class EventKind { Word, WordClkRise, WordClkFall, ShortBurst, Window };
 
     struct Event {
         double time_ps;
@@ -172,6 +180,9 @@ private:
     std::uint64_t word_ = 0;
     std::uint8_t word_clk_ = 0;
     bool short_burst_ = false;
+    bool window_toggle_ = false;
+    long short_opening_ = -1;
+    int next_read_edges_ = -1;
     std::vector<double> last_word_clk_ps_;
     double gate_busy_until_ps_ = -1e30;
     long gate_reset_window_ = -1;

@@ -49,6 +49,9 @@ int main()
     Status overlap = decode_status(1u << 13);
     check::expect(refused.read_refused && !refused.read_overlap, "bit 12 is read_refused");
     check::expect(overlap.read_overlap && !overlap.read_refused, "bit 13 is read_overlap");
+    Status lost = decode_status(1u << 23);
+    check::expect(lost.read_lost && !lost.read_overlap && !lost.short_burst_seen, "bit 23 is read_lost");
+    check::expect(!decode_status(1u << 22).read_lost && !failed.read_lost, "bit 22 is not read_lost");
     Status busy = decode_status(1u);
     check::expect(busy.busy && !busy.done && !busy.fail, "bit 0 is busy");
     check::expect(decode_status(5u << 8).result_class == 5 && decode_status(5u << 8).failed_stage == 0,

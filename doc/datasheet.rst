@@ -271,9 +271,10 @@ read by sign-off.
 The logic (rtl/, top kg_read_slice, NUM_DQ = 8) is synthesisable
 SystemVerilog on the 1 GHz word clock. It holds the APB registers, the gate
 launch, one word FIFO per DQ, the host read path, a read engine shared by
-training and the self-test, the training sequencer and the self-test. Yosys
-reads it with read_slang and synthesises it with no latch (about 14,300 cells
-and 2,550 flops). The design note is doc/notes/logic-design.md.
+training and the self-test, the accounting of host reads, the training
+sequencer and the self-test. Yosys reads it with read_slang and synthesises
+it with no latch into 17,052 generic cells, of which 3,002 are flops. The
+design note is doc/notes/logic-design.md.
 
 5.1 Registers
 -------------
@@ -291,9 +292,11 @@ Address        Name        Access  Fields
 0x04           STATUS      R, W1C  bit 0 train_busy, 1 train_done, 2 train_fail, 6:4 failed stage,
                                    11:8 result class, 12 read_refused, 13 read_overlap,
                                    14 short_burst_seen, 15 selftest_busy, 16 selftest_done,
-                                   17 centre_from_code0, 22:18 stages passed; writing 1 to bits
-                                   12 to 14 clears them
-0x08           LATENCY     RW      rl[5:0] (reset 4, below 2 reserved), gate_offset[13:8] (reset 8)
+                                   17 centre_from_code0, 22:18 stages passed, 23 read_lost;
+                                   writing 1 to bits 12 to 14 clears them, and writing 1 to
+                                   bit 23 clears it and READ_LOST
+0x08           LATENCY     RW      rl[5:0] (reset 4, supported 2 to 31, other values reserved),
+                                   gate_offset[13:8] (reset 8)
 0x0C           DELAY       RW      even_code[6:0], odd_code[14:8]
 0x10           VREF        RW      vref_code[6:0], 2.5 mV a code (reset 50, above 100 reserved)
 0x14           TRAIN_WCK   R       word clocks from train_start to the last trained code
@@ -304,24 +307,70 @@ Address        Name        Access  Fields
 0x20           SCAN_CTRL   RW      row[3:0] of the margin scan map, 11 to 15 reserved
 0x24           SCAN_DATA   R       the map row selected by SCAN_CTRL
 0x28           PRBS_ERR    R       bit errors of the self-test's PRBS7 check, all DQs
+0x34           SCAN_SB     R       short_burst seen at each point of the scan row selected by
+                                   SCAN_CTRL, bits 15:0
+0x38           READ_LOST   R       host reads lost since the last clear, bits 7:0, held at 255
 0x40 + 4 dq    TRIM        RW      trim_even[5:0], trim_odd[13:8] of DQ dq (reset 32)
 =============  ==========  ======  ====================================================================
 
 The result classes are 0 none, 1 no transition, 2 trim at its end, 3 no eye,
 4 clipped eye, 5 wrong beat, 6 no band, 7 short burst and 8 time-out.
+short_burst_seen is set once for each window that the gate closed short,
+whoever issued its read, so a write of 1 clears it until the next short
+window. gate_rst is pulsed only at reset, after each gate trial and when
+force_open falls.
 
 5.2 Reads and the word FIFO
 ---------------------------
 
 A read command (dram_rd) launches open_req exactly rl + gate_offset / 8 word
 clocks later, for one cycle, with ph = gate_offset % 8, and dqs_gate samples
-it on the next clk4g falling edge. A host read is refused, with
-host_rd_refused and read_refused, while training or the self-test runs and
-before the gate stage has passed. A read less than 3 word clocks after the
-previous one is refused and also sets read_overlap. Each DQ's FIFO holds 8
-words, is written on its own word_clk and has its write side reset
-asynchronously, because word_clk does not run before the first burst. Its
-pointers cross as Gray counts through two-flop synchronisers.
+it on the next clk4g falling edge. The lead and ph are captured with the
+command, so a LATENCY write moves only the reads issued after it. A host
+read is refused, with host_rd_refused and read_refused, while training or
+the self-test runs, while force_open is set and before the gate stage has
+passed. A read less than 3 word clocks after the previous one is refused
+and also sets read_overlap. Each DQ's FIFO holds 8 words, is written on its
+own word_clk and has its write side reset asynchronously, because word_clk
+does not run before the first burst. Its pointers cross as Gray counts
+through two-flop synchronisers.
+
+Every accepted host read is accounted for. The gate's window output flips
+at each opening and is stored with every word that the FIFOs take, and it
+also crosses to clk through a two-flop synchroniser. Each rise of
+short_burst flips a toggle that crosses the same way, because a short
+window may be followed by the next opening 520 ps later, which clears
+short_burst before a clk edge can be relied on to sample it. The read's
+window is the first flip seen within 4 word clocks of its open_req, and a
+short_burst rise belongs to the latest window seen. Seven word clocks after
+open_req the read is judged. It is whole when its window was seen, its
+window did not close short, and every DQ holds two words tagged with that
+window. A whole read is handed to the host as two words on host_data with
+host_data_valid. Any other read is lost: its own words are dropped, STATUS
+bit 23 (read_lost) is set and READ_LOST counts it. A read whose words never
+come is therefore timed out at the same point. The cases that end in each
+outcome are given below.
+
+=================================================  ================================
+Host read                                          Outcome
+=================================================  ================================
+window opened, two words a DQ, closed by count     whole, two words to the host
+opening cancelled by a high strobe                 lost, no words
+window closed short (no-edge rule or time-out)     lost, its words dropped
+fewer than two words on any DQ                     lost, its words dropped
+training, the self-test or force_open begins       lost
+=================================================  ================================
+
+Seven word clocks hold the last word of a read and its short_burst rise
+with one word clock to spare at every gate phase on the model, and words
+of the read after next cannot arrive before nine. The window path into the
+FIFOs must arrive within about 400 ps, because the next opening follows a
+read's last word_clk by that much at the slow corner. The flow must treat
+short_burst as a clock and the window wire as an asynchronous input.
+
+The read engine of training and the self-test waits rl + gate_offset / 8
+plus 11 word clocks after its last read for the words, so training runs at
+every supported rl.
 
 5.3 Training
 ------------
@@ -346,7 +395,8 @@ centre   gate forced open, seamless reads 2 word clocks apart;  452   325   623
          a run from code 0 recorded
 gate     gapped BL16 PRBS7 reads, each trial after 4 word       492   492   492
          clocks of released strobe, bit-aligned, gate_rst
-         after every trial, swept up and down; 2 or more
+         after every trial, swept up and down within 6
+         offsets of the programmed gate_offset; 2 or more
          adjacent passing offsets, the same both ways
 fine     gapped reads through the trained gate, beat 0          242   194   362
          scored, each phase to the middle of its run
@@ -377,27 +427,46 @@ logic closed around the link model on the recorded slow parameter file, and
 the Icarus reset test. Its cases are listed below. A failing case stays in as
 a listed miss.
 
-=========================  ==================================================================
-Case                       Check
-=========================  ==================================================================
-nominal_training           every stage passes, TRAIN_WCK below 2,000, codes inside the model's
-                           passing runs
-trim_out_of_range          a 200 mV sampler offset ends in class 2 and nothing runs after it
-dq_rx_offset_3sigma        a +28.5 mV dq_rx offset moves both trims by the steps the model
-                           predicts
-strobe_never_arrives       the gate stage fails (class 8) and no done flag is set
-short_burst_14_edges       short_burst is seen and the gate stage ends in class 7
-read_before_gate_trained   the host read is refused with read_refused
-overlapping_reads          a read 2 word clocks after an accepted one is refused as overlapping
-gate_strobe_phases         strobe arrival moved by 0, 31, 62 and 94 ps: adjacent passing offsets
-                           train every time, the same up and down, as the model predicts
-centre_from_code0          a strobe path 10 ps later: the run is recorded from code 0
-apb_errors                 unmapped and reserved accesses answer PSLVERR and change nothing
-insertion_plus_55ps        55 ps more strobe insertion ends in class 4 (clipped eye)
-slow_delay_table           the slow corner's delay table trains beat n, not beat n + 1
-gate_launch_timing         every launch lands at the command plus rl + gate_offset / 8 word clocks
-selftest                   PRBS_ERR 0 and a band that matches the model
-=========================  ==================================================================
+====================================  ==================================================================
+Case                                  Check
+====================================  ==================================================================
+nominal_training                      every stage passes, TRAIN_WCK below 2,000, codes inside the model's
+                                      passing runs
+trim_out_of_range                     a 200 mV sampler offset ends in class 2 and nothing runs after it
+dq_rx_offset_3sigma                   a +28.5 mV dq_rx offset moves both trims by the steps the model
+                                      predicts
+strobe_never_arrives                  the gate stage fails (class 8) and no done flag is set
+short_burst_14_edges                  short_burst is seen and the gate stage ends in class 7
+read_before_gate_trained              the host read is refused with read_refused
+overlapping_reads                     a read 2 word clocks after an accepted one is refused as overlapping
+gate_strobe_phases                    strobe arrival moved by 0, 31, 62 and 94 ps: adjacent passing offsets
+                                      train every time, the same up and down, as the model predicts
+centre_from_code0                     a strobe path 10 ps later: the run is recorded from code 0
+apb_errors                            unmapped and reserved accesses answer PSLVERR and change nothing
+insertion_plus_55ps                   55 ps more strobe insertion ends in class 4 (clipped eye)
+slow_delay_table                      the slow corner's delay table trains beat n, not beat n + 1
+gate_launch_timing                    every launch lands at the command plus rl + gate_offset / 8 word clocks
+selftest                              PRBS_ERR 0 and a band that matches the model
+scan_short_burst_alone                short_burst at every close changes no scan point, fills its own map
+                                      and leaves no gate sweep band
+host_window_2_late                    gate_offset 2 slots past the trained one: the host read is lost, no
+                                      word reaches the host, the next read at the trained offset is whole
+host_window_3_late                    the same 3 slots late, where the window opens and closes short
+host_window_2_early                   the same 2 slots before the trained band
+reads_3_apart_long_run                64 host reads 3 word clocks apart, then the self-test: every word
+                                      reaches the host in order, nothing is lost or flagged, and neither
+                                      training nor the self-test raises read_lost
+short_burst_clear                     a host read whose window closes short is lost and sets
+                                      short_burst_seen, a write of 1 clears both, the next read is whole
+                                      and leaves them clear
+reads_3_apart_eight_phases            at each of the eight gate phases, 12 reads 3 word clocks apart with
+                                      one window flagged short, then 12 with one burst of 14 strobe edges:
+                                      that read alone is lost each time
+rl_largest_and_beyond                 rl 31 trains and its host reads are whole, rl 32 answers PSLVERR
+                                      and leaves LATENCY unchanged
+gate_offset_written_while_read_waits  gate_offset rewritten 3 slots later while a read waits: that read
+                                      launches as issued and is whole, the next one uses the new offset
+====================================  ==================================================================
 
 6 Link model
 ============

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The logic is synthesisable SystemVerilog in rtl/, one module a file, with top `kg_read_slice` (NUM_DQ = 8) on the 1 GHz clk. It contains the APB registers, the gate launch, one word FIFO per DQ, the host read path, a shared read engine, the training sequencer and the self-test. It uses no package and no include file, so the files can be compiled in any order. Every flop has an asynchronous active-low reset, and the design contains no latch and no initial block.
+The logic is synthesisable SystemVerilog in rtl/, one module a file, with top `kg_read_slice` (NUM_DQ = 8) on the 1 GHz clk. It contains the APB registers, the gate launch, one word FIFO per DQ, the host read path with its accounting, a shared read engine, the training sequencer and the self-test. It uses no package and no include file, so the files can be compiled in any order. Every flop has an asynchronous active-low reset, and the design contains no latch and no initial block.
 
 The modules are listed below.
 
@@ -10,15 +10,16 @@ The modules are listed below.
 |---|---|
 | kg_read_slice | top, output selection, host reads, gate_rst |
 | kg_apb_regs | register map, PSLVERR decode, sticky status |
-| kg_gate_ctrl | open_req launch and ph from dram_rd |
-| kg_word_fifo | 8-word FIFO from word_clk to clk with Gray pointers |
+| kg_gate_ctrl | open_req launch and ph from dram_rd, captured with the command |
+| kg_word_fifo | 8-word FIFO from word_clk to clk with Gray pointers, each word tagged with the window toggle |
+| kg_read_account | window, word and short_burst accounting of host reads |
 | kg_sync2 | two-flop synchroniser |
 | kg_read_engine | issues reads, pops and checks words, PRBS7 reference and self-synchronised check per DQ |
 | kg_run_search | coarse and bisecting search of one passing run of codes |
 | kg_trainer | offset, centre, gate, fine and Vref stages |
 | kg_selftest | PRBS7 check, 2D margin scan, gate-offset sweep |
 
-Training and the self-test share one read engine. A run of the engine flushes the FIFOs, issues a set number of reads with a pattern for the first read and one for the rest, keeps a minimum spacing in clk cycles from the previous read, and pops one word from every DQ per cycle. The engine reports errors per DQ and phase, the ones count of each phase (for the offset stage), the bit error count of all bits and of each phase, whether any word arrived, whether the first word row was right, and whether short_burst was seen. It waits at most 16 clk cycles after its last read. Every word still missing then counts as wrong in all its bits, in the total and in each phase's count. A run can open with a lead-in read whose words must arrive but are not scored. The first read of a run follows a released strobe, so its beat 0 carries the first-edge lag, and the lead-in keeps that lag out of the seamless measurements.
+Training and the self-test share one read engine. A run of the engine flushes the FIFOs, issues a set number of reads with a pattern for the first read and one for the rest, keeps a minimum spacing in clk cycles from the previous read, and pops one word from every DQ per cycle. The engine reports errors per DQ and phase, the ones count of each phase (for the offset stage), the bit error count of all bits and of each phase, whether any word arrived, whether the first word row was right, and whether short_burst was seen. It waits rl + gate_offset / 8 + 11 clk cycles after its last read, as captured at that read, which is 16 at rl 4 and gate_offset 8 to 15. Every word still missing then counts as wrong in all its bits, in the total and in each phase's count. A run can open with a lead-in read whose words must arrive but are not scored. The first read of a run follows a released strobe, so its beat 0 carries the first-edge lag, and the lead-in keeps that lag out of the seamless measurements.
 
 The engine checks words in one of two ways. Bit-aligned runs compare each word with its expected value: 8'h55 for pattern 1, and for patterns 2 and 0 the next eight bits of a PRBS7 generator per DQ (x^7 + x^6 + 1 as in the model's generator, beat 0 in bit 0), restarted at seed DQ + 1 on every pattern-2 read and continued by pattern 0. Self-synchronised runs check each phase of each DQ on its own stream of decisions, carried across words and reads, as described in section 5.2.
 
@@ -29,8 +30,8 @@ The registers sit on APB with pclk = clk, zero wait states (PREADY is always hig
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0x00 | CTRL | W, bit 2 R | bit 0 train_start, bit 1 selftest_start (pulses, read as 0), bit 2 force_open. Both starts together are reserved. |
-| 0x04 | STATUS | R, W1C | bit 0 train_busy, 1 train_done, 2 train_fail, 6:4 failed stage, 11:8 result class, 12 read_refused, 13 read_overlap, 14 short_burst_seen, 15 selftest_busy, 16 selftest_done, 17 centre_from_code0, 22:18 stages passed (offset in bit 18 to vref in bit 22). Writing 1 to bits 12 to 14 clears them. |
-| 0x08 | LATENCY | RW | rl[5:0] (reset 4, below 2 reserved), gate_offset[13:8] (reset 8) |
+| 0x04 | STATUS | R, W1C | bit 0 train_busy, 1 train_done, 2 train_fail, 6:4 failed stage, 11:8 result class, 12 read_refused, 13 read_overlap, 14 short_burst_seen, 15 selftest_busy, 16 selftest_done, 17 centre_from_code0, 22:18 stages passed (offset in bit 18 to vref in bit 22), 23 read_lost. Writing 1 to bits 12 to 14 clears them, and writing 1 to bit 23 clears it and READ_LOST. |
+| 0x08 | LATENCY | RW | rl[5:0] (reset 4, supported 2 to 31, other values reserved), gate_offset[13:8] (reset 8) |
 | 0x0C | DELAY | RW | even_code[6:0], odd_code[14:8] (reset 0) |
 | 0x10 | VREF | RW | vref_code[6:0] (reset 50, above 100 reserved) |
 | 0x14 | TRAIN_WCK | R | clk cycles from train_start to the last trained code or the failing result |
@@ -40,19 +41,28 @@ The registers sit on APB with pclk = clk, zero wait states (PREADY is always hig
 | 0x24 | SCAN_DATA | R | map row selected by SCAN_CTRL (section 6) |
 | 0x28 | PRBS_ERR | R | bit errors of the self-test's PRBS7 check, all DQs, missing words included |
 | 0x34 | SCAN_SB | R | bits 15:0, short_burst seen at each point of the scan row selected by SCAN_CTRL (section 6) |
+| 0x38 | READ_LOST | R | bits 7:0, host reads lost since the last clear, held at 255 |
 | 0x40 + 4 dq | TRIM | RW | trim_even[5:0], trim_odd[13:8] of DQ dq (reset 32) |
 
 A start written while training or the self-test runs is refused with PSLVERR, because CTRL counts as a programmed value.
 
 ## 3 Gate launch and host reads
 
-A read command is a one-cycle dram_rd from the host path or the read engine. kg_gate_ctrl shifts dram_rd through a 70-stage history and raises open_req for one cycle exactly rl + gate_offset / 8 clk cycles after the command, with ph = gate_offset % 8 registered beside it. No open_req is launched while force_open is high. gate_rst is held high during reset and for one cycle after it, and is pulsed for one cycle after every gate trial and whenever force_open falls, so a count left in dqs_gate from a forced window never closes a real burst.
+A read command is a one-cycle dram_rd from the host path or the read engine. kg_gate_ctrl drops a token into a line of 37 places at place rl + gate_offset / 8 - 2, carrying gate_offset % 8 and whether the host issued the read, and the line shifts one place a cycle. open_req rises for one cycle exactly rl + gate_offset / 8 clk cycles after the command, with the token's ph registered beside it. A later LATENCY write or trainer offset therefore moves only the reads issued after it (design review TR10). No token is dropped and no open_req is launched while force_open is high. rl is held to 2 to 31 by PSLVERR, so the line covers the longest lead of 38 cycles. gate_rst is held high during reset and for one cycle after it, and is pulsed for one cycle after every gate trial and whenever force_open falls, so a count left in dqs_gate from a forced window never closes a real burst.
 
-A host read (host_rd) is accepted only when training, the self-test and the read engine are idle, the gate stage of the last training has passed, and the command lands at least 3 clk cycles after the previous read command. An accepted read drives dram_rd one cycle later with dram_pattern 0. Every refused read pulses host_rd_refused and sets read_refused, and one refused for its spacing also sets read_overlap. When the engine is idle, words are popped from the FIFOs as soon as every DQ has one, and they appear on host_data with host_data_valid one cycle later. Training and the self-test clear the gate-trained condition and consume the words themselves.
+A host read (host_rd) is accepted only when training, the self-test and the read engine are idle, force_open is low, the gate stage of the last training has passed, and the command lands at least 3 clk cycles after the previous read command. An accepted read drives dram_rd one cycle later with dram_pattern 0. Every refused read pulses host_rd_refused and sets read_refused, and one refused for its spacing also sets read_overlap. Training and the self-test clear the gate-trained condition and consume the words themselves.
+
+### 3.1 Accounting
+
+Host reads are judged in kg_read_account (design review TR5 and TR14). The gate's window output flips at every opening and is cleared by gate_rst. It crosses to clk through kg_sync2, and a change seen there is a window event, except within three cycles of gate_rst, when the toggle returns to 0. short_burst clocks a toggle flop on its rise, and that toggle crosses through kg_sync2 as well, so every short window gives one short event. The short_burst level cannot be sampled instead, because the next opening clears it 520 to 800 ps after a short close when reads are 3 cycles apart (doc/notes/logic-short-burst-toggle.md).
+
+Every host launch enters a queue of four reads with its age in clk cycles from open_req. A window event goes to the oldest read that has no window yet and is at most 4 cycles old, and a short event marks the newest read that has a window. At age 7 the oldest read is judged. It is whole when it has a window, that window did not close short, and every FIFO holds at least two words whose window tags equal the read's window level. A whole read pops both rows to host_data with host_data_valid, one a cycle. Any other read sets read_lost and adds to READ_LOST, and every DQ drops up to two head words that carry the read's tag. A read launched while the host path is not active (training, the self-test or force_open) is judged lost at the same age and drops nothing. When a host read is launched with the queue empty, the FIFOs are flushed, because any word still in them is stale.
+
+The ages were set on the model (slow parameter file, seed 1, runs/mut). Over the whole logic bench the first word_clk of a window came 1,270 to 2,645 ps after open_req and the second 2,270 to 3,645 ps after it, and every window toggle came within 1,053 ps. A copy with the judgement at age 6 passed every case and one at age 5 failed reads_3_apart_eight_phases, and a window limit of 3 passed while 2 failed, so each keeps one cycle for a synchroniser that resolves late. A copy that dropped a lost read's head words without checking the tag dropped the next read's first word after a 14-edge burst and lost 4 reads instead of 1. The window tags are therefore needed. The tag check in the whole rule was also removed in a copy, which passed every case, because the short close marks every read that the model gives fewer words.
 
 ## 4 Word FIFO crossing
 
-Each DQ has a FIFO of 8 words written on the rising edge of its own word_clk. The write side is reset asynchronously by rst_n, because word_clk does not run before the first burst (design review DR11). The write pointer crosses to clk as a 4-bit Gray count through a two-flop synchroniser, and the read pointer crosses back the same way into the word_clk domain. The read pointer seen by the write side is stale between bursts, which only makes the FIFO look fuller than it is. A full FIFO drops the word. The memory is read from clk only at entries whose write has already crossed. A flush moves the read pointer to the synchronised write pointer, so no signal crosses from clk into the write side except the Gray read pointer. The flow must constrain the two Gray buses and treat each word_clk as its own clock.
+Each DQ has a FIFO of 8 words written on the rising edge of its own word_clk. The write side is reset asynchronously by rst_n, because word_clk does not run before the first burst (design review DR11). The write pointer crosses to clk as a 4-bit Gray count through a two-flop synchroniser, and the read pointer crosses back the same way into the word_clk domain. The read pointer seen by the write side is stale between bursts, which only makes the FIFO look fuller than it is. A full FIFO drops the word. Each word is stored with the window toggle as it stands at its word_clk. The toggle flips at least one strobe period before a burst's first word_clk, and the next opening comes about 400 ps after the burst's last word_clk at the slow corner with reads 3 cycles apart, so the window wire into the FIFOs must arrive well inside that. The memory is read from clk only at entries whose write has already crossed. A flush moves the read pointer to the synchronised write pointer, so no signal crosses from clk into the write side except the Gray read pointer. The flow must constrain the two Gray buses and treat each word_clk as its own clock.
 
 ## 5 Training
 
@@ -98,7 +108,7 @@ The Vref stage once stepped in tens with no bisection. On the tt parameter set f
 
 ### 5.4 Gate trials and short_burst
 
-A gate trial fails when short_burst is seen at any time between its first read and the end of its collection, whatever its words. The gate counts the rising edges of its own gstrobe_b ahead of the delay line and closes a fixed time after the eighth, so a full burst closes by count at every delay code and short_burst marks a window that really was cut short, opened late or timed out. short_burst is also recorded in STATUS bit 14. Class 7 is kept for a sweep with no band in which a trial read its first word right and saw short_burst.
+A gate trial fails when a short event (section 3.1) is seen at any time between its first read and the end of its settling after gate_rst, whatever its words. The gate counts the rising edges of its own gstrobe_b ahead of the delay line and closes a fixed time after the eighth, so a full burst closes by count at every delay code and short_burst marks a window that really was cut short, opened late or timed out. Every short event also sets STATUS bit 14, once per window, so a write of 1 clears it until the next short window (design review TR6). Class 7 is kept for a sweep with no band in which a trial read its first word right and saw short_burst.
 
 The gate of the first trained slice timed both closes from the delayed odd clock, and its no-edge close ended full bursts with short_burst set once the odd path passed about 140 ps at the slow corner. The trainer then judged a trial on its words alone. That exception was removed together with the close it worked around.
 
@@ -148,7 +158,7 @@ A scan point passes a phase when that phase's bit error count over the point's r
 | SCAN_DATA 31:16 | bit 16 + c set when the odd phase passed at code 8c and Vref code 10r |
 | SCAN_SB 15:0 | bit c set when short_burst was seen at code 8c and Vref code 10r |
 
-The whole self-test took 5,678 clk cycles in the logic bench on the model (section 7).
+The whole self-test took 5,876 clk cycles in the logic bench on the model (section 7). The gate sweep's trials at high offsets wait longer than before, because the engine's wait follows the launch lead.
 
 ## 7 Verification
 
@@ -157,36 +167,32 @@ The following checks were run on the logic in rtl/ as it stands.
 | Check | Command | Result |
 |---|---|---|
 | lint | `make logic-lint` (verilator --lint-only -Wall) | no warning |
-| synthesis | `make logic-synth` (Yosys read_slang, synth -top kg_read_slice) | no error, no latch, 15,679 cells and 2,759 flops, log in build/logic/synth.log |
+| synthesis | `make logic-synth` (Yosys read_slang, synth -top kg_read_slice) | no error, no latch, 17,052 generic cells and 3,002 flops (15,679 and 2,759 before the read accounting), log in build/logic/synth.log |
 | reset test | `make logic-reset` (benches/logic_reset.sh, Icarus 13, -g2012) | reset_unknown_outputs = 0. Icarus prints "sorry" notes about constant selects in always_comb, which only widen its sensitivity. |
 | Verilator build | `make logic-model` (kg_train and kg_logic_bench built from rtl/*.sv) | builds |
 
-Training was run with kg_train on the link model (model, not transistors), seed 1, after the gate close and the short_burst rule above (runs/train_table). The tt and slow sets are the parameter files from transistor block runs in tests/cases/model, whose gate_close_ps is carried over from the first gate as that folder's notes describe, and the synthetic sets come from `kg_model synth` at the same corners. Every stage passed in every run listed below. The last column counts the short_burst flags that the loop raised, all of them in gate trials at offsets outside the band.
+Training was run with kg_train on the link model (model, not transistors), seed 1, on the logic with the read accounting (runs/train_table). The tt and slow sets are the parameter files from transistor block runs in tests/cases/model, whose gate_close_ps is carried over from the first gate as that folder's notes describe. Every stage passed in every run listed below. The last column counts the short_burst flags that the loop raised, all of them in gate trials at offsets outside the band.
 
 | Parameter set | DRAM latency (ps) | TRAIN_WCK | even_code, odd_code | gate_offset | vref_code | short_burst flags |
 |---|---|---|---|---|---|---|
-| tt | 5,190 | 1,549 | 17, 20 | 9 | 45 | 6 |
-| tt | 5,221 | 1,549 | 17, 20 | 9 | 45 | 8 |
-| tt | 5,252 | 1,551 | 17, 20 | 9 | 45 | 8 |
-| tt | 5,284 | 1,577 | 17, 20 | 9 | 45 | 14 |
-| slow | 5,190 | 1,374 | 10, 12 | 9 | 45 | 6 |
-| slow | 5,221 | 1,376 | 10, 12 | 9 | 45 | 8 |
-| slow | 5,252 | 1,376 | 10, 12 | 9 | 45 | 8 |
-| slow | 5,284 | 1,405 | 10, 12 | 10 | 45 | 10 |
-| synthetic tt | 5,190 | 1,667 | 23, 26 | 9 | 50 | 5 |
-| synthetic tt | 5,221 | 1,670 | 23, 26 | 9 | 50 | 5 |
-| synthetic tt | 5,252 | 1,655 | 23, 26 | 9 | 50 | 5 |
-| synthetic tt | 5,284 | 1,703 | 23, 26 | 10 | 50 | 9 |
-| synthetic slow | 5,190 | 1,536 | 16, 19 | 9 | 50 | 5 |
-| synthetic slow, gate_close_ps raised from 82.5 to 300 | 5,190 | 1,536 | 16, 19 | 9 | 50 | 6 |
+| tt | 5,190 | 1,543 | 17, 20 | 9 | 45 | 6 |
+| tt | 5,221 | 1,543 | 17, 20 | 9 | 42 | 8 |
+| tt | 5,252 | 1,545 | 17, 20 | 9 | 45 | 8 |
+| tt | 5,284 | 1,571 | 17, 20 | 9 | 45 | 14 |
+| slow | 5,190 | 1,368 | 10, 12 | 9 | 45 | 6 |
+| slow | 5,221 | 1,346 | 10, 12 | 9 | 50 | 8 |
+| slow | 5,252 | 1,370 | 10, 12 | 9 | 45 | 8 |
+| slow | 5,284 | 1,398 | 10, 12 | 10 | 45 | 10 |
 
-With gate_close_ps at 300 ps the full bursts still close by count, because the eighth counted edge disarms the no-edge close. Before this change the same case closed every full burst by the no-edge close and trained only because the trainer ignored short_burst.
+Against the logic before the accounting, TRAIN_WCK fell by 6 or 7 cycles, because gate trials below gate_offset 8 now wait one cycle less, and the Vref code moved at 5,221 ps (45 to 42 at tt, 45 to 50 at slow). The loop draws its noise in time, so the shift moved the Vref search's edges, which are known only to within one step of 10 codes. The section 5.6 costs come from the earlier logic. The synthetic tt and slow sets from `kg_model synth`, and the synthetic slow set with gate_close_ps raised from 82.5 to 300 ps, trained every stage at every latency on the earlier logic (TRAIN_WCK 1,536 to 1,703) and were not run again.
 
 The logic without the changes of section 5.3 was built with the same harness and run on the tt, slow and synthetic tt sets at the same latencies. It ended in class 4 at the centre stage on the synthetic tt set at 5,252 and 5,284 ps, and in class 3 at the Vref stage on the tt set at 5,190, 5,221 and 5,284 ps. The other runs passed.
 
-The logic bench (kg_logic_bench) passed all 16 cases at seed 1 on the recorded slow and tt sets and on the synthetic slow and tt sets (runs/final), and at seeds 2 to 9 on both recorded sets. On the slow set these include the trim out of range (class 2), the 3-sigma dq_rx offset (both trims moved 8 steps, as the model predicts), the strobe that never arrives (class 8), the 14-edge burst (class 7), whole words with short_burst at every close (class 7, with 4 of 13 gate trials delivering every word right), the strobe path 55 ps later (class 4), the strobe path 10 ps later (recorded as starting at code 0), the self-test (5,678 clk cycles, PRBS_ERR 0, band 7 to 10) and the same self-test with short_burst at every close (24 passing scan points, none changed, every point in SCAN_SB, no gate sweep band). Without the changes of section 5.3 the strobe path 55 ps later ended in class 3 on the slow set, and 7 of the 14 cases of that time failed on the tt set.
+The logic bench (kg_logic_bench) with the read accounting passed all 24 cases at seeds 1 to 9 on the recorded slow and tt sets and at seeds 1 to 3 on the recorded fast set (runs/sets). Its eight cases on host reads are described in section 3.1 and in the datasheet. The earlier logic passed all 16 cases of its time at seed 1 on the recorded slow and tt sets and on the synthetic slow and tt sets (runs/final), and at seeds 2 to 9 on both recorded sets. On the slow set these include the trim out of range (class 2), the 3-sigma dq_rx offset (both trims moved 8 steps, as the model predicts), the strobe that never arrives (class 8), the 14-edge burst (class 7), whole words with short_burst at every close (class 7, with 4 of 13 gate trials delivering every word right), the strobe path 55 ps later (class 4), the strobe path 10 ps later (recorded as starting at code 0), the self-test (5,678 clk cycles, PRBS_ERR 0, band 7 to 10) and the same self-test with short_burst at every close (24 passing scan points, none changed, every point in SCAN_SB, no gate sweep band). Without the changes of section 5.3 the strobe path 55 ps later ended in class 3 on the slow set, and 7 of the 14 cases of that time failed on the tt set.
 
-Copies of the logic were built in the working area (runs/mut) and run through the same bench on the slow set. A trainer that judges gate trials on their words alone trained to done with short_burst at every close, and a scan that also fails a point on short_burst changed 12 scan points, so each fails its own case. The planted fault tests/faults/gate_launch_late.patch, which still applies unchanged, failed 8 of the 16 cases.
+Copies of the logic were built in the working area (runs/mut) and run through the same bench on the slow set. A trainer that judges gate trials on their words alone trained to done with short_burst at every close, and a scan that also fails a point on short_burst changed 12 scan points, so each fails its own case. The planted fault tests/faults/gate_launch_late.patch failed 8 of the 16 cases on the earlier logic. Rewritten for the launch token line, where the token drops one place further back, it failed 16 of the 24 cases (runs/fault), every one of them through a failed gate stage.
+
+Further copies tested the accounting on the slow set (runs/mut). A whole rule that ignores the short close failed short_burst_clear and reads_3_apart_eight_phases. A launch that takes ph from gate_offset at launch failed gate_offset_written_while_read_waits. A short_burst level sampled through kg_sync2 in place of the toggle missed the flagged read at ph 6 (doc/notes/logic-short-burst-toggle.md). An engine wait fixed at 16 cycles failed rl_largest_and_beyond. The ages of section 3.1 were probed the same way.
 
 The search module was also run alone in a scratch Icarus bench, which is not part of the repository, on seven passing runs of known edges. It found each run that lies within its limits, kept the Vref edges to the rules of section 5.1 (60, 55, 52 and 51 measured above 50 when only code 50 passes) and reported no run when the passing codes lay outside its limits.
 
@@ -201,5 +207,9 @@ When code 0 of one phase fails the pattern-1 check, the lowest pattern-1 run fou
 The Vref code is the middle of edges that are known to within one step of 10 codes on a side whose first step passes.
 
 The gate window is limited to 6 offsets either side of the programmed gate_offset.
+
+Training at rl 31 took 2,853 word clocks on the slow set (rl_largest_and_beyond), because every read waits its latency. A straight line through rl 4 (1,368) and rl 31 gives about 55 word clocks for each step of rl, which would reach the stretch row of 2,000 near rl 15. Latencies between were not run.
+
+A LATENCY write that shortens the lead by 3 or more cycles while host reads wait can make a later read launch before an earlier one. Both still launch, but a window event may be given to the wrong read, so both can be counted lost. Two reads whose tokens meet in one place launch once, and the read that loses its launch is counted lost.
 
 An eye 60 codes wide on both phases, a Vref search bisected on both sides and a band at the top of the gate window were not run together. By the costs of section 5.6 such a case could come close to the specification's 2,000 word clocks.

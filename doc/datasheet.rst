@@ -379,8 +379,8 @@ Training runs five stages, each only after the ones it needs have passed,
 and each passes only on words that a stopped slice cannot produce. The
 stages and the word clocks they took on the model at each corner are given
 below. The word clocks are the spans between the last trials of consecutive
-stages in the kg_train trace on the recorded parameter files (model), and the
-total is TRAIN_WCK.
+stages in the kg_train trace on the recorded parameter files at a DRAM
+latency of 5,190 ps (model, runs/stage_table), and the total is TRAIN_WCK.
 
 =======  =====================================================  ====  ====  ====
 Stage    Method and pass rule                                   tt    slow  fast
@@ -393,17 +393,17 @@ centre   gate forced open, seamless reads 2 word clocks apart;  452   325   623
          zeros) for the lowest run, then PRBS7 checked
          self-synchronised inside it; runs of 6 codes or more,
          a run from code 0 recorded
-gate     gapped BL16 PRBS7 reads, each trial after 4 word       492   492   492
+gate     gapped BL16 PRBS7 reads, each trial after 4 word       486   486   486
          clocks of released strobe, bit-aligned, gate_rst
          after every trial, swept up and down within 6
          offsets of the programmed gate_offset; 2 or more
          adjacent passing offsets, the same both ways
-fine     gapped reads through the trained gate, beat 0          242   194   362
+fine     gapped reads through the trained gate, beat 0          242   194   338
          scored, each phase to the middle of its run
 vref     coarse Vref search at the trained delays, bisected     120   120   120
          towards code 50 on a failing side; passing codes on
          both sides of 125 mV
-total    TRAIN_WCK (stretch row 2,000)                          1549  1374  1840
+total    TRAIN_WCK (stretch row 2,000)                          1543  1368  1810
 =======  =====================================================  ====  ====  ====
 
 With the gate forced open the deserialisers' beat counters are never

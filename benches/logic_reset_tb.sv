@@ -6,7 +6,7 @@
 module logic_reset_tb;
 
     localparam int NUM_DQ  = 8;
-    localparam int OUTPUTS = 22;
+    localparam int OUTPUTS = 23;
 
     logic                 clk = 1'b0;
     logic                 rst_n = 1'b1;
@@ -27,6 +27,7 @@ module logic_reset_tb;
     logic                 host_rd_refused;
     logic                 host_data_valid;
     logic [NUM_DQ*8-1:0]  host_data;
+    logic                 host_rd_lost;
     logic                 dram_rd;
     logic [1:0]           dram_pattern;
     logic                 open_req;
@@ -85,6 +86,7 @@ module logic_reset_tb;
         now[19] = bad(train_busy, 1);
         now[20] = bad(train_done, 1);
         now[21] = bad(train_fail, 1);
+        now[22] = bad(host_rd_lost, 1);
         if (|now)
             $display("logic_reset_tb: unknown outputs %b %s", now, when);
         unknown |= now;

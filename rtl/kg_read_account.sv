@@ -25,6 +25,7 @@ module kg_read_account #(
     output logic                 deliver,
     output logic [NUM_DQ-1:0]    drop,
     output logic                 flush,
+    output logic                 lost_read,
     output logic [1:0]           lost
 );
 
@@ -102,7 +103,10 @@ module kg_read_account #(
         end
     end
 
-    assign lost = 2'(decide && !whole) + 2'(host_launch && full && !decide);
+    // A read refused for a full queue is counted but has no place in the
+    // order, which reads 3 clk apart never reach
+    assign lost_read = decide && !whole;
+    assign lost      = 2'(decide && !whole) + 2'(host_launch && full && !decide);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -24,6 +24,7 @@ module kg_read_slice #(
     output logic                  host_rd_refused,
     output logic                  host_data_valid,
     output logic [NUM_DQ*8-1:0]   host_data,
+    output logic                  host_rd_lost,
 
     // DRAM
     output logic                  dram_rd,
@@ -535,6 +536,7 @@ module kg_read_slice #(
     logic       host_overlap;
     logic       host_blocked;
     logic       host_active;
+    logic       host_lost_now;
     logic [1:0] since_read;
 
     // since_read counts cycles after any read command, up to 3, so a host
@@ -559,6 +561,7 @@ module kg_read_slice #(
         .deliver      (host_pop),
         .drop         (host_drop),
         .flush        (host_flush),
+        .lost_read    (host_lost_now),
         .lost         (read_lost_add)
     );
 
@@ -572,6 +575,7 @@ module kg_read_slice #(
             host_rd_refused <= 1'b0;
             host_data_valid <= 1'b0;
             host_data       <= '0;
+            host_rd_lost    <= 1'b0;
         end else begin
             if (dram_rd)
                 since_read <= 2'd1;
@@ -581,6 +585,7 @@ module kg_read_slice #(
             host_dram_rd    <= host_accept;
             host_rd_refused <= host_rd && !host_accept;
             host_data_valid <= host_pop;
+            host_rd_lost    <= host_lost_now;
             if (host_pop)
                 host_data <= fifo_head;
         end

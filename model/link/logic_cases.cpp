@@ -851,9 +851,13 @@ constexpr std::uint32_t kClearAll = 7u << 12 | 1u << 23;
 struct HostMark {
     std::size_t bursts = 0;
     std::size_t words = 0;
+    std::size_t outcomes = 0;
 };
 
-HostMark mark(const Harness &h) { return {h.dram().bursts().size(), h.host_words()[0].size()}; }
+HostMark mark(const Harness &h)
+{
+    return {h.dram().bursts().size(), h.host_words()[0].size(), h.host_outcomes().size()};
+}
 
 std::size_t host_words_since(const Harness &h, const HostMark &from) { return h.host_words()[0].size() - from.words; }
 
@@ -862,10 +866,17 @@ std::uint32_t reads_lost(Harness &h) { return h.apb_read(kReadLost).data; }
 std::uint32_t latency_word(int rl, int gate_offset) { return std::uint32_t(rl) | std::uint32_t(gate_offset) << 8; }
 
 // Host words since `from` against the bursts since `from`, less the reads
-// in `lost` (counted from `from`); empty when they match
+// in `lost` (counted from `from`), and the order of words and lost reads;
+// empty when they match
 std::string host_words_check(const Harness &h, const HostMark &from, const std::set<std::size_t> &lost)
 {
     const auto &bursts = h.dram().bursts();
+    std::string order;
+    for (std::size_t b = from.bursts; b < bursts.size(); ++b)
+        order += lost.count(b - from.bursts) ? "L" : "DD";
+    std::string seen = h.host_outcomes().substr(std::min(from.outcomes, h.host_outcomes().size()));
+    if (seen != order)
+        return "host order " + seen + " against " + order;
     for (int dq = 0; dq < kDqCount; ++dq) {
         std::vector<int> want;
         for (std::size_t b = from.bursts; b < bursts.size(); ++b)
@@ -937,6 +948,7 @@ CaseResult window_moved_case(const BenchInputs &inputs, const std::string &name,
         Status flagged = h.status();
         std::uint32_t lost_bad = reads_lost(h);
         std::size_t words_bad = host_words_since(h, bad);
+        std::string bad_order = h.host_outcomes().substr(bad.outcomes);
 
         h.apb_write(kLatency, latency_word(rl, trained));
         HostMark good = mark(h);
@@ -944,12 +956,12 @@ CaseResult window_moved_case(const BenchInputs &inputs, const std::string &name,
         std::string check = host_words_check(h, good, {});
         std::uint32_t lost_after = reads_lost(h);
 
-        pass = quiet && flagged.read_lost && lost_bad == 1 && words_bad == 0 && check.empty() && lost_after == 1 &&
-               h.dram().bursts().size() - good.bursts == 1;
+        pass = quiet && flagged.read_lost && lost_bad == 1 && words_bad == 0 && bad_order == "L" && check.empty() &&
+               lost_after == 1 && h.dram().bursts().size() - good.bursts == 1;
         detail << "gate_offset " << trained << " moved to " << moved << " (band " << band_low << ".."
                << int((run.trained.gate_scan >> 8) & 63u) << "): " << gate_text(before, after) << ", read_lost "
                << flagged.read_lost << ", READ_LOST " << lost_bad << ", " << words_bad
-               << " host words; next read at " << trained << " "
+               << " host words, host order " << bad_order << "; next read at " << trained << " "
                << (check.empty() ? "whole" : check) << ", READ_LOST " << lost_after;
         if (!quiet)
             detail << ", training raised read_lost";
@@ -1016,6 +1028,7 @@ CaseResult short_clear_case(const BenchInputs &inputs)
         Status flagged = h.status();
         std::uint32_t lost_bad = reads_lost(h);
         std::size_t words_bad = host_words_since(h, bad);
+        std::string bad_order = h.host_outcomes().substr(bad.outcomes);
 
         h.apb_write(kStatus, 1u << 14 | 1u << 23);
         Status cleared = h.status();
@@ -1026,12 +1039,12 @@ CaseResult short_clear_case(const BenchInputs &inputs)
         Status after = h.status();
         std::string check = host_words_check(h, good, {});
 
-        pass = flagged.short_burst_seen && flagged.read_lost && lost_bad == 1 && words_bad == 0 &&
+        pass = flagged.short_burst_seen && flagged.read_lost && lost_bad == 1 && words_bad == 0 && bad_order == "L" &&
                !cleared.short_burst_seen && !cleared.read_lost && lost_cleared == 0 && !after.short_burst_seen &&
                !after.read_lost && check.empty();
         detail << "short_burst at the close of one host read, words untouched: short_burst_seen "
                << flagged.short_burst_seen << ", read_lost " << flagged.read_lost << ", READ_LOST " << lost_bad << ", "
-               << words_bad << " host words; after the clear " << cleared.short_burst_seen << "/" << cleared.read_lost
+               << words_bad << " host words, host order " << bad_order << "; after the clear " << cleared.short_burst_seen << "/" << cleared.read_lost
                << "/" << lost_cleared << "; next read " << (check.empty() ? "whole" : check) << " with "
                << after.short_burst_seen << "/" << after.read_lost;
     } catch (const std::exception &error) {
@@ -1094,6 +1107,41 @@ CaseResult phases_case(const BenchInputs &inputs)
         }
     }
     return finish(name, pass, detail.str());
+}
+
+// A read whose strobe never comes, among reads 3 clk apart: its window is
+// cancelled, and the next read's window must not be taken for it
+CaseResult missing_window_run_case(const BenchInputs &inputs)
+{
+    const std::string name = "reads_3_apart_one_strobe_missing";
+    Run run = host_run(inputs, 29, kDramLatencyPs, 0);
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish(name, false, "training failed, " + status_text(run.trained.status), &run);
+    Harness &h = *run.harness;
+    std::ostringstream detail;
+    bool pass = false;
+    try {
+        h.apb_write(kStatus, kClearAll);
+        HostMark start = mark(h);
+        HarnessCounts before = h.counts();
+        bool refused = false;
+        for (int read = 0; read < kPhaseRunReads; ++read) {
+            if (read == kFlaggedRead)
+                h.set_next_read_released();
+            refused = h.host_read(2) || refused;
+        }
+        h.run(kAccountWait);
+        std::uint32_t lost = reads_lost(h);
+        std::string check = host_words_check(h, start, {std::size_t(kFlaggedRead)});
+        HarnessCounts after = h.counts();
+        pass = !refused && lost == 1 && check.empty() && after.gates_cancelled - before.gates_cancelled == 1;
+        detail << kPhaseRunReads << " host reads 3 clk apart, read " << kFlaggedRead << " with no strobe: "
+               << gate_text(before, after) << ", READ_LOST " << lost << ", "
+               << (check.empty() ? "every other read whole" : check);
+    } catch (const std::exception &error) {
+        return finish(name, false, std::string("run failed: ") + error.what());
+    }
+    return finish(name, pass, detail.str(), &run);
 }
 
 CaseResult rl_range_case(const BenchInputs &inputs)
@@ -1211,6 +1259,7 @@ std::vector<CaseResult> run_logic_cases(const BenchInputs &inputs)
     results.push_back(legal_run_case(inputs));
     results.push_back(short_clear_case(inputs));
     results.push_back(phases_case(inputs));
+    results.push_back(missing_window_run_case(inputs));
     results.push_back(rl_range_case(inputs));
     results.push_back(offset_write_case(inputs));
     return results;

@@ -267,7 +267,10 @@ void Harness::observe(double rise_ps)
         for (int dq = 0; dq < kDqCount; ++dq)
             host_words_[std::size_t(dq)].push_back(int((data >> (8 * dq)) & 0xff));
         ++counts_.host_words;
+        host_outcomes_ += 'D';
     }
+    if (top_->host_rd_lost)
+        host_outcomes_ += 'L';
 
     note_trial(false);
 }
@@ -311,7 +314,9 @@ void Harness::start_burst(double command_ps, int pattern)
     driven.beat0_ps = burst->beat0_ps;
     driven.strobe_edges = burst->strobe_edges;
     driven.seamless = !burst->preamble;
-    driven.strobe_released = gated && options_.gated_strobe_missing;
+    driven.strobe_released = gated && (options_.gated_strobe_missing || next_read_released_);
+    if (gated)
+        next_read_released_ = false;
     if (driven.strobe_released)
         driven.strobe_edges = 0;
     for (const auto &bits : burst->bits)

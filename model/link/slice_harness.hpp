@@ -81,8 +81,9 @@ public:
     // words untouched (counts().gates_opened + 1 is the next opening)
     void set_short_opening(long opening) { short_opening_ = opening; }
 
-    // Strobe edges of the next gated read command only
+    // Strobe edges of the next gated read command only, or no strobe at all
     void set_next_read_edges(int edges) { next_read_edges_ = edges; }
+    void set_next_read_released() { next_read_released_ = true; }
     void run(long cycles);
     void cycle();
 
@@ -116,6 +117,9 @@ public:
 
     // Words the logic handed to the host, per DQ in arrival order
     const std::vector<std::vector<int>> &host_words() const { return host_words_; }
+
+    // Host outcomes in order, D for each word row and L for each lost read
+    const std::string &host_outcomes() const { return host_outcomes_; }
 
 private:
     enum class EventKind { Word, WordClkRise, WordClkFall, ShortBurst, Window };
@@ -183,6 +187,7 @@ private:
     bool window_toggle_ = false;
     long short_opening_ = -1;
     int next_read_edges_ = -1;
+    bool next_read_released_ = false;
     std::vector<double> last_word_clk_ps_;
     double gate_busy_until_ps_ = -1e30;
     long gate_reset_window_ = -1;
@@ -220,6 +225,7 @@ private:
 
     HarnessCounts counts_;
     std::vector<std::vector<int>> host_words_;
+    std::string host_outcomes_;
     std::vector<std::string> protocol_errors_;
 };
 

@@ -273,7 +273,7 @@ SystemVerilog on the 1 GHz word clock. It holds the APB registers, the gate
 launch, one word FIFO per DQ, the host read path, a read engine shared by
 training and the self-test, the accounting of host reads, the training
 sequencer and the self-test. Yosys reads it with read_slang and synthesises
-it with no latch into 17,052 generic cells, of which 3,002 are flops. The
+it with no latch into 17,004 generic cells, of which 3,003 are flops. The
 design note is doc/notes/logic-design.md.
 
 5.1 Registers
@@ -335,6 +335,20 @@ own word_clk and has its write side reset asynchronously, because word_clk
 does not run before the first burst. Its pointers cross as Gray counts
 through two-flop synchronisers.
 
+The host side of the logic has the ports below.
+
+===============  =========  ==================================================================
+Port             Direction  Function
+===============  =========  ==================================================================
+host_rd          in         one-cycle read request
+host_rd_refused  out        one-cycle pulse for a refused request
+host_data_valid  out        one-cycle pulse for each word row on host_data, two for each read
+host_data        out        one word of every DQ, DQ0 in bits 7:0
+host_rd_lost     out        one-cycle pulse for a lost read, in its place in the read order
+window           in         dqs_gate's window toggle, flipped at every opening
+short_burst      in         dqs_gate's short_burst, set at a short close
+===============  =========  ==================================================================
+
 Every accepted host read is accounted for. The gate's window output flips
 at each opening and is stored with every word that the FIFOs take, and it
 also crosses to clk through a two-flop synchroniser. Each rise of
@@ -346,9 +360,11 @@ short_burst rise belongs to the latest window seen. Seven word clocks after
 open_req the read is judged. It is whole when its window was seen, its
 window did not close short, and every DQ holds two words tagged with that
 window. A whole read is handed to the host as two words on host_data with
-host_data_valid. Any other read is lost: its own words are dropped, STATUS
-bit 23 (read_lost) is set and READ_LOST counts it. A read whose words never
-come is therefore timed out at the same point. The cases that end in each
+host_data_valid. Any other read is lost: its own words are dropped,
+host_rd_lost pulses once, STATUS bit 23 (read_lost) is set and READ_LOST
+counts it. Reads are answered in the order they were issued, so the host
+can tell which read lost its data. A read whose words never come is
+therefore timed out at the same point. The cases that end in each
 outcome are given below.
 
 =================================================  ================================
@@ -363,7 +379,10 @@ training, the self-test or force_open begins       lost
 
 Seven word clocks hold the last word of a read and its short_burst rise
 with one word clock to spare at every gate phase on the model, and words
-of the read after next cannot arrive before nine. The window path into the
+of the read after next cannot arrive before nine. The next read's window
+cannot cross before five word clocks, which bounds the window limit of
+four from above, and a synchroniser that resolves late takes the one word
+clock left below it. The window path into the
 FIFOs must arrive within about 400 ps, because the next opening follows a
 read's last word_clk by that much at the slow corner. The flow must treat
 short_burst as a clock and the window wire as an asynchronous input.
@@ -461,7 +480,9 @@ short_burst_clear                     a host read whose window closes short is l
                                       and leaves them clear
 reads_3_apart_eight_phases            at each of the eight gate phases, 12 reads 3 word clocks apart with
                                       one window flagged short, then 12 with one burst of 14 strobe edges:
-                                      that read alone is lost each time
+                                      that read alone is lost each time, in its place in the read order
+reads_3_apart_one_strobe_missing      12 reads 3 word clocks apart, one of them with no strobe: that read
+                                      alone is lost, and the next read's window is not taken for it
 rl_largest_and_beyond                 rl 31 trains and its host reads are whole, rl 32 answers PSLVERR
                                       and leaves LATENCY unchanged
 gate_offset_written_while_read_waits  gate_offset rewritten 3 slots later while a read waits: that read

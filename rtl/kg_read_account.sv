@@ -30,8 +30,9 @@ module kg_read_account #(
 );
 
     // Ages count clk edges from open_req. A window toggle crosses by age 4
-    // at every phase, a read's last word and its close by age 7, and the
-    // next read but one cannot write a word before age 9.
+    // at every phase and the next read's toggle not before age 5. A read's
+    // last word and its close cross by age 7, and the read after next
+    // cannot write a word before age 9.
     localparam int DEPTH         = 4;
     localparam logic [3:0] WINDOW_LATEST = 4'd4;
     localparam logic [3:0] DECIDE_AGE    = 4'd7;

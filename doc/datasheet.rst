@@ -483,6 +483,8 @@ reads_3_apart_eight_phases            at each of the eight gate phases, 12 reads
                                       that read alone is lost each time, in its place in the read order
 reads_3_apart_one_strobe_missing      12 reads 3 word clocks apart, one of them with no strobe: that read
                                       alone is lost, and the next read's window is not taken for it
+host_read_after_force_open_rl2        at rl 2, a read issued in the cycle after force_open falls is whole,
+                                      although gate_rst returns the window toggle to 0 just before it
 rl_largest_and_beyond                 rl 31 trains and its host reads are whole, rl 32 answers PSLVERR
                                       and leaves LATENCY unchanged
 gate_offset_written_while_read_waits  gate_offset rewritten 3 slots later while a read waits: that read

@@ -1144,6 +1144,39 @@ CaseResult missing_window_run_case(const BenchInputs &inputs)
     return finish(name, pass, detail.str(), &run);
 }
 
+// Leaving force_open pulses gate_rst, which returns the window toggle to 0,
+// and the logic ignores the toggle for three cycles after it. At rl 2 the
+// window of a read issued at once comes just after that.
+CaseResult read_after_force_open_case(const BenchInputs &inputs)
+{
+    const std::string name = "host_read_after_force_open_rl2";
+    Run run = host_run(inputs, 30, kDramLatencyPs - 2 * kClkPeriodPs, latency_word(2, 8));
+    if (!run.error.empty() || !run.trained.status.done)
+        return finish(name, false, "training failed, " + status_text(run.trained.status), &run);
+    Harness &h = *run.harness;
+    std::ostringstream detail;
+    bool pass = false;
+    try {
+        h.apb_write(kStatus, kClearAll);
+        h.apb_write(kCtrl, 1u << 2);
+        bool refused_open = h.host_read(2);
+        h.apb_write(kCtrl, 0u);
+        HostMark start = mark(h);
+        bool refused_at_once = h.host_read(kAccountWait);
+        Status status = h.status();
+        std::string check = host_words_check(h, start, {});
+        std::uint32_t lost = reads_lost(h);
+        pass = run.trained.rl == 2 && refused_open && !refused_at_once && status.read_refused && check.empty() &&
+               lost == 0 && h.dram().bursts().size() - start.bursts == 1;
+        detail << "rl " << run.trained.rl << ", gate_offset " << run.trained.gate_offset
+               << ": read with force_open set refused " << refused_open << ", read in the cycle after it falls refused "
+               << refused_at_once << " and " << (check.empty() ? "whole" : check) << ", READ_LOST " << lost;
+    } catch (const std::exception &error) {
+        return finish(name, false, std::string("run failed: ") + error.what());
+    }
+    return finish(name, pass, detail.str(), &run);
+}
+
 CaseResult rl_range_case(const BenchInputs &inputs)
 {
     const std::string name = "rl_largest_and_beyond";
@@ -1260,6 +1293,7 @@ std::vector<CaseResult> run_logic_cases(const BenchInputs &inputs)
     results.push_back(short_clear_case(inputs));
     results.push_back(phases_case(inputs));
     results.push_back(missing_window_run_case(inputs));
+    results.push_back(read_after_force_open_case(inputs));
     results.push_back(rl_range_case(inputs));
     results.push_back(offset_write_case(inputs));
     return results;

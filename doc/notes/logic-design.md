@@ -54,7 +54,7 @@ A host read (host_rd) is accepted only when training, the self-test and the read
 
 ### 3.1 Accounting
 
-Host reads are judged in kg_read_account (design review TR5 and TR14). The gate's window output flips at every opening and is cleared by gate_rst. It crosses to clk through kg_sync2, and a change seen there is a window event, except within three cycles of gate_rst, when the toggle returns to 0. short_burst clocks a toggle flop on its rise, and that toggle crosses through kg_sync2 as well, so every short window gives one short event. The short_burst level cannot be sampled instead, because the next opening clears it 520 to 800 ps after a short close when reads are 3 cycles apart (doc/notes/logic-short-burst-toggle.md).
+Host reads are judged in kg_read_account (design review TR5 and TR14). The gate's window output flips at every opening and is cleared by gate_rst. It crosses to clk through kg_sync2, and a change seen there is a window event, except in the cycle of gate_rst and the three after it, when the toggle returns to 0. A host read is accepted no earlier than the cycle of that gate_rst, and its window crosses at least four cycles after its acceptance, so the mask never hides a host window. At rl 2 a read issued in the cycle after force_open falls has one cycle to spare (host_read_after_force_open_rl2), and a copy that masked five cycles lost it. short_burst clocks a toggle flop on its rise, and that toggle crosses through kg_sync2 as well, so every short window gives one short event. The short_burst level cannot be sampled instead, because the next opening clears it 520 to 800 ps after a short close when reads are 3 cycles apart (doc/notes/logic-short-burst-toggle.md).
 
 Every host launch enters a queue of four reads with its age in clk cycles from open_req. A window event goes to the oldest read that has no window yet and is at most 4 cycles old, and a short event marks the newest read that has a window. At age 7 the oldest read is judged. It is whole when it has a window, that window did not close short, and every FIFO holds at least two words whose window tags equal the read's window level. A whole read pops both rows to host_data with host_data_valid, one a cycle. Any other read pulses host_rd_lost, sets read_lost and adds to READ_LOST, and every DQ drops up to two head words that carry the read's tag. Reads are judged in the order they were issued, so the host_data_valid pairs and host_rd_lost pulses name each read's outcome. A read launched while the host path is not active (training, the self-test or force_open) is judged lost at the same age and drops nothing. When a host read is launched with the queue empty, the FIFOs are flushed, because any word still in them is stale.
 
@@ -188,9 +188,9 @@ Against the logic before the accounting, TRAIN_WCK fell by 6 or 7 cycles, becaus
 
 The logic without the changes of section 5.3 was built with the same harness and run on the tt, slow and synthetic tt sets at the same latencies. It ended in class 4 at the centre stage on the synthetic tt set at 5,252 and 5,284 ps, and in class 3 at the Vref stage on the tt set at 5,190, 5,221 and 5,284 ps. The other runs passed.
 
-The logic bench (kg_logic_bench) with the read accounting passed all 25 cases at seeds 1 to 9 on the recorded slow and tt sets and at seeds 1 to 3 on the recorded fast set (runs/sets). Its nine cases on host reads are described in section 3.1 and in the datasheet. The earlier logic passed all 16 cases of its time at seed 1 on the recorded slow and tt sets and on the synthetic slow and tt sets (runs/final), and at seeds 2 to 9 on both recorded sets. On the slow set these include the trim out of range (class 2), the 3-sigma dq_rx offset (both trims moved 8 steps, as the model predicts), the strobe that never arrives (class 8), the 14-edge burst (class 7), whole words with short_burst at every close (class 7, with 4 of 13 gate trials delivering every word right), the strobe path 55 ps later (class 4), the strobe path 10 ps later (recorded as starting at code 0), the self-test (5,678 clk cycles, PRBS_ERR 0, band 7 to 10) and the same self-test with short_burst at every close (24 passing scan points, none changed, every point in SCAN_SB, no gate sweep band). Without the changes of section 5.3 the strobe path 55 ps later ended in class 3 on the slow set, and 7 of the 14 cases of that time failed on the tt set.
+The logic bench (kg_logic_bench) with the read accounting passed all 26 cases at seeds 1 to 9 on the recorded slow and tt sets and at seeds 1 to 3 on the recorded fast set (runs/sets). Its ten cases on host reads are described in section 3.1 and in the datasheet. The earlier logic passed all 16 cases of its time at seed 1 on the recorded slow and tt sets and on the synthetic slow and tt sets (runs/final), and at seeds 2 to 9 on both recorded sets. On the slow set these include the trim out of range (class 2), the 3-sigma dq_rx offset (both trims moved 8 steps, as the model predicts), the strobe that never arrives (class 8), the 14-edge burst (class 7), whole words with short_burst at every close (class 7, with 4 of 13 gate trials delivering every word right), the strobe path 55 ps later (class 4), the strobe path 10 ps later (recorded as starting at code 0), the self-test (5,678 clk cycles, PRBS_ERR 0, band 7 to 10) and the same self-test with short_burst at every close (24 passing scan points, none changed, every point in SCAN_SB, no gate sweep band). Without the changes of section 5.3 the strobe path 55 ps later ended in class 3 on the slow set, and 7 of the 14 cases of that time failed on the tt set.
 
-Copies of the logic were built in the working area (runs/mut) and run through the same bench on the slow set. A trainer that judges gate trials on their words alone trained to done with short_burst at every close, and a scan that also fails a point on short_burst changed 12 scan points, so each fails its own case. The planted fault tests/faults/gate_launch_late.patch failed 8 of the 16 cases on the earlier logic. Rewritten for the launch token line, where the token drops one place further back, it failed 17 of the 25 cases (runs/fault), every one of them through a failed gate stage.
+Copies of the logic were built in the working area (runs/mut) and run through the same bench on the slow set. A trainer that judges gate trials on their words alone trained to done with short_burst at every close, and a scan that also fails a point on short_burst changed 12 scan points, so each fails its own case. The planted fault tests/faults/gate_launch_late.patch failed 8 of the 16 cases on the earlier logic. Rewritten for the launch token line, where the token drops one place further back, it failed 18 of the 26 cases (runs/fault), every one of them through a failed gate stage.
 
 Further copies tested the accounting on the slow set (runs/mut). A whole rule that ignores the short close failed short_burst_clear and reads_3_apart_eight_phases. A launch that takes ph from gate_offset at launch failed gate_offset_written_while_read_waits. A short_burst level sampled through kg_sync2 in place of the toggle missed the flagged read at ph 6 (doc/notes/logic-short-burst-toggle.md). An engine wait fixed at 16 cycles failed rl_largest_and_beyond. The ages of section 3.1 were probed the same way.
 

@@ -10,4 +10,4 @@ short_burst is latched at a short close and cleared by the next opening's burst_
 
 ## Fix
 
-The rise of short_burst now clocks a toggle flop, reset by rst_n, and the toggle crosses to clk through kg_sync2. Every short window gives one change of the toggle whatever its width, and the change is seen no later than the window toggle of the next opening, because the close comes first. The same event sets STATUS bit 14, so the bit is set once per window and a write of 1 clears it. The flow must treat short_burst as a clock of one flop. The logic bench passed all 25 cases with the toggle at seeds 1 to 9 on the slow and tt sets.
+The rise of short_burst now clocks a toggle flop, reset by rst_n, and the toggle crosses to clk through kg_sync2. Every short window gives one change of the toggle whatever its width, and the change is seen no later than the window toggle of the next opening, because the close comes first. The same event sets STATUS bit 14, so the bit is set once per window and a write of 1 clears it. The flow must treat short_burst as a clock of one flop. The logic bench passed all 26 cases with the toggle at seeds 1 to 9 on the slow and tt sets.

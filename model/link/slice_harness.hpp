@@ -76,6 +76,14 @@ public:
 
     void reset(int cycles = 4);
     void set_short_burst_every_close(bool on) { options_.short_burst_every_close = on; }
+
+    // Raises short_burst at the close of the gated opening with this count,
+    // words untouched (counts().gates_opened + 1 is the next opening)
+    void set_short_opening(long opening) { short_opening_ = opening; }
+
+    // Strobe edges of the next gated read command only, or no strobe at all
+    void set_next_read_edges(int edges) { next_read_edges_ = edges; }
+    void set_next_read_released() { next_read_released_ = true; }
     void run(long cycles);
     void cycle();
 
@@ -101,6 +109,7 @@ public:
     Controls controls() const { return controls_; }
     int rl() const { return rl_; }
     bool short_burst_level() const { return short_burst_; }
+    bool window_level() const { return window_toggle_; }
 
     // clk cycles that train_busy stayed high in its latest run
     long busy_cycles() const { return busy_cycles_; }
@@ -109,8 +118,11 @@ public:
     // Words the logic handed to the host, per DQ in arrival order
     const std::vector<std::vector<int>> &host_words() const { return host_words_; }
 
+    // Host outcomes in order, D for each word row and L for each lost read
+    const std::string &host_outcomes() const { return host_outcomes_; }
+
 private:
-    enum class EventKind { Word, WordClkRise, WordClkFall, ShortBurst };
+    enum class EventKind { Word, WordClkRise, WordClkFall, ShortBurst, Window };
 
     struct Event {
         double time_ps;
@@ -172,6 +184,10 @@ private:
     std::uint64_t word_ = 0;
     std::uint8_t word_clk_ = 0;
     bool short_burst_ = false;
+    bool window_toggle_ = false;
+    long short_opening_ = -1;
+    int next_read_edges_ = -1;
+    bool next_read_released_ = false;
     std::vector<double> last_word_clk_ps_;
     double gate_busy_until_ps_ = -1e30;
     long gate_reset_window_ = -1;
@@ -209,6 +225,7 @@ private:
 
     HarnessCounts counts_;
     std::vector<std::vector<int>> host_words_;
+    std::string host_outcomes_;
     std::vector<std::string> protocol_errors_;
 };
 

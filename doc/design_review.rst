@@ -510,23 +510,38 @@ The table lists the findings TR1 to TR15.
      - The logic accounts for every read (one window and two words per DQ),
        raises a sticky lost-read status and times out a read whose words
        never come.
-     - Not built. The gate gives the window toggle and the per-window
-       short_burst that the accounting needs. Listed in signoff/pending
-       under host-reads.
+     - The logic takes the gate's window toggle, tags every FIFO word with
+       it and judges each host read seven word clocks after its open_req: a
+       read is whole only with its own window, two words a DQ and no short
+       close. Any other read sets the sticky STATUS bit 23, counts in
+       READ_LOST and has its words dropped, and a read whose words never
+       come is judged the same way (rtl/kg_read_account.sv,
+       doc/notes/logic-design.md). Logic bench cases host_window_2_late,
+       host_window_3_late and host_window_2_early (two slots before the
+       band's early edge, because two before the trained offset is still
+       inside the band), each followed by a whole read, and
+       reads_3_apart_long_run (64 reads, then the self-test, nothing
+       raised).
    * - TR6
      - short_burst cannot be cleared in use.
      - serious
      - short_burst belongs to one window, and the status bit is set once per
        window and cleared by a write of 1.
      - The gate latches short_burst at each close and clears it at the next
-       opening (gate bench case sb_clear). The status logic is not built and
-       is listed under host-reads.
+       opening (gate bench case sb_clear). The logic catches each rise of
+       short_burst as a toggle, sets STATUS bit 14 once per short window and
+       clears it on a write of 1, because a level sampled at 1 GHz missed a
+       short window at one phase (doc/notes/logic-short-burst-toggle.md).
+       Logic bench cases short_burst_clear and reads_3_apart_eight_phases.
    * - TR7
      - A read latency of 12 or more cannot train.
      - serious
      - The wait follows rl and gate_offset, or an rl outside the range
        returns PSLVERR.
-     - Not built, listed under host-reads.
+     - The read engine waits rl plus gate_offset/8 plus 11 word clocks, and
+       an rl outside 2 to 31 returns PSLVERR (datasheet, register table).
+       Logic bench case rl_largest_and_beyond. Training at rl 31 took 2,853
+       word clocks on the slow parameter file, over the stretch row's 2,000.
    * - TR8
      - The band counts openings that come after the first strobe edge,
        because gate_setup_ps is held at 0.
@@ -556,7 +571,10 @@ The table lists the findings TR1 to TR15.
        README named the wrong parameter file for the logic bench.
      - minor
      - Launch fields are captured with the command.
-     - Not built, listed under host-reads.
+     - The launch captures rl, lead and phase with the read command. Logic
+       bench case gate_offset_written_while_read_waits. The datasheet gives
+       the gate stage's search span of 6 offsets either side, and the README
+       names the slow parameter file on which the logic bench runs.
    * - TR11
      - A close after the eighth falling edge of gstrobe_b never fires,
        because the eighth fall is the one the close makes.
@@ -584,7 +602,10 @@ The table lists the findings TR1 to TR15.
      - Per-window events from the gate: a window toggle and a short_burst
        latched at the close.
      - The gate's window output flips at each opening (gate bench case
-       window). The logic's use of it is listed under host-reads.
+       window), and the logic pairs each flip with its read. Logic bench
+       cases reads_3_apart_eight_phases (one short burst among reads 3 word
+       clocks apart at every gate phase flags that read alone) and
+       reads_3_apart_one_strobe_missing.
    * - TR15
      - A setup judged by pulse width would pass openings far after edge 0.
      - serious

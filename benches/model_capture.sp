@@ -90,15 +90,15 @@ Xdo  q_odd  clk_odd  clr w1 w3 w5 w7 vdd_dut 0 deser4
 Xwc  done_odd clr wclk vdd_dut 0 word_clock
 
 * FIFO inputs and word clock spine of the logic
-Cl0  w0   0 {0.5f*cscale}
-Cl1  w1   0 {0.5f*cscale}
-Cl2  w2   0 {0.5f*cscale}
-Cl3  w3   0 {0.5f*cscale}
-Cl4  w4   0 {0.5f*cscale}
-Cl5  w5   0 {0.5f*cscale}
-Cl6  w6   0 {0.5f*cscale}
-Cl7  w7   0 {0.5f*cscale}
-Clw  wclk 0 {4f*cscale}
+Cl0  w0   0 {0.5f*cscale*wire_scale}
+Cl1  w1   0 {0.5f*cscale*wire_scale}
+Cl2  w2   0 {0.5f*cscale*wire_scale}
+Cl3  w3   0 {0.5f*cscale*wire_scale}
+Cl4  w4   0 {0.5f*cscale*wire_scale}
+Cl5  w5   0 {0.5f*cscale*wire_scale}
+Cl6  w6   0 {0.5f*cscale*wire_scale}
+Cl7  w7   0 {0.5f*cscale*wire_scale}
+Clw  wclk 0 {4f*cscale*wire_scale}
 
 .control
 tran 0.5p 7.8n 0 1p

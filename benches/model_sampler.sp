@@ -46,13 +46,13 @@ model sampler, trim table, aperture and decision time at the sampler input
 
 Vck_src  ck0   0     pulse(0 {vdd} 80p 20p 20p 105p {tck})
 Rck_src  ck0   ck1   100
-Cck1     ck1   0     {0.15f*cscale}
+Cck1     ck1   0     {0.15f*cscale*wire_scale}
 Nb1n     ck2   ck1   0     0     nmos_slvt l=20n nfin=2
 Nb1p     ck2   ck1   vdd   vdd   pmos_slvt l=20n nfin=2
 Nb2n     clk   ck2   0     0     nmos_slvt l=20n nfin=10
 Nb2p     clk   ck2   vdd   vdd   pmos_slvt l=20n nfin=10
-Cb2      ck2   0     {0.15f*cscale}
-Cbd      clk   0     {(15*0.3f+12f+0.15f)*cscale}
+Cb2      ck2   0     {0.15f*cscale*wire_scale}
+Cbd      clk   0     {(15*0.3f+(12f+0.15f)*wire_scale)*cscale}
 
 * ----------------------------------------------------------------------------
 * Trim codes, changed during reset 100 ps before each segment
@@ -110,8 +110,8 @@ Bin      in1   0     v = {vref} + v(drv)/2
 Bref     ref1  0     v = {vref} - v(drv)/2
 Rin      in1   in    40
 Rref     ref1  ref   40
-Cin      in    0     {0.15f*cscale}
-Cref     ref   0     {0.15f*cscale}
+Cin      in    0     {0.15f*cscale*wire_scale}
+Cref     ref   0     {0.15f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
 * Device under test and load
@@ -126,7 +126,7 @@ Xdut     in ref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 sampler
 Xcap     q qb cq cqb done vdd 0 capture_latch
 Nldn     done_b done  0     0     nmos_slvt l=20n nfin=1
 Nldp     done_b done  vdd   vdd   pmos_slvt l=20n nfin=1
-Cld      done_b 0     {0.15f*cscale}
+Cld      done_b 0     {0.15f*cscale*wire_scale}
 
 * ----------------------------------------------------------------------------
 * Run

@@ -18,6 +18,9 @@ model sampler, trim table, aperture and decision time at the sampler input
 * codes 0, 4, ..., 60 and 63. Segments 17 and 18 hold code 32 and search the
 * zero crossing time of a rising and then a falling 2 mV/ps ramp. Segment 19
 * alternates +20 and -20 mV for the decision time.
+* The ramp centre tc0 moves 20 ps later at wire_scale = 2, because the
+* doubled spine put the slow corner's crossing 62 ps after 105 ps, outside
+* the search's 60 ps reach.
 
 .param tck     = 250p
 .param tseg    = {12*tck}
@@ -25,7 +28,7 @@ model sampler, trim table, aperture and decision time at the sampler input
 .param vref    = 125m
 .param slope   = 2e9
 .param clamp   = 100m
-.param tc0     = 105p
+.param tc0     = {105p + 20p*(wire_scale - 1)}
 .param over    = 20m
 .param step0   = 256m
 .param tw0     = 240p

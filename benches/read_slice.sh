@@ -2,12 +2,14 @@
 # ----------------------------------------------------------------------------
 # read_slice.sh   Block and lane benches of the read slice
 # ----------------------------------------------------------------------------
-# usage: benches/read_slice.sh blocks|lane|gate|stand_in
+# usage: benches/read_slice.sh blocks|lane|lane_wires2x|gate|gate_wires2x|stand_in
 # Under signoff the corner, header, netlist and run folder come from the
 # SIGNOFF_* variables. Outside it the corner is KG_CORNER (default tt), the
 # run folder KG_RUN_DIR (default runs/<mode>/<corner>), the lane's codes
 # KG_CODES (default the codes kg_train finds on this run's model), the lane's
 # burst count KG_BURSTS and the temperature KG_TEMP (benches/header.py).
+# lane_wires2x and gate_wires2x are lane and gate with every estimated wire
+# load doubled (wire_scale = 2).
 # KG_JOBS caps the ngspice runs at once. It defaults to OMP_NUM_THREADS,
 # the cores that signoff gives the bench, else 1. Only figure lines reach
 # standard output.
@@ -16,8 +18,17 @@ set -euo pipefail
 # The whole script is one group, so bash parses it before it runs and an
 # edit during a long run cannot change what runs next.
 {
-mode=${1:?usage: read_slice.sh blocks|lane|gate|stand_in}
+mode=${1:?usage: read_slice.sh blocks|lane|lane_wires2x|gate|gate_wires2x|stand_in}
 [ $# -eq 1 ] || { echo "read_slice: mode $mode takes no option, '$*' given" >&2; exit 1; }
+
+# Doubled wire loads
+case $mode in
+lane_wires2x|gate_wires2x)
+    [ "${KG_WIRE_SCALE:-2}" = 2 ] \
+        || { echo "read_slice: mode $mode runs at wire_scale 2, KG_WIRE_SCALE '$KG_WIRE_SCALE' given" >&2; exit 1; }
+    KG_WIRE_SCALE=2
+    ;;
+esac
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${SIGNOFF_CORNER:-${KG_CORNER:-tt}}
 dir=${SIGNOFF_DIR:-${KG_RUN_DIR:-$root/runs/$mode/$corner}}
@@ -183,7 +194,7 @@ PARAMS
 }
 
 case $mode in
-lane)
+lane|lane_wires2x)
     # Model parameters of this corner, the delay table at every eighth code
     for name in model_step model_strobe model_sampler model_capture model_delay; do
         throttle
@@ -204,6 +215,8 @@ lane)
         || { echo "read_slice: no sampler_aperture_ps in $dir/model_params.txt" >&2; exit 1; }
     decision=$(awk '$1 == "sampler_decision_ps" && NF == 2 { print $2; n++ } END { exit n != 1 }' "$dir/model_params.txt") \
         || { echo "read_slice: no sampler_decision_ps in $dir/model_params.txt" >&2; exit 1; }
+    [ "$mode" = lane ] || echo "# Every deck above ran with its estimated wire loads doubled (wire_scale = 2, benches/read_slice.sh $mode)." \
+        >> "$dir/model_params.txt"
 
     # Codes trained by the logic on this model, unless KG_CODES names a file
     if [ -z "$codes" ]; then
@@ -262,9 +275,40 @@ lane)
     grep -v '^#' "$dir/model_eye.figures"
     "$root/build/bin/kg_params" compare --lane "$dir/lane.figures" --model "$dir/model_eye.figures" \
         || { echo "read_slice: model and lane figures could not be compared" >&2; exit 1; }
+
+    # Delay line at 2x from the lane's own table, codes 0, 8, ..., 120 and 127.
+    # The single-code step needs all 128 codes, which the blocks bench alone
+    # measures, so only the mean step of each measured span is printed here.
+    if [ "$mode" = lane_wires2x ]; then
+        awk 'BEGIN { rows = 0 }
+             !/^#/ {
+                 if (NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9.]+$/ || $3 !~ /^[0-9.]+$/) { bad = 1; exit }
+                 code[rows] = $1; even[rows] = $2; odd[rows] = $3; rows++
+             }
+             END {
+                 if (bad || rows < 2 || code[0] != 0 || code[rows - 1] != 127) exit 1
+                 for (i = 1; i < rows; i++) {
+                     span = code[i] - code[i - 1]
+                     if (span <= 0) exit 1
+                     step = (even[i] - even[i - 1]) / span
+                     if ((odd[i] - odd[i - 1]) / span > step) step = (odd[i] - odd[i - 1]) / span
+                     if (i == 1 || step > largest) largest = step
+                     if (i == 1 || step < smallest) smallest = step
+                 }
+                 range = even[rows - 1] - even[0]
+                 if (odd[rows - 1] - odd[0] < range) range = odd[rows - 1] - odd[0]
+                 printf "delay_range_ps         = %.2f\n", range
+                 printf "delay_mean_step_max_ps = %.3f\n", largest
+                 printf "delay_mean_step_min_ps = %.3f\n", smallest
+                 printf "insertion_code0_even_ps = %.2f\n", even[0]
+                 printf "insertion_code0_odd_ps  = %.2f\n", odd[0]
+             }' "$dir/model_delay/model_delay.txt" \
+            || { echo "read_slice: $dir/model_delay/model_delay.txt is not a delay table from code 0 to 127" >&2; exit 1; }
+        printf 'wire_scale             = %s\n' "$KG_WIRE_SCALE"
+    fi
     ;;
 
-gate)
+gate|gate_wires2x)
     # Strobe and gate timing at the header's temperature, and the model's band
     model_deck model_strobe &
     wait $! || { echo "read_slice: model_strobe.sp failed at $corner" >&2; exit 1; }
@@ -276,10 +320,13 @@ gate)
     "$root/build/bin/kg_model" band --params "$dir/model_params.txt" > "$dir/band.txt" \
         || { echo "read_slice: kg_model band failed" >&2; exit 1; }
     grep '^#' "$dir/band.txt" >&2 || true
+    [ "$mode" = gate ] || echo "# model_strobe.sp ran with its estimated wire loads doubled (wire_scale = 2, benches/read_slice.sh $mode)." \
+        >> "$dir/model_params.txt"
     awk '$1 == "band_ps" && $2 == "=" { found = 1 } $2 == "=" { print }
          END { exit !found }' "$dir/band.txt" \
         || { echo "read_slice: kg_model band printed no band_ps" >&2; exit 1; }
     model_cpu model_strobe
+    [ "$mode" = gate ] || printf 'wire_scale             = %s\n' "$KG_WIRE_SCALE"
     ;;
 
 stand_in)

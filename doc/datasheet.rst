@@ -562,3 +562,143 @@ seed's idle cases passing. The other crossings were not run again.
 
 The following were not run: the doubled-wire runs, the OpenROAD flow and its
 planted fault. signoff/pending lists each of them.
+
+9 Doubled wire loads
+====================
+
+No analog block of the slice is drawn on ASAP7, so its layout step is a study
+in which every estimated wire load is doubled (wire_scale = 2). This covers
+the 0.15 fF on every local net of every cell, the 12 fF spine of each phase
+clock, the burst_start spine and clear inputs, the word_clk load, and the
+wires of the stand-ins and model decks. The pad capacitance, the delay line's
+designed loads, dq_rx's delay capacitors, the channel and the DRAM model stay
+as they are. The bench lane_wires2x runs the lane bench at slow with its model
+decks, training, delay pair and transient all at 2x, and gate_wires2x runs the
+gate band bench at every corner and at -40, 25 and 110 C. The 1x figures below
+are those of the clean-clone CI run of 50cc661 (section 7).
+
+9.1 Gate band
+-------------
+
+The table gives the model's gate band in ps at 1x (gate.band_ps) and 2x
+(gate_wires2x.band_ps, `signoff sim` in runs/sim_gate_wires2x). Each band is
+computed by the model from a transistor run of model_strobe.sp at that corner
+and temperature.
+
+===========  ==============  ==============  ==============
+Temperature  tt, 1x / 2x     slow, 1x / 2x   fast, 1x / 2x
+===========  ==============  ==============  ==============
+-40 C        480 / 470       475 / 470       475 / 465
+25 C         465 / 455       470 / 455       460 / 450
+110 C        435 / 430       455 / 435       385 / 385
+===========  ==============  ==============  ==============
+
+No band moves by more than 5%, and every one meets the 250 ps of the 1x row.
+Both columns hold gate_setup_ps at 0 (section 6.2). Once the gate bench
+measures the gate setup, the band will move at both scales and these runs
+must be repeated.
+
+9.2 Lane at slow
+----------------
+
+lane_wires2x does not complete at slow. Its capture model deck fails at 2x
+(doc/notes, wires-doubled.md), so no parameter file is written and sign-off
+gets no figure from it (runs/sim_lane_wires2x_slow). The 2x column below comes
+from a diagnostic run outside sign-off (runs/diag/lane_wires2x_slow), which
+took the model decks of that run and the capture timing that the failing
+capture deck measured (word clock 168 ps after the decision, setup 72 ps,
+hold 15 ps), trained the logic on that parameter file and ran the transistor
+lane on its codes.
+
+=================================================  ===========  ===============  ===============
+Figure                                             Source       1x               2x
+=================================================  ===========  ===============  ===============
+Bit errors / bits compared                         transistors  0 / 128          0 / 128
+Sampler clocks outside the gate / missing          transistors  0 / 0            0 / 0
+Gate open / close margin (ps)                      transistors  101.9 / 91.3     90.0 / 123.6
+Eye width at the sampler input (UI)                transistors  0.729            0.724
+Eye width on the same stimulus (UI)                model        0.745            0.745
+Sampling margin left / right (ps)                  transistors  31.8 / 47.7      28.0 / 48.4
+Sampling point error, model against transistors    both         4.94             6.37
+Sampling offset at code 0, even / odd (ps)         transistors  -4.7 / -22.7     +9.0 / -8.3
+Word setup / hold at word_clk (ps)                 transistors  71.2 / 50.0      96.8 / 14.0
+Energy per bit (pJ)                                transistors  0.145            0.148
+Strobe pad to sampler clock at code 0, even / odd  transistors  50.6 / 52.0      62.4 / 66.7
+Trained even / odd code                            model        10 / 12          4 / 8
+Training (word clocks)                             model        1374             1285
+=================================================  ===========  ===============  ===============
+
+The strobe path at code 0 is the lane's strobe path less its code's delay
+from delay_pair.sp. The block figures behind these moves, at slow, are given
+below. They come from transistor runs of the model decks (the lane runs
+above), the full delay table (runs/delay_table_2x/slow_x2 at 2x, the CI
+blocks bench at 1x) and the stage and capture decks with added measures
+(runs/probe).
+
+=================================================  ===========  ===========
+Figure at slow                                     1x           2x
+=================================================  ===========  ===========
+dq_rx delay, pad to outp - outn (ps)               26.5         28.2
+Sampler aperture / decision (ps)                   19.2 / 49.1  20.3 / 53.0
+Gate strobe check / opening after the slot (ps)    6.7 / 50.0   9.8 / 68.4
+Gate close after the eighth rise (ps)              85.8         113.8
+Delay line insertion at code 0 (ps)                31.0         41.5
+Delay range (ps)                                   354.3        444.9
+Largest delay step (ps)                            3.80         8.33
+Backward delay steps                               0            2
+Gating / delay path / clock driver stage (ps)      5.1 / 17.1   6.0 / 19.8
+                                                   / 13.6       / 21.6
+Word clock after the decision (ps)                 114.5        168
+done to word_clk (ps)                              100.1        148.7
+Phase clock fall to slot enable shut (ps)          35.2         45.3
+=================================================  ===========  ===========
+
+Every figure below moved by more than 10%.
+
+- The gate opens 18.4 ps later after its slot. About half of it, 9.1 ps, is
+  the last stage, the gate_open inverter into dqs_rx and the 1 fF logic
+  wire, and the rest is spread over set_even, latch_b, latch and
+  gate_closed. The open margin falls by 12% because the opening moves
+  towards the first strobe edge.
+- The close margin is set at both scales by the last odd clock's high time
+  less the decision time. The close comes 24 ps later in the lane, through
+  dqs_gate's close path from gstrobe_b to the odd enable, so the last odd
+  clock stays high longer and the margin grows by 35%. The nets of that
+  path were not measured one by one.
+- The strobe path at code 0 grows by 11.8 ps on the even phase and 14.7 ps
+  on the odd, of which 8.1 ps is strobe_delay's output driver into the
+  doubled phase clock spine (clk_even, clk_odd). dq_rx's delay grows by only
+  1.7 ps, so the sampling offset at code 0 on the even phase moves from
+  4.7 ps before the eye centre to 9.0 ps after it, and the delay line can no
+  longer reach the left edge of the eye there at all. The odd phase's extra
+  3 ps was not traced.
+- The word hold falls by 72% and the setup rises by 36%, because word_clk
+  comes 48.6 ps later after the odd done edge. Of that, 24.3 ps is
+  word_clock's delay chain (out1 to out8), 13.5 ps its counter and 10.8 ps
+  its driver into word_clk. The lane's 14.0 ps hold lies below the 20 ps of
+  the 1x row.
+- The delay range grows by 26% and the largest step from 3.80 to 8.33 ps,
+  with code 127 4.1 ps before code 126 on both legs. Each coarse tap grows
+  with the wire on its x and r nets, while the fine steps come from fixed
+  0.72 fF units that no longer span a tap. The lane's own sparse table reads
+  a range of 451.8 ps, 6.9 ps more than the full table, which was not
+  explained.
+- The left sampling margin falls by 12% with the codes that training found
+  on the 2x model, and the model's right margin is 6.4 ps wider than the
+  transistors', above the 5 ps that the 1x row allows. Neither was traced
+  further.
+
+The eye width moves by less than 1% and no bit is lost. The failures at 2x
+lie in the capture path's timing and in the delay line's step, and the
+candidate fixes are listed in doc/notes, wires-doubled.md.
+
+9.3 CPU time
+------------
+
+The gate_wires2x bench ran twelve times in `signoff sim`, because the
+locked row asks for each corner at its own temperature and the own row for
+each corner at three temperatures. The twelve runs cost 0.42 to 0.61 CPU
+minutes each and 6.1 in all, against a line of 9. The lane_wires2x bench has
+not run through at slow. The diagnostic run printed 9.0 CPU minutes without
+the model decks, whose 2x runs took 2.5 CPU minutes, so a whole run would
+cost about 11.5 CPU minutes against a line of 12.

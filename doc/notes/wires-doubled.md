@@ -21,7 +21,9 @@ The capture model deck still fails at 2x and slow, so kg_params writes no parame
 
 Every stage is a minimum SLVT gate whose load is mostly its own 0.15 fF wire, so its delay follows the wire. The word clock's chain was tuned to put word_clk in the middle of the stable word window at 1x (capture-window.md), and at 2x it lands 48 ps later, so the hold at word_clk drops from 36.5 to 15 ps in the deck and from 50.0 to 14.0 ps in the lane.
 
-The full delay table at 2x and slow (runs/delay_table_2x/slow_x2, both legs over 128 codes) shows the second failure. Every coarse seam (code 8k - 1 to 8k) steps 5.0 to 8.3 ps, and code 127 lies 4.1 ps before code 126 on both legs, against a step of at most 4 ps and a monotonic line. At 1x the largest step is 3.80 ps. Each coarse tap is a forward inverter and a return gate whose x and r nets carry 0.15 fF of wire against the 0.35 fF cx, so the tap grows by about a third. The eight fine steps come from the switched 0.72 fF units on r0, which do not scale with the wire, so they no longer span a tap.
+The full delay table at 2x and slow (runs/delay_table_2x/slow_x2, both legs over 128 codes) shows the second failure. Every coarse seam (code 8k - 1 to 8k) steps 5.0 to 8.3 ps against a step of at most 4 ps, where the largest step at 1x is 3.80 ps. Each coarse tap is a forward inverter and a return gate whose x and r nets carry 0.15 fF of wire against the 0.35 fF cx, so the tap grows by about a third. The eight fine steps come from the switched 0.72 fF units on r0, which do not scale with the wire, so they no longer span a tap.
+
+The table deck changes the code at each strobe fall, so the seams were checked again with static codes. A copy of delay_pair.sp that runs a 4 GHz strobe and times the sixth rising edge (runs/burst) gives the same seams as the table at 1x (3.83, 3.34 and 2.77 ps at codes 23 to 24, 119 to 120 and 126 to 127, against 3.75, 3.27 and 2.76) and 8.38 and 4.90 ps at codes 23 to 24 and 111 to 112 at 2x, so the large seam steps are real. The table also reads code 127 4.1 ps before code 126 at 2x on both legs, but the static run puts it 3.36 ps after, and the lane's sparse table reads code 127 within 0.5 ps of the static run. The backward step therefore comes from the table deck at 2x, and its cause was not found. delay_pair.sp itself times the first edge after an idle line, and there the seams at 1x read -2.3 to +0.2 ps and codes 126 to 127 read 4.2 ps (runs/pair_2x/seams_x1.txt), so the first edge of a burst does not follow the table that the model uses.
 
 ## 3 Fixes not made
 
@@ -39,6 +41,8 @@ Every figure in this note comes from transistors in ngspice at slow (ss, 0.665 V
 | runs/sim_lane_wires2x_slow | `signoff sim ... lane_wires2x --corner slow`, five model decks at 2x | stopped in model_capture.sp, no figure |
 | runs/diag/lane_wires2x_slow | the lane at 2x on those decks, with the capture timing taken from the failing capture deck (168, 72 and 15 ps), outside sign-off | 0 errors in 128 bits, figures in the datasheet, section 9 |
 | runs/sim_gate_wires2x | `signoff sim ... gate_wires2x`, twelve runs | band 385 to 470 ps, model |
-| runs/delay_table_2x/slow_x2 | delay_table.sp at 2x, both halves | step 8.33 ps, 2 backward steps |
+| runs/delay_table_2x/slow_x2 | delay_table.sp at 2x, both halves | step 8.33 ps, code 127 4.1 ps before 126 |
+| runs/burst | delay_pair.sp with a 4 GHz strobe, sixth edge, seams at 1x and 2x | seams as in the table, code 127 after 126 |
+| runs/pair_2x | delay_pair.sp as committed, every seam at 1x and 2x | first-edge seams of -2.3 to +5.1 ps |
 | runs/probe | capture, strobe and stage decks at 1x and 2x with added measures | tables above and in the datasheet |
 | runs/probe/sampler_slow_x1 | model_sampler.sp at 1x after the centre change | same search results as the CI run |

@@ -581,7 +581,7 @@ are those of the clean-clone CI run of 50cc661 (section 7).
 -------------
 
 The table gives the model's gate band in ps at 1x (gate.band_ps) and 2x
-(gate_wires2x.band_ps, `signoff sim` in runs/sim_gate_wires2x). Each band is
+(gate_wires2x.band_ps, `signoff sim` in runs/sim_gate_wires2x_9). Each band is
 computed by the model from a transistor run of model_strobe.sp at that corner
 and temperature.
 
@@ -694,10 +694,10 @@ candidate fixes are listed in doc/notes, wires-doubled.md.
 9.3 CPU time
 ------------
 
-The gate_wires2x bench ran twelve times in `signoff sim`, because the
-locked row asks for each corner at its own temperature and the own row for
-each corner at three temperatures. The twelve runs cost 0.42 to 0.61 CPU
-minutes each and 6.1 in all, against a line of 9. The lane_wires2x bench has
-not run through at slow. The diagnostic run printed 9.0 CPU minutes without
-the model decks, whose 2x runs took 2.5 CPU minutes, so a whole run would
-cost about 11.5 CPU minutes against a line of 12.
+The gate_wires2x bench runs nine times in sign-off. The locked row takes
+each corner at its own temperature, and three own rows take each corner at
+the other two. The nine runs cost 0.45 to 0.57 CPU minutes each and 4.4 in
+all, against a line of 9 (runs/sim_gate_wires2x_9). The lane_wires2x bench
+has not run through at slow. The diagnostic run printed 9.0 CPU minutes
+without the model decks, whose 2x runs took 2.5 CPU minutes, so a whole run
+would cost about 11.5 CPU minutes against a line of 12.

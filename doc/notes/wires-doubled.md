@@ -40,7 +40,7 @@ Every figure in this note comes from transistors in ngspice at slow (ss, 0.665 V
 |---|---|---|
 | runs/sim_lane_wires2x_slow | `signoff sim ... lane_wires2x --corner slow`, five model decks at 2x | stopped in model_capture.sp, no figure |
 | runs/diag/lane_wires2x_slow | the lane at 2x on those decks, with the capture timing taken from the failing capture deck (168, 72 and 15 ps), outside sign-off | 0 errors in 128 bits, figures in the datasheet, section 9 |
-| runs/sim_gate_wires2x | `signoff sim ... gate_wires2x`, twelve runs | band 385 to 470 ps, model |
+| runs/sim_gate_wires2x_9 | `signoff sim ... gate_wires2x`, nine runs | band 385 to 470 ps, model |
 | runs/delay_table_2x/slow_x2 | delay_table.sp at 2x, both halves | step 8.33 ps, code 127 4.1 ps before 126 |
 | runs/burst | delay_pair.sp with a 4 GHz strobe, sixth edge, seams at 1x and 2x | seams as in the table, code 127 after 126 |
 | runs/pair_2x | delay_pair.sp as committed, every seam at 1x and 2x | first-edge seams of -2.3 to +5.1 ps |

@@ -654,11 +654,12 @@ Phase clock fall to slot enable shut (ps)          35.2         45.3
 
 Every figure below moved by more than 10%.
 
-- The gate opens 18.4 ps later after its slot. About half of it, 9.1 ps, is
-  the last stage, the gate_open inverter into dqs_rx and the 1 fF logic
-  wire, and the rest is spread over set_even, latch_b, latch and
-  gate_closed. The open margin falls by 12% because the opening moves
-  towards the first strobe edge.
+- In model_strobe.sp the gate opens 18.4 ps later after its slot. About
+  half of it, 9.1 ps, is the last stage, the gate_open inverter into dqs_rx
+  and the 1 fF logic wire, and the rest is spread over set_even, latch_b,
+  latch and gate_closed. In the lane, which carries no logic wire on
+  gate_open, the opening moves 11.9 ps towards the first strobe edge, and
+  the open margin falls by 12%.
 - The close margin is set at both scales by the last odd clock's high time
   less the decision time. The close comes 24 ps later in the lane, through
   dqs_gate's close path from gstrobe_b to the odd enable, so the last odd

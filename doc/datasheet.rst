@@ -619,7 +619,7 @@ Gate open / close margin (ps)                      transistors  101.9 / 91.3    
 Eye width at the sampler input (UI)                transistors  0.729            0.724
 Eye width on the same stimulus (UI)                model        0.745            0.745
 Sampling margin left / right (ps)                  transistors  31.8 / 47.7      28.0 / 48.4
-Sampling point error, model against transistors    both         4.94             6.37
+Sampling point error, model to transistors (ps)    both         4.94             6.37
 Sampling offset at code 0, even / odd (ps)         transistors  -4.7 / -22.7     +9.0 / -8.3
 Word setup / hold at word_clk (ps)                 transistors  71.2 / 50.0      96.8 / 14.0
 Energy per bit (pJ)                                transistors  0.145            0.148
@@ -652,7 +652,7 @@ done to word_clk (ps)                              100.1        148.7
 Phase clock fall to slot enable shut (ps)          35.2         45.3
 =================================================  ===========  ===========
 
-Every figure below moved by more than 10%.
+The figures that moved by more than 10% are explained below.
 
 - In model_strobe.sp the gate opens 18.4 ps later after its slot. About
   half of it, 9.1 ps, is the last stage, the gate_open inverter into dqs_rx

@@ -661,10 +661,13 @@ The figures that moved by more than 10% are explained below.
   gate_open, the opening moves 11.9 ps towards the first strobe edge, and
   the open margin falls by 12%.
 - The close margin is set at both scales by the last odd clock's high time
-  less the decision time. The close comes 24 ps later in the lane, through
-  dqs_gate's close path from gstrobe_b to the odd enable, so the last odd
-  clock stays high longer and the margin grows by 35%. The nets of that
-  path were not measured one by one.
+  less the decision time, and that high time grows from 140.5 to 176.7 ps
+  in the lane, so the margin grows by 35%. In model_strobe.sp the close
+  reaches gstrobe_b 37.5 ps later after its eighth rise. Of that, 15.4 ps
+  lies in the odd enable (odd_armed, odd_closed_n, odd_open, odd_closed),
+  8.6 ps in the eighth flop, 4.5 ps in the count taps (count_cb, count_cp)
+  and the rest in close_any_b, close, latch, gate_closed and the gstrobe_b
+  gate.
 - The strobe path at code 0 grows by 11.8 ps on the even phase and 14.7 ps
   on the odd, of which 8.1 ps is strobe_delay's output driver into the
   doubled phase clock spine (clk_even, clk_odd). dq_rx's delay grows by only

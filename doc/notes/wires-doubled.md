@@ -44,5 +44,5 @@ Every figure in this note comes from transistors in ngspice at slow (ss, 0.665 V
 | runs/delay_table_2x/slow_x2 | delay_table.sp at 2x, both halves | step 8.33 ps, code 127 4.1 ps before 126 |
 | runs/burst | delay_pair.sp with a 4 GHz strobe, sixth edge, seams at 1x and 2x | seams as in the table, code 127 after 126 |
 | runs/pair_2x | delay_pair.sp as committed, every seam at 1x and 2x | first-edge seams of -2.3 to +5.1 ps |
-| runs/probe | capture, strobe and stage decks at 1x and 2x with added measures | tables above and in the datasheet |
+| runs/probe | capture, strobe and stage decks at 1x and 2x with added measures, the gate's open and close paths net by net | tables above and in the datasheet |
 | runs/probe/sampler_slow_x1 | model_sampler.sp at 1x after the centre change | same search results as the CI run |

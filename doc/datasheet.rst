@@ -691,8 +691,8 @@ The figures that moved by more than 10% are explained below.
   transistors', above the 5 ps that the 1x row allows. dq_rx's own bench at
   2x (dq_rx_tb.sp, runs/probe/dq_rx_slow_x2) shows the spread of its output
   crossings growing from 5.4 to 6.7 ps and its fall-to-rise difference from
-  2.0 to 2.2 ps, on its outp and outn wires. Whether that is what the model
-  misses was not tested.
+  2.0 to 2.2 ps. Which of its nets sets that, and whether it is what the
+  model misses, was not tested.
 
 The eye width moves by less than 1% and no bit is lost. The failures at 2x
 lie in the capture path's timing and in the delay line's step, and the

@@ -159,10 +159,12 @@ let idd_gap_ua = -1e6 * idd_gap
 echo "run errors $&capture_errors setup $&word_setup_ps hold $&word_hold_ps held $&word_held_ps ps"
 echo "run done to word_clk $&done_to_word_clk_min_ps to $&done_to_word_clk_max_ps ps"
 
-* A run with a wrong word gives no timing for the model
+* The timing is printed beside a failed check, so the doubled-wire lane can
+* report the failure and still run. read_slice.sh stops every 1x mode on it.
 let word_clk_after_decision_ps = worst_word_clk * 1e12
-if capture_errors gt 0 or worst_word_clk le 0 or worst_word_clk gt 250e-12
-  echo "model_capture error: $&capture_errors capture errors, word clock $&word_clk_after_decision_ps ps after the decision"
+echo "capture_check_errors = $&capture_errors"
+if worst_word_clk le 0 or worst_word_clk gt 250e-12
+  echo "model_capture error: word clock $&word_clk_after_decision_ps ps after the decision"
 else
   echo "word_clk_after_decision_ps = $&word_clk_after_decision_ps"
   echo "word_setup_ps = $&word_setup_ps"

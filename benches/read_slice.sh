@@ -86,6 +86,21 @@ vdd_of() {
     awk '/^.param vdd=/ { sub(".param vdd=", ""); print }' "$1/header.spice"
 }
 
+# capture_checks prints the failed checks that model_capture.sp counted. A
+# 1x mode stops on any, and the doubled-wire lane prints them as a figure.
+capture_checks() {
+    local log=$dir/model_capture/model_capture.log count
+    count=$(awk '$1 == "capture_check_errors" && $2 == "=" { print $3; n++ } END { exit n != 1 }' "$log") \
+        || { echo "read_slice: no single capture_check_errors line in $log" >&2; return 1; }
+    [[ $count =~ ^[0-9]+$ ]] || { echo "read_slice: capture_check_errors is '$count' in $log" >&2; return 1; }
+    if [ "$mode" = lane_wires2x ]; then
+        printf 'capture_check_errors   = %s\n' "$count"
+    elif [ "$count" -ne 0 ]; then
+        echo "read_slice: model_capture.sp counted $count failed capture checks at $corner, see $log" >&2
+        return 1
+    fi
+}
+
 # ----------------------------------------------------------------------------
 # Model parameter decks
 # ----------------------------------------------------------------------------
@@ -203,6 +218,7 @@ lane|lane_wires2x)
     for job in $(jobs -p); do
         wait "$job" || { echo "read_slice: a model deck failed at $corner" >&2; exit 1; }
     done
+    capture_checks || exit 1
     write_params "$dir/model_params.txt" \
         "Model parameters at $corner from transistor runs of benches/read_slice.sh lane (model_step.sp, model_strobe.sp, model_sampler.sp, model_capture.sp, model_delay.sp)." \
         --note "The delay table was measured at codes 0, 8, ..., 120 and 127 and interpolated linearly between them." \
@@ -434,6 +450,7 @@ blocks)
     cat "$dir/dq_rx_mismatch.figures"
 
     # Model parameters, training on the model and the margin at its codes
+    capture_checks || exit 1
     dcd=$(awk '$1 == "dqs_rx_skew_ps" && $2 == "=" { print $3; found = 1 } END { exit !found }' "$dir/dqs_rx.figures") \
         || { echo "read_slice: the dqs_rx seed loop printed no dqs_rx_skew_ps" >&2; exit 1; }
     seeds=$(awk '$1 == "dqs_rx_seeds" && $2 == "=" { print $3 }' "$dir/dqs_rx.figures")

@@ -116,6 +116,7 @@ write_params() {
     "$root/build/bin/kg_params" write --corner "$corner" --header "$dir/model_strobe/header.spice" \
         --step-data "$dir/model_step/model_step.dat" --step-log "$dir/model_step/model_step.log" \
         --strobe-data "$dir/model_strobe/model_strobe.dat" --strobe-log "$dir/model_strobe/model_strobe.log" \
+        --setup-log "$dir/model_setup/model_setup.log" \
         --sampler-data "$dir/model_sampler/model_sampler.dat" --sampler-log "$dir/model_sampler/model_sampler.log" \
         --capture-log "$dir/model_capture/model_capture.log" --note "$note" "$@" --out "$out" >&2
 }
@@ -185,7 +186,7 @@ PARAMS
 case $mode in
 lane)
     # Model parameters of this corner, the delay table at every eighth code
-    for name in model_step model_strobe model_sampler model_capture model_delay; do
+    for name in model_step model_strobe model_setup model_sampler model_capture model_delay; do
         throttle
         model_deck "$name" &
     done
@@ -193,7 +194,7 @@ lane)
         wait "$job" || { echo "read_slice: a model deck failed at $corner" >&2; exit 1; }
     done
     write_params "$dir/model_params.txt" \
-        "Model parameters at $corner from transistor runs of benches/read_slice.sh lane (model_step.sp, model_strobe.sp, model_sampler.sp, model_capture.sp, model_delay.sp)." \
+        "Model parameters at $corner from transistor runs of benches/read_slice.sh lane (model_step.sp, model_strobe.sp, model_setup.sp, model_sampler.sp, model_capture.sp, model_delay.sp)." \
         --note "The delay table was measured at codes 0, 8, ..., 120 and 127 and interpolated linearly between them." \
         --note "dqs_rx_dcd_ps is 0 because the lane runs no mismatch seeds." \
         --sparse-delay-table "$dir/model_delay/model_delay.txt" --no-seeds \
@@ -253,7 +254,7 @@ lane)
     cat "$dir/lane.figures"
     printf 'code_shift_even_ps     = %s\ncode_shift_odd_ps      = %s\n' "$even_shift" "$odd_shift"
     printf 'first_beat_ps          = %s\n' "$first_beat"
-    model_cpu model_step model_strobe model_sampler model_capture model_delay
+    model_cpu model_step model_strobe model_setup model_sampler model_capture model_delay
 
     # Model against transistors, same stimulus and codes
     "$root/build/bin/kg_model" eye --params "$dir/model_params.txt" --stim "$dir/lane/lane.stim" \
@@ -266,11 +267,14 @@ lane)
 
 gate)
     # Strobe and gate timing at the header's temperature, and the model's band
-    model_deck model_strobe &
-    wait $! || { echo "read_slice: model_strobe.sp failed at $corner" >&2; exit 1; }
+    for name in model_strobe model_setup; do
+        model_deck "$name" &
+        wait $! || { echo "read_slice: $name.sp failed at $corner" >&2; exit 1; }
+    done
     "$root/build/bin/kg_params" gate --corner "$corner" --header "$dir/model_strobe/header.spice" \
         --strobe-data "$dir/model_strobe/model_strobe.dat" --strobe-log "$dir/model_strobe/model_strobe.log" \
-        --note "Gate keys at $corner and the header's temperature from a transistor run of model_strobe.sp (benches/read_slice.sh gate)." \
+        --setup-log "$dir/model_setup/model_setup.log" \
+        --note "Gate keys at $corner and the header's temperature from transistor runs of model_strobe.sp and model_setup.sp (benches/read_slice.sh gate)." \
         --out "$dir/model_params.txt" \
         || { echo "read_slice: no gate parameters at $corner" >&2; exit 1; }
     "$root/build/bin/kg_model" band --params "$dir/model_params.txt" > "$dir/band.txt" \
@@ -279,7 +283,7 @@ gate)
     awk '$1 == "band_ps" && $2 == "=" { found = 1 } $2 == "=" { print }
          END { exit !found }' "$dir/band.txt" \
         || { echo "read_slice: kg_model band printed no band_ps" >&2; exit 1; }
-    model_cpu model_strobe
+    model_cpu model_strobe model_setup
     ;;
 
 stand_in)
@@ -337,7 +341,7 @@ blocks)
         > "$dir/dq_rx_mismatch.figures" &
 
     # Model parameter decks
-    for name in model_step model_strobe model_sampler model_capture; do
+    for name in model_step model_strobe model_setup model_sampler model_capture; do
         throttle
         model_deck "$name" &
     done
@@ -391,11 +395,11 @@ blocks)
         || { echo "read_slice: the dqs_rx seed loop printed no dqs_rx_skew_ps" >&2; exit 1; }
     seeds=$(awk '$1 == "dqs_rx_seeds" && $2 == "=" { print $3 }' "$dir/dqs_rx.figures")
     write_params "$dir/model_params.txt" \
-        "Model parameters at $corner from transistor runs of benches/read_slice.sh blocks (model_step.sp, model_strobe.sp, model_sampler.sp, model_capture.sp, delay_table.sp at all 128 codes)." \
+        "Model parameters at $corner from transistor runs of benches/read_slice.sh blocks (model_step.sp, model_strobe.sp, model_setup.sp, model_sampler.sp, model_capture.sp, delay_table.sp at all 128 codes)." \
         --note "dq_rx_delay_ps and dq_rx_gain come from dq_eye on dq_rx_tb.sp, dqs_rx_dcd_ps is the worst skew of $seeds dqs_rx mismatch seeds." \
         --delay-table "$dir/delay/delay_table.txt" --dqs-rx-dcd-ps "$dcd" --dq-eye "$dir/dq_eye.figures" \
         || { echo "read_slice: no parameter file at $corner" >&2; exit 1; }
-    model_cpu model_step model_strobe model_sampler model_capture
+    model_cpu model_step model_strobe model_setup model_sampler model_capture
     printf '%-22s = %s\n' channel_cpu_s "$(cpu_seconds "$dir/channel/cpu.txt")" \
         delay_table_cpu_s "$(awk -v lo="$(cpu_seconds "$dir/delay0/cpu.txt")" \
             -v hi="$(cpu_seconds "$dir/delay1/cpu.txt")" 'BEGIN { printf "%.2f", lo + hi }')" \

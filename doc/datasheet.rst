@@ -124,6 +124,8 @@ last odd clock high less decision (ps)  50.0        68.0        40.0        dqs_
 burst_start margin to its bounds (ps)   18.9        14.9        15.9        dqs_gate_tb.sp
 dqs_gate close after 14 edges (ps)      277.7       290.4       269.4       dqs_gate_tb.sp
 dqs_gate time-out after slot (ps)       2712        2742        2693        dqs_gate_tb.sp
+dqs_gate setup, strobe gates (ps)       1.20        2.39        0.10        dqs_gate_tb.sp
+dqs_gate enable before gate_open (ps)   8.33        12.63       5.55        dqs_gate_tb.sp
 gating, strobe to gstrobe (ps)          3.6         4.6         2.9         strobe_stages.sp
 delay path at code 0 (ps)               13.0        16.9        11.0        strobe_stages.sp
 clock driver, 8 pins and spine (ps)     9.4         13.7        6.5         strobe_stages.sp
@@ -148,6 +150,14 @@ The gate's close no longer depends on the delay code. The gate bench runs
 the real strobe_delay with its phase loads at codes 0 and 127 on both legs,
 and a full burst closes by count and a 14-edge burst by the no-edge rule at
 both codes and every corner (doc/notes, dqs_gate-count-close.md).
+
+The setup of the strobe gates is the first strobe rise at the gate input
+less the latest enable (gate_closed falling) at which gstrobe's edge 0 moves
+by less than 1 ps against an early enable. The gate bench moves the strobe
+against clk4g in 1 ps steps after a coarse sweep, on the cell with the delay
+line's input pins, and the own row holds it to the 40 ps of the gate budget.
+The setup rows above come from runs/dqs_gate/CORNER of this tree
+(doc/notes, dqs_gate-setup.md).
 
 3.2 Strobe path budget
 ----------------------
@@ -440,10 +450,12 @@ model_strobe.sp the strobe's pad and gated times of every edge of a burst
 after a static preamble, the preamble and release levels at the gate and the
 gate's check, open and close times, model_sampler.sp the sampler's aperture,
 decision time and trim table, and model_capture.sp the word clock timing.
-The blocks bench adds the full delay table, dq_rx's delay and gain from
-dq_rx_tb.sp and the worst dqs_rx skew of its 32 seeds. gate_setup_ps is
-measured negative (the strobe gates enable before gate_open crosses half
-vdd) and is held at 0, and the trim table is measured at 17 codes and
+model_strobe.sp also gives the enable of the strobe gates and the delay
+from the strobe rise at the gate input to its gated edge, and model_setup.sp
+gives gate_setup_ps from the enable sweep of the gate bench, run again in
+each bench that writes a parameter file. The blocks bench adds the full
+delay table, dq_rx's delay and gain from dq_rx_tb.sp and the worst dqs_rx
+skew of its 32 seeds. The trim table is measured at 17 codes and
 interpolated.
 
 6.3 Figures
@@ -454,19 +466,22 @@ the trained code and whose estimated rate is at most 1e-12, on gapped BL16
 PRBS7 traffic with beat 0 scored, worst phase, with dqs_rx's worst seed
 moving each phase later in turn. The gate band is the widest run of gate-open
 times, in 5 ps steps, whose check and opening both fall in the settled
-preamble of every burst and whose count close comes before the strobe
-release. The figures below were printed by the blocks bench (kg_model margin
-at the codes trained on its own parameter file) and the gate band bench
-(kg_model band) in the CI run named in the README, which also gives the band
-at all three temperatures. The lowest passing code is the smallest low end
-of the four runs behind the margin.
+preamble of every burst, whose enable comes at least gate_setup_ps before the
+first strobe rise at the gate input, and whose count close comes before the
+strobe release. An opening later than that is a failed trial in the model,
+which passes no edge. The margin figures below were printed by the blocks
+bench (kg_model margin at the codes trained on its own parameter file) in
+the CI run named in the README. The band figures were printed by the gate
+band bench (benches/read_slice.sh gate) of this tree in runs/band_after at
+each corner's own temperature. The lowest passing code is the smallest low
+end of the four runs behind the margin.
 
 ==================================================  ======  ======  ======
 Figure (model)                                      tt      slow    fast
 ==================================================  ======  ======  ======
 Timing margin at 1e-12 (UI), limit 0.2              0.426   0.327   0.350
 Lowest passing code of that margin, own limit 2     0       0       11
-Gate band at the corner's temperature (ps), 250     465     455     475
+Gate band at the corner's temperature (ps), 250     460     445     470
 ==================================================  ======  ======  ======
 
 The margin scan at slow below shows the estimated rate of each phase over

@@ -2,11 +2,13 @@
 # ----------------------------------------------------------------------------
 # dqs_gate_tb.py   Writer of the dqs_gate block testbench
 # ----------------------------------------------------------------------------
-"""Write the dqs_gate testbench deck, its stimulus and its checks.
+"""Write the dqs_gate testbench deck, its stimulus and its checks, and the
+setup deck of the read slice benches beside it.
 
 usage: dqs_gate_tb.py DECK
 """
 
+import os
 import random
 import sys
 from dataclasses import dataclass
@@ -32,6 +34,28 @@ SEED          = 7
 CASES = ["a_ph0", "i_early", "full_code0", "b_short", "short_code0", "a_ph5", "sb_clear",
          "full_code127", "d_high", "f_force", "e_late", "g_high", "short_code127", "c_none",
          "window"]
+
+# ============================================================================
+# Setup sweep (ps)
+# ============================================================================
+# The strobe moves against clk4g, so the gate's own retiming and enable path
+# sets the enable. Each trial is one ph = 0 opening closed by rst.
+
+SETUP_FIRST_SLOT = 375.0    # first slot edge, a clk4g fall
+SETUP_TRIAL      = 500.0    # between slot edges, two clk4g cycles
+SETUP_RESET_END  = 250.0
+SETUP_PREAMBLE   = 170.0    # strobe low ahead of the first slot edge
+SETUP_REQUEST    = 200.0    # open_req high, one clk4g fall inside
+SETUP_CLOSE      = 300.0    # rst pulse, after the slot edge
+SETUP_RST_WIDTH  = 100.0
+SETUP_FALL       = 330.0    # strobe fall, inside the rst pulse
+SETUP_EARLY      = 200.0    # reference rise, far behind the enable
+SETUP_COARSE     = [12, 8, 4, 0, -4]
+SETUP_TRIALS     = len(SETUP_COARSE)
+SETUP_FINE       = SETUP_COARSE[0] - SETUP_COARSE[1] - 1
+SETUP_MOVE       = 1.0      # edge 0 passes while it moves by less
+SETUP_TAIL       = 230.0    # last slot edge to the end of the reference run
+SETUP_SWEEP_TAIL = 120.0    # the same for a run of swept trials
 
 
 @dataclass
@@ -552,6 +576,201 @@ def case_text():
 
 
 # ============================================================================
+# Setup sweep
+# ============================================================================
+
+def setup_slot(trial):
+    return SETUP_FIRST_SLOT + SETUP_TRIAL * trial
+
+
+def timed_pwl(name, node, points, start="0 0  100p {vdd}"):
+    """PWL of (time, value) with each time an expression in ps."""
+    values = ["{(%s)*1p} %s" % (time, value) for time, value in points]
+    lines = ["%-10s %-13s vss PWL(%s" % (name, node, start)]
+    for k in range(0, len(values), 4):
+        lines.append("+ " + "  ".join(values[k:k + 4]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def setup_fixture():
+    strobe, strobe_b, reset, request = [], [], [], []
+
+    def edge(points, at, before, after):
+        points += [("%s-%g" % (at, EDGE / 2), before), ("%s+%g" % (at, EDGE / 2), after)]
+
+    edge(reset, "%g" % SETUP_RESET_END, "{vdd}", "0")
+    for trial in range(SETUP_TRIALS):
+        slot = setup_slot(trial)
+        rise = "%g+setup_x%d" % (slot, trial)
+        for points, high, low in ((strobe, "{vdd}", "0"), (strobe_b, "0", "{vdd}")):
+            if trial == 0:
+                edge(points, "%g" % (slot - SETUP_PREAMBLE), high, low)
+            edge(points, rise, low, high)
+            edge(points, "%g" % (slot + SETUP_FALL), high, low)
+        edge(request, "%g" % (slot - LAUNCH_LEAD), "0", "{vdd}")
+        edge(request, "%g" % (slot - LAUNCH_LEAD + SETUP_REQUEST), "{vdd}", "0")
+        edge(reset, "%g" % (slot + SETUP_CLOSE), "0", "{vdd}")
+        edge(reset, "%g" % (slot + SETUP_CLOSE + SETUP_RST_WIDTH), "{vdd}", "0")
+
+    defaults = " ".join("setup_x%d=%g" % (k, SETUP_EARLY) for k in range(SETUP_TRIALS))
+    return f'''* Trial k has its slot edge at {SETUP_FIRST_SLOT:g} + {SETUP_TRIAL:g}k ps (ph = 0) and its strobe
+* rise setup_xk ps after it. rst closes the gate {SETUP_CLOSE:g} ps after each slot edge
+* and the strobe falls inside that pulse, so every trial starts from a
+* closed gate and a strobe low for {SETUP_TRIAL - SETUP_FALL:g} ps.
+.param {defaults}
+
+{timed_pwl("Vstrobe", "strobe_drv", strobe)}
+
+{timed_pwl("Vstrobe_b", "strobe_b_drv", strobe_b, "0 0")}
+
+{timed_pwl("Vrst", "rst_drv", reset)}
+
+{timed_pwl("Vreq", "open_req_drv", request, "0 0")}
+
+* receiver output impedance and logic drivers
+Rstrobe   strobe_drv    strobe      100
+Rstrobe_b strobe_b_drv  strobe_b    100
+Rrst      rst_drv       rst         100
+Rreq      open_req_drv  open_req    100
+Rforce    force_open    vss         100
+Rph0      ph0           vss         100
+Rph1      ph1           vss         100
+Rph2      ph2           vss         100
+
+Xdut   strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst
++      gstrobe gstrobe_b gate_open burst_start short_burst window vdd vss dqs_gate
+
+* input pins of both delay line legs, the byte's clear inputs, logic wires
+Xpin_even  gstrobe     even_x1 vdd vss delay_line_pin
+Xpin_odd   gstrobe_b   odd_x1  vdd vss delay_line_pin
+Xclear     burst_start vdd vss burst_start_load n=24
+Cgate      gate_open   vss {{1f*cscale*wire_scale}}
+Cshort     short_burst vss {{1f*cscale*wire_scale}}
+Cwindow    window      vss {{1f*cscale*wire_scale}}
+'''
+
+
+def setup_run(run, trials, targets):
+    """One transient of the sweep, and a trial line for each opening."""
+    stop = setup_slot(trials - 1) + (SETUP_TAIL if run == 0 else SETUP_SWEEP_TAIL)
+    lines = [f"tran 2p {stop:g}p uic",
+             f"let kg_tstop = {stop:g}p",
+             "print kg_tstop",
+             "let kg_tend = time[length(time)-1]",
+             "print kg_tend",
+             "if kg_tend lt kg_tstop*(1 - 1e-6)",
+             "  set setup_failed = 1",
+             '  echo "setup sweep: run %d stopped early"' % run,
+             "end",
+             "let half = v(vdd)[length(time)-1]/2"]
+
+    # A gate that never opens leaves no crossing, and a failed meas stops
+    # the bench, so each crossing is taken only where the levels show one.
+    for trial in range(trials):
+        slot = setup_slot(trial)
+        window = "from=%gp to=%gp" % (slot - 50, min(slot + SETUP_CLOSE, stop))
+        name = "t%d" % trial
+        lines += ["",
+                  f"meas tran {name}_closed min v(xdut.gate_closed) {window}",
+                  f"meas tran {name}_gated max v(gstrobe) {window}",
+                  f"meas tran {name}_open max v(gate_open) {window}",
+                  f"meas tran {name}_strobe max v(strobe) {window}",
+                  f"let {name}_found = 0",
+                  f"let {name}_en = 0",
+                  f"let {name}_sr = 0",
+                  f"let {name}_gs = 0",
+                  f"let {name}_op = 0",
+                  f"if ({name}_closed lt half) and ({name}_gated gt half) and ({name}_open gt half)"
+                  f" and ({name}_strobe gt half)",
+                  f"  meas tran {name}_en when v(xdut.gate_closed)=$&half fall=1 {window}",
+                  f"  meas tran {name}_sr when v(strobe)=$&half rise=1 {window}",
+                  f"  meas tran {name}_gs when v(gstrobe)=$&half rise=1 {window}",
+                  f"  meas tran {name}_op when v(gate_open)=$&half rise=1 {window}",
+                  f"  let {name}_found = 1",
+                  "end"]
+        for key in ("en", "sr", "gs", "op"):
+            lines.append(f"let {name}_{key} = {name}_{key}*1e12 - {slot:g}")
+        lines.append(f'echo "setup_trial {run} {trial} {targets[trial]} $&{name}_found'
+                     f' $&{name}_en $&{name}_sr $&{name}_gs $&{name}_op"')
+    return lines
+
+
+def setup_pass(name):
+    return (f"({name}_found = 1) and (abs({name}_gs - {name}_sr - $setup_ref_lag) lt {SETUP_MOVE:g})")
+
+
+def setup_control():
+    coarse = SETUP_COARSE
+    lines = ["set setup_failed = 0", "",
+             "* reference, enable far ahead of the strobe rise"]
+    lines += setup_run(0, 1, ["early"])
+    lines += ["if t0_found = 0",
+              "  set setup_failed = 1",
+              '  echo "setup sweep: the reference trial did not open"',
+              "end",
+              "let ref_setup = t0_sr - t0_en",
+              "let ref_lag = t0_gs - t0_sr",
+              "let enable_open = t0_op - t0_en",
+              'set setup_ref_setup = "$&ref_setup"',
+              'set setup_ref_lag = "$&ref_lag"',
+              'set setup_enable_open = "$&enable_open"']
+
+    # coarse trials placed from the reference's enable
+    lines += ["", "* coarse trials at %s ps of setup" % ", ".join("%d" % c for c in coarse)]
+    for trial, target in enumerate(coarse):
+        lines += ["let place = %g - $setup_ref_setup %s %d" % (SETUP_EARLY, "-" if target < 0 else "+", abs(target)),
+                  "alterparam setup_x%d = $&place" % trial]
+    lines.append("reset")
+    lines += setup_run(1, len(coarse), coarse)
+
+    lines += ["", "* first coarse trial that moves edge 0", "let first_moved = -1"]
+    for trial in reversed(range(len(coarse))):
+        lines += [f"if not ({setup_pass('t%d' % trial)})", f"  let first_moved = {trial}", "end"]
+    lines += ["if first_moved lt 1",
+              "  set setup_failed = 1",
+              '  echo "setup sweep: the coarse trials do not bracket the setup"',
+              "  let first_moved = 1",
+              "end"]
+    for trial in range(1, len(coarse)):
+        lines += [f"if first_moved = {trial}",
+                  f"  let last_target = {coarse[trial - 1]}",
+                  f"  let last_setup = t{trial - 1}_sr - t{trial - 1}_en",
+                  "end"]
+    lines += ['set setup_last_target = "$&last_target"',
+              'set setup_last_setup = "$&last_setup"']
+
+    lines += ["", "* 1 ps steps after the last coarse trial that passed"]
+    for trial in range(SETUP_FINE):
+        lines += ["let place = %g - $setup_ref_setup + $setup_last_target - %d" % (SETUP_EARLY, trial + 1),
+                  "alterparam setup_x%d = $&place" % trial]
+    lines.append("reset")
+    for trial in range(SETUP_FINE):
+        lines += ["let target = $setup_last_target - %d" % (trial + 1),
+                  'set setup_fine%d = "$&target"' % (trial + 1)]
+    lines += setup_run(2, SETUP_FINE, ["$setup_fine%d" % (trial + 1) for trial in range(SETUP_FINE)])
+
+    lines += ["", "* latest enable of the 1 ps ladder that leaves edge 0 in place",
+              "let gate_setup_ps = $setup_last_setup",
+              "let moved = 0"]
+    for trial in range(SETUP_FINE):
+        lines += [f"if {setup_pass('t%d' % trial)}",
+                  "  if moved = 0",
+                  f"    let gate_setup_ps = t{trial}_sr - t{trial}_en",
+                  "  end",
+                  "else",
+                  "  let moved = 1",
+                  "end"]
+    lines += ["let gate_enable_open_ps = $setup_enable_open",
+              "if $setup_failed = 0",
+              "  print gate_setup_ps gate_enable_open_ps",
+              "else",
+              '  echo "setup sweep failed, no gate_setup_ps"',
+              "end"]
+    return "\n".join(lines)
+
+
+# ============================================================================
 # Deck
 # ============================================================================
 
@@ -567,10 +786,15 @@ def deck_head(stimulus_text):
 .include ../cells/dqs_gate.sp
 .include ../cells/strobe_delay.sp
 .include stand_in/sampler_clk_load.sp
+.include stand_in/delay_line_pin.sp
 .include burst_start_load.sp
 
 * solver settings of the transistor lane
 .option method=trap minbreak=1e-13
+
+* The reads below run first. The control block then sets setup_sweep and
+* resets, which swaps them for the setup trials on a gate of their own.
+.param setup_sweep=0
 
 * ============================================================================
 * Supplies and clock
@@ -580,6 +804,36 @@ Vdd    vdd      0    PWL(0 0 100p {{vdd}})
 Vss    vss      0    0
 Vclk   clk_drv  vss  PULSE(0 {{vdd}} 242.5p 15p 15p 110p 250p)
 Rclk   clk_drv  clk4g 100
+
+* ============================================================================
+* Phase clock loads
+* ============================================================================
+
+* eight sampler clock pins, the deser4 clock pin and the byte spine
+.subckt deser4_clk_pin clk vdd vss
+Np1  clk_n    clk      vdd  vdd  pmos_slvt l=20n nfin=1  $ as deser4
+Nn1  clk_n    clk      vss  vss  nmos_slvt l=20n nfin=1  $ as deser4
+Np2  clk_p    clk_n    vdd  vdd  pmos_slvt l=20n nfin=2  $ as deser4
+Nn2  clk_p    clk_n    vss  vss  nmos_slvt l=20n nfin=2  $ as deser4
+Np3  delay1   clk_p    vdd  vdd  pmos_slvt l=20n nfin=1  $ as deser4
+Nn3  delay1   clk_p    vss  vss  nmos_slvt l=20n nfin=1  $ as deser4
+Np5  window_b clk_p    vdd  vdd  pmos_slvt l=20n nfin=3  $ as deser4
+Nn5  window_b clk_p    vss  vss  nmos_slvt l=20n nfin=2  $ as deser4
+Cn   clk_n    vss {{0.15f*cscale*wire_scale}}
+Cp   clk_p    vss {{0.15f*cscale*wire_scale}}
+Cd   delay1   vss {{0.15f*cscale*wire_scale}}
+Cw   window_b vss {{0.15f*cscale*wire_scale}}
+.ends deser4_clk_pin
+
+* The eight sampler pins are one instance with m=8. Eight separate copies
+* gave the same edges within 0.4 ps at the slow corner for 49 more devices.
+.subckt phase_load clk vdd vss
+Xpins   clk vdd vss sampler_clk_load m=8
+Xdes    clk vdd vss deser4_clk_pin
+Cspine  clk vss {{12f*cscale*wire_scale}}
+.ends phase_load
+
+.if (setup_sweep == 0)
 
 * ============================================================================
 * Stimulus
@@ -620,30 +874,6 @@ Xdut   strobe strobe_b clk4g open_req ph0 ph1 ph2 force_open rst
 Xdelay gstrobe gstrobe_b code code code code code code code
 +      code code code code code code code clk_even clk_odd vdd vss strobe_delay
 
-* eight sampler clock pins, the deser4 clock pin and the byte spine
-.subckt deser4_clk_pin clk vdd vss
-Np1  clk_n    clk      vdd  vdd  pmos_slvt l=20n nfin=1  $ as deser4
-Nn1  clk_n    clk      vss  vss  nmos_slvt l=20n nfin=1  $ as deser4
-Np2  clk_p    clk_n    vdd  vdd  pmos_slvt l=20n nfin=2  $ as deser4
-Nn2  clk_p    clk_n    vss  vss  nmos_slvt l=20n nfin=2  $ as deser4
-Np3  delay1   clk_p    vdd  vdd  pmos_slvt l=20n nfin=1  $ as deser4
-Nn3  delay1   clk_p    vss  vss  nmos_slvt l=20n nfin=1  $ as deser4
-Np5  window_b clk_p    vdd  vdd  pmos_slvt l=20n nfin=3  $ as deser4
-Nn5  window_b clk_p    vss  vss  nmos_slvt l=20n nfin=2  $ as deser4
-Cn   clk_n    vss {{0.15f*cscale*wire_scale}}
-Cp   clk_p    vss {{0.15f*cscale*wire_scale}}
-Cd   delay1   vss {{0.15f*cscale*wire_scale}}
-Cw   window_b vss {{0.15f*cscale*wire_scale}}
-.ends deser4_clk_pin
-
-* The eight sampler pins are one instance with m=8. Eight separate copies
-* gave the same edges within 0.4 ps at the slow corner for 49 more devices.
-.subckt phase_load clk vdd vss
-Xpins   clk vdd vss sampler_clk_load m=8
-Xdes    clk vdd vss deser4_clk_pin
-Cspine  clk vss {{12f*cscale*wire_scale}}
-.ends phase_load
-
 Xl_even  clk_even    vdd vss phase_load
 Xl_odd   clk_odd     vdd vss phase_load
 
@@ -654,6 +884,15 @@ Xclear   burst_start vdd vss burst_start_load n=24
 Cgate    gate_open   vss {{1f*cscale*wire_scale}}
 Cshort   short_burst vss {{1f*cscale*wire_scale}}
 Cwindow  window      vss {{1f*cscale*wire_scale}}
+
+.else
+
+* ============================================================================
+* Setup trials
+* ============================================================================
+
+{setup_fixture()}
+.endif
 '''
 
 
@@ -703,22 +942,79 @@ print idd_burst_ua idd_idle_ua
 * a run cut short fails every case
 {case_text()}
 rusage totiter tranpoints trantime
+
+* ============================================================================
+* Setup sweep
+* ============================================================================
+
+alterparam setup_sweep = 1
+reset
+{setup_control()}
+rusage totiter tranpoints trantime
 .endc
 
 .end
 '''
 
 
+def setup_deck():
+    return f'''model setup, strobe gate enable against the first strobe rise
+* ----------------------------------------------------------------------------
+* model_setup.sp   Setup of the strobe gates for the link model
+* ----------------------------------------------------------------------------
+* Generated by tools/dqs_gate_tb.py and must be regenerated, not edited
+
+.include header.spice
+.include params.spice
+.include cells.spice
+.include burst_start_load.sp
+.include stand_in/delay_line_pin.sp
+
+.option method=trap minbreak=1e-13
+
+* ============================================================================
+* Supplies and clock
+* ============================================================================
+
+Vdd    vdd      0    PWL(0 0 100p {{vdd}})
+Vss    vss      0    0
+Vclk   clk_drv  vss  PULSE(0 {{vdd}} 242.5p 15p 15p 110p 250p)
+Rclk   clk_drv  clk4g 100
+
+* ============================================================================
+* Setup trials
+* ============================================================================
+
+{setup_fixture()}
+* ============================================================================
+* Sweep
+* ============================================================================
+
+.control
+{setup_control()}
+rusage totiter tranpoints trantime
+.endc
+
+.end
+'''
+
+
+def write(path, text):
+    try:
+        with open(path, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        sys.exit(f"dqs_gate_tb.py: cannot write {path}: {error.strerror}")
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: dqs_gate_tb.py DECK")
     reads = plan_reads()
-    deck = deck_head(stimulus(reads)) + deck_control(reads)
-    try:
-        with open(sys.argv[1], "w") as handle:
-            handle.write(deck)
-    except OSError as error:
-        sys.exit(f"dqs_gate_tb.py: cannot write {sys.argv[1]}: {error.strerror}")
+    write(sys.argv[1], deck_head(stimulus(reads)) + deck_control(reads))
+
+    # the read slice benches take their setup deck from beside the testbench
+    write(os.path.join(os.path.dirname(sys.argv[1]), "model_setup.sp"), setup_deck())
 
 
 main()

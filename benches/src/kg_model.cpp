@@ -119,8 +119,10 @@ int band(const std::vector<std::string> &args)
         std::printf("# model, the gate never closes, so no open time is kept\n");
     else
         std::printf("# model, count close %.1f ps before the strobe release, worst burst\n", result.close_margin_ps);
-    std::printf("# model, widest run of open times whose check and opening lie in the settled preamble\n"
-                "# and whose gate closes by the strobe release\n");
+    std::printf("# model, enable %.1f ps before gate_open, setup %.2f ps to the strobe rise at the gate input\n",
+                params.gate_open_ps - params.gate_enable_ps, params.gate_setup_ps);
+    std::printf("# model, widest run of open times whose check and opening lie in the settled preamble,\n"
+                "# whose enable leads the first rise by the setup, and whose gate closes by the strobe release\n");
     figure("band_ps", result.band_ps, 1);
     return 0;
 }

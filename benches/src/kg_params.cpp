@@ -2,6 +2,7 @@
 // kg_params.cpp   Write the model's parameter file from block runs
 // ----------------------------------------------------------------------------
 #include "characterise.hpp"
+#include "gate_setup.hpp"
 #include "text.hpp"
 
 #include <cmath>
@@ -24,10 +25,10 @@ void usage()
 {
     std::fprintf(stderr,
                  "usage: kg_params write --corner C --header H --step-data D --step-log L\n"
-                 "           --strobe-data D --strobe-log L --sampler-data D --sampler-log L\n"
+                 "           --strobe-data D --strobe-log L --setup-log L --sampler-data D --sampler-log L\n"
                  "           --capture-log L (--delay-table T | --sparse-delay-table T)\n"
                  "           (--dqs-rx-dcd-ps X | --no-seeds) [--dq-eye F] [--note TEXT ...] --out P\n"
-                 "       kg_params gate --corner C --header H --strobe-data D --strobe-log L\n"
+                 "       kg_params gate --corner C --header H --strobe-data D --strobe-log L --setup-log L\n"
                  "           [--note TEXT ...] --out P\n"
                  "       kg_params compare --lane F --model F\n");
 }
@@ -101,17 +102,15 @@ kg::ParamSet common(const Options &options)
     set.dt_ps = kDtPs;
     set.strobe = strobe_from(options);
 
-    // The strobe gates are enabled a few ps before gate_open itself crosses
-    // half supply, which reads as a negative setup. The file holds 0, which
-    // asks for more setup than the gate needs.
-    if (set.strobe.gate_setup_ps < 0) {
-        char note[160];
-        std::snprintf(note, sizeof note,
-                      "gate_setup_ps held at 0: the strobe gates were enabled %.2f ps before gate_open rose",
-                      -set.strobe.gate_setup_ps);
-        set.notes.push_back(note);
-        set.strobe.gate_setup_ps = 0.0;
-    }
+    const std::string &setup_log = options.get("--setup-log");
+    kg::GateSetup setup = kg::read_gate_setup(setup_log);
+    set.gate_setup_ps = setup.setup_ps;
+    char note[240];
+    std::snprintf(note, sizeof note,
+                  "gate_setup_ps from the enable sweep of %s: edge 0 stays within %.0f ps at a setup of %.3f ps "
+                  "and moves 1 ps later, %d trials",
+                  setup_log.c_str(), kg::kSetupMovePs, setup.setup_ps, setup.trials);
+    set.notes.push_back(note);
 
     // Gate still open at the end of the run
     if (std::isinf(set.strobe.gate_close_ps))
@@ -171,9 +170,10 @@ int run_write(const Options &options)
 
     write_file(options.get("--out"), kg::format_params(set, false));
     std::fprintf(stderr, "kg_params: dq_rx %.2f ps, gain %.3f; sampler aperture %.2f ps, decision %.2f ps, "
-                         "offset at code 32 %.2f mV; gate check %.2f, open %.2f ps\n",
+                         "offset at code 32 %.2f mV; gate check %.2f, enable %.2f, open %.2f, setup %.2f ps\n",
                  set.steps.dq_rx_delay_ps, set.steps.dq_rx_gain, set.sampler.aperture_ps, set.sampler.decision_ps,
-                 set.sampler.offset_mv, set.strobe.gate_check_ps, set.strobe.gate_open_ps);
+                 set.sampler.offset_mv, set.strobe.gate_check_ps, set.strobe.gate_enable_ps, set.strobe.gate_open_ps,
+                 set.gate_setup_ps);
     return 0;
 }
 
@@ -204,7 +204,8 @@ int main(int argc, char **argv)
         }
         std::string command = argv[1];
         std::vector<std::string> args(argv + 2, argv + argc);
-        const std::vector<std::string> common_keys{"--corner", "--header", "--strobe-data", "--strobe-log", "--out"};
+        const std::vector<std::string> common_keys{"--corner", "--header", "--strobe-data", "--strobe-log",
+                                                   "--setup-log", "--out"};
         if (command == "write") {
             std::vector<std::string> keys = common_keys;
             for (const char *key : {"--step-data", "--step-log", "--sampler-data", "--sampler-log", "--capture-log",

@@ -309,12 +309,14 @@ StrobeTiming measure_strobe(const Waveform &wave, const StrobeTimes &times)
         throw std::runtime_error("strobe data: no falling clk4g edge within 40 ps of the slot");
     double opened = first_crossing(wave, "gate_on", half, Edge::Rising, slot, "gate opening");
     double checked = first_crossing(wave, "check_even", half, Edge::Rising, slot, "strobe check");
-    double enabled = first_crossing(wave, "gate_off", 0.1 * vdd, Edge::Falling, slot, "gate enable");
+    double enabled = first_crossing(wave, "gate_off", half, Edge::Falling, slot, "gate enable");
     out.gate_open_ps = opened - slot;
     out.gate_check_ps = checked - slot;
-    out.gate_setup_ps = enabled - opened;
+    out.gate_enable_ps = enabled - slot;
     if (!(out.gate_check_ps >= 0 && out.gate_check_ps < out.gate_open_ps && out.gate_open_ps < 250.0))
         throw std::runtime_error("strobe data: the gate did not check and then open within 250 ps of the slot");
+    if (!(out.gate_enable_ps > 0 && out.gate_enable_ps <= out.gate_open_ps))
+        throw std::runtime_error("strobe data: gate_closed did not fall between the slot and the opening");
 
     // Gated edges, even on gstrobe and odd on gstrobe_b
     auto gated = crossings(t, wave.column("gated"), half, Edge::Rising);
@@ -328,6 +330,14 @@ StrobeTiming measure_strobe(const Waveform &wave, const StrobeTimes &times)
     if (gated.size() != edges / 2 || gated_b.size() != edges / 2)
         throw std::runtime_error("strobe data: " + std::to_string(gated.size()) + " even and " +
                                  std::to_string(gated_b.size()) + " odd gated edges after the opening, not 8 and 8");
+    // Edge 0 through the strobe gate. gstrobe follows the fall of strobe_b,
+    // which the receiver's leg skew moves away from the rise of strobe.
+    double input_edge = first_crossing(wave, "strobe_b_rx", half, Edge::Falling, opened, "strobe edge 0 at the gate");
+    out.gate_pass_ps = gated[0] - input_edge;
+    if (!(out.gate_pass_ps > 0 && out.gate_pass_ps < 50.0))
+        throw std::runtime_error("strobe data: gated edge 0 comes " + std::to_string(out.gate_pass_ps) +
+                                 " ps after the strobe_b fall at the gate, not within 0 to 50 ps");
+
     for (int n = 0; n < edges; ++n) {
         double at = n % 2 == 0 ? gated[std::size_t(n / 2)] : gated_b[std::size_t(n / 2)];
         out.gated_ps.push_back(at - (times.beat0_ps + n * ui));
@@ -628,8 +638,10 @@ std::string format_params(const ParamSet &set, bool gate_only)
     scalar("preamble_low_ps", set.strobe.preamble_low_ps, 3);
     time_or_never("release_high_ps", set.strobe.release_high_ps);
     scalar("gate_check_ps", set.strobe.gate_check_ps, 3);
+    scalar("gate_enable_ps", set.strobe.gate_enable_ps, 3);
     scalar("gate_open_ps", set.strobe.gate_open_ps, 3);
-    scalar("gate_setup_ps", set.strobe.gate_setup_ps, 3);
+    scalar("gate_setup_ps", set.gate_setup_ps, 3);
+    scalar("gate_pass_ps", set.strobe.gate_pass_ps, 3);
     time_or_never("gate_close_ps", set.strobe.gate_close_ps);
     if (!gate_only) {
         list("delay_even_ps", set.delay.even, 3);

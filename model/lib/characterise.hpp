@@ -95,8 +95,9 @@ struct StrobeTiming {
     double preamble_low_ps = 0.0;
     double release_high_ps = 0.0;
     double gate_check_ps = 0.0;
+    double gate_enable_ps = 0.0;    // gate_closed falling at half supply
     double gate_open_ps = 0.0;
-    double gate_setup_ps = 0.0;
+    double gate_pass_ps = 0.0;      // strobe_b_rx fall to gstrobe rise, edge 0
     double gate_close_ps = 0.0;
 };
 
@@ -149,6 +150,7 @@ struct ParamSet {
     double dt_ps = 1.0;
     StepResponses steps;
     StrobeTiming strobe;
+    double gate_setup_ps = 0.0;       // from the setup sweep (model_setup.sp)
     double dqs_rx_dcd_ps = 0.0;
     DelayTable delay;
     SamplerFigures sampler;

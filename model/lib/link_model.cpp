@@ -549,10 +549,13 @@ GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps,
     }
     gate.opened = true;
 
-    // An edge inside the setup window is lost, and a strobe already high makes a runt rise
-    double start = gate.open_ps + params.gate_setup_ps;
-    if (strobe_high_at(strobe, start))
-        gate.edges.push_back({start, true, -1, -1});
+    // The strobe is low at the check, so any change up to the setup limit is
+    // a rise that the strobe gates cannot pass whole. The limit is taken on
+    // the gated edge times that the strobe list holds.
+    double limit = slot_ps + params.gate_enable_ps + params.gate_setup_ps + params.gate_pass_ps;
+    std::size_t first = first_change_after(strobe, gate.check_ps);
+    bool late = first < strobe.size() && strobe[first].time_ps <= limit;
+    double start = late ? limit : gate.check_ps;
 
     double timeout = gate.open_ps + kTimeoutHalfCycles * kHalfCyclePs;
     double count_close = kNever;
@@ -599,6 +602,10 @@ GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps,
     gate.close_ps = candidate(how);
     gate.how = how;
     gate.short_burst = how == GateClose::NoEdge || how == GateClose::Timeout;
+    if (late) {
+        gate.how = GateClose::Late;
+        gate.short_burst = true;
+    }
 
     // gate_open falls only while the strobe is low, so a high strobe holds it to the next fall
     if (strobe_high_at(strobe, gate.close_ps)) {
@@ -617,6 +624,10 @@ GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps,
     // take the same odd path to the samplers
     if (std::isfinite(last_fall))
         gate.last_odd_high_ps = gate.close_ps - last_fall;
+    if (late) {
+        gate.edges.clear();
+        gate.last_odd_high_ps = std::numeric_limits<double>::infinity();
+    }
     tally(gate);
     return gate;
 }
@@ -966,22 +977,24 @@ BandResult gate_band(const Params &params, const Line &line)
 
     // Settled preamble of each burst, relative to its beat 0
     BandResult band;
-    double from = -kNever, to = kNever;
+    double from = -kNever, to = kNever, enable_to = kNever;
     for (std::size_t b = 0; b < line.bursts.size(); ++b) {
         const LineBurst &burst = line.bursts[b];
         if (burst.seamless || burst.strobe_released || burst.strobe_edges != kStrobeEdges)
             throw std::runtime_error("gate band: burst " + std::to_string(b) +
                                      " is not a gapped burst with a full strobe");
         double low = -kPreambleUi * kUiPs + params.preamble_low_ps;
-        double first_rise = gated_delay_ps(params, burst, 0);
+        double first_rise = gated_delay_ps(params, burst, 0) - params.gate_pass_ps;
         from = std::max(from, low);
-        to = std::min(to, first_rise - params.gate_setup_ps);
+        to = std::min(to, first_rise);
+        enable_to = std::min(enable_to, first_rise - params.gate_setup_ps);
 
         // Close by count, gate_close_ps after edge 15 (the eighth rise of gstrobe_b)
         double close = gated_edge_ps(params, line, b, kStrobeEdges - 1) + params.gate_close_ps;
         band.close_margin_ps = std::min(band.close_margin_ps, release_ps(line, b) - close);
     }
     double retime = params.gate_open_ps - params.gate_check_ps;
+    double enable_lead = params.gate_open_ps - params.gate_enable_ps;
 
     // Any open time inside the preamble counts all eight rises, so the close
     // does not depend on it. A close after the release drops every open time.
@@ -996,7 +1009,8 @@ BandResult gate_band(const Params &params, const Line &line)
         ++band.points;
         double x = open - beat0;
         double check = x - retime;
-        bool inside = closes && x >= from && x <= to && check >= from && check <= to;
+        double enable = x - enable_lead;
+        bool inside = closes && x >= from && x <= to && check >= from && check <= to && enable <= enable_to;
         if (!inside) {
             run = 0;
             continue;

@@ -70,9 +70,11 @@ struct Params {
     // Gate
     double preamble_low_ps = 0.0;
     double release_high_ps = 0.0;
-    double gate_check_ps = 0.0;
-    double gate_open_ps = 0.0;
-    double gate_setup_ps = 0.0;
+    double gate_check_ps = 0.0;     // slot edge to the strobe-low check
+    double gate_enable_ps = 0.0;    // slot edge to the strobe gates' enable (gate_closed falling)
+    double gate_open_ps = 0.0;      // slot edge to gate_open rising
+    double gate_setup_ps = 0.0;     // first strobe rise at the gate input less the latest enable
+    double gate_pass_ps = 0.0;      // strobe_b fall at the gate input to the rise of gstrobe
     double gate_close_ps = 0.0;
 
     // Delay line, sampler and capture
@@ -102,6 +104,9 @@ Params read_params(const std::string &path, const std::vector<std::string> &keys
 
 // Table sizes and value ranges of a full parameter set, throws on the first fault
 void check_params(const Params &params);
+
+// Order and range of the gate keys alone, throws on the first fault
+void check_gate_timing(const Params &params);
 
 std::string format_params(const Params &params, const std::string &header = "");
 void write_params(const std::string &path, const Params &params, const std::string &header = "");
@@ -284,7 +289,7 @@ double slot_edge_ps(double launch_ps, int ph);
 // Launch time of open_req for a read command: T_cmd + 1000 (rl + gate_offset / 8)
 double gate_launch_ps(double command_ps, int rl, int gate_offset);
 
-enum class GateClose { None, Count, NoEdge, Timeout, Cancelled };
+enum class GateClose { None, Count, NoEdge, Timeout, Cancelled, Late };
 
 struct PassedEdge {
     double time_ps = 0.0;        // gated strobe crossing
@@ -303,14 +308,17 @@ struct GateOutcome {
     bool short_burst = false;
     int first_edge = -1;         // driven index of the first edge passed, -1 for none
     int edges_passed = 0;        // driven edges passed
-    int spurious_passed = 0;     // preamble falls, release rises and runt rises passed
+    int spurious_passed = 0;     // preamble falls and release rises passed
     double last_odd_high_ps = std::numeric_limits<double>::infinity();   // last odd clock, until the close
     std::vector<PassedEdge> edges;   // every passed edge in time order
 };
 
 // Outcome of one slot edge on the line. The gate counts strobe falls (rising
 // gstrobe_b) ahead of the delay line and closes gate_close_ps after the 8th,
-// so no delay code moves the close.
+// so no delay code moves the close. A strobe that rises after the check and
+// less than gate_setup_ps after the enable makes the opening late: the model
+// cannot tell what such an edge clocks, so the trial fails (how Late, no edge
+// passed, short_burst set) rather than passing a runt.
 GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps);
 GateOutcome gate_slot(const Params &params, const Line &line, double slot_ps,
                       const std::vector<StrobeChange> &strobe);
@@ -433,8 +441,9 @@ struct BandResult {
 
 // Open time x after beat 0 is kept when, for every burst, the check and the
 // opening both lie in [preamble start + preamble_low_ps, first rise at the
-// gate - gate_setup_ps] and the count close (gate_close_ps after edge 15)
-// comes no later than the strobe release. Needs only the gate keys.
+// gate input], the enable comes at least gate_setup_ps before that rise, and
+// the count close (gate_close_ps after edge 15) comes no later than the
+// strobe release. Needs only the gate keys.
 BandResult gate_band(const Params &params, const Line &line);
 
 // ----------------------------------------------------------------------------

@@ -53,8 +53,10 @@ const std::vector<Key> &key_table()
         {"preamble_low_ps",     Kind::Scalar, 1},
         {"release_high_ps",     Kind::Scalar, 1},
         {"gate_check_ps",       Kind::Scalar, 1},
+        {"gate_enable_ps",      Kind::Scalar, 1},
         {"gate_open_ps",        Kind::Scalar, 1},
         {"gate_setup_ps",       Kind::Scalar, 1},
+        {"gate_pass_ps",        Kind::Scalar, 1},
         {"gate_close_ps",       Kind::Scalar, 1},
         {"delay_even_ps",       Kind::Fixed,  kDelayCodes},
         {"delay_odd_ps",        Kind::Fixed,  kDelayCodes},
@@ -90,8 +92,10 @@ double *scalar_of(Params &params, const std::string &name)
         {"preamble_low_ps", &Params::preamble_low_ps},
         {"release_high_ps", &Params::release_high_ps},
         {"gate_check_ps", &Params::gate_check_ps},
+        {"gate_enable_ps", &Params::gate_enable_ps},
         {"gate_open_ps", &Params::gate_open_ps},
         {"gate_setup_ps", &Params::gate_setup_ps},
+        {"gate_pass_ps", &Params::gate_pass_ps},
         {"gate_close_ps", &Params::gate_close_ps},
         {"sampler_aperture_ps", &Params::sampler_aperture_ps},
         {"sampler_decision_ps", &Params::sampler_decision_ps},
@@ -176,7 +180,7 @@ const std::vector<std::string> &gate_param_keys()
 {
     static const std::vector<std::string> keys{
         "corner", "strobe_pad_ps", "strobe_gated_ps", "preamble_low_ps", "release_high_ps",
-        "gate_check_ps", "gate_open_ps", "gate_setup_ps", "gate_close_ps"};
+        "gate_check_ps", "gate_enable_ps", "gate_open_ps", "gate_setup_ps", "gate_pass_ps", "gate_close_ps"};
     return keys;
 }
 
@@ -262,10 +266,17 @@ Params parse_params(const std::string &text, const std::string &source, const st
     for (const auto &name : keys)
         if (!seen.count(name))
             throw std::runtime_error(source + ": key '" + name + "' is missing");
-    if (keys.size() == param_keys().size())
+    if (keys.size() == param_keys().size()) {
         check_params(params);
-    else if (seen.count("dt_ps") && !(params.dt_ps > 0.0))
+        return params;
+    }
+    if (seen.count("dt_ps") && !(params.dt_ps > 0.0))
         throw std::runtime_error(source + ": dt_ps must be positive");
+    bool gate_keys = true;
+    for (const auto &name : gate_param_keys())
+        gate_keys = gate_keys && seen.count(name);
+    if (gate_keys)
+        check_gate_timing(params);
     return params;
 }
 
@@ -291,6 +302,19 @@ Params read_params(const std::string &path, const std::vector<std::string> &keys
     }
 }
 
+void check_gate_timing(const Params &params)
+{
+    auto fail = [](const std::string &what) { throw std::runtime_error("parameters: " + what); };
+    if (!(params.gate_check_ps >= 0.0 && params.gate_check_ps < params.gate_open_ps))
+        fail("gate_check_ps must lie between the slot edge and gate_open_ps");
+    if (!(params.gate_enable_ps > 0.0 && params.gate_enable_ps <= params.gate_open_ps))
+        fail("gate_enable_ps must lie after the slot edge and no later than gate_open_ps");
+    if (!(std::fabs(params.gate_setup_ps) < kHalfCyclePs))
+        fail("gate_setup_ps must lie within a clk4g half-cycle of zero");
+    if (!(params.gate_pass_ps > 0.0 && params.gate_pass_ps < kHalfCyclePs))
+        fail("gate_pass_ps must be positive and under a clk4g half-cycle");
+}
+
 void check_params(const Params &params)
 {
     auto fail = [](const std::string &what) { throw std::runtime_error("parameters: " + what); };
@@ -313,8 +337,9 @@ void check_params(const Params &params)
     }
     if (!(params.preamble_low_ps < 4 * kUiPs + params.strobe_gated_ps[0]))
         fail("preamble_low_ps lies after the first gated strobe edge");
-    if (params.gate_setup_ps < 0.0 || params.release_high_ps < 0.0)
-        fail("gate_setup_ps and release_high_ps must not be negative");
+    if (params.release_high_ps < 0.0)
+        fail("release_high_ps must not be negative");
+    check_gate_timing(params);
 }
 
 // ----------------------------------------------------------------------------
@@ -439,8 +464,10 @@ Params synthetic_params(const std::string &corner)
     params.preamble_low_ps = channel + 60.0;
     params.release_high_ps = 450.0;
     params.gate_check_ps = 10.0 * scale;
+    params.gate_enable_ps = 70.0 * scale;
     params.gate_open_ps = 80.0 * scale;
     params.gate_setup_ps = 40.0;
+    params.gate_pass_ps = 5.0 * scale;
     params.gate_close_ps = 66.0 * scale;   // code-0 odd path plus 30 ps
 
     // Delay line, sampler and capture

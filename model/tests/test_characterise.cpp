@@ -157,9 +157,26 @@ kg::StrobeTimes strobe_plan()
     return times;
 }
 
+// Receiver output at the gate: low from the preamble, each burst edge 6 ps
+// ahead of its gated edge, and the release level from 3925 ps. strobe_b is
+// its complement with edge 0 another lead ahead, the leg skew of dqs_rx.
+Signal strobe_input(double first_rise, double release_level, bool complement = false, double lead = 0.0)
+{
+    const double vdd = 0.7, b0 = 1250;
+    double low = complement ? vdd : 0.0, high = complement ? 0.0 : vdd;
+    std::vector<std::pair<double, double>> input{{962, low}};
+    for (int k = 0; k < 8; ++k) {
+        input.push_back({k == 0 ? first_rise - lead : b0 + 250 * k + 230 - 6, high});
+        input.push_back({b0 + 125 + 250 * k + 228 - 6, low});
+    }
+    input.push_back({3925, complement ? vdd - release_level : release_level});
+    return levels(complement ? 0.0 : vdd, input);
+}
+
 // Pad edges 205 ps after the DRAM (the first 215 ps), gated edges at 230 and
-// 228 ps (the first 240 ps), gate open 40 ps and check 5 ps after the slot
-kg::Waveform strobe_wave(bool swap_phases, bool invert_pad)
+// 228 ps (the first 240 ps), the receiver's rise 6 ps ahead of each gated
+// edge, gate open 40 ps, enable 35 ps and check 5 ps after the slot
+kg::Waveform strobe_wave(bool swap_phases, bool invert_pad, double first_input_rise = 1484, double leg_lead = 0.0)
 {
     const double vdd = 0.7, b0 = 1250;
     double sign = invert_pad ? -1.0 : 1.0;
@@ -185,8 +202,8 @@ kg::Waveform strobe_wave(bool swap_phases, bool invert_pad)
     Signal supply = [](double) { return 0.7; };
     return build(5125, 1.0,
                  {{"dqs_diff", levels(0.0, pad)},
-                  {"strobe_rx", levels(vdd, {{962, 0.0}, {3925, vdd}})},
-                  {"strobe_b_rx", levels(0.0, {{962, vdd}})},
+                  {"strobe_rx", strobe_input(first_input_rise, vdd)},
+                  {"strobe_b_rx", strobe_input(first_input_rise, vdd, true, leg_lead)},
                   {swap_phases ? "gated_b" : "gated", levels(0.0, even)},
                   {swap_phases ? "gated" : "gated_b", levels(0.0, odd)},
                   {"gate_on", levels(0.0, {{1225, vdd}, {last_odd + 80, 0.0}})},
@@ -209,7 +226,10 @@ void test_strobe()
     check::near(s.gated_ps[15], 228.0, 0.1, "strobe: odd gated edge 228 ps");
     check::near(s.gate_check_ps, 5.0, 0.1, "strobe: check 5 ps after the slot");
     check::near(s.gate_open_ps, 40.0, 0.1, "strobe: opening 40 ps after the slot");
-    check::near(s.gate_setup_ps, 3.0, 0.1, "strobe: enable 3 ps after the opening");
+    check::near(s.gate_enable_ps, 35.0, 0.1, "strobe: enable at half supply 35 ps after the slot");
+    check::near(s.gate_pass_ps, 6.0, 0.1, "strobe: gated edge 0 6 ps after the receiver's strobe_b fall");
+    check::near(kg::measure_strobe(strobe_wave(false, false, 1484, 3.0), strobe_plan()).gate_pass_ps, 9.0, 0.1,
+                "strobe: a strobe_b fall 3 ps ahead of the strobe rise adds 3 ps through the gate");
     check::near(s.gate_close_ps, 112.0, 0.1, "strobe: close 112 ps after the eighth rise of gstrobe_b");
     check::near(s.preamble_low_ps, 218.0, 0.1, "strobe: below 20 % 218 ps after the preamble");
     check::near(s.release_high_ps, 300.0, 0.1, "strobe: high 300 ps after the release");
@@ -221,6 +241,11 @@ void test_strobe()
     kg::StrobeTimes late = strobe_plan();
     late.slot_ps = 1310;
     check::throws([&] { kg::measure_strobe(strobe_wave(false, false), late); }, "strobe: no slot edge fails");
+    check::throws([] { kg::measure_strobe(strobe_wave(false, false, 1222), strobe_plan()); },
+                  "strobe: a strobe rise ahead of the opening fails");
+    kg::Waveform no_enable = strobe_wave(false, false);
+    replace(no_enable, "gate_off", [](double) { return 0.7; });
+    check::throws([&] { kg::measure_strobe(no_enable, strobe_plan()); }, "strobe: gate_closed that never falls fails");
 
     // Gate left open on the released strobe
     const double vdd = 0.7;
@@ -230,7 +255,7 @@ void test_strobe()
     check::expect(std::isinf(stuck.gate_close_ps) && stuck.gate_close_ps > 0, "strobe: a gate still open never closes");
     check::near(stuck.release_high_ps, 300.0, 0.1, "strobe: high 300 ps after the release, gate open");
     check::near(stuck.gate_open_ps, 40.0, 0.1, "strobe: opening unchanged when the gate stays open");
-    replace(open, "strobe_rx", levels(vdd, {{962, 0.0}, {3925, 0.45 * vdd}}));
+    replace(open, "strobe_rx", strobe_input(1484, 0.45 * vdd));
     check::expect(std::isinf(kg::measure_strobe(open, strobe_plan()).release_high_ps),
                   "strobe: a released strobe held below half supply never reads high");
 
@@ -241,7 +266,7 @@ void test_strobe()
 
     // Closed gate with the released strobe never reading high still fails
     kg::Waveform flat = strobe_wave(false, false);
-    replace(flat, "strobe_rx", levels(vdd, {{962, 0.0}, {3925, 0.45 * vdd}}));
+    replace(flat, "strobe_rx", strobe_input(1484, 0.45 * vdd));
     check::throws([&] { kg::measure_strobe(flat, strobe_plan()); }, "strobe: no release high with the gate closed fails");
 }
 
@@ -426,8 +451,8 @@ void test_file()
         {"dq_rise_mv", 2000}, {"dq_fall_mv", 2000}, {"dq_pad_rise_mv", 2000}, {"xtalk_a_pad_mv", 2000},
         {"xtalk_b_pad_mv", 2000}, {"dqs_t_pad_rise_mv", 2000}, {"dqs_c_pad_rise_mv", 2000}, {"dq_rx_gain", 1},
         {"dq_rx_delay_ps", 1}, {"strobe_pad_ps", 16}, {"strobe_gated_ps", 16}, {"dqs_rx_dcd_ps", 1},
-        {"preamble_low_ps", 1}, {"release_high_ps", 1}, {"gate_check_ps", 1}, {"gate_open_ps", 1},
-        {"gate_setup_ps", 1}, {"gate_close_ps", 1}, {"delay_even_ps", 128}, {"delay_odd_ps", 128},
+        {"preamble_low_ps", 1}, {"release_high_ps", 1}, {"gate_check_ps", 1}, {"gate_enable_ps", 1},
+        {"gate_open_ps", 1}, {"gate_setup_ps", 1}, {"gate_pass_ps", 1}, {"gate_close_ps", 1}, {"delay_even_ps", 128}, {"delay_odd_ps", 128},
         {"sampler_aperture_ps", 1}, {"sampler_decision_ps", 1}, {"trim_mv", 64}, {"word_clk_ps", 1},
         {"word_setup_ps", 1}, {"word_hold_ps", 1}};
     bool all = true;
@@ -440,7 +465,9 @@ void test_file()
 
     std::string gate = kg::format_params(set, true);
     std::size_t values = 0;
-    check::expect(count_key(gate, "gate_open_ps", values) == 1 && count_key(gate, "dq_rise_mv", values) == 0 &&
+    check::expect(count_key(gate, "gate_open_ps", values) == 1 && count_key(gate, "gate_enable_ps", values) == 1 &&
+                      count_key(gate, "gate_setup_ps", values) == 1 && count_key(gate, "gate_pass_ps", values) == 1 &&
+                      count_key(gate, "dq_rise_mv", values) == 0 &&
                       count_key(gate, "delay_even_ps", values) == 0,
                   "file: the gate file holds the gate keys only");
 

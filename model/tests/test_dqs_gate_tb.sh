@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# test_dqs_gate_tb.sh   Committed gate testbench matches its generator
+# test_dqs_gate_tb.sh   Committed gate and setup decks match their generator
 # ----------------------------------------------------------------------------
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 generator=tools/dqs_gate_tb.py
-deck=benches/dqs_gate_tb.sp
+decks="benches/dqs_gate_tb.sp benches/model_setup.sp"
 
 fail() {
     echo "FAIL test_dqs_gate_tb: $*"
@@ -13,19 +13,24 @@ fail() {
     exit 1
 }
 
-command -v python3 > /dev/null || fail "python3 not found, so $deck cannot be checked"
+command -v python3 > /dev/null || fail "python3 not found, so the generated decks cannot be checked"
 [ -f "$root/$generator" ] || fail "$generator is missing"
-[ -f "$root/$deck" ] || fail "$deck is missing"
+for deck in $decks; do
+    [ -f "$root/$deck" ] || fail "$deck is missing"
+done
 
-scratch=$(mktemp) || fail "no temporary file"
-trap 'rm -f "$scratch"' EXIT
+scratch=$(mktemp -d) || fail "no temporary folder"
+trap 'rm -rf "$scratch"' EXIT
 
-if ! output=$(python3 "$root/$generator" "$scratch" 2>&1); then
+# The generator writes the setup deck beside the gate testbench
+if ! output=$(python3 "$root/$generator" "$scratch/dqs_gate_tb.sp" 2>&1); then
     fail "$generator stopped with an error: $output"
 fi
-if ! cmp -s "$scratch" "$root/$deck"; then
-    diff "$root/$deck" "$scratch" | head -10
-    fail "$deck differs from what $generator writes (make gate-bench rewrites it)"
-fi
+for deck in $decks; do
+    if ! cmp -s "$scratch/$(basename "$deck")" "$root/$deck"; then
+        diff "$root/$deck" "$scratch/$(basename "$deck")" | head -10
+        fail "$deck differs from what $generator writes (make gate-bench rewrites it)"
+    fi
+done
 
 echo "1 passed, 0 failed"

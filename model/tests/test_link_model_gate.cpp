@@ -60,16 +60,20 @@ int word_of(const std::vector<int> &bits, int first)
     return value;
 }
 
-// Window of `width` ps for the opening: preamble low at -440 ps, first rise
-// at +40 ps less 40 ps of setup, so 440 ps less the check-to-open delay
+// Window for the opening: preamble low at -440 ps and the first rise at the
+// gate input at +40 ps (gated 5 ps later). The enable leads the opening by
+// 10 ps and needs 50 ps of setup, so the opening ends 40 ps ahead of the
+// rise, and the band is 440 ps less the check-to-open delay.
 kg::Params window_params(double retime_ps, double phase_ps)
 {
     kg::Params p = kg::synthetic_params("tt");
     p.preamble_low_ps = 60.0 + phase_ps;
-    p.strobe_gated_ps.assign(16, 40.0 + phase_ps);
-    p.gate_setup_ps = 40.0;
+    p.strobe_gated_ps.assign(16, 45.0 + phase_ps);
+    p.gate_pass_ps = 5.0;
+    p.gate_setup_ps = 50.0;
     p.gate_check_ps = 0.0;
     p.gate_open_ps = retime_ps;
+    p.gate_enable_ps = retime_ps - 10.0;
     return p;
 }
 
@@ -94,16 +98,34 @@ int main()
     }
     check::expect(kg::gate_band(p, traffic).points >= 400, "the sweep covers at least 2 ns in 5 ps steps");
 
-    // Close against the release: edge 15 reaches the gate 1915 ps after beat
-    // 0 and the strobe is released at 2375 ps, which leaves 460 ps
+    // The setup ends the band through the enable, not through the opening
+    {
+        kg::Params doubled = window_params(140.0, 0.0);
+        doubled.gate_setup_ps = 100.0;
+        check::near(kg::gate_band(doubled, traffic).band_ps, 250.0, 5.0, "twice the setup takes 50 ps off the band");
+        kg::Params swapped = window_params(140.0, 0.0);
+        swapped.gate_setup_ps = -50.0;
+        check::near(kg::gate_band(swapped, traffic).band_ps, 340.0, 5.0,
+                    "a negative setup leaves the opening itself to end the band at the rise");
+        kg::Params lead = window_params(140.0, 0.0);
+        lead.gate_enable_ps = 120.0;
+        check::near(kg::gate_band(lead, traffic).band_ps, 310.0, 5.0, "an enable 20 ps ahead of the opening");
+        kg::Params pass = window_params(140.0, 0.0);
+        pass.gate_pass_ps = 15.0;
+        check::near(kg::gate_band(pass, traffic).band_ps, 290.0, 5.0,
+                    "10 ps more through the strobe gate moves the rise at the input 10 ps earlier");
+    }
+
+    // Close against the release: edge 15 reaches the gate 1920 ps after beat
+    // 0 and the strobe is released at 2375 ps, which leaves 455 ps
     {
         kg::Params early = window_params(140.0, 0.0);
-        early.gate_close_ps = 450.0;
+        early.gate_close_ps = 445.0;
         kg::BandResult kept = kg::gate_band(early, traffic);
         check::near(kept.band_ps, 300.0, 5.0, "close 10 ps before the release leaves the band");
         check::near(kept.close_margin_ps, 10.0, kTight, "close margin 10 ps");
         kg::Params late = early;
-        late.gate_close_ps = 470.0;
+        late.gate_close_ps = 465.0;
         kg::BandResult dropped = kg::gate_band(late, traffic);
         check::near(dropped.band_ps, 0.0, kTight, "close 10 ps after the release empties the band");
         check::near(dropped.close_margin_ps, -10.0, kTight, "close margin -10 ps");
@@ -112,10 +134,10 @@ int main()
         check::near(kg::gate_band(stuck, traffic).band_ps, 0.0, kTight, "a gate that never closes has no band");
         for (double phase : {0.0, 63.0, 126.0, 189.0}) {
             kg::Params shifted = window_params(140.0, phase);
-            shifted.gate_close_ps = 450.0 - phase;
+            shifted.gate_close_ps = 445.0 - phase;
             check::near(kg::gate_band(shifted, traffic).band_ps, 300.0, 5.0,
                         "close just inside the release at strobe phase " + std::to_string(int(phase)) + " ps");
-            shifted.gate_close_ps = 470.0 - phase;
+            shifted.gate_close_ps = 465.0 - phase;
             check::near(kg::gate_band(shifted, traffic).band_ps, 0.0, kTight,
                         "close just after the release at strobe phase " + std::to_string(int(phase)) + " ps");
         }
@@ -218,20 +240,46 @@ int main()
         check::expect(!gate.opened, "a slot three steps late checks the strobe high after edge 0 and cancels");
     }
     {
+        // Check at beat 0 + 195 ps with the strobe low, opening at + 265 ps,
+        // after edge 0 reached the gate at + 229 ps
         kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot() + 250.0);
-        check::expect(gate.opened && gate.first_edge == 1 && gate.edges_passed == 15 && gate.spurious_passed == 1,
-                      "a slot two steps late opens on a high strobe: a runt rise, then edges 1 to 15");
-        check::expect(gate.how == kg::GateClose::Count, "and still counts eight falls");
+        check::expect(gate.opened && gate.open_ps > kg::gated_edge_ps(p, line, 0, 0),
+                      "a slot two steps late passes the check and opens after edge 0");
+        check::expect(gate.how == kg::GateClose::Late && gate.short_burst,
+                      "which is a late opening and reads as a short burst");
+        check::expect(gate.edges_passed == 0 && gate.spurious_passed == 0, "and passes no edge, runt or driven");
+        kg::Noise noise(1);
+        auto words = kg::gate_words(p, line, controls, gate, noise);
+        check::expect(words[0].empty(), "so no word comes from it");
     }
     {
         kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot() + 500.0);
-        check::expect(gate.opened && gate.first_edge == 3 && gate.edges_passed == 13,
-                      "a slot four steps late passes edges 3 to 15");
-        check::expect(gate.how == kg::GateClose::NoEdge && gate.short_burst, "and closes on no edge, short_burst set");
-        kg::Noise noise(1);
-        auto words = kg::gate_words(p, line, controls, gate, noise);
-        check::expect(words[0].size() == 1 && words[0][0].first_beat == -1,
-                      "its one word holds the runt rise, so no beat is aligned");
+        check::expect(gate.opened && gate.how == kg::GateClose::Late && gate.edges_passed == 0,
+                      "a slot four steps late checks after edge 1 and edge 2 rises inside the setup: late");
+    }
+    {
+        // Edge 2 reaches the gate at beat 0 + 467 ps. Enable 70, setup 40 and
+        // 5 ps through the gate put the last slot that passes it whole at +352 ps.
+        double rise = kg::gated_edge_ps(p, line, 0, 2);
+        double last = rise - p.gate_enable_ps - p.gate_setup_ps - p.gate_pass_ps;
+        check::near(last - kBeat0, 352.0, kTight, "edge 2 needs its slot by beat 0 + 352 ps");
+        kg::GateOutcome early = kg::gate_slot(p, line, last - 0.5);
+        check::expect(early.opened && early.how != kg::GateClose::Late && early.first_edge == 2 &&
+                          early.edges_passed == 14,
+                      "0.5 ps inside the setup the gate passes edges 2 to 15");
+        kg::GateOutcome late = kg::gate_slot(p, line, last + 0.5);
+        check::expect(late.how == kg::GateClose::Late && late.edges_passed == 0, "0.5 ps past it the opening is late");
+
+        kg::Params doubled = p;
+        doubled.gate_setup_ps = 2.0 * p.gate_setup_ps;
+        check::expect(kg::gate_slot(doubled, line, last - 0.5).how == kg::GateClose::Late,
+                      "twice the setup makes the same slot late");
+        kg::Params swapped = p;
+        swapped.gate_setup_ps = -p.gate_setup_ps;
+        kg::GateOutcome kept = kg::gate_slot(swapped, line, last + 60.0);
+        check::expect(kept.how != kg::GateClose::Late && kept.first_edge == 2,
+                      "with the setup's sign swapped a slot 60 ps later still passes edge 2");
+        check::expect(kg::gate_slot(p, line, last + 60.0).how == kg::GateClose::Late, "and with the right sign does not");
     }
     {
         kg::Line short_line = two_bursts(14);

@@ -71,7 +71,7 @@ int main()
     check::near(back.dq_rise_mv[300], synthetic.dq_rise_mv[300], 1e-3, "step responses survive");
     check::expect(back.dq_rise_mv.size() == synthetic.dq_rise_mv.size(), "step response length survives");
     check::expect(text.rfind("# generated", 0) == 0, "the header is written as a comment");
-    check::expect(kg::param_keys().size() == 32, "32 keys");
+    check::expect(kg::param_keys().size() == 34, "34 keys");
 
     std::filesystem::path scratch = std::filesystem::temp_directory_path() / "kg_link_model_params.txt";
     kg::write_params(scratch.string(), synthetic, "generated for a test");
@@ -104,13 +104,25 @@ int main()
     // Gate keys alone
     kg::Params gate = kg::read_params(case_path("gate_only.txt"), kg::gate_param_keys());
     check::near(gate.gate_open_ps - gate.gate_check_ps, 70.0, 1e-9, "gate-only file reads");
-    check::near(kg::gate_band(gate, kg::gapped_traffic()).band_ps, 355.0, 1e-9, "gate-only file gives its band");
+    check::near(kg::gate_band(gate, kg::gapped_traffic()).band_ps, 360.0, 1e-9, "gate-only file gives its band");
     fails_naming([] { kg::read_params(case_path("gate_only.txt")); }, {"missing"},
                  "a gate-only file fails the full read");
     fails_naming([] { kg::read_params(case_path("gate_garbled.txt"), kg::gate_param_keys()); },
                  {"gate_open_ps", "8O", "line"}, "garbled gate value is named");
     fails_naming([] { kg::read_params(case_path("gate_missing.txt"), kg::gate_param_keys()); },
                  {"gate_setup_ps", "missing"}, "missing gate key is named");
+    fails_naming([] { kg::read_params(case_path("gate_setup_garbled.txt"), kg::gate_param_keys()); },
+                 {"gate_setup_ps", "4O", "line"}, "garbled setup is named");
+    fails_naming([&] { kg::parse_params(with_line(text, "gate_setup_ps", ""), "memory"); }, {"gate_setup_ps", "missing"},
+                 "a full file without gate_setup_ps is refused");
+    fails_naming([&] { kg::parse_params(with_line(text, "gate_enable_ps", ""), "memory"); },
+                 {"gate_enable_ps", "missing"}, "a full file without gate_enable_ps is refused");
+    fails_naming([&] { kg::parse_params(with_line(text, "gate_enable_ps", "gate_enable_ps 500"), "memory"); },
+                 {"gate_enable_ps"}, "an enable after the opening is refused");
+    fails_naming([&] { kg::parse_params(with_line(text, "gate_pass_ps", "gate_pass_ps -3"), "memory"); },
+                 {"gate_pass_ps"}, "a strobe gate that passes edges before they arrive is refused");
+    check::near(kg::parse_params(with_line(text, "gate_setup_ps", "gate_setup_ps -2.5"), "memory").gate_setup_ps, -2.5,
+                1e-9, "a negative setup is read as measured");
     fails_naming([] { kg::read_params(case_path("gate_duplicate.txt"), kg::gate_param_keys()); },
                  {"gate_check_ps", "twice"}, "repeated gate key is named");
     fails_naming([] { kg::read_params(case_path("gate_short_list.txt"), kg::gate_param_keys()); },

@@ -83,8 +83,8 @@ int main()
     check::expect(readable, "synth writes a full parameter file");
 
     Run band = kg_model("band --params " + case_path("gate_only.txt"));
-    check::expect(band.status == 0 && band.output.find("band_ps                  = 355.0") != std::string::npos,
-                  "band of the gate-only case reads 355 ps");
+    check::expect(band.status == 0 && band.output.find("band_ps                  = 360.0") != std::string::npos,
+                  "band of the gate-only case reads 360 ps");
     check::expect(figure_lines(band.output), "band prints comments and figures only");
 
     Run margin = kg_model("margin" + params + " --even-code 16 --odd-code 16");

@@ -2,13 +2,13 @@
 
 ## 1 Design
 
-The link model reads one parameter file for each corner, and every value in it comes from transistor runs at that corner. Five decks measure what the blocks bench does not already give. `kg_params` (benches/src/kg_params.cpp on model/lib/characterise.cpp) reads their `wrdata` files and logs, writes the file in the format of architecture section 3, and stops with the name of the deck and quantity on anything missing, short, garbled or out of order. Every deck loads its blocks as the lane does, with the channel and DRAM driver of channel.sp and dram_driver.sp, pad_odt on all five pads, the seven other DQs' dq_rx on the aggressor pads and Vref, and eight sampler clock pins, the deser4 pin and the 12 fF spine on each phase (benches/stand_in/phase_load.sp). model_strobe.sp holds no delay line, and the input pins of its two legs (benches/stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b.
+The link model reads one parameter file for each corner, and every value in it comes from transistor runs at that corner. Six decks measure what the blocks bench does not already give. `kg_params` (benches/src/kg_params.cpp on model/lib/characterise.cpp) reads their `wrdata` files and logs, writes the file in the format of architecture section 3, and stops with the name of the deck and quantity on anything missing, short, garbled or out of order. Every deck loads its blocks as the lane does, with the channel and DRAM driver of channel.sp and dram_driver.sp, pad_odt on all five pads, the seven other DQs' dq_rx on the aggressor pads and Vref, and eight sampler clock pins, the deser4 pin and the 12 fF spine on each phase (benches/stand_in/phase_load.sp). model_strobe.sp holds no delay line, and the input pins of its two legs (benches/stand_in/delay_line_pin.sp) load gstrobe and gstrobe_b. model_setup.sp drives the gate's strobe inputs from the bench through 100 ohm instead, because its sweep moves the strobe against clk4g in 1 ps steps, and its gate carries the same pins and the byte's clear load.
 
 Responses are sampled every 1 ps (dt_ps 1) for 2000 samples, from the 50 % point of the DRAM driver's weight ramp. The simulator's points come at most 2 ps apart, and `kg_params` interpolates them linearly onto that grid.
 
 ## 2 Decks
 
-The five decks are listed in the table below with the CPU seconds of their ngspice runs. The figures come from the blocks bench at each corner and, for model_delay.sp, from a run of the deck alone (runs/final), on this machine shared with other sessions, so they read up to half as long again as on a quiet one. Each deck is run through benches/ngrun.sh, prints kg_tstop and kg_tend, and writes one data file. The cuts behind these decks and their effect are recorded in blocks-cpu-budget.md.
+The six decks are listed in the table below with the CPU seconds of their ngspice runs. The figures come from the blocks bench at each corner and, for model_delay.sp, from a run of the deck alone (runs/final), on this machine shared with other sessions, so they read up to half as long again as on a quiet one. Each deck is run through benches/ngrun.sh, prints kg_tstop and kg_tend, and writes one data file. The cuts behind these decks and their effect are recorded in blocks-cpu-budget.md.
 
 | Deck | Content | Run | CPU s, tt | CPU s, slow | CPU s, fast |
 |---|---|---|---|---|---|
@@ -17,8 +17,9 @@ The five decks are listed in the table below with the CPU seconds of their ngspi
 | model_sampler.sp | One sampler and capture latch, with in and ref each moved by half the drive through 40 ohm. It holds 17 trim searches, a rising and a falling 2 mV/ps ramp at code 32, and 12 cycles of +20 and -20 mV. | 60 ns | 50.7 | 56.0 | 53.6 |
 | model_capture.sp | The two gapped bursts of capture_tb.sp in one run, with decisions 60 ps after each phase edge in the first and 25 ps in the second | 7.8 ns | 58.6 | 51.8 | 60.2 |
 | model_delay.sp | The slots and loads of delay_table.sp at codes 0, 8, ..., 120 and 127 | 6.0 ns | 47.3 | 41.0 | 56.0 |
+| model_setup.sp | The enable sweep of the gate bench, nine openings in slot 0 in three transients, each 500 ps after the one before and closed by rst, with the strobe moved against clk4g (note on the strobe gate setup) | 0.6, 2.5 and 1.5 ns | 24.9 | 22.5 | 24.1 |
 
-The blocks bench runs the first four with its own runs and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all five. The gate bench runs model_strobe.sp alone, which with kg_model band took 1.00, 1.05 and 1.09 CPU minutes a run at tt 25 C, slow 110 C and fast -40 C (runs/final/gate_CORNER_tap).
+The blocks bench runs model_step.sp, model_strobe.sp, model_setup.sp, model_sampler.sp and model_capture.sp with its own runs and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all six. The gate bench runs model_strobe.sp and model_setup.sp, which with kg_params and kg_model band took 0.90, 0.86 and 0.82 CPU minutes a run at tt 25 C, slow 110 C and fast -40 C, and 0.82 to 1.09 at the nine points (runs/band_final/CORNER_TEMP). The CPU seconds of model_setup.sp in the table come from those runs, and the other rows from the runs named above. model_setup.sp was not run inside a blocks or lane bench here, and it adds about 25 CPU seconds to each.
 
 ## 3 Keys
 
@@ -41,8 +42,10 @@ Each key of the parameter file is measured as given in the table below. Digital 
 | preamble_low_ps | model_strobe | DRAM preamble start to the fall of dqs_rx's strobe through 20 % of the supply |
 | release_high_ps | model_strobe | end of the DRAM postamble to the rise of strobe through half the supply, with the gate closed, or with the gate open when it never closed (never when strobe stays below half) |
 | gate_check_ps | model_strobe | slot edge (clk4g fall at the gate pin) to the rise of set_even, the strobe-low check that sets the gate latch |
+| gate_enable_ps | model_strobe | slot edge to the fall of gate_closed, which enables both strobe gates |
 | gate_open_ps | model_strobe | slot edge to the rise of gate_open |
-| gate_setup_ps | model_strobe | fall of gate_closed through 10 % of the supply less the rise of gate_open, held at 0 when negative |
+| gate_setup_ps | model_setup | first strobe rise at the gate input less the latest enable at which gstrobe's edge 0 moves by less than 1 ps, from 1 ps steps (note on the strobe gate setup) |
+| gate_pass_ps | model_strobe | rise of strobe (dqs_rx's output at the gate input) to the rise of gstrobe, edge 0 |
 | gate_close_ps | model_strobe | eighth rise of gstrobe_b after the opening to the fall of gate_open, both at half the supply, or never when gate_open is still high at the end of the run |
 | delay_even_ps, delay_odd_ps | delay_table.sp in blocks, model_delay in lane | rise of the delay line's input to the rise of each phase clock |
 | sampler_aperture_ps | model_sampler | mean zero-crossing time of the rising and falling ramps found by the searches, less the rise of the sampler clock |
@@ -69,7 +72,9 @@ The scalar keys of the recorded files (tests/cases/model/params_CORNER.txt, from
 | strobe_gated_ps, edges 0 and 2 | 233.2, 222.9 | 240.0, 228.4 | 228.1, 218.9 |
 | preamble_low_ps / release_high_ps | 215.8 / 320.3 | 231.4 / 337.0 | 209.7 / 291.7 |
 | gate_check_ps / gate_open_ps | 5.32 / 38.16 | 6.72 / 52.74 | 4.56 / 28.91 |
-| gate_setup_ps (measured) | 0 (-6.29) | 0 (-11.02) | 0 (-3.30) |
+| gate_enable_ps, gate_open_ps less the revised gate's enable lead | 28.44 | 38.39 | 22.19 |
+| gate_setup_ps, swept on the revised gate | 1.196 | 2.391 | 0.100 |
+| gate_pass_ps, revised gate | 4.84 | 7.06 | 3.79 |
 | gate_close_ps, from clk_odd as recorded | 87.5 | 120.2 | 66.6 |
 | gate_close_ps in the files, plus delay_odd_ps at code 0 | 110.6 | 151.2 | 84.4 |
 | sampler_aperture_ps / sampler_decision_ps | 16.23 / 38.15 | 19.17 / 49.05 | 12.73 / 29.60 |
@@ -77,6 +82,8 @@ The scalar keys of the recorded files (tests/cases/model/params_CORNER.txt, from
 | word_clk_ps / word_setup_ps / word_hold_ps | 120.2 / 43.0 / 47.0 | 163.6 / 52.0 / 36.5 | 90.6 / 36.0 / 52.0 |
 
 The recorded runs measured gate_close_ps from the eighth rise of clk_odd at code 0, on the gate that counted the delayed odd clock. The key now runs from the eighth rise of gstrobe_b, which the revised gate counts. Each recorded file therefore holds its measured value plus its own delay_odd_ps at code 0 (gstrobe_b to clk_odd, from delay_table.sp rather than from model_strobe.sp), which reproduces the recorded close at code 0. This is carried over from the first gate and is not a figure of the revised one. It stands until the next recorded blocks run, which kg_params will read from gstrobe_b directly.
+
+The three gate keys of the enable sweep were added to the recorded files from the gate band bench at each corner's own temperature (runs/band_final/tt_25, slow_110 and fast_-40). The recorded opening comes from an earlier gate, so gate_enable_ps in the files is the recorded gate_open_ps less the revised gate's enable lead (9.71, 14.35 and 6.73 ps at tt, slow and fast).
 
 The lane bench (benches/read_slice.sh lane, outside signoff) compared the model with the transistors as given in the table below, on 8 bursts (128 bits) at the codes that kg_train found on each run's own file. The sampling error at slow lies 0.25 ps inside its 5 ps limit.
 

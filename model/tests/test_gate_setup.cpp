@@ -174,11 +174,14 @@ int main()
     fails_naming([&] { kg::read_gate_setup(no_figure); }, {"gate_setup_ps"}, "a log without the figure fails");
     std::string garbled = write_log("kg_setup_garbled.log", lines_of(sweep) + "gate_setup_ps = 2.1ps\n");
     fails_naming([&] { kg::read_gate_setup(garbled); }, {"gate_setup_ps"}, "a garbled figure fails");
+    std::string repeated = write_log("kg_setup_repeated.log",
+                                     lines_of(sweep) + "gate_setup_ps = 2.1\ngate_setup_ps = 2.1\n");
+    fails_naming([&] { kg::read_gate_setup(repeated); }, {"2 gate_setup_ps"}, "two figures fail");
     std::string empty = write_log("kg_setup_empty.log", "gate_setup_ps = 2.1\n");
     fails_naming([&] { kg::read_gate_setup(empty); }, {"no reference"}, "a log without trials fails");
     fails_naming([] { kg::read_gate_setup("/nonexistent/model_setup.log"); }, {"model_setup.log"},
                  "a missing log is named");
-    for (const auto &path : {good, disagree, no_figure, garbled, empty})
+    for (const auto &path : {good, disagree, no_figure, garbled, repeated, empty})
         std::filesystem::remove(path);
 
     return check::finish();

@@ -31,7 +31,7 @@ The figures below come from transistors, dqs_gate_tb.sp through benches/block_be
 | ngspice transient time of the six reads (s) | 204 | 207 | 189 |
 | Bench CPU (minutes) | 3.82 | 3.89 | 3.56 |
 
-The six reads gave the same figures as before the change (gate_check_to_open_ps 41.1, 56.0 and 31.2 ps). The three setup transients cost about 25 CPU seconds a corner, and model_setup.sp alone took 24.5 s at tt (runs/setup_try/tt). The setup is far inside the 40 ps of the gate budget, because the enable is the last gate of the open path and leads gate_open by 6 to 13 ps.
+The six reads gave the same figures as before the change (gate_check_to_open_ps 41.1, 56.0 and 31.2 ps). The three setup transients cost about 25 CPU seconds a corner, and model_setup.sp alone took 24.5 s at tt (runs/setup_try/tt). `signoff sim signoff/read_slice.toml dqs_gate --corner tt` printed the same figures, held gate_setup_ps to the own row and printed 3.52 CPU minutes. The setup is far inside the 40 ps of the gate budget, because the enable is the last gate of the open path and leads gate_open by 6 to 13 ps.
 
 ## 4 Model
 
@@ -81,6 +81,10 @@ The first trial of each transient enables 0.1 to 0.3 ps later than the trials af
 
 gate_pass_ps was first taken from the rise of strobe to the rise of gstrobe. In the gate band runs at nine points (runs/band_after) it read from 0.46 ps at slow and -40 C to 20.3 ps at fast and 110 C, because dqs_rx's two legs do not cross together and gstrobe follows strobe_b. It is now taken from the fall of strobe_b.
 
-### 5.7 Not run
+### 5.7 Cost in the other benches
 
-No mismatch is applied in the sweep, the strobe edge is the bench's 15 ps linear edge through 100 ohm rather than dqs_rx's, and the sweep was run at each corner's own temperature only in the gate bench. The gate band bench measures it again at -40, 25 and 110 C.
+model_setup.sp took 23.4 CPU seconds in the blocks bench at tt (runs/blocks_tt), which printed 12.77 CPU minutes against its 12, and 27.5 s in the lane bench at tt (runs/lane_tt), which printed 12.05 against its 12. Both parameter files hold the setup of their own run (1.196 ps), and the lane gave the same codes and figures as the CI run named in the README. These runs shared the machine with other sessions, and their delay table and lane transient alone read 5 to 10 % above that CI run. The blocks and lane benches were not run at slow or fast.
+
+### 5.8 Not run
+
+No mismatch is applied in the sweep, and the strobe edge is the bench's 15 ps linear edge through 100 ohm rather than dqs_rx's. The gate bench sweeps at each corner's own temperature only, and the gate band bench sweeps again at -40, 25 and 110 C.

@@ -19,7 +19,7 @@ The six decks are listed in the table below with the CPU seconds of their ngspic
 | model_delay.sp | The slots and loads of delay_table.sp at codes 0, 8, ..., 120 and 127 | 6.0 ns | 47.3 | 41.0 | 56.0 |
 | model_setup.sp | The enable sweep of the gate bench, nine openings in slot 0 in three transients, each 500 ps after the one before and closed by rst, with the strobe moved against clk4g (note on the strobe gate setup) | 0.6, 2.5 and 1.5 ns | 24.9 | 22.5 | 24.1 |
 
-The blocks bench runs model_step.sp, model_strobe.sp, model_setup.sp, model_sampler.sp and model_capture.sp with its own runs and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all six. The gate bench runs model_strobe.sp and model_setup.sp, which with kg_params and kg_model band took 0.90, 0.86 and 0.82 CPU minutes a run at tt 25 C, slow 110 C and fast -40 C, and 0.82 to 1.09 at the nine points (runs/band_final/CORNER_TEMP). The CPU seconds of model_setup.sp in the table come from those runs, and the other rows from the runs named above. model_setup.sp was not run inside a blocks or lane bench here, and it adds about 25 CPU seconds to each.
+The blocks bench runs model_step.sp, model_strobe.sp, model_setup.sp, model_sampler.sp and model_capture.sp with its own runs and takes the delay table from delay_table.sp at all 128 codes. The lane bench runs all six. The gate bench runs model_strobe.sp and model_setup.sp, which with kg_params and kg_model band took 0.90, 0.86 and 0.82 CPU minutes a run at tt 25 C, slow 110 C and fast -40 C, and 0.82 to 1.09 at the nine points (runs/band_final/CORNER_TEMP). The CPU seconds of model_setup.sp in the table come from those runs, and the other rows from the runs named above. model_setup.sp took 23.4 and 27.5 CPU seconds in the blocks and lane benches at tt (runs/blocks_tt and runs/lane_tt), which printed 12.77 and 12.05 CPU minutes.
 
 ## 3 Keys
 

@@ -2,16 +2,17 @@ strobe_delay code sweep, delay table of both phases
 * ----------------------------------------------------------------------------
 * delay_table.sp   Delay of every code of both strobe_delay phases
 * ----------------------------------------------------------------------------
-* Each run covers half the codes of each leg: with even_high = 0 the even
-* leg takes codes 0 to 63 and the odd leg 64 to 127, and with even_high = 1
-* the other way round. Two runs give every code of both legs.
+* Each run covers half the codes of both legs: upper = 0 takes codes 0 to
+* 63 and upper = 1 codes 64 to 127. Two runs give every code of both legs.
 
 .include header.spice
 .include params.spice
 .include cells.spice
 .include stand_in/phase_load.sp
 
-.param tslot = 600p
+* The lower half's longest delay is about 210 ps at slow, so its slots are
+* 400 ps and the upper half's 600 ps, which saves a fifth of the run.
+.param tslot = {400p + 200p*upper}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -38,7 +39,7 @@ Rin       in_src   in    50
 Rin_b     in_b_src in_b  50
 
 * ----------------------------------------------------------------------------
-* Codes, a binary count of bits 0 to 5, bit 6 set by even_high
+* Codes, a binary count of bits 0 to 5, bit 6 set by upper
 * ----------------------------------------------------------------------------
 * The odd phase's codes change 125 ps after the even ones, in step with its
 * strobe.
@@ -49,14 +50,14 @@ Ve2 e2_src 0 PULSE(0 {vdd} {(4+1)*tslot}  20p 20p {4*tslot-20p}  {8*tslot})
 Ve3 e3_src 0 PULSE(0 {vdd} {(8+1)*tslot}  20p 20p {8*tslot-20p}  {16*tslot})
 Ve4 e4_src 0 PULSE(0 {vdd} {(16+1)*tslot} 20p 20p {16*tslot-20p} {32*tslot})
 Ve5 e5_src 0 PULSE(0 {vdd} {(32+1)*tslot} 20p 20p {32*tslot-20p} {64*tslot})
-Ve6 e6_src 0 PWL(0 0 100p {even_high*vdd})
+Ve6 e6_src 0 PWL(0 0 100p {upper*vdd})
 Vo0 o0_src 0 PULSE(0 {vdd} {(1+1)*tslot+125p}  20p 20p {1*tslot-20p}  {2*tslot})
 Vo1 o1_src 0 PULSE(0 {vdd} {(2+1)*tslot+125p}  20p 20p {2*tslot-20p}  {4*tslot})
 Vo2 o2_src 0 PULSE(0 {vdd} {(4+1)*tslot+125p}  20p 20p {4*tslot-20p}  {8*tslot})
 Vo3 o3_src 0 PULSE(0 {vdd} {(8+1)*tslot+125p}  20p 20p {8*tslot-20p}  {16*tslot})
 Vo4 o4_src 0 PULSE(0 {vdd} {(16+1)*tslot+125p} 20p 20p {16*tslot-20p} {32*tslot})
 Vo5 o5_src 0 PULSE(0 {vdd} {(32+1)*tslot+125p} 20p 20p {32*tslot-20p} {64*tslot})
-Vo6 o6_src 0 PWL(0 0 100p {(1-even_high)*vdd})
+Vo6 o6_src 0 PWL(0 0 100p {upper*vdd})
 Re0 e0_src e0 1k
 Re1 e1_src e1 1k
 Re2 e2_src e2 1k
@@ -88,7 +89,8 @@ Xl_odd   clk_odd  vload vss phase_load
 
 .tran 2p {65*tslot+400p} uic
 .csparam kg_tstop = {65*tslot+400p}
-.csparam even_high = {even_high}
+.csparam upper_c = {upper}
+.csparam tslot_c = {tslot}
 .option method=trap minbreak=1e-13
 
 .control
@@ -97,9 +99,8 @@ print kg_tstop
 let kg_tend = time[length(time)-1]
 print kg_tend
 
-let tslot = 600p
-let even_base = 64*even_high
-let odd_base = 64 - even_base
+let tslot = tslot_c
+let base = 64*upper_c
 let half = vdd[length(vdd)-1]/2
 let failures = 0
 let delay_ps = vector(128)
@@ -118,21 +119,20 @@ while slot < 64
   if tin_even < 0 or tin_odd < 0 or tout_even < 0 or tout_odd < 0
     let failures = failures + 1
   end
-  let delay_ps[slot + even_base] = (tout_even - tin_even)*1e12
-  let delay_ps[slot + odd_base]  = (tout_odd - tin_odd)*1e12
+  let delay_ps[slot] = (tout_even - tin_even)*1e12
+  let delay_ps[slot + 64] = (tout_odd - tin_odd)*1e12
   let slot = slot + 1
 end
 
 echo "# leg code delay_ps" > delay_table.txt
-let code = 0
-while code < 128
-  let leg_ps = delay_ps[code]
-  if code < even_base + 64 and code >= even_base
-    echo "even $&code $&leg_ps" >> delay_table.txt
-  else
-    echo "odd $&code $&leg_ps" >> delay_table.txt
-  end
-  let code = code + 1
+let slot = 0
+while slot < 64
+  let code = slot + base
+  let leg_ps = delay_ps[slot]
+  echo "even $&code $&leg_ps" >> delay_table.txt
+  let leg_ps = delay_ps[slot + 64]
+  echo "odd $&code $&leg_ps" >> delay_table.txt
+  let slot = slot + 1
 end
 print failures
 if failures > 0

@@ -372,7 +372,7 @@ blocks)
     timed "$dir/channel/cpu.txt" channel_runs >&2 &
     for half in 0 1; do
         netlist "$dir/delay$half/cells.spice"
-        printf '.param wire_scale = %s\n.param even_high = %s\n' "${KG_WIRE_SCALE:-1}" "$half" \
+        printf '.param wire_scale = %s\n.param upper = %s\n' "${KG_WIRE_SCALE:-1}" "$half" \
             > "$dir/delay$half/params.spice"
         throttle
         timed "$dir/delay$half/cpu.txt" "$root/benches/ngrun.sh" "$corner" "$root/benches/delay_table.sp" \

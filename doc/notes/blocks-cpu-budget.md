@@ -103,3 +103,9 @@ Only the gate band bench at tt meets its line on this machine. The largest parts
 ## Both legs at every code
 
 The first cut measured each code on one leg only, on the grounds that both legs are the same subcircuit with the same load. Neither leg was then run at both ends of its range, so a slip on one leg's upper or lower codes (a swapped code bit on one leg, for example) could not show in the delay rows. The deck now takes even_high, and the blocks bench runs it twice with the halves swapped and joins the runs into one row a code, failing unless every code of both legs appears exactly once. The cost is the second run: the delay table took 315 to 318 CPU seconds a corner for both runs in the CI run of 50cc661 (510 to 555 in the run of 81b15c8 an hour earlier on the same machine), against 228 to 317 for the single run on the shared machine. model_delay.sp, whose sparse table only feeds the lane's model parameters, keeps the single run, and the lane measures its own codes on both legs with delay_pair.sp.
+
+## Shorter slots for the lower half
+
+The gate setup sweep (model_setup.sp) added 22 to 24 CPU seconds to every blocks run, and the clean-clone CI run of b662830 printed 12.29, 12.41 and 12.57 CPU minutes at tt, slow and fast against 12. The delay table was the largest part, at 320 to 330 CPU seconds for both runs. Its runs now take both legs through the same half of the codes, and the lower half (codes 0 to 63, whose longest delay is about 210 ps at slow) runs in 400 ps slots instead of 600 ps. The output edge of code 63 still comes about 55 ps before the next code change at slow.
+
+At slow the two runs took 104 and 161 CPU seconds against about 162 each, and every code of both legs read within 0.05 ps of the table of the CI run (runs/dt400). At fast the lower half read within 0.03 ps. A larger step ceiling was tried first on the lower half at slow: 4 ps saved 40% but moved codes by up to 3.2 ps and the largest step from 3.78 to 4.44 ps, and 3 ps saved 24% but moved codes by up to 1.4 ps (runs/dtstep), so the 2 ps ceiling stays.

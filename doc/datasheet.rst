@@ -633,7 +633,9 @@ phase at slow, short of the 5 ps that its own row asks, and the model finds
 codes 0 and 1 inside the passing run at tt and slow, so the delay line does
 not reach the left edge of the eye there. Both rows stand in signoff/pending
 with the attempts on dq_rx (doc/notes, dq_rx-added-delay.md). The energy
-per bit is 0.18 pJ at tt.
+per bit is 0.18 pJ at tt. With every wire load doubled the lane at slow
+still carries every bit with an eye of 0.724 UI, and the gate band moves by
+5% at most (section 9).
 
 8 Verification status
 =====================
@@ -643,32 +645,38 @@ model parameter decks, training on the model, delay pair and model
 comparison, the blocks bench (channel loss and pulse check, the delay table
 of both phases with the lane's clock load, the strobe path stages, dqs_rx
 over 32 mismatch seeds, dq_rx with the channel's DQ, dq_rx with the sampler
-over 32 mismatch seeds, the model parameter decks, training and the timing
-margin on the model), the gate band bench at -40, 25 and 110 C, the sampler
-bench over 32 mismatch seeds, the stand-in match bench, the capture bench,
-the gate bench and the idle-high gate bench. The logic bench and the reset
-test run once. Three planted faults run in sign-off: the sampler's swapped
-trim bits (sampler bench at every corner), the gate's close request taking
-strobe_b in place of strobe (gate band bench at every corner and temperature,
-against the model's gate band) and an open_req launched one word clock late
-(logic bench). The unit tests of the stimulus, the lane measurement, the
-dq_rx eye, the delay table, the channel check, the mismatch tool, the seed
-summary, the strobe skew measurement, the idle margin, the parameter writer,
-the link model and the link loop run in `make test`, with a check that the
-gate testbench equals what its generator (tools/dqs_gate_tb.py) writes.
+over 32 mismatch seeds, the model parameter decks with the gate setup sweep,
+training and the timing margin on the model), the gate band bench at -40, 25
+and 110 C, the sampler bench over 32 mismatch seeds, the stand-in match
+bench, the capture bench, the gate bench with its setup sweep and the
+idle-high gate bench. With every wire load doubled, lane_wires2x runs at
+slow and gate_wires2x at every corner and temperature (section 9). The logic
+bench and the reset test run once. Three planted faults run in sign-off: the
+sampler's swapped trim bits (sampler bench at every corner), the gate's close
+request taking strobe_b in place of strobe (gate band bench at every corner
+and temperature, against the model's gate band) and an open_req launched one
+word clock late (logic bench). The unit tests of the stimulus, the lane
+measurement, the dq_rx eye, the delay table, the channel check, the mismatch
+tool, the seed summary, the strobe skew measurement, the idle margin, the
+gate setup, the parameter writer, the link model and the link loop run in
+`make test`, with a check that the gate testbench and the model's setup deck
+equal what their generator (tools/dqs_gate_tb.py) writes.
 
 Outside sign-off, each block's shortest bench ran once at four crossed
 corners inside the specification's ranges: ss at -40 C, ff at 0.665 V and
 110 C, and tt with R and C at 0.85 and at 1.15 (`make crossed`, doc/notes,
 crossed-corners.md). The sampler bench's operating point failed at ss and
 -40 C until the bench got the shunt that its other decks carry, and pad_odt's
-disabled leg read 6 kohm at ff and 110 C, so its switch is now RVT. After the receiver's idle offset moved into its first stage, dqs_rx's own
-benches and the gate idle bench were run again at ss, 0.665 V and -40 C with
-no failed check, an idle margin of 21.2 mV over the 32 seeds and the worst
-seed's idle cases passing. The other crossings were not run again.
+disabled leg read 6 kohm at ff and 110 C, so its switch is now RVT. After the
+receiver's idle offset moved into its first stage, dqs_rx's own bench and
+the gate idle bench were run again at ss, 0.665 V and -40 C, with no failed
+check and an idle margin of 21.2 mV over the 32 seeds, and at ff, 0.665 V and
+110 C, where dqs_rx's duty-cycle error of 3.6 ps and skew of 3.6 ps still
+miss its bench's 2 and 3 ps and the gate idle bench's forced-open control
+shows no spurious edge. The tt crossings were not run again.
 
-The following were not run: the doubled-wire runs, the OpenROAD flow and its
-planted fault. signoff/pending lists each of them.
+The OpenROAD flow and its planted fault were not run. signoff/pending lists
+them.
 
 9 Doubled wire loads
 ====================
@@ -680,67 +688,71 @@ clock, the burst_start spine and clear inputs, the word_clk load, and the
 wires of the stand-ins and model decks. The pad capacitance, the delay line's
 designed loads, dq_rx's delay capacitors, the channel and the DRAM model stay
 as they are. The bench lane_wires2x runs the lane bench at slow with its model
-decks, training, delay pair and transient all at 2x, and gate_wires2x runs the
-gate band bench at every corner and at -40, 25 and 110 C. The 1x figures below
-are those of the clean-clone CI run of 50cc661 (section 7).
+decks, training, delay pair and transient all at 2x, so the codes follow the
+loads, and gate_wires2x runs the gate band bench at every corner and at -40,
+25 and 110 C. Unless a run is named, the 1x and 2x figures below come from
+the same clean-clone CI run as the README's results (lane, gate,
+lane_wires2x and gate_wires2x benches).
 
 9.1 Gate band
 -------------
 
 The table gives the model's gate band in ps at 1x (gate.band_ps) and 2x
-(gate_wires2x.band_ps, `signoff sim` in runs/sim_gate_wires2x_9). Each band is
-computed by the model from a transistor run of model_strobe.sp at that corner
-and temperature.
+(gate_wires2x.band_ps). Each band is computed by the model from transistor
+runs of model_strobe.sp and model_setup.sp at that corner and temperature.
 
 ===========  ==============  ==============  ==============
 Temperature  tt, 1x / 2x     slow, 1x / 2x   fast, 1x / 2x
 ===========  ==============  ==============  ==============
--40 C        480 / 470       475 / 470       475 / 465
-25 C         465 / 455       470 / 455       460 / 450
-110 C        435 / 430       455 / 435       385 / 385
+-40 C        475 / 465       470 / 465       470 / 465
+25 C         460 / 450       465 / 450       455 / 445
+110 C        430 / 420       445 / 425       380 / 375
 ===========  ==============  ==============  ==============
 
-No band moves by more than 5%, and every one meets the 250 ps of the 1x row.
-Both columns hold gate_setup_ps at 0 (section 6.2). Once the gate bench
-measures the gate setup, the band will move at both scales and these runs
-must be repeated.
+No band moves by more than 5%, and every one meets the 250 ps of the 1x
+row. At slow and 110 C the strobe gates are enabled 9.4 ps later after the
+slot edge at 2x (gate_enable_ps 35.7 and 45.0 ps) and the measured setup
+grows from 2.4 to 4.7 ps, which takes 20 ps off the band's late end.
 
 9.2 Lane at slow
 ----------------
 
-lane_wires2x does not complete at slow. Its capture model deck fails at 2x
-(doc/notes, wires-doubled.md), so no parameter file is written and sign-off
-gets no figure from it (runs/sim_lane_wires2x_slow). The 2x column below comes
-from a diagnostic run outside sign-off (runs/diag/lane_wires2x_slow), which
-took the model decks of that run and the capture timing that the failing
-capture deck measured (word clock 168 ps after the decision, setup 72 ps,
-hold 15 ps), trained the logic on that parameter file and ran the transistor
-lane on its codes.
+The table compares the lane bench at slow (1x) with lane_wires2x. Both
+trained the logic on their own model and ran the transistor lane on its
+codes. At 2x the capture model deck counts 33 failed checks of its own
+(lane_wires2x.capture_check_errors, section 9.3), and its measured timing
+still enters the model.
 
 =================================================  ===========  ===============  ===============
 Figure                                             Source       1x               2x
 =================================================  ===========  ===============  ===============
 Bit errors / bits compared                         transistors  0 / 128          0 / 128
 Sampler clocks outside the gate / missing          transistors  0 / 0            0 / 0
-Gate open / close margin (ps)                      transistors  101.9 / 91.3     90.0 / 123.6
+Gate open / close margin (ps)                      transistors  101.9 / 91.3     225.2 / 123.6
 Eye width at the sampler input (UI)                transistors  0.729            0.724
 Eye width on the same stimulus (UI)                model        0.745            0.745
 Sampling margin left / right (ps)                  transistors  31.8 / 47.7      28.0 / 48.4
-Sampling point error, model to transistors (ps)    both         4.94             6.37
+The same margins (ps)                              model        31.5 / 52.7      28.8 / 54.8
+Sampling point error, model to transistors (ps)    both         4.94             6.36
 Sampling offset at code 0, even / odd (ps)         transistors  -4.7 / -22.7     +9.0 / -8.3
 Word setup / hold at word_clk (ps)                 transistors  71.2 / 50.0      96.8 / 14.0
 Energy per bit (pJ)                                transistors  0.145            0.148
 Strobe pad to sampler clock at code 0, even / odd  transistors  50.6 / 52.0      62.4 / 66.7
-Trained even / odd code                            model        10 / 12          4 / 8
-Training (word clocks)                             model        1374             1285
+Delay line insertion at code 0 (ps)                transistors  31.0             41.5
+Delay range, codes 0 to 127 (ps)                   transistors  354.3            451.8
+Mean step over each 8-code span, largest (ps)      transistors  2.89             3.72
+Trained even / odd code, gate offset               model        10 / 12, 9       4 / 8, 8
+Training (word clocks)                             model        1368             1235
 =================================================  ===========  ===============  ===============
 
 The strobe path at code 0 is the lane's strobe path less its code's delay
-from delay_pair.sp. The block figures behind these moves, at slow, are given
-below. They come from transistor runs of the model decks (the lane runs
-above), the full delay table (runs/delay_table_2x/slow_x2 at 2x, the CI
-blocks bench at 1x, with the range from the lane's own table) and the stage
-and capture decks with added measures (runs/probe).
+from delay_pair.sp. The delay figures come from the lane's sparse table
+(model_delay.sp at codes 0, 8, ..., 120 and 127), so the step is a mean over
+eight codes. The block figures behind the moves, at slow, are given below.
+They come from transistor runs of the study outside sign-off on the cells of
+this release: the full delay table at 2x (runs/delay_table_2x/slow_x2) against
+the CI blocks bench at 1x, and the stage and capture decks with added
+measures at both scales (runs/probe).
 
 =================================================  ===========  ===========
 Figure at slow                                     1x           2x
@@ -749,9 +761,7 @@ dq_rx delay, pad to outp - outn (ps)               26.5         28.2
 Sampler aperture / decision (ps)                   19.2 / 49.1  20.3 / 53.0
 Gate strobe check / opening after the slot (ps)    6.7 / 50.0   9.8 / 68.4
 Gate close after the eighth rise (ps)              85.8         113.8
-Delay line insertion at code 0 (ps)                31.0         41.5
-Delay range (ps)                                   354.3        451.8
-Largest delay step (ps)                            3.80         8.33
+Largest delay step, every code (ps)                3.80         8.33
 Gating / delay path / clock driver stage (ps)      5.1 / 17.1   6.0 / 19.8
                                                    / 13.6       / 21.6
 Word clock after the decision (ps)                 114.5        168
@@ -761,57 +771,76 @@ Phase clock fall to slot enable shut (ps)          35.2         45.3
 
 The figures that moved by more than 10% are explained below.
 
-- In model_strobe.sp the gate opens 18.4 ps later after its slot. About
-  half of it, 9.1 ps, is the last stage, the gate_open inverter into dqs_rx
-  and the 1 fF logic wire, and the rest is spread over set_even, latch_b,
-  latch and gate_closed. In the lane, which carries no logic wire on
-  gate_open, the opening moves 11.9 ps towards the first strobe edge, and
-  the open margin falls by 12%.
+- The gate open margin grows by 121%. The strobe gates are enabled 9.4 ps
+  later after their slot and the measured setup grows from 2.4 to 4.7 ps,
+  and training on the 2x model chose gate offset 8 in place of 9, one slot
+  (125 ps) earlier, so the opening sits 123 ps further ahead of the first
+  strobe edge. In model_strobe.sp the opening itself comes 18.4 ps later
+  after its slot. About half of it, 9.1 ps, is the last stage, the gate_open
+  inverter into dqs_rx and the 1 fF logic wire, and the rest is spread over
+  set_even, latch_b, latch and gate_closed.
 - The close margin is set at both scales by the last odd clock's high time
-  less the decision time, and that high time grows from 140.5 to 176.7 ps
-  in the lane, so the margin grows by 35%. In model_strobe.sp the close
-  reaches gstrobe_b 37.5 ps later after its eighth rise. Of that, 15.4 ps
-  lies in the odd enable (odd_armed, odd_closed_n, odd_open, odd_closed),
-  8.6 ps in the eighth flop, 4.5 ps in the count taps (count_cb, count_cp)
-  and the rest in close_any_b, close, latch, gate_closed and the gstrobe_b
-  gate.
+  less the decision time, and it grows by 35%. In model_strobe.sp the time
+  from the eighth rise of gstrobe_b to the fall of gate_open (gate_close_ps)
+  grows from 85.8 to 113.8 ps, and the close's own edge on gstrobe_b comes
+  37.5 ps later (runs/probe). Of that, 15.4 ps lies in the odd enable
+  (odd_armed, odd_closed_n, odd_open, odd_closed), 8.6 ps in the eighth
+  flop, 4.5 ps in the count taps (count_cb, count_cp) and the rest in
+  close_any_b, close, latch, gate_closed and the gstrobe_b gate.
 - The strobe path at code 0 grows by 11.8 ps on the even phase and 14.7 ps
   on the odd, of which 8.1 ps is strobe_delay's output driver into the
-  doubled phase clock spine (clk_even, clk_odd). dq_rx's delay grows by only
-  1.7 ps, so the sampling offset at code 0 on the even phase moves from
-  4.7 ps before the eye centre to 9.0 ps after it, and the delay line can no
-  longer reach the left edge of the eye there at all. The odd phase's extra
-  3 ps was not traced.
+  doubled phase clock spine (clk_even, clk_odd), and the delay line's
+  insertion at code 0 grows by 34%. dq_rx's delay grows by only 1.7 ps, so
+  the sampling offset at code 0 moves from 4.7 ps before the eye centre to
+  9.0 ps after it on the even phase and from 22.7 to 8.3 ps before it on the
+  odd, and the delay line can no longer reach the left edge of the eye on
+  the even phase. The trained codes fall from 10 / 12 to 4 / 8 for the same
+  reason. The odd phase's extra 3 ps was not traced.
 - The word hold falls by 72% and the setup rises by 36%, because word_clk
   comes 48.6 ps later after the odd done edge. Of that, 24.3 ps is
   word_clock's delay chain (out1 to out8), 13.5 ps its counter and 10.8 ps
   its driver into word_clk. The lane's 14.0 ps hold lies below the 20 ps of
   the 1x row.
-- The delay range grows by 28% and the largest step from 3.80 to 8.33 ps,
-  at the coarse seam from code 23 to 24. Each coarse tap grows with the wire
-  on its x and r nets, while the fine steps come from fixed 0.72 fF units
-  that no longer span a tap. A run with static codes and a 4 GHz strobe
-  gives the same seam steps. The full table at 2x also reads code 127 before
-  code 126, which the static run does not show.
+- The delay range grows by 28%, and the mean step over eight codes by 29%.
+  The largest single-code step, from the full table at 2x, grows from 3.80
+  to 8.33 ps at the coarse seam from code 23 to 24, against the 4 ps of the
+  1x row. Each coarse tap grows with the wire on its x and r nets, while the
+  fine steps come from fixed 0.72 fF units that no longer span a tap. A run
+  with static codes and a 4 GHz strobe gives the same seam steps. The full
+  table at 2x also reads code 127 before code 126, which the static run does
+  not show.
 - The left sampling margin falls by 12% with the codes that training found
   on the 2x model, and the model's right margin is 6.4 ps wider than the
-  transistors', above the 5 ps that the 1x row allows. dq_rx's own bench at
-  2x (dq_rx_tb.sp, runs/probe/dq_rx_slow_x2) shows the spread of its output
-  crossings growing from 5.4 to 6.7 ps and its fall-to-rise difference from
-  2.0 to 2.2 ps. Which of its nets sets that, and whether it is what the
-  model misses, was not tested.
+  transistors', so the sampling point error of 6.36 ps lies above the 5 ps
+  that the 1x row allows. dq_rx's own bench at 2x (dq_rx_tb.sp,
+  runs/probe/dq_rx_slow_x2) shows the spread of its output crossings growing
+  from 5.4 to 6.7 ps and its fall-to-rise difference from 2.0 to 2.2 ps.
+  Which of its nets sets that, and whether it is what the model misses, was
+  not tested.
+- The training takes 10% fewer word clocks, because the searches end at
+  lower codes.
 
-The eye width moves by less than 1% and no bit is lost. The failures at 2x
-lie in the capture path's timing and in the delay line's step, and the
-candidate fixes are listed in doc/notes, wires-doubled.md.
+The eye width moves by less than 1% and no bit is lost. No containment
+margin goes negative. The failures at 2x lie in the capture path's timing
+(section 9.3) and in the delay line's step, and the candidate fixes are
+listed in doc/notes, wires-doubled.md. No cell was changed for them, and
+signoff/pending lists them as a known limit (wires2x-capture).
 
-9.3 CPU time
+9.3 Capture checks at 2x
+------------------------
+
+model_capture.sp checks every word and the shut of every deser4 slot enable
+within 40 ps of its falling phase clock. At 2x and slow 32 slot enables shut
+later than that (45.3 ps after the clock, table above) and one word hold
+reads 15 ps against the deck's 20 ps, while every word is right. In every 1x
+mode the bench stops on a failed check. lane_wires2x prints the count as
+capture_check_errors (33) and lets the deck's measured timing enter the 2x
+model, because the study must report the lane at 2x rather than stop.
+
+9.4 CPU time
 ------------
 
-The gate_wires2x bench runs nine times in sign-off. The locked row takes
-each corner at its own temperature, and three own rows take each corner at
-the other two. The nine runs cost 0.45 to 0.57 CPU minutes each and 4.4 in
-all, against a line of 9 (runs/sim_gate_wires2x_9). The lane_wires2x bench
-has not run through at slow. The diagnostic run printed 9.0 CPU minutes
-without the model decks, whose 2x runs took 2.5 CPU minutes, so a whole run
-would cost about 11.5 CPU minutes against a line of 12.
+In the CI run, lane_wires2x took 11.2 CPU minutes against a line of 12, and
+the nine gate_wires2x runs 0.81 to 0.98 CPU minutes each and 8.4 in all,
+against a line of 9. The locked band row takes each corner at its own
+temperature, and three own rows take each corner at the other two.

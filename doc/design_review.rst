@@ -433,10 +433,9 @@ The table lists the findings LR1 to LR15.
 The slice that trains itself on the model was read as a design review: its
 cells, its benches, the logic, the link model, the recorded parameter files
 and a clean-clone CI run. The plan was revised after it (the architecture,
-sections 3 to 6), and no limit was eased. The receiver, gate, DQ front end
-and bench repairs below close TR1 to TR4, TR9 and TR11 to TR13 where the
-status column says so. The logic and model repairs of TR5 to TR8, TR10, TR14
-and TR15 are not built yet and stand in signoff/pending under the key named.
+sections 3 to 6), and no limit was eased. The receiver, gate, DQ front end,
+logic, model and bench repairs below close TR1 to TR3 and TR5 to TR15 where
+the status column says so. TR4 is not met and stands in signoff/pending.
 
 The table lists the findings TR1 to TR15.
 
@@ -548,7 +547,17 @@ The table lists the findings TR1 to TR15.
      - serious
      - The gate bench measures the setup by timing and the model fails a
        trial that opens later.
-     - Not built, listed under gate-setup.
+     - The model keeps the check, the enable of the strobe gates and the
+       opening apart (gate_check_ps, gate_enable_ps, gate_open_ps) and takes
+       gate_setup_ps from its own setup sweep (model_setup.sp) in the
+       blocks, lane and gate benches, with no clamp. gate.band_ps keeps an
+       opening only when the enable comes at least gate_setup_ps before the
+       first rise, and an opening later than that passes no edge and fails
+       its trial (unit tests in test_link_model_gate.cpp, among them an
+       opening after edge 0). The band lost 5 to 10 ps at every point,
+       380 to 475 ps in the clean-clone CI run, and at slow the trained
+       offset 10 that opened after edge 0 no longer passes
+       (doc/notes/dqs_gate-setup.md).
    * - TR9
      - CI cannot land on a 2-core machine: 44 minutes and 270 to 282 CPU
        minutes on 8 cores.
@@ -562,10 +571,11 @@ The table lists the findings TR1 to TR15.
        two scaled stand-ins, the lane runs KLU with a save list, the gate
        lost 223 devices and the model decks were made lean
        (doc/notes/lane-cpu-budget.md, blocks-cpu-budget.md). The clean-clone
-       CI run of 50cc661 took 107 CPU minutes and 16.9 minutes on 8 cores,
-       every bench inside its line, but a run of nearly the same tree an
-       hour earlier cost 1.45 times as much, so the lines hold with no
-       margin (README, CPU table; signoff/pending, cpu-budget).
+       CI run of d5eeb9e, with the doubled-wire benches and the gate setup
+       sweep, took 142.5 CPU minutes and 23.5 minutes on 8 cores, inside 180
+       and 30, but the lane and blocks benches missed their lines of 36 CPU
+       minutes by 1.3 and 1.1, while every deck cost 5 to 10% more than in a
+       run an hour earlier (README, CPU table; signoff/pending, cpu-budget).
    * - TR10
      - gate_offset written while a read waits moves its window, and the
        README named the wrong parameter file for the logic bench.
@@ -611,4 +621,10 @@ The table lists the findings TR1 to TR15.
      - serious
      - The setup is the latest enable at which edge 0's gstrobe crossing
        moves by less than 1 ps.
-     - Not built, listed under gate-setup.
+     - The gate bench sweeps the enable (gate_closed falling) against the
+       first strobe rise, coarse in 4 ps and then in 1 ps steps, with the
+       strobe moved against clk4g so the enable comes from the cell's own
+       path, and prints dqs_gate.gate_setup_ps: 1.20, 2.39 and 0.10 ps at
+       tt, slow and fast (own row gate_setup, at most 40 ps). kg_params
+       recomputes the figure from the trial lines and stops unless the sweep
+       brackets it within 1 ps.

@@ -129,8 +129,8 @@ dqs_gate enable before gate_open (ps)   8.33        12.63       5.55        dqs_
 gating, strobe to gstrobe (ps)          3.6         4.6         2.9         strobe_stages.sp
 delay path at code 0 (ps)               13.0        16.9        11.0        strobe_stages.sp
 clock driver, 8 pins and spine (ps)     9.4         13.7        6.5         strobe_stages.sp
-delay range (ps)                        241.1       354.3       168.6       delay_table.sp
-largest delay step (ps)                 2.33        3.80        2.20        delay_table.sp
+delay range (ps)                        241.1       354.3       168.5       delay_table.sp
+largest delay step (ps)                 2.33        3.79        2.20        delay_table.sp
 sampler decision at 10 mV (ps)          40.4        52.0        31.2        sampler_tb.sp
 sampler trim range, differential (mV)   -169/+163   -144/+139   -198/+193   sampler_offset.sp
 sampler clock pin (fF)                  0.31        0.27        0.37        sampler_tb.sp
@@ -156,8 +156,9 @@ less the latest enable (gate_closed falling) at which gstrobe's edge 0 moves
 by less than 1 ps against an early enable. The gate bench moves the strobe
 against clk4g in 1 ps steps after a coarse sweep, on the cell with the delay
 line's input pins, and the own row holds it to the 40 ps of the gate budget.
-The setup rows above come from runs/dqs_gate/CORNER of this tree
-(doc/notes, dqs_gate-setup.md).
+The setup rows above come from runs/dqs_gate/CORNER while the sweep was
+designed (doc/notes, dqs_gate-setup.md), and the dqs_gate bench printed the
+same setup in the CI run named in the README.
 
 3.2 Strobe path budget
 ----------------------
@@ -710,9 +711,12 @@ Temperature  tt, 1x / 2x     slow, 1x / 2x   fast, 1x / 2x
 ===========  ==============  ==============  ==============
 
 No band moves by more than 5%, and every one meets the 250 ps of the 1x
-row. At slow and 110 C the strobe gates are enabled 9.4 ps later after the
-slot edge at 2x (gate_enable_ps 35.7 and 45.0 ps) and the measured setup
-grows from 2.4 to 4.7 ps, which takes 20 ps off the band's late end.
+row. At slow and 110 C the band loses 20 ps at its early end (band_low_ps
+-215 and -195 ps against beat 0, band_high_ps 230 ps at both scales). At 2x
+the opening comes 15.4 ps later after the strobe check (gate_open_ps less
+gate_check_ps, 43.3 and 58.7 ps), so an early opening's check falls before
+the settled preamble. The late end is held by the opening's limit at the
+first rise, and the longer setup (2.4 and 4.7 ps) does not reach it.
 
 9.2 Lane at slow
 ----------------
@@ -761,7 +765,7 @@ dq_rx delay, pad to outp - outn (ps)               26.5         28.2
 Sampler aperture / decision (ps)                   19.2 / 49.1  20.3 / 53.0
 Gate strobe check / opening after the slot (ps)    6.7 / 50.0   9.8 / 68.4
 Gate close after the eighth rise (ps)              85.8         113.8
-Largest delay step, every code (ps)                3.80         8.33
+Largest delay step, every code (ps)                3.79         8.33
 Gating / delay path / clock driver stage (ps)      5.1 / 17.1   6.0 / 19.8
                                                    / 13.6       / 21.6
 Word clock after the decision (ps)                 114.5        168
@@ -771,12 +775,13 @@ Phase clock fall to slot enable shut (ps)          35.2         45.3
 
 The figures that moved by more than 10% are explained below.
 
-- The gate open margin grows by 121%. The strobe gates are enabled 9.4 ps
-  later after their slot and the measured setup grows from 2.4 to 4.7 ps,
-  and training on the 2x model chose gate offset 8 in place of 9, one slot
-  (125 ps) earlier, so the opening sits 123 ps further ahead of the first
-  strobe edge. In model_strobe.sp the opening itself comes 18.4 ps later
-  after its slot. About half of it, 9.1 ps, is the last stage, the gate_open
+- The gate open margin grows by 121%, because training on the 2x model
+  chose gate offset 8 in place of 9, one slot (125 ps) earlier, so the
+  opening sits 123 ps further ahead of the first strobe edge. In that model
+  the opening comes 18.4 ps later after its slot, the strobe gates are
+  enabled 9.4 ps later and the setup is 4.7 ps against 2.4. Which of these
+  moved the trained offset was not traced. Of the opening's 18.4 ps in
+  model_strobe.sp, about half, 9.1 ps, is the last stage, the gate_open
   inverter into dqs_rx and the 1 fF logic wire, and the rest is spread over
   set_even, latch_b, latch and gate_closed.
 - The close margin is set at both scales by the last odd clock's high time
@@ -802,7 +807,7 @@ The figures that moved by more than 10% are explained below.
   its driver into word_clk. The lane's 14.0 ps hold lies below the 20 ps of
   the 1x row.
 - The delay range grows by 28%, and the mean step over eight codes by 29%.
-  The largest single-code step, from the full table at 2x, grows from 3.80
+  The largest single-code step, from the full table at 2x, grows from 3.79
   to 8.33 ps at the coarse seam from code 23 to 24, against the 4 ps of the
   1x row. Each coarse tap grows with the wire on its x and r nets, while the
   fine steps come from fixed 0.72 fF units that no longer span a tap. A run

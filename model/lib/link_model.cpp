@@ -682,6 +682,25 @@ int decide(const Params &params, const DqWave &wave, const Controls &controls, i
     return v > 0.0 ? 1 : 0;
 }
 
+CaptureState::CaptureState(int dq_count) : slots(std::size_t(std::max(dq_count, 0)))
+{
+    for (auto &dq : slots)
+        for (auto &phase : dq)
+            phase.fill(0);
+}
+
+void word_clock_clear(CaptureState &state)
+{
+    state.odd_count = 0;
+    state.word_clk = true;
+}
+
+void word_clock_tick(CaptureState &state)
+{
+    state.odd_count = (state.odd_count + 1) % 4;
+    state.word_clk = state.odd_count < 2;
+}
+
 std::vector<std::vector<Word>> gate_words(const Params &params, const Line &line, const Controls &controls,
                                           const GateOutcome &gate, Noise &noise)
 {
@@ -694,24 +713,50 @@ std::vector<std::vector<Word>> gate_words(const Params &params, const Line &line
 std::vector<std::vector<Word>> gate_words(const Params &params, const std::vector<DqWave> &waves,
                                           const Controls &controls, const GateOutcome &gate, Noise &noise)
 {
+    CaptureState state(int(waves.size()));
+    return capture_window(params, waves, controls, gate, noise, state, true).words;
+}
+
+WindowCapture capture_window(const Params &params, const std::vector<DqWave> &waves, const Controls &controls,
+                             const GateOutcome &gate, Noise &noise, CaptureState &state, bool clear)
+{
     struct Write {
         double time_ps;
         int phase;
         int slot;
         int edge;      // index into gate.edges
     };
+    struct Rise {
+        double time_ps;
+        int edge;      // odd edge that raised it, -1 for the clear
+    };
     const int dq_count = int(waves.size());
-    std::vector<std::vector<Word>> words(static_cast<std::size_t>(dq_count));
+    if (int(state.slots.size()) != dq_count)
+        throw std::runtime_error("capture state holds " + std::to_string(state.slots.size()) + " DQs, the window " +
+                                 std::to_string(dq_count));
+    WindowCapture out;
+    out.words.resize(std::size_t(dq_count));
     if (!gate.opened)
-        return words;
+        return out;
 
     double path[2] = {path_delay_ps(params, controls, Phase::Even), path_delay_ps(params, controls, Phase::Odd)};
+    std::vector<Rise> rises;
 
-    // Sampler writes in edge order; beat counters start at zero at the opening
+    // Clear at the opening
+    if (clear) {
+        state.pointer[0] = state.pointer[1] = 0;
+        bool was = state.word_clk;
+        word_clock_clear(state);
+        if (state.word_clk != was) {
+            double at = gate.open_ps + kClearToWordClkPs;
+            out.word_clk.push_back({at, state.word_clk});
+            if (state.word_clk)
+                rises.push_back({at, -1});
+        }
+    }
+
+    // Slot writes and word_clock steps in edge order
     std::vector<Write> writes;
-    std::vector<double> word_times;
-    std::vector<int> word_edges;
-    int count[2] = {0, 0};
     std::size_t cut = gate.edges.size();
     if (gate.last_odd_high_ps < params.sampler_decision_ps)
         for (std::size_t e = gate.edges.size(); e-- > 0;)
@@ -722,14 +767,20 @@ std::vector<std::vector<Word>> gate_words(const Params &params, const std::vecto
     for (std::size_t e = 0; e < gate.edges.size(); ++e) {
         int phase = gate.edges[e].rising ? 0 : 1;
         double clock = gate.edges[e].time_ps + path[phase];
-        if (e == cut) {
-            ++count[phase];
+        int slot = state.pointer[phase];
+        state.pointer[phase] = (slot + 1) % 4;
+        if (e == cut)
             continue;
-        }
-        writes.push_back({clock + params.sampler_decision_ps, phase, count[phase] % 4, int(e)});
-        if (++count[phase] % 4 == 0 && phase == 1) {
-            word_times.push_back(clock + params.word_clk_ps);
-            word_edges.push_back(int(e));
+        writes.push_back({clock + params.sampler_decision_ps, phase, slot, int(e)});
+        if (phase == 1) {
+            out.ticks_ps.push_back(gate.edges[e].time_ps);
+            bool was = state.word_clk;
+            word_clock_tick(state);
+            if (state.word_clk != was) {
+                out.word_clk.push_back({clock + params.word_clk_ps, state.word_clk});
+                if (state.word_clk)
+                    rises.push_back({clock + params.word_clk_ps, int(e)});
+            }
         }
     }
 
@@ -749,28 +800,31 @@ std::vector<std::vector<Word>> gate_words(const Params &params, const std::vecto
     std::stable_sort(order.begin(), order.end(),
                      [&](std::size_t a, std::size_t b) { return writes[a].time_ps < writes[b].time_ps; });
 
-    // Registers as seen at each word_clk less the setup time
+    // Slots as seen at each word_clk rise less the setup time. A slot that
+    // this window has not written holds what the last window left in it.
     for (int dq = 0; dq < dq_count; ++dq) {
-        int value[2][4] = {{0, 0, 0, 0}, {0, 0, 0, 0}};
+        auto &value = state.slots[std::size_t(dq)];
         int source[2][4] = {{-1, -1, -1, -1}, {-1, -1, -1, -1}};
         std::size_t applied = 0;
-        for (std::size_t k = 0; k < word_times.size(); ++k) {
-            double snapshot = word_times[k] - params.word_setup_ps;
-            while (applied < order.size() && writes[order[applied]].time_ps <= snapshot) {
+        auto apply_until = [&](double time_ps) {
+            while (applied < order.size() && writes[order[applied]].time_ps <= time_ps) {
                 const Write &w = writes[order[applied]];
-                value[w.phase][w.slot] = decision[order[applied]][std::size_t(dq)];
+                value[std::size_t(w.phase)][std::size_t(w.slot)] = decision[order[applied]][std::size_t(dq)];
                 source[w.phase][w.slot] = w.edge;
                 ++applied;
             }
+        };
+        for (const Rise &rise : rises) {
+            apply_until(rise.time_ps - params.word_setup_ps);
 
             Word word;
-            word.word_clk_ps = word_times[k];
+            word.word_clk_ps = rise.time_ps;
             for (int j = 0; j < 4; ++j)
-                word.value |= (value[0][j] << (2 * j)) | (value[1][j] << (2 * j + 1));
-            word.burst = gate.edges[std::size_t(word_edges[k])].burst;
+                word.value |= (value[0][std::size_t(j)] << (2 * j)) | (value[1][std::size_t(j)] << (2 * j + 1));
+            word.burst = rise.edge >= 0 ? gate.edges[std::size_t(rise.edge)].burst : -1;
 
             // Beat of even0 when all eight bits come from consecutive driven beats of one burst
-            bool aligned = source[0][0] >= 0;
+            bool aligned = rise.edge >= 0 && source[0][0] >= 0;
             int first = aligned ? gate.edges[std::size_t(source[0][0])].edge : -1;
             for (int j = 0; j < 8 && aligned; ++j) {
                 int s = source[j % 2][j / 2];
@@ -778,10 +832,11 @@ std::vector<std::vector<Word>> gate_words(const Params &params, const std::vecto
                           gate.edges[std::size_t(s)].burst == word.burst;
             }
             word.first_beat = aligned && first >= 0 ? first : -1;
-            words[std::size_t(dq)].push_back(word);
+            out.words[std::size_t(dq)].push_back(word);
         }
+        apply_until(kNeverPs);
     }
-    return words;
+    return out;
 }
 
 // ----------------------------------------------------------------------------

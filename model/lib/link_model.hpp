@@ -5,6 +5,7 @@
 
 #include "stimulus.hpp"
 
+#include <array>
 #include <cstdint>
 #include <limits>
 #include <random>
@@ -358,11 +359,51 @@ struct Word {
     int first_beat = -1;         // driven beat of even0, -1 if spurious or shifted
 };
 
-// Words of every DQ through one gate window, formed as the slice does: the
-// beat counters clear at opening, word_clk rises after every 4th odd edge
-// since the clear, word_clk_ps after that odd sampler clock. A last odd clock
-// that the close ends sooner than sampler_decision_ps decides nothing, so it
-// writes no bit and raises no word_clk.
+// Clear (burst_start) to word_clk when the clear moves it, transistors at tt
+constexpr double kClearToWordClkPs = 60.0;
+
+// What the capture path carries from one window to the next: the slot
+// latches of every DQ's two deser4, their slot pointers, and word_clock's
+// count of odd decisions with its word_clk level. burst_start clears the
+// pointers and the count at a gated opening, and nothing else does, so a
+// forced window goes on from where the last window left them.
+struct CaptureState {
+    explicit CaptureState(int dq_count = 0);
+    std::vector<std::array<std::array<int, 4>, 2>> slots;   // [dq][phase][slot]
+    int pointer[2] = {0, 0};
+    int odd_count = 0;           // odd decisions since the clear, modulo 4
+    bool word_clk = true;
+};
+
+// word_clock's count. word_clk is the inverse of the Johnson counter's second
+// bit, so it is high at counts 0 and 1, and a clear that finds the count at
+// 2 or 3 raises it.
+void word_clock_clear(CaptureState &state);
+void word_clock_tick(CaptureState &state);
+
+struct WordClkEdge {
+    double time_ps = 0.0;
+    bool rising = false;
+};
+
+struct WindowCapture {
+    std::vector<std::vector<Word>> words;      // per DQ, in word_clk order
+    std::vector<WordClkEdge> word_clk;         // every DQ alike
+    std::vector<double> ticks_ps;              // gated strobe time of each odd decision
+};
+
+// Words of every DQ through one gate window, formed as the slice does. A
+// gated opening clears the beat pointers and word_clock's count (clear set),
+// and a clear that moves word_clk takes the slots as they stand. Each passed
+// edge clocks its phase's pointer, each decision writes the slot it points
+// at, and each odd decision steps word_clock, whose edges follow the odd
+// sampler clock by word_clk_ps. A word is the slots as seen word_setup_ps
+// before its word_clk rise. A last odd clock that the close ends sooner than
+// sampler_decision_ps decides nothing, so it writes no bit and is no step.
+WindowCapture capture_window(const Params &params, const std::vector<DqWave> &waves, const Controls &controls,
+                             const GateOutcome &gate, Noise &noise, CaptureState &state, bool clear);
+
+// The same from a slice whose count and slots are clear
 std::vector<std::vector<Word>> gate_words(const Params &params, const Line &line, const Controls &controls,
                                           const GateOutcome &gate, Noise &noise);
 std::vector<std::vector<Word>> gate_words(const Params &params, const std::vector<DqWave> &waves,

@@ -66,15 +66,18 @@ LineView line_view(const Line &line, double from_ps, double to_ps, double reach_
 // Forced gate
 // ----------------------------------------------------------------------------
 
-std::vector<std::vector<ExpectedWord>> expected_words(const Line &line, const std::vector<PassedEdge> &edges)
+std::vector<std::vector<ExpectedWord>> expected_words(const Line &line, const std::vector<PassedEdge> &edges,
+                                                      const CaptureState *start)
 {
     std::vector<std::vector<ExpectedWord>> out(std::size_t(line.dq_count));
     std::vector<std::array<int, 8>> bit(std::size_t(line.dq_count));
     std::array<int, 8> known{};
-    int count[2] = {0, 0};
+    int pointer[2] = {start ? start->pointer[0] : 0, start ? start->pointer[1] : 0};
+    int odd_count = start ? start->odd_count : 0;
     for (const auto &edge : edges) {
         int phase = edge.rising ? 0 : 1;
-        int position = 2 * (count[phase] % 4) + phase;
+        int position = 2 * pointer[phase] + phase;
+        pointer[phase] = (pointer[phase] + 1) % 4;
         bool driven = edge.edge >= 0 && edge.burst >= 0 && edge.burst < int(line.bursts.size());
         known[std::size_t(position)] = driven ? 1 : 0;
         for (int dq = 0; dq < line.dq_count; ++dq) {
@@ -82,7 +85,7 @@ std::vector<std::vector<ExpectedWord>> expected_words(const Line &line, const st
             bit[std::size_t(dq)][std::size_t(position)] = value;
         }
 
-        if (++count[phase] % 4 == 0 && phase == 1) {
+        if (phase == 1 && (odd_count = (odd_count + 1) % 4) == 0) {
             for (int dq = 0; dq < line.dq_count; ++dq) {
                 ExpectedWord word;
                 for (int k = 0; k < 8; ++k) {
@@ -96,13 +99,14 @@ std::vector<std::vector<ExpectedWord>> expected_words(const Line &line, const st
     return out;
 }
 
-void ForcedPieces::open(double open_ps)
+void ForcedPieces::open(double open_ps, int odd_count)
 {
     active_ = true;
     open_ps_ = open_ps;
     done_ps_ = open_ps;
     carry_.clear();
     carry_first_ = 0;
+    odd_before_ = ((odd_count % 4) + 4) % 4;
 }
 
 double ForcedPieces::from_ps() const
@@ -137,15 +141,30 @@ std::vector<PassedEdge> ForcedPieces::take(const std::vector<PassedEdge> &piece,
     }
 
     std::size_t complete = 0;
-    int odd = 0;
+    int odd = odd_before_;
     for (std::size_t i = 0; i < edges.size(); ++i)
         if (!edges[i].rising && ++odd % 4 == 0)
             complete = i + 1;
+    if (complete > 0)
+        odd_before_ = 0;
 
     carry_.assign(edges.begin() + long(complete), edges.end());
     carry_first_ = view_first;
     done_ps_ = std::max(done_ps_, to_ps);
     edges.resize(complete);
+    return edges;
+}
+
+std::vector<PassedEdge> ForcedPieces::drain(double to_ps, int &first)
+{
+    std::vector<PassedEdge> edges;
+    for (const PassedEdge &edge : carry_) {
+        if (edge.time_ps >= to_ps)
+            break;
+        edges.push_back(edge);
+    }
+    first = carry_first_;
+    carry_.clear();
     return edges;
 }
 

@@ -41,16 +41,19 @@ struct ExpectedWord {
     int known = 0;
 };
 
-// One list per DQ of the line, one entry per 4th odd edge, grouped as
-// gate_words groups the same edges
-std::vector<std::vector<ExpectedWord>> expected_words(const Line &line, const std::vector<PassedEdge> &edges);
+// One list per DQ of the line, one entry per word_clk rise, grouped as
+// capture_window groups the same edges from the slot pointers and word_clock
+// count of `start` (clear when none is given)
+std::vector<std::vector<ExpectedWord>> expected_words(const Line &line, const std::vector<PassedEdge> &edges,
+                                                      const CaptureState *start = nullptr);
 
 // force_open can stay high while the controls change, so its strobe changes
 // are turned into words piece by piece, each piece ending on a word boundary
-// (the 4th odd edge since the opening).
+// (word_clock's count of odd decisions reaching a multiple of four, counted
+// on from odd_count at the opening, because no clear comes with force_open).
 class ForcedPieces {
 public:
-    void open(double open_ps);
+    void open(double open_ps, int odd_count = 0);
     void close();
     bool active() const { return active_; }
     double done_ps() const { return done_ps_; }
@@ -63,12 +66,17 @@ public:
     // view whose first burst is view_first. The piece covers [done_ps, to_ps).
     std::vector<PassedEdge> take(const std::vector<PassedEdge> &piece, double to_ps, int view_first);
 
+    // Carried edges before to_ps, which end no word, for the close; their
+    // burst indices are on the view whose first burst is `first`
+    std::vector<PassedEdge> drain(double to_ps, int &first);
+
 private:
     bool active_ = false;
     double open_ps_ = 0.0;
     double done_ps_ = 0.0;
     std::vector<PassedEdge> carry_;
     int carry_first_ = 0;
+    int odd_before_ = 0;    // word_clock's count ahead of the carried edges
 };
 
 }  // namespace kg::link

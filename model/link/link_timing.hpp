@@ -20,7 +20,6 @@ constexpr double kSlotPs          = 125.0;
 constexpr double kClkPhasePs      = 60.0;
 constexpr double kDramLatencyPs   = 5190.0;
 constexpr double kBurstPs         = 2000.0;
-constexpr double kWordClkHighPs   = 500.0;
 constexpr int    kBurstBeats      = 16;
 constexpr int    kSlotsPerClk     = 8;
 

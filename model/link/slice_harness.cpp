@@ -162,6 +162,8 @@ void Harness::run_events(double until_ps)
             trial_.odd_bits_wrong += event.odd_wrong;
             break;
         case EventKind::WordClkFall:
+            if (dropped)
+                continue;
             word_clk_ &= std::uint8_t(~bit);
             top_->word_clk = word_clk_;
             break;
@@ -215,8 +217,10 @@ void Harness::observe(double rise_ps)
     if (gate_rst) {
         schedule(rise_ps + kClockToOutPs, EventKind::ShortBurst, 0, 0, -1);
         schedule(rise_ps + kClockToOutPs, EventKind::Window, 0, 0, -1);
-        if (gate_busy_until_ps_ > rise_ps)
+        if (gate_busy_until_ps_ > rise_ps) {
             cancelled_.insert(gate_reset_window_);
+            capture_ = capture_before_gated_;
+        }
         gate_busy_until_ps_ = -1e30;
     }
     if (gate_rst && !gate_rst_was_) {
@@ -227,8 +231,10 @@ void Harness::observe(double rise_ps)
 
     // Forced windows
     if (force_open && !force_open_was_) {
-        forced_.open(rise_ps + kClockToOutPs);
+        forced_.open(rise_ps + kClockToOutPs, capture_.odd_count);
         forced_window_ = ++window_;
+        forced_start_ = capture_;
+        forced_edges_.clear();
     }
     if (forced_.active())
         advance_forced(rise_ps, !force_open);
@@ -361,7 +367,12 @@ void Harness::open_slot(double launch_ps, int ph)
     for (const auto &edge : outcome.edges)
         if (burst < 0 && edge.edge >= 0)
             burst = edge.burst + part.first;
-    drive_words(gate_words(params_, part.line, controls_, outcome, noise_), part.first, window, now_ps_, burst);
+    std::vector<DqWave> waves;
+    for (int dq = 0; dq < part.line.dq_count; ++dq)
+        waves.emplace_back(params_, part.line, dq);
+    capture_before_gated_ = capture_;
+    drive_words(capture_window(params_, waves, controls_, outcome, noise_, capture_, true), part.first, window,
+                now_ps_, burst);
 
     // short_burst belongs to one window: the opening's clear pulse drops it,
     // and the close latches it. The window toggle flips at the opening.
@@ -383,26 +394,83 @@ void Harness::advance_forced(double rise_ps, bool closing)
         if (!edges.empty()) {
             piece.opened = true;
             piece.edges = edges;
-            auto expected = expected_words(part.line, edges);
-            drive_words(gate_words(params_, part.line, controls_, piece, noise_), part.first, forced_window_,
-                        now_ps_, kForcedBurst, &expected);
+            auto expected = expected_words(part.line, edges, &capture_);
+            std::vector<DqWave> waves;
+            for (int dq = 0; dq < part.line.dq_count; ++dq)
+                waves.emplace_back(params_, part.line, dq);
+            drive_words(capture_window(params_, waves, controls_, piece, noise_, capture_, false), part.first,
+                        forced_window_, now_ps_, kForcedBurst, &expected);
+            for (PassedEdge edge : edges) {
+                if (edge.burst >= 0)
+                    edge.burst += part.first;
+                forced_edges_.push_back(edge);
+            }
         }
     }
     // Pieces run ahead of the clk, so words from edges after the fall are dropped
     if (closing) {
         double odd_clock = path_delay_ps(params_, controls_, Phase::Odd);
         cut_ps_[forced_window_] = rise_ps + kClockToOutPs + odd_clock + params_.word_clk_ps;
+        close_forced(rise_ps + kClockToOutPs);
         forced_.close();
     }
+}
+
+// Edges still carried at the close step word_clock and fill slots without
+// ending a word. Pieces that ran past the close have moved the capture state
+// too far, so its pointers and word_clock are replayed from the opening over
+// the edges before the close. Slots written after the close keep their bits,
+// which only a word misaligned by the next window can show.
+void Harness::close_forced(double close_ps)
+{
+    int first = 0;
+    std::vector<PassedEdge> rest = forced_.drain(close_ps, first);
+    if (!rest.empty()) {
+        LineView part = view(rest.front().time_ps, close_ps);
+        for (auto &edge : rest)
+            if (edge.burst >= 0)
+                edge.burst -= part.first - first;
+        GateOutcome piece;
+        piece.opened = true;
+        piece.edges = rest;
+        std::vector<DqWave> waves;
+        for (int dq = 0; dq < part.line.dq_count; ++dq)
+            waves.emplace_back(params_, part.line, dq);
+        drive_words(capture_window(params_, waves, controls_, piece, noise_, capture_, false), part.first,
+                    forced_window_, now_ps_, kForcedBurst);
+        for (PassedEdge edge : rest) {
+            if (edge.burst >= 0)
+                edge.burst += part.first;
+            forced_edges_.push_back(edge);
+        }
+    }
+
+    CaptureState replay = forced_start_;
+    replay.slots = capture_.slots;
+    for (const PassedEdge &edge : forced_edges_) {
+        if (edge.time_ps >= close_ps)
+            break;
+        int phase = edge.rising ? 0 : 1;
+        replay.pointer[phase] = (replay.pointer[phase] + 1) % 4;
+        if (phase == 1)
+            word_clock_tick(replay);
+    }
+    capture_ = replay;
+    forced_edges_.clear();
 }
 
 // A gated window's words are judged in order against its burst, as the logic
 // does. A forced window's words are judged bit by bit against the beats their
 // sampler edges met, so a word moved by spurious edges still reads right.
-void Harness::drive_words(const std::vector<std::vector<Word>> &words, int first_burst, long window,
-                          double not_before_ps, int gated_burst,
-                          const std::vector<std::vector<ExpectedWord>> *expected)
+void Harness::drive_words(const WindowCapture &capture, int first_burst, long window, double not_before_ps,
+                          int gated_burst, const std::vector<std::vector<ExpectedWord>> *expected)
 {
+    const auto &words = capture.words;
+    for (const WordClkEdge &edge : capture.word_clk)
+        if (!edge.rising)
+            for (int dq = 0; dq < kDqCount && dq < int(words.size()); ++dq)
+                schedule(std::max(edge.time_ps, not_before_ps), EventKind::WordClkFall, dq, 0, window);
+
     for (int dq = 0; dq < kDqCount && dq < int(words.size()); ++dq) {
         int index = 0;
         for (Word word : words[std::size_t(dq)]) {
@@ -441,7 +509,6 @@ void Harness::drive_words(const std::vector<std::vector<Word>> &words, int first
             change = std::max(change, not_before_ps);
             schedule(change, EventKind::Word, dq, word.value, window);
             schedule(rise, EventKind::WordClkRise, dq, 0, window, judged, even_wrong, odd_wrong);
-            schedule(rise + kWordClkHighPs, EventKind::WordClkFall, dq, 0, window);
             last_word_clk_ps_[std::size_t(dq)] = rise;
         }
     }

@@ -149,9 +149,9 @@ private:
     void start_burst(double command_ps, int pattern);
     void open_slot(double launch_ps, int ph);
     void advance_forced(double rise_ps, bool closing);
-    void drive_words(const std::vector<std::vector<Word>> &words, int first_burst, long window,
-                     double not_before_ps, int gated_burst,
-                     const std::vector<std::vector<ExpectedWord>> *expected = nullptr);
+    void drive_words(const WindowCapture &capture, int first_burst, long window, double not_before_ps,
+                     int gated_burst, const std::vector<std::vector<ExpectedWord>> *expected = nullptr);
+    void close_forced(double close_ps);
     void note_trial(bool reset_pulse);
     int infer_stage();
 
@@ -193,6 +193,13 @@ private:
     long gate_reset_window_ = -1;
     ForcedPieces forced_;
     long forced_window_ = 0;
+
+    // Capture path across windows, with what a forced window started from
+    // and the edges it passed, so its close can be replayed exactly
+    CaptureState capture_{kDqCount};
+    CaptureState capture_before_gated_{kDqCount};
+    CaptureState forced_start_{kDqCount};
+    std::vector<PassedEdge> forced_edges_;
     bool open_req_was_ = false;
     bool force_open_was_ = false;
     bool gate_rst_was_ = false;

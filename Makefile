@@ -57,7 +57,7 @@ sweep: tools
 # Block benches at the crossed corners, outside signoff, one run at a time.
 # The figures go to runs/corners/CROSSING/BENCH.
 CROSSED ?= benches/pad_odt_tb.sp benches/sampler_tb.sp \
-           benches/capture_tb.sp:capture_errors,word_setup_ps,word_hold_ps channel \
+           benches/capture_tb.sp:capture_errors,word_setup_ps,word_hold_ps,word_clk_early_rises channel \
            benches/dqs_rx_tb.sp \
            benches/strobe_stages.sp:stage_gating_ps,stage_delay_path_ps,stage_driver_ps \
            benches/gate_idle.sh \

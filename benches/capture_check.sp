@@ -37,7 +37,7 @@ if length(cc_dig) lt 3
 end
 let cc_up = cc_dig[1,cc_n-1] gt cc_dig[0,cc_n-2]
 
-* rises before the first strobe edge come from the power-up clear and are skipped
+* rises before the first listed burst belong to earlier windows and are skipped
 let cc_rise = vector(2 * cc_nburst + 4)
 let cc_nr = 0
 let cc_prev = bedge[0]

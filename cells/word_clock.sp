@@ -12,10 +12,10 @@
 
 Np1  done_b   done     vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum load on the capture latch
 Nn1  done_b   done     vss   vss  nmos_slvt l=20n nfin=1  $ minimum load on the capture latch
-Np2  tick     done_b   vdd   vdd  pmos_slvt l=20n nfin=2  $ clocks eight transmission gates
-Nn2  tick     done_b   vss   vss  nmos_slvt l=20n nfin=2  $ clocks eight transmission gates
-Np3  tick_b   tick     vdd   vdd  pmos_slvt l=20n nfin=2  $ clocks eight transmission gates
-Nn3  tick_b   tick     vss   vss  nmos_slvt l=20n nfin=2  $ clocks eight transmission gates
+Np2  tick     done_b   vdd   vdd  pmos_slvt l=20n nfin=2  $ clocks twelve transmission gates
+Nn2  tick     done_b   vss   vss  nmos_slvt l=20n nfin=2  $ clocks twelve transmission gates
+Np3  tick_b   tick     vdd   vdd  pmos_slvt l=20n nfin=2  $ clocks twelve transmission gates
+Nn3  tick_b   tick     vss   vss  nmos_slvt l=20n nfin=2  $ clocks twelve transmission gates
 
 Np4  clr_b    clr      vdd   vdd  pmos_slvt l=20n nfin=1  $ clear is slow, minimum
 Nn4  clr_b    clr      vss   vss  nmos_slvt l=20n nfin=1  $ clear is slow, minimum
@@ -23,9 +23,8 @@ Nn4  clr_b    clr      vss   vss  nmos_slvt l=20n nfin=1  $ clear is slow, minim
 * ----------------------------------------------------------------------------
 * Decision counter
 * ----------------------------------------------------------------------------
-* Two-stage Johnson counter (a <= not b, b <= a) stepping on the rising tick.
-* From clear b reads 0, 0, 1, 1, 0 after 0 to 4 decisions, so word_clk is
-* not b. Clear lands with b already 0 after a full burst and leaves it there.
+* Two-stage Johnson counter (a <= not b, b <= a) stepping on the rising tick,
+* cleared to 00 by clr. State 01 is reached after 3, 7, 11 ... decisions.
 
 * flop a, master (open while tick is low)
 Nn10 a_m      tick_b   cnt_bn vss nmos_slvt l=20n nfin=1  $ minimum transmission gate
@@ -64,16 +63,51 @@ Nn24 b_m      tick     b_mf  vss  nmos_slvt l=20n nfin=1  $ keeper gate, minimum
 Np24 b_m      tick_b   b_mf  vdd  pmos_slvt l=20n nfin=1  $ keeper gate, minimum
 
 * flop b, slave
-Nn25 b_s      tick     b_mb  vss  nmos_slvt l=20n nfin=2  $ on the word_clk path, 2 fins so its wire counts less
-Np25 b_s      tick_b   b_mb  vdd  pmos_slvt l=20n nfin=2  $ on the word_clk path, 2 fins so its wire counts less
+Nn25 b_s      tick     b_mb  vss  nmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np25 b_s      tick_b   b_mb  vdd  pmos_slvt l=20n nfin=1  $ minimum transmission gate
 Np26 b_sx     b_s      vdd   vdd  pmos_slvt l=20n nfin=2  $ nor with clr, series pair
 Np27 cnt_b    clr      b_sx  vdd  pmos_slvt l=20n nfin=2  $ nor with clr, series pair
-Nn26 cnt_b    b_s      vss   vss  nmos_slvt l=20n nfin=2  $ cnt_b fall starts word_clk, 2 fins
+Nn26 cnt_b    b_s      vss   vss  nmos_slvt l=20n nfin=1  $ nor with clr, minimum
 Nn27 cnt_b    clr      vss   vss  nmos_slvt l=20n nfin=1  $ nor with clr, minimum
 Np28 cnt_bn   cnt_b    vdd   vdd  pmos_slvt l=20n nfin=1  $ keeper and flop a input
 Nn28 cnt_bn   cnt_b    vss   vss  nmos_slvt l=20n nfin=1  $ keeper and flop a input
 Nn29 b_s      tick_b   cnt_bn vss nmos_slvt l=20n nfin=1  $ keeper gate, minimum
 Np29 b_s      tick     cnt_bn vdd pmos_slvt l=20n nfin=1  $ keeper gate, minimum
+
+* ----------------------------------------------------------------------------
+* Word strobe flop
+* ----------------------------------------------------------------------------
+* Flop c registers the decode of state 01, so word_clk rises on the 4th and
+* 8th decision after a clear and falls on the next. It has no clear, because
+* a window that stops after 6 or 7 decisions leaves b high, and a strobe
+* taken from b would rise at the next clear and write the old word. No tick
+* comes while clr is high, so the clear never moves word_clk.
+
+* decode, c_d = not (b and not a)
+Np40 c_d      cnt_b    vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, not timed
+Np41 c_d      cnt_an   vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum, not timed
+Nn40 c_d      cnt_b    c_dx  vss  nmos_slvt l=20n nfin=1  $ minimum, not timed
+Nn41 c_dx     cnt_an   vss   vss  nmos_slvt l=20n nfin=1  $ minimum, not timed
+
+* flop c, master
+Nn42 c_m      tick_b   c_d   vss  nmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np42 c_m      tick     c_d   vdd  pmos_slvt l=20n nfin=1  $ minimum transmission gate
+Np43 c_mb     c_m      vdd   vdd  pmos_slvt l=20n nfin=1  $ drives the slave, as b's nand does
+Nn43 c_mb     c_m      vss   vss  nmos_slvt l=20n nfin=1  $ drives the slave, as b's nand does
+Np44 c_mf     c_mb     vdd   vdd  pmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn44 c_mf     c_mb     vss   vss  nmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn45 c_m      tick     c_mf  vss  nmos_slvt l=20n nfin=1  $ keeper gate, minimum
+Np45 c_m      tick_b   c_mf  vdd  pmos_slvt l=20n nfin=1  $ keeper gate, minimum
+
+* flop c, slave
+Nn46 c_s      tick     c_mb  vss  nmos_slvt l=20n nfin=2  $ on the word_clk path, 2 fins so its wire counts less
+Np46 c_s      tick_b   c_mb  vdd  pmos_slvt l=20n nfin=2  $ on the word_clk path, 2 fins so its wire counts less
+Np47 cnt_c    c_s      vdd   vdd  pmos_slvt l=20n nfin=1  $ rise ends the word strobe, not timed
+Nn47 cnt_c    c_s      vss   vss  nmos_slvt l=20n nfin=2  $ cnt_c fall starts word_clk, 2 fins
+Np48 cnt_cn   cnt_c    vdd   vdd  pmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn48 cnt_cn   cnt_c    vss   vss  nmos_slvt l=20n nfin=1  $ keeper, minimum
+Nn49 c_s      tick_b   cnt_cn vss nmos_slvt l=20n nfin=1  $ keeper gate, minimum
+Np49 c_s      tick     cnt_cn vdd pmos_slvt l=20n nfin=1  $ keeper gate, minimum
 
 * ----------------------------------------------------------------------------
 * Output delay and driver
@@ -84,8 +118,8 @@ Np29 b_s      tick     cnt_bn vdd pmos_slvt l=20n nfin=1  $ keeper gate, minimum
 * moves word_clk by about 26 ps at slow. The chain is tuned on the capture
 * testbench together with deser4's slot opening, which bounds the window.
 
-Np30 out1     cnt_b    vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum load on cnt_b, drives 6 fins
-Nn30 out1     cnt_b    vss   vss  nmos_slvt l=20n nfin=1  $ minimum load on cnt_b, drives 6 fins
+Np30 out1     cnt_c    vdd   vdd  pmos_slvt l=20n nfin=1  $ minimum load on cnt_c, drives 6 fins
+Nn30 out1     cnt_c    vss   vss  nmos_slvt l=20n nfin=1  $ minimum load on cnt_c, drives 6 fins
 
 Np31 out2_p   out1     vdd   vdd  pmos_slvt l=20n nfin=3  $ series pair, loaded by the next pair
 Np32 out2     out1     out2_p vdd pmos_slvt l=20n nfin=3  $ series pair, loaded by the next pair
@@ -131,6 +165,14 @@ Cw24 b_s      vss {0.15f*cscale*wire_scale}
 Cw25 b_sx     vss {0.15f*cscale*wire_scale}
 Cw26 cnt_b    vss {0.15f*cscale*wire_scale}
 Cw27 cnt_bn   vss {0.15f*cscale*wire_scale}
+Cw28 c_d      vss {0.15f*cscale*wire_scale}
+Cw29 c_dx     vss {0.15f*cscale*wire_scale}
+Cw43 c_m      vss {0.15f*cscale*wire_scale}
+Cw44 c_mb     vss {0.15f*cscale*wire_scale}
+Cw45 c_mf     vss {0.15f*cscale*wire_scale}
+Cw46 c_s      vss {0.15f*cscale*wire_scale}
+Cw47 cnt_c    vss {0.15f*cscale*wire_scale}
+Cw48 cnt_cn   vss {0.15f*cscale*wire_scale}
 Cw30 out1     vss {0.15f*cscale*wire_scale}
 Cw31 out2     vss {0.15f*cscale*wire_scale}
 Cw32 out2_p   vss {0.15f*cscale*wire_scale}

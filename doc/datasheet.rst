@@ -47,9 +47,11 @@ at the gate. rst is needed only for training and reset.
 word_clock raises word_clk after the odd decisions of beats 7 and 15, so the
 second word of a gapped burst needs no strobe edge after beat 15. Its rising
 edge falls in the middle of the window in which all eight word bits are
-stable, and the logic's FIFO writes on that edge. The word of a DQ is
-{odd q3, even q3, odd q2, even q2, odd q1, even q1, odd q0, even q0}, with
-even q0 the first beat of a burst.
+stable, and the logic's FIFO writes on that edge. word_clk falls on the next
+odd decision. burst_start resets only word_clock's count, so an opening never
+moves word_clk, and a window that closes short leaves no word for the next.
+The word of a DQ is {odd q3, even q3, odd q2, even q2, odd q1, even q1,
+odd q0, even q0}, with even q0 the first beat of a burst.
 
 2 Operating conditions
 ======================

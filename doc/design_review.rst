@@ -634,3 +634,25 @@ The table lists the findings TR1 to TR15.
        tt, slow and fast (own row gate_setup, at most 40 ps). kg_params
        recomputes the figure from the trial lines and stops unless the sweep
        brackets it within 1 ps.
+
+4 Faults found in use
+=====================
+
+Faults found after the slice first trained are listed below, each with the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - UF1
+     - After a window of 6 or 7 odd decisions the next clear raised
+       word_clk with a stale word.
+     - serious
+     - An uncleared flop, set as the count steps to 0, drives word_clk.
+     - Own row capture_no_early_word_clk, logic bench. Runs.

@@ -692,13 +692,12 @@ CaptureState::CaptureState(int dq_count) : slots(std::size_t(std::max(dq_count, 
 void word_clock_clear(CaptureState &state)
 {
     state.odd_count = 0;
-    state.word_clk = true;
 }
 
 void word_clock_tick(CaptureState &state)
 {
+    state.word_clk = state.odd_count == 3;
     state.odd_count = (state.odd_count + 1) % 4;
-    state.word_clk = state.odd_count < 2;
 }
 
 std::vector<std::vector<Word>> gate_words(const Params &params, const Line &line, const Controls &controls,
@@ -728,7 +727,7 @@ WindowCapture capture_window(const Params &params, const std::vector<DqWave> &wa
     };
     struct Rise {
         double time_ps;
-        int edge;      // odd edge that raised it, -1 for the clear
+        int edge;      // odd edge that raised it
     };
     const int dq_count = int(waves.size());
     if (int(state.slots.size()) != dq_count)
@@ -742,17 +741,9 @@ WindowCapture capture_window(const Params &params, const std::vector<DqWave> &wa
     double path[2] = {path_delay_ps(params, controls, Phase::Even), path_delay_ps(params, controls, Phase::Odd)};
     std::vector<Rise> rises;
 
-    // Clear at the opening
     if (clear) {
         state.pointer[0] = state.pointer[1] = 0;
-        bool was = state.word_clk;
         word_clock_clear(state);
-        if (state.word_clk != was) {
-            double at = gate.open_ps + kClearToWordClkPs;
-            out.word_clk.push_back({at, state.word_clk});
-            if (state.word_clk)
-                rises.push_back({at, -1});
-        }
     }
 
     // Slot writes and word_clock steps in edge order
@@ -821,10 +812,10 @@ WindowCapture capture_window(const Params &params, const std::vector<DqWave> &wa
             word.word_clk_ps = rise.time_ps;
             for (int j = 0; j < 4; ++j)
                 word.value |= (value[0][std::size_t(j)] << (2 * j)) | (value[1][std::size_t(j)] << (2 * j + 1));
-            word.burst = rise.edge >= 0 ? gate.edges[std::size_t(rise.edge)].burst : -1;
+            word.burst = gate.edges[std::size_t(rise.edge)].burst;
 
             // Beat of even0 when all eight bits come from consecutive driven beats of one burst
-            bool aligned = rise.edge >= 0 && source[0][0] >= 0;
+            bool aligned = source[0][0] >= 0;
             int first = aligned ? gate.edges[std::size_t(source[0][0])].edge : -1;
             for (int j = 0; j < 8 && aligned; ++j) {
                 int s = source[j % 2][j / 2];

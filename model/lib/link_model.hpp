@@ -359,9 +359,6 @@ struct Word {
     int first_beat = -1;         // driven beat of even0, -1 if spurious or shifted
 };
 
-// Clear (burst_start) to word_clk when the clear moves it, transistors at tt
-constexpr double kClearToWordClkPs = 60.0;
-
 // What the capture path carries from one window to the next: the slot
 // latches of every DQ's two deser4, their slot pointers, and word_clock's
 // count of odd decisions with its word_clk level. burst_start clears the
@@ -372,12 +369,13 @@ struct CaptureState {
     std::vector<std::array<std::array<int, 4>, 2>> slots;   // [dq][phase][slot]
     int pointer[2] = {0, 0};
     int odd_count = 0;           // odd decisions since the clear, modulo 4
-    bool word_clk = true;
+    bool word_clk = false;
 };
 
-// word_clock's count. word_clk is the inverse of the Johnson counter's second
-// bit, so it is high at counts 0 and 1, and a clear that finds the count at
-// 2 or 3 raises it.
+// word_clock. word_clk is a flop on the decision tick that is set when the
+// count steps from 3 to 0, so it rises on the 4th and 8th decision after a
+// clear and falls on the next one. The clear resets the count alone and
+// never moves word_clk.
 void word_clock_clear(CaptureState &state);
 void word_clock_tick(CaptureState &state);
 
@@ -393,8 +391,8 @@ struct WindowCapture {
 };
 
 // Words of every DQ through one gate window, formed as the slice does. A
-// gated opening clears the beat pointers and word_clock's count (clear set),
-// and a clear that moves word_clk takes the slots as they stand. Each passed
+// gated opening clears the beat pointers and word_clock's count (clear set).
+// Each passed
 // edge clocks its phase's pointer, each decision writes the slot it points
 // at, and each odd decision steps word_clock, whose edges follow the odd
 // sampler clock by word_clk_ps. A word is the slots as seen word_setup_ps

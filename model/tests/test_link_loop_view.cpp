@@ -131,6 +131,23 @@ int main()
     pieces.close();
     check::expect(!pieces.active(), "closed");
 
+    // word_clock's count runs on into a forced window, and the close drains
+    // the edges that end no word
+    ForcedPieces carried;
+    carried.open(1000.0, 2);
+    std::vector<kg::PassedEdge> run;
+    for (int n = 0; n < 8; ++n)
+        run.push_back(edge(1100.0 + 125.0 * n, n % 2 == 0, 5, n));
+    words = carried.take(run, 2200.0, 0);
+    check::expect(words.size() == 4 && words.back().edge == 3,
+                  "a count of 2 at the opening ends the first word on the second odd edge");
+    int carried_first = -1;
+    auto rest = carried.drain(1900.0, carried_first);
+    check::expect(rest.size() == 3 && rest.front().edge == 4 && rest.back().edge == 6 && carried_first == 0,
+                  "the close drains carried edges 4 to 6, the ones before it");
+    check::expect(carried.drain(3000.0, carried_first).empty(), "and nothing is carried after it");
+    carried.close();
+
     // A strobe change exactly on a piece boundary is passed once
     auto strobe = kg::strobe_at_gate(params, line);
     double boundary = strobe[20].time_ps;
@@ -167,6 +184,17 @@ int main()
     check::expect(shifted.size() == 1 && shifted[0].size() == 1 && shifted[0][0].known == 0xfc &&
                       shifted[0][0].value == beats,
                   "a spurious pair moves beats 0..5 to bits 2..7 and leaves bits 0 and 1 unknown");
+    // From a count and pointers of 2 the first four edges fill slots 2 and 3
+    kg::CaptureState start(1);
+    start.pointer[0] = start.pointer[1] = 2;
+    start.odd_count = 2;
+    auto resumed = expected_words(line, aligned, &start);
+    int upper = 0;
+    for (int n = 0; n < 4; ++n)
+        upper |= bits[std::size_t(n)] << (n + 4);
+    check::expect(resumed.size() == 1 && resumed[0].size() == 2 && resumed[0][0].known == 0xf0 &&
+                      resumed[0][0].value == upper,
+                  "a resumed count ends a word on the 2nd odd edge, beats 0..3 in bits 4..7");
     std::vector<kg::PassedEdge> swapped = aligned;
     std::swap(swapped[0].edge, swapped[2].edge);
     auto crossed = expected_words(line, swapped);

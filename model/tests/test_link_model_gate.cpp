@@ -358,6 +358,67 @@ int main()
     }
 
     // ------------------------------------------------------------------------
+    // word_clock across windows
+    // ------------------------------------------------------------------------
+
+    {
+        kg::CaptureState state(1);
+        std::string levels;
+        for (int n = 0; n < 8; ++n) {
+            kg::word_clock_tick(state);
+            levels += state.word_clk ? '1' : '0';
+        }
+        check::expect(levels == "00010001", "from a clear word_clk rises on decisions 4 and 8 and falls on 5");
+        for (int decisions : {4, 5, 6, 7, 8}) {
+            kg::CaptureState held(1);
+            for (int n = 0; n < decisions; ++n)
+                kg::word_clock_tick(held);
+            bool level = held.word_clk;
+            kg::word_clock_clear(held);
+            check::expect(held.odd_count == 0 && held.word_clk == level,
+                          "a clear after " + std::to_string(decisions) + " decisions resets the count and keeps word_clk");
+        }
+    }
+    for (int edges : {12, 14}) {
+        // A short window, then a full one through the same capture state
+        std::string after = " after a window of " + std::to_string(edges / 2) + " odd decisions";
+        kg::Line pair = two_bursts(edges);
+        std::vector<kg::DqWave> waves{kg::DqWave(p, pair, 0)};
+        kg::CaptureState state(1);
+        kg::Noise noise(5);
+        kg::GateOutcome short_gate = kg::gate_slot(p, pair, nominal_slot());
+        auto first = kg::capture_window(p, waves, controls, short_gate, noise, state, true);
+        check::expect(short_gate.short_burst && first.words[0].size() == 1, "the short window writes one word" + after);
+        check::expect(state.odd_count == (edges / 2) % 4 && !state.word_clk,
+                      "and leaves the count at " + std::to_string((edges / 2) % 4) + " with word_clk low");
+
+        kg::GateOutcome full_gate = kg::gate_slot(p, pair, nominal_slot() + 4000.0);
+        auto second = kg::capture_window(p, waves, controls, full_gate, noise, state, true);
+        double first_decision = kg::sampler_clock_ps(p, pair, controls, 1, 0) + p.sampler_decision_ps;
+        int early = 0;
+        int rises = 0;
+        for (const auto &edge : second.word_clk) {
+            rises += edge.rising;
+            early += edge.rising && edge.time_ps < first_decision;
+        }
+        check::expect(early == 0, "no word_clk rise before the next window's first decision" + after);
+        check::expect(rises == 2 && second.words[0].size() == 2, "two word_clk rises in the next window" + after);
+        const auto &bits = pair.bursts[1].bits[0];
+        check::expect(second.words[0].size() == 2 && second.words[0][0].value == word_of(bits, 0) &&
+                          second.words[0][1].value == word_of(bits, 8) && second.words[0][0].first_beat == 0 &&
+                          second.words[0][1].first_beat == 8,
+                      "both words of the next window right and aligned" + after);
+    }
+    {
+        kg::GateOutcome gate = kg::gate_slot(p, line, nominal_slot());
+        std::vector<kg::DqWave> waves{kg::DqWave(p, line, 0)};
+        kg::CaptureState wrong(2);
+        kg::Noise noise(5);
+        check::throws([&] { kg::capture_window(p, waves, controls, gate, noise, wrong, true); },
+                      "a capture state of two DQs against a window of one throws");
+    }
+
+    // ------------------------------------------------------------------------
     // Traffic and line checks
     // ------------------------------------------------------------------------
 

@@ -4,7 +4,7 @@
 
 Each sampler decision is held in a NOR SR latch (capture_latch), whose done output is the OR of the return-to-zero sampler outputs. Each phase has its own deser4. A deser4 is a two-stage Johnson counter (slot order 00, 10, 11, 01) that selects one of four transmission-gate latches. Slot k is transparent while the pointer equals k and a window signal is high. The window is clk AND clk delayed by two inverters, so it opens about 47 ps after clk rises and closes about 27 ps after clk falls (tt). The pointer flops are clocked by the falling window, so the pointer can only move after every slot is shut. The clear (burst_start) resets the pointer flops through their NAND and NOR stages and never reaches a slot latch.
 
-word_clock is the same Johnson counter, clocked by the buffered done of the odd capture latch and cleared by burst_start. word_clk is the inverse of the second counter bit, so it rises after the 4th and 8th odd decisions and falls after the 2nd and 6th. After a full burst the counter is already 0 when the next clear arrives, so the clear leaves word_clk high. A nine-inverter chain sets the done to word_clk delay. It has no clock port, because every odd decision gives exactly one done edge and the word timing must follow the decision.
+word_clock is the same Johnson counter, clocked by the buffered done of the odd capture latch and cleared by burst_start. A third flop on the same tick, without a clear, registers the decode of counter state 01, and word_clk follows it, so word_clk rises after the 4th and 8th odd decisions and falls after the 5th. The clear resets the count alone and never moves word_clk, so a full burst leaves it high through the gap and a window that stops after 6 or 7 decisions leaves it low (doc/notes/word_clock-stale-word.md). A nine-inverter chain sets the done to word_clk delay. It has no clock port, because every odd decision gives exactly one done edge and the word timing must follow the decision.
 
 Every device is SLVT at l = 20 nm, and every net a block drives, stack nodes included, carries 0.15 fF*cscale*wire_scale.
 

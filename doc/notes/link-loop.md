@@ -15,7 +15,7 @@ The timing of the loop is listed below. clk_phase_ps is 60, as in the model and 
 | Beat 0 of a burst at the DRAM pins | T_cmd + dram_latency_ps (5190 ps unless set) |
 | Slot edge of a launch at clk edge L | L + 125 + 125 ph ps |
 | word of a DQ changes | word_clk_ps less word_setup_ps, and not before the previous word_clk rise plus word_hold_ps |
-| word_clk high | 500 ps from each rise the model gives |
+| word_clk falls | on the odd decision after each rise, word_clk_ps after its sampler clock |
 | short_burst set | at the close of a window that closed by the no-edge rule or the time-out |
 | short_burst cleared | at the opening of the next window, or 30 ps after a clk edge with gate_rst high |
 
@@ -33,9 +33,9 @@ A burst whose beat 0 lies 2000 ps after that of the burst before is seamless, an
 
 ## 3 Gate windows
 
-A rising edge of open_req is a launch. Its slot edge goes to the model's gate_slot, and the words of the window come from gate_words with the controls in force at the launch. A launch while force_open is high or a window is still open is ignored and counted. gate_rst ends a window that is still open, drops its later words and its short_burst, and clears short_burst. short_burst belongs to one window, as in the revised gate, so each opening clears it and each short close latches it. The option short_burst_every_close raises it at every close of a gated window and leaves the words as the model gives them, which stands for a gate that flags bursts it did not cut. Each launch is paired with the oldest read issued with force_open low that has no launch yet, which is how the bench checks T_cmd + 1000 (rl + gate_offset / 8).
+A rising edge of open_req is a launch. Its slot edge goes to the model's gate_slot, and the words of the window come from capture_window with the controls in force at the launch and the capture state that the last window left. A launch while force_open is high or a window is still open is ignored and counted. gate_rst ends a window that is still open, drops its later words, word_clk edges and short_burst, returns the capture state to what it was before the window, and clears short_burst. short_burst belongs to one window, as in the revised gate, so each opening clears it and each short close latches it. The option short_burst_every_close raises it at every close of a gated window and leaves the words as the model gives them, which stands for a gate that flags bursts it did not cut. Each launch is paired with the oldest read issued with force_open low that has no launch yet, which is how the bench checks T_cmd + 1000 (rl + gate_offset / 8).
 
-While force_open is high every strobe change passes (gate_forced), the released strobe's return to high and the next preamble fall included. The beat counters of the slice are cleared only by a gated opening, so the harness counts sampler edges from the rise of force_open until it falls. The controls can change in that time, so the strobe changes are handed to gate_words in pieces that end on a word boundary (the 4th odd edge), each with the controls in force when it is cut. A piece covers strobe changes up to 1500 ps after the clk edge that cuts it, so its words always lie in the future. A strobe that is already high when force_open rises passes as one runt rise at the opening, never at the start of a later piece.
+While force_open is high every strobe change passes (gate_forced), the released strobe's return to high and the next preamble fall included. The slot pointers and word_clock's count are cleared only by a gated opening, so the harness carries them, with the deser4 slots and the word_clk level, from one window to the next (CaptureState), and a forced window goes on from where the last window left them. The controls can change in that time, so the strobe changes are handed to capture_window in pieces that end on a word boundary (word_clock's count reaching a multiple of four), each with the controls in force when it is cut. At the close the edges that end no word still step the count, and the count and pointers are replayed over the edges before the close, because pieces may have run past it. A piece covers strobe changes up to 1500 ps after the clk edge that cuts it, so its words always lie in the future. A strobe that is already high when force_open rises passes as one runt rise at the opening, never at the start of a later piece.
 
 The model rebuilds the whole line on every call, which grows with the run. Every call therefore sees a view of the line that holds only the bursts ending less than view_reach_ps before the window (the longest step response, dq_rx's delay, release_high_ps and 4 ns more), with the aggressor bits held flat before that cut. Because the crosstalk responses settle to zero, the view gives the same waveform and the same strobe at the gate inside the window, which the unit test checks against the full line.
 

@@ -43,6 +43,7 @@ cat "$dir/logic_bench.txt" "$dir/logic_bench.err" >&2
 [ "$status" -eq 0 ] || fail "kg_logic_bench exited with $status"
 failures=$(figure logic_failures "$dir/logic_bench.txt")
 cases=$(figure logic_cases "$dir/logic_bench.txt")
+quiet_misses=$(figure offset_residual_misses "$dir/logic_bench.txt")
 listed=$(grep -c '^# case ' "$dir/logic_bench.txt" || true)
 [ "$listed" -eq "$cases" ] || fail "$listed case lines for logic_cases = $cases"
 
@@ -57,6 +58,7 @@ unknown=$(figure reset_unknown_outputs "$dir/logic_reset.txt")
 
 echo "failures = $failures"
 echo "cases = $cases"
+echo "offset_residual_misses = $quiet_misses"
 echo "reset_unknown_outputs = $unknown"
 exit 0
 }

@@ -361,6 +361,21 @@ double sampler_input_mv(const Params &params, const Line &line, const Controls &
     return sampler_input(params, DqWave(params, line, dq), controls, dq, phase, t_ps);
 }
 
+double trimmed_offset_mv(const Params &params, const DqOffsets &offsets, Phase phase, int trim_code)
+{
+    if (trim_code < 0 || std::size_t(trim_code) >= params.trim_mv.size())
+        throw std::runtime_error("trim code " + std::to_string(trim_code) + " lies outside the " +
+                                 std::to_string(params.trim_mv.size()) + "-code trim table");
+    Controls controls;
+    controls.dq_cal = true;
+    controls.offsets = {offsets};
+    controls.trim_even = {phase == Phase::Even ? trim_code : kTrimZero};
+    controls.trim_odd = {phase == Phase::Odd ? trim_code : kTrimZero};
+    Line quiet;
+    quiet.dq_count = 1;
+    return sampler_input_mv(params, quiet, controls, 0, phase, 0.0);
+}
+
 std::vector<double> line_trace(const Params &params, const Line &line, int dq, double from_ps, double to_ps,
                                double step_ps)
 {
@@ -662,6 +677,12 @@ GateOutcome gate_forced(const Params &, const Controls &, double from_ps, double
 // Decisions and words
 // ----------------------------------------------------------------------------
 
+Noise::Noise(std::uint64_t seed, double pad_mv) : engine_(seed), pad_mv_(pad_mv)
+{
+    if (!(pad_mv >= 0.0) || !std::isfinite(pad_mv))
+        throw std::runtime_error("decision noise must be a finite rms of 0 mV or more");
+}
+
 double Noise::gaussian(double sigma)
 {
     return sigma * normal_(engine_);
@@ -678,7 +699,7 @@ int decide(const Params &params, const DqWave &wave, const Controls &controls, i
 {
     double when = instant_ps + noise.gaussian(kJitterPs);
     double v = sampler_input(params, wave, controls, dq, phase, when) +
-               noise.gaussian(kNoisePadMv * params.dq_rx_gain);
+               noise.gaussian(noise.pad_mv() * params.dq_rx_gain);
     return v > 0.0 ? 1 : 0;
 }
 

@@ -214,6 +214,11 @@ double phase_offset_mv(const Params &params, const Controls &controls, int dq, P
 double sampler_input_mv(const Params &params, const Line &line, const Controls &controls, int dq, Phase phase,
                         double t_ps);
 
+// Offset left at one phase's sampler input after calibration: dq_rx's input
+// tied to Vref, its offset through the front-end curve, the sampler's own and
+// the trim of trim_code. Throws on a code outside the trim table.
+double trimmed_offset_mv(const Params &params, const DqOffsets &offsets, Phase phase, int trim_code);
+
 // Precomputed sum for one DQ, for long runs. The free functions above build
 // one on every call. It keeps a pointer to params, which must outlive it.
 class DqWave {
@@ -334,18 +339,21 @@ GateOutcome gate_forced(const Params &params, const Controls &controls, double f
 // Decisions and words
 // ----------------------------------------------------------------------------
 
-// Seeded noise source, never seeded from a clock
+// Seeded noise source, never seeded from a clock, with the decision noise
+// that it stands for in rms mV at the pad
 class Noise {
 public:
-    explicit Noise(std::uint64_t seed) : engine_(seed) {}
+    explicit Noise(std::uint64_t seed, double pad_mv = kNoisePadMv);
     double gaussian(double sigma);
+    double pad_mv() const { return pad_mv_; }
 
 private:
     std::mt19937_64 engine_;
     std::normal_distribution<double> normal_{0.0, 1.0};
+    double pad_mv_;
 };
 
-// One decision: v + noise (2 mV rms at the pad times the gain) at a sampling
+// One decision: v + noise (pad_mv rms at the pad times the gain) at a sampling
 // instant moved by jitter (1 ps rms)
 int decide(const Params &params, const Line &line, const Controls &controls, int dq, Phase phase,
            double instant_ps, Noise &noise);

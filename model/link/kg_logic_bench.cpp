@@ -47,6 +47,9 @@ int main(int argc, char **argv)
                         result.detail.c_str());
         }
         std::printf("logic_cases = %zu\nlogic_failures = %d\n", results.size(), failures);
+        for (const auto &result : results)
+            for (const auto &figure : result.figures)
+                std::printf("%s = %ld\n", figure.first.c_str(), figure.second);
         return 0;
     } catch (const std::exception &error) {
         std::fprintf(stderr, "kg_logic_bench: %s\n", error.what());

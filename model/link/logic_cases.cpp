@@ -18,6 +18,9 @@ namespace kg::link {
 namespace {
 
 constexpr double kSigmaDqRxMv   = 9.5;    // dq_rx offset at the pad, one sigma
+constexpr double kSigmaSamplerMv = 18.0;  // sampler offset at its input, one sigma
+constexpr double kResidualMv    = 12.0;   // sampler residual offset after trim
+constexpr int    kQuietSeeds    = 8;
 constexpr double kInsertionPs   = 55.0;   // extra strobe insertion of the clipped-eye case
 constexpr int    kWideRunCodes  = 12;
 constexpr int    kIdleCycles    = 8;
@@ -90,19 +93,10 @@ Params with_insertion(Params params, double extra_ps)
 // through the model's front-end curve as it does in training
 int expected_trim(const Params &params, const DqOffsets &offsets, Phase phase)
 {
-    Controls controls;
-    controls.dq_cal = true;
-    controls.offsets = {offsets};
-    controls.trim_even = {kTrimZero};
-    controls.trim_odd = {kTrimZero};
-    Line quiet;
-    quiet.dq_count = 1;
-    auto &trim = phase == Phase::Even ? controls.trim_even[0] : controls.trim_odd[0];
     int best = -1;
     double best_size = 1e30;
     for (int code = 0; code < kTrimCodes; ++code) {
-        trim = code;
-        double size = std::fabs(sampler_input_mv(params, quiet, controls, 0, phase, 0.0));
+        double size = std::fabs(trimmed_offset_mv(params, offsets, phase, code));
         if (size < best_size) {
             best_size = size;
             best = code;
@@ -244,7 +238,7 @@ std::string protocol_text(const Harness &harness)
 
 CaseResult finish(const std::string &name, bool pass, const std::string &detail, const Run *run = nullptr)
 {
-    CaseResult result{name, pass, detail};
+    CaseResult result{name, pass, detail, {}};
     if (run && !run->error.empty()) {
         result.pass = false;
         result.detail = "run failed: " + run->error;
@@ -346,6 +340,57 @@ CaseResult dq_rx_offset_case(const BenchInputs &inputs, const Run &zero)
     }
     detail << ", " << status_text(run.trained.status);
     return finish("dq_rx_offset_3sigma", pass, detail.str(), &run);
+}
+
+// The offset stage over seeded random offsets with decisions quieter than
+// the model's 2 mV. Near-silent decisions give counts of 0 or 64 alone, and
+// every trim must still end within the residual limit at its sampler input.
+CaseResult quiet_offset_case(const BenchInputs &inputs)
+{
+    const std::string name = "offset_quiet_decisions";
+    std::ostringstream detail;
+    long beyond = 0;
+    for (double noise : {0.0, 0.5}) {
+        long misses = 0;
+        double worst = 0.0;
+        int done = 0;
+        for (int seed = 1; seed <= kQuietSeeds; ++seed) {
+            HarnessOptions options;
+            options.seed = inputs.seed + 40 + std::uint64_t(seed);
+            options.noise_pad_mv = noise;
+            Noise draw(1000 + std::uint64_t(seed));
+            for (int dq = 0; dq < kDqCount; ++dq) {
+                DqOffsets offsets;
+                offsets.dq_rx_pad_mv = draw.gaussian(kSigmaDqRxMv);
+                offsets.sampler_even_mv = draw.gaussian(kSigmaSamplerMv);
+                offsets.sampler_odd_mv = draw.gaussian(kSigmaSamplerMv);
+                options.offsets.push_back(offsets);
+            }
+            Run run = train_run(inputs.params, options);
+            const Status &status = run.trained.status;
+            if (!run.error.empty() || (status.fail && status.failed_stage == kStageOffset)) {
+                misses += 2 * kDqCount;
+                continue;
+            }
+            done += status.done && !status.fail;
+            for (int dq = 0; dq < kDqCount; ++dq)
+                for (Phase phase : {Phase::Even, Phase::Odd}) {
+                    int code = phase == Phase::Even ? run.trained.trim_even[std::size_t(dq)]
+                                                    : run.trained.trim_odd[std::size_t(dq)];
+                    double left = std::fabs(trimmed_offset_mv(inputs.params, options.offsets[std::size_t(dq)],
+                                                              phase, code));
+                    worst = std::max(worst, left);
+                    misses += left > kResidualMv;
+                }
+        }
+        detail << (noise > 0.0 ? "; " : "") << noise << " mV rms at the pad: " << misses << " of "
+               << 2 * kDqCount * kQuietSeeds << " samplers beyond " << kResidualMv << " mV, worst " << worst
+               << " mV at the sampler input, " << done << " of " << kQuietSeeds << " trainings done";
+        beyond += misses;
+    }
+    CaseResult result = finish(name, beyond == 0, detail.str());
+    result.figures.push_back({"offset_residual_misses", beyond});
+    return result;
 }
 
 CaseResult missing_strobe_case(const BenchInputs &inputs)
@@ -1273,6 +1318,7 @@ std::vector<CaseResult> run_logic_cases(const BenchInputs &inputs)
     results.push_back(nominal_case(inputs, nominal));
     results.push_back(trim_out_of_range_case(inputs));
     results.push_back(dq_rx_offset_case(inputs, nominal));
+    results.push_back(quiet_offset_case(inputs));
     results.push_back(missing_strobe_case(inputs));
     results.push_back(short_burst_case(inputs));
     results.push_back(short_burst_trial_case(inputs));

@@ -7,6 +7,7 @@
 
 #include <cstdint>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace kg::link {
@@ -28,6 +29,7 @@ struct CaseResult {
     std::string name;
     bool pass = false;
     std::string detail;
+    std::vector<std::pair<std::string, long>> figures;   // counts the bench prints on their own lines
 };
 
 struct BenchInputs {

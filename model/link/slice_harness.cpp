@@ -31,7 +31,7 @@ constexpr int    kForcedBurst   = -1;
 
 Harness::Harness(const Params &params, const HarnessOptions &options)
     : params_(params), options_(options), context_(std::make_unique<VerilatedContext>()),
-      dram_(options.dram_latency_ps), noise_(options.seed)
+      dram_(options.dram_latency_ps), noise_(options.seed, options.noise_pad_mv)
 {
     check_params(params_);
     top_ = std::make_unique<Vkg_read_slice>(context_.get(), "slice");

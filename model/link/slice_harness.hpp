@@ -36,6 +36,7 @@ struct ApbResult {
 struct HarnessOptions {
     double dram_latency_ps = kDramLatencyPs;
     std::uint64_t seed = 1;
+    double noise_pad_mv = kNoisePadMv;    // decision noise, rms at the pad
     std::vector<DqOffsets> offsets;       // per DQ, empty for none
     int gated_strobe_edges = kStrobeEdges; // edges of reads issued with force_open low
     bool gated_strobe_missing = false;     // reads issued with force_open low drive no strobe

@@ -193,6 +193,25 @@ int main()
                     "dq_cal leaves dq_rx's own +10 mV at the pad, times the gain");
     }
     {
+        // Offset left after calibration: dq_rx's own times the gain, the
+        // sampler's own of that phase and the trim
+        kg::DqOffsets offsets{10.0, 7.0, -3.0};
+        double zero = p.trim_mv.at(kg::kTrimZero);
+        double even = kg::trimmed_offset_mv(p, offsets, kg::Phase::Even, kg::kTrimZero);
+        check::near(even, 20.0 + 7.0 + zero, kTight, "even: +10 mV at the pad times the gain and its own +7 mV");
+        check::near(kg::trimmed_offset_mv(p, offsets, kg::Phase::Odd, kg::kTrimZero), 20.0 - 3.0 + zero, kTight,
+                    "odd: the same dq_rx offset and its own -3 mV");
+        check::near(kg::trimmed_offset_mv(p, offsets, kg::Phase::Even, 40) - even, p.trim_mv.at(40) - zero, kTight,
+                    "trim code 40 adds its own step");
+        check::throws([&] { kg::trimmed_offset_mv(p, offsets, kg::Phase::Odd, -1); }, "trim code -1 throws");
+        check::throws([&] { kg::trimmed_offset_mv(p, offsets, kg::Phase::Odd, kg::kTrimCodes); },
+                      "trim code 64 throws");
+        check::expect(kg::Noise(3, 0.0).pad_mv() == 0.0 && kg::Noise(3).pad_mv() == kg::kNoisePadMv,
+                      "decision noise of 0 mV, or 2 mV unless set");
+        check::throws([] { kg::Noise(3, -0.5); }, "negative decision noise throws");
+        check::throws([] { kg::Noise(3, std::nan("")); }, "decision noise that is not a number throws");
+    }
+    {
         // Front-end curve with the tt corner's measured levels
         kg::Params c = ramp_params();
         c.dq_rx_gain = 1.746;

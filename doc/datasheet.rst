@@ -425,9 +425,10 @@ latency of 5,190 ps (model, runs/stage_table), and the total is TRAIN_WCK.
 Stage    Method and pass rule                                   tt    slow  fast
 =======  =====================================================  ====  ====  ====
 offset   gate forced open, dq_cal high, 64 decisions per        252   252   252
-         sampler, successive approximation of each trim;
+         sampler, successive approximation of each trim,
+         the code nearest 32 ones kept (a tie to the later);
          a 0-to-1 transition inside the trim range
-centre   gate forced open, seamless reads 2 word clocks apart;  452   325   623
+centre   gate forced open, seamless reads 2 word clocks apart;  453   326   624
          burst-aligned pattern (even beats ones, odd beats
          zeros) for the lowest run, then PRBS7 checked
          self-synchronised inside it; runs of 6 codes or more,
@@ -437,12 +438,12 @@ gate     gapped BL16 PRBS7 reads, each trial after 4 word       486   486   486
          after every trial, swept up and down within 6
          offsets of the programmed gate_offset; 2 or more
          adjacent passing offsets, the same both ways
-fine     gapped reads through the trained gate, beat 0          242   194   338
+fine     gapped reads through the trained gate, beat 0          242   194   362
          scored, each phase to the middle of its run
-vref     coarse Vref search at the trained delays, bisected     120   120   120
+vref     coarse Vref search at the trained delays, bisected     119   119   119
          towards code 50 on a failing side; passing codes on
          both sides of 125 mV
-total    TRAIN_WCK (stretch row 2,000)                          1543  1368  1810
+total    TRAIN_WCK (stretch row 2,000)                          1543  1368  1834
 =======  =====================================================  ====  ====  ====
 
 With the gate forced open the deserialisers' beat counters are never
@@ -477,6 +478,8 @@ nominal_training                      every stage passes, TRAIN_WCK below 2,000,
 trim_out_of_range                     a 200 mV sampler offset ends in class 2 and nothing runs after it
 dq_rx_offset_3sigma                   a +28.5 mV dq_rx offset moves both trims by the steps the model
                                       predicts
+offset_quiet_decisions                8 seeds of random offsets with 0 and 0.5 mV rms of decision noise at
+                                      the pad: no sampler left beyond 12 mV at its input (own row)
 strobe_never_arrives                  the gate stage fails (class 8) and no done flag is set
 short_burst_14_edges                  short_burst is seen and the gate stage ends in class 7
 read_before_gate_trained              the host read is refused with read_refused

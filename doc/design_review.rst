@@ -656,3 +656,9 @@ run that covers it.
      - serious
      - An uncleared flop, set as the count steps to 0, drives word_clk.
      - Own row capture_no_early_word_clk, logic bench. Runs.
+   * - UF2
+     - With decisions too quiet to give a count between 0 and 64, the
+       offset stage kept the range-end code 0.
+     - serious
+     - A tie between measurements goes to the later one.
+     - Own row logic_offset_quiet (logic bench). Runs.

@@ -438,9 +438,12 @@ module kg_trainer #(
     assign record_offset = (step == STEP_TRIM_LOW || step == STEP_TRIM_HIGH || step == STEP_TRIM_SAR) &&
                            train_wck != TRAIN_LIMIT && phase == PHASE_NEXT;
 
+    // A tie goes to the later measurement. Decisions too quiet to give a
+    // count between 0 and 64 then keep the search's last code, which lies
+    // next to the transition, and never the range-end check at code 0.
     always_comb
         for (int s = 0; s < SAMPLERS; s++)
-            closer[s] = gap_to_half(ones[s]) < best_gap[s];
+            closer[s] = gap_to_half(ones[s]) <= best_gap[s];
 
     always_ff @(posedge clk) begin
         for (int s = 0; s < SAMPLERS; s++) begin

@@ -72,7 +72,7 @@ Training starts on train_start and runs the stages in order. Each stage starts o
 
 | Stage | Needs | Reads | Search | Pass |
 |---|---|---|---|---|
-| 1 offset | reset | gate forced open, dq_cal high, sampler_cal low, an unscored lead-in read and 8 scored reads, all pattern 0 and 2 cycles apart (64 decisions per sampler) | all 16 samplers at code 0, then all at code 63, then a 6-step successive approximation on the ones count | Every sampler has at least 32 ones at code 0 and fewer than 32 at code 63. The code nearest 32 ones among those measured is kept. |
+| 1 offset | reset | gate forced open, dq_cal high, sampler_cal low, an unscored lead-in read and 8 scored reads, all pattern 0 and 2 cycles apart (64 decisions per sampler) | all 16 samplers at code 0, then all at code 63, then a 6-step successive approximation on the ones count | Every sampler has at least 32 ones at code 0 and fewer than 32 at code 63. The code nearest 32 ones among those measured is kept, and a tie goes to the later measurement, so decisions too quiet to give a count between 0 and 64 keep the search's last code, next to the transition (doc/notes/logic-offset-quiet-decisions.md). |
 | 2 centre | offset | gate forced open, per measurement an unscored lead-in read and then 2 reads of pattern 1, or 4 reads of PRBS7 (pattern 0 throughout, checked self-synchronised), all 2 cycles apart | With pattern 1, from code 0 up in steps of 4 to the first pass, then both edges of that run. With PRBS7, the same search from the low end of the phase's own pattern-1 run, limited to that run. Each phase is judged on its own bits. | Each run is at least 6 codes wide. The codes are set to the middle of the PRBS7 run, and STATUS bit 17 is set when either run starts at code 0. |
 | 3 gate | centre | per trial one pattern-2 read at least 8 cycles after the previous read, then a second pattern-2 read 3 cycles later, both compared bit-aligned, gate_rst pulsed after the trial | gate_offset up from the programmed value less 6 until a run of 2 or more passing trials ends, then down from 3 above that run until a run ends | The same run is found both ways. gate_offset is set to its middle (the later of two). |
 | 4 fine | gate | 2 reads 8 cycles apart, pattern 2 then pattern 0, through the trained gate | both edges of the run around the centre stage's code, per phase | The centre code passes. The codes are set to the middle of the gapped run. |

@@ -100,7 +100,9 @@ Cl6  w6   0 {0.5f*cscale*wire_scale}
 Cl7  w7   0 {0.5f*cscale*wire_scale}
 Clw  wclk 0 {4f*cscale*wire_scale}
 
-.option klu
+* The sparse solver takes the operating point. KLU failed it at fast with
+* word_clock's uncleared flop, where the sparse solver settles every node at
+* a rail for the same CPU time.
 .save v(clk_even) v(clk_odd) v(done_odd) v(wclk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 +     v(xde.en0) v(xde.en1) v(xde.en2) v(xde.en3) v(xdo.en0) v(xdo.en1) v(xdo.en2) v(xdo.en3)
 +     v(vdd_dut) i(vdut)

@@ -17,3 +17,7 @@ A third flop, clocked by the decision tick and without a clear, registers the de
 The capture testbench (transistors) then read word_clk_early_rises = 0 and capture_errors = 0 at every corner. Word setup / hold moved from 44 / 44 to 43 / 45 ps at tt, from 52 / 37 to 50 / 39 ps at slow and from 37 / 48 to 37 / 49 ps at fast, and done to word_clk from 67 to 68 ps to 66 to 67 ps at tt, 91 to 92 ps to 89 to 90 ps at slow and 52 to 53 ps to 52 ps at fast. model_capture.sp at slow moved from 53 / 37 to 51 / 39 ps. The bench's short window raised its cost from about 1.3 to about 1.7 CPU minutes a corner.
 
 The link model follows the new cell (capture_window with CaptureState): the count, the slot pointers, the deser4 slots and the word_clk level carry across windows, and word_clk falls on the odd decision after each rise. kg_train on the recorded files then trained at tt, slow and fast (codes 17 / 19, 10 / 12 and 28 / 34, gate_offset 9), and kg_logic_bench on the slow, tt and fast files passed all 26 cases.
+
+## Operating point under KLU
+
+model_capture.sp then stopped at fast in the lane bench with a time step that was too small at the initial point, after gmin and source stepping failed under KLU. The same deck with the old cell converged, and with the new cell on the sparse solver it settled every word_clock node at a rail in 34.9 CPU seconds, against 33.6 for the old cell on KLU (runs under /tmp, not kept). The deck now uses the sparse solver, and the lane at fast then passed (0 errors in 128 bits, word setup / hold 38.4 / 83.6 ps, 11.5 CPU minutes). The lane itself starts with uic, so its own operating point is not solved.

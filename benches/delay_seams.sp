@@ -68,13 +68,13 @@ Xtpc  count_cb  count_cp   vdd vss dqs_gate_inv wn=2 wp=2
 * ----------------------------------------------------------------------------
 * Slots 0 to 2 run codes k = 32, 64 and 112 and slots 3 to 5 the codes k - 1
 * below them. Bits 0 to 3 are clear at k and set at k - 1, so one source
-* drives them. The even codes change 110 ps before a
-* slot starts and the odd codes as it starts, each after its leg's last
-* output fall of the slot before.
+* drives them. The even codes change 110 ps before a slot starts and the odd
+* codes as it starts, each after its leg's last output fall of the slot
+* before.
 
 * The codes reach the block through 100 ohm, a stiff register output. A
-* softer source lets a fine switch gate follow the exit node and shortens
-* the fine step, so it would hide a backward seam.
+* softer source can only shorten a fine step, because it lets a switch gate
+* on a code pin follow the exit node, so it could hide a backward seam.
 
 .func even_at(n) {slot_start+n*slot_len-110p}
 .func odd_at(n)  {slot_start+n*slot_len}
@@ -228,8 +228,9 @@ while slot < 2*length(seam)
   let slot = slot + 1
 end
 
-* Every step counts as backward until it is measured at or above zero, so
-* a run that stops short cannot read clean.
+* Every step counts as backward until it is measured above zero, so a run
+* that stops short cannot read clean. A flat step counts as backward, as in
+* the delay table.
 let seam_backward_steps = 2*length(seam)
 let seam_step_min_ps = -1e3
 let measured = 0
@@ -242,7 +243,7 @@ while pair < length(seam)
   echo "seam_step $&code $&step_even $&step_odd"
   if delay_even[pair] > 0 and delay_even[below] > 0
     let measured = measured + 1
-    if step_even ge 0
+    if step_even > 0
       let seam_backward_steps = seam_backward_steps - 1
     end
     if measured eq 1 or step_even < seam_step_min_ps
@@ -251,7 +252,7 @@ while pair < length(seam)
   end
   if delay_odd[pair] > 0 and delay_odd[below] > 0
     let measured = measured + 1
-    if step_odd ge 0
+    if step_odd > 0
       let seam_backward_steps = seam_backward_steps - 1
     end
     if measured eq 1 or step_odd < seam_step_min_ps

@@ -100,12 +100,17 @@ Xturn x a b turn vdd vss strobe_delay_nand3 wn={tn} wp={tp}
 * The return gate sizes hold rise and fall delay equal at the long codes,
 * which keeps the duty cycle of the 4 GHz strobe.
 
+* A cell's forward node load sets the tap into the next cell. The tap into
+* an even cell is the shorter one on equal loads, and at fast it fell below
+* seven fine steps, so the odd cells carry more load than the even ones.
+
 * leg sizes
 *   wsw            4 fins      unit switch, small resistance against the unit load
 *   wpsw           1 fin       PMOS half of a unit switch, lifts the unit to the rail
+*   wdrv           1 fin       NMOS gate driver a unit, holds the gate against the exit node
 *   wcap           2 fins      MOS share of a unit load
 *   cu             0.39 fF     explicit share of a unit, sets the fine step
-*   cx             0.35 fF     forward node load, a tap of about eight fine steps
+*   cxe, cxo       0.30, 0.40  forward node load of even and odd cells (fF), eight fine steps a tap
 *   cx0            0.14 fF     cell 0 forward node, sets the first tap with the exit gate
 *   cx1            0.25 fF     cell 1 forward node, under its larger turn gates
 *   fn, fp         3, 2        input inverter into cell 0 and its 2/6-fin turn gate
@@ -119,7 +124,7 @@ Xturn x a b turn vdd vss strobe_delay_nand3 wn={tn} wp={tp}
 *   dn, dp         16, 24      output driver into the lane's phase load
 
 .subckt strobe_delay_leg in c0 c1 c2 c3 c4 c5 c6 out vdd vss
-+ wsw=4 wpsw=1 wcap=2 cu=0.39f cx=0.35f cx0=0.14f cx1=0.25f fn=3 fp=2 ct=1 cr=1
++ wsw=4 wpsw=1 wdrv=1 wcap=2 cu=0.39f cxe=0.30f cxo=0.40f cx0=0.14f cx1=0.25f fn=3 fp=2 ct=1 cr=1
 + t0n=2 t0p=6 r0n=6 r0p=6 r0pb=8 t1n=2 t1p=2 r1n=2 r1p=4 fw0=1 fw1=1 dn=16 dp=24
 
 * code complements
@@ -152,20 +157,20 @@ Xin   in x0 vdd vss strobe_delay_inv wn={fn} wp={fp}
 * coarse taps
 X0    x0  a0  b0  x1  t0  vdd vss strobe_delay_turn_even tn={t0n} tp={t0p} fw={fw0} cx={cx0}
 X1    x1  ab0 bb1 r2  x2  r1  vdd vss strobe_delay_odd tn={t1n} tp={t1p} rn={r1n} rp={r1p} fw={fw1} cx={cx1}
-X2    x2  a0  b2  r3  x3  r2  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cx}
-X3    x3  ab0 bb3 r4  x4  r3  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cx}
-X4    x4  a1  b0  r5  x5  r4  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cx}
-X5    x5  ab1 bb1 r6  x6  r5  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cx}
-X6    x6  a1  b2  r7  x7  r6  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cx}
-X7    x7  ab1 bb3 r8  x8  r7  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cx}
-X8    x8  a2  b0  r9  x9  r8  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cx}
-X9    x9  ab2 bb1 r10 x10 r9  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cx}
-X10   x10 a2  b2  r11 x11 r10 vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cx}
-X11   x11 ab2 bb3 r12 x12 r11 vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cx}
-X12   x12 a3  b0  r13 x13 r12 vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cx}
-X13   x13 ab3 bb1 r14 x14 r13 vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cx}
-X14   x14 a3  b2  r15 x15 r14 vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cx}
-X15   x15 ab3 bb3 vss x16 r15 vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cx}
+X2    x2  a0  b2  r3  x3  r2  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cxe}
+X3    x3  ab0 bb3 r4  x4  r3  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cxo}
+X4    x4  a1  b0  r5  x5  r4  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cxe}
+X5    x5  ab1 bb1 r6  x6  r5  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cxo}
+X6    x6  a1  b2  r7  x7  r6  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cxe}
+X7    x7  ab1 bb3 r8  x8  r7  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cxo}
+X8    x8  a2  b0  r9  x9  r8  vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cxe}
+X9    x9  ab2 bb1 r10 x10 r9  vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cxo}
+X10   x10 a2  b2  r11 x11 r10 vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cxe}
+X11   x11 ab2 bb3 r12 x12 r11 vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cxo}
+X12   x12 a3  b0  r13 x13 r12 vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cxe}
+X13   x13 ab3 bb1 r14 x14 r13 vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cxo}
+X14   x14 a3  b2  r15 x15 r14 vdd vss strobe_delay_even tn={ct} tp={ct} rn={3*cr} rp={2*cr} cx={cxe}
+X15   x15 ab3 bb3 vss x16 r15 vdd vss strobe_delay_odd tn={ct} tp={ct} rn={2*cr} rp={2*cr} cx={cxo}
 
 * exit gate
 * Exit NAND of the cell 0 turn and the return chain. t0 sits next to the
@@ -186,9 +191,17 @@ Cr0   r0  vss {0.15f*cscale*wire_scale}
 * unit a threshold below r0 during a burst and lets it creep to the rail over
 * an idle gap, so the first edge after the gap met more charge than the
 * table's edges did and every fine step grew with the idle time.
-Nsw0  r0  c0  s0  vss nmos_slvt l=20n nfin={wsw}     $ one unit
-Nsw1  r0  c1  s1  vss nmos_slvt l=20n nfin={2*wsw}   $ two units
-Nsw2  r0  c2  s2  vss nmos_slvt l=20n nfin={4*wsw}   $ four units
+* The NMOS gates take the code through a local inverter. A switch gate on
+* the code pin follows r0 through its gate capacitance by an amount that
+* the code's driver sets, and the fine step moved with it (0.13 ps less for
+* seven units from 1 kohm than from 100 ohm at fast, 1 ps less from
+* 10 kohm).
+Xcs0  cb0 cs0 vdd vss strobe_delay_inv wn={wdrv}   wp={wdrv}     $ one unit
+Xcs1  cb1 cs1 vdd vss strobe_delay_inv wn={2*wdrv} wp={2*wdrv}   $ two units
+Xcs2  cb2 cs2 vdd vss strobe_delay_inv wn={4*wdrv} wp={4*wdrv}   $ four units
+Nsw0  r0  cs0 s0  vss nmos_slvt l=20n nfin={wsw}     $ one unit
+Nsw1  r0  cs1 s1  vss nmos_slvt l=20n nfin={2*wsw}   $ two units
+Nsw2  r0  cs2 s2  vss nmos_slvt l=20n nfin={4*wsw}   $ four units
 Npsw0 r0  cb0 s0  vdd pmos_slvt l=20n nfin={wpsw}    $ one unit
 Npsw1 r0  cb1 s1  vdd pmos_slvt l=20n nfin={2*wpsw}  $ two units
 Npsw2 r0  cb2 s2  vdd pmos_slvt l=20n nfin={4*wpsw}  $ four units

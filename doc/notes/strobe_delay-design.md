@@ -10,7 +10,7 @@ One strobe edge crosses every return gate through its series stack and the other
 
 The fine load sits on the exit node because every code passes the same series stack there, which keeps the fine step the same on every tap. A unit is an NMOS switch with an explicit capacitor and a small MOS capacitor. The explicit share makes the fine step follow cscale as the wire-loaded tap does.
 
-The fine switches, the exit pull-ups and cell 0 were later changed so that the first edge after an idle strobe steps like a burst edge (534 devices, 267 a leg). doc/notes/delay-first-edge.md gives the sizes and the figures that replace those of section 4.
+The fine switches, the exit pull-ups and cell 0 were later changed so that the first edge after an idle strobe steps like a burst edge (534 devices, 267 a leg). doc/notes/delay-first-edge.md gives the sizes and the figures that replace those of section 4. The switch gates were then driven from a local inverter, and odd cells given 0.40 fF and even cells 0.30 fF of forward load, so that no coarse seam steps back at fast (546 devices, 273 a leg, doc/notes/strobe_delay-seams-fast.md).
 
 The block holds 516 devices (258 a leg), against 880 in the interpolator line it replaces. Every local net carries 0.15 fF*cscale*wire_scale.
 

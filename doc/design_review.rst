@@ -662,3 +662,10 @@ run that covers it.
      - serious
      - A tie between measurements goes to the later one.
      - Own row logic_offset_quiet (logic bench). Runs.
+   * - UF3
+     - At fast the steps into codes 32, 64 and 112 went back by up to
+       0.12 ps with stiffly driven codes.
+     - minor
+     - Local drivers on the fine switch gates, more forward load on odd
+       cells.
+     - Own row delay_seam_monotonic. Runs.
